@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+"""loop bench: the whole transistor loop at one corner, with the logic co-simulated.
+
+Command bench of signoff/pll.toml (every block in `cell`). At the corner that signoff gives it
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR) it
+  1. benches what it needs itself (benches share no results): the band and vtune for
+     3.05 GHz (vco bench's find_band on vreg + ring), and the DTC gain that makes 128 codes
+     one 3.05 GHz phase step (dtc bench's find_gain);
+  2. builds the logic (rtl/gsc_cosim.sv around gsc_ctrl) for d_cosim with `ngspice vlnggen`;
+  3. runs blocks/pll_core.sp with every block as transistors, the reference through 50 ohm
+     and a 100 fF pad, 40 fF on each output, the register writes of the start-up (N = 12.2,
+     band, gain, enable) and vtune started at the benched value (review R4: start near lock);
+  4. prints, from the output's rising crossings against an ideal 12.2 x 250 MHz clock:
+       locked    1 when, over the last 100 reference periods, the time-interval error varies
+                 by at most 5 ps in mean absolute value about its average and the frequency
+                 error is at most 10 ppm; else 0
+       power_mw  supply power of the loop over that window (logic excluded)
+       lock_us   from the start of the transient to lock (first 4 ns bin after which every
+                 bin's mean |TIE - final mean| stays within 5 ps)
+       r2_violations  changes of sel, code or gain between refo - 0.2 ns and refd + 50 ps
+                 (review R2), counted on the logic's own outputs
+     and exits non-zero with a one-line reason when a simulation fails or a figure cannot
+     be measured.
+
+Header facts (review R4), at tt: see docs/notes/loop-bench-cost.md for the device count,
+simulated time, step and measured minutes of the committed configuration.
+
+Development options: --beh ring,dtc,... swaps blocks for the ideal stand-ins of
+benches/beh/ (never used by signoff); --band/--gain/--vtune skip the benching.
+"""
+import argparse
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spicelib  # noqa: E402
+
+ROOT = spicelib.ROOT
+FREF = 250e6
+N_INT, N_FRAC = 12, 13107          # N = 12.2 in the register's 16-bit fraction
+N_TARGET = 12.2
+T_REF = 1 / FREF
+T_VCO = 1 / (N_TARGET * FREF)
+
+# d_cosim input vector din[24:0] and output vector dout[35:0] of rtl/gsc_cosim.sv, MSB first
+DIN = ["drefo", "drst_n", "dcmpq", "ddiv16", "dwe", "da3", "da2", "da1", "da0"] + \
+      [f"dd{i}" for i in range(15, -1, -1)]
+CTRL_OUT = ["sel2", "sel1", "sel0"] + [f"code{i}" for i in range(6, -1, -1)] + \
+           [f"gain{i}" for i in range(7, -1, -1)] + [f"band{i}" for i in range(4, -1, -1)] + \
+           [f"ofs{i}" for i in range(4, -1, -1)] + \
+           ["pump_en", "fup", "fdn", "preset", "ring_en", "vreg_en"]
+DOUT = CTRL_OUT + ["lock", "lol"]
+
+
+def fail(msg):
+    print(f"loop: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def build_logic(rundir):
+    """Verilate the logic for d_cosim in the run folder (benches/cosim_smoke.sh --build, which
+    patches ngspice 45's shim for outputs wider than 32 bits); returns the library's stem."""
+    p = subprocess.run(["bash", str(ROOT / "benches" / "cosim_smoke.sh"), "--build", str(rundir)],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=900)
+    (rundir / "vlnggen.log").write_bytes(p.stdout)
+    if p.returncode != 0 or not (rundir / "gsc_cosim.so").exists():
+        fail(f"building the logic for d_cosim failed (exit {p.returncode}); see vlnggen.log")
+    return "./gsc_cosim"
+
+
+def register_writes(band, gain, ofs, ctrl):
+    """(address, data) of the start-up, written one a reference period."""
+    return [(0, N_INT), (1, N_FRAC), (3, band), (4, gain), (5, ofs), (2, ctrl)]
+
+
+def d_source_file(path, writes, t_first_rise):
+    """Vectors for rst_n, reg_we, reg_addr, reg_wdata, changing just after refo's rising
+    edges so that each is stable at the falling edge that writes it."""
+    def vec(rst, we, addr, data):
+        bits = [rst, we] + [(addr >> i) & 1 for i in range(3, -1, -1)] + \
+               [(data >> i) & 1 for i in range(15, -1, -1)]
+        return " ".join(f"{b}s" for b in bits)
+    # Verilator starts every flop at 0 and the asynchronous reset acts on its falling edge:
+    # rst_n starts high, falls, and is held low through one falling edge of refo.
+    lines = [f"0 {vec(1, 0, 0, 0)}", f"0.2e-9 {vec(0, 0, 0, 0)}",
+             f"{t_first_rise - 0.5e-9:.4e} {vec(1, 0, 0, 0)}"]
+    for k, (a, d) in enumerate(writes):
+        t = t_first_rise + k * T_REF + 0.5e-9
+        lines.append(f"{t:.4e} {vec(1, 1, a, d)}")
+    t = t_first_rise + len(writes) * T_REF + 0.5e-9
+    lines.append(f"{t:.4e} {vec(1, 0, 0, 0)}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return t
+
+
+def deck_text(cells, band, gain, vtune0, tstop, tstep_max, window, so_stem, wirex):
+    hdr = spicelib.header(wirex=wirex)
+    din = " ".join(DIN)
+    dout = " ".join("d" + n for n in DOUT)
+    ana = " ".join(CTRL_OUT)
+    dig = " ".join("d" + n for n in CTRL_OUT)
+    t0w = tstop - window
+    ports = ("vdd vss refin " + " ".join(CTRL_OUT[:-6]) +
+             " pump_en fup fdn preset ring_en vreg_en refo refd cmpq div16 vtune outp outn")
+    return f"""* loop bench: transistor PLL at N = 12.2 with gsc_ctrl through d_cosim
+{hdr}
+{cells}
+.include {ROOT}/blocks/pll_core.sp
+Vvdd vdd 0 {{vdd}}
+Vvss vss 0 0
+* reference 0..vdd, 100 ps 10-90 % edges (125 ps 0-100 %), behind 50 ohm into a 100 fF pad
+Vref refsrc 0 PULSE(0 {{vdd}} 1n 125p 125p 1.875n 4n)
+Rref refsrc refin 50
+Cpad refin 0 100f
+Xcore {ports} pll_core
+Clp outp 0 40f
+Cln outn 0 40f
+* the logic: register writes from a vector file, refo/cmpq/div16 bridged in, controls out
+.model regsrc d_source input_file="regs.txt"
+Aregs [{" ".join(DIN[1:2] + DIN[4:])}] regsrc
+.model adcb adc_bridge in_low={{vdd*0.45}} in_high={{vdd*0.55}} rise_delay=10p fall_delay=10p
+Abr1 [refo cmpq div16 refd] [drefo dcmpq ddiv16 drefd] adcb
+.model gsc d_cosim simulation="{so_stem}" delay=10p
+Alogic [{din}] [{dout}] gsc
+.model dacb dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p
+Abr2 [{dig}] [{ana}] dacb
+.ic v(vtune)={vtune0}
+.tran 1p {tstop} 0 {tstep_max}
+.meas tran ivdd avg i(Vvdd) from={t0w} to={tstop}
+.control
+run
+wrdata out.txt v(outp)-v(outn)
+wrdata vtune.txt v(vtune)
+eprvcd drefo drefd {dig} > ctl.vcd
+quit
+.endc
+.end
+"""
+
+
+def crossings(t, v):
+    """Rising zero crossings, linearly interpolated."""
+    idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def analyse_tie(tc, tstop, window):
+    """locked, lock time and the window's figures from the output's rising crossings."""
+    w = tc[tc >= tstop - window]
+    if len(w) < 100:
+        fail(f"only {len(w)} output crossings in the last {window*1e9:.0f} ns")
+    n = np.round((w - w[0]) / T_VCO)
+    if np.any(np.diff(n) != 1):
+        slip = "cycles missing or doubled in the window"
+    else:
+        slip = ""
+    a, b = np.polyfit(n, w, 1)
+    ferr_ppm = (T_VCO / a - 1) * 1e6
+    tie = w - (w[0] + n * T_VCO)
+    mad = np.mean(np.abs(tie - tie.mean()))
+    locked = int(mad <= 5e-12 and abs(ferr_ppm) <= 10 and not slip)
+    # lock time: TIE of every crossing against the ideal clock of the window, wrapped
+    ref = w[0] + tie.mean()
+    tie_all = (tc - ref + T_VCO / 2) % T_VCO - T_VCO / 2
+    bins = np.floor(tc / T_REF).astype(int)
+    lock_t = None
+    nb = bins.max() + 1
+    bad = np.zeros(nb, bool)
+    for k in range(nb):
+        sel = bins == k
+        if sel.any() and np.mean(np.abs(tie_all[sel])) > 5e-12:
+            bad[k] = True
+    if not bad[-1]:
+        last_bad = np.nonzero(bad)[0]
+        lock_t = (last_bad.max() + 1) * T_REF if len(last_bad) else 0.0
+    return locked, ferr_ppm, mad, lock_t, slip, tie_all
+
+
+def read_vcd(path):
+    names, events, t = {}, {}, 0
+    for line in pathlib.Path(path).read_text().splitlines():
+        line = line.strip()
+        if line.startswith("$var"):
+            parts = line.split()
+            names[parts[3]] = parts[4]
+            events[parts[4]] = []
+        elif line.startswith("#"):
+            t = int(line[1:])
+        elif line and line[0] in "01xzXZ" and line[1:] in names:
+            events[names[line[1:]]].append((t, line[0]))
+    return events
+
+
+def vcd_timescale(path):
+    m = re.search(r"\$timescale\s*(\d+)\s*(\w+)", pathlib.Path(path).read_text())
+    if not m:
+        fail("ctl.vcd has no timescale")
+    unit = {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[m.group(2)]
+    return int(m.group(1)) * unit
+
+
+def r2_violations(vcd, t_start):
+    ev = read_vcd(vcd)
+    ts = vcd_timescale(vcd)
+    for need in ("drefo", "drefd"):
+        if need not in ev or not ev[need]:
+            fail(f"ctl.vcd has no events of {need}")
+    rises = [t * ts for t, v in ev["drefo"] if v == "1" and t * ts > t_start]
+    drises = np.array([t * ts for t, v in ev["drefd"] if v == "1"])
+    changes = []
+    for name in ["dsel2", "dsel1", "dsel0"] + [f"dcode{i}" for i in range(7)] + \
+            [f"dgain{i}" for i in range(8)]:
+        if name not in ev:
+            fail(f"ctl.vcd has no trace of {name}")
+        changes += [t * ts for t, v in ev[name][1:]]
+    changes = np.array(sorted(changes))
+    count = 0
+    for tr in rises:
+        later = drises[drises > tr]
+        if not len(later):
+            continue
+        lo, hi = tr - 0.2e-9, later[0] + 50e-12
+        count += int(np.sum((changes >= lo) & (changes <= hi)))
+    return count, len(rises)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--beh", default="", help="blocks to swap for benches/beh stand-ins")
+    ap.add_argument("--band", type=int)
+    ap.add_argument("--gain", type=int)
+    ap.add_argument("--vtune", type=float)
+    ap.add_argument("--tstop", type=float, default=1.0e-6)
+    ap.add_argument("--window", type=float, default=100 * T_REF)
+    ap.add_argument("--step", type=float, default=3e-12, help="largest time step")
+    ap.add_argument("--rundir")
+    args = ap.parse_args()
+    t_begin = time.time()
+    rundir = pathlib.Path(args.rundir or os.environ.get("SIGNOFF_DIR") or
+                          ROOT / "build" / "loop-local" / spicelib.corner())
+    rundir.mkdir(parents=True, exist_ok=True)
+    wirex = spicelib.param("wirex")
+    beh = [b for b in args.beh.split(",") if b]
+    for b in beh:
+        if b not in spicelib.BLOCKS:
+            fail(f"--beh names no block: {b}")
+    # cells: signoff's netlist, with the chosen blocks swapped for stand-ins when developing
+    cells = spicelib.netlist()
+    if beh:
+        if os.environ.get("SIGNOFF_NETLIST"):
+            fail("--beh is for development runs, not under signoff")
+        cells = "\n".join(
+            f".include {ROOT}/benches/beh/{b}.sp" if b in beh else f".include {ROOT}/blocks/{b}.sp"
+            for b in spicelib.BLOCKS) + "\n"
+
+    # 1. bench what the loop needs at this corner
+    band, vtune0, gain = args.band, args.vtune, args.gain
+    if band is None or vtune0 is None:
+        if "ring" in beh:
+            band, vtune0 = 16, 0.30
+        else:
+            import vco
+            band, vtune0 = vco.find_band(N_TARGET * FREF / 1e9, rundir / "vco")
+    if gain is None:
+        if "dtc" in beh:
+            gain = round((T_VCO * 1e12 / 8 - 34) * 255 / 46)
+        else:
+            import dtc
+            gain = dtc.find_gain(T_VCO * 1e12 / 8, rundir / "dtc")
+    print(f"# band {band}, vtune0 {vtune0:.4f} V, gain {gain}")
+
+    # 2. the logic
+    so = build_logic(rundir)
+    # 3. the loop
+    ctrl = 0b1111   # enable, band, gain and offset-trim overrides (search, LMS, trim not built)
+    t_writes_end = d_source_file(rundir / "regs.txt", register_writes(band, gain, 16, ctrl),
+                                 1e-9 + T_REF)
+    deck = deck_text(cells, band, gain, vtune0, args.tstop, args.step, args.window, so, wirex)
+    try:
+        log, figs = spicelib.run(deck, rundir, "loop", timeout=3600)
+    except spicelib.SimError as e:
+        fail(str(e))
+    if "ivdd" not in figs:
+        fail("the supply-current measure is missing")
+    data = np.loadtxt(rundir / "out.txt")
+    if data.ndim != 2 or data[-1, 0] < args.tstop * 0.999:
+        fail("the transient stopped short of its stop time")
+    tc = crossings(data[:, 0], data[:, 1])
+    locked, ferr, mad, lock_t, slip, tie = analyse_tie(tc, args.tstop, args.window)
+    r2, nedges = r2_violations(rundir / "ctl.vcd", t_writes_end + T_REF)
+    vdd = spicelib.param("vdd")
+    power_mw = -figs["ivdd"] * vdd * 1e3
+    minutes = (time.time() - t_begin) / 60
+    np.savetxt(rundir / "tie.txt", np.column_stack([tc, tie]), header="t_s tie_s")
+    print(f"# window: MAD of TIE {mad*1e12:.3f} ps, frequency error {ferr:.3f} ppm {slip}")
+    print(f"# R2 window checked on {nedges} reference edges")
+    print(f"# measured minutes {minutes:.1f}; blocks as stand-ins: {','.join(beh) or 'none'}")
+    print(f"locked = {locked}")
+    print(f"power_mw = {power_mw:.4f}")
+    if lock_t is not None:
+        print(f"lock_us = {lock_t*1e6:.4f}")
+    else:
+        print("# lock_us: not locked at the end of the run, no lock time")
+    print(f"r2_violations = {r2}")
+    print(f"tie_mad_ps = {mad*1e12:.4f}")
+    print(f"freq_err_ppm = {ferr:.4f}")
+
+
+if __name__ == "__main__":
+    main()

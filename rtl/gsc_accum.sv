@@ -1,0 +1,47 @@
+// gsc_accum: the phase accumulator of the DTC range reduction (design review R1).
+//
+// psi is the 16-bit fraction run downward, once a reference period while the ring runs:
+//     psi(k+1) = frac(psi(k) - a),            a = N_FRAC / 65536
+// It is rounded to 10 bits first and split after, so that the rounding carry reaches sel:
+//     q    = round(1024 * psi) mod 1024       (1024 wraps to 0)
+//     sel  = (-(q >> 7)) mod 8                (the ring phase ph_sel, lagging ph0 by sel*T/8)
+//     code = q[6:0]                           (DTC delay, 128 codes to one phase step)
+// Then code/1024 - sel/8 = q/1024 = frac(-k*a) within half a code, which cancels the k*a
+// the VCO gains each period: the sampled phase frac(k*N + code/1024 - sel/8) stays put.
+// At a = 0.2 from psi = 0: (sel, code) = (0,0) (2,51) (4,102) (5,26) (7,77) (0,0) ...
+// Integer N (N_FRAC = 0) holds sel and code still. sel and code are registered from the
+// next psi, so that all three change together on refo's falling edge.
+module gsc_accum (
+    input  logic        clk_n,      // refo: steps on its falling edge
+    input  logic        rst_n,
+    input  logic        clr,        // CTRL.enable low: back to psi = 0 (standby keeps psi)
+    input  logic        step,       // ring running: one step this period
+    input  logic [15:0] n_frac,     // a * 65536
+    output logic [2:0]  sel,
+    output logic [6:0]  code
+);
+
+  logic [15:0] psi, psi_next;
+  logic [9:0]  q;                   // round(psi/64) mod 1024
+
+  always_comb begin
+    if (clr)       psi_next = 16'd0;
+    else if (step) psi_next = psi - n_frac;        // modulo 2^16: frac()
+    else           psi_next = psi;
+  end
+
+  assign q = psi_next[15:6] + {9'd0, psi_next[5]};   // round half up; 10 bits: 1024 -> 0
+
+  always_ff @(negedge clk_n or negedge rst_n) begin
+    if (!rst_n) begin
+      psi  <= 16'd0;
+      sel  <= 3'd0;
+      code <= 7'd0;
+    end else begin
+      psi  <= psi_next;
+      sel  <= 3'd0 - q[9:7];        // (-(q >> 7)) mod 8
+      code <= q[6:0];
+    end
+  end
+
+endmodule
