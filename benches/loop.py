@@ -107,8 +107,11 @@ def deck_text(cells, band, gain, vtune0, tstop, tstep_max, window, so_stem, wire
     ana = " ".join(CTRL_OUT)
     dig = " ".join("d" + n for n in CTRL_OUT)
     t0w = tstop - window
+    # The regulator is on from the operating point: the bench starts after power-up, with
+    # vreg settled (its start-up takes 0.5 to 1.3 us on its 1.2 nF decoupling capacitor,
+    # longer than the sequencer's wait; see signoff/pending). The logic's vreg_en is traced.
     ports = ("vdd vss refin " + " ".join(CTRL_OUT[:-6]) +
-             " pump_en fup fdn preset ring_en vreg_en refo refd cmpq div16 vtune outp outn")
+             " pump_en fup fdn preset ring_en vdd refo refd cmpq div16 vtune outp outn")
     return f"""* loop bench: transistor PLL at N = 12.2 with gsc_ctrl through d_cosim
 {hdr}
 {cells}
@@ -129,8 +132,12 @@ Aregs [{" ".join(DIN[1:2] + DIN[4:])}] regsrc
 Abr1 [refo cmpq div16 refd] [drefo dcmpq ddiv16 drefd] adcb
 .model gsc d_cosim simulation="{so_stem}" delay=10p
 Alogic [{din}] [{dout}] gsc
-.model dacb dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p
+.model dacb dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p
 Abr2 [{dig}] [{ana}] dacb
+* The TSPC prescaler's dynamic nodes leave the operating point without a solution (gmin and
+* source stepping fail); 10 Gohm from every node to ground gives it one. It adds up to 30 pA
+* on vtune, a load the loop must carry (docs/notes/loop-operating-point.md).
+.option rshunt=1e10
 .ic v(vtune)={vtune0}
 .tran 1p {tstop} 0 {tstep_max}
 .meas tran ivdd avg i(Vvdd) from={t0w} to={tstop}
@@ -237,7 +244,7 @@ def main():
     ap.add_argument("--band", type=int)
     ap.add_argument("--gain", type=int)
     ap.add_argument("--vtune", type=float)
-    ap.add_argument("--tstop", type=float, default=1.0e-6)
+    ap.add_argument("--tstop", type=float, default=0.7e-6)
     ap.add_argument("--window", type=float, default=100 * T_REF)
     ap.add_argument("--step", type=float, default=3e-12, help="largest time step")
     ap.add_argument("--rundir")

@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+"""vco bench: the ring and its regulator, from vdd, at the corner of spicelib.header().
+
+What it simulates: blocks/vreg.sp feeding blocks/ring.sp (104 transistors: ring 81, vreg 23),
+vdd and en at the corner's vdd, the five band bits at rail level, vtune from an ideal source.
+Each of the eight phases carries 1 fF to ground, standing in for what hangs on it outside the
+ring (phase mux on all eight, prescaler and output buffer on ph0/ph4, dummy loads on the other
+six): the same on every phase, as in the loop.
+
+How: the operating point with ring_en low (ring held, vreg on its dummy load), ring_en rising
+at 50 ps (50 ps edge), then one continuous transient (trap, 6 ps maximum step: 40 steps a cycle
+at 4 GHz) through up to 34 points, the band bits and vtune stepping (30 ps) between points. The
+first point is measured from 1.45 ns, every later one 1.0 ns after its step (settled to ~0.05 %),
+over a 1.15 ns window: the frequency is the slope of the zero crossings (both edges) of ph0 - ph4.
+A session holds one operating point, which costs ~2 s here (source stepping).
+Points: 32 bands x vtune 0.15, 0.30, 0.45 V, plus 0.25 and 0.35 V on the band nearest 3.05 GHz
+for the tuning gain; 98 points, ~210 ns simulated in four sessions.
+Measured on one core, 2026-12-20: 1.8 minutes at tt, 1.5 .. 2.0 minutes at the other corners.
+
+Prints (figures): fmin_ghz fmax_ghz overlap_min_pct kvco_mhz_per_v band_3g05, and the table as
+comment lines. Overlap of bands b and b+1 is f(b, 0.45) - f(b+1, 0.15) as a share of the larger
+of their two spans (0.15 .. 0.45 V). Exits non-zero with a one-line reason if a run fails or a
+figure cannot be measured (too few crossings, frequency still moving, transient short).
+
+Importable: freq_ghz(band, vtune, rundir) and find_band(target_ghz, rundir) -> (band, vtune);
+find_band takes at most 14 single-point runs (~25 s at tt).
+
+Usage: python3 benches/vco.py [rundir]   (rundir defaults to $SIGNOFF_DIR or a new temp folder)
+"""
+import os
+import re
+import sys
+import pathlib
+import tempfile
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import spicelib  # noqa: E402
+
+VTUNES = (0.15, 0.30, 0.45)
+KV_POINTS = (0.25, 0.35)      # tuning gain around the loop's operating point (mid 0.30 V)
+NBANDS = 32
+PHASE_LOAD = "1f"             # per phase: mux + prescaler/buffer or dummy load, outside the ring
+T_EN = 50e-12                 # ring_en rises here ...
+T_EDGE = 50e-12               # ... in this time (band and vtune steps take 30 ps)
+T_FIRST = 1.4e-9              # first point: settled (0.1 %) this long after the start
+T_SETTLE = 1.0e-9             # later points: settled this long after a band or vtune step
+T_WIN = 1.15e-9               # measuring window of every point (>= 4 crossings above 1.3 GHz)
+STEP = 6e-12                  # maximum time step: 40 steps a cycle at 4 GHz
+POINTS_PER_SESSION = 34       # points run as one continuous transient (one operating point)
+
+
+class BenchError(Exception):
+    pass
+
+
+def corner_vdd(header):
+    m = re.search(r"(?mi)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header)
+    if not m:
+        raise BenchError("no '.param vdd=' in the corner header")
+    return float(m.group(1))
+
+
+def windows(n):
+    """(start of the point, start and end of its measuring window) for n points in a row."""
+    out = []
+    t = 0.0
+    for k in range(n):
+        start = t
+        w0 = T_EN + T_FIRST if k == 0 else start + T_SETTLE
+        out.append((start, w0, w0 + T_WIN))
+        t = w0 + T_WIN
+    return out
+
+
+def pwl(values, wins):
+    s = [f"0 {values[0]}"]
+    for k in range(1, len(values)):
+        t = wins[k][0]
+        s.append(f"{t:.5e} {values[k - 1]} {t + 30e-12:.5e} {values[k]}")
+    return "pwl(" + " ".join(s) + ")"
+
+
+def deck(points, header, cells):
+    """One ngspice session: the points in a row, one continuous transient; band bits and
+    vtune step between points, each point settles and is then measured."""
+    vdd = corner_vdd(header)
+    wins = windows(len(points))
+    lines = [header, cells,
+             "* vreg + ring from vdd; 1 fF on every phase stands in for its loads",
+             "Vdd vdd 0 {vdd}",
+             "Ven en 0 {vdd}",
+             f"Vre ring_en 0 pwl(0 0 {T_EN} 0 {T_EN + T_EDGE} {vdd})",
+             f"Vt vtune 0 {pwl([v for _, v in points], wins)}"]
+    for b in range(5):
+        lines.append(f"Vb{b} band{b} 0 {pwl([vdd if (band >> b) & 1 else 0 for band, _ in points], wins)}")
+    lines += ["Xvreg vdd 0 en ring_en vreg vreg",
+              "Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en "
+              "p0 p1 p2 p3 p4 p5 p6 p7 ring"]
+    lines += [f"Cload{m} p{m} 0 {PHASE_LOAD}" for m in range(8)]
+    lines += [".control", "set wr_singlescale",
+              f"tran {STEP} {wins[-1][2]} 0 {STEP}",
+              "wrdata wave.txt v(p0)-v(p4) v(vreg) i(Vdd)",
+              ".endc", ".end", ""]
+    return "\n".join(lines), wins[-1][2]
+
+
+def crossings(t, v):
+    out = []
+    for i in range(1, len(t)):
+        if (v[i - 1] < 0 <= v[i]) or (v[i - 1] > 0 >= v[i]):
+            out.append(t[i - 1] + (t[i] - t[i - 1]) * (-v[i - 1]) / (v[i] - v[i - 1]))
+    return out
+
+
+def read_rows(path, tstop):
+    rows = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            continue
+    if not rows or rows[-1][0] < tstop * 0.999:
+        raise BenchError(f"{path}: transient stopped short")
+    return rows
+
+
+def measure(rows, xs, w0, w1, what):
+    """Frequency (GHz), mean vreg and supply current in the window [w0, w1]."""
+    x = [c for c in xs if w0 <= c <= w1]
+    if len(x) < 4:
+        raise BenchError(f"{what}: the ring does not oscillate ({len(x)} crossings in the window)")
+    n = len(x)
+    mx = (n - 1) / 2
+    my = sum(x) / n
+    slope = sum((k - mx) * (c - my) for k, c in enumerate(x)) / sum((k - mx) ** 2 for k in range(n))
+    h1 = (x[n // 2] - x[0]) / (n // 2)
+    h2 = (x[-1] - x[n // 2]) / (n - 1 - n // 2)
+    if abs(h1 / h2 - 1) > 0.004:
+        raise BenchError(f"{what}: frequency still moving ({h1 * 1e12:.2f} vs {h2 * 1e12:.2f} ps)")
+    sel = [r for r in rows if w0 <= r[0] <= w1]
+    vreg = sum(r[2] for r in sel) / len(sel)
+    idd = -sum(r[3] for r in sel) / len(sel)
+    return 1 / (2 * slope) / 1e9, vreg, idd
+
+
+def run_points(points, rundir, name="vco"):
+    """{(band, vtune): (f_ghz, vreg, idd)} for the points, at the corner of spicelib.header()."""
+    rundir = pathlib.Path(rundir)
+    header = spicelib.header()
+    cells = spicelib.netlist(["vreg", "ring"])
+    res = {}
+    for s in range(0, len(points), POINTS_PER_SESSION):
+        chunk = points[s:s + POINTS_PER_SESSION]
+        sub = rundir / f"{name}_{s // POINTS_PER_SESSION:02d}"
+        text, tstop = deck(chunk, header, cells)
+        try:
+            spicelib.run(text, sub, "vco", timeout=1800)
+        except spicelib.SimError as e:
+            raise BenchError(str(e))
+        rows = read_rows(sub / "wave.txt", tstop)
+        xs = crossings([r[0] for r in rows], [r[1] for r in rows])
+        for p, (_, w0, w1) in zip(chunk, windows(len(chunk))):
+            res[p] = measure(rows, xs, w0, w1, f"{sub.name} band {p[0]} vtune {p[1]}")
+    return res
+
+
+def freq_ghz(band, vtune, rundir):
+    """Frequency of vreg + ring at the corner, band 0..31, vtune in volts; GHz."""
+    tag = f"f_b{band:02d}_v{int(round(vtune * 1e4)):04d}"
+    return run_points([(int(band), float(vtune))], rundir, tag)[(int(band), float(vtune))][0]
+
+
+def find_band(target_ghz, rundir, max_runs=14):
+    """(band, vtune) that puts vreg + ring on target_ghz at the corner, by a bounded search:
+    a binary search over the bands at vtune 0.30 V (5 runs), the nearer of the band found and
+    its upper neighbour, then regula falsi on vtune within 0.15 .. 0.45 V to 1 MHz."""
+    runs = [0]
+    cache = {}
+
+    def f(b, v):
+        key = (b, round(v, 5))
+        if key not in cache:
+            if runs[0] >= max_runs:
+                raise BenchError(f"find_band: no solution for {target_ghz} GHz in {max_runs} runs")
+            runs[0] += 1
+            cache[key] = freq_ghz(b, v, rundir)
+        return cache[key]
+
+    lo, hi = 0, NBANDS - 1
+    while hi - lo > 1:                     # invariant: f(lo) <= target < f(hi) or at the ends
+        mid = (lo + hi) // 2
+        if f(mid, 0.30) <= target_ghz:
+            lo = mid
+        else:
+            hi = mid
+    if f(lo, 0.30) > target_ghz:
+        band = lo
+    elif f(hi, 0.30) <= target_ghz:
+        band = hi
+    else:
+        band = lo if target_ghz - f(lo, 0.30) <= f(hi, 0.30) - target_ghz else hi
+    # vtune: regula falsi between the edges of the range
+    a, fa = 0.15, f(band, 0.15)
+    b, fb = 0.45, f(band, 0.45)
+    if not fa <= target_ghz <= fb:
+        raise BenchError(f"find_band: {target_ghz} GHz is outside band {band} "
+                         f"({fa:.4f} .. {fb:.4f} GHz)")
+    v, fv = 0.30, f(band, 0.30)
+    for _ in range(4):
+        if abs(fv - target_ghz) < 1e-3:
+            break
+        if fv < target_ghz:
+            a, fa = v, fv
+        else:
+            b, fb = v, fv
+        v = a + (b - a) * (target_ghz - fa) / (fb - fa)
+        fv = f(band, v)
+    if abs(fv - target_ghz) > 3e-3:
+        raise BenchError(f"find_band: band {band} reached {fv:.4f} GHz, not {target_ghz} GHz")
+    return band, round(v, 4)
+
+
+def table(rundir):
+    pts = [(b, v) for b in range(NBANDS) for v in VTUNES]
+    return run_points(pts, rundir, "table")
+
+
+def figures(tab):
+    f = {k: v[0] for k, v in tab.items()}
+    fmin = min(f[(b, VTUNES[0])] for b in range(NBANDS))
+    fmax = max(f[(b, VTUNES[-1])] for b in range(NBANDS))
+    overlaps = []
+    for b in range(NBANDS - 1):
+        span_lo = f[(b, 0.45)] - f[(b, 0.15)]
+        span_hi = f[(b + 1, 0.45)] - f[(b + 1, 0.15)]
+        if span_lo <= 0 or span_hi <= 0:
+            raise BenchError(f"band {b} or {b + 1} does not tune upwards with vtune")
+        overlaps.append(100 * (f[(b, 0.45)] - f[(b + 1, 0.15)]) / max(span_lo, span_hi))
+    return fmin, fmax, overlaps
+
+
+def main():
+    rundir = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else
+                          os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="vco_"))
+    try:
+        tab = table(rundir)
+        f = {k: v[0] for k, v in tab.items()}
+        band = min(range(NBANDS), key=lambda b: abs(f[(b, 0.30)] - 3.05))
+        kv = run_points([(band, v) for v in KV_POINTS], rundir, "kvco")
+        fmin, fmax, overlaps = figures(tab)
+    except BenchError as e:
+        print(f"vco: {e}")
+        sys.exit(1)
+    kvco = (kv[(band, KV_POINTS[1])][0] - kv[(band, KV_POINTS[0])][0]) / (KV_POINTS[1] - KV_POINTS[0]) * 1e3
+    wide = (f[(band, 0.45)] - f[(band, 0.15)]) / 0.30 * 1e3
+    print(f"# vco bench, corner {spicelib.corner()}, rundir {rundir}")
+    print("# band  f(0.15 V)  f(0.30 V)  f(0.45 V)  GHz   overlap with next band %   "
+          "vreg V  I(vdd) mA at 0.30 V")
+    for b in range(NBANDS):
+        ov = f"{overlaps[b]:6.1f}" if b < NBANDS - 1 else "     -"
+        r = tab[(b, 0.30)]
+        print(f"# {b:4d}  {f[(b, 0.15)]:9.4f}  {f[(b, 0.30)]:9.4f}  {f[(b, 0.45)]:9.4f}"
+              f"        {ov}                  {r[1]:.4f}  {r[2] * 1e3:.3f}")
+    print(f"# tuning gain on band {band}: {kvco:.0f} MHz/V at 0.25..0.35 V, "
+          f"{wide:.0f} MHz/V over 0.15..0.45 V")
+    worst = min(range(NBANDS - 1), key=lambda b: overlaps[b])
+    print(f"# least overlap between bands {worst} and {worst + 1}")
+    print(f"fmin_ghz = {fmin:.4f}")
+    print(f"fmax_ghz = {fmax:.4f}")
+    print(f"overlap_min_pct = {min(overlaps):.2f}")
+    print(f"kvco_mhz_per_v = {kvco:.1f}")
+    print(f"band_3g05 = {band}")
+
+
+if __name__ == "__main__":
+    main()

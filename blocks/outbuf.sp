@@ -1,0 +1,45 @@
+* outbuf: CML-to-CMOS output buffer from ph0/ph4 to the ADC's sampling switches.
+* inp/inn (complementary, swing 0..~0.55 V) are AC-coupled onto two self-biased inverters:
+* each input inverter sits at its own trip point through its feedback resistor, so the
+* swing is sliced at its middle whatever the phases' common mode and the corner, which sets
+* the duty near 50 %. A weak cross-coupled pair between the two sides pulls the halves into
+* antiphase; output inverters drive outp/outn rail to rail into 40 fF each (the bench's load).
+* outp is in phase with inp (two inversions).
+* Ports: vdd vss inp inn outp outn
+.subckt outbuf vdd vss inp inn outp outn
+
+* AC coupling: 20 fF against ~1.5 fF of gate keeps >90 % of the swing; with Rf 100 kohm the
+* high-pass corner (Rf/(1+A) into Cc) sits near 0.3 GHz, far below 2.4 GHz.
+Ccp inp gp {20f*cscale}
+Ccn inn gn {20f*cscale}
+Rfp ap gp {100k*rscale}
+Rfn an gn {100k*rscale}
+
+* Self-biased input inverters: 4+4 fins, equal N and P as in the output stage so that both
+* trip at the same level; the bias current (~40 uA) is the price of a linear slicer.
+Nnip ap gp vss vss nmos_lvt nfin=4 l=21n
+Npip ap gp vdd vdd pmos_lvt nfin=4 l=21n
+Nnin an gn vss vss nmos_lvt nfin=4 l=21n
+Npin an gn vdd vdd pmos_lvt nfin=4 l=21n
+
+* Cross-coupled 1-fin pair: a quarter of the input inverter's drive, enough to hold ap and
+* an in antiphase (duty error of one side shared by both) without latching the slicer.
+Nnxp an ap vss vss nmos_lvt nfin=1 l=21n
+Npxp an ap vdd vdd pmos_lvt nfin=1 l=21n
+Nnxn ap an vss vss nmos_lvt nfin=1 l=21n
+Npxn ap an vdd vdd pmos_lvt nfin=1 l=21n
+
+* Output inverters: 16+16 fins drive 40 fF with ~30 ps edges (fan-out ~4 from the slicer).
+Nnop outp ap vss vss nmos_lvt nfin=16 l=21n
+Npop outp ap vdd vdd pmos_lvt nfin=16 l=21n
+Nnon outn an vss vss nmos_lvt nfin=16 l=21n
+Npon outn an vdd vdd pmos_lvt nfin=16 l=21n
+
+* Wire load of every net the block drives.
+Cw_gp gp 0 {0.15f*wirex}
+Cw_gn gn 0 {0.15f*wirex}
+Cw_ap ap 0 {0.15f*wirex}
+Cw_an an 0 {0.15f*wirex}
+Cw_outp outp 0 {0.15f*wirex}
+Cw_outn outn 0 {0.15f*wirex}
+.ends outbuf

@@ -1,0 +1,100 @@
+* presc: divide-by-16 of the ring's ph0 for the logic's frequency helper.
+* clkin (ph0, swing 0..~0.55 V) -> two-inverter input buffer restoring rail levels -> four
+* ripple TSPC divide-by-2 stages (true single-phase clock flip-flop of Yuan and Svensson,
+* 9 devices, D = Qb) -> output inverter -> div16 (rail).
+* Stage k's qb clocks stage k+1 directly: a TSPC stage toggles on its clock's rising edge, so
+* each stage divides its clock by two whatever the polarity.
+* Ports: vdd vss clkin div16
+.subckt presc vdd vss clkin div16
+
+* Input buffer. 2+2 fins: ~0.4 fF on ph0 (the ring's other phases carry the same dummy); its
+* trip near vdd/2 lies inside the 0..0.55 V swing at every corner. The second inverter (3+3)
+* gives the first flip-flop rail-level edges of ~10 ps.
+Nnb1 ckb clkin vss vss nmos_lvt nfin=2 l=21n
+Npb1 ckb clkin vdd vdd pmos_lvt nfin=2 l=21n
+Nnb2 ck1 ckb vss vss nmos_lvt nfin=3 l=21n
+Npb2 ck1 ckb vdd vdd pmos_lvt nfin=3 l=21n
+
+* Stage 1, clocked at up to 4.2 GHz (ss_hot the slowest): 2-fin devices; 1-fin ones run out
+* of speed there. While ck is low x = /q1b; on ck rising y = /x, and q1b = /y toggles.
+Nps1a n11 q1b vdd vdd pmos_lvt nfin=2 l=21n
+Nps1b x1 ck1 n11 vdd pmos_lvt nfin=2 l=21n
+Nns1a x1 q1b vss vss nmos_lvt nfin=2 l=21n
+Nps1c y1 ck1 vdd vdd pmos_lvt nfin=2 l=21n
+Nns1b y1 x1 n12 vss nmos_lvt nfin=2 l=21n
+Nns1c n12 ck1 vss vss nmos_lvt nfin=2 l=21n
+Nps1d q1b y1 vdd vdd pmos_lvt nfin=2 l=21n
+Nns1d q1b ck1 n13 vss nmos_lvt nfin=2 l=21n
+Nns1e n13 y1 vss vss nmos_lvt nfin=2 l=21n
+
+* Stages 2 to 4 run at 2.1 GHz and below: 1-fin devices, least power and load.
+Nps2a n21 q2b vdd vdd pmos_lvt nfin=1 l=21n
+Nps2b x2 q1b n21 vdd pmos_lvt nfin=1 l=21n
+Nns2a x2 q2b vss vss nmos_lvt nfin=1 l=21n
+Nps2c y2 q1b vdd vdd pmos_lvt nfin=1 l=21n
+Nns2b y2 x2 n22 vss nmos_lvt nfin=1 l=21n
+Nns2c n22 q1b vss vss nmos_lvt nfin=1 l=21n
+Nps2d q2b y2 vdd vdd pmos_lvt nfin=1 l=21n
+Nns2d q2b q1b n23 vss nmos_lvt nfin=1 l=21n
+Nns2e n23 y2 vss vss nmos_lvt nfin=1 l=21n
+
+Nps3a n31 q3b vdd vdd pmos_lvt nfin=1 l=21n
+Nps3b x3 q2b n31 vdd pmos_lvt nfin=1 l=21n
+Nns3a x3 q3b vss vss nmos_lvt nfin=1 l=21n
+Nps3c y3 q2b vdd vdd pmos_lvt nfin=1 l=21n
+Nns3b y3 x3 n32 vss nmos_lvt nfin=1 l=21n
+Nns3c n32 q2b vss vss nmos_lvt nfin=1 l=21n
+Nps3d q3b y3 vdd vdd pmos_lvt nfin=1 l=21n
+Nns3d q3b q2b n33 vss nmos_lvt nfin=1 l=21n
+Nns3e n33 y3 vss vss nmos_lvt nfin=1 l=21n
+
+Nps4a n41 q4b vdd vdd pmos_lvt nfin=1 l=21n
+Nps4b x4 q3b n41 vdd pmos_lvt nfin=1 l=21n
+Nns4a x4 q4b vss vss nmos_lvt nfin=1 l=21n
+Nps4c y4 q3b vdd vdd pmos_lvt nfin=1 l=21n
+Nns4b y4 x4 n42 vss nmos_lvt nfin=1 l=21n
+Nns4c n42 q3b vss vss nmos_lvt nfin=1 l=21n
+Nps4d q4b y4 vdd vdd pmos_lvt nfin=1 l=21n
+Nns4d q4b q3b n43 vss nmos_lvt nfin=1 l=21n
+Nns4e n43 y4 vss vss nmos_lvt nfin=1 l=21n
+
+* Output inverter: div16 at rail levels into the logic's input (a few fF); it also keeps that
+* load off the dynamic q4b node.
+Nnk4 div16 q4b vss vss nmos_lvt nfin=2 l=21n
+Npk4 div16 q4b vdd vdd pmos_lvt nfin=2 l=21n
+
+* Wire load of every net the block drives.
+Cw_ckb ckb 0 {0.15f*wirex}
+Cw_ck1 ck1 0 {0.15f*wirex}
+Cw_n11 n11 0 {0.15f*wirex}
+Cw_x1 x1 0 {0.15f*wirex}
+Cw_y1 y1 0 {0.15f*wirex}
+Cw_n12 n12 0 {0.15f*wirex}
+Cw_n13 n13 0 {0.15f*wirex}
+Cw_q1b q1b 0 {0.15f*wirex}
+Cw_n21 n21 0 {0.15f*wirex}
+Cw_x2 x2 0 {0.15f*wirex}
+Cw_y2 y2 0 {0.15f*wirex}
+Cw_n22 n22 0 {0.15f*wirex}
+Cw_n23 n23 0 {0.15f*wirex}
+Cw_q2b q2b 0 {0.15f*wirex}
+Cw_n31 n31 0 {0.15f*wirex}
+Cw_x3 x3 0 {0.15f*wirex}
+Cw_y3 y3 0 {0.15f*wirex}
+Cw_n32 n32 0 {0.15f*wirex}
+Cw_n33 n33 0 {0.15f*wirex}
+Cw_q3b q3b 0 {0.15f*wirex}
+Cw_n41 n41 0 {0.15f*wirex}
+Cw_x4 x4 0 {0.15f*wirex}
+Cw_y4 y4 0 {0.15f*wirex}
+Cw_n42 n42 0 {0.15f*wirex}
+Cw_n43 n43 0 {0.15f*wirex}
+Cw_q4b q4b 0 {0.15f*wirex}
+Cw_div16 div16 0 {0.15f*wirex}
+
+* Initial state of the divider. A TSPC stage leaves qb floating while its clock is low, so
+* the operating point of any deck holding this block has no unique solution there and
+* Newton diverges; this fixes the (arbitrary) starting state of the four stages at the
+* operating point only, and the transient then runs free.
+.ic v(q1b)=0 v(q2b)=0 v(q3b)=0 v(q4b)=0
+.ends presc

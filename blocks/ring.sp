@@ -1,0 +1,295 @@
+* ring: four-stage pseudo-differential current-fed ring oscillator of the sampling PLL
+* (globalsampleclock). Eight phases, ph_j lags ph0 by j*T/8, ph_(j+4) is the complement of ph_j.
+*
+* Ports: vreg vss vtune band4 band3 band2 band1 band0 ring_en ph0 .. ph7
+*   vreg     regulated supply, about 0.54 V (from vreg.sp)
+*   vtune    fine control, 0.15 .. 0.45 V, mid 0.30 V; drives one gate only (Nt)
+*   band4..0 capacitor bands, rail levels, MSB first; higher code = fewer caps = higher frequency
+*   ring_en  rail level; low: the sink is off, ph4 is pulled low, the ring stands still
+*
+* How it works. The eight inverters (ph_m is the inverse of ph_(m+3)) run between vreg and the
+* common node vsr. vsr is fed by a current sink (Nsk, cascoded by Ncas), so the ring draws a set
+* current and its swing vreg - vsr settles wherever the ring carries that current: the
+* frequency is set by the current and the node capacitance, not by vreg (df/dvreg 0.9 GHz/V at
+* tt, 0.5 .. 1.5 GHz/V over the corners, against 1.5 GHz/V allowed, review R6). The current is
+* a Vgs/R reference (Nr1..Nr5, Rr): the loop makes the current in Rr equal Vgs(Nr1)/Rr, and
+* Nc6/Nd/Nsk copy it 40x. Nr1, Nd and Nsk run at the same low density (~0.3 uA/fin, deep
+* subthreshold), where Vgs/R rises at slow process and falls at fast process about as much as
+* the ring's own speed does the opposite, so the band table moves least over the corners.
+* vtune adds a current into the sink's diode (Nt, Rt, Ntp/Nto): ~520 MHz/V at 3.05 GHz, tt.
+*
+* Loads: every phase carries the same devices and capacitors; the mux, prescaler, output
+* buffer and dummy loads hang outside. Only ph4 carries the hold device Nfrc (8 fins, a few
+* tenths of a fF against ~200 .. 350 fF on the node).
+*
+* At tt (vreg 0.54 V, band 19, vtune 0.30 V, 3.02 GHz): 2.72 mA from vreg running (1.47 mW),
+* 0.41 mA held (the reference keeps running, so the ring restarts at once: within 0.2 % of its
+* frequency 1.2 .. 1.9 ns after ring_en rises, every corner). ph0 - ph4 swings +-0.38 V with
+* 1.08 V/rad at its rising zero crossing. 81 transistors.
+
+.subckt ring vreg vss vtune band4 band3 band2 band1 band0 ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+
+* ---- ring core: eight inverters, ph_m = not ph_(m+3), between vreg and vsr ----
+* l = 2x min for flicker; NMOS 450 fins and PMOS 1350 fins (PMOS ~3x weaker per fin here)
+* give ~4 GHz on the devices' own capacitance at 2.6 mA with vsr ~0.19 V left for the sink:
+* wide devices keep the swing small, which leaves the sink and its cascode their headroom.
+Nmn0 ph0 ph3 vsr vss nmos_lvt nfin=450 l=42n   $ pull-down, starved by the sink through vsr
+Nmp0 ph0 ph3 vreg vreg pmos_lvt nfin=1350 l=42n $ pull-up, 3x NMOS fins for equal edges
+Nmn1 ph1 ph4 vsr vss nmos_lvt nfin=450 l=42n   $ pull-down, starved by the sink through vsr
+Nmp1 ph1 ph4 vreg vreg pmos_lvt nfin=1350 l=42n $ pull-up, 3x NMOS fins for equal edges
+Nmn2 ph2 ph5 vsr vss nmos_lvt nfin=450 l=42n   $ pull-down, starved by the sink through vsr
+Nmp2 ph2 ph5 vreg vreg pmos_lvt nfin=1350 l=42n $ pull-up, 3x NMOS fins for equal edges
+Nmn3 ph3 ph6 vsr vss nmos_lvt nfin=450 l=42n   $ pull-down, starved by the sink through vsr
+Nmp3 ph3 ph6 vreg vreg pmos_lvt nfin=1350 l=42n $ pull-up, 3x NMOS fins for equal edges
+Nmn4 ph4 ph7 vsr vss nmos_lvt nfin=450 l=42n   $ pull-down, starved by the sink through vsr
+Nmp4 ph4 ph7 vreg vreg pmos_lvt nfin=1350 l=42n $ pull-up, 3x NMOS fins for equal edges
+Nmn5 ph5 ph0 vsr vss nmos_lvt nfin=450 l=42n   $ pull-down, starved by the sink through vsr
+Nmp5 ph5 ph0 vreg vreg pmos_lvt nfin=1350 l=42n $ pull-up, 3x NMOS fins for equal edges
+Nmn6 ph6 ph1 vsr vss nmos_lvt nfin=450 l=42n   $ pull-down, starved by the sink through vsr
+Nmp6 ph6 ph1 vreg vreg pmos_lvt nfin=1350 l=42n $ pull-up, 3x NMOS fins for equal edges
+Nmn7 ph7 ph2 vsr vss nmos_lvt nfin=450 l=42n   $ pull-down, starved by the sink through vsr
+Nmp7 ph7 ph2 vreg vreg pmos_lvt nfin=1350 l=42n $ pull-up, 3x NMOS fins for equal edges
+* cross-coupled PMOS between complements: hold ph_j and ph_(j+4) in anti-phase. PMOS, not
+* NMOS: the NMOS side shares the sink current and could not break a common-mode latch
+* (the 8-inverter loop is even); 1/3 of the main PMOS keeps the edges current-limited.
+Nmx0 ph0 ph4 vreg vreg pmos_lvt nfin=450 l=42n  $ cross-coupling, ph0 against ph4
+Nmx1 ph1 ph5 vreg vreg pmos_lvt nfin=450 l=42n  $ cross-coupling, ph1 against ph5
+Nmx2 ph2 ph6 vreg vreg pmos_lvt nfin=450 l=42n  $ cross-coupling, ph2 against ph6
+Nmx3 ph3 ph7 vreg vreg pmos_lvt nfin=450 l=42n  $ cross-coupling, ph3 against ph7
+Nmx4 ph4 ph0 vreg vreg pmos_lvt nfin=450 l=42n  $ cross-coupling, ph4 against ph0
+Nmx5 ph5 ph1 vreg vreg pmos_lvt nfin=450 l=42n  $ cross-coupling, ph5 against ph1
+Nmx6 ph6 ph2 vreg vreg pmos_lvt nfin=450 l=42n  $ cross-coupling, ph6 against ph2
+Nmx7 ph7 ph3 vreg vreg pmos_lvt nfin=450 l=42n  $ cross-coupling, ph7 against ph3
+* fixed load, ideal: part of the node capacitance that scales with the capacitor spread like
+* the bands, so the band step changes less over corners (overlap at ss) and fast corners
+* keep their top frequency.
+Cf0 ph0 vreg {30f*cscale}
+Cf1 ph1 vreg {30f*cscale}
+Cf2 ph2 vreg {30f*cscale}
+Cf3 ph3 vreg {30f*cscale}
+Cf4 ph4 vreg {30f*cscale}
+Cf5 ph5 vreg {30f*cscale}
+Cf6 ph6 vreg {30f*cscale}
+Cf7 ph7 vreg {30f*cscale}
+
+* ---- capacitor bands: 5-bit binary, per phase; PMOS switch to vreg, on when the bit is low ----
+* bit b: 5 fF * 2^b (ideal) in series with a PMOS of 12 * 2^b fins (Ron*C ~ 7 ps, the same for
+* every bit, so the steps stay binary at 4 GHz). A bit at vdd turns its switch hard off
+* (gate above vreg); the floating plate is held at vreg in DC by a 1 Gohm bleed (us).
+Cb0_0 ph0 x0_0 {5f*cscale}
+Nsw0_0 x0_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Rbl0_0 x0_0 vreg {1g*rscale}
+Cb0_1 ph0 x0_1 {10f*cscale}
+Nsw0_1 x0_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Rbl0_1 x0_1 vreg {1g*rscale}
+Cb0_2 ph0 x0_2 {20f*cscale}
+Nsw0_2 x0_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Rbl0_2 x0_2 vreg {1g*rscale}
+Cb0_3 ph0 x0_3 {40f*cscale}
+Nsw0_3 x0_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Rbl0_3 x0_3 vreg {1g*rscale}
+Cb0_4 ph0 x0_4 {80f*cscale}
+Nsw0_4 x0_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Rbl0_4 x0_4 vreg {1g*rscale}
+Cb1_0 ph1 x1_0 {5f*cscale}
+Nsw1_0 x1_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Rbl1_0 x1_0 vreg {1g*rscale}
+Cb1_1 ph1 x1_1 {10f*cscale}
+Nsw1_1 x1_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Rbl1_1 x1_1 vreg {1g*rscale}
+Cb1_2 ph1 x1_2 {20f*cscale}
+Nsw1_2 x1_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Rbl1_2 x1_2 vreg {1g*rscale}
+Cb1_3 ph1 x1_3 {40f*cscale}
+Nsw1_3 x1_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Rbl1_3 x1_3 vreg {1g*rscale}
+Cb1_4 ph1 x1_4 {80f*cscale}
+Nsw1_4 x1_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Rbl1_4 x1_4 vreg {1g*rscale}
+Cb2_0 ph2 x2_0 {5f*cscale}
+Nsw2_0 x2_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Rbl2_0 x2_0 vreg {1g*rscale}
+Cb2_1 ph2 x2_1 {10f*cscale}
+Nsw2_1 x2_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Rbl2_1 x2_1 vreg {1g*rscale}
+Cb2_2 ph2 x2_2 {20f*cscale}
+Nsw2_2 x2_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Rbl2_2 x2_2 vreg {1g*rscale}
+Cb2_3 ph2 x2_3 {40f*cscale}
+Nsw2_3 x2_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Rbl2_3 x2_3 vreg {1g*rscale}
+Cb2_4 ph2 x2_4 {80f*cscale}
+Nsw2_4 x2_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Rbl2_4 x2_4 vreg {1g*rscale}
+Cb3_0 ph3 x3_0 {5f*cscale}
+Nsw3_0 x3_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Rbl3_0 x3_0 vreg {1g*rscale}
+Cb3_1 ph3 x3_1 {10f*cscale}
+Nsw3_1 x3_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Rbl3_1 x3_1 vreg {1g*rscale}
+Cb3_2 ph3 x3_2 {20f*cscale}
+Nsw3_2 x3_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Rbl3_2 x3_2 vreg {1g*rscale}
+Cb3_3 ph3 x3_3 {40f*cscale}
+Nsw3_3 x3_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Rbl3_3 x3_3 vreg {1g*rscale}
+Cb3_4 ph3 x3_4 {80f*cscale}
+Nsw3_4 x3_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Rbl3_4 x3_4 vreg {1g*rscale}
+Cb4_0 ph4 x4_0 {5f*cscale}
+Nsw4_0 x4_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Rbl4_0 x4_0 vreg {1g*rscale}
+Cb4_1 ph4 x4_1 {10f*cscale}
+Nsw4_1 x4_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Rbl4_1 x4_1 vreg {1g*rscale}
+Cb4_2 ph4 x4_2 {20f*cscale}
+Nsw4_2 x4_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Rbl4_2 x4_2 vreg {1g*rscale}
+Cb4_3 ph4 x4_3 {40f*cscale}
+Nsw4_3 x4_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Rbl4_3 x4_3 vreg {1g*rscale}
+Cb4_4 ph4 x4_4 {80f*cscale}
+Nsw4_4 x4_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Rbl4_4 x4_4 vreg {1g*rscale}
+Cb5_0 ph5 x5_0 {5f*cscale}
+Nsw5_0 x5_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Rbl5_0 x5_0 vreg {1g*rscale}
+Cb5_1 ph5 x5_1 {10f*cscale}
+Nsw5_1 x5_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Rbl5_1 x5_1 vreg {1g*rscale}
+Cb5_2 ph5 x5_2 {20f*cscale}
+Nsw5_2 x5_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Rbl5_2 x5_2 vreg {1g*rscale}
+Cb5_3 ph5 x5_3 {40f*cscale}
+Nsw5_3 x5_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Rbl5_3 x5_3 vreg {1g*rscale}
+Cb5_4 ph5 x5_4 {80f*cscale}
+Nsw5_4 x5_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Rbl5_4 x5_4 vreg {1g*rscale}
+Cb6_0 ph6 x6_0 {5f*cscale}
+Nsw6_0 x6_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Rbl6_0 x6_0 vreg {1g*rscale}
+Cb6_1 ph6 x6_1 {10f*cscale}
+Nsw6_1 x6_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Rbl6_1 x6_1 vreg {1g*rscale}
+Cb6_2 ph6 x6_2 {20f*cscale}
+Nsw6_2 x6_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Rbl6_2 x6_2 vreg {1g*rscale}
+Cb6_3 ph6 x6_3 {40f*cscale}
+Nsw6_3 x6_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Rbl6_3 x6_3 vreg {1g*rscale}
+Cb6_4 ph6 x6_4 {80f*cscale}
+Nsw6_4 x6_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Rbl6_4 x6_4 vreg {1g*rscale}
+Cb7_0 ph7 x7_0 {5f*cscale}
+Nsw7_0 x7_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Rbl7_0 x7_0 vreg {1g*rscale}
+Cb7_1 ph7 x7_1 {10f*cscale}
+Nsw7_1 x7_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Rbl7_1 x7_1 vreg {1g*rscale}
+Cb7_2 ph7 x7_2 {20f*cscale}
+Nsw7_2 x7_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Rbl7_2 x7_2 vreg {1g*rscale}
+Cb7_3 ph7 x7_3 {40f*cscale}
+Nsw7_3 x7_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Rbl7_3 x7_3 vreg {1g*rscale}
+Cb7_4 ph7 x7_4 {80f*cscale}
+Nsw7_4 x7_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Rbl7_4 x7_4 vreg {1g*rscale}
+
+* ---- current sink: sets the ring current; cascode is also the enable switch ----
+Nsk sd g vss vss nmos_lvt nfin=7772 l=42n  $ 40x Nd: 2.3 mA at ~0.3 uA/fin, deep subthreshold
+Ncas vsr vcas sd vss nmos_lvt nfin=1740 l=21n $ cascode: sink gds/I 0.5/V -> ~0.1/V; off when vcas=0
+Cs vsr vreg {1p*cscale}                      $ holds the ring's swing over a cycle; pole >1 GHz
+* cascode bias: a copy of the reference current into a narrow diode, vcas ~0.40 V, sd ~0.12 V
+Ncp vcas c vreg vreg pmos_lvt nfin=46 l=42n  $ copy of Nr4 (~63 uA)
+Ncb vcas vcas vss vss nmos_lvt nfin=8 l=42n   $ narrow diode: Vgs(Ncb) - Vgs(Ncas) = sink Vds
+Npd vcas enb vss vss nmos_lvt nfin=20 l=21n   $ ring_en low: vcas to 0, sink path cut
+
+* ---- Vgs/R reference: I(Rr) = Vgs(Nr1)/Rr, copied to Nd ----
+* Loop a -> Nr1 -> b -> Nr3 -> c -> Nr5 -> a (three inversions, negative). Nr2 gives Nr1 only
+* a quarter of the master current, which keeps the local b-c-b loop weak so that the small Cb
+* compensates it (settles in ~1 ns). All PMOS copies sit at the same Vsd, so their vreg
+* dependence cancels in the ratio that the loop fixes.
+Nr1 b a vss vss nmos_lvt nfin=49 l=42n   $ the Vgs: ~16 uA at ~0.33 uA/fin, the sink's density
+Nr2 b c vreg vreg pmos_lvt nfin=12 l=42n  $ load of Nr1: 1/4 of the master
+Nr3 c b vss vss nmos_lvt nfin=30 l=42n   $ gain stage, drives the master diode
+Nr4 c c vreg vreg pmos_lvt nfin=46 l=42n  $ master diode, ~63 uA (Vgs(Nr1)/Rr)
+Nr5 a c vreg vreg pmos_lvt nfin=46 l=42n  $ feeds Rr with the master current
+Rr a vss {3.81k*rscale}                      $ sets the ring current: Vgs(Nr1)/Rr ~63 uA
+Cb b vss {0.5p*cscale}                       $ makes b the loop's slow node
+Rst vreg b {2meg*rscale}                     $ start-up: lifts b out of the zero-current state
+Nc6 g c vreg vreg pmos_lvt nfin=46 l=42n  $ copy of the master into the sink diode (same Vsd as Nr5)
+Nd g g vss vss nmos_lvt nfin=194 l=42n  $ sink diode, Nr1's density; low-impedance sink gate
+
+* ---- fine tuning: vtune -> current into the sink diode ----
+Nt tp vtune st vss nmos_lvt nfin=100 l=42n $ wide, so the degeneration Rt dominates (linear)
+Rt st vss {47k*rscale}                       $ V-to-I gain: ~520 MHz/V at 3.05 GHz, tt
+Ntp tp tp vreg vreg pmos_lvt nfin=50 l=42n  $ wide diode: tp high, headroom for Nt
+Nto g tp vreg vreg pmos_lvt nfin=50 l=42n  $ mirror into g: ~+7 % sink current over 0.15 .. 0.45 V
+
+* ---- enable ----
+Nen enb ring_en vss vss nmos_lvt nfin=1 l=21n $ enb = not ring_en
+Ren vreg enb {500k*rscale}                   $ enb pull-up, 1 uA while running
+Nfrc ph4 enb vss vss nmos_lvt nfin=8 l=21n  $ hold: ph4 low against leakage, a known asymmetric start
+
+* ---- wire load, one per net driven here ----
+Cw_ph0 ph0 0 {0.15f*wirex}
+Cw_ph1 ph1 0 {0.15f*wirex}
+Cw_ph2 ph2 0 {0.15f*wirex}
+Cw_ph3 ph3 0 {0.15f*wirex}
+Cw_ph4 ph4 0 {0.15f*wirex}
+Cw_ph5 ph5 0 {0.15f*wirex}
+Cw_ph6 ph6 0 {0.15f*wirex}
+Cw_ph7 ph7 0 {0.15f*wirex}
+Cw_vsr vsr 0 {0.15f*wirex}
+Cw_sd sd 0 {0.15f*wirex}
+Cw_vcas vcas 0 {0.15f*wirex}
+Cw_a a 0 {0.15f*wirex}
+Cw_b b 0 {0.15f*wirex}
+Cw_c c 0 {0.15f*wirex}
+Cw_g g 0 {0.15f*wirex}
+Cw_st st 0 {0.15f*wirex}
+Cw_tp tp 0 {0.15f*wirex}
+Cw_enb enb 0 {0.15f*wirex}
+Cw_x0_0 x0_0 0 {0.15f*wirex}
+Cw_x0_1 x0_1 0 {0.15f*wirex}
+Cw_x0_2 x0_2 0 {0.15f*wirex}
+Cw_x0_3 x0_3 0 {0.15f*wirex}
+Cw_x0_4 x0_4 0 {0.15f*wirex}
+Cw_x1_0 x1_0 0 {0.15f*wirex}
+Cw_x1_1 x1_1 0 {0.15f*wirex}
+Cw_x1_2 x1_2 0 {0.15f*wirex}
+Cw_x1_3 x1_3 0 {0.15f*wirex}
+Cw_x1_4 x1_4 0 {0.15f*wirex}
+Cw_x2_0 x2_0 0 {0.15f*wirex}
+Cw_x2_1 x2_1 0 {0.15f*wirex}
+Cw_x2_2 x2_2 0 {0.15f*wirex}
+Cw_x2_3 x2_3 0 {0.15f*wirex}
+Cw_x2_4 x2_4 0 {0.15f*wirex}
+Cw_x3_0 x3_0 0 {0.15f*wirex}
+Cw_x3_1 x3_1 0 {0.15f*wirex}
+Cw_x3_2 x3_2 0 {0.15f*wirex}
+Cw_x3_3 x3_3 0 {0.15f*wirex}
+Cw_x3_4 x3_4 0 {0.15f*wirex}
+Cw_x4_0 x4_0 0 {0.15f*wirex}
+Cw_x4_1 x4_1 0 {0.15f*wirex}
+Cw_x4_2 x4_2 0 {0.15f*wirex}
+Cw_x4_3 x4_3 0 {0.15f*wirex}
+Cw_x4_4 x4_4 0 {0.15f*wirex}
+Cw_x5_0 x5_0 0 {0.15f*wirex}
+Cw_x5_1 x5_1 0 {0.15f*wirex}
+Cw_x5_2 x5_2 0 {0.15f*wirex}
+Cw_x5_3 x5_3 0 {0.15f*wirex}
+Cw_x5_4 x5_4 0 {0.15f*wirex}
+Cw_x6_0 x6_0 0 {0.15f*wirex}
+Cw_x6_1 x6_1 0 {0.15f*wirex}
+Cw_x6_2 x6_2 0 {0.15f*wirex}
+Cw_x6_3 x6_3 0 {0.15f*wirex}
+Cw_x6_4 x6_4 0 {0.15f*wirex}
+Cw_x7_0 x7_0 0 {0.15f*wirex}
+Cw_x7_1 x7_1 0 {0.15f*wirex}
+Cw_x7_2 x7_2 0 {0.15f*wirex}
+Cw_x7_3 x7_3 0 {0.15f*wirex}
+Cw_x7_4 x7_4 0 {0.15f*wirex}
+.ends ring

@@ -1,0 +1,41 @@
+# config.mk: OpenROAD-flow-scripts configuration of gsc_ctrl on ASAP7.
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/flow/config.mk WORK_HOME=/run/folder
+# benches/flow.sh runs it from a clean clone and reads the figures.
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+GSC_ROOT := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+
+export PLATFORM        = asap7
+export DESIGN_NAME     = gsc_ctrl
+export DESIGN_NICKNAME = gsc_ctrl
+
+# Every block of the logic; gsc_cosim.sv only wraps gsc_ctrl for ngspice's d_cosim.
+export VERILOG_FILES      = $(filter-out $(GSC_ROOT)/rtl/gsc_cosim.sv,$(sort $(wildcard $(GSC_ROOT)/rtl/gsc_*.sv)))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+
+# Synthesis maps against the slow Liberty corner, so that ABC sizes for the worst case.
+export CORNER = WC
+# Placement, tree and routing repair both corners: setup at slow, hold at fast.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Margins in ps (the kit's unit) that the repair aims beyond zero: the flow's estimate of slack
+# was within 25 ps of a fresh extraction on a small block.
+export SETUP_SLACK_MARGIN = 30
+export HOLD_SLACK_MARGIN  = 30
+
+# A small die that follows the logic: a few hundred cells (77 um2 at the first synthesis) at 40 %
+# of the core give a square of about 16 um, with room on its edges for the 78 ports (M4, M5)
+# and for the tree's and the repair's buffers.
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 1
+export PLACE_DENSITY     = 0.55
+
+# Regular-Vt cells, with low-Vt ones for the repair to swap in where a path needs them.
+export ASAP7_USE_VT = RVT LVT
+
+# A fixed seed for the detailed router, so that a run repeats.
+export OR_SEED = 1
