@@ -20,22 +20,29 @@ Delays are refo rising (vdd/2) to refd rising (vdd/2); d0 is also taken from the
 Each transient steps the codes on refo's falling edge and measures one code per rising edge,
 edges 1 ns apart (review R4); the first edge of every run only warms the circuit up.
 
-Cost (measured 2026-12-20 on one core, tt): 35 devices (refbuf 8, dtc 27); per seed 1 run of
-5 ns, 8 runs of 3 ns and 1 run of 131 ns, all with a 1.93 ps maximum step (trap); about
-50 s per seed, 8.5 minutes per corner for 10 seeds.
+Cost (measured 2026-12-20, one core a corner, two corners at a time on a shared machine):
+35 devices (refbuf 8, dtc 27); per seed 1 run of 5.4 ns, 8 runs of 3.4 ns and 1 run of
+129.4 ns, all trap with a 1.93 ps maximum step; about 46 s per seed, 7.5 to 8.1 minutes per
+corner for 10 seeds (tt 7.5, ss_cold 7.7, ss_hot 7.6, ff_cold 7.7, ff_hot 8.1).
 
 The maximum step is 1.93 ps, not 2 ps: with 2 ps (or 0.5 ps) the steps land on the 1 ns
 edge grid and ngspice arrives 1e-24 s short of a source breakpoint and aborts with
-"Timestep too small" (docs/notes/dtc-bench-breakpoint-abort.md); 1.93 ps keeps the measured
-delays within ~30 fs of a 0.49 ps reference run.
+"Timestep too small" (docs/notes/dtc-bench-breakpoint-abort.md). Accuracy: the refd edge
+meets the 1.93 ps grid at a phase that turns with the code, a ripple of ~30 fs rms at tt and
+~90 fs rms at ff_cold (fastest edges) on top of the INL; the worst ff_cold seed reads
+0.34 ps here and 0.27 ps at 0.97 ps steps. Larger steps are not usable (2.37 ps: 0.3 ps).
 
 Importable for the loop bench (corner from spicelib, no mismatch):
   find_gain(fs_target_ps, rundir) -> gain code whose full scale (128 codes) is nearest
                                      fs_target_ps
   delay_ps(code, gain, rundir)    -> delay from refin (pad, vdd/2) to refd (vdd/2), ps
+  delays_ps(codes, gain, rundir)  -> the same for a list of codes, in one transient
 
 Usage: python3 benches/dtc.py [--dir RUNDIR] [--seeds N]
-Prints range_ps, inl_ps and fs_err_ps; exits 1 with a one-line reason when a run fails.
+  prints range_ps, inl_ps and fs_err_ps (the bench); exits 1 with a one-line reason when a
+  run fails. Design aids, at the corner without mismatch:
+  --extras  trim, gain step near the trim, d0, refbuf duty, power and pushing, DTC pushing
+  --jitter  jitter of refo and refd from seeded noise sources (about 35 minutes)
 """
 import argparse
 import math
@@ -243,6 +250,13 @@ def delay_ps(code, gain, rundir):
     return float(din[1])
 
 
+def delays_ps(codes, gain, rundir):
+    """delay_ps for a list of codes in one transient (one code per 1 ns edge), as a list."""
+    seq = [(gain, codes[0])] + [(gain, c) for c in codes]
+    _, din, _ = run_seq(_plain_netlist(), seq, rundir, f"delays_g{gain}")
+    return [float(x) for x in din[1:]]
+
+
 # ---- jitter estimate (design aid, --jitter; not a sign-off figure) ----------------------------
 #
 # Seeded white noise (trrandom, Gaussian, held 0.4937 ps: flat to ~1 THz) is injected as
@@ -446,8 +460,8 @@ def main():
                     print(f"jitter_source_c{code}_fs = {r['source']:.1f}")
                     print(f"jitter_refbuf_c{code}_fs = {r['refbuf']:.1f}")
                     print(f"jitter_dtc_c{code}_fs = {r['dtc']:.1f}")
-        except (sl.SimError, BenchError) as e:
-            print(f"dtc bench failed: {e}", file=sys.stderr)
+        except (sl.SimError, BenchError, OSError, KeyError, ValueError) as e:
+            print(f"dtc bench failed: {type(e).__name__}: {e}", file=sys.stderr)
             sys.exit(1)
         return
     seeds = args.seeds or int(sl.param("mismatch_seeds"))
@@ -464,8 +478,8 @@ def main():
                   f"INL {r['inl']:.3f} ps, FS error {r['fs_err']:.3f} ps, "
                   f"d0 {r['d0']:.2f} ps (from refin {r['d0_in']:.2f} ps), "
                   f"fall {r['dfall']:.2f} ps", flush=True)
-    except (sl.SimError, BenchError) as e:
-        print(f"dtc bench failed: {e}", file=sys.stderr)
+    except (sl.SimError, BenchError, OSError, KeyError, ValueError) as e:
+        print(f"dtc bench failed: {type(e).__name__}: {e}", file=sys.stderr)
         sys.exit(1)
     np.savetxt(rundir / "delays_ps.csv", np.array([r["delays"] for r in rows]).T,
                delimiter=",", fmt="%.4f",

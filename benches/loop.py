@@ -145,6 +145,7 @@ Abr2 [{dig}] [{ana}] dacb
 run
 wrdata out.txt v(outp)-v(outn)
 wrdata vtune.txt v(vtune)
+wrdata samp.txt v(xcore.vsp)-v(xcore.vsn) v(refd)
 eprvcd drefo drefd {dig} > ctl.vcd
 quit
 .endc
@@ -244,7 +245,7 @@ def main():
     ap.add_argument("--band", type=int)
     ap.add_argument("--gain", type=int)
     ap.add_argument("--vtune", type=float)
-    ap.add_argument("--tstop", type=float, default=0.7e-6)
+    ap.add_argument("--tstop", type=float, default=0.9e-6)
     ap.add_argument("--window", type=float, default=100 * T_REF)
     ap.add_argument("--step", type=float, default=3e-12, help="largest time step")
     ap.add_argument("--rundir")

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Designer's check of pmux, presc and outbuf at one corner (not a signoff bench).
 
-    python3 benches/mux_check.py [--seeds N] [--dir /tmp/work_mux/check]
+    python3 benches/mux_check.py [--seeds N] [--only pmux,presc,outbuf] [--dir DIR]
+
+Run folders go under DIR (default /tmp/work_mux/check_CORNER), one per ngspice run, two runs
+at a time.
 
 The corner is spicelib's: tt, or the one SIGNOFF_CORNER names. Figures print as `name = value`.
 
@@ -19,6 +22,9 @@ presc  clkin a 0..0.55 V sine at 2.0, 3.05 and 4.2 GHz; every div16 period is ch
        16 input periods; power at each frequency.
 outbuf inp/inn complementary 0..0.55 V sines at 3.05 GHz, 40 fF on each output: duty of both
        outputs, delay from the input crossing to outp's rising mid-point, power.
+Input loads (cin, and gin in parallel, at 3.05 GHz) are printed for the ring's dummy loads.
+Exit status 1 when a budget is missed (presc division or power; outbuf swing, duty or power;
+the pmux step with mismatch when --seeds is given), 2 when a simulation fails.
 """
 import argparse
 import concurrent.futures as cf
@@ -40,6 +46,9 @@ CLOAD = 40e-15       # outbuf load per side
 WIN = 2.5e-9         # one sel setting per window
 T_SAMPLE = 2.0e-9    # sampling instant after the sel change
 T_EARLY = 1.0e-9     # earlier crossing, to show settling
+STEP_BUDGET = 0.75e-12   # pmux share of the 1.5 ps phase-step row, with mismatch
+PRESC_MAX_W = 0.5e-3     # presc budget
+OUTBUF_MAX_W = 2e-3      # outbuf budget at 3.05 GHz
 T_START = 10e-9      # first sel change, after the input bias has settled (5 time constants)
 
 
@@ -129,7 +138,7 @@ def pmux_analyse(rundir, sels):
     d = vmp - vmn
     cr = crossings(t, d)
     T = 1.0 / F0
-    res = {"delay": {}, "early": {}, "cin": {}, "slope": {}}
+    res = {"delay": {}, "early": {}, "cin": {}, "gin": {}, "slope": {}}
     for k, s in enumerate(sels):
         t0 = T_START + k * WIN
         for key, toff in (("delay", T_SAMPLE), ("early", T_EARLY)):
@@ -146,7 +155,7 @@ def pmux_analyse(rundir, sels):
         tb = t0 + T_SAMPLE - 0.1e-9
         ta = tb - n * T
         tu = np.linspace(ta, tb, 400 * n, endpoint=False)
-        cin = []
+        cin, gin = [], []
         w = 2 * math.pi * F0
         for j in range(8):
             ij = -np.interp(tu, t, a[:, 2 * (j + 2) + 1])     # current into the block
@@ -154,7 +163,9 @@ def pmux_analyse(rundir, sels):
             e = np.exp(-1j * w * tu)
             y = np.sum(ij * e) / np.sum((vj - VPH / 2) * e)
             cin.append(y.imag / w)
+            gin.append(y.real)
         res["cin"][s] = cin
+        res["gin"][s] = gin
     return res
 
 
@@ -245,6 +256,7 @@ def outbuf_run(cell, rundir, vdd_delta=0.0):
     e = np.exp(-1j * w * tu)
     y = np.sum(ip * e) / np.sum(VPH / 2 * np.sin(w * tu) * e)
     out["cin"] = y.imag / w
+    out["gin"] = y.real
     return out
 
 
@@ -265,7 +277,7 @@ def presc_cin(cell, rundir):
     ii = -np.interp(tu, t, a[:, 1])
     e = np.exp(-1j * w * tu)
     y = np.sum(ii * e) / np.sum(VPH / 2 * np.sin(w * tu) * e)
-    return y.imag / w
+    return y.imag / w, y.real
 
 
 # ---------------------------------------------------------------------------------------
@@ -310,6 +322,8 @@ def main():
         cin = np.array([r["cin"][s] for s in sels])       # [sel][phase]
         for j in range(8):
             print(f"pmux_cin_ph{j}_ff = {cin[:, j].mean() * 1e15:.3f}")
+        gin = np.array([r["gin"][s] for s in sels])
+        print(f"pmux_gin_us = {gin.mean() * 1e6:.3f}   (in parallel with cin, at 3.05 GHz)")
         print(f"pmux_cin_spread_sel_ff = {(cin.max(0) - cin.min(0)).max() * 1e15:.4f}"
               "   (largest change of one phase's load with sel)")
         print(f"pmux_cin_spread_phase_ff = {np.ptp(cin.mean(0)) * 1e15:.4f}")
@@ -324,8 +338,10 @@ def main():
                 worst = list(ex.map(seed_run, range(1, args.seeds + 1)))
             for s, w in worst:
                 print(f"pmux_step_err_seed{s}_ps = {w * 1e12:.4f}")
-            print(f"pmux_step_err_mismatch_ps = {max(w for _, w in worst) * 1e12:.4f}"
-                  f"   (worst of {args.seeds} seeds)")
+            wm = max(w for _, w in worst)
+            print(f"pmux_step_err_mismatch_ps = {wm * 1e12:.4f}   (worst of {args.seeds} seeds,"
+                  f" budget {STEP_BUDGET * 1e12:.2f})")
+            fail += wm > STEP_BUDGET
 
     if "presc" in only:
         cell = cells["presc"]
@@ -338,8 +354,10 @@ def main():
             print(f"presc_ratio_{tag}ghz = {ratio:.4f}   ({'divides by 16' if ok else 'FAILS'},"
                   f" {n} periods)")
             print(f"presc_power_{tag}ghz_mw = {p * 1e3:.4f}")
-            fail += not ok
-        print(f"presc_cin_ff = {presc_cin(cell, base / 'presc_cin') * 1e15:.3f}")
+            fail += not ok or p > PRESC_MAX_W
+        c, g = presc_cin(cell, base / "presc_cin")
+        print(f"presc_cin_ff = {c * 1e15:.3f}")
+        print(f"presc_gin_us = {g * 1e6:.3f}")
 
     if "outbuf" in only:
         cell = cells["outbuf"]
@@ -353,8 +371,10 @@ def main():
         print(f"outbuf_pushing_ps_per_mv = {(ou['delay'] - o['delay']) * 1e12 / 10:.4f}")
         print(f"outbuf_rail_to_rail = {int(o['swing_ok'])}")
         print(f"outbuf_power_mw = {o['power'] * 1e3:.4f}")
-        print(f"outbuf_cin_ff = {o['cin'] * 1e15:.3f}")
-        fail += not o["swing_ok"]
+        print(f"outbuf_cin_ff = {o['cin'] * 1e15:.3f}   (inp; inn alike)")
+        print(f"outbuf_gin_us = {o['gin'] * 1e6:.3f}")
+        fail += not o["swing_ok"] or o["power"] > OUTBUF_MAX_W
+        fail += any(abs(o[k] - 0.5) > 0.03 for k in ("duty_p", "duty_n"))
     return 1 if fail else 0
 
 

@@ -29,7 +29,7 @@ CORNERS = {
 }
 
 BLOCKS = ["refbuf", "dtc", "ring", "vreg", "pmux", "sspd", "cmp", "sscp", "lpf", "presc",
-          "outbuf"]
+          "outbuf", "phload"]
 
 
 class SimError(Exception):
@@ -126,6 +126,9 @@ def run(deck, rundir, name="deck", timeout=3600, tstop=None):
 
 
 def last_error(text):
+    for line in text.splitlines():
+        if "imestep too small" in line:
+            return line.strip()[:200]
     for line in reversed(text.splitlines()):
         if re.search(r"(?i)error|too small|abort|fail", line):
             return line.strip()[:200]

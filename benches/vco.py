@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """vco bench: the ring and its regulator, from vdd, at the corner of spicelib.header().
 
-What it simulates: blocks/vreg.sp feeding blocks/ring.sp (104 transistors: ring 81, vreg 23),
-vdd and en at the corner's vdd, the five band bits at rail level, vtune from an ideal source.
-Each of the eight phases carries 1 fF to ground, standing in for what hangs on it outside the
-ring (phase mux on all eight, prescaler and output buffer on ph0/ph4, dummy loads on the other
-six): the same on every phase, as in the loop.
+What it simulates: blocks/vreg.sp feeding blocks/ring.sp (ring 81, vreg 23 transistors),
+vdd and en at the corner's vdd, the five band bits at rail level, vtune from an ideal source,
+and every phase carrying its load in the loop (blocks/pll_core.sp): the phase mux on all
+eight (sel 0, outputs on 50 fF standing in for the sampler's hold capacitors), the prescaler
+and the output buffer (40 fF a side) on ph0/ph4, the dummy loads (blocks/phload.sp) on the
+other six; 244 transistors in all. A stand-in of 1 fF a phase put the ring 45 MHz (1.5 %) above
+what it runs at in the loop (docs/notes/vco-phase-loads.md).
 
 How: the operating point with ring_en low (ring held, vreg on its dummy load), ring_en rising
 at 50 ps (50 ps edge), then one continuous transient (trap, 6 ps maximum step: 40 steps a cycle
@@ -40,13 +42,15 @@ import spicelib  # noqa: E402
 VTUNES = (0.15, 0.30, 0.45)
 KV_POINTS = (0.25, 0.35)      # tuning gain around the loop's operating point (mid 0.30 V)
 NBANDS = 32
-PHASE_LOAD = "1f"             # per phase: mux + prescaler/buffer or dummy load, outside the ring
+CELLS = ["vreg", "ring", "pmux", "presc", "outbuf", "phload"]   # ring, regulator, phase loads
 T_EN = 50e-12                 # ring_en rises here ...
 T_EDGE = 50e-12               # ... in this time (band and vtune steps take 30 ps)
 T_FIRST = 1.4e-9              # first point: settled (0.1 %) this long after the start
 T_SETTLE = 1.0e-9             # later points: settled this long after a band or vtune step
 T_WIN = 1.15e-9               # measuring window of every point (>= 4 crossings above 1.3 GHz)
-STEP = 6e-12                  # maximum time step: 40 steps a cycle at 4 GHz
+STEPS = (4e-12, 3e-12, 2e-12)  # the retries' steps, see run_points
+STEP = 4e-12                  # maximum time step: 60 steps a cycle at 4 GHz (6 ps stopped
+                              # with "timestep too small" once the phase loads were in)
 POINTS_PER_SESSION = 34       # points run as one continuous transient (one operating point)
 
 
@@ -81,13 +85,13 @@ def pwl(values, wins):
     return "pwl(" + " ".join(s) + ")"
 
 
-def deck(points, header, cells):
+def deck(points, header, cells, step=None):
     """One ngspice session: the points in a row, one continuous transient; band bits and
     vtune step between points, each point settles and is then measured."""
     vdd = corner_vdd(header)
     wins = windows(len(points))
     lines = [header, cells,
-             "* vreg + ring from vdd; 1 fF on every phase stands in for its loads",
+             "* vreg + ring from vdd, the phases carrying their loads in the loop",
              "Vdd vdd 0 {vdd}",
              "Ven en 0 {vdd}",
              f"Vre ring_en 0 pwl(0 0 {T_EN} 0 {T_EN + T_EDGE} {vdd})",
@@ -97,9 +101,20 @@ def deck(points, header, cells):
     lines += ["Xvreg vdd 0 en ring_en vreg vreg",
               "Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en "
               "p0 p1 p2 p3 p4 p5 p6 p7 ring"]
-    lines += [f"Cload{m} p{m} 0 {PHASE_LOAD}" for m in range(8)]
+    # the phases' own loads, as in blocks/pll_core.sp: the phase mux on all eight (sel 0,
+    # its outputs on the sampler's 50 fF hold capacitors), the prescaler and the output
+    # buffer (40 fF a side) on ph0/ph4, the dummy loads on the other six
+    lines += ["Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 mp mn pmux",
+              "Chp mp 0 50f", "Chn mn 0 50f",
+              "Xpresc vdd 0 p0 div16 presc",
+              "Xoutbuf vdd 0 p0 p4 outp outn outbuf",
+              "Clp outp 0 40f", "Cln outn 0 40f",
+              "Xphload vdd 0 p1 p2 p3 p4 p5 p6 p7 phload",
+              # the prescaler's dynamic nodes need a DC path in the operating point
+              # (docs/notes/loop-operating-point.md)
+              ".option rshunt=1e10"]
     lines += [".control", "set wr_singlescale",
-              f"tran {STEP} {wins[-1][2]} 0 {STEP}",
+              f"tran {step or STEP} {wins[-1][2]} 0 {step or STEP}",
               "wrdata wave.txt v(p0)-v(p4) v(vreg) i(Vdd)",
               ".endc", ".end", ""]
     return "\n".join(lines), wins[-1][2]
@@ -148,16 +163,23 @@ def run_points(points, rundir, name="vco"):
     """{(band, vtune): (f_ghz, vreg, idd)} for the points, at the corner of spicelib.header()."""
     rundir = pathlib.Path(rundir)
     header = spicelib.header()
-    cells = spicelib.netlist(["vreg", "ring"])
+    cells = spicelib.netlist(CELLS)
     res = {}
     for s in range(0, len(points), POINTS_PER_SESSION):
         chunk = points[s:s + POINTS_PER_SESSION]
         sub = rundir / f"{name}_{s // POINTS_PER_SESSION:02d}"
-        text, tstop = deck(chunk, header, cells)
-        try:
-            spicelib.run(text, sub, "vco", timeout=1800)
-        except spicelib.SimError as e:
-            raise BenchError(str(e))
+        # ASAP7 stops some transients with "timestep too small" (seen in the regulator's
+        # reference at ff_cold with a 4 ps step); the session is rerun with a smaller largest
+        # step, at most twice, and fails if that does not help either.
+        for step in STEPS:
+            text, tstop = deck(chunk, header, cells, step)
+            try:
+                spicelib.run(text, sub, "vco", timeout=1800)
+                break
+            except spicelib.SimError as e:
+                log = (sub / "vco.log").read_text(errors="replace") if (sub / "vco.log").exists() else ""
+                if "imestep too small" not in log or step == STEPS[-1]:
+                    raise BenchError(str(e))
         rows = read_rows(sub / "wave.txt", tstop)
         xs = crossings([r[0] for r in rows], [r[1] for r in rows])
         for p, (_, w0, w1) in zip(chunk, windows(len(chunk))):

@@ -33,6 +33,18 @@
 * the switch's own capacitance and the corner (see docs/notes/dtc-bank-wire-load.md).
 *
 * Devices: 27 (2 inverter, 1 start, 1 reset, 8 gain switches, 7 bank switches, 8 detector).
+*
+* Measured 2026-12-20 (`SIGNOFF_CORNER=<c> python3 benches/dtc.py`: 10 mismatch seeds, worst
+* seed; FS(0), FS(255), gain step at the trim (mean of 8 codes) and d0 from refin (pad at
+* vdd/2 to refd) from `--extras`, without mismatch):
+*   corner    range   INL    FS err   FS(0)  FS(255)  gain step  d0 from refin   (ps)
+*   tt        103.5   0.20   0.10     25.4   104.7    0.20       45.0
+*   ss_cold   125.8   0.20   0.07     31.0   127.4    0.16       53.7
+*   ss_hot     93.2   0.14   0.09     24.7    94.4    0.20       53.0
+*   ff_cold   117.4   0.34   0.09     27.6   118.8    0.14       38.1
+*   ff_hot     85.1   0.23   0.17     21.0    86.2    0.24       38.0
+* Jitter at tt after trim (`--jitter`, 80 edges): 47 fs rms at code 0, 77 fs at code 127.
+* Supply pushing -0.01 to -0.06 ps/mV; power 13 to 26 uW at 250 MHz.
 
 .subckt dtc vdd vss refo code6 code5 code4 code3 code2 code1 code0
 + gain7 gain6 gain5 gain4 gain3 gain2 gain1 gain0 refd
@@ -45,14 +57,16 @@ Nn0 rb refo vss vss nmos_lvt nfin=32 l=21n
 * start switch, 256 fins: Ron ~30 ohm, 7 % of the least network resistance (0.42 kohm at
 * gain 0), so the ideal resistors, not this device, set the slope.
 Nps s rb vdd vdd pmos_lvt nfin=256 l=21n
-* reset, 16 fins: clears x (~90 fF) with tau ~30 ps after refo falls; off during the ramp.
-Nnr x rb vss vss nmos_lvt nfin=16 l=21n
+* reset, 48 fins: clears x (~95 fF) with tau ~25 ps (ss_hot) after refo falls, to < 0.1 mV of
+* its rest within the 0.4 ns the 1 ns bench leaves (16 fins left 2 mV and 0.1 ps of memory);
+* off during the ramp.
+Nnr x rb vss vss nmos_lvt nfin=48 l=21n
 
 * --- gain: binary conductance DAC from s to x -----------------------------------------------
 * R0 is always on: it alone sets the largest full scale (gain 255), >= 80 ps at ff_hot (the
 * shortest R*C). Branch k (2^k units of 1/135.5 kohm) conducts while gain<k> is low; the
 * conductances add up to 2.4 mS at gain 0: least full scale <= 34 ps at ss_cold (the longest
-* R*C). Each switch has fins in proportion to its branch's conductance (Ron ~2.8 % of the
+* R*C). Each switch has fins in proportion to its branch's conductance (Ron ~5.5 % of the
 * branch), one fin at least, so the branch weights stay binary over the corners.
 R0 s x {1950*rscale}
 Npg7 b7 gain7 s vdd pmos_lvt nfin=128 l=21n

@@ -16,43 +16,51 @@
 * Input stage, one per phase. Cc couples the phase onto g_j; Rf holds g_j at the average of
 * a_j, so the inverter slices the phase at its own trip point: a threshold offset dV moves the
 * crossing by dV/(w*(A + vdd/pi)) instead of dV/(w*A) when DC-coupled (A = 0.275 V, the phase
-* amplitude), about half (docs/notes/pmux.md: 1.01 ps DC-coupled at 24 fins). 32+32 fins:
-* 10 mV/sqrt(32) per device gives a step sigma of ~0.15 ps, worst of 10 seeds < 0.75 ps.
-* Cc = 30f against ~3.5 fF of gate passes ~90 % of the swing; Rf = 100k sets the bias time
+* amplitude), about half (docs/notes/pmux.md: 1.01 ps DC-coupled at 24 fins). 64+64 fins:
+* 10 mV/sqrt(64) per device gives a step sigma of ~0.17 ps, worst of 10 seeds < 0.75 ps.
+* Cc = 60f against ~3.5 fF of gate passes ~90 % of the swing; Rf = 50k sets the bias time
 * constant Rf*Cc/(1 + vdd/(pi*A)) ~ 1.8 ns (settled 10 ns after the ring starts) and the
 * high-pass corner far below 2.4 GHz. Equal N and P fins: the trip sits near vdd/2.
-Cc0 ph0 g0 {30f*cscale}
-Rf0 a0 g0 {100k*rscale}
-Nni0 a0 g0 vss vss nmos_lvt nfin=32 l=21n
-Npi0 a0 g0 vdd vdd pmos_lvt nfin=32 l=21n
-Cc1 ph1 g1 {30f*cscale}
-Rf1 a1 g1 {100k*rscale}
-Nni1 a1 g1 vss vss nmos_lvt nfin=32 l=21n
-Npi1 a1 g1 vdd vdd pmos_lvt nfin=32 l=21n
-Cc2 ph2 g2 {30f*cscale}
-Rf2 a2 g2 {100k*rscale}
-Nni2 a2 g2 vss vss nmos_lvt nfin=32 l=21n
-Npi2 a2 g2 vdd vdd pmos_lvt nfin=32 l=21n
-Cc3 ph3 g3 {30f*cscale}
-Rf3 a3 g3 {100k*rscale}
-Nni3 a3 g3 vss vss nmos_lvt nfin=32 l=21n
-Npi3 a3 g3 vdd vdd pmos_lvt nfin=32 l=21n
-Cc4 ph4 g4 {30f*cscale}
-Rf4 a4 g4 {100k*rscale}
-Nni4 a4 g4 vss vss nmos_lvt nfin=32 l=21n
-Npi4 a4 g4 vdd vdd pmos_lvt nfin=32 l=21n
-Cc5 ph5 g5 {30f*cscale}
-Rf5 a5 g5 {100k*rscale}
-Nni5 a5 g5 vss vss nmos_lvt nfin=32 l=21n
-Npi5 a5 g5 vdd vdd pmos_lvt nfin=32 l=21n
-Cc6 ph6 g6 {30f*cscale}
-Rf6 a6 g6 {100k*rscale}
-Nni6 a6 g6 vss vss nmos_lvt nfin=32 l=21n
-Npi6 a6 g6 vdd vdd pmos_lvt nfin=32 l=21n
-Cc7 ph7 g7 {30f*cscale}
-Rf7 a7 g7 {100k*rscale}
-Nni7 a7 g7 vss vss nmos_lvt nfin=32 l=21n
-Npi7 a7 g7 vdd vdd pmos_lvt nfin=32 l=21n
+Cc0 ph0 g0 {60f*cscale}
+Rf0 a0 g0 {50k*rscale}
+Nni0 a0 g0 vsi vss nmos_lvt nfin=64 l=21n
+Npi0 a0 g0 vdi vdd pmos_lvt nfin=64 l=21n
+Cc1 ph1 g1 {60f*cscale}
+Rf1 a1 g1 {50k*rscale}
+Nni1 a1 g1 vsi vss nmos_lvt nfin=64 l=21n
+Npi1 a1 g1 vdi vdd pmos_lvt nfin=64 l=21n
+Cc2 ph2 g2 {60f*cscale}
+Rf2 a2 g2 {50k*rscale}
+Nni2 a2 g2 vsi vss nmos_lvt nfin=64 l=21n
+Npi2 a2 g2 vdi vdd pmos_lvt nfin=64 l=21n
+Cc3 ph3 g3 {60f*cscale}
+Rf3 a3 g3 {50k*rscale}
+Nni3 a3 g3 vsi vss nmos_lvt nfin=64 l=21n
+Npi3 a3 g3 vdi vdd pmos_lvt nfin=64 l=21n
+Cc4 ph4 g4 {60f*cscale}
+Rf4 a4 g4 {50k*rscale}
+Nni4 a4 g4 vsi vss nmos_lvt nfin=64 l=21n
+Npi4 a4 g4 vdi vdd pmos_lvt nfin=64 l=21n
+Cc5 ph5 g5 {60f*cscale}
+Rf5 a5 g5 {50k*rscale}
+Nni5 a5 g5 vsi vss nmos_lvt nfin=64 l=21n
+Npi5 a5 g5 vdi vdd pmos_lvt nfin=64 l=21n
+Cc6 ph6 g6 {60f*cscale}
+Rf6 a6 g6 {50k*rscale}
+Nni6 a6 g6 vsi vss nmos_lvt nfin=64 l=21n
+Npi6 a6 g6 vdi vdd pmos_lvt nfin=64 l=21n
+Cc7 ph7 g7 {60f*cscale}
+Rf7 a7 g7 {50k*rscale}
+Nni7 a7 g7 vsi vss nmos_lvt nfin=64 l=21n
+Npi7 a7 g7 vdi vdd pmos_lvt nfin=64 l=21n
+* Shared header and footer of the eight input inverters, always on, 64 fins each (a few
+* hundred ohms): a self-biased inverter idles at its trip point, so with the phases standing
+* still (ring held) the block drew 1.4 mA at tt and 2.7 mA at ff_hot (the output inverters
+* then idle mid-rail too); with these, 0.46 and 0.82 mA.
+* The eight phases are evenly spaced, so the total current and the virtual rails vdi/vsi
+* hold still while the ring runs and every phase sees the same rails.
+Nhdr vdi vss vdd vdd pmos_lvt nfin=64 l=21n
+Nftr vsi vdd vss vss nmos_lvt nfin=64 l=21n
 
 * Select complements: minimum inverters; each drives ~2 fF of gates and settles in ~10 ps,
 * against the 2 ns the logic leaves before the sampling edge.
@@ -114,6 +122,8 @@ Nnon mn xn vss vss nmos_lvt nfin=12 l=21n
 Npon mn xn vdd vdd pmos_lvt nfin=12 l=21n
 
 * Wire load of every net the block drives.
+Cw_vdi vdi 0 {0.15f*wirex}
+Cw_vsi vsi 0 {0.15f*wirex}
 Cw_a0 a0 0 {0.15f*wirex}
 Cw_a1 a1 0 {0.15f*wirex}
 Cw_a2 a2 0 {0.15f*wirex}

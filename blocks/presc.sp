@@ -1,9 +1,12 @@
 * presc: divide-by-16 of the ring's ph0 for the logic's frequency helper.
 * clkin (ph0, swing 0..~0.55 V) -> two-inverter input buffer restoring rail levels -> four
 * ripple TSPC divide-by-2 stages (true single-phase clock flip-flop of Yuan and Svensson,
-* 9 devices, D = Qb) -> output inverter -> div16 (rail).
-* Stage k's qb clocks stage k+1 directly: a TSPC stage toggles on its clock's rising edge, so
-* each stage divides its clock by two whatever the polarity.
+* 9 devices, D = qb) -> output inverter -> div16 (rail).
+* A TSPC stage toggles qb on each rising edge of its clock, so stage k's qb clocks stage k+1
+* directly and each stage halves the frequency.
+* Third stage of each flip-flop: the clocked NMOS sits next to qb and the y-gated one next to
+* vss. The other order shares qb's charge with the stack node every time y precharges and
+* failed (docs/notes/presc.md); in this order the stack node only meets qb when it is low.
 * Ports: vdd vss clkin div16
 .subckt presc vdd vss clkin div16
 
@@ -15,8 +18,9 @@ Npb1 ckb clkin vdd vdd pmos_lvt nfin=2 l=21n
 Nnb2 ck1 ckb vss vss nmos_lvt nfin=3 l=21n
 Npb2 ck1 ckb vdd vdd pmos_lvt nfin=3 l=21n
 
-* Stage 1, clocked at up to 4.2 GHz (ss_hot the slowest): 2-fin devices; 1-fin ones run out
-* of speed there. While ck is low x = /q1b; on ck rising y = /x, and q1b = /y toggles.
+* Stage 1, clocked at up to 4.2 GHz: 2-fin devices, for margin at the slow corner (the block
+* divides to 8 GHz at ss_hot). While ck is low x = /q1b and y precharges; on ck rising
+* y = /x and q1b = /y: q1b toggles.
 Nps1a n11 q1b vdd vdd pmos_lvt nfin=2 l=21n
 Nps1b x1 ck1 n11 vdd pmos_lvt nfin=2 l=21n
 Nns1a x1 q1b vss vss nmos_lvt nfin=2 l=21n
@@ -27,7 +31,9 @@ Nps1d q1b y1 vdd vdd pmos_lvt nfin=2 l=21n
 Nns1d q1b ck1 n13 vss nmos_lvt nfin=2 l=21n
 Nns1e n13 y1 vss vss nmos_lvt nfin=2 l=21n
 
-* Stages 2 to 4 run at 2.1 GHz and below: 1-fin devices, least power and load.
+* Stages 2 to 4 run at 2.1 GHz and below: 1-fin devices, least power and load. Their held
+* nodes last half a clock (2 ns in stage 4 at 2.0 GHz): the block still divides at 1.0 GHz at
+* ff_hot, the leakiest corner.
 Nps2a n21 q2b vdd vdd pmos_lvt nfin=1 l=21n
 Nps2b x2 q1b n21 vdd pmos_lvt nfin=1 l=21n
 Nns2a x2 q2b vss vss nmos_lvt nfin=1 l=21n
@@ -38,6 +44,7 @@ Nps2d q2b y2 vdd vdd pmos_lvt nfin=1 l=21n
 Nns2d q2b q1b n23 vss nmos_lvt nfin=1 l=21n
 Nns2e n23 y2 vss vss nmos_lvt nfin=1 l=21n
 
+* Stage 3, clocked by q2b at up to 1.05 GHz: the 1-fin sizes of stage 2.
 Nps3a n31 q3b vdd vdd pmos_lvt nfin=1 l=21n
 Nps3b x3 q2b n31 vdd pmos_lvt nfin=1 l=21n
 Nns3a x3 q3b vss vss nmos_lvt nfin=1 l=21n
@@ -48,6 +55,7 @@ Nps3d q3b y3 vdd vdd pmos_lvt nfin=1 l=21n
 Nns3d q3b q2b n33 vss nmos_lvt nfin=1 l=21n
 Nns3e n33 y3 vss vss nmos_lvt nfin=1 l=21n
 
+* Stage 4, clocked by q3b at up to 0.53 GHz: the 1-fin sizes of stage 2.
 Nps4a n41 q4b vdd vdd pmos_lvt nfin=1 l=21n
 Nps4b x4 q3b n41 vdd pmos_lvt nfin=1 l=21n
 Nns4a x4 q4b vss vss nmos_lvt nfin=1 l=21n

@@ -24,10 +24,12 @@ Nbd vbn vbn vss vss nmos_lvt nfin=4 l=42n
 * (3x the reference, ~66 uA: above the ~35 uA that Rdeg carries at 0.2 V in, so the pump is
 * linear to +-0.2 V and compresses beyond; the tails stay saturated down to the sources'
 * lowest point, ~0.17 V). 32 fins put the pair near weak inversion (gm ~1.6 mS each), so
-* 2/gm_M1 is ~20 % of the total and Rdeg the rest. Rdeg = 5 kohm gives ~240 uS net.
+* 2/gm_M1 is small against Rdeg, which sets gm. Rdeg = 50 kohm gives ~38 uS: the phase mux's
+* rail-to-rail edges make the detector ~10x steeper than planned, so the planned 240 uS
+* (5 kohm) put the loop past its sampled stability edge (docs/notes/loop-gain-steep-detector.md).
 Nm1 d1 vsp s1 vss nmos_lvt nfin=32 l=21n
 Nm2 d2 vsn s2 vss nmos_lvt nfin=32 l=21n
-Rdeg s1 s2 {5k*rscale}
+Rdeg s1 s2 {50k*rscale}
 Nt1 s1 vbn vss vss nmos_lvt nfin=12 l=42n
 Nt2 s2 vbn vss vss nmos_lvt nfin=12 l=42n
 

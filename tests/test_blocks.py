@@ -24,12 +24,14 @@ PORTS = {
     "lpf": "vreg vss preset vtune",
     "presc": "vdd vss clkin div16",
     "outbuf": "vdd vss inp inn outp outn",
+    "phload": "vdd vss ph1 ph2 ph3 ph4 ph5 ph6 ph7",
 }
 SUPPLIES = {"vdd", "vss", "vreg", "0"}
 # The ports each block drives: they carry the block's wire load like its internal nets.
 OUTPUTS = {"refbuf": "refo", "dtc": "refd", "ring": "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7",
            "vreg": "", "pmux": "mp mn", "sspd": "vsp vsn pulse cclk", "cmp": "cmpq",
-           "sscp": "", "lpf": "vtune", "presc": "div16", "outbuf": "outp outn"}
+           "sscp": "", "lpf": "vtune", "presc": "div16", "outbuf": "outp outn",
+           "phload": ""}
 
 
 def logical_lines(path):

@@ -17,3 +17,14 @@ of `signoff/pending` (keys `review-R<n>`).
 | R9 lock stayed high with the reference gone | logic bench with the reference stopped and with a runt edge | not built yet: pending `review-R9` |
 | R10 DTC gain code too coarse | dtc block: full scale an ideal R*C product with an 8-bit gain; dtc bench prints range_ps, inl_ps and fs_err_ps for every seed and corner | DTC built; LMS not built yet: pending `review-R10` |
 | R11 corners' passive skew hid R*C spread | the five corners of the locked limits, every row at every corner | rows at corners other than tt not met yet: pending `review-R11` |
+
+## Cases from a second review of the plan
+
+Found by reading the plan and the specification; each was checked against what is built.
+
+| case | what it says, in short | test or run | status |
+|---|---|---|---|
+| 1 | a band held at one corner has ~12 MHz of assured fine margin, so temperature and slow supply drift can rail vtune and break lock | a vco bench with the band chosen at one corner extreme and the ring taken to the other (drift budget: the fine span must cover the ring's drift in a held band over -40..125 C and 0.665..0.735 V) | not built yet: pending `case-1-drift` |
+| 2 | lock can rise while the VCO slips cycles: balanced signs and a quiet dead zone both hold 40 MHz off target | lock detection must also require the count error e to move by at most one count over a window in which a pull-in-limit error would move it by two or more; the same test for loss of lock | lock detection not built yet: pending `case-2-lock-slip` |
+| 3 | rounding the DTC code can give 128, which wraps to 0 without carrying into sel: every fifth sample a phase step early for ~160 periods, every ~32 us | rtl/gsc_accum.sv rounds psi to 10 bits first and takes sel from the top three bits, so the carry reaches sel; tb/tb_gsc_ctrl.sv runs 20,000 periods a case (past the wrap) and asserts the sampled phase within one code (logic bench, failures = 0) | fixed |
+| 4 | after a reference loss the expected count stands still while the VCO count runs on, so the helper drives a correct VCO off frequency | on the reference's return, re-centre e once the synchronised count is valid and before the helper is enabled; test with the VCO still on frequency | watchdog and helper not built yet: pending `case-4-ref-return` |

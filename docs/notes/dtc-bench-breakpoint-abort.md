@@ -17,5 +17,9 @@ shows the accepted time points 2 ps apart right up to 17.93750 ns.
 source edges (125 ps, 375 ps, 61.3 ps, 23.7 ps), and the code and gain sources change at odd
 times (61.3 ps after refo falls, 23.7 ps edges). The jitter estimate holds its noise samples
 for 0.4937 ps for the same reason. With 1.93 ps the delays are within ~30 fs of a 0.49 ps run
-at ss_hot and the INL within 0.02 ps of a 0.97 ps run at tt. Larger steps are not usable:
-4.7 ps shifted delays by 0.8 ps even with trtol = 1.
+at ss_hot and the INL within 0.02 ps of a 0.97 ps run at tt. At ff_cold, whose edges are the
+fastest, the refd edge meeting the grid at a code-dependent phase leaves a ripple of ~90 fs
+rms (15 fs at 0.97 ps): the worst seed's INL reads 0.34 ps against 0.27 ps, on the safe side
+of the 1 ps row. Larger steps are not usable: 2.37 ps gave 0.3 ps errors and 4.7 ps shifted
+delays by 0.8 ps even with trtol = 1 (ngspice's step control does not see the devices'
+charges here, so only the maximum step bounds the error).

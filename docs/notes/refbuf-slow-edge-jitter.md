@@ -14,9 +14,11 @@ sigma_t^2 ~ (S_i/2) * t_c / (gm * s * C_L * vdd), S_i = 4kT*gamma*gm (0.71e-24 A
 at the switching point, ngspice .noise): sigma_t ~ (gm*C_L)^-1/4 * s^-3/4. With 10 fins
 into 8 fins that is ~140 fs; the later stages, driven by fast edges, add little.
 
-**Fix.** The first stage and its load scale together by 12 (24/96 fins into 48/48), which
-keeps t_c and the threshold ratio (so the pushing and duty) and divides the jitter by
-sqrt(12): 47 fs with the pad's own 50 ohm noise included (40 edges; source alone ~26 fs
-estimated). The first stage's gate, ~8 fF, is small against the 100 fF pad; power stays at a
-few uW. The skew (4x more NMOS) stays: it keeps the threshold's supply dependence to ~0.2
-mV/mV, so the rising edge moves <= 0.03 ps/mV on the 5.6 mV/ps input.
+**Fix.** The first stage and its load scale together by 18 (36/144 fins into 72/72), which
+keeps t_c and the threshold ratio (so the pushing and duty) and divides the jitter by ~4:
+39.8 fs from refbuf's devices alone, and 29.8 fs from the pad's 50 ohm alone (not refbuf's),
+`python3 benches/dtc.py --jitter` (its refbuf and source groups), tt, 80 edges, 2026-12-20
+(+-8 % statistical). A scale of 12 gave 49.5 fs, too close to the budget. The first stage's
+gate, ~12 fF, is small against the 100 fF pad; power stays at a few uW (6.6 uW at tt). The
+skew (4x more NMOS) stays: it keeps the threshold's supply dependence to ~0.2 mV/mV, so the
+rising edge moves <= 0.04 ps/mV on the 5.6 mV/ps input.
