@@ -41,13 +41,15 @@ def corner():
 
 
 def param(name, default=None):
-    """A corner parameter: SIGNOFF_<NAME> under signoff, else the tt value or default."""
+    """A corner parameter: SIGNOFF_<NAME> under signoff, else the corner's value or default."""
     v = os.environ.get("SIGNOFF_" + name.upper())
     if v is None or v == "":
         if default is None:
-            tt = {"vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "wirex": 1,
-                  "vt_sigma_1fin": 0.010, "mismatch_seeds": 10}
-            return tt[name]
+            # outside signoff: the corner of SIGNOFF_CORNER (tt when unset), from CORNERS
+            _, vdd, temp, rs, cs = CORNERS[corner()]
+            known = {"vdd": vdd, "temp": temp, "rscale": rs, "cscale": cs, "wirex": 1,
+                     "vt_sigma_1fin": 0.010, "mismatch_seeds": 10}
+            return known[name]
         return default
     return float(v)
 

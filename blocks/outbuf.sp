@@ -8,15 +8,16 @@
 * Ports: vdd vss inp inn outp outn
 .subckt outbuf vdd vss inp inn outp outn
 
-* AC coupling: 20 fF against ~1.5 fF of gate keeps >90 % of the swing; with Rf 100 kohm the
-* high-pass corner (Rf/(1+A) into Cc) sits near 0.3 GHz, far below 2.4 GHz.
+* AC coupling: 20 fF against ~1 fF of gate keeps >90 % of the swing; with Rf 100 kohm the
+* high-pass corner (Rf/(1+A) into Cc, A ~5) sits near 0.5 GHz, far below 2.4 GHz.
 Ccp inp gp {20f*cscale}
 Ccn inn gn {20f*cscale}
 Rfp ap gp {100k*rscale}
 Rfn an gn {100k*rscale}
 
 * Self-biased input inverters: 4+4 fins, equal N and P as in the output stage so that both
-* trip at the same level; the bias current (~40 uA) is the price of a linear slicer.
+* trip at the same level (duty 48.1 to 50.2 % over the corners); idling at the trip point is
+* the price of a slicer that follows the phases' common mode. ~0.3 to 0.56 fF on each phase.
 Nnip ap gp vss vss nmos_lvt nfin=4 l=21n
 Npip ap gp vdd vdd pmos_lvt nfin=4 l=21n
 Nnin an gn vss vss nmos_lvt nfin=4 l=21n
@@ -29,7 +30,8 @@ Npxp an ap vdd vdd pmos_lvt nfin=1 l=21n
 Nnxn ap an vss vss nmos_lvt nfin=1 l=21n
 Npxn ap an vdd vdd pmos_lvt nfin=1 l=21n
 
-* Output inverters: 16+16 fins drive 40 fF with ~30 ps edges (fan-out ~4 from the slicer).
+* Output inverters: 16+16 fins drive the 40 fF loads rail to rail at a fan-out of ~4 from the
+* slicer; 0.12 to 0.16 mW in all at 3.05 GHz against the 2 mW budget.
 Nnop outp ap vss vss nmos_lvt nfin=16 l=21n
 Npop outp ap vdd vdd pmos_lvt nfin=16 l=21n
 Nnon outn an vss vss nmos_lvt nfin=16 l=21n

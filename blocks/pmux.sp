@@ -16,11 +16,12 @@
 * Input stage, one per phase. Cc couples the phase onto g_j; Rf holds g_j at the average of
 * a_j, so the inverter slices the phase at its own trip point: a threshold offset dV moves the
 * crossing by dV/(w*(A + vdd/pi)) instead of dV/(w*A) when DC-coupled (A = 0.275 V, the phase
-* amplitude), about half (docs/notes/pmux.md: 1.01 ps DC-coupled at 24 fins). 64+64 fins:
-* 10 mV/sqrt(64) per device gives a step sigma of ~0.17 ps, worst of 10 seeds < 0.75 ps.
-* Cc = 60f against ~3.5 fF of gate passes ~90 % of the swing; Rf = 50k sets the bias time
-* constant Rf*Cc/(1 + vdd/(pi*A)) ~ 1.8 ns (settled 10 ns after the ring starts) and the
-* high-pass corner far below 2.4 GHz. Equal N and P fins: the trip sits near vdd/2.
+* amplitude), about half (docs/notes/pmux-input-mismatch.md). 64+64 fins: 32+32 left
+* the worst step of ten mismatch seeds at 0.88 ps at ss_hot against 0.75 ps; the step error
+* falls as 1/sqrt(fins). ~7 fF per phase.
+* Cc = 60f against ~7 fF of gate passes ~90 % of the swing; Rf = 50k sets the bias time
+* constant Rf*(Cc + Cg)/(1 + vdd/(pi*A)) ~ 1.8 ns (settled 10 ns after the ring starts) and
+* the high-pass corner far below 2.4 GHz. Equal N and P fins: the trip sits near vdd/2.
 Cc0 ph0 g0 {60f*cscale}
 Rf0 a0 g0 {50k*rscale}
 Nni0 a0 g0 vsi vss nmos_lvt nfin=64 l=21n
@@ -54,11 +55,11 @@ Rf7 a7 g7 {50k*rscale}
 Nni7 a7 g7 vsi vss nmos_lvt nfin=64 l=21n
 Npi7 a7 g7 vdi vdd pmos_lvt nfin=64 l=21n
 * Shared header and footer of the eight input inverters, always on, 64 fins each (a few
-* hundred ohms): a self-biased inverter idles at its trip point, so with the phases standing
-* still (ring held) the block drew 1.4 mA at tt and 2.7 mA at ff_hot (the output inverters
-* then idle mid-rail too); with these, 0.46 and 0.82 mA.
-* The eight phases are evenly spaced, so the total current and the virtual rails vdi/vsi
-* hold still while the ring runs and every phase sees the same rails.
+* hundred ohms). A self-biased inverter idles at its trip point, so with the phases standing
+* still (ring held) the block drew 1.4 mA at tt and 2.7 mA at ff_hot with 32-fin inputs and no
+* header (the output inverters then idle mid-rail too); with these and 64-fin inputs, 0.81
+* and 1.41 mA. The eight evenly spaced phases draw a nearly constant total current, so the
+* virtual rails vdi/vsi hold still while the ring runs and every phase sees the same rails.
 Nhdr vdi vss vdd vdd pmos_lvt nfin=64 l=21n
 Nftr vsi vdd vss vss nmos_lvt nfin=64 l=21n
 
