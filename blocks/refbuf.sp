@@ -24,7 +24,7 @@
 * Measured 2026-12-20 (`SIGNOFF_CORNER=<c> python3 benches/dtc.py --extras`, 250 MHz, refo
 * loaded by the DTC): duty 50.5 to 50.8 %, rising-edge pushing 0.023 to 0.039 ps/mV, power
 * 3.3 to 12.8 uW over the five corners; jitter at tt 40 fs rms from its devices (`--jitter`,
-* 80 edges; the pad's 50 ohm adds 30 fs of its own).
+* 80 edges; the pad's 50 ohm adds 31 fs of its own).
 
 .subckt refbuf vdd vss refin refo
 * stage 1: the receiver. NMOS 144 fins / PMOS 36 fins (ratio 4: low, vdd-insensitive

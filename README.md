@@ -36,7 +36,8 @@ spec/table.md); rows not met yet are in `signoff/pending`.
 | logic_failures (0), logic_coverage (>= 90 %) | 0 failures; 98.6 % of lines | `bash benches/logic.sh`, by hand |
 | flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.054 ns, +0.029 ns, 0 | `bash benches/flow.sh` by hand (Yosys, OpenROAD, OpenSTA on ASAP7 cells) |
 | flow_power (stretch) | 0.106 mW at 250 MHz | same |
-| dtc_range, dtc_inl, phase_steps, model rows | not run through signoff yet | pending |
+| dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | 103.5 ps, 0.204 ps at tt (0.402 ps with wire loads doubled); 85.1 ps and 0.34 ps at the worst corners | `signoff sim signoff/pll.toml dtc --corner tt`; other corners `SIGNOFF_CORNER=<c> python3 benches/dtc.py` by hand |
+| phase_steps, model rows | not built yet | pending |
 
 ![tuning](docs/plots/tuning.png) ![lock](docs/plots/lock.png)
 

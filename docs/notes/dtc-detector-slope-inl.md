@@ -22,6 +22,7 @@ constant changes about 3:1 over the codes. A fixed threshold on an RC node is li
   constant above ~30 ps at code 0 after trim, where sqrt(tau) is nearly straight.
 - The bank's top-plate switches lag x by Ron*Cu, more so the more of the bank is on: a convex
   term (+0.16 to +0.26 ps at mid-code) that cancels part of the detector's concave one.
-INL after trim 0.13 to 0.18 ps at tt, ss_cold and ff_hot (no mismatch). The cancellation
-holds over corners because both terms scale with device speed; the dtc bench checks it at
-every corner with mismatch.
+INL after trim 0.13 to 0.18 ps at tt, ss_cold and ff_hot in the trial (no mismatch). The
+cancellation holds over corners because both terms scale with device speed. Final design,
+dtc bench, 10 seeds, worst seed (2026-12-20): 0.20 tt, 0.20 ss_cold, 0.14 ss_hot, 0.34
+ff_cold (0.27 at a 0.97 ps step), 0.23 ff_hot.

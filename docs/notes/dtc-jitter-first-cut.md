@@ -19,5 +19,5 @@ resistors sized for ~1.7 kohm at the trim point) added 103 fs rms from refo to r
 start switch 256 fins) for kT/C; the detector's first stage and its load scaled by 12 (96/96
 into 24/24, the same load/gm, so the same delay law and INL); the fixed capacitor stays 16 fF
 because the detector's gate now adds ~12 fF. Result (`python3 benches/dtc.py --jitter`, tt,
-trimmed gain 132, 80 edges, 2026-12-20): 46.7 fs at code 0 and 76.5 fs at code 127, from
+trimmed gain 132, 80 edges, 2026-12-20): 47.1 fs at code 0 and 77.0 fs at code 127, from
 refo to refd; INL after trim ~0.2 ps (tt). The DTC's power stays ~17 uW.

@@ -16,7 +16,7 @@ into 8 fins that is ~140 fs; the later stages, driven by fast edges, add little.
 
 **Fix.** The first stage and its load scale together by 18 (36/144 fins into 72/72), which
 keeps t_c and the threshold ratio (so the pushing and duty) and divides the jitter by ~4:
-39.8 fs from refbuf's devices alone, and 29.8 fs from the pad's 50 ohm alone (not refbuf's),
+39.8 fs from refbuf's devices alone, and 31.0 fs from the pad's 50 ohm alone (not refbuf's),
 `python3 benches/dtc.py --jitter` (its refbuf and source groups), tt, 80 edges, 2026-12-20
 (+-8 % statistical). A scale of 12 gave 49.5 fs, too close to the budget. The first stage's
 gate, ~12 fF, is small against the 100 fF pad; power stays at a few uW (6.6 uW at tt). The
