@@ -30,8 +30,8 @@ spec/table.md); rows not met yet are in `signoff/pending`.
 |---|---|---|
 | range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.127 to 3.818 GHz at tt; fmin at most 2.287 GHz (ff_hot); fmax 3.543 GHz at ff_cold: **range_high unmet there** (pending) | vco bench in `signoff run` (`make test`) on a clean clone, every corner, phases with their loop loads |
 | band_overlap (>= 20 %) | 53.8 % tt, 30.7 % ss_cold (least) | same |
-| lock_typical (locked = 1) | 0.7 us runs: TIE MAD 3.5 ps, -31 ppm (not yet settled in the window); 0.9 us run: see the CI log of this commit | `python3 benches/loop.py`, whole transistor loop, logic by d_cosim |
-| power (<= 32 mW) | 2.55 mW (loop with 40 fF a side on the output) | same, 0.7 us run, last 400 ns |
+| lock_typical (locked = 1) | **locked = 1**: TIE MAD 0.108 ps, +0.89 ppm over the last 100 periods, lock_us 0.38 (58.8 min) | loop bench in `signoff run` (`make test`) on a clean clone, tt, 2026-12-20: whole transistor loop, logic by d_cosim |
+| power (<= 32 mW) | 2.64 mW (loop with 40 fF a side on the output) | same run, last 400 ns |
 | r2_violations (review R2) | 0 over 166 reference edges | same |
 | logic_failures (0), logic_coverage (>= 90 %) | 0 failures; 98.6 % of lines | `bash benches/logic.sh`, by hand |
 | flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.054 ns, +0.029 ns, 0 | `bash benches/flow.sh` by hand (Yosys, OpenROAD, OpenSTA on ASAP7 cells) |

@@ -11,5 +11,5 @@ average and the frequency error is at most 10 ppm).
 3. Band 20 / vtune 0.3433 V from the vco bench with the real loads; Rdeg 110 k: locked = 0,
    TIE MAD 8.4 ps, -75 ppm (still acquiring at 0.7 us); Rdeg 50 k: locked = 0, TIE MAD 3.5 ps,
    -31 ppm, lock_us 0.36 (settled from 0.5 us on, but the window began at 0.3 us).
-4. Rdeg 50 k, 0.9 us (window 0.5 to 0.9 us): run by `make test` (signoff run), 2026-12-20;
-   result in README.
+4. Rdeg 50 k, 0.9 us (window 0.5 to 0.9 us), loop bench in `signoff run` on a clean clone,
+   tt, 2026-12-20: locked = 1, TIE MAD 0.108 ps, +0.89 ppm, lock_us 0.38, power 2.64 mW. Met.
