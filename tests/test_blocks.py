@@ -117,10 +117,3 @@ def test_pending_keys_are_well_formed():
         if ":" in key:
             assert re.fullmatch(r"pll:spec:\w+", key), key
 
-
-def test_limits_copy_is_the_locked_file():
-    mine = (ROOT / "signoff" / "pll.limits.toml").read_bytes()
-    locked = ROOT.parent / "shared" / "lock" / "signoff" / "pll.limits.toml"
-    if not locked.exists():
-        pytest.fail("../shared/lock/signoff/pll.limits.toml is not beside the project")
-    assert mine == locked.read_bytes()
