@@ -9,23 +9,28 @@ and the output buffer (40 fF a side) on ph0/ph4, the dummy loads (blocks/phload.
 other six; 244 transistors in all. A stand-in of 1 fF a phase put the ring 45 MHz (1.5 %) above
 what it runs at in the loop (docs/notes/vco-phase-loads.md).
 
-How: the operating point with ring_en low (ring held, vreg on its dummy load), ring_en rising
-at 50 ps (50 ps edge), then one continuous transient (trap, 6 ps maximum step: 40 steps a cycle
-at 4 GHz) through up to 34 points, the band bits and vtune stepping (30 ps) between points. The
-first point is measured from 1.45 ns, every later one 1.0 ns after its step (settled to ~0.05 %),
-over a 1.15 ns window: the frequency is the slope of the zero crossings (both edges) of ph0 - ph4.
-A session holds one operating point, which costs ~2 s here (source stepping).
+How: the operating point with ring_en low (ring held, ph0 low, vreg on the ring's standby
+dummy), ring_en rising at 50 ps (50 ps edge), then one continuous transient (trap, 4 ps
+maximum step) through up to 34 points, the band bits and vtune stepping (30 ps) between
+points. Each session begins with a warm-up copy of its first point that is not measured (read
+1.45 ns after the start it came out ~6 MHz high, docs/notes/vco-first-point.md); every point
+is measured 1.0 ns after its step (settled to ~0.05 %) over a 1.15 ns window: the frequency
+is the slope of the zero crossings (both edges) of ph0 - ph4. A session holds one operating
+point, which costs ~2 s here (source stepping).
 Points: 32 bands x vtune 0.15, 0.30, 0.45 V, plus 0.25 and 0.35 V on the band nearest 3.05 GHz
-for the tuning gain; 98 points, ~210 ns simulated in four sessions.
-Measured on one core, 2026-12-20: 1.8 minutes at tt, 1.5 .. 2.0 minutes at the other corners.
+for the tuning gain; 98 points and 4 warm-ups, ~220 ns simulated in four sessions.
+Measured on one core, 2026-12-20, on a machine shared by six designers (load ~11 on 8 cores):
+14.1 minutes at tt, 23.3 at ff_cold (before the warm-ups); review R4 asks 5 (pending vco-time).
 
 Prints (figures): fmin_ghz fmax_ghz overlap_min_pct kvco_mhz_per_v band_3g05, and the table as
 comment lines. Overlap of bands b and b+1 is f(b, 0.45) - f(b+1, 0.15) as a share of the larger
 of their two spans (0.15 .. 0.45 V). Exits non-zero with a one-line reason if a run fails or a
 figure cannot be measured (too few crossings, frequency still moving, transient short).
 
-Importable: freq_ghz(band, vtune, rundir) and find_band(target_ghz, rundir) -> (band, vtune);
-find_band takes at most 14 single-point runs (~25 s at tt).
+Importable: freq_ghz(band, vtune, rundir), find_band(target_ghz, rundir) -> (band, vtune)
+(at most 14 single-point runs), run_points(points, rundir, name, header) (benches/drift.py
+moves temperature and supply through header), and pushing(band, vtune, vreg, rundir) ->
+(df/dvreg in GHz/V, frequencies): the ring on an ideal vreg at vreg, vreg - 5 mV, vreg + 5 mV.
 
 Usage: python3 benches/vco.py [rundir]   (rundir defaults to $SIGNOFF_DIR or a new temp folder)
 """
@@ -85,9 +90,10 @@ def pwl(values, wins):
     return "pwl(" + " ".join(s) + ")"
 
 
-def deck(points, header, cells, step=None):
+def deck(points, header, cells, step=None, vregs=None):
     """One ngspice session: the points in a row, one continuous transient; band bits and
-    vtune step between points, each point settles and is then measured."""
+    vtune step between points, each point settles and is then measured. vregs: an ideal
+    vreg source stepping through these values instead of the regulator (pushing)."""
     vdd = corner_vdd(header)
     wins = windows(len(points))
     lines = [header, cells,
@@ -98,7 +104,7 @@ def deck(points, header, cells, step=None):
              f"Vt vtune 0 {pwl([v for _, v in points], wins)}"]
     for b in range(5):
         lines.append(f"Vb{b} band{b} 0 {pwl([vdd if (band >> b) & 1 else 0 for band, _ in points], wins)}")
-    lines += ["Xvreg vdd 0 en ring_en vreg vreg",
+    lines += [f"Vreg vreg 0 {pwl(vregs, wins)}" if vregs else "Xvreg vdd 0 en ring_en vreg vreg",
               "Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en "
               "p0 p1 p2 p3 p4 p5 p6 p7 ring"]
     # the phases' own loads, as in blocks/pll_core.sp: the phase mux on all eight (sel 0,
@@ -159,20 +165,25 @@ def measure(rows, xs, w0, w1, what):
     return 1 / (2 * slope) / 1e9, vreg, idd
 
 
-def run_points(points, rundir, name="vco"):
-    """{(band, vtune): (f_ghz, vreg, idd)} for the points, at the corner of spicelib.header()."""
+def run_points(points, rundir, name="vco", header=None, vregs=None):
+    """{(band, vtune): (f_ghz, vreg, idd)} for the points, at the corner of spicelib.header()
+    (or at the header given: benches/drift.py moves temperature and supply)."""
     rundir = pathlib.Path(rundir)
-    header = spicelib.header()
+    header = header or spicelib.header()
     cells = spicelib.netlist(CELLS)
     res = {}
     for s in range(0, len(points), POINTS_PER_SESSION):
+        # the first point of a session repeats as a warm-up that is not measured: read right
+        # after the ring starts, it came out ~6 MHz (0.2 %) high (docs/notes/vco-first-point.md)
         chunk = points[s:s + POINTS_PER_SESSION]
+        chunk = [chunk[0]] + chunk
         sub = rundir / f"{name}_{s // POINTS_PER_SESSION:02d}"
         # ASAP7 stops some transients with "timestep too small" (seen in the regulator's
         # reference at ff_cold with a 4 ps step); the session is rerun with a smaller largest
         # step, at most twice, and fails if that does not help either.
         for step in STEPS:
-            text, tstop = deck(chunk, header, cells, step)
+            vr = vregs and [vregs[s]] + vregs[s:s + POINTS_PER_SESSION]   # with the warm-up
+            text, tstop = deck(chunk, header, cells, step, vr)
             try:
                 spicelib.run(text, sub, "vco", timeout=1800)
                 break
@@ -182,18 +193,19 @@ def run_points(points, rundir, name="vco"):
                     raise BenchError(str(e))
         rows = read_rows(sub / "wave.txt", tstop)
         xs = crossings([r[0] for r in rows], [r[1] for r in rows])
-        for p, (_, w0, w1) in zip(chunk, windows(len(chunk))):
-            res[p] = measure(rows, xs, w0, w1, f"{sub.name} band {p[0]} vtune {p[1]}")
+        for k, (p, (_, w0, w1)) in enumerate(zip(chunk, windows(len(chunk)))):
+            if k:
+                res[p] = measure(rows, xs, w0, w1, f"{sub.name} band {p[0]} vtune {p[1]}")
     return res
 
 
-def freq_ghz(band, vtune, rundir):
+def freq_ghz(band, vtune, rundir, header=None):
     """Frequency of vreg + ring at the corner, band 0..31, vtune in volts; GHz."""
     tag = f"f_b{band:02d}_v{int(round(vtune * 1e4)):04d}"
-    return run_points([(int(band), float(vtune))], rundir, tag)[(int(band), float(vtune))][0]
+    return run_points([(int(band), float(vtune))], rundir, tag, header)[(int(band), float(vtune))][0]
 
 
-def find_band(target_ghz, rundir, max_runs=14):
+def find_band(target_ghz, rundir, max_runs=14, header=None):
     """(band, vtune) that puts vreg + ring on target_ghz at the corner, by a bounded search:
     a binary search over the bands at vtune 0.30 V (5 runs), the nearer of the band found and
     its upper neighbour, then regula falsi on vtune within 0.15 .. 0.45 V to 1 MHz."""
@@ -206,7 +218,7 @@ def find_band(target_ghz, rundir, max_runs=14):
             if runs[0] >= max_runs:
                 raise BenchError(f"find_band: no solution for {target_ghz} GHz in {max_runs} runs")
             runs[0] += 1
-            cache[key] = freq_ghz(b, v, rundir)
+            cache[key] = freq_ghz(b, v, rundir, header)
         return cache[key]
 
     lo, hi = 0, NBANDS - 1
@@ -241,6 +253,27 @@ def find_band(target_ghz, rundir, max_runs=14):
     if abs(fv - target_ghz) > 3e-3:
         raise BenchError(f"find_band: band {band} reached {fv:.4f} GHz, not {target_ghz} GHz")
     return band, round(v, 4)
+
+
+def pushing(band, vtune, vreg, rundir, dv=0.005):
+    """Supply pushing df/dvreg (GHz/V) of the ring on an ideal vreg at vreg -dv, vreg, vreg + dv
+    (band, vtune held): the slope over the 2*dv span, and the three frequencies."""
+    pts = [(band, vtune)] * 3
+    vr = [vreg, vreg - dv, vreg + dv]
+    rundir = pathlib.Path(rundir)
+    header = spicelib.header()
+    cells = spicelib.netlist(CELLS)
+    sub = rundir / "pushing"
+    pts, vr = [pts[0]] + pts, [vr[0]] + vr          # warm-up, as in run_points
+    text, tstop = deck(pts, header, cells, STEP, vr)
+    try:
+        spicelib.run(text, sub, "vco", timeout=1800)
+    except spicelib.SimError as e:
+        raise BenchError(str(e))
+    rows = read_rows(sub / "wave.txt", tstop)
+    xs = crossings([r[0] for r in rows], [r[1] for r in rows])
+    f = [measure(rows, xs, w0, w1, f"pushing {k}")[0] for k, (_, w0, w1) in enumerate(windows(4)) if k]
+    return (f[2] - f[1]) / (2 * dv), f
 
 
 def table(rundir):

@@ -5,7 +5,8 @@
 *   vreg     regulated supply, about 0.54 V (from vreg.sp)
 *   vtune    fine control, 0.15 .. 0.45 V, mid 0.30 V; drives one gate only (Nt)
 *   band4..0 capacitor bands, rail levels, MSB first; higher code = fewer caps = higher frequency
-*   ring_en  rail level; low: the sink is off, ph4 is pulled low, the ring stands still
+*   ring_en  rail level; low: the sink is off, ph0 is pulled low, the ring stands still and
+*            its standby dummy (a replica of the sink, review R14) draws the sink's current
 *
 * How it works. The eight inverters (ph_m is the inverse of ph_(m+3)) run between vreg and the
 * common node vsr. vsr is fed by a current sink (Nsk, cascoded by Ncas), so the ring draws a set
@@ -19,13 +20,22 @@
 * vtune adds a current into the sink's diode (Nt, Rt, Ntp/Nto): ~520 MHz/V at 3.05 GHz, tt.
 *
 * Loads: every phase carries the same devices and capacitors; the mux, prescaler, output
-* buffer and dummy loads hang outside. Only ph4 carries the hold device Nfrc (8 fins, a few
-* tenths of a fF against ~200 .. 350 fF on the node).
+* buffer and dummy loads hang outside. Only ph0 carries the hold device Nfrc (8 fins, a few
+* tenths of a fF against ~200 .. 350 fF on the node). Held, ph0 is low so that the prescaler's
+* clock sits at a rail: held high (at vreg, under the prescaler's vdd) it left the prescaler's
+* input half on and the bench decks without an operating point at ff_cold and ss_cold (review
+* R16, docs/notes/ring-held-operating-point.md).
 *
-* At tt (vreg 0.54 V, band 19, vtune 0.30 V, 3.02 GHz): 2.72 mA from vreg running (1.47 mW),
-* 0.41 mA held (the reference keeps running, so the ring restarts at once: within 0.2 % of its
-* frequency 1.2 .. 1.9 ns after ring_en rises, every corner). ph0 - ph4 swings +-0.38 V with
-* 1.08 V/rad at its rising zero crossing. 81 transistors.
+* Standby dummy (review R14): Ndk copies the sink on the sink's own gate g, behind a replica of
+* its cascode (Ndc on vcd, biased like vcas), on while ring_en is low; the regulator then sees
+* the same current held and running within -3 .. +2 % at every corner (ideal vreg, band 20,
+* vtune 0.30 V; a 212 ohm resistor in vreg.sp missed by -7 .. +23 %), and g, shared by both,
+* carries the same bias either way.
+*
+* At tt (vreg 0.537 V, band 20, vtune 0.30 V): 2.79 mA from vreg running (1.50 mW), about the
+* same held (the dummy); the reference keeps running, so the ring restarts at once (start
+* delay and scatter: benches/wake.py). ph0 - ph4 swings +-0.38 V with 1.08 V/rad at its rising
+* zero crossing. 86 transistors.
 
 .subckt ring vreg vss vtune band4 band3 band2 band1 band0 ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
@@ -231,7 +241,15 @@ Nto g tp vreg vreg pmos_lvt nfin=50 l=42n  $ mirror into g: ~+7 % sink current o
 * ---- enable ----
 Nen enb ring_en vss vss nmos_lvt nfin=1 l=21n $ enb = not ring_en
 Ren vreg enb {500k*rscale}                   $ enb pull-up, 1 uA while running
-Nfrc ph4 enb vss vss nmos_lvt nfin=8 l=21n  $ hold: ph4 low against leakage, a known asymmetric start
+Nfrc ph0 enb vss vss nmos_lvt nfin=8 l=21n  $ hold: ph0 low (the prescaler's clock at a rail, ring-held-operating-point.md)
+
+* ---- standby dummy load (review R14): a replica of the sink on the sink's own gate, on while
+* ring_en is low, so the regulator sees the same current held and running at every corner ----
+Ndk dd g vss vss nmos_lvt nfin=7170 l=42n   $ replica of Nsk on its gate (0.92x: the held ring draws ~0.2 mA elsewhere)
+Ndc vreg vcd dd vss nmos_lvt nfin=1740 l=21n $ replica of Ncas on a replica bias: dd sits where sd does
+Ncpd vcd c vreg vreg pmos_lvt nfin=46 l=42n  $ replica of Ncp (~63 uA), flows held and running alike
+Ncbd vcd vcd vss vss nmos_lvt nfin=8 l=42n   $ replica of Ncb: vcd ~ vcas while ring_en is low
+Npdd vcd ring_en vss vss nmos_lvt nfin=20 l=21n $ ring_en high: vcd to 0, the dummy is off
 
 * ---- wire load, one per net driven here ----
 Cw_ph0 ph0 0 {0.15f*wirex}
@@ -252,6 +270,8 @@ Cw_g g 0 {0.15f*wirex}
 Cw_st st 0 {0.15f*wirex}
 Cw_tp tp 0 {0.15f*wirex}
 Cw_enb enb 0 {0.15f*wirex}
+Cw_dd dd 0 {0.15f*wirex}
+Cw_vcd vcd 0 {0.15f*wirex}
 Cw_x0_0 x0_0 0 {0.15f*wirex}
 Cw_x0_1 x0_1 0 {0.15f*wirex}
 Cw_x0_2 x0_2 0 {0.15f*wirex}

@@ -23,3 +23,7 @@ where the pass is close to triode at 0.107 V dropout; the 1.2 nF Cdec carries it
 frequency ss_hot regulates poorly (-3 dB at 1 kHz, load model). The dummy load is a resistor:
 it matches the ring's running-minus-held current at tt (2.30 mA) but not the Vgs/R law over
 corners (+0.3 mA ss_hot, +0.6 mA ff_hot, -0.2 mA ss_cold, ff_cold).
+
+**Later (2026-12-20).** The set point's spread over process (0.477 V at ff_cold) was the
+reference's, not the loop's: vreg-process-reference.md. The dummy resistor became a replica of
+the ring's sink in ring.sp: ring-standby-dummy.md.
