@@ -13,7 +13,7 @@ kTC    kt_c_mv_side, kt_c_mv_diff: sqrt(kT/C) of the ideal hold capacitors of ss
        a side times cscale) at the corner's temperature; the differential value is sqrt(2)
        larger. Parasitics (~1.5 fF a side) are left out, which errs on the high side.
 sys    sspd + cmp + sscp together, vtune held at 0.30 V by a source, pump_en high, ofs = 16.
-       mp/mn are ideal sines 0.275 +- 0.25 V (the conventions' phase swing) at 250 MHz x
+       mp/mn are ideal sines 0.35 +- 0.14 V (about pmux's RC output at 3.05 GHz) at 250 MHz x
        (12 + 1/24), so 24 reference periods sample 24 phases of the VCO cycle. Per period:
          sampled vsp - vsn at refd + 300 ps against the input mp - mn: a fit
          a sine fit of vd against the sampling phase gives samp_instant_ps = t_eff, the input
@@ -31,7 +31,7 @@ sys    sspd + cmp + sscp together, vtune held at 0.30 V by a source, pump_en hig
          (or mn) in the 30 ps after its switches close, beyond the tracking current.
          Supply power of each block over the run (p_sspd_uw, p_cmp_uw, p_sscp_uw).
 cmp    input threshold at ofs codes 16, 15, 17, 0 and 31 (three-pass staircase, cclk at
-       1 GHz, vsp/vsn common mode 0.575 V): cmp_offset_mv (code 16, no mismatch),
+       1 GHz, vsp/vsn at the held common mode, 0.64 V): cmp_offset_mv (code 16, no mismatch),
        cmp_trim_step_mv, cmp_trim_min_mv, cmp_trim_max_mv; cmp_decide_ps: cclk 50 % to cmpq
        50 % with +-0.1 mV inputs that toggle cmpq every period (worst of 6).
 pump   DC transfer of sscp with pulse and pump_en high at vtune 0.15, 0.30 and 0.45 V:
@@ -47,7 +47,7 @@ preset lpf alone, vreg 0.55 V, vtune and C1 started at 0.10 V, preset raised at 
        preset_vtune_v (vtune after 3 us) and preset_settle_us (to within 20 mV of 0.30 V).
 ring   kick into the ring through pmux (review budget <= 0.1 ps): ideal sine ring phases
        0.275 +- 0.275 V at 3.0625 GHz drive pmux (sel = 0), whose mp/mn drive sspd, against a
-       second run with 51.5 fF fixed on mp/mn. The difference of the charge drawn from the
+       second run with 80 fF fixed on mp/mn (the 78 fF hold capacitors and ~2 fF of parasitics). The difference of the charge drawn from the
        ph0 and ph4 sources, accumulated over each reference period, gives kick_ring_ac (its
        largest excursion within a period) and kick_ring_net_ac (the largest charge left at
        the end of a period); the _fs figures divide them by the current with which a ring
@@ -153,7 +153,7 @@ def check_ktc(hdr, sub):
 def check_sys(hdr, sub, root):
     nph = 24
     fv = FREF * (12 + 1 / nph)
-    amp, cm, vt = 0.25, 0.275, 0.30
+    amp, cm, vt = 0.14, 0.35, 0.30      # pmux's RC output: mid-rail +- ~0.14 V at 3.05 GHz
     tstop = (nph + 1) * TREF + 0.2e-9
     deck = f"""* det_check sys: sspd + cmp + sscp, ideal sine phases, vtune held
 {hdr}
@@ -217,8 +217,8 @@ wrdata sys.txt v(vsp) v(vsn) v(refd) v(pulse) v(cclk) v(cmpq) i(Vvt) i(Vds) i(Vd
             for ii, vv in (("imp", "mp"), ("imn", "mn")):
                 i_in = -r[ii][w]
                 dv = np.gradient(r[vv], t)[w]
-                # tracking share: 51.5 fF (ideal 50 fF plus parasitics) times the input slope
-                i_track = 51.5e-15 * dv
+                # tracking share: 80 fF (ideal 78 fF plus parasitics) times the input slope
+                i_track = 80e-15 * dv
                 # window starts when the switches close (after refd falls, bot first)
                 qq = np.cumsum((i_in - i_track)[:-1] * np.diff(t[w]))
                 kicks.append(np.max(np.abs(qq)) if len(qq) else 0.0)
@@ -266,7 +266,7 @@ wrdata sys.txt v(vsp) v(vsn) v(refd) v(pulse) v(cclk) v(cmpq) i(Vvt) i(Vds) i(Vd
         emit(name, -np.trapezoid(r[col][m], tt) / (tt[-1] - tt[0]) * vdd * 1e6)
 
 
-def cmp_staircase(hdr, sub, root, name, code, vals, tclk=1e-9, cm=0.575):
+def cmp_staircase(hdr, sub, root, name, code, vals, tclk=1e-9, cm=0.64):
     vals = np.r_[-50e-3, 50e-3, np.asarray(vals)]
     pts = []
     for k, v in enumerate(vals):
@@ -334,7 +334,7 @@ def check_cmp(hdr, sub, root):
     emit("cmp_decide_ps", float(np.max(td)) * 1e12)
 
 
-def pump_dc(hdr, sub, root, name, vt, cm=0.575):
+def pump_dc(hdr, sub, root, name, vt, cm=0.64):
     deck = f"""* det_check pump DC
 {hdr}
 {sub['sscp']}
@@ -385,8 +385,8 @@ def standby_deck(hdr, sub, vt, fup=0, fdn=0, en=0):
 Vdd vdd 0 {{vdd}}
 Vrg vreg 0 0.55
 Vss vss 0 0
-Vsp vsp 0 0.575
-Vsn vsn 0 0.575
+Vsp vsp 0 0.64
+Vsn vsn 0 0.64
 Vpu pulse 0 0
 Ven pump_en 0 {{{en}*vdd}}
 Vfu fup 0 {{{fup}*vdd}}
@@ -481,7 +481,7 @@ def check_ring(hdr, sub, root):
     res = {}
     for load in ("sspd", "fixed"):
         ld = ("X1 vdd vss mp mn refd vsp vsn pulse cclk sspd\n" if load == "sspd"
-              else "Cl1 mp 0 51.5f\nCl2 mn 0 51.5f\n")
+              else "Cl1 mp 0 80f\nCl2 mn 0 80f\n")
         deck = f"""* det_check ring kick through pmux
 {hdr}
 {pmux}{sub['sspd']}

@@ -9,7 +9,7 @@ at a time.
 The corner is spicelib's: tt, or the one SIGNOFF_CORNER names. Figures print as `name = value`.
 
 pmux   Eight ideal phases (sines 0..0.55 V at 3.05 GHz, ph_j lagging ph0 by j*T/8) and the
-       sampler stood in by 50 fF a side. sel steps 0..7 once per 2.5 ns window, as the logic
+       sampler stood in by 78 fF a side (sspd's hold capacitors). sel steps 0..7 once per 2.5 ns window, as the logic
        steps it once per reference period; in each window the rising zero crossing of mp - mn
        nearest 2 ns after the change is the "sample", and the one 1 ns after the change
        shows settling. delay_k = crossing - ideal crossing of ph_k - ph_(k+4); the step error
@@ -41,7 +41,7 @@ import spicelib as sl  # noqa: E402
 
 F0 = 3.05e9          # operating point: N = 12.2 from 250 MHz
 VPH = 0.55           # phase swing 0..VPH (vreg)
-CSAMP = 50e-15       # sampler stand-in, per side
+CSAMP = 78e-15       # sampler stand-in, per side (sspd's hold capacitors)
 CLOAD = 40e-15       # outbuf load per side
 WIN = 2.5e-9         # one sel setting per window
 T_SAMPLE = 2.0e-9    # sampling instant after the sel change

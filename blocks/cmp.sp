@@ -4,7 +4,8 @@
 * latch that holds cmpq until the next decision (review R2): cmpq = 1 when vsp > vsn.
 *
 * Offset trim, 5 bits (ofs4..ofs0, MSB first), code 16 = no trim. Raising the code by one
-* raises the threshold by one step (~0.9 mV at tt): cmpq = 1 when vsp - vsn > offset +
+* raises the threshold by one step (~3.9 mV at tt at the held common mode of ~0.64 V, range
+* -62 .. +58 mV; benches/detector.py): cmpq = 1 when vsp - vsn > offset +
 * (code - 16)*step, so a trim loop that sees too many ones raises the code. The trim is
 * capacitive on the regeneration nodes: node y carries NMOS capacitors (gate on y) of 16, 8,
 * 4, 2 and 1 fins whose source/drain sit on ofs4..ofs0. With the bit low the channel is
@@ -14,7 +15,9 @@
 * code 16. No switch sits between the trim and the node: a switched node would add its own
 * 0.15 fF of wire, ten times the ~0.02 fF step.
 *
-* Inputs: vsp/vsn held at ~0.575 V common mode by sspd (see sspd.sp).
+* Inputs: vsp/vsn held at ~0.64 V common mode by sspd (see sspd.sp). The offset loop of the
+* logic (ofs, ones-density to 50 %) puts this threshold on the pump's null, which sscp's
+* cascoded copies keep within a few tens of mV of zero over vtune (review R13).
 * Ports: vdd vss vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq
 .subckt cmp vdd vss vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq
 
@@ -23,7 +26,7 @@
 * mismatch of x/y set the decision.
 Nm1 t cclk vss vss nmos_lvt nfin=4 l=21n
 * Input pair: 24 fins for a threshold mismatch of 10/sqrt(24)*sqrt(2) = 2.9 mV rms, inside
-* the trim range of +-14 mV with the latch's share.
+* the trim range with the latch's share and the pump's null.
 Nm2 p vsp t vss nmos_lvt nfin=24 l=21n
 Nm3 q vsn t vss nmos_lvt nfin=24 l=21n
 * Cross-coupled latch: 4 fins each, regeneration time constant ~10 ps on ~3.5 fF.
@@ -45,7 +48,7 @@ Ntc1 ofs1 y ofs1 vss nmos_lvt nfin=2 l=21n
 Ntc0 ofs0 y ofs0 vss nmos_lvt nfin=1 l=21n
 Ntx1 vss x vss vss nmos_lvt nfin=15 l=21n
 Ntx2 vdd x vdd vss nmos_lvt nfin=16 l=21n
-* Fixed load, ideal: sets the trim step (more capacitance, smaller step) at ~0.9 mV.
+* Fixed load, ideal: sets the trim step (more capacitance, smaller step and range).
 Clx x vss {1.3f*cscale}
 Cly y vss {1.3f*cscale}
 

@@ -4,12 +4,13 @@
 * ph_j -> AC-coupled, self-biased input inverter a_j (one per phase, always on, so each phase
 * sees the same load whatever sel is) -> transmission-gate tree: sel0 picks within (0,1) (2,3)
 * (4,5) (6,7); sel1 picks u = a_(sel1..0) and v = a_(sel1..0 + 4); sel2 swaps u/v onto xp/xn
-* -> output inverters drive mp/mn (the track-and-hold sampler, ~50 fF a side) rail to rail.
+* -> output inverters drive mp/mn (the track-and-hold sampler, 78 fF a side) through 1.5 kohm.
 * Every selection runs through the same structure (one input inverter, three gates, the shared
 * output inverters), so the eight delays are equal by symmetry; the input inverters and gates
 * differ from path to path, and their mismatch sets the step error. The output inverters are
 * common to all eight paths: their mismatch is a common delay, not a step error.
-* Two inversions: mp rises when ph_sel rises. The sampler sees a driven source (~1 kohm).
+* Two inversions: mp rises when ph_sel rises. The sampler sees its RC source: the output
+* inverter through an ideal 1.5 kohm (the detector's slope, review R12).
 * Ports: vdd vss ph0..ph7 sel2 sel1 sel0 mp mn
 .subckt pmux vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel2 sel1 sel0 mp mn
 
@@ -113,14 +114,18 @@ Npnu u s2b xn vdd pmos_lvt nfin=4 l=21n
 Nnnv v s2b xn vss nmos_lvt nfin=4 l=21n
 Npnv v sel2 xn vdd pmos_lvt nfin=4 l=21n
 
-* Output inverters, shared by all selections. 12+12 fins into the ~50 fF sampler side:
-* edges of ~70 ps, so mp - mn crosses at ~15 mV/ps (~0.8 V/rad at 3.05 GHz): steep against the
-* sampler's kT/C, and within 10 % of linear over +-20 ps. Larger inverters shorten the delay
-* but not its supply pushing (measured), and cost power. ~1.5 fF on the tree.
-Nnop mp xp vss vss nmos_lvt nfin=12 l=21n
-Npop mp xp vdd vdd pmos_lvt nfin=12 l=21n
-Nnon mn xn vss vss nmos_lvt nfin=12 l=21n
-Npon mn xn vdd vdd pmos_lvt nfin=12 l=21n
+* Output stage, shared by all selections: an inverter that switches hard, then an ideal
+* 1.5 kohm into the sampler's 78 fF hold capacitor. The edge at mp/mn is then an RC
+* exponential, not a slew: at its mid-point mp - mn crosses at vdd/tau (tau ~ 1.5 k x 80 fF
+* + the sampler's switch, ~145 ps), so the detector's slope is set by an ideal R*C (review
+* R12) and cancels against the pump pulse's ideal R*C in sspd. 24+24 fins (~0.2 kohm) keep the
+* inverter's share of tau near 10 %; larger costs input load on the tree (~3 fF).
+Nnop op xp vss vss nmos_lvt nfin=24 l=21n
+Npop op xp vdd vdd pmos_lvt nfin=24 l=21n
+Nnon on xn vss vss nmos_lvt nfin=24 l=21n
+Npon on xn vdd vdd pmos_lvt nfin=24 l=21n
+Rop op mp {1.5k*rscale}
+Ron on mn {1.5k*rscale}
 
 * Wire load of every net the block drives.
 Cw_vdi vdi 0 {0.15f*wirex}
@@ -152,6 +157,8 @@ Cw_u u 0 {0.15f*wirex}
 Cw_v v 0 {0.15f*wirex}
 Cw_xp xp 0 {0.15f*wirex}
 Cw_xn xn 0 {0.15f*wirex}
+Cw_op op 0 {0.15f*wirex}
+Cw_on on 0 {0.15f*wirex}
 Cw_mp mp 0 {0.15f*wirex}
 Cw_mn mn 0 {0.15f*wirex}
 .ends pmux

@@ -1,71 +1,85 @@
 * sscp: pulsed transconductance pump and helper pump on vtune.
 *   Main pump: while pulse and pump_en are high it sinks gm*(vsp - vsn) from vtune (a
-*   positive sample lowers vtune). gm = 2/(Rdeg + 2/gm_M1) through the mirrors, set mainly by
-*   the ideal degeneration resistor Rdeg (review R3: gm*R tracks the filter's R); the exact
-*   value is benched by benches/det_check.py (charge per volt per pulse).
+*   positive sample lowers vtune). gm = 2/(Rdeg + 2/gm_M1) through the mirrors, ~120 uS at tt
+*   (DC, vtune 0.30 V); the charge per volt of a pulse is benched by benches/detector.py at the
+*   loop's operating point (review R12), the DC transfer by benches/det_check.py.
 *   Helper: fup sources, fdn sinks ~5 uA into vtune while high.
 *   Tri-state (review R7): every path to vtune goes through m, and m reaches vtune only through
 *   the switch Nsbn/Nsbp, on while pump_en, fup or fdn is high. When it is off (standby), the
 *   holder OTA keeps m at vtune through Nshn/Nshp, so the switch has ~0 V across it and only
 *   its junction, GIDL and gate currents reach vtune; the OTA's input gate is the only other
 *   device on vtune.
+*   Null over vtune (review R13): the output copies P4 and N4 and their references P3 and N3
+*   are cascoded alike (Npc3/Npc4 on vcp, Nnc3/Nnc4 on vcn, N3 a wide-swing diode through its
+*   cascode), so that P3 and P4 see the same drain voltage and N3 and N4 see the same drain
+*   voltage whatever vtune is. Uncascoded, the copies' drains sat at vtune and the references'
+*   did not: ~43 to 75 uS of output conductance put the null at +311 / +10 / -181 mV over
+*   vtune 0.15 / 0.30 / 0.45 V at tt (docs/notes/sscp-null-over-vtune.md).
 *
-* Inputs vsp/vsn at ~0.575 V common mode (sspd shifts the held samples up by ~0.3 V). The
-* core follows vsp/vsn while sspd tracks; sspd's pulse starts ~300 ps after the hold, when the
-* core has settled on the held value.
+* Inputs vsp/vsn at ~0.64 V common mode (sspd lifts the held samples by ~0.3 V from pmux's
+* mid-rail). The core follows vsp/vsn while sspd tracks; sspd's pulse starts ~300 ps after the
+* hold, when the core has settled on the held value.
 * Ports: vdd vss vsp vsn pulse pump_en fup fdn vtune
 .subckt sscp vdd vss vsp vsn pulse pump_en fup fdn vtune
 
 * Bias: ideal 14 kohm into a 4-fin diode, ~23 uA at tt (vbn ~0.38 V).
 Rb vdd vbn {14k*rscale}
 Nbd vbn vbn vss vss nmos_lvt nfin=4 l=42n
+* Cascode gates. vcn: ~5 uA (ideal 80 kohm) into a 1-fin 84 nm diode, ~0.39 V at tt: puts N3
+* and N4's drains at ~70 mV, low enough that Nnc4 stays in saturation for m down to ~0.15 V.
+* vcp: a 1-fin 84 nm PMOS diode on a 1-fin copy of vbn (~5 uA), ~0.22 V at tt: P3 and P4's
+* drains at ~0.54 V, ~0.15 V below vdd, leaving Npc4 ~0.09 V at vtune 0.45 V.
+Rcn vdd vcn {80k*rscale}
+Nbcn vcn vcn vss vss nmos_lvt nfin=1 l=84n
+Nbcp vcp vcp vdd vdd pmos_lvt nfin=1 l=84n
+Nbcs vcp vbn vss vss nmos_lvt nfin=1 l=42n
 
-* Transconductor: NMOS pair with its sources tied through Rdeg, a 12-fin 42 nm tail each
-* (3x the reference, ~66 uA: above the ~35 uA that Rdeg carries at 0.2 V in, so the pump is
-* linear to +-0.2 V and compresses beyond; the tails stay saturated down to the sources'
-* lowest point, ~0.17 V). 32 fins put the pair near weak inversion (gm ~1.6 mS each), so
-* 2/gm_M1 is small against Rdeg, which sets gm. Rdeg = 50 kohm gives ~38 uS: the phase mux's
-* rail-to-rail edges make the detector ~10x steeper than planned, so the planned 240 uS
-* (5 kohm) put the loop past its sampled stability edge (docs/notes/loop-gain-steep-detector.md).
+* Transconductor: NMOS pair with its sources tied through Rdeg, a 6-fin 42 nm tail each
+* (~33 uA: above the ~25 uA that Rdeg carries at 0.2 V in; half the first cut's 66 uA, since
+* the zero-input current of the copies, and with it any residual null, scales with it).
+* Rdeg = 8 kohm: with the pair's own share (~8.5 kohm at tt, 2/gm_M1 through the mirrors)
+* gm ~120 uS, so that the charge of a ~370 ps pulse times the RC-edge slope of the held
+* sample gives the loop's ~1.5 uA/rad (docs/notes/detector-loop-gain.md). 32 fins.
 Nm1 d1 vsp s1 vss nmos_lvt nfin=32 l=21n
 Nm2 d2 vsn s2 vss nmos_lvt nfin=32 l=21n
-Rdeg s1 s2 {50k*rscale}
-Nt1 s1 vbn vss vss nmos_lvt nfin=12 l=42n
-Nt2 s2 vbn vss vss nmos_lvt nfin=12 l=42n
+Rdeg s1 s2 {8k*rscale}
+Nt1 s1 vbn vss vss nmos_lvt nfin=6 l=42n
+Nt2 s2 vbn vss vss nmos_lvt nfin=6 l=42n
 
 * PMOS loads as low-voltage diodes: the gate sits 22 uA x 11 kohm = ~0.24 V below the drain
-* (ideal resistor, 4-fin sink), so d1/d2 stay near 0.52 V at tt (0.45 V at ss_hot), high
-* enough for the input pair's drains at +0.1 V of swing and low enough for the loads to stay
-* saturated (a plain diode put d1 at ~0.35 V and the pair in triode). 11 kohm on the gates of
-* two 32-fin 42 nm PMOS settles in ~40 ps: the core follows the tracking waveform and must
-* settle on the held value before the pulse (the first cut's 40 kohm took ~400 ps and the
-* charge of a pulse depended on the samples before it; docs/notes/sscp-pump-settling.md).
-* Every PMOS of the mirror has the same 32-fin source switch as the output one (held on
-* here): 16 fins dropped 60 mV at ss_hot and put the pair in triode.
-Np1 d1 g1 xp1 vdd pmos_lvt nfin=32 l=42n
+* (ideal resistor, 4-fin sink), so d1/d2 stay near 0.51 V at tt, high enough for the input
+* pair's drains and low enough for the loads to stay saturated (a plain diode put d1 at
+* ~0.35 V and the pair in triode). 126 nm (three times the first cut) for the output
+* resistance of every mirror device; 11 kohm on their gates still settles in well under the
+* ~300 ps before the pulse (docs/notes/sscp-pump-settling.md). Every PMOS of the mirror has
+* the same 32-fin source switch as the output one (held on here).
+Np1 d1 g1 xp1 vdd pmos_lvt nfin=32 l=126n
 Nps1 xp1 vss vdd vdd pmos_lvt nfin=32 l=21n
-Np2 d2 g2 xp2 vdd pmos_lvt nfin=32 l=42n
+Np2 d2 g2 xp2 vdd pmos_lvt nfin=32 l=126n
 Nps2 xp2 vss vdd vdd pmos_lvt nfin=32 l=21n
 Rs1 d1 g1 {11k*rscale}
 Rs2 d2 g2 {11k*rscale}
 Nfs1 g1 vbn vss vss nmos_lvt nfin=4 l=42n
 Nfs2 g2 vbn vss vss nmos_lvt nfin=4 l=42n
 
-* Outputs: P3 copies I1 into the N3 diode, N4 sinks the copy from m; P4 copies I2 into m.
-* N4 and P4 are switched at their sources by pulse AND pump_en: a 32-fin switch at a rail has
-* ~0.3 kohm at ss_hot, where a switch at mid-rail on the output would need ~10x the fins. P3
-* and N3 carry the same switches held on, so that all copies see the same source drop.
-Np3 a3 g1 xp3 vdd pmos_lvt nfin=32 l=42n
+* Outputs: P3 copies I1 through its cascode Npc3 into the N3 diode (wide-swing: N3's gate on
+* the cascode's top, a3), N4 sinks the copy from m through Nnc4; P4 copies I2 into m through
+* Npc4. References and copies are the same devices with the same cascodes: 64-fin 84 nm PMOS
+* and 48-fin 84 nm NMOS cascodes (their own drop ~0.1 V or less at ~33 uA), 48-fin 42 nm N3/N4
+* (their Vgs keeps a3 ~0.31 V, below the P cascode's ~0.46 V floor). N4 and P4 are switched
+* at their sources by pulse AND pump_en: a 32-fin switch at a rail has ~0.3 kohm at ss_hot;
+* P3 and N3 carry the same switches held on, so that all copies see the same source drop.
+Np3 c3 g1 xp3 vdd pmos_lvt nfin=32 l=126n
+Npc3 a3 vcp c3 vdd pmos_lvt nfin=64 l=84n
 Nps3 xp3 vss vdd vdd pmos_lvt nfin=32 l=21n
-Nn3 a3 a3 xn3 vss nmos_lvt nfin=24 l=84n
+Nn3 e3 a3 xn3 vss nmos_lvt nfin=48 l=42n
+Nnc3 a3 vcn e3 vss nmos_lvt nfin=48 l=84n
 Nns3 xn3 vdd vss vss nmos_lvt nfin=32 l=21n
-Np4 m g2 xp4 vdd pmos_lvt nfin=32 l=42n
+Np4 c4 g2 xp4 vdd pmos_lvt nfin=32 l=126n
+Npc4 m vcp c4 vdd pmos_lvt nfin=64 l=84n
 Nps4 xp4 gb vdd vdd pmos_lvt nfin=32 l=21n
-* N4 has 26 fins against N3's 24: at vtune = 0.3 V the copies' drains sit lower than the
-* references' (P4 copies ~8 % high, N4 ~3 % low, by drain-induced barrier lowering), and the
-* extra two fins centre the pump's zero-input current at mid-range (-6.5..+2.1 uA over the
-* corners at vtune 0.30 V instead of -16..-4 uA).
-Nn4 m a3 xn4 vss nmos_lvt nfin=26 l=84n
+Nn4 e4 a3 xn4 vss nmos_lvt nfin=48 l=42n
+Nnc4 m vcn e4 vss nmos_lvt nfin=48 l=84n
 Nns4 xn4 g vss vss nmos_lvt nfin=32 l=21n
 * Standby (pump_en, fup and fdn low): the mirror gates are pulled off too, so that each
 * output device and its source switch are two off devices in series (~10 nA less leakage into
@@ -156,4 +170,10 @@ Cw_sb sb 0 {0.15f*wirex}
 Cw_y1 y1 0 {0.15f*wirex}
 Cw_y2 y2 0 {0.15f*wirex}
 Cw_fupb fupb 0 {0.15f*wirex}
+Cw_c3 c3 0 {0.15f*wirex}
+Cw_c4 c4 0 {0.15f*wirex}
+Cw_e3 e3 0 {0.15f*wirex}
+Cw_e4 e4 0 {0.15f*wirex}
+Cw_vcn vcn 0 {0.15f*wirex}
+Cw_vcp vcp 0 {0.15f*wirex}
 .ends sscp

@@ -3,40 +3,47 @@
 *   - Sampler: one transmission gate a side straight on mp/mn. pmux drives mp/mn through its
 *     own output inverters, so the charge the sampler takes at the start of each track phase
 *     lands on pmux's drivers, not on the ring (see docs/notes/sspd-front-end.md).
-*   - Hold capacitor per side: 28 fF to ground plus 22 fF to the node bot (50 fF, kT/C 0.29 mV
-*     rms a side at 25 C). bot is at ground while tracking and rises to vdd just after the
-*     hold: the held common mode moves up by vdd*22/(50 + ~1.5 fF parasitics) ~ +0.30 V, from
-*     the ring's ~0.275 V to ~0.575 V, where the pump's NMOS pair and the StrongARM's NMOS
-*     inputs work (a common-mode step; the difference vsp - vsn is untouched). bot falls
-*     before the switches close again, so the hold node returns to the ring's level first.
+*   - Hold capacitor per side: 44 fF to ground plus 34 fF to the node bot (78 fF: kT/C
+*     0.29 mV rms a side at 125 C with cscale 0.85, the ff_hot corner; the first cut's 50 fF
+*     gave 0.36 mV there). It is also the C of pmux's output RC (1.5 kohm), which sets the
+*     detector's slope (docs/notes/detector-loop-gain.md). bot is at ground while tracking and
+*     rises to vdd just after the hold: the held common mode moves up by
+*     vdd*34/(78 + ~2 fF parasitics) ~ +0.30 V, from pmux's mid-rail (~vdd/2) to ~0.64 V,
+*     where the pump's NMOS pair and the StrongARM's NMOS inputs work (a common-mode step; the
+*     difference vsp - vsn is untouched). A held sample stays within ~vdd/2 +- 0.15 V before
+*     the lift (the RC edge does not reach the rails), so it stays below ~0.8 V after it. bot
+*     falls before the switches close again, so the hold node returns to the mux's level first.
 *   - cclk (comparator clock) and pulse (pump pulse) come from ideal RC delays of the hold
 *     edge hr (review R3), each squared by a 1-fin inverter at its mid-point:
 *       cclk  rises at hr through 4.5 kohm into 5 fF, ~60 ps after refd (~45 ps after the
 *             hold, once bot has settled);
 *       pulse rises at hr through 70 kohm into 5 fF (~320 ps after refd: the pump's core,
 *             which follows the tracking waveform, has settled on the held value by then)
-*             and falls at hr through 100 kohm into 5 fF, ~100 ps later.
+*             and falls at hr through 190 kohm into 5 fF, ~370 ps later (ends ~0.7 ns after
+*             refd at tt, ~0.9 ns at ss_cold: before refd falls at +2 ns).
 *     Both pulse taps use the same squaring inverter, so its delay cancels in the width to
-*     first order; the width is 0.69 x 30 kohm x 5 fF scaled by rscale*cscale and by the
-*     inverter's trip point as a fraction of vdd.
+*     first order; the width is ~0.6 x 120 kohm x 5 fF scaled by rscale*cscale and by the
+*     inverter's trip point as a fraction of vdd. pmux's output edge has the slope
+*     vdd/(R*C) of its own ideal RC, so the pump's charge per radian, slope x width x gm,
+*     carries R*C once up and once down: the product does not move with rscale*cscale
+*     (review R12; the first cut's slew-limited mux edge left the width's 0.72..1.32 in).
 * Load on refd: the gates of the NOR below (8 + 12 fins) and of the bot NAND (16 + 8 fins).
 * Ports: vdd vss mp mn refd vsp vsn pulse cclk
 .subckt sspd vdd vss mp mn refd vsp vsn pulse cclk
 
-* Track-and-hold switches: 24+24 fins, ~0.3 kohm at the 0.275 V mid-swing. With 12+12 the
-* tracking gain at 3.05 GHz went from 0.90 (ff_hot) to 0.67 (ss_hot); the wider gate keeps
-* the RC lag small so that the gain, part of the loop gain, holds over corners. The lag is a
-* fixed delay. holdb high and hold low track.
+* Track-and-hold switches: 24+24 fins, ~0.3 kohm at mid-swing, ~23 ps with the 78 fF: about
+* a seventh of the 1.5 kohm x 80 fF of pmux's output RC that sets the slope, so their spread
+* over corners moves the detector's gain by a few % only. holdb high and hold low track.
 Nswnp mp holdb vsp vss nmos_lvt nfin=24 l=21n
 Nswpp mp hold vsp vdd pmos_lvt nfin=24 l=21n
 Nswnn mn holdb vsn vss nmos_lvt nfin=24 l=21n
 Nswpn mn hold vsn vdd pmos_lvt nfin=24 l=21n
 
 * Hold capacitors: fixed part and shift part (bottom plate on bot).
-Cfp vsp vss {28f*cscale}
-Cfn vsn vss {28f*cscale}
-Csp vsp bot {22f*cscale}
-Csn vsn bot {22f*cscale}
+Cfp vsp vss {44f*cscale}
+Cfn vsn vss {44f*cscale}
+Csp vsp bot {34f*cscale}
+Csn vsn bot {34f*cscale}
 
 * holdb = NOR(refd, bot): falls on refd's rising edge (the sampling instant, through the
 * parallel 8-fin NMOS into the 48 NMOS switch fins and the next two inverters), rises only when
@@ -70,7 +77,7 @@ Rtb hr nb {4.5k*rscale}
 Ctb nb vss {5f*cscale}
 Rtd hr nd {70k*rscale}
 Ctd nd vss {5f*cscale}
-Rtc hr nc {100k*rscale}
+Rtc hr nc {190k*rscale}
 Ctc nc vss {5f*cscale}
 * ab falls when nb crosses; cclk = INV(ab) (2 fins for the comparator's 4-fin tail and 8
 * reset fins).
