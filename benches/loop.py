@@ -19,14 +19,31 @@ Command bench of signoff/pll.toml (every block in `cell`). At the corner that si
                  bin's mean |TIE - final mean| stays within 5 ps)
        r2_violations  changes of sel, code or gain between refo - 0.2 ns and refd + 50 ps
                  (review R2), counted on the logic's own outputs
+       lock_flag the logic's own lock output at the end of the run
      and exits non-zero with a one-line reason when a simulation fails or a figure cannot
      be measured.
 
-Header facts (review R4), at tt: see docs/notes/loop-bench-cost.md for the device count,
-simulated time, step and measured minutes of the committed configuration.
+Header facts (review R4): 399 devices (ring 81, pmux 60, sscp 52, presc 42, sspd 32, cmp 30,
+dtc 27, phload 26, vreg 23, outbuf 12, refbuf 8, lpf 6), the logic through d_cosim and its
+XSPICE bridges; 0.9 us simulated (the last 100 reference periods judged); trap, one thread;
+largest step 3 ps, with breakpoints every 5 ps through the windows where refbuf, the DTC, the
+sampler, the comparator and the pump switch (docs/notes/loop-timestep.md, loop-ff-cold-77ns.md).
+With the windows tt ran 150 ns at 5 ps, but the prescaler's first stages stop the transient
+after the ring starts at 6.5 ps (tt) and at 4 and 5 ps (ff_cold): docs/notes/presc-fast-edges.md.
+Measured minutes (tt, 2026-12-20, 150 ns runs on a machine loaded to ~1.5 runs a core): 21.1
+with the old 3 ps cap and no windows, 17.6 with windows and a 5 ps cap; a full 0.9 us run at
+this setting was not measured: by estimate the windows add ~15 % of time points to the old
+bench's 55 to 60 minutes, over R4's 30 (docs/notes/loop-bench-cost.md). Every run prints its own minutes.
 
-Development options: --beh ring,dtc,... swaps blocks for the ideal stand-ins of
-benches/beh/ (never used by signoff); --band/--gain/--vtune skip the benching.
+The logic's output vector is read from rtl/gsc_cosim.sv (its declared width, its fields and
+their widths), so the bench follows it as it grows; pgain, when the logic has it, is bridged
+out as pg2..pg0 (not wired into pll_core by this bench), and `lock_flag` prints the logic's
+lock output at the end of the run.
+
+Development options (never under signoff): --beh ring,dtc,... swaps blocks for the ideal
+stand-ins of benches/beh/; --band/--gain/--vtune skip the benching; --blocks DIR and --rtl DIR
+take the blocks and the logic from snapshots (while others edit them); --rshunt restores the
+old 10 Gohm shunts; --no-brk and --brk-h change the breakpoint windows (step studies).
 """
 import argparse
 import os
@@ -48,15 +65,86 @@ N_INT, N_FRAC = 12, 13107          # N = 12.2 in the register's 16-bit fraction
 N_TARGET = 12.2
 T_REF = 1 / FREF
 T_VCO = 1 / (N_TARGET * FREF)
+STEP = 3e-12                       # largest time step (see the docstring)
 
-# d_cosim input vector din[24:0] and output vector dout[35:0] of rtl/gsc_cosim.sv, MSB first
+# d_cosim input vector din[24:0] of rtl/gsc_cosim.sv, MSB first
 DIN = ["drefo", "drst_n", "dcmpq", "ddiv16", "dwe", "da3", "da2", "da1", "da0"] + \
       [f"dd{i}" for i in range(15, -1, -1)]
-CTRL_OUT = ["sel2", "sel1", "sel0"] + [f"code{i}" for i in range(6, -1, -1)] + \
-           [f"gain{i}" for i in range(7, -1, -1)] + [f"band{i}" for i in range(4, -1, -1)] + \
-           [f"ofs{i}" for i in range(4, -1, -1)] + \
-           ["pump_en", "fup", "fdn", "preset", "ring_en", "vreg_en"]
-DOUT = CTRL_OUT + ["lock", "lol"]
+# SPICE node names of the logic's output fields (MSB first within a field); fields not named
+# here are one bit and keep their own name
+FIELD_NODES = {"sel": "sel", "code": "code", "gain": "gain", "band": "band", "ofs": "ofs",
+               "pgain": "pg"}
+# pll_core's control ports, in its order, after refin (pgain is bridged out as pg2..pg0 for
+# the lead to wire when the pump uses it; vreg_en is tied on, see deck_text)
+CORE_CTRL = ["sel2", "sel1", "sel0"] + [f"code{i}" for i in range(6, -1, -1)] + \
+            [f"gain{i}" for i in range(7, -1, -1)] + [f"band{i}" for i in range(4, -1, -1)] + \
+            [f"ofs{i}" for i in range(4, -1, -1)] + ["pump_en", "fup", "fdn", "preset", "ring_en"]
+
+# Breakpoints where the blocks switch. ngspice's step control does not see the transistors'
+# charges (the BSIM-CMG devices through OSDI add nothing to the truncation-error estimate:
+# trtol from 1 to 1e9 gives the same steps), so the step only shrinks at breakpoints. Without
+# one, a step of 4 ps or more lands in the middle of refbuf's and the DTC's fast inverter
+# edges and the next Newton iteration fails at any smaller step (docs/notes/loop-timestep.md).
+# A breakpoint every BRK_H through each window restarts the step at BRK_H/10 (ngspice's rule
+# after a breakpoint) and lets it double at most twice, so the edges are taken in steps of
+# BRK_H/10 .. 0.4*BRK_H; windows are measured from the reference source's edges (rise at
+# 1 ns + k*4 ns, fall 2 ns later) and cover refbuf, the DTC's detector, the sampler's hold,
+# the comparator clock and the pump pulse at every code.
+BRK_H = 5e-12
+BRK_WINDOWS = [(1.0e-9 - 5e-12, 1.25e-9), (3.0e-9 - 5e-12, 3.16e-9)]
+
+
+def wrapper_outputs(rtl_dir):
+    """The logic's output vector, MSB first, as SPICE node names, read from the wrapper's
+    declarations (`output logic [W-1:0] dout`, the fields' widths) and its
+    `assign dout = {...}`, so that the bench follows the logic's output vector as it grows."""
+    text = (pathlib.Path(rtl_dir) / "gsc_cosim.sv").read_text()
+    text = re.sub(r"//[^\n]*", "", text)
+    m = re.search(r"output\s+logic\s*\[(\d+):0\]\s*dout", text)
+    a = re.search(r"assign\s+dout\s*=\s*\{([^}]*)\}", text)
+    if not m or not a:
+        fail("rtl/gsc_cosim.sv: no 'output logic [W:0] dout' or 'assign dout = {...}'")
+    width = int(m.group(1)) + 1
+    widths = {}
+    for d in re.finditer(r"logic\s*\[(\d+):0\]\s*([\w\s,]+);", text):
+        for name in d.group(2).replace(" ", "").split(","):
+            widths[name] = int(d.group(1)) + 1
+    nodes = []
+    for field in (f.strip() for f in a.group(1).split(",")):
+        w = widths.get(field, 1)
+        if w == 1:
+            nodes.append(field)
+        else:
+            base = FIELD_NODES.get(field, field)
+            nodes += [f"{base}{i}" for i in range(w - 1, -1, -1)]
+    if len(nodes) != width:
+        fail(f"rtl/gsc_cosim.sv: dout is {width} bits but its fields make {len(nodes)}")
+    m = re.search(r"input\s+logic\s*\[(\d+):0\]\s*din", text)
+    if not m or int(m.group(1)) + 1 != len(DIN):
+        fail(f"rtl/gsc_cosim.sv: din is not the {len(DIN)} bits this bench drives")
+    for need in CORE_CTRL + ["vreg_en", "lock", "lol"]:
+        if need not in nodes:
+            fail(f"rtl/gsc_cosim.sv: dout has no {need}")
+    return nodes
+
+
+def breakpoint_source():
+    """A PWL on a dummy node whose corners are the breakpoints of BRK_WINDOWS, repeated every
+    reference period (r=0); its value alternates 0/1 mV and drives only its own resistor."""
+    pts = [0.0]
+    for a, b in BRK_WINDOWS:
+        n = int(round((b - a) / BRK_H))
+        pts += [a + i * BRK_H for i in range(n + 1)]
+    pts.append(T_REF)
+    body = " ".join(f"{t:.5e} {(i % 2) * 1e-3:g}" for i, t in enumerate(pts))
+    lines, line = [], "Vbrk brk 0 PWL("
+    for tok in body.split(" "):
+        if len(line) + len(tok) > 95:
+            lines.append(line)
+            line = "+"
+        line += (" " if line not in ("+", "Vbrk brk 0 PWL(") else "") + tok
+    lines.append(line + ") r=0")
+    return "\n".join(lines) + "\nRbrk brk 0 1k\n"
 
 
 def fail(msg):
@@ -64,10 +152,19 @@ def fail(msg):
     sys.exit(1)
 
 
-def build_logic(rundir):
+def build_logic(rundir, rtl_dir):
     """Verilate the logic for d_cosim in the run folder (benches/cosim_smoke.sh --build, which
-    patches ngspice 45's shim for outputs wider than 32 bits); returns the library's stem."""
-    p = subprocess.run(["bash", str(ROOT / "benches" / "cosim_smoke.sh"), "--build", str(rundir)],
+    patches ngspice 45's shim for outputs wider than 32 bits); returns the library's stem.
+    A development run with --rtl builds from a snapshot: the script is copied beside it."""
+    script = ROOT / "benches" / "cosim_smoke.sh"
+    if pathlib.Path(rtl_dir).resolve() != (ROOT / "rtl").resolve():
+        tree = rundir / "rtl-tree"
+        shutil.rmtree(tree, ignore_errors=True)
+        (tree / "benches").mkdir(parents=True)
+        shutil.copy(script, tree / "benches" / "cosim_smoke.sh")
+        (tree / "rtl").symlink_to(pathlib.Path(rtl_dir).resolve())
+        script = tree / "benches" / "cosim_smoke.sh"
+    p = subprocess.run(["bash", str(script), "--build", str(rundir)],
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=900)
     (rundir / "vlnggen.log").write_bytes(p.stdout)
     if p.returncode != 0 or not (rundir / "gsc_cosim.so").exists():
@@ -75,9 +172,23 @@ def build_logic(rundir):
     return "./gsc_cosim"
 
 
+# The bench's register settings beside N (rtl/gsc_regs.sv):
+#   VREG_WAIT (9) = 4 periods: the bench starts after power-up, with the regulator settled
+#     from the operating point, so the sequencer's 512-period wait for it (review R17, the
+#     reset value) would only cost simulated time;
+#   LOCK_WIN (10) = 7: lock windows of 128 periods, the shortest the logic takes, so that
+#     the lock flag can rise inside the run (the reset value is 1024 periods, 4.1 us);
+#   CTRL (2) = enable | band_ovr: the band is the one benched here (the band search is the
+#     model's and the logic bench's to run), while the LMS on the DTC gain and the offset loop
+#     run from the GAIN and OFS start values written below (review R17).
+VREG_WAIT_BENCH, LOCK_WIN_BENCH = 4, 7
+CTRL_BENCH = 0b0011
+
+
 def register_writes(band, gain, ofs, ctrl):
     """(address, data) of the start-up, written one a reference period."""
-    return [(0, N_INT), (1, N_FRAC), (3, band), (4, gain), (5, ofs), (2, ctrl)]
+    return [(0, N_INT), (1, N_FRAC), (3, band), (4, gain), (5, ofs), (9, VREG_WAIT_BENCH),
+            (10, LOCK_WIN_BENCH), (2, ctrl)]
 
 
 def d_source_file(path, writes, t_first_rise):
@@ -100,22 +211,30 @@ def d_source_file(path, writes, t_first_rise):
     return t
 
 
-def deck_text(cells, band, gain, vtune0, tstop, tstep_max, window, so_stem, wirex):
+def deck_text(cells, core, outputs, band, gain, vtune0, tstop, tstep_max, window, so_stem,
+              wirex, rshunt):
     hdr = spicelib.header(wirex=wirex)
     din = " ".join(DIN)
-    dout = " ".join("d" + n for n in DOUT)
-    ana = " ".join(CTRL_OUT)
-    dig = " ".join("d" + n for n in CTRL_OUT)
+    dout = " ".join("d" + n for n in outputs)
+    bridged = [n for n in outputs if n not in ("lock", "lol")]
+    ana = " ".join(bridged)
+    dig = " ".join("d" + n for n in bridged)
     t0w = tstop - window
     # The regulator is on from the operating point: the bench starts after power-up, with
     # vreg settled (its start-up takes 0.5 to 1.3 us on its 1.2 nF decoupling capacitor,
     # longer than the sequencer's wait; see signoff/pending). The logic's vreg_en is traced.
-    ports = ("vdd vss refin " + " ".join(CTRL_OUT[:-6]) +
-             " pump_en fup fdn preset ring_en vdd refo refd cmpq div16 vtune outp outn")
+    ports = ("vdd vss refin " + " ".join(CORE_CTRL) +
+             " vdd refo refd cmpq div16 vtune outp outn")
+    shunt = ""
+    if rshunt:
+        shunt = """* Development only (--rshunt): 10 Gohm from every node to ground, as the deck needed before
+* presc set its own start state (docs/notes/loop-operating-point.md).
+.option rshunt=1e10
+"""
     return f"""* loop bench: transistor PLL at N = 12.2 with gsc_ctrl through d_cosim
 {hdr}
 {cells}
-.include {ROOT}/blocks/pll_core.sp
+.include {core}
 Vvdd vdd 0 {{vdd}}
 Vvss vss 0 0
 * reference 0..vdd, 100 ps 10-90 % edges (125 ps 0-100 %), behind 50 ohm into a 100 fF pad
@@ -134,11 +253,9 @@ Abr1 [refo cmpq div16 refd] [drefo dcmpq ddiv16 drefd] adcb
 Alogic [{din}] [{dout}] gsc
 .model dacb dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p
 Abr2 [{dig}] [{ana}] dacb
-* The TSPC prescaler's dynamic nodes leave the operating point without a solution (gmin and
-* source stepping fail); 10 Gohm from every node to ground gives it one. It adds up to 30 pA
-* on vtune, a load the loop must carry (docs/notes/loop-operating-point.md).
-.option rshunt=1e10
-.ic v(vtune)={vtune0}
+* breakpoints through the windows where refbuf, the DTC, the sampler, the comparator and the
+* pump switch, every reference period (BRK_WINDOWS in benches/loop.py; a dummy node)
+{breakpoint_source()}{shunt}.ic v(vtune)={vtune0}
 .tran 1p {tstop} 0 {tstep_max}
 .meas tran ivdd avg i(Vvdd) from={t0w} to={tstop}
 .control
@@ -146,7 +263,7 @@ run
 wrdata out.txt v(outp)-v(outn)
 wrdata vtune.txt v(vtune)
 wrdata samp.txt v(xcore.vsp)-v(xcore.vsn) v(refd)
-eprvcd drefo drefd {dig} > ctl.vcd
+eprvcd drefo drefd {dig} dlock dlol > ctl.vcd
 quit
 .endc
 .end
@@ -239,6 +356,17 @@ def r2_violations(vcd, t_start):
     return count, len(rises)
 
 
+def lock_flag(vcd):
+    """The logic's lock output at the end of the run (its last value in the trace)."""
+    ev = read_vcd(vcd).get("dlock")
+    if not ev:
+        fail("ctl.vcd has no trace of the logic's lock output")
+    last = ev[-1][1]
+    if last not in "01":
+        fail(f"the logic's lock output ends undefined ({last})")
+    return int(last)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--beh", default="", help="blocks to swap for benches/beh stand-ins")
@@ -247,12 +375,31 @@ def main():
     ap.add_argument("--vtune", type=float)
     ap.add_argument("--tstop", type=float, default=0.9e-6)
     ap.add_argument("--window", type=float, default=100 * T_REF)
-    ap.add_argument("--step", type=float, default=3e-12, help="largest time step")
+    ap.add_argument("--step", type=float, default=STEP, help="largest time step")
     ap.add_argument("--rundir")
+    ap.add_argument("--ctrl", type=lambda s: int(s, 0), default=CTRL_BENCH,
+                    help="development: the CTRL word (0b1111 holds band, gain and offset)")
+    ap.add_argument("--blocks", help="development: a snapshot folder of blocks/ (not under signoff)")
+    ap.add_argument("--rtl", help="development: a snapshot folder of rtl/ (not under signoff)")
+    ap.add_argument("--rshunt", action="store_true", help="development: 10 Gohm on every node")
+    ap.add_argument("--brk-h", type=float, help="development: breakpoint spacing in the windows")
+    ap.add_argument("--no-brk", action="store_true", help="development: no breakpoint windows")
     args = ap.parse_args()
+    global BRK_H, BRK_WINDOWS
+    if args.brk_h:
+        BRK_H = args.brk_h
+    if args.no_brk:
+        BRK_WINDOWS = []
+    under_signoff = bool(os.environ.get("SIGNOFF_NETLIST"))
+    if under_signoff and (args.blocks or args.rtl or args.rshunt or args.brk_h or args.no_brk):
+        fail("--blocks, --rtl, --rshunt and --brk-h are for development runs, not under signoff")
+    blocks_dir = pathlib.Path(args.blocks).resolve() if args.blocks else ROOT / "blocks"
+    rtl_dir = pathlib.Path(args.rtl).resolve() if args.rtl else ROOT / "rtl"
+    spicelib.BLOCKS_DIR = blocks_dir
+    outputs = wrapper_outputs(rtl_dir)
     t_begin = time.time()
     rundir = pathlib.Path(args.rundir or os.environ.get("SIGNOFF_DIR") or
-                          ROOT / "build" / "loop-local" / spicelib.corner())
+                          ROOT / "build" / "loop-local" / spicelib.corner()).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     wirex = spicelib.param("wirex")
     beh = [b for b in args.beh.split(",") if b]
@@ -262,10 +409,10 @@ def main():
     # cells: signoff's netlist, with the chosen blocks swapped for stand-ins when developing
     cells = spicelib.netlist()
     if beh:
-        if os.environ.get("SIGNOFF_NETLIST"):
+        if under_signoff:
             fail("--beh is for development runs, not under signoff")
         cells = "\n".join(
-            f".include {ROOT}/benches/beh/{b}.sp" if b in beh else f".include {ROOT}/blocks/{b}.sp"
+            f".include {ROOT}/benches/beh/{b}.sp" if b in beh else f".include {blocks_dir}/{b}.sp"
             for b in spicelib.BLOCKS) + "\n"
 
     # 1. bench what the loop needs at this corner
@@ -275,24 +422,31 @@ def main():
             band, vtune0 = 16, 0.30
         else:
             import vco
-            band, vtune0 = vco.find_band(N_TARGET * FREF / 1e9, rundir / "vco")
+            try:
+                band, vtune0 = vco.find_band(N_TARGET * FREF / 1e9, rundir / "vco")
+            except (vco.BenchError, spicelib.SimError) as e:
+                fail(f"band search: {e}")
     if gain is None:
         if "dtc" in beh:
             gain = round((T_VCO * 1e12 / 8 - 34) * 255 / 46)
         else:
             import dtc
-            gain = dtc.find_gain(T_VCO * 1e12 / 8, rundir / "dtc")
+            try:
+                gain = dtc.find_gain(T_VCO * 1e12 / 8, rundir / "dtc")
+            except (dtc.BenchError, spicelib.SimError) as e:
+                fail(f"DTC gain trim: {e}")
     print(f"# band {band}, vtune0 {vtune0:.4f} V, gain {gain}")
 
     # 2. the logic
-    so = build_logic(rundir)
+    so = build_logic(rundir, rtl_dir)
     # 3. the loop
-    ctrl = 0b1111   # enable, band, gain and offset-trim overrides (search, LMS, trim not built)
+    ctrl = args.ctrl
     t_writes_end = d_source_file(rundir / "regs.txt", register_writes(band, gain, 16, ctrl),
                                  1e-9 + T_REF)
-    deck = deck_text(cells, band, gain, vtune0, args.tstop, args.step, args.window, so, wirex)
+    deck = deck_text(cells, blocks_dir / "pll_core.sp", outputs, band, gain, vtune0, args.tstop,
+                     args.step, args.window, so, wirex, args.rshunt)
     try:
-        log, figs = spicelib.run(deck, rundir, "loop", timeout=3600)
+        log, figs = spicelib.run(deck, rundir, "loop", timeout=5700)
     except spicelib.SimError as e:
         fail(str(e))
     if "ivdd" not in figs:
@@ -309,7 +463,9 @@ def main():
     np.savetxt(rundir / "tie.txt", np.column_stack([tc, tie]), header="t_s tie_s")
     print(f"# window: MAD of TIE {mad*1e12:.3f} ps, frequency error {ferr:.3f} ppm {slip}")
     print(f"# R2 window checked on {nedges} reference edges")
-    print(f"# measured minutes {minutes:.1f}; blocks as stand-ins: {','.join(beh) or 'none'}")
+    print(f"# measured minutes {minutes:.1f}; blocks as stand-ins: {','.join(beh) or 'none'}; "
+          f"blocks from {blocks_dir}, logic from {rtl_dir}; largest step {args.step*1e12:g} ps, "
+          f"breakpoint windows {'off' if not BRK_WINDOWS else f'every {BRK_H*1e12:g} ps'}")
     print(f"locked = {locked}")
     print(f"power_mw = {power_mw:.4f}")
     if lock_t is not None:
@@ -317,6 +473,7 @@ def main():
     else:
         print("# lock_us: not locked at the end of the run, no lock time")
     print(f"r2_violations = {r2}")
+    print(f"lock_flag = {lock_flag(rundir / 'ctl.vcd')}")
     print(f"tie_mad_ps = {mad*1e12:.4f}")
     print(f"freq_err_ppm = {ferr:.4f}")
 

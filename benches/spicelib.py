@@ -28,6 +28,11 @@ CORNERS = {
     "ff_hot": ("FF", 0.735, 125, 0.85, 0.85),
 }
 
+# Where netlist() finds the block files outside signoff. A development run may point it at a
+# snapshot of blocks/ (benches/loop.py --blocks) while other designers edit the blocks; never
+# under signoff, whose netlist comes from $SIGNOFF_NETLIST.
+BLOCKS_DIR = ROOT / "blocks"
+
 BLOCKS = ["refbuf", "dtc", "ring", "vreg", "pmux", "sspd", "cmp", "sscp", "lpf", "presc",
           "outbuf", "phload"]
 
@@ -82,7 +87,7 @@ def netlist(blocks=None):
     if n:
         return pathlib.Path(n).read_text()
     blocks = blocks or BLOCKS
-    return "\n".join(f".include {ROOT}/blocks/{b}.sp" for b in blocks) + "\n"
+    return "\n".join(f".include {BLOCKS_DIR}/{b}.sp" for b in blocks) + "\n"
 
 
 def run(deck, rundir, name="deck", timeout=3600, tstop=None):
@@ -91,7 +96,7 @@ def run(deck, rundir, name="deck", timeout=3600, tstop=None):
     deck must not hold a .control section that calls 'quit' early; measures are printed
     by ngspice itself. tstop (seconds), when given, is checked against the last time point.
     """
-    rundir = pathlib.Path(rundir)
+    rundir = pathlib.Path(rundir).resolve()   # ngspice runs in rundir: the log's path is absolute
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
     path = rundir / f"{name}.sp"

@@ -100,9 +100,12 @@ Cw_n43 n43 0 {0.15f*wirex}
 Cw_q4b q4b 0 {0.15f*wirex}
 Cw_div16 div16 0 {0.15f*wirex}
 
-* Initial state of the divider. A TSPC stage leaves qb floating while its clock is low, so
-* the operating point of any deck holding this block has no unique solution there and
-* Newton diverges; this fixes the (arbitrary) starting state of the four stages at the
-* operating point only, and the transient then runs free.
-.ic v(q1b)=0 v(q2b)=0 v(q3b)=0 v(q4b)=0
+* Initial state of the divider. A TSPC stage leaves qb floating while its clock is low, and
+* x floating while its clock is high with qb low (its PMOS path is cut by the clock, its
+* NMOS by qb), so the operating point of any deck holding this block has no unique solution
+* there and Newton diverges (at ff_cold, where leakage no longer picks one, even with the
+* qb nodes set: docs/notes/loop-operating-point.md). This fixes the (arbitrary) starting
+* state of the four stages at the operating point only: qb low and x high, the state a stage
+* holds after its clock's last low phase; the transient then runs free.
+.ic v(q1b)=0 v(q2b)=0 v(q3b)=0 v(q4b)=0 v(x1)={vdd} v(x2)={vdd} v(x3)={vdd} v(x4)={vdd}
 .ends presc

@@ -16,3 +16,9 @@ inside the subcircuit (ngspice scopes it to each instance). It holds the four no
 the operating point is found; the transient then runs free, and the divider's starting state
 is arbitrary anyway. With it the operating point converged for static clkin of 0, 0.1, 0.275,
 0.45 and 0.55 V and for the sine, without gmin stepping.
+
+**Addendum (ff_cold, 2026-12-20).** In the loop deck at ff_cold without rshunt the operating
+point failed again: with the clock held high, stage 1's x1 has no DC path either (PMOS path
+cut by the clock, NMOS by q1b = 0), and the cold corner's leakage no longer picks a value.
+The .ic now also sets x1..x4 to vdd (the state after the clock's last low phase with qb low);
+see docs/notes/loop-operating-point.md for the bisection (build/loopbench/opff).
