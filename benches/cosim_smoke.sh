@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # cosim_smoke: builds gsc_ctrl's d_cosim wrapper (rtl/gsc_cosim.sv) with `ngspice vlnggen`
 # and runs benches/cosim_smoke.sp, which drives it from SPICE sources through adc_bridge and
-# reads sel and code back through dac_bridge. Passes (exit 0) when sel/code step through
-# (0,0) (2,51) (4,102) (5,26) (7,77) (0,0) at N = 12.2 after CTRL.enable and the sequencer's
-# edges fall on the expected refo falls; exits non-zero otherwise.
+# reads sel, code and pgain back through dac_bridge. Passes (exit 0) when sel/code step
+# through (0,0) (2,51) (4,102) (5,26) (7,77) (0,0) at N = 12.2 after two register writes
+# (VREG_WAIT = 4, then CTRL = enable | band_ovr), pgain reads its reset value 4, and the
+# sequencer's edges fall on the expected refo falls; exits non-zero otherwise.
 #
 #   benches/cosim_smoke.sh               build and run in a fresh folder ($SIGNOFF_DIR or a
 #                                        temporary one)
@@ -16,7 +17,7 @@
 #   writes ".so"), so the wrapper is linked in as gsc_cosim.v; Verilator finds the other
 #   modules in rtl/ by name (-y). ngspice reads options itself: "--" passes them on.
 # - Its C++ shim (verilator_shim.cpp) tests output bits with (1 << i), an int, so a vector
-#   wider than 31 bits reads wrong (bits 35..32 came out as bits 3..0). dout is 36 bits: the
+#   wider than 31 bits reads wrong (bits 35..32 came out as bits 3..0). dout is 39 bits: the
 #   build copies the shim with (1ULL << i) into its folder and puts that folder first on
 #   ngspice's sourcepath (a .spiceinit in the build folder). See docs/notes/rtl-cosim-shim-64bit.md.
 set -euo pipefail
@@ -37,12 +38,15 @@ build() {   # build DIR/gsc_cosim.so; the work goes in DIR/vlnggen, nothing else
     echo "cosim_smoke: the shim patch did not apply" >&2; return 1; }
   cp "$src/verilator_main.cpp" "$b/shim/"
   cp "$src"/ngspice/*.h "$b/shim/ngspice/"
-  echo "set sourcepath = ( $b/shim \$sourcepath )" > "$b/.spiceinit"
+  # A relative entry: vlnggen scans sourcepath from the build folder. An absolute one was
+  # not taken when the folder's path held a name starting with "loop" (build/lead/loopA:
+  # ngspice compiled its own unpatched shim; docs/notes/loop-cosim-build.md).
+  echo "set sourcepath = ( ./shim \$sourcepath )" > "$b/.spiceinit"
   ln -s "$RTL/gsc_cosim.sv" "$b/gsc_cosim.v"
   ( cd "$b" && ngspice -- vlnggen -y "$RTL" gsc_cosim.v ) > "$b/build.log" 2>&1 || true
   # vlnggen exits 0 on failure too: the library and a clean log are the test.
   if [ ! -f "$b/gsc_cosim.so" ] || grep -q '%Error' "$b/build.log" \
-     || ! grep -q "I$b/shim" "$b/build.log"; then
+     || ! grep -q -- "-o verilator_shim.o \(\.\./\)*\(\./\)\?shim/verilator_shim.cpp$" "$b/build.log"; then
     echo "cosim_smoke: build failed, see $b/build.log" >&2
     tail -20 "$b/build.log" >&2
     return 1
@@ -84,8 +88,15 @@ for i, (s, c) in enumerate(want):
     ok = got == (s, c)
     bad += not ok
     print(f"sample {i}: sel, code = {got[0]}, {got[1]}   want {s}, {c}   {'ok' if ok else 'WRONG'}")
-# edges: the fall at 15, 31, 63 ns, plus the d_cosim and bridge delays (20 ps)
-for name, t in (("t_vreg", 15e-9), ("t_ring", 31e-9), ("t_pump", 63e-9)):
+# pgain: PGAIN's reset value 4 on its own three bits (dout[10:8])
+if "pgain_0" not in f:
+    print("cosim_smoke: pgain_0 not measured", file=sys.stderr)
+    sys.exit(1)
+ok = round(f["pgain_0"]) == 4
+bad += not ok
+print(f"pgain = {round(f['pgain_0'])}   want 4   {'ok' if ok else 'WRONG'}")
+# edges: the fall at 19, 35, 67 ns, plus the d_cosim and bridge delays (20 ps)
+for name, t in (("t_vreg", 19e-9), ("t_ring", 35e-9), ("t_pump", 67e-9)):
     if name not in f:
         print(f"cosim_smoke: {name} not measured", file=sys.stderr)
         sys.exit(1)

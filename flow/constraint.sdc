@@ -18,21 +18,14 @@ create_clock -name refo -period $clk_period -waveform {0 2000} [get_ports refo]
 set_clock_uncertainty -setup 50 [get_clocks refo]
 set_clock_uncertainty -hold 20 [get_clocks refo]
 
-# div16: the ring divided by 16 (2.4 to 3.6 GHz / 16, 150 to 225 MHz), asynchronous to refo.
-# The architecture clocks the watchdog (and the Gray count that crosses into refo's domain)
-# with it; it is a clock only once some register is clocked by it. Its period here is that of a
-# ring at 4 GHz, above the top of the range, for the band search's overshoot at the fast corner.
-# (get_fanout is OpenROAD's: this file is read by OpenROAD's timer, in the flow and in sign-off.)
-if {[info commands get_fanout] eq ""} { error "constraint.sdc needs OpenROAD's get_fanout" }
-set div16_is_clock 0
-foreach pin [get_fanout -flat -from [get_ports div16]] {
-    if {[get_property $pin is_register_clock]} { set div16_is_clock 1 }
-}
-if {$div16_is_clock} {
-    create_clock -name div16 -period 4000 [get_ports div16]
-    set_clock_uncertainty -setup 50 [get_clocks div16]
-    set_clock_uncertainty -hold 20 [get_clocks div16]
-}
+# div16: the ring divided by 16, asynchronous to refo. It clocks the watchdog (gsc_watchdog:
+# the synchroniser of refo's toggle and the miss count) and the Gray count of gsc_divcount. Its
+# period is that of a ring at 4.2 GHz (262.5 MHz), above the top of the 2.4 to 3.6 GHz range, for
+# the band search's trials above the target and the fast corner.
+set div16_period 3810
+create_clock -name div16 -period $div16_period [get_ports div16]
+set_clock_uncertainty -setup 50 [get_clocks div16]
+set_clock_uncertainty -hold 20 [get_clocks div16]
 
 # ---- Limits ------------------------------------------------------------------------------------
 
@@ -70,22 +63,20 @@ set reg_ports [get_ports {reg_we reg_addr[*] reg_wdata[*] rst_n}]
 set_input_delay -clock refo -max 1000 $reg_ports
 set_input_delay -clock refo -clock_fall -min 50 -add_delay $reg_ports
 
-# div16: asynchronous to refo. When it clocks registers, the crossing into refo's domain is a
-# Gray count through two flip-flops, which only needs the first stage to see each bit within one
-# refo period of its change: the crossings keep that bound (max delay, no clock latency) and drop
-# the hold check, which a synchroniser does not need.
-if {$div16_is_clock} {
-    set_max_delay $clk_period -ignore_clock_latency -from [get_clocks div16] -to [get_clocks refo]
-    set_false_path -hold -from [get_clocks div16] -to [get_clocks refo]
-    set_max_delay $clk_period -ignore_clock_latency -from [get_clocks refo] -to [get_clocks div16]
-    set_false_path -hold -from [get_clocks refo] -to [get_clocks div16]
-} else {
-    # div16 as data: it reaches refo's domain only through the two-flip-flop synchroniser, so it
-    # has no input delay; its wire to the first stage is held to one refo period.
-    set_max_delay $clk_period -from [get_ports div16]
-    # The synchroniser needs no hold check on an asynchronous input.
-    set_false_path -hold -from [get_ports div16]
-}
+# div16 and refo are asynchronous (set_clock_groups is not used: it would drop the bounds below).
+# Crossings, each into two flip-flops:
+#  - div16 -> refo: the 5-bit Gray count (gsc_divcount), and the watchdog's lost16 (into two
+#    flip-flops, and the asynchronous set of `lost`, which also reaches lock, lol, pump_en, fup
+#    and fdn through one gate). A Gray word is read right only while its bits arrive within one
+#    period of the source clock of each other: every path from div16's registers is held to one
+#    div16 period, clock latency left out (the bound is on the data paths' spread).
+#  - refo -> div16: refo's toggle into the watchdog's two flip-flops, held to the same bound.
+# A synchroniser needs no hold check on its first stage: the hold (and removal) checks across the
+# two clocks are dropped.
+set_max_delay $div16_period -ignore_clock_latency -from [get_clocks div16] -to [get_clocks refo]
+set_false_path -hold -from [get_clocks div16] -to [get_clocks refo]
+set_max_delay $div16_period -ignore_clock_latency -from [get_clocks refo] -to [get_clocks div16]
+set_false_path -hold -from [get_clocks refo] -to [get_clocks div16]
 
 # ---- Outputs ------------------------------------------------------------------------------------
 

@@ -11,11 +11,18 @@
 // At a = 0.2 from psi = 0: (sel, code) = (0,0) (2,51) (4,102) (5,26) (7,77) (0,0) ...
 // Integer N (N_FRAC = 0) holds sel and code still. sel and code are registered from the
 // next psi, so that all three change together on refo's falling edge.
+// Wake: the ring was held with psi kept, so on restart it stands where the kept psi expects,
+// but for the difference between its start and its stop latency: start_ofs, that lag in
+// 1/16 of a VCO cycle (benched), is added to psi on the wake fall:
+//     psi = frac(psi + start_ofs/16)
+// so that the first sample after the wake sits on the crossing (q/1024 grows with a late ring).
 module gsc_accum (
     input  logic        clk_n,      // refo: steps on its falling edge
     input  logic        rst_n,
     input  logic        clr,        // CTRL.enable low: back to psi = 0 (standby keeps psi)
     input  logic        step,       // ring running: one step this period
+    input  logic        wake,       // the ring restarts on this fall (standby ends)
+    input  logic [3:0]  start_ofs,  // the ring's start lag, 1/16 VCO cycle a step
     input  logic [15:0] n_frac,     // a * 65536
     output logic [2:0]  sel,
     output logic [6:0]  code
@@ -26,6 +33,7 @@ module gsc_accum (
 
   always_comb begin
     if (clr)       psi_next = 16'd0;
+    else if (wake) psi_next = psi + {start_ofs, 12'd0};
     else if (step) psi_next = psi - n_frac;        // modulo 2^16: frac()
     else           psi_next = psi;
   end

@@ -1,15 +1,38 @@
 // gsc_regs: the register block of gsc_ctrl. 16-bit words, written on refo's falling edge
-// when reg_we is high; read back combinationally on reg_rdata. Address 7 (STATUS) is
-// read-only; addresses 8 to 15 read as zero and ignore writes.
+// when reg_we is high. Read back through a flip-flop: on each fall rdata loads the word at
+// addr, so a read returns on the fall after addr is set, one reference period late at most
+// (docs/notes/rtl-rdata-mux-timing.md: the 14-word mux after the registers missed the output
+// window; now it sits between two falls). STATUS is read as it stood just before that fall.
+// Address 7 (STATUS) is read-only; addresses 14 and 15 read as zero and ignore writes.
 //
 //   0 N_INT     [7:0]   reset 12
 //   1 N_FRAC    [15:0]  reset 13107        (N = 12 + 13107/65536 = 12.2)
 //   2 CTRL      [0] enable [1] band_ovr [2] gain_ovr [3] ofs_ovr [4] open_loop [5] standby
-//   3 BAND      [4:0]   reset 16
-//   4 GAIN      [7:0]   reset 128
-//   5 OFS       [4:0]   reset 16
-//   6 START_OFS [3:0]   reset 0            (start-latency offset, for the wake sequence)
-//   7 STATUS    {11'b0, state[2:0], lol, lock}   (state: gsc_seq's encoding)
+//   3 BAND      [4:0]   reset 16           (the band with band_ovr)
+//   4 GAIN      [7:0]   reset 128          (the DTC gain with gain_ovr; the LMS starts here)
+//   5 OFS       [4:0]   reset 16           (the offset trim with ofs_ovr; the loop starts here)
+//   6 START_OFS [3:0]   reset 0            (ring start lag on wake, 1/16 VCO cycle a step)
+//   7 STATUS    read-only, see below
+//   8 PGAIN     [2:0]   reset 4            (pump-gain code, driven out on pgain, review R12)
+//   9 VREG_WAIT [15:0]  reset 512          (periods from vreg_en to the ring's start, R17)
+//  10 LOCK_WIN  [3:0]   reset 10           (lock window M = 2^LOCK_WIN periods, 7..15 used)
+//  11 LMS_CNT   [7:0]   reset 32           (accumulated LMS signs a gain step; 0 acts as 1)
+//  12 OFS_CNT   [7:0]   reset 64           (accumulated comparator signs an offset step)
+//  13 HSTEP_WIN [7:0]   reset 8            (helper windows of 128 periods pumping one sign
+//                                           before a band step; 0: no band step)
+//
+// STATUS: [0] lock [1] lol [4:2] state (gsc_seq's encoding) [5] helper pumping (fup or fdn)
+// [6] n_refused [7] band found (search done) [8] reference lost (watchdog)
+// [9] DTC gain at a rail (0 or 255) [10] offset trim at a rail (0 or 31) [15:11] 0.
+//
+// N range. N = N_INT + N_FRAC/65536 must stay within 9.6 to 14.4, rounded inward to the
+// 16-bit fraction: 629146 <= 65536*N <= 943718. N is two registers, so each write is judged
+// on its own against the other register's CURRENT value: a write to N_INT is taken when
+// {wdata[7:0], N_FRAC} is in range, a write to N_FRAC when {N_INT, wdata} is. A refused write
+// changes nothing and sets STATUS.n_refused, a sticky flag that the next accepted write to
+// N_INT or N_FRAC clears (and reset). Every N in range is reachable in at most three writes:
+// write N_FRAC first when N_INT stays or moves up, N_INT first when it moves down, and where
+// either order leaves the range (from 14.4 to 9.6, say) go through N_INT = 12 first.
 module gsc_regs (
     input  logic        clk_n,      // refo: registers load on its falling edge
     input  logic        rst_n,
@@ -17,15 +40,36 @@ module gsc_regs (
     input  logic [3:0]  addr,
     input  logic [15:0] wdata,
     output logic [15:0] rdata,
-    input  logic [15:0] status,     // read-only word at address 7
+    input  logic [15:0] status,     // read-only word at address 7 (n_refused is put in here)
     output logic [7:0]  n_int,
     output logic [15:0] n_frac,
     output logic [5:0]  ctrl,
     output logic [4:0]  band,
     output logic [7:0]  gain,
     output logic [4:0]  ofs,
-    output logic [3:0]  start_ofs
+    output logic [3:0]  start_ofs,
+    output logic [2:0]  pgain,
+    output logic [15:0] vreg_wait,
+    output logic [3:0]  lock_win,
+    output logic [7:0]  lms_cnt,
+    output logic [7:0]  ofs_cnt,
+    output logic [7:0]  hstep_win,
+    output logic        n_refused,
+    output logic        wr_gain,    // a write to GAIN this fall (the LMS reloads from it)
+    output logic        wr_ofs      // a write to OFS this fall (the offset loop reloads)
 );
+
+  localparam logic [23:0] N_MIN = 24'd629146;   // ceil(9.6 * 65536)
+  localparam logic [23:0] N_MAX = 24'd943718;   // floor(14.4 * 65536)
+
+  logic [23:0] n_cand;
+  logic        n_write, n_ok;
+
+  assign n_write = we && (addr == 4'd0 || addr == 4'd1);
+  assign n_cand  = (addr == 4'd0) ? {wdata[7:0], n_frac} : {n_int, wdata};
+  assign n_ok    = (n_cand >= N_MIN) && (n_cand <= N_MAX);
+  assign wr_gain = we && addr == 4'd4;
+  assign wr_ofs  = we && addr == 4'd5;
 
   always_ff @(negedge clk_n or negedge rst_n) begin
     if (!rst_n) begin
@@ -36,32 +80,59 @@ module gsc_regs (
       gain      <= 8'd128;
       ofs       <= 5'd16;
       start_ofs <= 4'd0;
+      pgain     <= 3'd4;
+      vreg_wait <= 16'd512;
+      lock_win  <= 4'd10;
+      lms_cnt   <= 8'd32;
+      ofs_cnt   <= 8'd64;
+      hstep_win <= 8'd8;
+      n_refused <= 1'b0;
     end else if (we) begin
       case (addr)
-        4'd0: n_int     <= wdata[7:0];
-        4'd1: n_frac    <= wdata;
+        4'd0: if (n_ok) n_int  <= wdata[7:0];
+        4'd1: if (n_ok) n_frac <= wdata;
         4'd2: ctrl      <= wdata[5:0];
         4'd3: band      <= wdata[4:0];
         4'd4: gain      <= wdata[7:0];
         4'd5: ofs       <= wdata[4:0];
         4'd6: start_ofs <= wdata[3:0];
-        default: ;                      // 7 is read-only; 8 to 15 are not mapped
+        4'd8: pgain     <= wdata[2:0];
+        4'd9: vreg_wait <= wdata;
+        4'd10: lock_win <= wdata[3:0];
+        4'd11: lms_cnt  <= wdata[7:0];
+        4'd12: ofs_cnt  <= wdata[7:0];
+        4'd13: hstep_win <= wdata[7:0];
+        default: ;                      // 7 is read-only; 14 and 15 are not mapped
       endcase
+      if (n_write) n_refused <= !n_ok;
     end
   end
 
+  // The read mux, between two falls.
+  logic [15:0] rword;
   always_comb begin
     case (addr)
-      4'd0:    rdata = {8'd0, n_int};
-      4'd1:    rdata = n_frac;
-      4'd2:    rdata = {10'd0, ctrl};
-      4'd3:    rdata = {11'd0, band};
-      4'd4:    rdata = {8'd0, gain};
-      4'd5:    rdata = {11'd0, ofs};
-      4'd6:    rdata = {12'd0, start_ofs};
-      4'd7:    rdata = status;
-      default: rdata = 16'd0;
+      4'd0:    rword = {8'd0, n_int};
+      4'd1:    rword = n_frac;
+      4'd2:    rword = {10'd0, ctrl};
+      4'd3:    rword = {11'd0, band};
+      4'd4:    rword = {8'd0, gain};
+      4'd5:    rword = {11'd0, ofs};
+      4'd6:    rword = {12'd0, start_ofs};
+      4'd7:    rword = status;
+      4'd8:    rword = {13'd0, pgain};
+      4'd9:    rword = vreg_wait;
+      4'd10:   rword = {12'd0, lock_win};
+      4'd11:   rword = {8'd0, lms_cnt};
+      4'd12:   rword = {8'd0, ofs_cnt};
+      4'd13:   rword = {8'd0, hstep_win};
+      default: rword = 16'd0;
     endcase
   end
+
+  // The read-back register: no reset, so that in reset it still loads the words (their reset
+  // values) and adds no load to rst_n; from the first fall on it holds a defined word.
+  always_ff @(negedge clk_n)
+    rdata <= rword;
 
 endmodule

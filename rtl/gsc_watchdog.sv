@@ -1,7 +1,79 @@
-// gsc_watchdog: reference watchdog on div16. Function not built yet (8 div16 periods with
-// no refo toggle raise lol, R9): lol stays low.
+// gsc_watchdog: the reference watchdog (design review R9), clocked by div16.
+//
+// refo domain: ref_tog toggles on every falling edge of refo.
+// div16 domain: ref_tog through two flip-flops (t1, t2) and one more (t3); a toggle is seen
+// when t2 != t3. miss counts div16 periods without a toggle; at 8 (about 36 to 53 ns with
+// the ring at 2.4 to 3.6 GHz, 9 to 13 reference periods) lost16 rises; the next toggle seen
+// clears it.
+// Back in refo's domain: lost is set asynchronously by lost16 (refo may have stopped, so no
+// refo edge can be waited for) and cleared synchronously on a refo fall once lost16, through
+// two flip-flops (l1, l2), reads low (docs/notes/rtl-watchdog-async-set.md). So lost rises while the reference is away and falls only
+// on refo's falling edge, where every other output moves. gsc_ctrl uses lost to clear lock,
+// raise lol, tri-state the pump and the helper and freeze the LMS and the trim; the sequencer
+// re-enters at the helper (through BLANK, with the count re-centred) when it falls.
+// With the ring held (ring_en low) div16 stands still and the watchdog with it: its set is
+// gated by ring_en, so that a standby or a disable never leaves lost stuck high.
 module gsc_watchdog (
-    output logic lol
+    input  logic div16,
+    input  logic clk_n,            // refo, falling edge
+    input  logic rst_n,
+    input  logic ring_en,          // refo-domain flip-flop
+    output logic lost
 );
-  assign lol = 1'b0;
+
+  logic       ref_tog;
+  logic       t1, t2, t3;
+  logic [3:0] miss;
+  logic       lost16;
+  logic       l1, l2;
+  logic       set_a;
+  logic       lost_q;
+
+  always_ff @(negedge clk_n or negedge rst_n)
+    if (!rst_n) ref_tog <= 1'b0;
+    else        ref_tog <= !ref_tog;
+
+  always_ff @(posedge div16 or negedge rst_n) begin
+    if (!rst_n) begin
+      t1     <= 1'b0;
+      t2     <= 1'b0;
+      t3     <= 1'b0;
+      miss   <= 4'd0;
+      lost16 <= 1'b0;
+    end else begin
+      t1 <= ref_tog;
+      t2 <= t1;
+      t3 <= t2;
+      if (t2 != t3) begin
+        miss   <= 4'd0;
+        lost16 <= 1'b0;
+      end else if (miss != 4'd8) begin
+        miss   <= miss + 4'd1;
+        lost16 <= (miss == 4'd7);
+      end
+    end
+  end
+
+  assign set_a = lost16 && ring_en;       // both reset by rst_n, so set_a is low in reset
+
+  always_ff @(negedge clk_n or negedge rst_n) begin
+    if (!rst_n) begin
+      l1 <= 1'b0;
+      l2 <= 1'b0;
+    end else begin
+      l1 <= lost16;
+      l2 <= l1;
+    end
+  end
+
+  // One asynchronous control a flip-flop (Yosys's slang front end takes no more): the set.
+  // rst_n clears lost through the gate below, and lost_q on the first refo fall in reset
+  // (l2 and ring_en are reset).
+  always_ff @(negedge clk_n or posedge set_a) begin
+    if (set_a) lost_q <= 1'b1;
+    else       lost_q <= l2 && ring_en;
+  end
+
+  assign lost = lost_q && rst_n;
+
 endmodule

@@ -1,23 +1,36 @@
 // tb_gsc_ctrl: self-checking testbench of gsc_ctrl (and of its d_cosim wrapper gsc_cosim).
 // Runs under Verilator (--binary --timing) and Icarus (-g2012); counts failed checks and
-// ends with "tb_failures = N" after "tb_done".
+// ends with "tb_failures = N" after "tb_done". Each case prints a line that starts with its
+// name in brackets: the design review's findings ([R1], [R5], [R8], [R9]) and the second
+// review's cases ([case 2], [case 3], [case 4]) by those names.
 //
-// Checks:
-//  1. Accumulator against an ideal VCO (design review R1). The VCO gains exactly
-//     N = N_INT + N_FRAC/65536 cycles a reference period; the sampled phase
-//         frac(k*N + code/1024 - sel/8)
-//     must stay constant within one code (1/1024 cycle) for 20,000 periods, for N_INT in
-//     {9, 12, 14} and a = N_FRAC/65536 in {0.2, 0.125, 0.5, 1/65536, 1 - 1/65536, frac(9.6),
-//     frac(14.4)}. phi is kept modulo 1 in a double: every term is a multiple of 2^-16, so
-//     the arithmetic is exact. Also the (sel, code) sequence at a = 0.2 and integer N.
-//  2. Register block: reset values, write and read back, read-only STATUS, unmapped
-//     addresses, no write without reg_we, asynchronous reset, band/gain/ofs outputs.
-//  3. Sequencer: vreg_en one period after CTRL.enable is written, ring_en 4 periods later,
-//     pump blanked 8 periods after ring_en, open_loop (pump off, preset on), standby (ring and
-//     pump off, vreg on, every code kept, resumes from the kept accumulator with 8 blanked
-//     periods), disable (back to idle, psi = 0).
-//  4. Always: outputs move only while refo is low (they update on its falling edge, R2), and
-//     the wrapper's dout equals gsc_ctrl's outputs bit for bit.
+// Around the logic, a behavioural plant stepped at refo's edges (stand-ins, not the benched
+// blocks; the model under model/ takes the benched ones):
+//   VCO       f = f0(band) + Kvco * (clamp(vtune, 0.15, 0.45) - 0.30) + df_force, Kvco
+//             500 MHz/V, f0 a table of 32 bands stepping from 40 MHz (band 0) to 80 MHz
+//             (band 31), 2.20 to 3.86 GHz: the shape of the vco bench's table at tt, written
+//             here as a stand-in for it. ring_en low holds the phase. div16 toggles every 8
+//             VCO cycles of the integrated phase, so the count and the sampled phase agree
+//             exactly over any window. `stuck` freezes the tuning (f0 + df_force only).
+//   detector  at each rising edge of refo the DTC-delayed edge samples ph_sel:
+//                 theta = phase(t_rise) + (code/1024) * gain / G_TRUE - sel/8 + noise
+//             (G_TRUE: the gain at which 128 codes span one phase step; a gain error puts the
+//             sample late at high codes), v = sin(2 pi theta) / (2 pi), and
+//                 cmpq = v > C_OFS + (ofs - 16) * C_STEP        (+0.5 ns after the rise)
+//             the comparator offset C_OFS against the pump's null at v = 0 (review R13).
+//   pump      with pump_en, a phase kick -KP*v and vtune -= KI*v each period (a type-2 loop
+//             with a 0.25 cycle/cycle proportional path); fup/fdn move vtune by +-H a period;
+//             preset holds vtune at 0.30 V.
+// Cases: the accumulator against an ideal VCO (R1, case 3); registers and refused N writes;
+// the sequencer (regulator wait, search, blanking, standby and wake, open loop); the band
+// search on targets +-30 MHz around each band boundary (R8); the helper's error parked at its
+// zone edges (R5); acquisition from power-on with LMS and offset loop converging; lock
+// against a slipping VCO (case 2); reference stopped, and a runt edge, with the VCO still on
+// frequency when the reference returns (R9, case 4), and the reference lost in the band
+// search; standby and wake with codes kept; LMS and offset loop saturating; a band step by
+// the helper when the ring drifts out of its band's tuning (R8). Always: outputs move only while refo is low (R2; not while the
+// reference is stopped), no helper pulse while lock is high (R5), and the wrapper's dout
+// equals gsc_ctrl's outputs bit for bit.
 `timescale 1ns / 1ps
 module tb_gsc_ctrl;
 
@@ -27,17 +40,23 @@ module tb_gsc_ctrl;
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic [15:0] reg_rdata;
-  logic [2:0]  sel;
+  logic [2:0]  sel, pgain;
   logic [6:0]  code;
   logic [7:0]  gain;
   logic [4:0]  band, ofs;
   logic        pump_en, fup, fdn, preset, ring_en, vreg_en, lock, lol;
-  logic [35:0] dout;
+  logic [38:0] dout;
 
   gsc_ctrl dut (.*);
   gsc_cosim wrap (.din({refo, rst_n, cmpq, div16, reg_we, reg_addr, reg_wdata}), .dout);
 
-  always #2 refo = ~refo;                                // 250 MHz, falls at 4k+4 ns
+  // refo: 250 MHz, falls at 4k+4 ns while it runs; ref_stop holds it low (R9)
+  logic ref_stop = 1'b0;
+  initial forever begin
+    #2;
+    if (!ref_stop) refo = ~refo;
+    else refo = 1'b0;
+  end
 
   int failures = 0;
   int checks = 0;
@@ -46,24 +65,37 @@ module tb_gsc_ctrl;
     checks++;
     if (!ok) begin
       failures++;
-      if (failures <= 30) $display("FAIL t=%0t ns: %s", $time, what);
+      if (failures <= 40) $display("FAIL t=%0t ns: %s", $time, what);
     end
   endfunction
 
-  // ---- 4. always-on checks
-  always @(sel, code, gain, band, ofs, pump_en, fup, fdn, preset, ring_en, vreg_en, lock, lol)
-    if (rst_n && refo) check(1'b0, "an output moved while refo was high");
+  // ---- always-on checks
+  always @(sel, code, gain, band, ofs, pgain, pump_en, fup, fdn, preset, ring_en, vreg_en,
+           lock, lol)
+    if (rst_n && refo && !ref_stop) check(1'b0, "[R2] an output moved while refo was high");
 
   always @(posedge refo)
-    check(dout === {sel, code, gain, band, ofs, pump_en, fup, fdn, preset, ring_en, vreg_en,
-                   lock, lol}, $sformatf("wrapper dout %h differs from gsc_ctrl", dout));
+    if (dout === {sel, code, gain, band, ofs, pgain, pump_en, fup, fdn, preset, ring_en,
+                  vreg_en, lock, lol}) checks++;        // the message is formatted on a miss only
+    else check(1'b0, $sformatf("wrapper dout %h differs from gsc_ctrl", dout));
+
+  int helper_in_lock = 0;
+  always @(posedge refo)
+    if (lock && (fup || fdn)) begin
+      helper_in_lock++;
+      check(1'b0, "[R5] helper pumping while lock is high");
+    end
 
   // ---- register port: drive on the rising edge, the write lands on the fall between
   localparam logic [3:0] A_NINT = 0, A_NFRAC = 1, A_CTRL = 2, A_BAND = 3, A_GAIN = 4,
-                         A_OFS = 5, A_START = 6, A_STATUS = 7;
+                         A_OFS = 5, A_START = 6, A_STATUS = 7, A_PGAIN = 8, A_VWAIT = 9,
+                         A_LOCKWIN = 10, A_LMSCNT = 11, A_OFSCNT = 12, A_HSTEP = 13;
   localparam logic [15:0] C_EN = 16'h1, C_BANDOVR = 16'h2, C_GAINOVR = 16'h4,
                           C_OFSOVR = 16'h8, C_OPEN = 16'h10, C_STBY = 16'h20;
-  localparam logic [2:0] S_IDLE = 0, S_VREG = 1, S_BLANK = 2, S_RUN = 3, S_STBY = 4;
+  localparam logic [2:0] S_IDLE = 0, S_VREG = 1, S_BLANK = 2, S_RUN = 3, S_STBY = 4,
+                         S_SEARCH = 5, S_LOST = 6;
+  // STATUS bits above the state
+  localparam int B_HELP = 5, B_NREF = 6, B_FOUND = 7, B_LOST = 8, B_GRAIL = 9, B_ORAIL = 10;
 
   task automatic wr(input logic [3:0] a, input logic [15:0] d);
     @(posedge refo);
@@ -75,8 +107,9 @@ module tb_gsc_ctrl;
 
   logic [15:0] r;                                        // the last word read
 
-  task automatic rd(input logic [3:0] a);                // reads are combinational
-    reg_addr = a;
+  task automatic rd(input logic [3:0] a);                // reads are registered: the word
+    reg_addr = a;                                        // at a is loaded on the next fall
+    @(negedge refo);
     #0.1 r = reg_rdata;
     reg_addr = A_STATUS;
     #0.1;
@@ -102,6 +135,129 @@ module tb_gsc_ctrl;
     return {3'd0 - s, c};                                // q = 128*(-sel mod 8) + code
   endfunction
 
+  // ---- the behavioural plant
+  localparam real KVCO   = 500.0e6;      // Hz/V
+  localparam real FREF   = 250.0e6;
+  localparam real KP     = 0.25;         // proportional phase kick, cycles per unit v
+  localparam real KI     = 0.0005;       // vtune per unit v per period (V)
+  localparam real H      = 0.0001;       // helper: vtune per period (V), 0.05 MHz a period
+  localparam real C_STEP = 0.0008;       // comparator threshold per ofs code (units of v)
+  localparam real NOISE  = 0.002;        // rms of theta (cycles), about 0.7 ps at 3 GHz
+
+  real    f0[32];
+  real    vtune = 0.30;
+  real    df_force = 0.0;                // Hz
+  bit     stuck = 1'b0;                  // tuning frozen
+  bit     plant_on = 1'b0;               // drive cmpq and div16 from the plant
+  real    g_true = 150.0;                // DTC gain of an exact phase step
+  real    c_ofs = -0.004;                // comparator offset against the pump's null
+  int     force_cmp = 0;                 // 0 plant; +1 cmpq = code > 64; -1 code < 64; 2 one; 3 zero
+  real    phi_a = 0.0, t_a = 0.0, f_now = 0.0;
+  real    theta_last = 0.0;
+  int unsigned lcg = 32'd12345;          // fixed seed
+
+  function automatic real uni();         // (0, 1), a 32-bit LCG
+    lcg = lcg * 32'd1664525 + 32'd1013904223;
+    return (real'(lcg) + 0.5) / 4294967296.0;
+  endfunction
+
+  function automatic real gauss();       // sum of 12 uniforms, unit variance
+    real s = 0.0;
+    for (int i = 0; i < 12; i++) s += uni();
+    return s - 6.0;
+  endfunction
+
+  function automatic real clampr(input real x, input real lo, input real hi);
+    return x < lo ? lo : (x > hi ? hi : x);
+  endfunction
+
+  function automatic real f_vco();
+    if (!plant_on || !ring_en) return 0.0;
+    if (stuck) return f0[band] + df_force;
+    return f0[band] + KVCO * (clampr(vtune, 0.15, 0.45) - 0.30) + df_force;
+  endfunction
+
+  function automatic real phase_at(input real t);      // t in ns
+    return phi_a + f_now * (t - t_a) * 1.0e-9;
+  endfunction
+
+  task automatic reanchor();
+    phi_a = phase_at($realtime);
+    t_a = $realtime;
+    f_now = f_vco();
+  endtask
+
+  initial begin
+    static real f = 2.20e9;
+    for (int b = 0; b < 32; b++) begin
+      f0[b] = f;
+      f = f + 40.0e6 + 40.0e6 * real'(b) / 30.0;         // 40 MHz above band 0 .. 80 MHz
+    end
+  end
+
+  // sampling edge: detector, comparator, pump; the tuning is re-read at every refo edge
+  always @(posedge refo) if (plant_on) begin
+    real theta, v, th, ph;
+    #0.05;
+    ph = phase_at($realtime - 0.05);
+    reanchor();
+    if (plant_on && ring_en) begin
+      theta = ph + real'(code) / 1024.0 * real'(gain) / g_true - real'(sel) / 8.0
+              + NOISE * gauss();
+      theta = theta - $floor(theta + 0.5);
+      theta_last = theta;
+      v = $sin(2.0 * 3.14159265358979 * theta) / (2.0 * 3.14159265358979);
+      th = c_ofs + real'(int'(ofs) - 16) * C_STEP;
+      if (pump_en) begin
+        phi_a = phi_a - KP * v;
+        vtune = vtune - KI * v;
+      end
+      if (fup) vtune = vtune + H;
+      if (fdn) vtune = vtune - H;
+      if (preset) vtune = 0.30;
+      vtune = clampr(vtune, 0.0, 0.6);
+      #0.45;
+      case (force_cmp)
+        -1:      cmpq = code < 7'd64;
+        1:       cmpq = code > 7'd64;
+        2:       cmpq = 1'b1;
+        3:       cmpq = 1'b0;
+        default: cmpq = v > th;
+      endcase
+      reanchor();
+    end else begin
+      if (preset) vtune = 0.30;
+    end
+  end
+
+  always @(negedge refo)
+    if (plant_on) begin
+      #0.05;
+      reanchor();
+    end
+
+  // div16: toggles every 8 VCO cycles of the integrated phase. Waits are cut at the 2 ns grid
+  // of refo's edges (+0.06 ns, after each re-anchor), where the frequency may change.
+  /* verilator lint_off ZERODLY */                        // every wait below is > 0.05 ns
+  initial forever begin
+    real ph, dt, grid;
+    if (!plant_on) begin
+      wait (plant_on);                                   // the plant idle costs nothing
+    end else if (f_now <= 0.0) begin
+      grid = $floor($realtime / 2.0) * 2.0 + 2.06 - $realtime;
+      #(grid);
+    end else begin
+      ph = phase_at($realtime);
+      div16 = int'($floor((ph + 1.0e-4) / 8.0)) % 2 != 0;
+      dt = (($floor((ph + 1.0e-4) / 8.0) + 1.0) * 8.0 - ph) / f_now * 1.0e9;
+      grid = $floor($realtime / 2.0) * 2.0 + 2.06 - $realtime;
+      if (grid < 0.001) grid = grid + 2.0;
+      #((dt < grid ? dt : grid) + 0.0005);
+    end
+  /* verilator lint_on ZERODLY */
+  end
+
+
   // ---- 1. the accumulator against an ideal VCO
   real worst_dev = 0.0;                                  // largest |sampled phase|, cycles
 
@@ -113,9 +269,18 @@ module tb_gsc_ctrl;
     real n_mod, phi, s, s0, dev, dev_max;
     int bad;
     reset();
+    wr(A_NFRAC, 16'(nfrac));                             // from N_INT = 12: always in range
     wr(A_NINT, 16'(nint));
-    wr(A_NFRAC, 16'(nfrac));
-    wr(A_CTRL, C_EN | C_OPEN);                           // open loop: the ideal VCO needs no pump
+    if (nint * 65536 + nfrac < 629146 || nint * 65536 + nfrac > 943718) begin
+      // outside 9.6 .. 14.4: the register block refuses N_INT; the fraction runs at N_INT 12
+      rd(A_STATUS);
+      check(r[6] && dut.u_regs.n_int == 8'd12,
+            $sformatf("[R1] N = %0d + %0d/65536 out of range but taken", nint, nfrac));
+      $display("[R1] [case 3] ideal VCO N_INT=%0d N_FRAC=%0d: N out of range, refused (run at N_INT=12)",
+               nint, nfrac);
+      return;
+    end
+    wr(A_CTRL, C_EN | C_OPEN | C_BANDOVR);               // open loop: the ideal VCO needs no pump
     @(posedge ring_en);                                  // the ring starts on this fall
     n_mod = real'(nfrac) / 65536.0;                      // N mod 1; k*N_INT adds whole cycles
     phi = 0.0;                                           // VCO phase at the k-th sampling edge
@@ -137,9 +302,9 @@ module tb_gsc_ctrl;
       phi = phi + n_mod;
       phi = phi - $floor(phi);
     end
-    check(bad == 0, $sformatf("N = %0d + %0d/65536: sampled phase moved by up to %f code in %0d periods",
+    check(bad == 0, $sformatf("[R1] [case 3] N = %0d + %0d/65536: sampled phase moved by up to %f code in %0d periods",
                               nint, nfrac, dev_max * 1024.0, n_periods));
-    $display("vco N_INT=%0d N_FRAC=%0d periods=%0d: sampled phase within %f code", nint, nfrac,
+    $display("[R1] [case 3] ideal VCO N_INT=%0d N_FRAC=%0d periods=%0d: sampled phase within %f code", nint, nfrac,
              n_periods, dev_max * 1024.0);
   endtask
 
@@ -150,22 +315,22 @@ module tb_gsc_ctrl;
     logic [6:0] ec[6] = '{0, 51, 102, 26, 77, 0};
     // the review's sequence at a = 0.2 (N = 12.2 from reset), from psi = 0
     reset();
-    wr(A_CTRL, C_EN);
+    wr(A_CTRL, C_EN | C_BANDOVR);
     @(posedge ring_en);
     for (int k = 0; k < 6; k++) begin
       @(posedge refo);
       check(sel == es[k] && code == ec[k],
-            $sformatf("a = 0.2 step %0d: (sel, code) = (%0d, %0d), want (%0d, %0d)", k, sel,
+            $sformatf("[R1] a = 0.2 step %0d: (sel, code) = (%0d, %0d), want (%0d, %0d)", k, sel,
                       code, es[k], ec[k]));
     end
     // integer N holds sel and code still
     reset();
     wr(A_NFRAC, 16'd0);
-    wr(A_CTRL, C_EN);
+    wr(A_CTRL, C_EN | C_BANDOVR);
     @(posedge ring_en);
     for (int k = 0; k < 200; k++) begin
       @(posedge refo);
-      check(sel == 0 && code == 0, "integer N: sel or code moved");
+      check(sel == 0 && code == 0, "[R1] integer N: sel or code moved");
     end
     // the ideal VCO
     foreach (nints[i])
@@ -175,30 +340,33 @@ module tb_gsc_ctrl;
 
   // ---- 2. registers
   task automatic test_registers();
-    logic [15:0] want[8] = '{16'd12, 16'd13107, 16'd0, 16'd16, 16'd128, 16'd16, 16'd0, 16'd0};
-    logic [15:0] mask[8] = '{16'h00ff, 16'hffff, 16'h003f, 16'h001f, 16'h00ff, 16'h001f,
-                             16'h000f, 16'h0000};
-    logic [15:0] pat;
+    logic [15:0] want[16] = '{16'd12, 16'd13107, 16'd0, 16'd16, 16'd128, 16'd16, 16'd0, 16'd0,
+                              16'd4, 16'd512, 16'd10, 16'd32, 16'd64, 16'd8, 16'd0, 16'd0};
+    logic [15:0] mask[16] = '{16'h00ff, 16'hffff, 16'h003f, 16'h001f, 16'h00ff, 16'h001f,
+                              16'h000f, 16'h0000, 16'h0007, 16'hffff, 16'h000f, 16'h00ff,
+                              16'h00ff, 16'h00ff, 16'h0000, 16'h0000};
+    logic [15:0] pat, prev_w[16];
     reset();
     for (int a = 0; a < 16; a++) begin
       rd(4'(a));
-      check(r == (a < 8 ? want[a] : 16'd0), $sformatf("reset value at %0d: %h", a, r));
+      check(r == want[a], $sformatf("reset value at %0d: %h, want %h", a, r, want[a]));
     end
-    check(band == 16 && gain == 128 && ofs == 16, "band/gain/ofs outputs at reset");
+    check(band == 16 && gain == 128 && ofs == 16 && pgain == 4, "band/gain/ofs/pgain at reset");
     check(!vreg_en && !ring_en && !pump_en && !preset && !fup && !fdn && !lock && !lol,
           "control outputs at reset");
-    // write and read back two patterns (CTRL left out: it starts the sequencer)
+    // write and read back two patterns (N and CTRL apart: N is range-checked, CTRL starts
+    // the sequencer)
     for (int p = 0; p < 2; p++) begin
       pat = p == 0 ? 16'ha5c3 : 16'h5a3c;
-      for (int a = 0; a < 7; a++) begin
-        if (a == int'(A_CTRL)) continue;
+      for (int a = 3; a < 14; a++) begin
+        if (a == int'(A_STATUS)) continue;
         wr(4'(a), pat);
         rd(4'(a));
         check(r == (pat & mask[a]), $sformatf("read back at %0d: %h, want %h", a, r,
                                               pat & mask[a]));
       end
-      check(band == pat[4:0] && gain == pat[7:0] && ofs == pat[4:0],
-            "band/gain/ofs outputs do not follow their registers");
+      check(band == pat[4:0] && gain == pat[7:0] && ofs == pat[4:0] && pgain == pat[2:0],
+            "band/gain/ofs/pgain outputs do not follow their registers");
     end
     // CTRL read back with the sequencer off (enable = 0)
     wr(A_CTRL, C_BANDOVR | C_GAINOVR | C_OFSOVR | C_STBY | 16'hff00);
@@ -208,18 +376,60 @@ module tb_gsc_ctrl;
     rd(A_STATUS);
     check(!vreg_en && r == 0, "sequencer left idle without enable");
     wr(A_CTRL, 16'd0);
-    // STATUS is read-only; 8 to 15 are not mapped and change nothing
-    wr(A_STATUS, 16'hffff);
+
+    // N: in range taken; out of range refused, flagged (sticky), never applied
+    wr(A_NFRAC, 16'd26214);                              // 12.4
+    wr(A_NINT, 16'd14);                                  // 14.4: the top of the range
+    rd(A_NINT);
+    check(r == 14, "[regs] N_INT 14 (N = 14.4) refused");
     rd(A_STATUS);
-    check(r == 0, "STATUS took a write");
-    for (int a = 8; a < 16; a++) begin
-      wr(4'(a), 16'hffff);
+    check(!r[B_NREF], "[regs] n_refused set by a good write");
+    wr(A_NFRAC, 16'd26215);                              // 14.40001: above the top
+    rd(A_NFRAC);
+    check(r == 26214, "[regs] N_FRAC above 14.4 applied");
+    rd(A_STATUS);
+    check(r[B_NREF], "[regs] N above 14.4 not flagged");
+    wr(A_BAND, 16'd7);                                   // another write: the flag stays
+    rd(A_STATUS);
+    check(r[B_NREF], "[regs] n_refused not sticky");
+    wr(A_NINT, 16'd9);                                   // 9.4: below the bottom
+    rd(A_NINT);
+    check(r == 14, "[regs] N_INT 9 (N = 9.4) applied");
+    wr(A_NINT, 16'hff);
+    wr(A_NINT, 16'd15);
+    rd(A_NINT);
+    check(r == 14, "[regs] N_INT 255 or 15 applied");
+    wr(A_NFRAC, 16'd0);                                  // 14.0: taken, clears the flag
+    rd(A_STATUS);
+    check(!r[B_NREF], "[regs] n_refused not cleared by an accepted N write");
+    wr(A_NFRAC, 16'd39322);                              // 14.6: refused
+    rd(A_NFRAC);
+    check(r == 0, "[regs] N_FRAC 14.6 applied");
+    wr(A_NINT, 16'd12);                                  // via 12: 12.0, 12.6, 9.6
+    wr(A_NFRAC, 16'd39322);
+    wr(A_NINT, 16'd9);
+    rd(A_NINT);
+    check(r == 9 && dut.u_regs.n_frac == 16'd39322, "[regs] N = 9.6 not reached through 12");
+    rd(A_STATUS);
+    check(!r[B_NREF], "[regs] n_refused after the path to 9.6");
+    wr(A_NFRAC, 16'd39321);                              // 9.59998: below the bottom
+    rd(A_NFRAC);
+    check(r == 39322, "[regs] N_FRAC below 9.6 applied");
+    rd(A_STATUS);
+    check(r[B_NREF], "[regs] N below 9.6 not flagged");
+    $display("[regs] N writes: 14.4, 14.0, 12.6, 9.6 taken; 14.40001, 9.4, 255.x, 15.x, 14.6, 9.59998 refused and flagged");
+
+    // STATUS is read-only; 14 and 15 are not mapped and change nothing
+    for (int a = 0; a < 16; a++) begin
       rd(4'(a));
-      check(r == 0, $sformatf("unmapped %0d reads %h", a, r));
+      prev_w[a] = r;
     end
-    check(dut.u_regs.n_int == 8'h3c && dut.u_regs.n_frac == 16'h5a3c && band == 5'h1c &&
-          gain == 8'h3c && ofs == 5'h1c && dut.u_regs.start_ofs == 4'hc,
-          "an unmapped write changed a register");
+    wr(A_STATUS, 16'hffff);
+    for (int a = 14; a < 16; a++) wr(4'(a), 16'hffff);
+    for (int a = 0; a < 16; a++) begin
+      rd(4'(a));
+      check(r == prev_w[a], $sformatf("a write to 7, 14 or 15 changed address %0d", a));
+    end
     // no write without reg_we, across several falls
     @(posedge refo);
     reg_addr = A_GAIN; reg_wdata = 16'h0011;
@@ -231,28 +441,32 @@ module tb_gsc_ctrl;
     @(posedge refo);
     #0.5 rst_n = 1'b0;
     rd(A_NFRAC);
-    check(r == 16'd13107 && gain == 128 && band == 16, "reset did not act at once");
+    check(r == 16'd13107 && gain == 128 && band == 16 && pgain == 4, "reset did not act at once");
     @(posedge refo);
     rst_n = 1'b1;
   endtask
 
   // ---- 3. sequencer
-  // STATUS through the port: reg_addr rests on STATUS between accesses
-  function automatic bit status_is(input logic [15:0] w);
-    return reg_addr == A_STATUS && reg_rdata == w;
+  // The state as the STATUS word gives it now (dut.status, the word the read-back register
+  // loads on the next fall): the port lags it by one fall, and the port's read of STATUS is
+  // checked by rd() in the register and reference-loss cases.
+  function automatic bit state_is(input logic [2:0] s);
+    return dut.status[4:2] == s;
   endfunction
 
-  // periods from now (a rising edge) until an output is high at a rising edge; -1 after
-  // limit periods
-  typedef enum int {VREG_EN, RING_EN, PUMP_EN} out_t;
+  typedef enum int {VREG_EN, RING_EN, PUMP_EN, LOCK, NOT_SEARCH} out_t;
   function automatic logic out_of(input out_t o);
     case (o)
       VREG_EN: return vreg_en;
       RING_EN: return ring_en;
-      default: return pump_en;
+      PUMP_EN: return pump_en;
+      LOCK:    return lock;
+      default: return dut.state != S_SEARCH;
     endcase
   endfunction
 
+  // periods from now (a rising edge) until an output is high at a rising edge; -1 after
+  // limit periods
   task automatic wait_high(input out_t o, input int limit, output int n);
     n = 0;
     while (!out_of(o) && n <= limit) begin
@@ -267,41 +481,43 @@ module tb_gsc_ctrl;
     logic [2:0] s_kept;
     logic [6:0] c_kept;
     logic [15:0] psi_kept;
-    // closed-loop start: vreg_en, ring_en 4 periods later, pump 8 periods after ring_en
+    // closed-loop start, band overridden: vreg_en, ring_en VREG_WAIT = 512 periods later
+    // (review R17), pump 8 periods after ring_en
     reset();
-    check(status_is({11'd0, S_IDLE, 2'b00}), "STATUS not idle after reset");
-    wr(A_CTRL, C_EN);                                     // written on the fall just passed
+    check(state_is(S_IDLE), "STATUS not idle after reset");
+    wr(A_CTRL, C_EN | C_BANDOVR);                        // written on the fall just passed
     wait_high(VREG_EN, 20, t_vreg);
     check(t_vreg == 1, $sformatf("vreg_en %0d periods after the write, want 1", t_vreg));
-    check(status_is({11'd0, S_VREG, 2'b00}), "STATUS not VREG");
-    wait_high(RING_EN, 20, t_ring);
-    check(t_ring == 4, $sformatf("ring_en %0d periods after vreg_en, want 4", t_ring));
-    check(!pump_en && status_is({11'd0, S_BLANK, 2'b00}), "not blanking after ring start");
+    check(state_is(S_VREG), "STATUS not VREG");
+    wait_high(RING_EN, 600, t_ring);
+    check(t_ring == 512, $sformatf("[R17] ring_en %0d periods after vreg_en, want 512", t_ring));
+    $display("[R17] regulator wait: ring_en %0d periods (%0d ns) after vreg_en", t_ring,
+             t_ring * 4);
+    check(!pump_en && state_is(S_BLANK), "not blanking after ring start");
     wait_high(PUMP_EN, 20, t_pump);
     check(t_pump == 8, $sformatf("pump_en %0d periods after ring_en, want 8", t_pump));
-    check(status_is({11'd0, S_RUN, 2'b00}) && vreg_en && ring_en && !preset,
-          "not running");
+    check(state_is(S_RUN) && vreg_en && ring_en && !preset, "not running");
     periods(37);
     // standby: ring and pump off, vreg on, every code kept
     @(posedge refo);
-    reg_we = 1'b1; reg_addr = A_CTRL; reg_wdata = C_EN | C_STBY;
+    reg_we = 1'b1; reg_addr = A_CTRL; reg_wdata = C_EN | C_BANDOVR | C_STBY;
     @(negedge refo);                                      // written here; seq acts next fall
     #0.1 reg_we = 1'b0; reg_addr = A_STATUS;
     @(negedge refo);
     #0.1;
     psi_kept = dut.u_accum.psi;
     s_kept = sel; c_kept = code;
-    check(!ring_en && !pump_en && vreg_en && status_is({11'd0, S_STBY, 2'b00}),
-          "standby: ring_en/pump_en/vreg_en/STATUS");
+    check(!ring_en && !pump_en && !fup && !fdn && vreg_en && state_is(S_STBY),
+          "standby: ring_en/pump_en/helper/vreg_en/STATUS");
     check(out_q(sel, code) == model_q(psi_kept), "standby: codes differ from the kept psi");
     for (int k = 0; k < 100; k++) begin
       @(posedge refo);
       check(sel == s_kept && code == c_kept && gain == 128 && band == 16 && ofs == 16 &&
-            dut.u_accum.psi == psi_kept && !ring_en && !pump_en,
+            pgain == 4 && dut.u_accum.psi == psi_kept && !ring_en && !pump_en,
             "standby: a code moved or the ring/pump came on");
     end
     // wake: the ring restarts, the pump is blanked 8 periods, the accumulator goes on
-    wr(A_CTRL, C_EN);
+    wr(A_CTRL, C_EN | C_BANDOVR);
     wait_high(RING_EN, 20, n);
     check(n == 1, $sformatf("wake: ring_en %0d periods after the write, want 1", n));
     check(out_q(sel, code) == model_q(psi_kept), "wake: codes moved before the ring ran");
@@ -310,56 +526,573 @@ module tb_gsc_ctrl;
           "wake: the accumulator did not resume from the kept psi");
     wait_high(PUMP_EN, 20, n);
     check(n == 7, $sformatf("wake: pump_en %0d periods after ring_en, want 8", n + 1));
+    // wake with START_OFS = 5: psi grows by 5/16 cycle on the wake fall
+    wr(A_START, 16'd5);
+    wr(A_CTRL, C_EN | C_BANDOVR | C_STBY);
+    periods(2);
+    psi_kept = dut.u_accum.psi;
+    wr(A_CTRL, C_EN | C_BANDOVR);
+    periods(1);                                           // the wake fall follows the write
+    check(ring_en && out_q(sel, code) == model_q(psi_kept + 16'd20480),
+          "wake: START_OFS = 5 did not add 5/16 cycle to psi");
     // disable: back to idle, psi cleared
     wr(A_CTRL, 16'd0);
     periods(1);
-    check(!vreg_en && !ring_en && !pump_en && sel == 0 && code == 0 &&
-          status_is({11'd0, S_IDLE, 2'b00}), "disable: not back to idle with psi = 0");
+    check(!vreg_en && !ring_en && !pump_en && sel == 0 && code == 0 && state_is(S_IDLE),
+          "disable: not back to idle with psi = 0");
 
     // open loop: pump never on, preset on; leaving open loop turns the pump on next fall
     reset();
-    wr(A_CTRL, C_EN | C_OPEN);
+    wr(A_VWAIT, 16'd4);
+    wr(A_CTRL, C_EN | C_OPEN | C_BANDOVR);
     periods(1);
     check(preset, "open loop: preset low");
     for (int k = 0; k < 40; k++) begin
       @(posedge refo);
-      check(!pump_en, "open loop: pump_en rose");
+      check(!pump_en && !fup && !fdn, "open loop: pump_en or the helper rose");
     end
-    check(ring_en && status_is({11'd0, S_RUN, 2'b00}), "open loop: ring not running");
-    wr(A_CTRL, C_EN);
+    check(ring_en && state_is(S_RUN), "open loop: ring not running");
+    wr(A_CTRL, C_EN | C_BANDOVR);
     periods(1);
     check(pump_en && !preset, "closing the loop: pump_en/preset");
 
     // standby asked while vreg settles: the ring never starts; leaving it starts the ring
     // with 8 blanked periods
     reset();
-    wr(A_CTRL, C_EN | C_STBY);
+    wr(A_VWAIT, 16'd4);
+    wr(A_CTRL, C_EN | C_BANDOVR | C_STBY);
     for (int k = 0; k < 12; k++) begin
       @(posedge refo);
       check(!ring_en && !pump_en, "standby from start: ring or pump on");
     end
-    check(vreg_en && status_is({11'd0, S_STBY, 2'b00}), "standby from start: state");
-    wr(A_CTRL, C_EN);
+    check(vreg_en && state_is(S_STBY), "standby from start: state");
+    wr(A_CTRL, C_EN | C_BANDOVR);
     wait_high(RING_EN, 20, n);
     check(n == 1, "standby from start: ring_en late");
     // standby during the blanking
     periods(3);
-    wr(A_CTRL, C_EN | C_STBY);
+    wr(A_CTRL, C_EN | C_BANDOVR | C_STBY);
     periods(1);
-    check(!ring_en && !pump_en && status_is({11'd0, S_STBY, 2'b00}),
-          "standby in blanking: state");
-    wr(A_CTRL, C_EN);
+    check(!ring_en && !pump_en && state_is(S_STBY), "standby in blanking: state");
+    wr(A_CTRL, C_EN | C_BANDOVR);
     wait_high(PUMP_EN, 20, n);
     check(n == 9, $sformatf("standby in blanking: pump_en %0d periods after the wake write, want 1 + 8", n));
+
+    // no band yet: VREG -> SEARCH (ring on, preset, pump off); standby in the search and a
+    // wake go back to SEARCH, not BLANK
+    reset();
+    wr(A_VWAIT, 16'd4);
+    wr(A_CTRL, C_EN);
+    periods(6);
+    check(state_is(S_SEARCH) && ring_en && preset && !pump_en, "search: state or outputs");
+    wr(A_CTRL, C_EN | C_STBY);
+    periods(1);
+    check(state_is(S_STBY) && !ring_en, "standby in search: state");
+    wr(A_CTRL, C_EN);
+    periods(1);
+    check(state_is(S_SEARCH) && ring_en && preset, "wake without a band: not back to search");
+    // band override set during the search ends it
+    wr(A_CTRL, C_EN | C_BANDOVR);
+    periods(1);
+    check(state_is(S_BLANK) && band == 16 && !preset, "band override in search: not to BLANK");
+    wr(A_CTRL, 16'd0);
+    $display("[seq] regulator wait, search, blanking, run, standby and wake, open loop: done");
+  endtask
+
+  // ---- plant-driven cases
+  // start the plant and the logic at N (65536 * N), with CTRL = ctl
+  task automatic plant_start(input int nfx, input logic [15:0] ctl, input logic [15:0] vwait);
+    reset();
+    plant_on = 1'b1;
+    stuck = 1'b0;
+    df_force = 0.0;
+    vtune = 0.30;
+    force_cmp = 0;
+    wr(A_VWAIT, vwait);
+    wr(A_NFRAC, 16'(nfx % 65536));                       // from N_INT = 12: in range
+    wr(A_NINT, 16'(nfx / 65536));
+    wr(A_CTRL, ctl);
+  endtask
+
+  // the VCO's frequency now, as the plant runs it
+  function automatic real f_plant();
+    return f_vco();
+  endfunction
+
+  // R8: band search on targets +-30 MHz around each boundary
+  task automatic search_case(input real target, input real shift, input int want,
+                             output int got, output int n);
+    int nfx;
+    nfx = int'(target / FREF * 65536.0);
+    plant_start(nfx, C_EN | C_OPEN, 16'd2);
+    df_force = shift;                                   // a band table shifted by `shift`
+    while (dut.state != S_SEARCH) @(posedge refo);
+    wait_high(NOT_SEARCH, 6000, n);
+    got = int'(band);
+    check(n > 0 && got == want && dut.band_found,
+          $sformatf("[R8] target %.4f GHz (table shifted %.0f MHz): band %0d, want %0d (%0d periods)",
+                    target / 1.0e9, shift / 1.0e6, got, want, n));
+  endtask
+
+  task automatic test_bandsearch();
+    real fb, target, best, d;
+    int want, got, n, ncase = 0, nbad = 0, nmax = 0;
+    real worst = 0.0;
+    for (int b = 0; b < 31; b++) begin
+      fb = 0.5 * (f0[b] + f0[b + 1]);
+      for (int s = -1; s <= 1; s += 2) begin
+        target = fb + real'(s) * 30.0e6;
+        if (target < 2.4e9 || target > 3.6e9) continue;
+        target = real'(int'(target / FREF * 65536.0)) / 65536.0 * FREF;
+        want = 0;
+        best = 1.0e12;
+        for (int k = 0; k < 32; k++) begin
+          d = f0[k] - target;
+          if (d < 0) d = -d;
+          if (d < best) begin best = d; want = k; end
+        end
+        search_case(target, 0.0, want, got, n);
+        ncase++;
+        if (got != want) nbad++;
+        d = f0[got] - target;
+        if (d < 0) d = -d;
+        if (d > worst) worst = d;
+        if (n > nmax) nmax = n;
+      end
+    end
+    $display("[R8] band search: %0d targets +-30 MHz around the boundaries inside 2.4-3.6 GHz, %0d not the nearest band; worst |f0(band) - target| %.1f MHz; longest search %0d periods",
+             ncase, nbad, worst / 1.0e6, nmax);
+    // the table's ends: every band slow (search ends at 31) and every band fast (ends at 0)
+    search_case(3.6e9, -500.0e6, 31, got, n);
+    search_case(2.4e9, 500.0e6, 0, got, n);
+    $display("[R8] band search at the table's ends: bands %0d and 0 as expected if no FAIL above", 31);
+    plant_on = 1'b0;
+  endtask
+
+  // R5: the count error parked at the dead zone's edges. The VCO is stuck (no tuning), the
+  // band overridden, no band step; e is drifted by a frequency offset and parked by putting
+  // the VCO back on N * f_ref.
+  real f_on;                                              // the stuck VCO on frequency
+
+  task automatic drift_to(input real e_counts, input real df);
+    int k = 0;
+    df_force = f_on - f0[band] + df;
+    reanchor();
+    if (df > 0)
+      while (real'(dut.u_help.e_fx) / 1048576.0 < e_counts && k < 40000) begin
+        @(posedge refo); k++;
+      end
+    else
+      while (real'(dut.u_help.e_fx) / 1048576.0 > e_counts && k < 40000) begin
+        @(posedge refo); k++;
+      end
+    df_force = f_on - f0[band];
+    reanchor();
+  endtask
+
+  // run n windows; count helper edges and the e range
+  task automatic watch(input int nwin, output int edges, output real emin, output real emax);
+    logic last;
+    real e;
+    edges = 0;
+    emin = 1.0e9;
+    emax = -1.0e9;
+    last = fup | fdn;
+    for (int k = 0; k < nwin * 128; k++) begin
+      @(posedge refo);
+      if ((fup | fdn) != last) edges++;
+      last = fup | fdn;
+      e = real'(dut.u_help.e_fx) / 1048576.0;
+      if (e < emin) emin = e;
+      if (e > emax) emax = e;
+    end
+  endtask
+
+  int   hedges = 0;                                       // helper edges so far
+  logic hlast = 1'b0;
+  always @(posedge refo) begin
+    if ((fup | fdn) != hlast) hedges++;
+    hlast = fup | fdn;
+  end
+
+  // drift e to e_counts at df, park, then watch nwin windows: helper edges from the drift's
+  // start, and the parked e range
+  task automatic park(input real e_counts, input real df, input int nwin, output int edges,
+                      output real emin, output real emax);
+    int h0 = hedges, dummy;
+    drift_to(e_counts, df);
+    watch(nwin, dummy, emin, emax);
+    edges = hedges - h0;
+  endtask
+
+  task automatic test_helper_zone();
+    int edges, n;
+    real emin, emax;
+    plant_start(int'(12.2 * 65536.0), C_EN | C_BANDOVR | C_GAINOVR | C_OFSOVR, 16'd2);
+    wr(A_HSTEP, 16'd0);
+    stuck = 1'b1;
+    f_on = 13107.0 / 65536.0 * FREF + 12.0 * FREF;
+    df_force = f_on - f0[band];
+    reanchor();
+    wait_high(PUMP_EN, 100, n);
+    periods(2);
+    // parked at +3: the quantisation sweeps e over a count across the engage level; the
+    // helper stays silent
+    park(3.0, 20.0e6, 30, edges, emin, emax);
+    check(edges == 0 && !fup && !fdn, $sformatf("[R5] parked at e = %.2f..%.2f: %0d helper edges",
+                                                emin, emax, edges));
+    $display("[R5] zone edge: e parked at %.2f..%.2f counts for 30 windows, %0d helper edges (want 0)",
+             emin, emax, edges);
+    // past the edge: engages once (fdn) and holds, no chatter
+    park(4.6, 20.0e6, 20, edges, emin, emax);
+    check(fdn && !fup && edges == 1, $sformatf("[R5] e = %.2f..%.2f: fdn %0d, %0d edges, want one engage",
+                                               emin, emax, fdn, edges));
+    $display("[R5] e parked at %.2f..%.2f: engaged (fdn), %0d edge in 20 windows", emin, emax, edges);
+    // back inside the hysteresis (above the release level): stays engaged
+    park(2.6, -20.0e6, 20, edges, emin, emax);
+    check(fdn && edges == 0, $sformatf("[R5] e = %.2f..%.2f: released or chattered (%0d edges)",
+                                       emin, emax, edges));
+    $display("[R5] e parked at %.2f..%.2f inside the hysteresis: %0d edges, still engaged", emin,
+             emax, edges);
+    // at the release level: releases once and stays silent
+    park(1.0, -20.0e6, 20, edges, emin, emax);
+    check(!fdn && !fup && edges == 1, $sformatf("[R5] e = %.2f..%.2f: fdn %0d, %0d edges, want one release",
+                                                emin, emax, fdn, edges));
+    $display("[R5] e parked at %.2f..%.2f: released, %0d edge", emin, emax, edges);
+    // the same on the negative side
+    park(-3.0, -20.0e6, 30, edges, emin, emax);
+    check(edges == 0 && !fup && !fdn, $sformatf("[R5] parked at e = %.2f..%.2f: %0d helper edges",
+                                                emin, emax, edges));
+    $display("[R5] zone edge: e parked at %.2f..%.2f for 30 windows, %0d helper edges (want 0)",
+             emin, emax, edges);
+    park(-4.6, -20.0e6, 20, edges, emin, emax);
+    check(fup && !fdn && edges == 1, $sformatf("[R5] e = %.2f..%.2f: fup %0d, %0d edges, want one engage",
+                                               emin, emax, fup, edges));
+    park(-1.0, 20.0e6, 20, edges, emin, emax);
+    check(!fdn && !fup && edges == 1, $sformatf("[R5] e = %.2f..%.2f: fup %0d, %0d edges, want one release",
+                                                emin, emax, fup, edges));
+    $display("[R5] negative side: engaged (fup) past -3, released at %.2f..%.2f, %0d edge", emin,
+             emax, edges);
+    plant_on = 1'b0;
+  endtask
+
+  // why lock fell (the window's three tests at the fall), for the log
+  int lock_falls = 0, fall_loud = 0, fall_unbal = 0, fall_moved = 0;
+  always @(negedge refo)
+    if (dut.lock_q && (dut.u_lock.win_end || dut.pumping_next) && !dut.u_lock.pass
+        && dut.u_lock.active && !dut.u_lock.clear && !dut.u_lock.lost) begin
+      lock_falls++;
+      if (dut.u_lock.loud || dut.pumping_next) fall_loud++;
+      if (!dut.u_lock.balanced) fall_unbal++;
+      if (!dut.u_lock.still) fall_moved++;
+    end
+
+  // acquisition from power-on: regulator wait (512), band search, helper, lock, LMS and
+  // offset loop from their registers' values
+  task automatic acquire(input int nfx, input logic [15:0] ctl, input int limit, output int n);
+    plant_start(nfx, ctl, 16'd512);
+    wait_high(LOCK, limit, n);
+  endtask
+
+  task automatic test_acquisition();
+    int n, n2, lf0, fl0, fu0, fm0;
+    real target;
+    g_true = 150.0;
+    c_ofs = -0.004;                                       // trims at ofs = 16 + 5 = 21
+    acquire(int'(12.2 * 65536.0), C_EN, 40000, n);
+    target = 12.2 * FREF;
+    rd(A_STATUS);
+    check(n > 0 && r[B_FOUND], $sformatf("[acquire] N = 12.2: no lock in 40000 periods (band %0d, vtune %.3f, state %0d)",
+                                         band, vtune, dut.state));
+    $display("[acquire] N = 12.2 from power-on: lock after %0d periods (%.1f us), band %0d (f0 %.4f GHz), vtune %.3f V",
+             n, real'(n) * 0.004, band, f0[band] / 1.0e9, vtune);
+    // LMS and offset loop converge: gain to G_TRUE = 150, ofs to 21
+    lf0 = lock_falls; fl0 = fall_loud; fu0 = fall_unbal; fm0 = fall_moved;
+    periods(30000);
+    $display("[acquire] lock fell %0d times in the 30000 periods after it rose (helper %0d, unbalanced %0d, e moved %0d)",
+             lock_falls - lf0, fall_loud - fl0, fall_unbal - fu0, fall_moved - fm0);
+    check(gain >= 147 && gain <= 153, $sformatf("[LMS] gain %0d after 30000 periods, want 150 +- 3", gain));
+    check(ofs >= 20 && ofs <= 22, $sformatf("[offset] ofs %0d after 30000 periods, want 21 +- 1", ofs));
+    check(lock, "[acquire] lock lost while the LMS and offset loop converged");
+    $display("[LMS] gain from 128 to %0d (G_TRUE 150); [offset] ofs from 16 to %0d (ideal 21); lock %0d",
+             gain, ofs, lock);
+    // another N at each end of the range
+    acquire(int'(9.6 * 65536.0), C_EN, 40000, n);
+    check(n > 0, $sformatf("[acquire] N = 9.6: no lock (band %0d, vtune %.3f)", band, vtune));
+    acquire(int'(14.4 * 65536.0), C_EN, 40000, n2);
+    check(n2 > 0, $sformatf("[acquire] N = 14.4: no lock (band %0d, vtune %.3f)", band, vtune));
+    $display("[acquire] N = 9.6: lock after %0d periods; N = 14.4: lock after %0d periods", n, n2);
+  endtask
+
+  // case 2: lock must not rise on a VCO that slips cycles, and must fall when it starts to
+  int   win_seen = 0, win_quiet_bal = 0, win_still = 0;
+  always @(negedge refo)
+    if (dut.u_lock.active && dut.u_lock.win_end && !dut.u_lock.clear && !dut.u_lock.lost) begin
+      win_seen++;
+      if (!dut.u_lock.loud && !dut.pumping_next && dut.u_lock.balanced) win_quiet_bal++;
+      if (dut.u_lock.still) win_still++;
+    end
+
+  task automatic test_case2();
+    int n, w0, q0, s0, rose;
+    real f_lock;
+    // (a) a stuck VCO 40 MHz above N * f_ref, beyond what the detector's proportional path
+    // holds (about 10 MHz here), so it slips cycles: with a 256-period lock window
+    // (LOCK_WIN = 8) e moves 2.5 counts a window, while the helper, 3 counts out, waits
+    // for its fourth 128-period window
+    plant_start(int'(12.2 * 65536.0), C_EN | C_BANDOVR | C_GAINOVR | C_OFSOVR, 16'd2);
+    wr(A_LOCKWIN, 16'd8);
+    c_ofs = 0.0;
+    stuck = 1'b1;
+    df_force = 12.2 * FREF + 40.0e6 - f0[band];
+    reanchor();
+    wait_high(PUMP_EN, 100, n);
+    w0 = win_seen; q0 = win_quiet_bal; s0 = win_still;
+    rose = 0;
+    for (int k = 0; k < 300; k++) begin
+      @(posedge refo);
+      if (lock) rose++;
+    end
+    check(win_seen - w0 == 1 && win_quiet_bal - q0 == 1 && win_still - s0 == 0 && rose == 0,
+          $sformatf("[case 2] 40 MHz slip: windows %0d, quiet and balanced %0d, still %0d, lock periods %0d",
+                    win_seen - w0, win_quiet_bal - q0, win_still - s0, rose));
+    $display("[case 2] VCO slipping 40 MHz off, 256-period window: first lock window quiet and balanced %0d of %0d, still %0d: lock %s",
+             win_quiet_bal - q0, win_seen - w0, win_still - s0, rose == 0 ? "stays low" : "ROSE");
+    periods(3000);
+    check(!lock, "[case 2] lock rose on the slipping VCO");
+    // (b) locked, then the VCO jumps 10 MHz and sticks there: lock falls, lol rises
+    c_ofs = -0.004;
+    acquire(int'(12.2 * 65536.0), C_EN, 40000, n);
+    check(n > 0, "[case 2] no lock before the slip");
+    periods(200);
+    f_lock = f_plant();
+    stuck = 1'b1;
+    df_force = f_lock + 10.0e6 - f0[band];
+    reanchor();
+    wait_high(out_t'(LOCK), 0, n);                        // lock is high here
+    n = 0;
+    while (lock && n < 3000) begin
+      @(posedge refo);
+      n++;
+    end
+    check(!lock && lol && n <= 2100, $sformatf("[case 2] lock still %0d, lol %0d, %0d periods after the slip began",
+                                              lock, lol, n));
+    $display("[case 2] loss of lock: lock fell %0d periods after a 10 MHz slip began, lol %0d", n, lol);
+    stuck = 1'b0;
+    df_force = 0.0;
+    plant_on = 1'b0;
+  endtask
+
+  // R9 and case 4: the reference stopped for 1 us (and again after a runt edge); on its
+  // return the VCO is still on frequency
+  realtime t_lol = 0;                                     // when the watchdog fired
+  always @(posedge dut.lost) t_lol = $realtime;
+
+  task automatic ref_loss(input bit runt, input string name);
+    realtime t_stop;
+    logic [7:0] g;
+    logic [4:0] o, bd;
+    logic [2:0] s;
+    logic [6:0] c;
+    int n, h0, nfup;
+    check(lock && !lol, $sformatf("[R9] %s: lock %0d lol %0d before the stop", name, lock, lol));
+    @(negedge refo);
+    #0.5;
+    g = gain; o = ofs; bd = band; s = sel; c = code;
+    ref_stop = 1'b1;
+    t_stop = $realtime - 0.5;                             // the last fall
+    if (runt) begin
+      #1.0 refo = 1'b1;                                   // a 0.3 ns runt, then nothing
+      #0.3 refo = 1'b0;
+      t_stop = $realtime;
+    end
+    #1000;
+    check(lol && !lock && !pump_en && !fup && !fdn, $sformatf("[R9] %s: lol %0d lock %0d pump_en %0d after 1 us",
+                                                             name, lol, lock, pump_en));
+    check(t_lol > t_stop && t_lol - t_stop < 80.0, $sformatf("[R9] %s: lol rose %.1f ns after the last edge, want < 80",
+                                                            name, t_lol - t_stop));
+    check(gain == g && ofs == o && band == bd, $sformatf("[R9] %s: gain, ofs or band moved without the reference", name));
+    check(runt ? (out_q(sel, code) != out_q(s, c)) : (sel == s && code == c),
+          $sformatf("[R9] %s: sel/code %s", name, runt ? "not stepped by the runt" : "moved"));
+    // No refo edge, no read: the STATUS word shows it now, and the port on the first fall back
+    check(dut.status[B_LOST] && dut.status[1], "[R9] STATUS does not show the reference lost");
+    $display("[R9] %s: lol rose %.1f ns after the last reference edge; lock, pump and helper off; gain/ofs/band held",
+             name, t_lol - t_stop);
+    // return, the VCO on frequency (vtune held): no helper pulse, lock again
+    h0 = hedges;
+    nfup = 0;
+    ref_stop = 1'b0;
+    rd(A_STATUS);
+    check(r[B_LOST] && r[1], "[R9] STATUS read on the first fall back does not show the reference lost");
+    n = 0;
+    while (!lock && n < 5000) begin
+      @(posedge refo);
+      n++;
+    end
+    for (int k = 0; k < 3000; k++) @(posedge refo);
+    check(n < 5000 && lock && !lol, $sformatf("[R9] %s: no relock after the reference returned (%0d periods)", name, n));
+    check(hedges == h0, $sformatf("[case 4] %s: the helper pumped %0d edges after the reference returned with the VCO on frequency",
+                                  name, hedges - h0));
+    $display("[case 4] %s: reference back, VCO on frequency: %0d helper edges, lock again after %0d periods, lol %0d",
+             name, hedges - h0, n, lol);
+  endtask
+
+  task automatic test_refloss();
+    int n;
+    acquire(int'(12.2 * 65536.0), C_EN, 40000, n);
+    check(n > 0, "[R9] no lock before the reference stop");
+    periods(2000);
+    wait_high(LOCK, 5000, n);
+    ref_loss(1'b0, "reference stopped 1 us");
+    periods(500);
+    ref_loss(1'b1, "runt edge, then stopped 1 us");
+    // the reference lost during the band search: LOST with vtune still preset, then the
+    // search starts again and finds the band
+    plant_start(int'(12.2 * 65536.0), C_EN | C_OPEN, 16'd2);
+    while (dut.state != S_SEARCH) @(posedge refo);
+    periods(300);
+    @(negedge refo);
+    #0.5 ref_stop = 1'b1;
+    #500;
+    check(lol && dut.lost && dut.state == S_SEARCH && ring_en,
+          "[R9] reference lost in the search: lol or ring_en");
+    ref_stop = 1'b0;
+    periods(2);
+    check(dut.state == S_LOST && preset, "[R9] reference lost in the search: not LOST with preset");
+    wait_high(NOT_SEARCH, 100, n);                        // back to SEARCH first
+    while (dut.state != S_SEARCH) @(posedge refo);
+    wait_high(NOT_SEARCH, 6000, n);
+    check(n > 0 && band == 17 && dut.band_found,
+          $sformatf("[R9] reference lost in the search: band %0d after the restarted search, want 17", band));
+    $display("[R9] reference lost in the band search: LOST with vtune preset, search restarted, band %0d", band);
+    plant_on = 1'b0;
+  endtask
+
+  // standby for 100 us with every code kept; wake: blanking, helper silent, sampled phase
+  // where the kept accumulator expects it, lock again
+  task automatic test_standby();
+    int n, h0;
+    logic [7:0] g;
+    logic [4:0] o, bd;
+    logic [2:0] s, pg;
+    logic [6:0] c;
+    real vt, th_max;
+    acquire(int'(12.2 * 65536.0), C_EN, 40000, n);
+    check(n > 0, "[standby] no lock before standby");
+    periods(3000);
+    wr(A_CTRL, C_EN | C_STBY);
+    periods(1);
+    g = gain; o = ofs; bd = band; s = sel; c = code; pg = pgain; vt = vtune;
+    for (int k = 0; k < 25000; k++) begin
+      @(posedge refo);
+      if (!(gain == g && ofs == o && band == bd && sel == s && code == c && pgain == pg &&
+            !ring_en && !pump_en && !fup && !fdn && vreg_en && !lock && vtune == vt)) begin
+        check(1'b0, "[standby] a code moved, or the ring, pump or helper ran, in standby");
+        break;
+      end
+    end
+    h0 = hedges;
+    wr(A_CTRL, C_EN);
+    th_max = 0.0;
+    for (int k = 0; k < 8; k++) begin
+      @(posedge refo);
+      check(!pump_en, "[standby] pump not blanked after the wake");
+      #0.1 if ((theta_last < 0 ? -theta_last : theta_last) > th_max)
+        th_max = theta_last < 0 ? -theta_last : theta_last;
+    end
+    n = 0;
+    while (!lock && n < 5000) begin
+      @(posedge refo);
+      n++;
+    end
+    check(n < 5000 && hedges == h0 && th_max < 0.02,
+          $sformatf("[standby] wake: lock after %0d periods, %0d helper edges, first samples within %.4f cycle",
+                    n, hedges - h0, th_max));
+    $display("[standby] 100 us kept band %0d gain %0d ofs %0d sel %0d code %0d; wake: |theta| <= %.4f cycle in blanking, %0d helper edges, lock after %0d periods",
+             bd, g, o, s, c, th_max, hedges - h0, n);
+    plant_on = 1'b0;
+  endtask
+
+  // LMS and offset loop at their rails, and the overrides
+  task automatic test_saturation();
+    int n;
+    // cmpq = (code < 64): every LMS sign says "gain too low"
+    acquire(int'(12.2 * 65536.0), C_EN, 40000, n);
+    force_cmp = -1;
+    periods(6000);
+    rd(A_STATUS);
+    check(gain == 255 && r[B_GRAIL], $sformatf("[LMS] forced up: gain %0d, rail flag %0d, want 255 1",
+                                               gain, r[B_GRAIL]));
+    periods(2000);
+    check(gain == 255, "[LMS] left the top rail");
+    $display("[LMS] saturates at the top: gain %0d, STATUS rail %0d", gain, r[B_GRAIL]);
+    // overrides: gain and ofs follow their registers, the loops stop
+    wr(A_GAIN, 16'd100);
+    check(gain == 100, "[LMS] a write to GAIN did not reload the gain");
+    wr(A_CTRL, C_EN | C_GAINOVR | C_OFSOVR);
+    periods(500);
+    check(gain == 100 && ofs == 16, $sformatf("[overrides] gain %0d ofs %0d, want 100 16", gain, ofs));
+    // cmpq = (code > 64): every LMS sign says "gain too high"
+    force_cmp = 1;
+    wr(A_CTRL, C_EN);
+    periods(6000);
+    rd(A_STATUS);
+    check(gain == 0 && r[B_GRAIL], $sformatf("[LMS] forced down: gain %0d, want 0", gain));
+    periods(2000);
+    check(gain == 0, "[LMS] left the bottom rail");
+    $display("[LMS] saturates at the bottom: gain %0d", gain);
+    // cmpq stuck at 1, then at 0: the offset loop runs to 31, then to 0 (lock falls: the
+    // signs are not balanced, review R13's failing case)
+    force_cmp = 2;
+    periods(4000);
+    rd(A_STATUS);
+    check(ofs == 31 && r[B_ORAIL] && !lock, $sformatf("[offset] cmpq stuck high: ofs %0d lock %0d, want 31 0",
+                                                      ofs, lock));
+    force_cmp = 3;
+    periods(6000);
+    rd(A_STATUS);
+    check(ofs == 0 && r[B_ORAIL], $sformatf("[offset] cmpq stuck low: ofs %0d, want 0", ofs));
+    $display("[offset] saturates at 31 with cmpq stuck high and at 0 with cmpq stuck low: %0d", ofs);
+    force_cmp = 0;
+    plant_on = 1'b0;
+  endtask
+
+  // R8: the helper pumping one sign for HSTEP_WIN windows steps the band
+  task automatic test_bandstep();
+    int n, b0, k;
+    acquire(int'(12.2 * 65536.0), C_EN, 40000, n);
+    check(n > 0, "[R8] band step: no lock first");
+    b0 = int'(band);
+    df_force = -110.0e6;                                  // the ring drifts slow by 110 MHz
+    reanchor();
+    k = 0;
+    while ((int'(band) == b0 || !lock) && k < 60000) begin
+      @(posedge refo);
+      k++;
+    end
+    check(int'(band) > b0 && lock, $sformatf("[R8] band step: band %0d -> %0d, lock %0d after %0d periods",
+                                       b0, band, lock, k));
+    $display("[R8] band step: ring 110 MHz slow, band %0d -> %0d by the helper, lock again after %0d periods, vtune %.3f",
+             b0, band, k, vtune);
+    df_force = 0.0;
+    plant_on = 1'b0;
   endtask
 
   // ---- run
   initial begin
-    realtime t0;
     test_registers();
     test_sequencer();
     test_accumulator();
-    $display("vco: worst |sampled phase| = %f code (rounding allows 0.5)", worst_dev * 1024.0);
+    $display("[R1] [case 3] ideal VCO: worst |sampled phase| = %f code (rounding allows 0.5)",
+             worst_dev * 1024.0);
+    test_bandsearch();
+    test_helper_zone();
+    test_acquisition();
+    test_case2();
+    test_refloss();
+    test_standby();
+    test_saturation();
+    test_bandstep();
     $display("tb_done");
     $display("tb_checks = %0d", checks);
     $display("tb_failures = %0d", failures);
