@@ -3,18 +3,20 @@
 
 What it simulates: blocks/vreg.sp feeding blocks/ring.sp from vdd at the corner of
 spicelib.header(), every phase carrying its loads in the loop as in the vco bench (pmux, presc,
-outbuf, phload; 244 transistors), band 20 (the band nearest 3.05 GHz at tt), vtune from an
+outbuf, phload; 253 transistors), band 20 (the band nearest 3.05 GHz at tt), vtune from an
 ideal source. The operating point is taken with ring_en low (ring held, the regulator on the
 ring's standby dummy, the replica of its sink); then one transient (trap, 4 ps largest step,
-55 ns) wakes the ring twice, from different start states:
+56 ns; rerun at 3 ps if 4 ps stops with "timestep too small", as at ff_cold) wakes the ring
+twice, from different start states:
 
     wake   ring_en rises   hold before it            vtune
     A        5 ns          the operating point       0.30 V
     B       35 ns          10 ns                     0.30 V
 
-Each run lasts 20 ns. ring_en rises in 50 ps and falls in 200 ps; in the loop the logic raises it on a
-reference edge, so the delay below is counted from ring_en's 50 % crossing, and the logic's
-own clock-to-output delay adds to it.
+Each run lasts 20 ns. ring_en rises in 48 ps and falls in 200 ps, every corner of the sources
+on a 4 ps grid (docs/notes/wake-timestep.md); in the loop the logic raises it on a reference
+edge, so the delay below is counted from ring_en's 50 % crossing, and the logic's own
+clock-to-output delay adds to it.
 
 Measures, per wake:
     start delay   ring_en 50 % to the first rising zero crossing of ph0 - ph4
@@ -26,15 +28,17 @@ freq_err_mhz (largest |error|), and each wake as comment lines. Exits non-zero w
 reason if the run fails or a figure cannot be measured.
 
 Regulator start (with settle=True, and from the command line unless --no-settle): vreg and
-ring alone (113 transistors), the ring held, en rising at 20 ns, 4 us (trap, 2 ns largest
-step): vreg_v (the final value), vreg_settle_us (en to the last moment vreg is more than 1 %
-from its final value: the sequencer waits VREG_WAIT = 2 us) and vreg_overshoot_pct.
+ring alone (113 transistors), the ring held, en rising at 20 ns, 4 us (trap, 0.2 ns largest
+step; 2 ns stopped ff_cold, docs/notes/wake-timestep.md): vreg_v (the final value),
+vreg_settle_us (en to the last moment vreg is more than 1 % from its final value: the
+sequencer waits VREG_WAIT = 2 us) and vreg_overshoot_pct.
 
-Measured on one core, 2026-12-20, machine shared (load ~11 on 8 cores): 3.7 minutes at tt
-with the regulator start (docs/notes/wake-bench.md).
+Measured on one core, 2026-12-20, machine shared (load 5 to 8 on 8 cores), with the
+regulator start: 3.4 minutes at tt, 3.2 ss_hot, 3.0 ss_cold, 3.6 ff_hot, 5.7 ff_cold (1.2 of
+them in the 4 ps run that stops); figures in docs/notes/wake-bench.md.
 
 Importable: wake(rundir) -> dict(vreg_step_mv, start_delay_ps, start_scatter_ps, freq_err_mhz,
-per_wake) at the corner of spicelib.header() (SIGNOFF_CORNER outside signoff).
+per_wake, step_ps) at the corner of spicelib.header() (SIGNOFF_CORNER outside signoff).
 
 Usage: python3 benches/wake.py [rundir]   (rundir defaults to $SIGNOFF_DIR or a new temp folder)
 """
@@ -50,34 +54,59 @@ import spicelib  # noqa: E402
 import vco       # noqa: E402
 
 BAND = 20
-STEP = 4e-12
-EDGE = 50e-12                 # ring_en's rise (the wake)
-EDGE_FALL = 200e-12           # ring_en's fall (the stop): 50 ps stopped the transient with
-                              # "timestep too small" at the stop (docs/notes/wake-bench.md)
+STEPS = (4e-12, 3e-12)        # largest step; the second is a retry when the first stops with
+                              # "timestep too small": at ff_cold 4 ps stopped wake A 17 ns into
+                              # the run, a step landing inside the prescaler's fast first-stage
+                              # edges, as in the loop deck (docs/notes/presc-fast-edges.md)
+EDGE = 48e-12                 # ring_en's rise (the wake); 12 steps, see GRID below
+EDGE_FALL = 200e-12           # ring_en's fall (the stop), 50 steps
 RUN = 20e-9
-# (ring_en rise, vtune) of the wakes; the ring stops RUN after each rise but the last. A third
-# wake (C, 85 ns, vtune 0.25 V) stopped the run at the second stop (docs/notes/wake-bench.md)
+# (ring_en rise, vtune) of the wakes; the ring stops RUN after each rise but the last
 WAKES = (("A", 5e-9, 0.30), ("B", 35e-9, 0.30))
-TSTOP = WAKES[-1][1] + RUN + 1e-9   # past the last window: ending on it stopped ff_hot (wake-bench.md)
+TSTOP = WAKES[-1][1] + RUN + 1e-9   # 1 ns past the last window
 T_EN_SETTLE = 20e-9           # the regulator's start: en rises here, the ring held ...
 SETTLE_STOP = 4e-6            # ... and the run lasts this long (the sequencer waits 2 us)
+# Every corner of the sources and the stop time lie on a grid of 4 ps. After a corner ngspice
+# steps 0.1, 0.2, 0.4, 0.8 of the largest step h and then h, so its time points run 1.5 h + k h
+# past the corner: with corners a whole number of 4 ps apart, never onto the next corner
+# (h = 4 ps: half a step before it; h = 3 ps: 0.5 or 1.5 ps before it), and the step is cut to
+# hit it. With corners half a step off the grid (the 50 ps rise), the points ran onto the next
+# corner itself, short of it by the rounding of thousands of additions; ngspice then took a
+# step of that remainder, on which the devices' charges are rounding noise, and no smaller step
+# converged: "timestep too small" at 55 ns (docs/notes/wake-timestep.md).
+GRID = 4e-12
+# The regulator's start runs at a largest step of SETTLE_STEP: at 2 ns it stopped ff_cold twice
+# with "timestep too small" (xvreg.n1), 1.6 ns after en's ramp and, with breakpoints through the
+# first 200 ns, at 615 ns as vreg came down from its overshoot (docs/notes/wake-timestep.md).
+SETTLE_STEP = 0.2e-9
 
 
 class BenchError(Exception):
     pass
 
 
-def deck(header, cells, vdd):
+def on_grid(times):
+    """Refuse a deck whose source corners or stop time are off the 4 ps grid (see GRID)."""
+    for t in times:
+        if abs(t / GRID - round(t / GRID)) > 1e-6:
+            raise BenchError(f"deck: a corner at {t:.6e} s is off the {GRID * 1e12:g} ps grid")
+
+
+def deck(header, cells, vdd, step):
+    corners = [TSTOP]
+    for _, t, _ in WAKES:
+        corners += [t, t + EDGE, t + RUN, t + RUN + EDGE_FALL, t + RUN + 5e-9, t + RUN + 6e-9]
+    on_grid(corners)
     en = ["0 0"]
     for _, t, _ in WAKES:
-        en.append(f"{t:.4e} 0 {t + EDGE:.4e} {vdd}")
+        en.append(f"{t:.6e} 0 {t + EDGE:.6e} {vdd}")
         stop = t + RUN
         if stop < TSTOP - 1e-12:
-            en.append(f"{stop:.4e} {vdd} {stop + EDGE_FALL:.4e} 0")
+            en.append(f"{stop:.6e} {vdd} {stop + EDGE_FALL:.6e} 0")
     vt = ["0 0.30"]
     for k in range(1, len(WAKES)):
         t = WAKES[k - 1][1] + RUN + 5e-9      # vtune moves 5 ns into the hold
-        vt.append(f"{t:.4e} {WAKES[k - 1][2]} {t + 1e-9:.4e} {WAKES[k][2]}")
+        vt.append(f"{t:.6e} {WAKES[k - 1][2]} {t + 1e-9:.6e} {WAKES[k][2]}")
     bits = " ".join(f"Vb{b} band{b} 0 {vdd if (BAND >> b) & 1 else 0}" for b in range(5))
     return f"""* wake bench: vreg + ring from vdd, the phases carrying their loads in the loop
 {header}
@@ -102,7 +131,7 @@ Xphload vdd 0 p1 p2 p3 p4 p5 p6 p7 phload
 .option rshunt=1e10
 .control
 set wr_singlescale
-tran {STEP} {TSTOP} 0 {STEP}
+tran {step:g} {TSTOP:.6e} 0 {step:g}
 wrdata wave.txt v(p0)-v(p4) v(vreg) v(ring_en)
 .endc
 .end
@@ -124,10 +153,13 @@ def wake(rundir, settle=False):
     header = spicelib.header()
     vdd = vco.corner_vdd(header)
     cells = spicelib.netlist(vco.CELLS)
-    try:
-        spicelib.run(deck(header, cells, vdd), rundir, "wake", timeout=3600)
-    except spicelib.SimError as e:
-        raise BenchError(str(e))
+    for h in STEPS:
+        try:
+            spicelib.run(deck(header, cells, vdd, h), rundir, "wake", timeout=3600)
+            break
+        except spicelib.SimError as e:
+            if "imestep too small" not in str(e) or h == STEPS[-1]:
+                raise BenchError(f"{e} (largest step {h * 1e12:g} ps)")
     rows = vco.read_rows(rundir / "wave.txt", TSTOP)
     t = [r[0] for r in rows]
     xs_all = []
@@ -165,7 +197,7 @@ def wake(rundir, settle=False):
                start_delay_ps=sum(delays) / len(delays),
                start_scatter_ps=max(delays) - min(delays),
                freq_err_mhz=max((p["freq_err_mhz"] for p in per), key=abs),
-               per_wake=per)
+               per_wake=per, step_ps=h * 1e12)
     if settle:
         out.update(settling(rundir / "settle", header, cells, vdd))
     return out
@@ -185,7 +217,7 @@ Xvreg vdd 0 en ring_en vreg vreg
 Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
 .control
 set wr_singlescale
-tran 1n {SETTLE_STOP} 0 2n
+tran {SETTLE_STEP:g} {SETTLE_STOP:g} 0 {SETTLE_STEP:g}
 wrdata settle.txt v(vreg)
 .endc
 .end
@@ -222,7 +254,7 @@ def main():
         print(f"wake: {e}")
         sys.exit(1)
     print(f"# wake bench, corner {spicelib.corner()}, rundir {rundir}, "
-          f"{(time.time() - t0) / 60:.1f} minutes")
+          f"{(time.time() - t0) / 60:.1f} minutes, largest step {r['step_ps']:g} ps")
     print("# wake  vtune V  vreg before V  vreg step mV  start delay ps  f GHz  f error MHz")
     for p in r["per_wake"]:
         print(f"# {p['wake']:>4}  {p['vtune']:.2f}     {p['vreg_before']:.4f}        "
