@@ -1,0 +1,1483 @@
+#!/usr/bin/env python3
+"""model bench: the blocks' parameters at one corner, the loop model around the real logic,
+and the noise budget.
+
+Command bench (every block in `cell`). At the corner of $SIGNOFF_HEADER / $SIGNOFF_NETLIST
+(outside signoff: SIGNOFF_CORNER=<corner>, spicelib writes the header) it
+  1. benches the blocks near the target bands only and writes params.json (and the model's
+     params.txt) in its run folder; each parameter names its source in params.json;
+  2. builds model/ (real-number block models around rtl/'s gsc_ctrl) with Verilator there;
+  3. runs the scenarios: power-on start-up at N = 9.6, 12.2 and 14.4; a reference phase step
+     inside the detector's linear range and one beyond it; 100 us of standby and the wake;
+     the 10 mV p-p, 20 MHz supply sine, path by path;
+  4. runs model/budget.py (bandwidth, peaking, jitter, spur) on params.json;
+and prints
+  bw_mhz, peaking_db      closed-loop -3 dB bandwidth and peaking of the sampled loop (budget.py)
+  jitter_ps               rms 10 kHz to 100 MHz (budget.py)
+  supply_jitter_pp_ps     output p-p for the supply sine: the in-loop paths (ring via vreg,
+                          refbuf + DTC, pmux) each run in the model, plus the output buffer's
+                          own p-p; the paths' p-p add (architecture, supply budget)
+  relock_us               wake to within 5 ps mean phase error (model, 100 us standby)
+  frac_spur_dbc           (budget.py, from the benched INL and the phase-step errors)
+  assertion_failures      every assertion firing, every period, over all runs
+with the parameters as # comments, and exits non-zero with a one-line reason when a bench or
+the model fails.
+
+Parameter sources (each run's params.json says which was used):
+  f(band, vtune), Kvco      benches/vco.py run_points: bands 0, 4, .., 28, 31 at 0.30 V, then
+                            the band nearest each target (2.4, 3.05, 3.6 GHz) at 0.15, 0.30,
+                            0.45 V and its two neighbours at 0.30 V (24 points in all); other
+                            bands and the neighbours' tuning scaled for the band search only
+  df/dvreg                  own deck: ring + pmux, vreg an ideal source +-10 mV, target band;
+                            also the ring's frequency there for the detector deck
+  DTC delay(code, gain)     benches/dtc.py: full scale at 5 gains (span_ps), the trim gain
+                            (find_gain) and all 128 codes at it (delays_ps), no mismatch
+  detector characteristic   own deck: ring (vreg an ideal source at its benched level), pmux,
+                            sspd, cmp (ofs 16), sscp at the operating point, vtune held; 25
+                            samples 1.15/24 cycle apart at the ring's frequency in these
+                            conditions (the df/dvreg deck, same ring and loads), the first edge
+                            (pump just enabled) not one (benches/detector.py's real filter lets
+                            the ring drift, so that its samples bunched in a quarter cycle; it
+                            also repeats the band search)
+  comparator threshold      own deck: cmp alone, a staircase of vsp - vsn at ofs 16 and 20
+  leakage, helper, preset   benches/leakage.py leakage() when it exists, else an own op of
+                            sscp + lpf in standby at vtune 0.15, 0.30, 0.45 V (no mismatch);
+                            helper current and the preset's level and resistance by op
+  supply pushing            own decks at the operating point: vreg + ring with the 20 MHz sine
+                            on vdd (ring via vreg), refbuf + DTC, pmux and outbuf delays at
+                            vdd -+ 5 mV (benches/supply.py repeats the band and gain searches
+                            and the whole loop twice)
+  noise                     ring ISF by charge kicks (16 a node) and .noise at 12 bias points;
+                            vreg and pump .noise; kT/C of sspd; benches/dtc.py jitter(), 4 edges
+  wake                      benches/wake.py wake(), benched last; when it fails this bench fails
+                            (a source of the relock row); the own deck (vreg + ring, ring_en
+                            rising three times) only when benches/wake.py is not there
+  filter                    R1, C1, C2 of blocks/lpf.sp times rscale / cscale
+Each stage prints `# stage NAME: what it simulated (devices, time, step); minutes`.
+
+relock_us: the largest over the five accumulator states; when the mean phase error is not
+within 5 ps by the run's end in some state, relock is unmet and printed as the 40 us simulated
+after the wake (a lower bound) with a # line saying so.
+
+The run folder keeps params.json, budget.json and step_response.json (the phase-step
+responses at N = 12.2 for the loop bench's model_agreement).
+
+Cost (review R4), one core a run, measured 2026-12-20 on the shared machine (load 8 to 9 on
+8 cores; tt and ss_hot run at once), stage by stage in minutes, tt / ss_hot; each run prints
+its own stages. Runs: SIGNOFF_CORNER=<c> python3 benches/model.py --rundir build/modelfast/<c>
+(all stages; detector, df/dvreg, comparator and pushing then changed and rerun with --resume
+in build/modelfast/r3_<c>, r4_<c>, r5_<c>):
+  vco           benches/vco.py run_points, 253 transistors, 10 + 16 points (with the
+                sessions' warm-up points) of ~2.2 ns at 4 ps                         3.0 / 2.8
+  df/dvreg      own deck: ring + pmux (146), 10.5 ns at 3 ps                           0.3 / 0.3
+  DTC           benches/dtc.py: refbuf + dtc (35), 5 spans, find_gain (10 spans),
+                128 codes in one 130 ns transient                                    1.5 / 1.5
+  detector      own deck: ring, pmux, sspd, cmp, sscp (267; vreg an ideal source),
+                60 ns at 4 ps                                                        2.6 / 2.3
+  comparator    own decks: cmp (30), 2 x 41 ns at 2 ps                                 0.5 / 0.4
+  leakage etc.  benches/leakage.py (10 seeds) and own ops of sscp + lpf (65)           0.9 / 0.8
+  pushing       own decks: vreg + ring (113) 105 ns at 4 ps; refbuf + dtc 2 x 3 edges;
+                pmux (60) and outbuf (12) 4 x 3 ns at 1 ps                           1.9 / 1.6
+  noise         ring (86): two 45 ns transients at 2 ps (ISF, 2.3), 12 .noise (0.9);
+                vreg and pump .noise; benches/dtc.py jitter() 4 edges x 4 runs (2.2)  5.6 / 5.3
+  wake          benches/wake.py wake() (its docstring: 253 transistors, 4 ps)          2.5 / 2.4
+  the model     Verilator build, 13 runs of 30k to 47k periods, budget.py            0.6 / 0.5
+  in all (sum of the stages; the all-stage runs took 20.2 / 19.1 wall,
+  19.9 / 18.8 user CPU minutes)                                                19.4 / 17.9
+against 52 before these cuts (at load 11 to 13) and R4's 12: still over it at this load
+(docs/notes/model-bench-cost.md says what is left).
+
+Usage: python3 benches/model.py [--rundir DIR] [--reuse | --resume | --replay] [--blocks SNAPSHOT]
+  --reuse   take params.json from DIR instead of benching (a designer's rerun of the model)
+  --resume  take the stages already in DIR/params.partial.json (a stopped run)
+  --replay  read the logs of decks already run in DIR (same text) instead of rerunning them
+  --blocks  a copy of blocks/ to bench (while others edit them)
+none of them under signoff.
+"""
+import argparse
+import importlib
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import spicelib as sl  # noqa: E402
+
+ROOT = sl.ROOT
+MODEL = ROOT / "model"
+FREF = 250e6
+T_REF = 1 / FREF
+TARGETS = {"n9p6": 9.6, "n12p2": 12.2, "n14p4": 14.4}
+VTS = (0.15, 0.30, 0.45)
+CM_LOADS = "4f"          # per phase, standing in for the phase loads in the small decks
+DTC_JIT_EDGES = 4        # dtc.jitter's edges: +-35 % statistical on its share (0.02 of 9 ps rms)
+DET_NPH = 24             # detector samples over one VCO cycle (1/24 = 14 ps at 3.05 GHz)
+DET_WALK = 1.15          # ... taken 1.15/24 cycle apart, so that 25 of them cover the cycle
+STEP_DET = 4e-12         # the detector deck's largest step (82 a VCO cycle, as benches/vco.py)
+PUSH_TSTOP = 105e-9      # ring pushing deck: two 20 MHz periods after 5 ns (62 ns moved the figure +45 %)
+
+
+class BenchError(Exception):
+    pass
+
+
+def fail(msg):
+    print(f"model: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def other(name):
+    """A helper's bench module when its file exists, else None."""
+    if not (HERE / f"{name}.py").exists():
+        return None
+    return importlib.import_module(name)
+
+
+def hdr_vdd(hdr):
+    m = re.search(r"(?mi)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", hdr)
+    if not m:
+        raise BenchError("no .param vdd in the header")
+    return float(m.group(1))
+
+
+def block_text(name):
+    """The subcircuit text of one block from the netlist (signoff's, or the block file)."""
+    text = sl.netlist()
+    if f".subckt {name}" not in text:
+        text = (pathlib.Path(getattr(sl, "BLOCKS_DIR", ROOT / "blocks")) / f"{name}.sp").read_text()
+    m = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text)
+    if not m:
+        raise BenchError(f"no .subckt {name} in the netlist")
+    return m.group(0)
+
+
+def cells(names):
+    return "\n".join(block_text(n) for n in names) + "\n"
+
+
+def xcross(t, v, level=0.0, rising=True):
+    s = v - level
+    if rising:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def load_wr(path, ncol):
+    a = np.loadtxt(path)
+    if a.ndim != 2 or a.shape[1] < 2 * ncol:
+        raise BenchError(f"{path}: expected {ncol} columns")
+    return a[:, 0], [a[:, 2 * i + 1] for i in range(ncol)]
+
+
+# ---- 1. the blocks' parameters ---------------------------------------------------------------
+
+def filter_values():
+    text = block_text("lpf")
+    rs, cs = sl.param("rscale"), sl.param("cscale")
+    vals = {}
+    for name, scale in (("R1", rs), ("C1", cs), ("C2", cs), ("Rp1", rs), ("Rp2", rs)):
+        m = re.search(rf"(?m)^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([a-zA-Z]*)\*", text)
+        if not m:
+            raise BenchError(f"lpf: no {name} line of the form {{value*scale}}")
+        mult = {"": 1, "k": 1e3, "p": 1e-12, "f": 1e-15, "n": 1e-9, "meg": 1e6}[m.group(2).lower()]
+        vals[name] = float(m.group(1)) * mult * scale
+    return vals
+
+
+def bench_vco(rundir):
+    import vco
+    coarse = [(b, 0.30) for b in (0, 4, 8, 12, 16, 20, 24, 28, 31)]
+    res = vco.run_points(coarse, rundir / "vco", "coarse")
+    fc = {b: res[(b, 0.30)][0] * 1e9 for b, _ in coarse}
+    bs = np.array(sorted(fc))
+    lf = np.log([fc[b] for b in bs])
+    near = {}
+    for tag, n in TARGETS.items():
+        ft = n * FREF
+        best = float(np.interp(math.log(ft), lf, bs))
+        near[tag] = int(round(best))
+    # the band nearest each target at three vtunes (its Kvco and tuning shape), its two
+    # neighbours at 0.30 V only (the band search's table)
+    pts = {(near[t], v) for t in near for v in VTS}
+    pts |= {(min(max(near[t] + d, 0), 31), 0.30) for t in near for d in (-1, 1)}
+    res2 = vco.run_points(sorted(pts), rundir / "vco", "near")
+    table, mid = {}, {}
+    for (b, v), r in res2.items():
+        table.setdefault(b, {})[v] = r[0] * 1e9
+    vreg0 = float(np.mean([r[1] for r in res2.values()]))
+    for b in list(table):
+        if len(table[b]) < len(VTS):
+            mid[b] = table.pop(b)[0.30]
+    # full 32-band table for the band search: benched bands exact; others from the coarse
+    # points at 0.30 V (log-interpolated) with the tuning of the nearest benched band
+    full = np.zeros((32, 3))
+    benched = sorted(table)
+    for b in range(32):
+        if b in table:
+            full[b] = [table[b][v] for v in VTS]
+        else:
+            nb = min(benched, key=lambda x: abs(x - b))
+            f30 = mid[b] if b in mid else math.exp(float(np.interp(b, bs, lf)))
+            full[b] = [f30 * table[nb][v] / table[nb][0.30] for v in VTS]
+    return {"table": full.tolist(), "benched_bands": benched, "near": near, "vreg0": vreg0,
+            "coarse": {str(b): fc[b] for b in fc}, "mid_bands": {str(b): mid[b] for b in mid},
+            "points": len(coarse) + len(pts)}
+
+
+def bench_kvreg(rundir, band, vt, vreg0):
+    """df/dvreg of the ring with its phase loads stood in for (pmux, sel 0, and 4 fF a phase:
+    the detector deck's ring), vreg an ideal source; returns it and the frequency at vreg0."""
+    hdr = sl.header()
+    vdd = hdr_vdd(hdr)
+    bits = "\n".join(f"Vb{i} band{i} 0 {vdd if (band >> i) & 1 else 0}" for i in range(5))
+    steps = (vreg0 - 0.01, vreg0, vreg0 + 0.01)
+    win = [(2.5e-9 + 3e-9 * k, 4.5e-9 + 3e-9 * k) for k in range(3)]
+    pwl = f"0 {steps[0]} 4.6n {steps[0]} 4.65n {steps[1]} 7.6n {steps[1]} 7.65n {steps[2]}"
+    loads = "\n".join(f"Cl{i} p{i} 0 {CM_LOADS}" for i in range(8))
+    deck = f"""* model bench: df/dvreg of the ring, vreg from an ideal source
+{hdr}
+{cells(['ring', 'pmux'])}
+Vdd vdd 0 {{vdd}}
+Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 mp mn pmux
+Vrg vreg 0 pwl({pwl})
+Vt vtune 0 {vt}
+Ven ring_en 0 pwl(0 0 50p 0 100p {vdd})
+{bits}
+Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+{loads}
+.control
+tran 3p 10.5n 0 3p
+wrdata kvreg.txt v(p0)-v(p4)
+.endc
+.end
+"""
+    sl.run(deck, rundir / "kvreg", "kvreg")
+    t, (v,) = load_wr(rundir / "kvreg" / "kvreg.txt", 1)
+    tc = xcross(t, v)
+    f = []
+    for a, b in win:
+        x = tc[(tc > a) & (tc < b)]
+        if len(x) < 4:
+            raise BenchError("kvreg: the ring does not run")
+        f.append(1 / np.polyfit(np.arange(len(x)), x, 1)[0])
+    return (f[2] - f[0]) / (steps[2] - steps[0]), f[1]
+
+
+def bench_dtc(rundir, f_targets):
+    import dtc
+    nl = dtc._plain_netlist()
+    gains = [0, 64, 128, 192, 255]       # 1/fs is nearly straight in the code: a spline through 5
+    spans = {g: dtc.span_ps(nl, g, rundir / "dtc", f"span{g}") for g in gains}
+    fs = {g: spans[g] * 128 / 127 for g in gains}
+    # the trim at 3.05 GHz by the dtc bench's own search; at 2.4 and 3.6 GHz (starts with
+    # overrides only: the logic's LMS finds its own) from the table below
+    g0 = dtc.find_gain(1e12 / (8 * f_targets["n12p2"]), rundir / "dtc" / "n12p2")
+    d = np.array(dtc.delays_ps(list(range(128)), g0, rundir / "dtc"))
+    line = d[0] + (d[127] - d[0]) * np.arange(128) / 127
+    inl = d - line
+    fs_inl = (d[127] - d[0]) * 128 / 127
+    # full scale by gain: the benched points and the trim point, a cubic spline through
+    # 1/fs (the DTC's 1/G law makes 1/fs nearly straight in the gain code)
+    from scipy.interpolate import CubicSpline
+    knots = dict(fs)
+    knots[int(g0)] = fs_inl
+    gk = sorted(knots)
+    g_all = np.arange(256)
+    fs_all = 1 / CubicSpline(gk, [1 / knots[g] for g in gk])(g_all)
+    trims = {tag: int(np.argmin(np.abs(fs_all - 1e12 / (8 * f)))) for tag, f in f_targets.items()}
+    trims["n12p2"] = int(g0)
+    return {"d0_ps": float(d[0]), "fs_ps": fs_all.tolist(), "fs_benched": {str(g): fs[g] for g in gains},
+            "gain_trim": trims, "inl_ps": inl.tolist(), "fs_inl_ps": float(fs_inl),
+            "inl_max_ps": float(np.max(np.abs(inl)))}
+
+
+def detector_deck(hdr, band, vt, f0, nph, per_ref, vreg0):
+    """Ring (vreg an ideal source at its benched level), pmux (sel 0), sspd, cmp (ofs 16),
+    sscp (pump on, vtune held): refd from an ideal source whose period walks the sampled phase
+    DET_WALK/nph of a VCO cycle each edge; f0 the ring's frequency in these conditions (the df/dvreg
+    deck, same ring, loads and vreg), so that the walk covers the cycle."""
+    vdd = hdr_vdd(hdr)
+    bits = "\n".join(f"Vb{i} band{i} 0 {vdd if (band >> i) & 1 else 0}" for i in range(5))
+    ofs = "\n".join(f"Vo{i} ofs{i} 0 {vdd if (16 >> i) & 1 else 0}" for i in range(5))
+    loads = "\n".join(f"Cl{i} p{i} 0 {CM_LOADS}" for i in range(8))
+    t0 = 8e-9                              # ring started, pmux input bias (1.8 ns) settled
+    tstop = t0 + (nph + 1) * per_ref + 2.0e-9
+    return f"""* model bench: detector characteristic through the real ring, pmux, sspd, cmp, sscp
+{hdr}
+{cells(['ring', 'pmux', 'sspd', 'cmp', 'sscp'])}
+Vdd vdd 0 {{vdd}}
+Vsup vdds 0 {{vdd}}
+Vrg vreg 0 {vreg0:.6f}
+Vre ring_en 0 pwl(0 0 50p 0 100p {{vdd}})
+Vt vtp 0 {vt}
+{bits}
+{ofs}
+Vsel sel 0 0
+Vpe pump_en 0 {{vdd}}
+Vfu fup 0 0
+Vfd fdn 0 0
+Vr refd 0 PULSE(0 {{vdd}} {t0} 20p 20p {per_ref / 2 - 20e-12:.6e} {per_ref:.6e})
+Xring vreg 0 vtp band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+{loads}
+Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 sel sel sel mp mn pmux
+Xsspd vdd 0 mp mn refd vsp vsn pulse cclk sspd
+Xcmp vdd 0 vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
+Xsscp vdds 0 vsp vsn pulse pump_en fup fdn vtune sscp
+Vvt vtune 0 {vt}
+.control
+tran {STEP_DET:.0e} {tstop:.6e} 0 {STEP_DET:.0e}
+wrdata det.txt v(p0)-v(p4) v(refd) v(vsp)-v(vsn) i(Vvt) v(cmpq) v(pulse)
+.endc
+.end
+""", tstop
+
+
+def bench_detector_own(rundir, band, vt, f0, vreg0, nph=DET_NPH):
+    hdr = sl.header()
+    vdd = hdr_vdd(hdr)
+    # the sampled phase walks 1.15/nph cycle an edge: the nph + 1 samples (the first edge,
+    # with the pump just enabled, is not one) cover 1.2 cycles at f0, a full one when the ring
+    # runs up to 0.3 % off f0 in this deck (6 cycles an edge: 0.018 cycle a sample per 0.3 %)
+    per_ref = (6 + DET_WALK / nph) / f0
+    deck, tstop = detector_deck(hdr, band, vt, f0, nph, per_ref, vreg0)
+    sl.run(deck, rundir / "det", "det", timeout=1800)
+    t, (vph, refd, vd, ivt, cq, pulse) = load_wr(rundir / "det" / "det.txt", 6)
+    if t[-1] < tstop * 0.999:
+        raise BenchError("detector deck: transient stopped short")
+    xr = xcross(t, vph)
+    tr = xcross(t, refd, vdd / 2)
+    tp = xcross(t, pulse, vdd / 2)
+    rows = []
+    for k, ts in enumerate(tr):
+        if ts < 8e-9 + per_ref / 2 or ts + 1.5e-9 > t[-1]:     # the first: pump just enabled
+            continue
+        prev = xr[xr <= ts]
+        nxt = xr[xr > ts]
+        if not len(prev) or not len(nxt):
+            continue
+        x = (ts - prev[-1]) / (nxt[0] - prev[-1])
+        x = x - math.floor(x + 0.5)
+        hold = float(np.interp(ts + 0.25e-9, t, vd))
+        m = (t > ts) & (t < ts + 1.5e-9)
+        q = float(-np.trapezoid(ivt[m], t[m]))     # i(Vvt) < 0: the pump sinks from vtune
+        c = int(np.interp(ts + 1.0e-9, t, cq) > vdd / 2)
+        rows.append((x, hold, q, c))
+    if len(rows) < nph - 2:
+        raise BenchError(f"detector deck: only {len(rows)} samples")
+    pulses = tp[tp > tr[0]]
+    t_pulse = float(np.median([p - tr[tr < p][-1] for p in pulses[:10]]))
+    tpf = xcross(t, pulse, vdd / 2, rising=False)
+    t_width = float(np.median([tpf[tpf > p][0] - p for p in pulses[:10] if np.any(tpf > p)]))
+    rows.sort()
+    x, vd_, q_, c_ = (np.array(c) for c in zip(*rows))
+    return {"x": x.tolist(), "vd": vd_.tolist(), "q": q_.tolist(), "cmp": c_.tolist(),
+            "t_pulse": t_pulse, "t_width": t_width}
+
+
+def bench_pulse_own(rundir):
+    """Start of sspd's pump pulse after refd's rising edge (50 % to 50 %)."""
+    hdr = sl.header()
+    vdd = hdr_vdd(hdr)
+    deck = f"""* model bench: sspd pulse timing
+{hdr}
+{cells(['sspd'])}
+Vdd vdd 0 {{vdd}}
+Vmp mp 0 0.3
+Vmn mn 0 0.25
+Vr refd 0 PULSE(0 {{vdd}} 1n 20p 20p 1.98n 4n)
+X1 vdd 0 mp mn refd vsp vsn pulse cclk sspd
+.control
+tran 1p 5n 0 1p
+wrdata p.txt v(refd) v(pulse)
+.endc
+.end
+"""
+    sl.run(deck, rundir / "pulse", "pulse")
+    t, (r, pu) = load_wr(rundir / "pulse" / "p.txt", 2)
+    tr = xcross(t, r, vdd / 2)
+    tp = xcross(t, pu, vdd / 2)
+    tf = xcross(t, pu, vdd / 2, rising=False)
+    if not len(tr) or not np.any(tp > tr[0]):
+        raise BenchError("sspd: no pump pulse after refd")
+    start = float(tp[tp > tr[0]][0])
+    if not np.any(tf > start):
+        raise BenchError("sspd: the pump pulse does not end")
+    return start - float(tr[0]), float(tf[tf > start][0]) - start
+
+
+def bench_cmp_own(rundir):
+    """Comparator threshold at ofs 16 and 20: a staircase of vsp - vsn, cclk at 1 GHz."""
+    hdr = sl.header()
+    out = {}
+    lv = np.arange(-20e-3, 20.01e-3, 1e-3)   # thresholds at ofs 16 and 20: 0.5 and 8 to 11 mV
+    for code in (16, 20):
+        ofs = "\n".join(f"Vo{i} ofs{i} 0 {{{(code >> i) & 1}*vdd}}" for i in range(5))
+        pts = []
+        for i, v in enumerate(lv):
+            a = i * 1e-9
+            pts.append(f"{a + 0.05e-9:.4e} {0.575 + v / 2:.6f} {a + 0.95e-9:.4e} {0.575 + v / 2:.6f}")
+        pwl_p = " ".join(pts)
+        pwl_n = " ".join(f"{p.split()[0]} {1.15 - float(p.split()[1]):.6f} {p.split()[2]} "
+                         f"{1.15 - float(p.split()[3]):.6f}" for p in pts)
+        deck = f"""* model bench: comparator threshold, ofs {code}
+{hdr}
+{cells(['cmp'])}
+Vdd vdd 0 {{vdd}}
+Vp vsp 0 pwl({pwl_p})
+Vn vsn 0 pwl({pwl_n})
+Vc cclk 0 PULSE(0 {{vdd}} 0.5n 20p 20p 0.46n 1n)
+{ofs}
+X1 vdd 0 vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
+.control
+tran 2p {len(lv) * 1e-9:.4e} 0 2p
+wrdata cmp.txt v(cmpq)
+.endc
+.end
+"""
+        sub = rundir / f"cmp{code}"
+        sl.run(deck, sub, "cmp")
+        t, (q,) = load_wr(sub / "cmp.txt", 1)
+        dec = np.array([np.interp(i * 1e-9 + 0.95e-9, t, q) for i in range(len(lv))])
+        vdd = hdr_vdd(hdr)
+        ones = dec > vdd / 2
+        if ones.all() or not ones.any():
+            raise BenchError(f"cmp ofs {code}: threshold outside +-20 mV")
+        # threshold: between the last 0 and the first 1 of the rising staircase
+        i1 = int(np.argmax(ones))
+        out[code] = float(lv[i1] - 0.5e-3)
+    return {"vos": out[16], "step": (out[20] - out[16]) / 4}
+
+
+def standby_deck(hdr, vt, fup=0, fdn=0, preset=0, vreg=0.55):
+    return f"""* model bench: sscp + lpf at one vtune, op
+{hdr}
+{cells(['sscp', 'lpf'])}
+Vdd vdd 0 {{vdd}}
+Vrg vreg 0 {vreg}
+Vsp vsp 0 0.575
+Vsn vsn 0 0.575
+Vpu pulse 0 0
+Ven pump_en 0 0
+Vfu fup 0 {{{fup}*vdd}}
+Vfd fdn 0 {{{fdn}*vdd}}
+Vpr preset 0 {{{preset}*vdd}}
+Vv1 vt1 0 {vt}
+Vv2 vt2 0 {vt}
+X1 vdd 0 vsp vsn pulse pump_en fup fdn vt1 sscp
+X2 vreg 0 preset vt2 lpf
+.control
+op
+print i(Vv1) i(Vv2)
+.endc
+.end
+"""
+
+
+def op_i(log):
+    vals = dict((k.lower(), float(v)) for k, v in
+                re.findall(r"(?m)^\s*i\((\w+)\)\s*=\s*(\S+)", log))
+    if "vv1" not in vals or "vv2" not in vals:
+        raise BenchError("op: currents not printed")
+    return vals["vv1"], vals["vv2"]
+
+
+def bench_ops_own(rundir, vreg0, leak_needed):
+    """Standby leakage of vtune (sscp + lpf, no mismatch), helper current, preset level."""
+    hdr = sl.header()
+    r = {}
+    if leak_needed:
+        worst = 0.0
+        for vt in VTS:
+            log, _ = sl.run(standby_deck(hdr, vt, vreg=vreg0), rundir / f"leak{int(vt*100):03d}", "op")
+            i1, i2 = op_i(log)
+            worst = max(worst, -(i1 + i2))       # i(V) < 0: current drawn out of vtune
+        r["leak_a"] = worst
+    log, _ = sl.run(standby_deck(hdr, 0.30, fup=1, vreg=vreg0), rundir / "helpup", "op")
+    up = op_i(log)[0]
+    log, _ = sl.run(standby_deck(hdr, 0.30, fdn=1, vreg=vreg0), rundir / "helpdn", "op")
+    dn = op_i(log)[0]
+    r["i_help_a"] = (up - dn) / 2
+    ip = []
+    for vt in (0.2, 0.4):
+        log, _ = sl.run(standby_deck(hdr, vt, preset=1, vreg=vreg0), rundir / f"pre{int(vt*10)}", "op")
+        ip.append(op_i(log)[1])                  # > 0: lpf sources into the held node
+    # i = (vp - vt)/Rp: two points give Rp and vp
+    rp = (0.4 - 0.2) / (ip[0] - ip[1])
+    vp = 0.2 + ip[0] * rp
+    r["r_preset"] = rp
+    r["v_preset_frac"] = vp / vreg0
+    return r
+
+
+def bench_wake_own(rundir, band, vt):
+    """vreg + ring, ring_en rising three times: the regulator's step and the start delay."""
+    hdr = sl.header()
+    vdd = hdr_vdd(hdr)
+    bits = "\n".join(f"Vb{i} band{i} 0 {vdd if (band >> i) & 1 else 0}" for i in range(5))
+    loads = "\n".join(f"Cl{i} p{i} 0 {CM_LOADS}" for i in range(8))
+    ons = [(2.0e-9, 14.0e-9), (20.13e-9, 32.0e-9), (38.27e-9, 50.0e-9)]
+    pts = ["0 0"]
+    for a, b in ons:
+        pts += [f"{a:.5e} 0 {a + 50e-12:.5e} {vdd}", f"{b:.5e} {vdd} {b + 50e-12:.5e} 0"]
+    deck = f"""* model bench: wake of vreg + ring
+{hdr}
+{cells(['vreg', 'ring'])}
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vre ring_en 0 pwl({' '.join(pts)})
+Vt vtune 0 {vt}
+{bits}
+Xvreg vdd 0 en ring_en vreg vreg
+Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+{loads}
+.control
+tran 3p 50n 0 3p
+wrdata wake.txt v(p0)-v(p4) v(vreg)
+.endc
+.end
+"""
+    sl.run(deck, rundir / "wake", "wake", timeout=1800)
+    t, (v, vr) = load_wr(rundir / "wake" / "wake.txt", 2)
+    tc = xcross(t, v)
+    delays, steps, ferr = [], [], []
+    for a, b in ons:
+        te = a + 25e-12
+        x = tc[(tc > te) & (tc < b)]
+        if len(x) < 20:
+            raise BenchError("wake: the ring does not start")
+        per = np.median(np.diff(x[-12:]))
+        # start delay: the steady crossings extrapolated back to ring_en's edge
+        n = np.arange(len(x))
+        late = n >= len(x) // 2
+        c = np.polyfit(n[late], x[late], 1)
+        delays.append(c[1] - te)
+        before = float(np.mean(vr[(t > a - 1e-9) & (t < a)]))
+        seg = vr[(t > a) & (t < a + 10e-9)]
+        dev = seg - before
+        steps.append(float(dev[np.argmax(np.abs(dev))]))
+        # frequency error in the first 4 ns against the settled period
+        early = x[(x > te) & (x < te + 4e-9)]
+        if len(early) > 3:
+            ferr.append((1 / np.mean(np.diff(early)) - 1 / per))
+    # the start delay is extrapolated from the settled crossings, so it already holds the
+    # start-up transient: no separate frequency error; the scatter is the spread of the three
+    return {"vreg_step_mv": float(max(steps, key=abs)) * 1e3,
+            "start_delay_ps": float(np.mean(delays)) * 1e12,
+            "start_scatter_ps": float(np.max(delays) - np.min(delays)) * 1e12,
+            "freq_err_mhz": 0.0}
+
+
+def bench_push_own(rundir, band, vt, f0, gain, vreg0):
+    """Supply pushing at 20 MHz, ps p-p per 10 mV p-p, by path (own decks)."""
+    import dtc
+    hdr = sl.header()
+    vdd = hdr_vdd(hdr)
+    out = {}
+    # ring via vreg: the 20 MHz sine on vdd, the ring's phase modulation open loop
+    bits = "\n".join(f"Vb{i} band{i} 0 {vdd if (band >> i) & 1 else 0}" for i in range(5))
+    loads = "\n".join(f"Cl{i} p{i} 0 {CM_LOADS}" for i in range(8))
+    deck = f"""* model bench: ring via vreg, 10 mV p-p 20 MHz on vdd
+{hdr}
+{cells(['vreg', 'ring'])}
+Vdd vdd 0 SIN({{vdd}} 5m 20meg 5n 0 0)
+Ven en 0 {{vdd}}
+Vre ring_en 0 pwl(0 0 50p 0 100p {vdd})
+Vt vtune 0 {vt}
+{bits}
+Xvreg vdd 0 en ring_en vreg vreg
+Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+{loads}
+.control
+tran 4p {PUSH_TSTOP:.4e} 0 4p
+wrdata push.txt v(p0)-v(p4)
+.endc
+.end
+"""
+    sl.run(deck, rundir / "push_ring", "push", timeout=1800)
+    t, (v,) = load_wr(rundir / "push_ring" / "push.txt", 1)
+    tc = xcross(t, v)
+    x = tc[tc > 5e-9]
+    n = np.arange(len(x))
+    c = np.polyfit(n, x, 1)
+    tie = x - np.polyval(c, n)
+    # fit the 20 MHz component of the TIE (the regulator's own settling is slower)
+    w = 2 * np.pi * 20e6
+    A = np.c_[np.sin(w * x), np.cos(w * x), np.ones_like(x), x - x.mean()]
+    co, *_ = np.linalg.lstsq(A, tie, rcond=None)
+    tie_pk = math.hypot(co[0], co[1])
+    out["ring_pp_ps"] = 2 * tie_pk * 1e12
+    # frequency modulation amplitude per volt of vdd: TIE_pk = df_pk / (f0 * w)
+    out["ring_hz_per_v"] = tie_pk * f0 * w / 5e-3
+    # refbuf + DTC: delay pad -> refd at vdd -+ 5 mV (the blocks' supply; 20 MHz is slow for
+    # them), code 64 at the trim gain
+    nl = dtc._plain_netlist()
+    seq = [(gain, 64), (gain, 64)]
+    dp = dtc.run_seq(nl, seq, rundir / "push_ref", "p", dv=0.005)[1][1]
+    dm = dtc.run_seq(nl, seq, rundir / "push_ref", "m", dv=-0.005)[1][1]
+    out["ref_s_per_v"] = (dp - dm) * 1e-12 / 0.01
+    # pmux: delay of the mp - mn crossing at vdd -+ 5 mV, ideal phases
+    out["mux_s_per_v"] = delay_push(rundir / "push_mux", hdr, "pmux", f0)
+    out["outbuf_s_per_v"] = delay_push(rundir / "push_outbuf", hdr, "outbuf", f0)
+    return out
+
+
+def delay_push(sub, hdr, block, f0):
+    """Delay of a phase block (pmux sel 0, or outbuf) per volt of its supply: ideal ring
+    phases (0.275 +- 0.275 V sines), vdd -+ 5 mV, output crossing against input crossing."""
+    res = []
+    for dv in (0.005, -0.005):
+        ph = "\n".join(f"Vp{j} p{j} 0 SIN(0.275 0.275 {f0:.6e} 0 0 {-45 * j})" for j in range(8))
+        if block == "pmux":
+            inst = "X1 vs 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 op on pmux\nCo1 op 0 50f\nCo2 on 0 50f"
+        else:
+            inst = "X1 vs 0 p0 p4 op on outbuf\nCo1 op 0 40f\nCo2 on 0 40f"
+        deck = f"""* model bench: {block} delay at vdd {dv * 1e3:+.0f} mV
+{hdr}
+{cells([block])}
+Vs vs 0 {{vdd+{dv}}}
+{ph}
+{inst}
+.control
+tran 1p 3n 0 1p
+wrdata d.txt v(p0)-v(p4) v(op)-v(on)
+.endc
+.end
+"""
+        d = sub / f"{'p' if dv > 0 else 'm'}"
+        sl.run(deck, d, "d")
+        t, (vi, vo) = load_wr(d / "d.txt", 2)
+        ci = xcross(t, vi)
+        co = xcross(t, vo)
+        ci = ci[ci > 1.5e-9]
+        co = co[co > 1.5e-9]
+        if len(ci) < 3 or len(co) < 3:
+            raise BenchError(f"{block} pushing: no output edges")
+        dl = [co[co > c][0] - c for c in ci[:-1] if np.any(co > c)]
+        res.append(float(np.median(dl)))
+    return (res[0] - res[1]) / 0.01
+
+
+
+# ---- noise: the ring's ISF by kicks, .noise at the cycle's bias points --------------------
+
+def ring_base(hdr, band, vt, vreg0):
+    vdd = hdr_vdd(hdr)
+    bits = "\n".join(f"Vb{i} band{i} 0 {vdd if (band >> i) & 1 else 0}" for i in range(5))
+    loads = "\n".join(f"Cl{i} p{i} 0 {CM_LOADS}" for i in range(8))
+    return f"""{hdr}
+{cells(['ring'])}
+Vrg vreg 0 {vreg0}
+Vt vtune 0 {vt}
+{bits}
+Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+{loads}
+"""
+
+
+def bench_ring_isf(rundir, band, vt, vreg0, f0, nk=16, cyc=4, q=2e-15):
+    """Phase shift per kicked charge against the phase of the cycle, at ph0 and at the ring's
+    common source node vsr: nk kicks on each, cyc cycles apart, in one transient, against the
+    same transient without kicks. Returns x, h_ph0, h_vsr (rad/C) and node voltages."""
+    hdr = sl.header()
+    vdd = hdr_vdd(hdr)
+    T0 = 1 / f0
+    t_start = 3e-9
+    tk = [t_start + j * cyc * T0 + (j % nk) / nk * T0 for j in range(2 * nk)]
+    tstop = tk[-1] + cyc * T0 + 0.5e-9
+    w = 2e-12
+    ipk = 2 * q / w
+
+    def pwl(times):
+        pts = ["0 0"]
+        for t in times:
+            pts.append(f"{t:.6e} 0 {t + w / 2:.6e} {ipk:.6e} {t + w:.6e} 0")
+        return "pwl(" + " ".join(pts) + ")"
+    res = {}
+    for tag, kick in (("a", False), ("b", True)):
+        src = ""
+        if kick:
+            src = f"Ik0 0 p0 {pwl(tk[:nk])}\nIk1 0 xring.vsr {pwl(tk[nk:])}\n"
+        deck = f"""* model bench: ring ISF by charge kicks ({'with' if kick else 'without'} kicks)
+{ring_base(hdr, band, vt, vreg0)}
+Ven ring_en 0 pwl(0 0 50p 0 100p {vdd})
+{src}
+.control
+tran 1p {tstop:.6e} 0 2p
+wrdata isf.txt v(p0)-v(p4) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xring.vsr) i(Vrg)
+.endc
+.end
+"""
+        sl.run(deck, rundir / f"isf_{tag}", "isf", timeout=1800)
+        a = np.loadtxt(rundir / f"isf_{tag}" / "isf.txt")
+        res[tag] = a
+    ta, va = res["a"][:, 0], res["a"][:, 1]
+    tb, vb = res["b"][:, 0], res["b"][:, 1]
+    ca = np.sort(np.r_[xcross(ta, va), xcross(ta, va, rising=False)])
+    cb = np.sort(np.r_[xcross(tb, vb), xcross(tb, vb, rising=False)])
+    n = min(len(ca), len(cb))
+    ca, cb = ca[:n], cb[:n]
+    if np.max(np.abs(cb - ca)) > 0.25 * T0:
+        raise BenchError("ring ISF: a kick moved the ring by more than a quarter cycle")
+    shift = cb - ca                               # > 0: the kicked ring is late
+    rise = xcross(ta, va)
+    per = float(np.median(np.diff(rise[rise > t_start])))
+    xs, hs = [], []
+    for j, t in enumerate(tk):
+        nxt = tk[j + 1] if j + 1 < len(tk) else tstop - 0.2e-9
+        before = shift[(ca > t - 0.9 * per) & (ca < t - 0.05 * per)]
+        after = shift[(ca > nxt - 0.9 * per) & (ca < nxt - 0.05 * per)]
+        if not len(before) or not len(after):
+            raise BenchError("ring ISF: no crossings around a kick")
+        dphi = -2 * np.pi * (after.mean() - before.mean()) / per
+        r0 = rise[rise <= t][-1]
+        xs.append(((t + w / 2 - r0) / per) % 1.0)
+        hs.append(dphi / q)
+    xs, hs = np.array(xs), np.array(hs)
+    i_ring = -float(np.mean(res["a"][ta > t_start, 21]))        # i(Vrg), the 11th vector
+    # node voltages at nb bias points of one clean cycle of the run without kicks
+    nb = 12
+    r0 = rise[rise > tstop - 4 * per][0]
+    bias = []
+    for m in range(nb):
+        t = r0 + m / nb * per
+        bias.append([float(np.interp(t, ta, res["a"][:, 2 * c + 1])) for c in range(1, 10)])
+    return {"x_ph0": xs[:nk].tolist(), "h_ph0": hs[:nk].tolist(), "x_vsr": xs[nk:].tolist(),
+            "h_vsr": hs[nk:].tolist(), "period": per, "bias": bias, "i_ring": i_ring}
+
+
+def bench_ring_noise(rundir, band, vt, vreg0, isf):
+    """Current noise into ph0 and vsr (A^2/Hz) at the bias points: every phase node and vsr
+    forced to its value at that instant of the cycle, .noise of the forcing sources' current
+    (sparse solver: KLU breaks .noise)."""
+    hdr = sl.header()
+    vdd = hdr_vdd(hdr)
+    spec = {"ph0": [], "vsr": []}
+    freq = None
+    for m, b in enumerate(isf["bias"]):
+        force = "\n".join(f"Vf{c} p{c} 0 {b[c]:.6f}" for c in range(8))
+        deck = f"""* model bench: ring noise at bias point {m} of {len(isf['bias'])}
+{ring_base(hdr, band, vt, vreg0)}
+Ven ring_en 0 {vdd}
+{force}
+Vfs xring.vsr 0 {b[8]:.6f}
+H0 o0 0 Vf0 1
+Hs os 0 Vfs 1
+Vdmy din 0 dc 0 ac 1
+Rdmy din 0 1k
+.options sparse
+.control
+noise v(o0) Vdmy dec 8 1e3 1e10
+setplot noise1
+wrdata n0.txt onoise_spectrum
+noise v(os) Vdmy dec 8 1e3 1e10
+setplot noise3
+wrdata ns.txt onoise_spectrum
+.endc
+.end
+"""
+        d = rundir / f"rnoise{m:02d}"
+        sl.run(deck, d, "n")
+        a0 = np.loadtxt(d / "n0.txt")
+        a1 = np.loadtxt(d / "ns.txt")
+        freq = a0[:, 0]
+        spec["ph0"].append((a0[:, 1] ** 2).tolist())
+        spec["vsr"].append((a1[:, 1] ** 2).tolist())
+    return {"f": freq.tolist(), "s_ph0": spec["ph0"], "s_vsr": spec["vsr"]}
+
+
+def ring_phase_noise(isf, rn, nodes_ph=8):
+    """S_phi(f) of the free ring (rad^2/Hz, one-sided):
+        dphi/dt = sum over nodes n of h_n(x(t)) i_n(t)
+        S_dphi/dt(f) = sum_n [ mean_x(h_n^2 S_n,white) + (mean_x(h_n sqrt(S_n,flicker(f))))^2 ]
+    with S_n,white the density at 1 GHz, S_n,flicker(f) = S_n(f) - S_n,white; the eight
+    phase nodes alike (ph_j's ISF and noise are ph0's shifted by j/8), vsr once."""
+    f = np.asarray(rn["f"])
+    nb = len(isf["bias"])
+    xb = np.arange(nb) / nb
+    iw = int(np.argmin(np.abs(f - 1e9)))
+    sd = np.zeros_like(f)
+    for node, count in (("ph0", nodes_ph), ("vsr", 1)):
+        x = np.asarray(isf[f"x_{node}"])
+        h = np.asarray(isf[f"h_{node}"])
+        o = np.argsort(x)
+        hb = np.interp(xb, x[o], h[o], period=1.0)
+        S = np.asarray(rn[f"s_{node}"])                 # nb x nf
+        sw = S[:, iw]
+        white = np.mean(hb ** 2 * sw)
+        fl = np.sqrt(np.clip(S - sw[:, None], 0, None))
+        flick = np.mean(hb[:, None] * fl, axis=0) ** 2
+        sd += count * (white + flick)
+    return f, sd / (2 * np.pi * f) ** 2
+
+
+def bench_vreg_noise(rundir, i_ring, vreg0):
+    hdr = sl.header()
+    deck = f"""* model bench: vreg output noise, the ring as its mean current
+{hdr}
+{cells(['vreg'])}
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vre ring_en 0 {{vdd}}
+Xvreg vdd 0 en ring_en vreg vreg
+Iload vreg 0 {i_ring:.6e}
+Vdmy din 0 dc 0 ac 1
+Rdmy din 0 1k
+.options sparse
+.control
+noise v(vreg) Vdmy dec 8 1e3 1e10
+setplot noise1
+wrdata nv.txt onoise_spectrum
+.endc
+.end
+"""
+    sl.run(deck, rundir / "vnoise", "n")
+    a = np.loadtxt(rundir / "vnoise" / "nv.txt")
+    return a[:, 0].tolist(), (a[:, 1] ** 2).tolist()
+
+
+def bench_pump_noise(rundir, t_w):
+    """Charge noise of one pump pulse: sscp on (pulse, pump_en high), vsp = vsn, vtune held;
+    white current density into vtune at 1 GHz times half the pulse width (two-sided)."""
+    hdr = sl.header()
+    deck = f"""* model bench: pump noise during the pulse
+{hdr}
+{cells(['sscp'])}
+Vdd vdd 0 {{vdd}}
+Vsp vsp 0 0.575
+Vsn vsn 0 0.575
+Vpu pulse 0 {{vdd}}
+Ven pump_en 0 {{vdd}}
+Vfu fup 0 0
+Vfd fdn 0 0
+Vvt vtune 0 0.30
+X1 vdd 0 vsp vsn pulse pump_en fup fdn vtune sscp
+H0 o0 0 Vvt 1
+Vdmy din 0 dc 0 ac 1
+Rdmy din 0 1k
+.options sparse
+.control
+noise v(o0) Vdmy dec 8 1e6 1e10
+setplot noise1
+wrdata np.txt onoise_spectrum
+.endc
+.end
+"""
+    sl.run(deck, rundir / "pnoise", "n")
+    a = np.loadtxt(rundir / "pnoise" / "np.txt")
+    s1g = float(np.interp(1e9, a[:, 0], a[:, 1] ** 2))
+    return s1g / 2 * t_w
+
+
+def hold_capacitance():
+    text = block_text("sspd")
+    tot = 0.0
+    for name in ("Cfp", "Csp"):
+        m = re.search(rf"(?m)^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)f\*cscale\}}", text)
+        if not m:
+            raise BenchError(f"sspd: no {name} line of the form {{value f*cscale}}")
+        tot += float(m.group(1)) * 1e-15 * sl.param("cscale")
+    return tot
+
+
+def replay_runs():
+    """A designer's rerun of a stopped run (--replay, never under signoff): a deck whose text
+    equals the .sp already in its folder is not simulated again; its log is read instead."""
+    original = sl.run
+
+    def run(deck, rundir, name="deck", timeout=3600, tstop=None):
+        d = pathlib.Path(rundir).resolve()
+        sp, log = d / f"{name}.sp", d / f"{name}.log"
+        if sp.exists() and log.exists() and sp.read_text() == deck:
+            text = log.read_text(errors="replace")
+            for bad in ("Timestep too small", "timestep too small", "Error:", "error:",
+                        "simulation(s) aborted", "Gmin stepping failed"):
+                if bad in text:
+                    return original(deck, rundir, name, timeout, tstop)
+            figs = {}
+            for m in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)", text):
+                try:
+                    figs[m.group(1)] = float(m.group(2))
+                except ValueError:
+                    pass
+            return text, figs
+        return original(deck, rundir, name, timeout, tstop)
+    sl.run = run
+
+
+def vco_cells():
+    import vco
+    return list(vco.CELLS)
+
+
+def ndev(names):
+    """Transistors in the named blocks (device lines N...)."""
+    return sum(len(re.findall(r"(?m)^N\w*\s", block_text(n))) for n in names)
+
+
+def bench_all(rundir, resume=False):
+    """Every parameter at the corner, stage by stage. Each stage's result is written to
+    params.partial.json in the run folder as it lands; resume=True (a designer's rerun of a
+    run that stopped, never under signoff) takes the stages found there."""
+    part = pathlib.Path(rundir) / "params.partial.json"
+    p = json.loads(part.read_text()) if resume and part.exists() else {}
+    p.setdefault("corner", sl.corner())
+    src = p.setdefault("sources", {})
+    t0 = time.time()
+
+    t_last = [time.time()]
+    cost = p.setdefault("stage_cost", {})
+
+    def done(key, what):
+        """Record a stage and print what it simulated (review R4) and its minutes."""
+        now = time.time()
+        cost[key] = f"{what}; {(now - t_last[0]) / 60:.1f} min"
+        t_last[0] = now
+        part.write_text(json.dumps(p))
+        print(f"# stage {key}: {cost[key]} (at {(now - t0) / 60:.1f} min)", flush=True)
+
+    p["filter"] = filter_values()
+    src["filter"] = "blocks/lpf.sp R1, C1, C2 times rscale/cscale"
+    if "vco" not in p:
+        p["vco"] = bench_vco(rundir)
+        src["vco"] = "benches/vco.py run_points (near the targets)"
+        done("vco", f"benches/vco.py run_points, {p['vco']['points']} points in two sessions, "
+                    f"{ndev(vco_cells())} transistors ({', '.join(vco_cells())}), "
+                    f"~2.2 ns a point at 4 ps")
+    v = p["vco"]
+    tab = np.array(v["table"])
+    f_t = {tag: n * FREF for tag, n in TARGETS.items()}
+    band = min(v["benched_bands"], key=lambda b: abs(tab[b][1] - f_t["n12p2"]))
+    fv = tab[band]
+    vt = float(np.interp(f_t["n12p2"], fv, VTS))
+    p["op"] = {"band": band, "vtune": vt, "f0": f_t["n12p2"]}
+    p["kvco_hz_per_v"] = float(np.interp(vt, [0.225, 0.375], np.diff(fv) / 0.15))
+    if "kvreg_hz_per_v" not in p:
+        p["kvreg_hz_per_v"], p["f_ring_det"] = bench_kvreg(rundir, band, vt, v["vreg0"])
+        src["kvreg"] = "own deck: ring, vreg from an ideal source +-10 mV"
+        done("kvreg_hz_per_v", f"own deck: ring + pmux {ndev(['ring', 'pmux'])} transistors, 10.5 ns at 3 ps")
+    if "dtc" not in p:
+        p["dtc"] = bench_dtc(rundir, f_t)
+        src["dtc"] = "benches/dtc.py span_ps, find_gain, delays_ps (no mismatch)"
+        done("dtc", f"benches/dtc.py: refbuf + dtc {ndev(['refbuf', 'dtc'])} transistors, "
+                    "5 spans (3 edges), find_gain, 128 codes, 1 ns an edge")
+    if "det" not in p:
+        # own deck, vtune held by a source: the samples walk the whole cycle evenly (in
+        # benches/detector.py's the real filter lets the ring drift, and with it the samples
+        # bunch in a quarter cycle; it also runs its own band search): docs/notes/model-bench-cost.md
+        p["det"] = bench_detector_own(rundir, band, vt, p["f_ring_det"], v["vreg0"])
+        per = (6 + DET_WALK / DET_NPH) / p["f_ring_det"]
+        src["det"] = (f"own deck: ring (vreg ideal, at its benched level), pmux, sspd, "
+                      f"cmp, sscp, vtune held; {DET_NPH + 1} samples {DET_WALK}/{DET_NPH} cycle apart "
+                      "at the ring's frequency there (the df/dvreg deck's)")
+        done("det", f"own deck: {ndev(['ring', 'pmux', 'sspd', 'cmp', 'sscp'])} transistors, "
+                    f"{(8e-9 + (DET_NPH + 1) * per + 2.0e-9) * 1e9:.0f} ns at {STEP_DET * 1e12:.0f} ps")
+    if "cmp" not in p:
+        p["cmp"] = bench_cmp_own(rundir)
+        src["cmp"] = "own deck: cmp staircase at ofs 16 and 20"
+        done("cmp", f"own decks: cmp {ndev(['cmp'])} transistors, 2 x 41 ns at 2 ps")
+    if "ops" not in p:
+        lk = other("leakage")
+        ops = bench_ops_own(rundir, v["vreg0"], lk is None)
+        if lk is not None:
+            ops["leak_a"] = float(lk.leakage(rundir / "leakage"))
+            src["leak"] = "benches/leakage.py leakage()"
+        else:
+            src["leak"] = "own op: sscp + lpf in standby, worst of vtune 0.15/0.30/0.45 V, no mismatch"
+        p["ops"] = ops
+        src["help_preset"] = "own op: sscp helper current, lpf preset level and resistance"
+        done("ops", f"benches/leakage.py and own ops of sscp + lpf ({ndev(['sscp', 'lpf'])} transistors)")
+    gain = p["dtc"]["gain_trim"]["n12p2"]
+    if "push" not in p:
+        # own decks at the model's operating point (benches/supply.py repeats the band and
+        # gain searches and runs the whole loop twice: 11 of the 52 minutes)
+        p["push"] = bench_push_own(rundir, band, vt, f_t["n12p2"], gain, v["vreg0"])
+        src["push"] = ("own decks: ring via vreg with the 20 MHz sine on vdd; refbuf + DTC, pmux, "
+                       "outbuf delays at vdd -+ 5 mV")
+        done("push", f"own decks: vreg + ring {ndev(['vreg', 'ring'])} transistors "
+                     f"{PUSH_TSTOP * 1e9:.0f} ns at 4 ps; refbuf + dtc 2 x 3 edges; pmux "
+                     f"({ndev(['pmux'])}) and outbuf ({ndev(['outbuf'])}) 4 x 3 ns at 1 ps")
+    if "noise" not in p:
+        f0 = float(np.interp(vt, VTS, fv))
+        isf = bench_ring_isf(rundir, band, vt, v["vreg0"], f0)
+        rn = bench_ring_noise(rundir, band, vt, v["vreg0"], isf)
+        fr, sphi = ring_phase_noise(isf, rn)
+        vf, vv = bench_vreg_noise(rundir, isf["i_ring"], v["vreg0"])
+        import dtc
+        jit = dtc.jitter(64, gain, rundir / "dtcjit", edges=DTC_JIT_EDGES)
+        p["noise"] = {"ring": {"f": fr.tolist(), "s_phi": sphi.tolist()}, "isf": isf,
+                      "vreg_f": vf, "vreg_v2": vv,
+                      "pump_q2": bench_pump_noise(rundir, p["det"]["t_width"]),
+                      "c_hold": hold_capacitance(),
+                      "ref_s2": sum((x * 1e-15) ** 2 for x in jit.values()),
+                      "dtc_jitter_fs": jit}
+        src["noise"] = ("ring: own kicks (ISF) and .noise at 12 bias points; vreg, pump: own "
+                        ".noise; sampler: kT/C of sspd's hold capacitors; DTC+refbuf: "
+                        f"benches/dtc.py jitter() over {DTC_JIT_EDGES} edges")
+        done("noise", f"ring {ndev(['ring'])} transistors: 2 transients of "
+                      f"{(3e-9 + 32 * 4 / f0 + 0.5e-9) * 1e9:.0f} ns at 2 ps (16 kicks a node), "
+                      f"12 .noise; vreg, pump .noise; benches/dtc.py jitter() {DTC_JIT_EDGES} edges x 4 runs")
+    # the wake last: its bench is the one that may stop the run (all else is measured by then)
+    if "wake" not in p:
+        wk = other("wake")
+        if wk is not None:
+            # a source of the relock row: when it fails, this bench fails (no fallback)
+            try:
+                p["wake"] = wk.wake(rundir / "wake")
+            except Exception as e:
+                raise BenchError("benches/wake.py wake() failed, relock has no source: "
+                                 + (str(e).splitlines()[0][:160] if str(e) else type(e).__name__))
+            src["wake"] = "benches/wake.py wake()"
+            done("wake", "benches/wake.py wake(): its own deck (docstring: device count, time, step)")
+        else:
+            p["wake"] = bench_wake_own(rundir, band, vt)
+            src["wake"] = "own deck (benches/wake.py not there): vreg + ring, ring_en rising 3 times"
+            done("wake", f"own deck: vreg + ring {ndev(['vreg', 'ring'])} transistors, 50 ns at 3 ps")
+    p["temp_c"] = float(re.search(r"(?mi)^\.temp\s+(\S+)", sl.header()).group(1))
+    p["bench_minutes"] = p.get("bench_minutes", 0.0) + (time.time() - t0) / 60
+    return p
+
+
+# ---- 2. the model's parameter file -----------------------------------------------------------
+
+def write_params_txt(p, path, seed=1):
+    L = []
+
+    def put(key, val, idx=-1):
+        L.append(f"{key} {idx} {float(val):.12e}")
+
+    put("fref", FREF)
+    put("vdd", sl.param("vdd"))
+    tab = p["vco"]["table"]
+    for b in range(32):
+        for j in range(3):
+            put("fv", tab[b][j], 3 * b + j)
+    for j, v in enumerate(VTS):
+        put("fv_vt", v, j)
+    put("kvreg", p["kvreg_hz_per_v"])
+    put("r_f", p["filter"]["R1"])
+    put("c1", p["filter"]["C1"])
+    put("c2", p["filter"]["C2"])
+    put("t_pulse", p["det"]["t_pulse"])
+    put("i_help", p["ops"]["i_help_a"])
+    put("i_leak", p["ops"]["leak_a"])
+    put("v_preset_frac", p["ops"]["v_preset_frac"])
+    put("r_preset", p["ops"]["r_preset"])
+    put("vreg0", p["vco"]["vreg0"])
+    for i in range(8):
+        put("pgain_scale", p.get("pgain_scale", [1.0] * 8)[i], i)
+    d = p["det"]
+    put("det_n", len(d["x"]))
+    for i in range(len(d["x"])):
+        put("det_x", d["x"][i], i)
+        put("det_vd", d["vd"][i], i)
+        put("det_q", d["q"][i], i)
+    put("cmp_vos", p["cmp"]["vos"])
+    put("cmp_step", p["cmp"]["step"])
+    dt = p["dtc"]
+    put("dtc_d0", dt["d0_ps"] * 1e-12)
+    for g in range(256):
+        put("dtc_fs", dt["fs_ps"][g] * 1e-12, g)
+    for c in range(128):
+        put("dtc_inl", dt["inl_ps"][c] * 1e-12, c)
+    put("dtc_fs_inl", dt["fs_inl_ps"] * 1e-12)
+    w = p["wake"]
+    put("vreg_step", w["vreg_step_mv"] * 1e-3)
+    put("start_delay", w["start_delay_ps"] * 1e-12)
+    # the benches give the spread (largest less least start delay) of a few wakes; the model
+    # draws the start with sigma = half that spread
+    put("start_scatter", w["start_scatter_ps"] / 2 * 1e-12)
+    put("wake_ferr", w.get("freq_err_mhz", 0.0) * 1e6)
+    put("wake_ferr_t", 10e-9)
+    pu = p["push"]
+    put("push_ring", pu["ring_hz_per_v"])
+    put("push_ref", pu["ref_s_per_v"])
+    put("push_mux", pu["mux_s_per_v"])
+    put("seed", seed)
+    pathlib.Path(path).write_text("\n".join(L) + "\n")
+
+
+def build_model(rundir):
+    out = pathlib.Path(rundir) / "obj"
+    r = subprocess.run(["make", "-C", str(MODEL), f"OUT={out}"], stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, timeout=900)
+    (pathlib.Path(rundir) / "verilator.log").write_bytes(r.stdout)
+    if r.returncode != 0 or not (out / "gsc_model").exists():
+        raise BenchError(f"building the model failed (exit {r.returncode}); see verilator.log")
+    return out / "gsc_model"
+
+
+def logic_has(feature):
+    """What rtl/ holds now: 'pgain' (the pump-gain output), 'search' (a band search)."""
+    ctrl = (ROOT / "rtl" / "gsc_ctrl.sv").read_text()
+    if feature == "pgain":
+        return re.search(r"output[^;]*pgain", ctrl) is not None
+    if feature == "search":
+        bs = (ROOT / "rtl" / "gsc_bandsearch.sv").read_text()
+        return "assign band = band_reg" not in bs
+    return False
+
+
+# ---- 3. scenarios ----------------------------------------------------------------------------
+# Times in reference periods. The logic's own start-up (band search, helper, LMS, offset trim)
+# from power-on: registers N_INT, N_FRAC, VREG_WAIT, then CTRL.enable; steady-state assertions
+# armed ARM_US after enable. With a logic that has no band search yet, the start is the loop
+# bench's (review R4): band, gain and offset written as overrides with the benched codes and
+# the filter started at the benched vtune.
+K_EN = 8
+POWERON_US = {True: 120.0, False: 10.0}     # logic with / without its band search
+ARM_US = {True: 80.0, False: 5.0}
+SETTLE_US = 30.0                             # after a deliberate disturbance, to re-arm
+RELOCK_WINDOW_US = SETTLE_US + 10.0          # simulated after the wake (dynamic_scenarios)
+
+
+def k_of(us):
+    return int(round(us * 1e-6 / T_REF))
+
+
+def start_ofs_code(p, f0):
+    """START_OFS: the ring's start lag on wake in 1/16 of a VCO cycle (rtl/gsc_accum.sv)."""
+    lag = p["wake"]["start_delay_ps"] * 1e-12 * f0
+    return int(round(16 * (lag - math.floor(lag)))) % 16
+
+
+def start_lines(n, p, own_search, codes=None):
+    """Register writes of the start: N_FRAC before N_INT (each write is judged against the
+    other register's current value, rtl/gsc_regs.sv), START_OFS, then CTRL."""
+    nint = int(math.floor(n))
+    nfrac = int(round((n - nint) * 65536)) % 65536
+    L = [f"0 W 1 {nfrac}", f"1 W 0 {nint}", f"2 W 6 {start_ofs_code(p, n * FREF)}"]
+    if own_search:
+        L += [f"{K_EN} W 2 1"]
+    else:
+        tag = min(TARGETS, key=lambda t: abs(TARGETS[t] - n))
+        band, vt = codes
+        L += [f"3 W 3 {band}", f"4 W 4 {p['dtc']['gain_trim'][tag]}", "5 W 5 16",
+              f"{K_EN} VT 0 {vt:.6f}", f"{K_EN} W 2 15"]
+    return L
+
+
+def op_codes(p, n):
+    """Benched band and vtune nearest the target (for starts with overrides)."""
+    tab = np.array(p["vco"]["table"])
+    f = n * FREF
+    cands = [b for b in p["vco"]["benched_bands"] if tab[b][0] <= f <= tab[b][2]]
+    if not cands:
+        raise BenchError(f"no benched band reaches {f / 1e9:.3f} GHz within 0.15 .. 0.45 V")
+    band = min(cands, key=lambda b: abs(tab[b][1] - f))
+    return band, float(np.interp(f, tab[band], VTS))
+
+
+def poweron_scenarios(p, own_search):
+    """Power-on at N = 9.6, 12.2, 14.4: the logic's own start-up when it has its band search,
+    else the start from the benched codes. Steady-state assertions armed from ARM_US."""
+    sc = {}
+    k0 = k_of(ARM_US[own_search])
+    kend = k_of(POWERON_US[own_search])
+    for tag, n in TARGETS.items():
+        codes = None if own_search else op_codes(p, n)
+        L = start_lines(n, p, own_search, codes) + [f"{k0} ARM 0 0", f"{kend} END 0 0"]
+        sc[f"poweron_{tag}"] = (n, L)
+    return sc, k0
+
+
+def dynamic_scenarios(p, logic_start):
+    """Phase steps, standby and wake, supply sine at N = 12.2. logic_start: from power-on
+    through the logic's own start-up (when its power-on run locked), else from the benched
+    codes (band, gain, offset as overrides, vtune at its benched value: review R4's start near
+    lock), so that the loop's own dynamics are measured either way. Returns the scenarios,
+    the period from which the loop is taken as settled, and the wake's period."""
+    sc = {}
+    n = TARGETS["n12p2"]
+    codes = None if logic_start else op_codes(p, n)
+    k0 = k_of(ARM_US[logic_start])
+    kset = k_of(SETTLE_US)
+    base = start_lines(n, p, logic_start, codes) + [f"{k0} ARM 0 0"]
+    # reference phase steps: 10 ps, inside the detector's linear range, then 100 ps more,
+    # beyond it; the steady-state assertions rest while the loop answers each
+    k1, k2 = k0 + 500, k0 + 500 + kset
+    sc["step_n12p2"] = (n, base + [f"{k1} DISARM 0 0", f"{k1} STEP 0 10e-12",
+                                   f"{k1 + kset // 2} ARM 0 0", f"{k2} DISARM 0 0",
+                                   f"{k2} STEP 0 110e-12", f"{k2 + kset // 2} ARM 0 0",
+                                   f"{k2 + kset} END 0 0"])
+    # 100 us of standby (CTRL.standby, bit 5), then the wake; entered in each of the five
+    # accumulator states of N = 12.2 (the ring restarts from its held state, so the error at
+    # the wake depends on where the accumulator stood)
+    ctrl = 1 if logic_start else 15
+    for j in range(5):
+        ks = k0 + 500 + j
+        kw = ks + k_of(100.0)
+        sc[f"standby_n12p2_{j}"] = (n, base + [f"{ks} DISARM 0 0", f"{ks} W 2 {ctrl | 32}",
+                                               f"{kw} W 2 {ctrl}", f"{kw + kset} ARM 0 0",
+                                               f"{kw + kset + k_of(10.0)} END 0 0"])
+    kw = k0 + 500 + k_of(100.0)
+    # the supply sine, path by path (1 ring via vreg, 2 refbuf + DTC, 4 pmux), armed
+    for mask, name in ((1, "ring"), (2, "ref"), (4, "mux")):
+        sc[f"supply_{name}"] = (n, base + [f"{k0} SFREQ 0 20e6", f"{k0} SUPPLY {mask} 5e-3",
+                                           f"{k0 + 2000} END 0 0"])
+    return sc, k0, kw
+
+
+def read_trace(path):
+    with open(path) as fh:
+        names = fh.readline().split()
+    a = np.loadtxt(path, skiprows=1)
+    return {nm: a[:, i] for i, nm in enumerate(names)}
+
+
+def run_scenario(exe, rundir, name, lines):
+    d = pathlib.Path(rundir) / "runs"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / f"{name}.scn").write_text("\n".join(lines) + "\n")
+    r = subprocess.run([str(exe), f"+params={pathlib.Path(rundir) / 'params.txt'}",
+                        f"+scenario={d / (name + '.scn')}", f"+trace={d / (name + '.trace')}"],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=600)
+    out = r.stdout.decode(errors="replace")
+    (d / f"{name}.log").write_text(out)
+    m = re.search(r"(?m)^assertion_failures = (\d+)", out)
+    if r.returncode != 0 or not m:
+        raise BenchError(f"model run {name} failed (exit {r.returncode}); see runs/{name}.log")
+    fires = {k: int(v) for k, v in re.findall(r"(?m)^assert_(\w+) = (\d+)", out)}
+    return int(m.group(1)), fires, read_trace(d / f"{name}.trace")
+
+
+def tie_s(tr, n, k_from, k_to):
+    """The output's time-interval error (s) over periods k_from..k_to: VCO phase against
+    n cycles a period, its mean removed."""
+    k = tr["k"]
+    m = (k >= k_from) & (k <= k_to)
+    phi = tr["phi"][m]
+    ideal = n * (k[m] - k[m][0])
+    e = -(phi - phi[0] - ideal) / (n * FREF)
+    return k[m], e - e.mean()
+
+
+def sine_pp(tt, y, f):
+    w = 2 * np.pi * f
+    A = np.c_[np.sin(w * tt), np.cos(w * tt), np.ones_like(tt), tt - tt.mean()]
+    c, *_ = np.linalg.lstsq(A, y, rcond=None)
+    return 2 * math.hypot(c[0], c[1])
+
+
+def relock_time(tr, n, kw, kend):
+    """Wake (ring_en rises after the standby) to the end of the first 8-period window from
+    which on the mean of the sampled phase error stays within 5 ps of its mean over the 400
+    periods before the standby (to the end of the run). The sampled phase is the detector's
+    own, taken modulo one VCO cycle (a sub-sampling loop does not count cycles)."""
+    k = tr["k"]
+    t_vco = 1 / (n * FREF)
+    x = tr["x_cyc"] * t_vco
+    before = (k >= kw - k_of(100.0) - 400) & (k < kw - k_of(100.0))
+    ref = float(np.mean(x[before]))
+    ring = tr["ring_en"]
+    kk = np.nonzero((k >= kw) & (ring > 0.5))[0]
+    if not len(kk):
+        raise BenchError("standby run: the ring never restarted after the wake")
+    i0 = kk[0]
+    mean8 = np.convolve(x, np.ones(8) / 8, mode="full")[:len(x)]   # mean of the 8 up to k
+    bad = np.nonzero(np.abs(mean8[i0 + 8:] - ref) > 5e-12)[0]
+    if len(bad) and bad[-1] + i0 + 8 >= len(x) - 1:
+        return None, ref
+    i_ok = i0 + 8 + (bad[-1] + 1 if len(bad) else 0)       # the window ending here is in
+    return (i_ok - i0 + 1) * T_REF, ref
+
+
+def step_summary(st, size_ps):
+    """The model's side of model_agreement, in words: the sampled phase error's largest
+    deviation after the step, its overshoot past the settled value and the time to within
+    10 % of the step of it (the settled value: the mean of the last fifth of the record)."""
+    t = np.asarray(st["t_us"])
+    x = np.asarray(st["x_ps"])
+    pre, post = x[t < 0], x[t >= 0]
+    tp = t[t >= 0]
+    if not len(pre) or len(post) < 10:
+        raise BenchError("step response: too few periods around the step")
+    x0 = float(np.mean(pre))
+    xe = float(np.mean(post[-max(len(post) // 5, 1):]))
+    dev = post - xe
+    i_pk = int(np.argmax(np.abs(post - x0)))
+    out = np.nonzero(np.abs(dev) > 0.1 * size_ps)[0]
+    t_set = float(tp[out[-1] + 1]) if len(out) and out[-1] + 1 < len(tp) else (0.0 if not len(out) else float("nan"))
+    return (f"peak {post[i_pk] - x0:+.2f} ps at {tp[i_pk]:.3f} us, settled {xe - x0:+.2f} ps, "
+            f"within {0.1 * size_ps:.1f} ps of it from {t_set:.3f} us")
+
+
+def logic_lock_period(tr):
+    lk = tr["lock"]
+    if lk[-1] < 0.5:
+        return None
+    off = np.nonzero(lk < 0.5)[0]
+    return int(tr["k"][off[-1] + 1]) if len(off) else int(tr["k"][0])
+
+
+# ---- main ------------------------------------------------------------------------------------
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--rundir")
+    ap.add_argument("--reuse", action="store_true", help="params.json from rundir, no benching")
+    ap.add_argument("--replay", action="store_true",
+                    help="decks already run in rundir (same text) are read, not rerun")
+    ap.add_argument("--resume", action="store_true",
+                    help="take the stages of params.partial.json in rundir (a stopped run)")
+    ap.add_argument("--blocks", help="a snapshot of blocks/ (outside signoff only)")
+    args = ap.parse_args()
+    t_begin = time.time()
+    rundir = pathlib.Path(args.rundir or os.environ.get("SIGNOFF_DIR") or
+                          ROOT / "build" / "model" / sl.corner()).resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    if (os.environ.get("SIGNOFF_NETLIST") or os.environ.get("SIGNOFF_DIR")) and (
+            args.reuse or args.resume or args.replay or args.blocks):
+        fail("--reuse, --resume, --replay and --blocks are for development runs, not under signoff")
+    if args.blocks:
+        sl.BLOCKS_DIR = pathlib.Path(args.blocks).resolve()
+    try:
+        if args.reuse:
+            p = json.loads((rundir / "params.json").read_text())
+        else:
+            if args.resume and os.environ.get("SIGNOFF_DIR"):
+                fail("--resume is for development runs, not under signoff")
+            if args.replay:
+                if os.environ.get("SIGNOFF_DIR"):
+                    fail("--replay is for development runs, not under signoff")
+                replay_runs()
+            p = bench_all(rundir, resume=args.resume)
+            (rundir / "params.json").write_text(json.dumps(p, indent=1))
+        write_params_txt(p, rundir / "params.txt")
+        exe = build_model(rundir)
+        own_search = logic_has("search")
+        sc, k_po = poweron_scenarios(p, own_search)
+        fails, fires, traces = 0, {}, {}
+        for name, (n, lines) in sc.items():
+            f, per, tr = run_scenario(exe, rundir, name, lines)
+            fails += f
+            fires[name] = per
+            traces[name] = (n, tr)
+        logic_start = own_search and logic_lock_period(traces["poweron_n12p2"][1]) is not None
+        sc, k0, kw = dynamic_scenarios(p, logic_start)
+        for name, (n, lines) in sc.items():
+            f, per, tr = run_scenario(exe, rundir, name, lines)
+            fails += f
+            fires[name] = per
+            traces[name] = (n, tr)
+        # the phase-step responses, for the loop bench's comparison (model agreement)
+        n, tr = traces["step_n12p2"]
+        steps = {}
+        for name, kst in (("step_10ps", k0 + 500), ("step_100ps", k0 + 500 + k_of(SETTLE_US))):
+            m = (tr["k"] >= kst - 50) & (tr["k"] < kst + k_of(SETTLE_US) // 2)
+            steps[name] = {"t_us": ((tr["k"][m] - kst) * T_REF * 1e6).tolist(),
+                           "x_ps": (tr["x_cyc"][m] / (n * FREF) * 1e12).tolist(),
+                           "vtune": tr["vtune"][m].tolist()}
+        (rundir / "step_response.json").write_text(json.dumps(steps))
+        step_txt = {"step_10ps": step_summary(steps["step_10ps"], 10.0),
+                    "step_100ps": step_summary(steps["step_100ps"], 100.0)}
+        # relock
+        relocks = []
+        for j in range(5):
+            n, tr = traces[f"standby_n12p2_{j}"]
+            relocks.append(relock_time(tr, n, kw + j, None)[0])
+        relock = None if None in relocks else max(relocks)
+        # supply: each in-loop path's 20 MHz p-p at the output over the last 1000 periods,
+        # plus the output buffer's own; the paths add
+        pp = {}
+        for name in ("ring", "ref", "mux"):
+            n, tr = traces[f"supply_{name}"]
+            kk, e = tie_s(tr, n, k0 + 1000, k0 + 2000)
+            pp[name] = sine_pp(kk * T_REF, e, 20e6) * 1e12
+        pp["outbuf"] = abs(p["push"]["outbuf_s_per_v"]) * 0.01 * 1e12
+        # fractional spur at N = 12.2: the output phase's lines at fref/5 and 2 fref/5 over the
+        # 2 us of settled loop before the standby (DTC INL, LMS dither, the detector's shape)
+        n, tr = traces["standby_n12p2_0"]
+        kk, e = tie_s(tr, n, k0, k0 + 499)
+        spur = -1e9
+        for fs in (FREF / 5, 2 * FREF / 5):
+            c = np.mean(e * np.exp(-2j * np.pi * fs * kk * T_REF))
+            spur = max(spur, 20 * math.log10(2 * np.pi * n * FREF * abs(c) + 1e-30))
+        supply_pp = sum(pp.values())
+        # budget
+        r = subprocess.run([sys.executable, str(MODEL / "budget.py"), str(rundir / "params.json"),
+                            "--out", str(rundir / "budget.json")],
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=600)
+        (rundir / "budget.log").write_bytes(r.stdout)
+        if r.returncode != 0:
+            raise BenchError("model/budget.py failed: " + r.stdout.decode(errors="replace").strip().splitlines()[-1])
+        bud = json.loads((rundir / "budget.json").read_text())
+    except (BenchError, sl.SimError) as e:
+        fail(str(e))
+    except Exception as e:                     # another bench's own error class
+        fail(f"{type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
+    minutes = (time.time() - t_begin) / 60
+    src = p["sources"]
+    print(f"# model bench, corner {p['corner']}, rundir {rundir}")
+    print(f"# logic: {'band search present' if own_search else 'no band search yet (stubs)'}; "
+          f"the step, standby and supply runs start "
+          f"{'from power-on (its run at N = 12.2 locked)' if logic_start else 'from the benched codes as overrides (the power-on run at N = 12.2 did not lock)'}"
+          f"; pgain output {'present' if logic_has('pgain') else 'absent (tied to code 4, scale 1)'}")
+    for k, v in src.items():
+        print(f"# source {k}: {v}")
+    print(f"# filter R {p['filter']['R1']:.4g} ohm C1 {p['filter']['C1']:.4g} F C2 {p['filter']['C2']:.4g} F")
+    print(f"# operating point: band {p['op']['band']} vtune {p['op']['vtune']:.4f} V; Kvco "
+          f"{p['kvco_hz_per_v'] / 1e6:.1f} MHz/V; df/dvreg {p['kvreg_hz_per_v'] / 1e9:.3f} GHz/V")
+    print(f"# DTC: d0 {p['dtc']['d0_ps']:.2f} ps, trim gains {p['dtc']['gain_trim']}, INL {p['dtc']['inl_max_ps']:.3f} ps")
+    print(f"# comparator: threshold {p['cmp']['vos'] * 1e3:.2f} mV, step {p['cmp']['step'] * 1e3:.3f} mV/code")
+    print(f"# leakage {p['ops']['leak_a'] * 1e12:.2f} pA, helper {p['ops']['i_help_a'] * 1e6:.2f} uA, "
+          f"preset {p['ops']['v_preset_frac']:.3f} x vreg through {p['ops']['r_preset'] / 1e3:.1f} kohm")
+    w = p["wake"]
+    print(f"# wake: vreg step {w['vreg_step_mv']:.2f} mV, start delay {w['start_delay_ps']:.0f} ps, "
+          f"scatter {w['start_scatter_ps']:.1f} ps (spread), frequency error "
+          f"{w.get('freq_err_mhz', 0.0):.2f} MHz for 10 ns; START_OFS {start_ofs_code(p, 12.2 * FREF)}")
+    print(f"# pushing: ring {p['push']['ring_hz_per_v'] / 1e6:.1f} MHz/V at 20 MHz, refbuf+DTC "
+          f"{p['push']['ref_s_per_v'] * 1e9:.3f} ps/mV, pmux {p['push']['mux_s_per_v'] * 1e9:.3f} ps/mV, "
+          f"outbuf {p['push']['outbuf_s_per_v'] * 1e9:.3f} ps/mV")
+    print("# relock by accumulator state at standby (us): " +
+          ", ".join("none" if r is None else f"{r * 1e6:.3f}" for r in relocks))
+    print("# supply p-p by path (ps): " + ", ".join(f"{k} {v:.2f}" for k, v in pp.items()))
+    print(f"# Kpd {bud['kpd_a_per_rad'] * 1e6:.3f} uA/rad, loop gain {bud['loop_g_mhz']:.2f} MHz")
+    for k, v in bud.get("jitter_by_source_ps", {}).items():
+        print(f"# jitter {k}: {v:.3f} ps rms")
+    for name, per in fires.items():
+        print(f"# assertions {name}: " + ", ".join(f"{k} {v}" for k, v in per.items()))
+    for name, (n, tr) in traces.items():
+        if name.startswith("poweron"):
+            lk = logic_lock_period(tr)
+            print(f"# {name}: logic lock flag " +
+                  (f"high from {lk * T_REF * 1e6:.2f} us" if lk is not None else "not high at the end") +
+                  f"; band {int(tr['band'][-1])}, gain {int(tr['gain'][-1])}, ofs {int(tr['ofs'][-1])}, "
+                  f"vtune {tr['vtune'][-1]:.4f} V")
+    print(f"# model_agreement, the model's side: {rundir / 'step_response.json'} (x_ps, vtune against "
+          f"t_us from each step, N = 12.2) for the loop bench's comparison")
+    print(f"#   10 ps step: {step_txt['step_10ps']}")
+    print(f"#   100 ps more: {step_txt['step_100ps']}")
+    for k, v in p.get("stage_cost", {}).items():
+        print(f"# stage {k}: {v}")
+    print(f"# bench minutes {p.get('bench_minutes', float('nan')):.1f} (blocks), total {minutes:.1f}")
+    print(f"bw_mhz = {bud['bw_mhz']:.3f}")
+    print(f"peaking_db = {bud['peaking_db']:.3f}")
+    if "jitter_ps" in bud:
+        print(f"jitter_ps = {bud['jitter_ps']:.4f}")
+    print(f"supply_jitter_pp_ps = {supply_pp:.3f}")
+    if relock is None:
+        # unmet: a real figure, printed as the simulated time after the wake (a lower bound)
+        n_un = sum(r is None for r in relocks)
+        print(f"# relock_us: UNMET in {n_un} of 5 accumulator states: the mean phase error was "
+              f"not within 5 ps by the run's end; printed as the {RELOCK_WINDOW_US:.0f} us "
+              f"simulated after the wake (a lower bound)")
+        print(f"relock_us = {RELOCK_WINDOW_US:.4f}")
+    else:
+        print(f"relock_us = {relock * 1e6:.4f}")
+    print(f"# fractional spur from the DTC INL alone (budget.py, analytic): {bud['frac_spur_dbc']:.1f} dBc")
+    print(f"frac_spur_dbc = {spur:.2f}")
+    print(f"assertion_failures = {fails}")
+
+
+if __name__ == "__main__":
+    main()

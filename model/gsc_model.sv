@@ -1,0 +1,327 @@
+// gsc_model: the PLL's loop as real-number block models (package pllm) around the real
+// gsc_ctrl, stepped once a reference period. Built with Verilator (model/Makefile).
+//
+// One reference period k, refo rising at t_k = k*T:
+//   t_s   = t_k + step + delay(code, gain) + push_ref*ripple(t_k)      sampling instant
+//   x     = wrap(phi(t_s) - sel/8 + f*push_mux*ripple(t_s))            sampled phase, cycles
+//   vd    = vd(x), q = q(x) * pgain_scale[pgain]                       benched characteristic
+//   cmpq  = vd > cmp_vos + (ofs - 16)*cmp_step
+//   at t_s + t_pulse, if pump_en: the pump sinks q from vtune (Q -= q, d -= q/C2)
+//   at t_k + T/2 refo falls: gsc_ctrl updates sel, code, gain, band, ofs, pgain, fup, fdn,
+//   pump_en, preset, ring_en from cmpq and div16
+// and between these instants, with I the helper's current (fup: +i_help, fdn: -i_help), the
+// standby leakage (-i_leak while the pump is tri-stated) and the preset's pull:
+//   filter   exact R, C1, C2 update (pllm::filter_step)
+//   phi     += integral of f(band, vtune) + kvreg*dvreg + push_ring*ripple  (ring running)
+//   div16    toggles each time phi passes a multiple of 8 (one period per 16 VCO cycles)
+// The ring stops when ring_en falls (ring.sp: the sink turns off and ph4 is pulled low, a
+// fixed held state) and restarts from that state: its first rising crossing (phase 0 of ph0)
+// comes start_delay + start_scatter*N(0,1) after ring_en rises (seeded draw), whatever phase
+// it had when it stopped. After a standby the regulator sits vreg_step off from then on, and
+// the ring runs wake_ferr off its frequency until wake_ferr_t after ring_en rose.
+//
+// Scenario file (+scenario=), one command a line, "period command a value", in period order:
+//   k W addr data       register write, captured on period k's falling edge
+//   k STEP 0 seconds    the reference's sampling instant moves by this much from period k on
+//   k SUPPLY mask amp   supply sine of amplitude amp (V peak) on the paths of mask
+//                       (1 ring via vreg, 2 refbuf + DTC, 4 pmux + sampler clock)
+//   k SFREQ 0 hz        the supply sine's frequency
+//   k VT 0 volts        both filter capacitors set to this voltage (a bench's start near lock)
+//   k ARM 0 0 / DISARM  the steady-state assertions (lock, range) from period k / off
+//   k END 0 0           last period
+// Assertions (each firing counted, per period): helper (fup or fdn while lock is high),
+// standby (band, gain, ofs, pgain, sel or code moved while in standby), and when armed: lock
+// (lock high and lol low), range (band off its rails 0 and 31, vtune within 0.15 to 0.45 V,
+// DTC gain off its rails 0 and 255).
+// Trace (+trace=): one line a period (columns named in its first line).
+`timescale 1ps / 1fs
+module gsc_model;
+  import pllm::*;
+
+  // ---- the logic ---------------------------------------------------------------------------
+  logic        refo = 1'b0, rst_n = 1'b0, cmpq = 1'b0, div16 = 1'b0;
+  logic        reg_we = 1'b0;
+  logic [3:0]  reg_addr = 4'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic [15:0] reg_rdata;
+  logic [2:0]  sel;
+  logic [6:0]  code;
+  logic [7:0]  gain;
+  logic [4:0]  band, ofs;
+  logic [2:0]  pgain;
+  logic        pump_en, fup, fdn, preset, ring_en, vreg_en, lock, lol;
+
+  gsc_ctrl u_ctrl (
+      .refo, .rst_n, .cmpq, .div16, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+      .sel, .code, .gain, .band, .ofs,
+`ifdef GSC_CTRL_HAS_PGAIN
+      .pgain,
+`endif
+      .pump_en, .fup, .fdn, .preset, .ring_en, .vreg_en, .lock, .lol);
+`ifndef GSC_CTRL_HAS_PGAIN
+  assign pgain = 3'd4;      // the logic has no pump-gain code yet: the middle code, scale 1
+`endif
+
+  // ---- loop state --------------------------------------------------------------------------
+  real t;                   // model time, s (the simulator's time follows it, in ps)
+  real q_tot, dv;           // filter state: C1*v1 + C2*v2 and v2 - v1
+  real phi;                 // VCO phase, cycles (ph0 rises at integers)
+  bit  ring_run;            // ring oscillating
+  bit  ring_en_seen;        // ring_en as last read
+  real t_ring_start;        // ring starts here (after a rising ring_en)
+  real t_ring_en;           // ring_en rose here
+  real dvreg;               // regulator deviation from its benched level, V
+  bit  woke;                // the ring has woken from a standby: the wake's step applies
+  real step_s;              // reference phase step, s
+  real s_amp, s_freq;       // supply sine
+  int  s_mask;
+  // register mirror (what the scenario wrote)
+  int  n_int_w = 12, n_frac_w = 13107, ctrl_w = 0;
+
+  // ---- assertions --------------------------------------------------------------------------
+  int  fails_helper, fails_standby, fails_lock, fails_range;
+  int  first_helper = -1, first_standby = -1, first_lock = -1, first_range = -1;
+  bit  armed;
+  bit  in_stby;
+  logic [4:0] h_band, h_ofs;
+  logic [7:0] h_gain;
+  logic [2:0] h_sel, h_pgain;
+  logic [6:0] h_code;
+
+  function automatic real ripple(real tt);
+    return s_amp * $sin(2.0 * 3.141592653589793 * s_freq * tt);
+  endfunction
+
+  function automatic real vtune();
+    return vtune_of(q_tot, dv);
+  endfunction
+
+  // The pump's compliance: vtune stays within 0 .. vdd (C1 keeps its charge; the excess on
+  // C2 is what the saturated pump does not deliver).
+  task automatic clamp_vtune();
+    real v, e;
+    v = vtune();
+    e = v > vdd0 ? v - vdd0 : (v < 0.0 ? v : 0.0);
+    if (e != 0.0) begin
+      q_tot = q_tot - e * c2;
+      dv = dv - e;
+    end
+  endtask
+
+  // Advance the loop by dt with the controls as they are now; div16 toggles on the way.
+  task automatic advance(input real dt);
+    real left, h, i, v0, area, f0, k0, dphi, phi0, w, tn;
+    int  m0, m1;
+    // ring start or stop on ring_en
+    if (ring_en && !ring_en_seen) begin
+      t_ring_start = t + start_delay + start_scatter * gauss();
+      t_ring_en = t;
+      if (in_stby) begin                 // a wake from standby
+        woke = 1'b1;
+        dvreg = vreg_step;
+      end
+    end
+    if (!ring_en) ring_run = 1'b0;
+    ring_en_seen = ring_en;
+    left = dt;
+    while (left > 1e-18) begin
+      h = left;
+      if (preset && h > 0.5e-9) h = 0.5e-9;          // the preset's pull is updated often
+      if (h > 2e-9) h = 2e-9;                         // f(vtune) linearised over <= 2 ns
+      if (ring_en && !ring_run) begin
+        if (t_ring_start <= t + 1e-18) begin
+          // the held ring restarts from its held state, not from the phase it stopped at:
+          // its first rising crossing is at t_ring_start (the wake bench's start delay)
+          ring_run = 1'b1;
+          phi = $ceil(phi - 1e-9);
+        end else if (t_ring_start < t + h) h = t_ring_start - t;
+      end
+      // current into vtune
+      i = 0.0;
+      if (fup) i = i + i_help;
+      if (fdn) i = i - i_help;
+      if (!pump_en && !fup && !fdn) i = i - i_leak;
+      v0 = vtune();
+      if (preset) i = i + (v_preset_frac * (vreg0 + dvreg) - v0) / r_preset;
+      area = filter_step(q_tot, dv, i, h);
+      clamp_vtune();
+      // VCO phase
+      phi0 = phi;
+      if (ring_run) begin
+        f0 = f_band(int'(band), v0);
+        k0 = kvco(int'(band), v0);
+        dphi = f0 * h + k0 * (area - v0 * h) + kvreg * dvreg * h;
+        // after a wake, the ring's start-up frequency error (wake bench) until wake_ferr_t
+        if (woke && t < t_ring_en + wake_ferr_t)
+          dphi = dphi + wake_ferr * ((t + h < t_ring_en + wake_ferr_t) ? h : t_ring_en + wake_ferr_t - t);
+        if ((s_mask & 1) != 0 && s_freq > 0.0) begin
+          w = 2.0 * 3.141592653589793 * s_freq;
+          dphi = dphi + push_ring * s_amp * ($cos(w * t) - $cos(w * (t + h))) / w;
+        end
+        phi = phi + dphi;
+      end
+      // div16 toggles where phi passes multiples of 8
+      m0 = int'($floor(phi0 / 8.0));
+      m1 = int'($floor(phi / 8.0));
+      tn = t;
+      for (int m = m0 + 1; m <= m1; m++) begin
+        real tc;
+        tc = t + h * (8.0 * m - phi0) / (phi - phi0);
+        #((tc - tn) * 1e12);
+        tn = tc;
+        div16 = ~div16;
+      end
+      #((t + h - tn) * 1e12);
+      t = t + h;
+      left = left - h;
+    end
+  endtask
+
+  task automatic fire(input string what, inout int count, inout int first, input int k);
+    if (count == 0) $display("# assertion %s first fires in period %0d (t = %.4f us)", what, k,
+                             t * 1e6);
+    count++;
+    if (first < 0) first = k;
+  endtask
+
+  initial begin
+    string ppath, spath, tpath, cmd;
+    int    sfd, tfd, n, ka, a, k, kend, kcmd;
+    real   va, ts, x, vd, q, fnom, phi_s;
+    bit    cq, have_cmd, stby_req;
+    if (!$value$plusargs("params=%s", ppath)) ppath = "params.txt";
+    if (!$value$plusargs("scenario=%s", spath)) spath = "scenario.txt";
+    if (!$value$plusargs("trace=%s", tpath)) tpath = "trace.txt";
+    load(ppath);
+    lcg = seed;
+    sfd = $fopen(spath, "r");
+    if (sfd == 0) $fatal(1, "gsc_model: cannot open %s", spath);
+    tfd = $fopen(tpath, "w");
+    $fwrite(tfd, "k t_us x_cyc vd_mv q_fc vtune band sel code gain ofs pgain cmpq fup fdn ");
+    $fwrite(tfd, "pump_en preset ring_en vreg_en lock lol ring_run phi\n");
+
+    // state at power-on: filter discharged to the preset level's neighbourhood (0 V), ring still
+    t = 0.0;
+    q_tot = 0.0;
+    dv = 0.0;
+    phi = 0.0;
+    ring_run = 1'b0;
+    ring_en_seen = 1'b0;
+    t_ring_start = 0.0;
+    dvreg = 0.0;
+    woke = 1'b0;
+    step_s = 0.0;
+    s_amp = 0.0;
+    s_freq = 0.0;
+    s_mask = 0;
+    armed = 1'b0;
+    in_stby = 1'b0;
+    kend = 1 << 30;            // until the scenario's END
+    have_cmd = 1'b0;
+
+    // reset through one falling edge of refo
+    #1;
+    rst_n = 1'b0;
+    #(t_ref * 0.5e12);
+    refo = 1'b1;
+    #(t_ref * 0.5e12);
+    refo = 1'b0;
+    #(t_ref * 0.25e12);
+    rst_n = 1'b1;
+    #(t_ref * 0.25e12 - 1);
+    // from here the simulator's time is t_sim0 + t: keep t as the loop's own time
+    t = 0.0;
+
+    for (k = 0; k <= kend; k++) begin
+      // scenario commands of this period
+      reg_we = 1'b0;
+      forever begin
+        if (!have_cmd) begin
+          n = $fscanf(sfd, "%d %s %d %e\n", kcmd, cmd, a, va);
+          if (n != 4) begin kcmd = 1 << 30; end
+          have_cmd = 1'b1;
+        end
+        if (kcmd > k) break;
+        have_cmd = 1'b0;
+        case (cmd)
+          "W": begin
+            reg_we = 1'b1;
+            reg_addr = 4'(a);
+            reg_wdata = 16'(int'(va));
+            if (a == 0) n_int_w = int'(va);
+            if (a == 1) n_frac_w = int'(va);
+            if (a == 2) ctrl_w = int'(va);
+          end
+          "STEP":   step_s = va;
+          "SUPPLY": begin s_mask = a; s_amp = va; end
+          "SFREQ":  s_freq = va;
+          "VT":     begin q_tot = (c1 + c2) * va; dv = 0.0; end
+          "ARM":    armed = 1'b1;
+          "DISARM": armed = 1'b0;
+          "END":    kend = k;
+          default:  $fatal(1, "gsc_model: unknown scenario command %s", cmd);
+        endcase
+      end
+
+      // rising edge of refo: sample, decide, pump
+      refo = 1'b1;
+      fnom = fref * (real'(n_int_w) + real'(n_frac_w) / 65536.0);
+      ts = dtc_delay(int'(code), int'(gain)) + step_s;
+      if ((s_mask & 2) != 0) ts = ts + push_ref * ripple(t);
+      if (ts < 1e-12) ts = 1e-12;
+      advance(ts);
+      phi_s = phi;
+      if ((s_mask & 4) != 0) phi_s = phi_s - fnom * push_mux * ripple(t);
+      x = wrap(phi_s - real'(sel) / 8.0);
+      vd = det(x, 0);
+      q = det(x, 1) * pgain_scale[pgain];
+      cq = cmp_decide(vd, int'(ofs));
+      advance(t_pulse);
+      if (pump_en && ring_run) begin
+        q_tot = q_tot - q;
+        dv = dv - q / c2;
+        clamp_vtune();
+      end
+      cmpq = cq;
+      advance(t_ref / 2.0 - ts - t_pulse);
+
+      // falling edge: the logic updates
+      refo = 1'b0;
+      advance(1e-15);
+      advance(t_ref / 2.0 - 1e-15);
+
+      // assertions at the end of the period
+      if (lock && (fup || fdn)) fire("helper", fails_helper, first_helper, k);
+      stby_req = (ctrl_w & 32) != 0;
+      if (stby_req && !ring_en && !in_stby) begin
+        in_stby = 1'b1;
+        h_band = band; h_gain = gain; h_ofs = ofs; h_sel = sel; h_code = code; h_pgain = pgain;
+      end else if (in_stby && (ring_en || !stby_req)) begin
+        in_stby = 1'b0;
+      end else if (in_stby) begin
+        if (band != h_band || gain != h_gain || ofs != h_ofs || sel != h_sel ||
+            code != h_code || pgain != h_pgain)
+          fire("standby", fails_standby, first_standby, k);
+      end
+      if (armed) begin
+        if (!lock || lol) fire("lock", fails_lock, first_lock, k);
+        if (band == 5'd0 || band == 5'd31 || vtune() < 0.15 || vtune() > 0.45 ||
+            gain == 8'd0 || gain == 8'd255)
+          fire("range", fails_range, first_range, k);
+      end
+      $fwrite(tfd, "%0d %.6f %.9f %.4f %.4f %.6f %0d %0d %0d %0d %0d %0d %0d %0d %0d ",
+              k, t * 1e6, x, vd * 1e3, q * 1e15, vtune(), band, sel, code, gain, ofs, pgain,
+              cmpq, fup, fdn);
+      $fwrite(tfd, "%0d %0d %0d %0d %0d %0d %0d %.9f\n", pump_en, preset, ring_en, vreg_en,
+              lock, lol, ring_run, phi);
+    end
+    $fclose(tfd);
+    $display("assert_helper = %0d", fails_helper);
+    $display("assert_standby = %0d", fails_standby);
+    $display("assert_lock = %0d", fails_lock);
+    $display("assert_range = %0d", fails_range);
+    $display("assertion_failures = %0d", fails_helper + fails_standby + fails_lock + fails_range);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,198 @@
+`timescale 1ps / 1fs
+// pllm: the real-number block models of the globalsampleclock PLL, around the real gsc_ctrl.
+//
+// Each block is the equation that its bench measured, with the benched numbers loaded from
+// params.txt (written by benches/model.py at one corner; "key index value" a line, index -1
+// for a scalar). Units: seconds, volts, amperes, coulombs, hertz; phases in VCO cycles.
+//
+//   vco     f(band, vtune): the benched table over band and vtune (0.15, 0.30, 0.45 V),
+//           quadratic in vtune between its points, linear beyond them with the end slope;
+//           plus df/dvreg times the regulator's deviation and the supply's push.
+//   filter  R, C1, C2 exactly: with Q = C1*v1 + C2*v2 and d = v2 - v1 (v2 = vtune),
+//             dQ/dt = I,    dd/dt = I/C2 - d/tau,    tau = R*C1*C2/(C1 + C2),
+//           solved in closed form for a current I constant over a step; a pump packet q
+//           moves Q and d by q and q/C2 at once.
+//   detector  the benched characteristic over one VCO period: held difference vsp - vsn and
+//           the charge the pump sinks from vtune in one pulse, against the sampled phase x of
+//           the selected ring phase (x > 0: sample after its rising crossing, VCO early),
+//           interpolated linearly and periodic in x.
+//   cmp     cmpq = (vsp - vsn > cmp_vos + (ofs - 16) * cmp_step)   (blocks/cmp.sp)
+//   dtc     delay(code, gain) = d0 + fs(gain) * code/128 + inl(code) * fs(gain)/fs_inl
+//           fs(gain) the benched full scale over the gain code (128 codes).
+package pllm;
+
+  // ---- parameters (loaded by load()) ----------------------------------------------------
+  real fref, vdd0, t_ref;
+  // VCO
+  real fv[0:31][0:2];              // f(band, vtune point), Hz
+  real fv_vt[0:2];                 // its vtune points, V
+  real kvreg;                      // df/dvreg, Hz/V
+  // filter and pump
+  real r_f, c1, c2;                // ohm, F, F
+  real t_pulse;                    // pump pulse start after the sampling edge, s
+  real i_help;                     // helper pump current, A
+  real i_leak;                     // held-node leakage in standby, A (positive droops vtune)
+  real v_preset_frac, r_preset;    // preset level (fraction of vreg) and its resistance
+  real vreg0;                      // the ring's supply, V
+  real pgain_scale[0:7];           // pump charge scale by the pump-gain code
+  // detector characteristic
+  int  det_n;
+  real det_x[0:1023];              // sampled phase, VCO cycles in [-0.5, 0.5)
+  real det_vd[0:1023];             // held difference, V
+  real det_q[0:1023];              // charge sunk from vtune per pulse, C
+  real cmp_vos, cmp_step;          // comparator threshold at ofs 16 and per code, V
+  // DTC
+  real dtc_d0;                     // delay at code 0, s
+  real dtc_fs[0:255];              // full scale (128 codes) by gain, s
+  real dtc_inl[0:127];             // INL at the benched gain, s
+  real dtc_fs_inl;                 // the full scale at which dtc_inl was benched, s
+  // wake and supply
+  real vreg_step;                  // regulator step at wake, V
+  real start_delay, start_scatter; // ring start after ring_en, mean and sigma, s
+  real wake_ferr, wake_ferr_t;     // the ring's frequency error after a wake, Hz, until t, s
+  real push_ring;                  // ring frequency per volt of vdd at the sine's frequency, Hz/V
+  real push_ref;                   // refbuf + DTC delay per volt of vdd, s/V
+  real push_mux;                   // pmux + sampler-clock delay per volt of vdd, s/V
+  int  seed;
+
+  function automatic void load(string path);
+    int fd, n, idx;
+    string key;
+    real v;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "pllm: cannot open %s", path);
+    while (!$feof(fd)) begin
+      n = $fscanf(fd, "%s %d %e\n", key, idx, v);
+      if (n != 3) continue;
+      case (key)
+        "fref":          fref = v;
+        "vdd":           vdd0 = v;
+        "fv":            fv[idx / 3][idx % 3] = v;
+        "fv_vt":         fv_vt[idx] = v;
+        "kvreg":         kvreg = v;
+        "r_f":           r_f = v;
+        "c1":            c1 = v;
+        "c2":            c2 = v;
+        "t_pulse":       t_pulse = v;
+        "i_help":        i_help = v;
+        "i_leak":        i_leak = v;
+        "v_preset_frac": v_preset_frac = v;
+        "r_preset":      r_preset = v;
+        "vreg0":         vreg0 = v;
+        "pgain_scale":   pgain_scale[idx] = v;
+        "det_n":         det_n = int'(v);
+        "det_x":         det_x[idx] = v;
+        "det_vd":        det_vd[idx] = v;
+        "det_q":         det_q[idx] = v;
+        "cmp_vos":       cmp_vos = v;
+        "cmp_step":      cmp_step = v;
+        "dtc_d0":        dtc_d0 = v;
+        "dtc_fs":        dtc_fs[idx] = v;
+        "dtc_inl":       dtc_inl[idx] = v;
+        "dtc_fs_inl":    dtc_fs_inl = v;
+        "vreg_step":     vreg_step = v;
+        "start_delay":   start_delay = v;
+        "start_scatter": start_scatter = v;
+        "wake_ferr":     wake_ferr = v;
+        "wake_ferr_t":   wake_ferr_t = v;
+        "push_ring":     push_ring = v;
+        "push_ref":      push_ref = v;
+        "push_mux":      push_mux = v;
+        "seed":          seed = int'(v);
+        default:         $display("# pllm: unused parameter %s", key);
+      endcase
+    end
+    $fclose(fd);
+    t_ref = 1.0 / fref;
+    if (det_n < 8) $fatal(1, "pllm: the detector characteristic has %0d points", det_n);
+  endfunction
+
+  // ---- vco: f(band, vtune) and its slope ---------------------------------------------------
+  // Quadratic through the three benched points (Lagrange), linear beyond them.
+  function automatic real f_band(int band, real vt);
+    real x0, x1, x2, y0, y1, y2, v, s;
+    x0 = fv_vt[0]; x1 = fv_vt[1]; x2 = fv_vt[2];
+    y0 = fv[band][0]; y1 = fv[band][1]; y2 = fv[band][2];
+    v = vt < x0 ? x0 : (vt > x2 ? x2 : vt);
+    f_band = y0 * (v - x1) * (v - x2) / ((x0 - x1) * (x0 - x2))
+           + y1 * (v - x0) * (v - x2) / ((x1 - x0) * (x1 - x2))
+           + y2 * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1));
+    if (vt != v) begin
+      s = kvco(band, v);
+      f_band = f_band + s * (vt - v);
+    end
+  endfunction
+
+  function automatic real kvco(int band, real vt);
+    real x0, x1, x2, y0, y1, y2, v;
+    x0 = fv_vt[0]; x1 = fv_vt[1]; x2 = fv_vt[2];
+    y0 = fv[band][0]; y1 = fv[band][1]; y2 = fv[band][2];
+    v = vt < x0 ? x0 : (vt > x2 ? x2 : vt);
+    kvco = y0 * ((v - x1) + (v - x2)) / ((x0 - x1) * (x0 - x2))
+         + y1 * ((v - x0) + (v - x2)) / ((x1 - x0) * (x1 - x2))
+         + y2 * ((v - x0) + (v - x1)) / ((x2 - x0) * (x2 - x1));
+  endfunction
+
+  // ---- filter: exact update over dt with a constant current i into vtune ------------------
+  // State (q_tot, d) = (C1*v1 + C2*v2, v2 - v1). Returns the integral of vtune over the step.
+  function automatic real filter_step(inout real q_tot, inout real d, input real i, input real dt);
+    real ct, tau, d_inf, e, area;
+    ct = c1 + c2;
+    tau = r_f * c1 * c2 / ct;
+    d_inf = i * tau / c2;
+    e = $exp(-dt / tau);
+    area = (q_tot * dt + i * dt * dt / 2.0) / ct
+         + (c1 / ct) * (d_inf * dt + (d - d_inf) * tau * (1.0 - e));
+    q_tot = q_tot + i * dt;
+    d = d_inf + (d - d_inf) * e;
+    return area;
+  endfunction
+
+  function automatic real vtune_of(real q_tot, real d);
+    return q_tot / (c1 + c2) + d * c1 / (c1 + c2);
+  endfunction
+
+  // ---- detector characteristic --------------------------------------------------------------
+  function automatic real wrap(real x);          // to [-0.5, 0.5) cycles
+    return x - $floor(x + 0.5);
+  endfunction
+
+  // linear interpolation, periodic in x; which = 0 held difference, 1 charge
+  function automatic real det(real x_in, int which);
+    real x, xa, xb, ya, yb;
+    int i, j;
+    x = wrap(x_in);
+    j = 0;
+    for (i = 0; i < det_n; i++) if (det_x[i] <= x) j = i;
+    if (x < det_x[0]) j = det_n - 1;             // between the last point and the first
+    xa = det_x[j];
+    xb = (j == det_n - 1) ? det_x[0] + 1.0 : det_x[j + 1];
+    if (x < xa) x = x + 1.0;
+    ya = which == 0 ? det_vd[j] : det_q[j];
+    yb = which == 0 ? det_vd[(j + 1) % det_n] : det_q[(j + 1) % det_n];
+    return ya + (yb - ya) * (x - xa) / (xb - xa);
+  endfunction
+
+  function automatic bit cmp_decide(real vd, int ofs);
+    return vd > cmp_vos + real'(ofs - 16) * cmp_step;
+  endfunction
+
+  // ---- DTC -------------------------------------------------------------------------------
+  function automatic real dtc_delay(int code, int gain);
+    return dtc_d0 + dtc_fs[gain] * real'(code) / 128.0 + dtc_inl[code] * dtc_fs[gain] / dtc_fs_inl;
+  endfunction
+
+  // ---- a seeded normal draw (for the ring's start scatter) ---------------------------------
+  int unsigned lcg = 1;
+  function automatic real uniform();
+    lcg = lcg * 32'd1664525 + 32'd1013904223;
+    return (real'(lcg >> 8) + 0.5) / 16777216.0;
+  endfunction
+  function automatic real gauss();
+    real u1, u2;
+    u1 = uniform();
+    u2 = uniform();
+    return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.141592653589793 * u2);
+  endfunction
+
+endpackage
