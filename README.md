@@ -24,22 +24,32 @@ in ngspice through d_cosim and Verilator, and taken through Yosys, OpenROAD and 
 
 Figures at the typical corner unless a corner is named; each names its run (all 2026-12-20).
 The full table of every row at every corner is what `make test` prints (signoff's
-spec/table.md); rows not met yet are in `signoff/pending`.
+spec/table.md); rows not met yet are in `signoff/pending`, each with its reason.
+"By hand" means the bench script run directly at that corner (`SIGNOFF_CORNER=<corner>
+python3 benches/<bench>.py`), not through signoff.
 
 | row (limit) | result | run |
 |---|---|---|
-| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.127 to 3.818 GHz at tt; fmin at most 2.287 GHz (ff_hot); fmax 3.543 GHz at ff_cold: **range_high unmet there** (pending) | vco bench in `signoff run` (`make test`) on a clean clone, every corner, phases with their loop loads |
-| band_overlap (>= 20 %) | 53.8 % tt, 30.7 % ss_cold (least) | same |
-| lock_typical (locked = 1) | **locked = 1**: TIE MAD 0.108 ps, +0.89 ppm over the last 100 periods, lock_us 0.38 (58.8 min) | loop bench in `signoff run` (`make test`) on a clean clone, tt, 2026-12-20: whole transistor loop, logic by d_cosim |
-| power (<= 32 mW) | 2.64 mW (loop with 40 fF a side on the output) | same run, last 400 ns |
-| r2_violations (review R2) | 0 over 166 reference edges | same |
-| logic_failures (0), logic_coverage (>= 90 %) | 0 failures; 98.6 % of lines | `bash benches/logic.sh`, by hand |
-| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.054 ns, +0.029 ns, 0 | `bash benches/flow.sh` by hand (Yosys, OpenROAD, OpenSTA on ASAP7 cells) |
-| flow_power (stretch) | 0.106 mW at 250 MHz | same |
-| dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | 103.5 ps, 0.204 ps at tt (0.402 ps with wire loads doubled); 85.1 ps and 0.34 ps at the worst corners | `signoff sim signoff/pll.toml dtc --corner tt`; other corners `SIGNOFF_CORNER=<c> python3 benches/dtc.py` by hand |
-| phase_steps, model rows | not built yet | pending |
+| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.128 to 3.811 GHz at tt; fmin at most 2.286 GHz (ff_hot); fmax least 3.603 GHz (ff_cold) | vco bench by hand at each corner, process-free regulator reference (R15) |
+| band_overlap (>= 20 %) | 51.8 % tt, 28.6 % ss_cold (least) | same |
+| phase_steps (<= 1.5 ps, 10 seeds) | 0.63 ps tt, 1.10 ps ss_hot, 0.72 ps ff_hot, on the mux before its RC output; not in the sign-off run yet (time) | `python3 benches/phases.py` by hand |
+| dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | 103.5 ps, 0.204 ps at tt (0.402 ps with wire loads doubled) | `signoff sim signoff/pll.toml dtc --corner tt` |
+| lock_typical (locked = 1) | see the clean-clone sign-off run below; the previous blocks locked at tt with TIE MAD 0.108 ps | loop bench in `signoff run` |
+| power (<= 32 mW) | 2.64 mW with the previous blocks | loop bench in `signoff run` (previous session) |
+| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 4.50 MHz / 2.43 dB tt, 2.06 MHz / 4.90 dB ss_hot (unmet); detector bench's sampled loop: 10.7 MHz / 1.30 dB tt, 12.1 / 1.51 ff_hot, 4.3 / 2.58 ss_hot | `python3 benches/model.py` and `python3 benches/detector.py` by hand |
+| jitter (<= 5 ps) | model: 10.2 ps tt, 21.7 ps ss_hot (unmet: the ring's current reference noise) | model bench by hand |
+| supply_jitter (<= 15 ps p-p) | model: 1.34 ps tt, 1.55 ps ss_hot | same |
+| relock (<= 0.5 us) | model: 0.484 us tt, 1.37 us ss_hot (unmet) | same |
+| frac_spur (<= -35 dBc, stretch) | model: -97.0 dBc tt, -95.5 ss_hot (DTC INL and the LMS; phase-step errors not yet in) | same |
+| logic_failures (0), logic_coverage (>= 90 %) | 0 failures over 650,136 checks; 99.7 % of lines | `bash benches/logic.sh` by hand |
+| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.061 ns, +0.023 ns, 0 (the whole logic: 526 + 16 flip-flops, 659 um2 of cells) | `NUM_CORES=4 bash benches/flow.sh` by hand (Yosys, OpenROAD, OpenSTA on ASAP7 cells) |
+| flow_power (stretch) | 0.559 mW at 250 MHz | same |
 
-![tuning](docs/plots/tuning.png) ![lock](docs/plots/lock.png)
+The model and phases benches are built but not yet in the sign-off run: with the loop bench at
+55 to 65 minutes a corner they would take CI past its 100 minutes (signoff/pending). The
+clean-clone sign-off run of this session: see "CI" below.
+
+![tuning](docs/plots/tuning.png) ![lock](docs/plots/lock.png) ![phase noise](docs/plots/phase_noise.png)
 
 How the loop was brought up, block by block: docs/notes/loop-swaps.md. The datasheet with the
 blocks' own figures: docs/datasheet.md. The review table: docs/review.md.
@@ -71,7 +81,14 @@ benches, blocks and review findings not built yet.
 | `blocks/` | one hand-written SPICE subcircuit a block; `pll_core.sp` wires them (no cell) |
 | `benches/` | the signoff benches (`loop.py`, `logic.sh`, `flow.sh`, ...), designers' checks, and `beh/`, the ideal stand-ins used to close the loop first |
 | `rtl/`, `tb/` | the logic `gsc_ctrl` and its self-checking testbench |
+| `model/` | real-number SystemVerilog block models around the real `gsc_ctrl`, and `budget.py` (bandwidth, peaking, jitter, spur) |
 | `flow/` | Yosys, OpenROAD and OpenSTA set-up for the logic on ASAP7 cells |
 | `signoff/` | configuration, locked limits, open list |
 | `docs/` | conventions, review table (`review.md`), design notes (`notes/`), attempts |
 | `tests/` | the project's own checks of its files |
+
+## CI
+
+`.ci/run` installs numpy, scipy, matplotlib and pytest in a venv, runs `make test` (the whole
+sign-off run on every core, then the project's own tests) and prints `signoff/pending`. Its
+measured wall time on a clean clone is stated here after each session's run.

@@ -1,4 +1,4 @@
-# globalsampleclock: datasheet (first cut)
+# globalsampleclock: datasheet (second cut)
 
 Fractional-N sub-sampling ring PLL, 2.4 to 3.6 GHz from 250 MHz, ASAP7 (predictive FinFET,
 low threshold), 0.7 V +-5 %, -40 to 125 C. Pre-layout: every local net carries 0.15 fF (x2 in
@@ -16,9 +16,29 @@ from the blocks' own check scripts, not from signoff.
 | refo, cmpq, div16 | out | squared reference (the logic's clock), comparator decision, VCO/16 |
 | outp, outn | out | differential sampling clock, rail to rail, 40 fF a side |
 
-Register map of the logic (rtl/gsc_regs.sv): 0 N_INT, 1 N_FRAC (16 bits), 2 CTRL (enable,
-band/gain/offset overrides, open loop, standby), 3 BAND, 4 GAIN, 5 OFS, 6 START_OFS,
-7 STATUS (read only).
+Register map of the logic (rtl/gsc_regs.sv; reads are registered: a read returns on the
+fall of refo after reg_addr is set):
+
+| addr | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0 | N_INT | [7:0] | 12 | integer part of N |
+| 1 | N_FRAC | [15:0] | 13107 | fraction of N (N = 12.2) |
+| 2 | CTRL | [5:0] | 0 | [0] enable [1] band_ovr [2] gain_ovr [3] ofs_ovr [4] open_loop [5] standby |
+| 3 | BAND | [4:0] | 16 | the band with band_ovr |
+| 4 | GAIN | [7:0] | 128 | DTC gain with gain_ovr; the LMS starts here |
+| 5 | OFS | [4:0] | 16 | offset trim with ofs_ovr; the offset loop starts here |
+| 6 | START_OFS | [3:0] | 0 | ring start lag on wake, 1/16 VCO cycle a step |
+| 7 | STATUS | read only | | [0] lock [1] lol [4:2] state [5] helper pumping [6] N write refused [7] band found [8] reference lost [9] gain at a rail [10] offset at a rail |
+| 8 | PGAIN | [2:0] | 4 | pump-gain code (driven out; not wired to the pump yet) |
+| 9 | VREG_WAIT | [15:0] | 512 | periods from vreg_en to the ring's start (the regulator settles in 0.56 to 1.20 us, wake bench) |
+| 10 | LOCK_WIN | [3:0] | 10 | lock window 2^LOCK_WIN periods (7 to 15) |
+| 11 | LMS_CNT | [7:0] | 32 | accumulated LMS signs a gain step |
+| 12 | OFS_CNT | [7:0] | 64 | accumulated comparator signs an offset step |
+| 13 | HSTEP_WIN | [7:0] | 8 | helper windows of one sign before a band step (0: none) |
+
+N is range-checked: a write that would put N = N_INT + N_FRAC/65536 outside 9.6 to 14.4
+(judged against the other register's current value) is refused, never applied, and sets
+STATUS[6] until the next accepted write of N.
 
 ## Blocks
 
@@ -35,8 +55,8 @@ band/gain/offset overrides, open loop, standby), 3 BAND, 4 GAIN, 5 OFS, 6 START_
 | cmp | 30 | decision time / trim step | 119 ps / 1.95 mV, tt | same |
 | sscp | 52 | pump charge per volt (Rdeg 5 kohm) | 25.3 fC/V, tt | same |
 | sscp + lpf | 52 + 6 | vtune leakage in standby | 0.25 pA at 0.30 V tt; 13.7 pA worst ff_hot | same |
-| logic | 87 flip-flops | setup / hold slack, violations | 0.054 ns / 0.029 ns, 0 | `bash benches/flow.sh`, 2026-12-20 |
-| logic | | power at 250 MHz | 0.106 mW | same |
+| logic | 526 + 16 flip-flops, 659 um2 | setup / hold slack, violations | +0.061 ns / +0.023 ns, 0 | `NUM_CORES=4 bash benches/flow.sh`, 2026-12-20 |
+| logic | | power at 250 MHz | 0.559 mW | same |
 
 ## Loop
 
@@ -44,8 +64,10 @@ band/gain/offset overrides, open loop, standby), 3 BAND, 4 GAIN, 5 OFS, 6 START_
 |---|---|---|
 | N, reference, output | 12.2 (N_INT 12, N_FRAC 13107), 250 MHz, 3.05 GHz | |
 | loop filter | R 10 kohm, C1 10.6 pF, C2 0.44 pF (ideal, x rscale / cscale) | blocks/lpf.sp |
-| pump gm | ~38 uS (Rdeg 50 kohm), 100 ps pulse each reference period | blocks/sscp.sp |
-| detector slope | ~3.6 V/rad of VCO phase, linear over about +-10 ps (rail-to-rail mux edges) | docs/notes/loop-gain-steep-detector.md |
+| pump gm | ~120 uS DC (Rdeg 8 kohm), cascoded balanced copies; ~300 ps pulse timed by an ideal RC each reference period | blocks/sscp.sp, blocks/sspd.sp |
+| charge per radian (Kpd) | 1.371 uA/rad tt, 0.620 ss_hot, 1.492 ff_hot (mux output an RC edge through 1.5 kohm) | `python3 benches/detector.py` by hand (docs/notes/detector-loop-gain.md) |
+| wake (R14) | vreg step 0.34 to 0.80 mV, start scatter 0.17 to 0.75 ps, frequency error under 1.5 MHz, over the five corners | `python3 benches/wake.py` by hand at each corner (docs/notes/wake-bench.md) |
+| held-band drift (second review, case 1) | -322 MHz at 125 C, +213 MHz at -40 C from a band chosen at 25 C; allowed 55 MHz (unmet) | `python3 benches/drift.py --band=21`, tt (docs/notes/drift-held-band.md) |
 | acquisition from the benched band/vtune | TIE within 5 ps from 0.36 us, within 0.4 ps of its final value from 0.5 us | `python3 benches/loop.py --tstop 0.7e-6`, tt, 2026-12-20 |
 | power of the loop (logic excluded) | 2.55 mW | same run, last 400 ns |
 | sel/code/gain changes inside refo - 0.2 ns .. refd + 50 ps | 0 over 166 edges | same run |

@@ -10,12 +10,12 @@ of `signoff/pending` (keys `review-R<n>`).
 | R2 codes changed inside the sampling window | loop bench prints `r2_violations` (changes of sel, code, gain between refo - 0.2 ns and refd + 50 ps, on the logic's outputs); flow/constraint.sdc states outputs launched on refo's fall with 1.5 ns to the next rise and cmpq by +1 ns; cmp holds cmpq in an output latch | built: see README for the loop's count and the flow's slack |
 | R3 loop constants missed bandwidth and peaking | loop filter R = 10 kohm, C1 = 10.6 pF, C2 = 0.44 pF (blocks/lpf.sp), pump gm by an ideal resistor (blocks/sscp.sp); the ideal-block loop locks (docs/notes/loop-behavioural.md); the model's bandwidth and peaking at every corner are not built yet | started: pending `review-R3` |
 | R4 benches did not fit CI | each bench states device count, simulated time, step and measured minutes; the loop starts near lock (band and vtune benched by the loop itself); CI runs benches on all cores (`signoff run -j`) | built for the benches that exist: docs/notes/loop-bench-cost.md |
-| R5 helper dead zone on a biased count | logic bench with the error parked at the zone edge; model assertion "no helper pulse while lock is high"; model relock | not built yet: pending `review-R5` |
+| R5 helper dead zone on a biased count | rtl/gsc_helper.sv (full-fraction count error, min/max over 128 periods, engage at 3, release at 1, re-centred at lock, wake and reference return); `benches/logic.sh`, tb case [R5]: e parked across +-3 counts gives no helper edge in 30 windows, engage/hold/release one edge each on both signs; model assertion "no helper pulse while lock is high" (benches/model.py) | logic built, tb case passes (logic bench failures = 0, 2026-12-20); the model's assertion runs but the model does not lock yet: pending `review-R5` |
 | R6 supply ripple through the regulator | ring frequency set by a ground-referenced current (blocks/ring.sp), regulator with a named decoupling capacitor (blocks/vreg.sp); transistor supply bench at every corner | blocks built to the fix; supply bench not built yet: pending `review-R6` |
 | R7 leakage of the held vtune node | every switch on vtune a series pair with its middle node held (blocks/sscp.sp, blocks/lpf.sp); vreg dummy load in standby (blocks/vreg.sp); leakage bench of the assembled node at ff_hot; wake start-phase scatter | blocks built to the fix; leakage bench not built yet: pending `review-R7` |
-| R8 band search coarser than a band | logic bench on the vco bench's band tables, targets +-30 MHz around each boundary; model range assertion | not built yet: pending `review-R8` |
-| R9 lock stayed high with the reference gone | logic bench with the reference stopped and with a runt edge | not built yet: pending `review-R9` |
-| R10 DTC gain code too coarse | dtc block: full scale an ideal R*C product with an 8-bit gain; dtc bench prints range_ps, inl_ps and fs_err_ps for every seed and corner | DTC built; LMS not built yet: pending `review-R10` |
+| R8 band search coarser than a band | rtl/gsc_bandsearch.sv (64-period windows for three decisions, 1024 for two, nearer neighbour, band step after HSTEP_WIN helper windows of one sign); `benches/logic.sh`, tb case [R8]: 41 targets +-30 MHz around the boundaries of a stand-in band table (the tb's, shaped like the vco bench's) end on the nearest band, worst 7.3 MHz off; band step 17 -> 18 with the ring 110 MHz slow; model range assertion | logic built, tb case passes; the model's range assertion fires at N = 14.4 (tt) and ss_hot: pending `review-R8` |
+| R9 lock stayed high with the reference gone | rtl/gsc_watchdog.sv (div16-clocked, 8 periods without a refo toggle: lock cleared, lol raised, pump tri-stated, LMS and trim frozen); `benches/logic.sh`, tb case [R9]: lol rises 48 to 51 ns after the reference stops and after a runt edge | fixed: logic bench failures = 0 (2026-12-20) |
+| R10 DTC gain code too coarse | dtc block: full scale an ideal R*C product with an 8-bit gain; dtc bench prints range_ps, inl_ps and fs_err_ps for every seed and corner; rtl/gsc_lms.sv steps on LMS_CNT accumulated signs, saturating (tb: 128 -> 150 against an ideal 150, both rails reached); model spur with the LMS active | DTC and LMS built; the model's spur leaves out the phase-step errors: pending `review-R10` |
 | R11 corners' passive skew hid R*C spread | the five corners of the locked limits, every row at every corner | rows at corners other than tt not met yet: pending `review-R11` |
 
 ## Cases from a second review of the plan
@@ -24,7 +24,20 @@ Found by reading the plan and the specification; each was checked against what i
 
 | case | what it says, in short | test or run | status |
 |---|---|---|---|
-| 1 | a band held at one corner has ~12 MHz of assured fine margin, so temperature and slow supply drift can rail vtune and break lock | a vco bench with the band chosen at one corner extreme and the ring taken to the other (drift budget: the fine span must cover the ring's drift in a held band over -40..125 C and 0.665..0.735 V) | not built yet: pending `case-1-drift` |
-| 2 | lock can rise while the VCO slips cycles: balanced signs and a quiet dead zone both hold 40 MHz off target | lock detection must also require the count error e to move by at most one count over a window in which a pull-in-limit error would move it by two or more; the same test for loss of lock | lock detection not built yet: pending `case-2-lock-slip` |
+| 1 | a band held at one corner has ~12 MHz of assured fine margin, so temperature and slow supply drift can rail vtune and break lock | `benches/drift.py`: band chosen at 25 C (tt process and passives), ring taken to -40 and 125 C and to 0.665 and 0.735 V; allowed drift 55.3 MHz (the fine span's margin at band 21; 46.5 MHz assured wherever the target falls) | benched, fails: -322 to +213 MHz over temperature (`SIGNOFF_CORNER=tt python3 benches/drift.py build/regulator/drift/tt2 --band=21`, 2026-12-20; docs/notes/drift-held-band.md); the logic's answer (band step by the helper, R8) is built but a held band rails after ~17 C: pending `case-1-drift` |
+| 2 | lock can rise while the VCO slips cycles: balanced signs and a quiet dead zone both hold 40 MHz off target | rtl/gsc_lockdet.sv: a window passes only when the helper is quiet, the signs balance (M/2 +- M/8) and e moved by at most 1.5 counts (docs/notes/rtl-lock-still.md: one count was too tight); `benches/logic.sh`, tb case [case 2]: a VCO slipping 40 MHz off with balanced signs and a quiet helper keeps lock low; lock falls 824 periods after a 10 MHz slip starts | fixed in the logic (logic bench failures = 0, 2026-12-20); the loop bench runs LOCK_WIN = 7 (128 periods), under which a 40 MHz slip moves e by only 1.3 counts: the product's reset window (1024) is the one that catches it |
 | 3 | rounding the DTC code can give 128, which wraps to 0 without carrying into sel: every fifth sample a phase step early for ~160 periods, every ~32 us | rtl/gsc_accum.sv rounds psi to 10 bits first and takes sel from the top three bits, so the carry reaches sel; tb/tb_gsc_ctrl.sv runs 20,000 periods a case (past the wrap) and asserts the sampled phase within one code (logic bench, failures = 0) | fixed |
-| 4 | after a reference loss the expected count stands still while the VCO count runs on, so the helper drives a correct VCO off frequency | on the reference's return, re-centre e once the synchronised count is valid and before the helper is enabled; test with the VCO still on frequency | watchdog and helper not built yet: pending `case-4-ref-return` |
+| 4 | after a reference loss the expected count stands still while the VCO count runs on, so the helper drives a correct VCO off frequency | rtl/gsc_helper.sv re-centres e when the watchdog releases; `benches/logic.sh`, tb case [case 4]: reference stopped and returned with the VCO on frequency: relock after 1,041 periods, no helper edge | fixed (logic bench failures = 0, 2026-12-20) |
+
+## Review of the whole loop at tt (findings R12 to R19)
+
+| finding | test or run | status |
+|---|---|---|
+| R12 loop gain neither known nor controlled | `benches/detector.py` (charge per radian through the real ring, pmux, sspd, sscp and lpf at the loop's operating point, with an exact sampled-loop calculation); pmux drives the sampler through an ideal 1.5 kohm (an RC edge), sspd's pulse carries R*C the other way, sscp's gm by Rdeg 8 kohm (docs/notes/detector-loop-gain.md); the model's bw_mhz and peaking_db (benches/model.py, budget.py) | tt 10.7 MHz / 1.30 dB and ff_hot 12.1 MHz / 1.51 dB by detector.py; ss_hot 4.3 MHz / 2.58 dB (the pump's input pair runs out of headroom at 0.665 V, 125 C); ss_cold and ff_cold not measured (docs/attempts/detector-gain-offset.md): pending `budget-loop-gain`, `pll:spec:bandwidth`, `pll:spec:peaking` |
+| R13 pump offset outside the comparator's trim | `benches/detector.py` offsets: the pump's null against the comparator's threshold over vtune 0.15, 0.30, 0.45 V; cascoded, balanced pump copies (docs/notes/sscp-null-over-vtune.md); the logic's offset loop drives the comparator's ones-density to 50 % | tt: null +27 / 0 / -19 mV, gap 1.6 mV; ff_hot gap 3.6 mV (trim at its end); ss_hot null +133 mV, beyond the trim (gap 75 mV): pending `budget-sscp-linearity`, `budget-cmp-offset` |
+| R14 waking upsets the regulator | the ring's standby dummy is a replica of its sink on the same gate (blocks/ring.sp); `benches/wake.py` at every corner: vreg step, start delay and scatter, frequency error, fed to the model's relock | vreg step 0.34 to 0.80 mV, start scatter 0.17 to 0.75 ps, frequency error under 1.5 MHz at the five corners (docs/notes/wake-bench.md, 2026-12-20); the model's relock: pending `pll:spec:relock` |
+| R15 range_high fails at ff_cold, vreg low | process-free regulator reference (docs/notes/vreg-process-reference.md); vco bench at every corner | vreg 0.527 to 0.546 V over the corners with the ring (the +-10 mV of the fix is met alone with a 2.7 mA load, 0.537 +- 8.5 mV; with the ring the spread is 18.8 mV); fmax 3.603 GHz at ff_cold by hand (`python3 benches/vco.py`, 2026-12-20); the sign-off run decides the row; supply pushing rose to 2.99 GHz/V at ss_hot: pending `review-R6` |
+| R16 convergence and bench time | each failure fixed at its cause: the reference edge (breakpoint windows, docs/notes/loop-timestep.md), ff_cold at 77 ns (docs/notes/loop-ff-cold-77ns.md), the held ring's operating point with ph0 at vreg (docs/notes/ring-held-operating-point.md), the wake bench's step grid (docs/notes/wake-timestep.md); every bench's docstring states devices, simulated time, step and minutes | convergence fixed where found; the loop bench's step stays 3 ps (the prescaler's fast first stages, docs/notes/presc-fast-edges.md), about 55 to 65 minutes a corner against 30: pending `loop-time` |
+| R17 start-up and calibration were the bench's | the sequencer waits VREG_WAIT periods for the regulator (reset 512, 2 us, against 0.56 to 1.20 us of benched settling); the loop bench runs with the LMS and the offset loop active (CTRL = enable, band_ovr) from the benched band, gain and OFS = 16; the model runs power-on band search, LMS and offset trim | the loop bench's start codes come from its own benching, not yet from the model's run of the logic: pending `review-R17` |
+| R18 the detector's characteristic | the model takes `benches/detector.py` characteristic() over the whole period (model/pllm.sv); the wake starts the ring at the kept accumulator's phase plus START_OFS; model agreement with one step inside the linear range and one beyond | characteristic used by the model; the held ring restarts from a fixed state, not its stopping phase (docs/notes/model-wake-start-phase.md); the loop bench does not run the step comparison yet: pending `pll:spec:model_agreement`, `review-R18` |
+| R19 a test repeated signoff's lock check | the test is removed from tests/test_blocks.py | fixed (commit of 2026-12-20) |
