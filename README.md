@@ -30,7 +30,7 @@ python3 benches/<bench>.py`), not through signoff.
 
 | row (limit) | result | run |
 |---|---|---|
-| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.128 to 3.811 GHz at tt; fmin at most 2.286 GHz (ff_hot); fmax least 3.603 GHz (ff_cold) | vco bench by hand at each corner, process-free regulator reference (R15) |
+| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.128 to 3.811 GHz at tt; fmin at most 2.286 GHz (ff_hot); fmax least 3.6035 GHz at ff_cold (3.5848 GHz with wire loads doubled: range_high_2x, a stretch row, missed) | vco bench by hand at each corner, process-free regulator reference (R15); ff_cold by `signoff sim signoff/pll.toml vco --corner ff_cold` |
 | band_overlap (>= 20 %) | 51.8 % tt, 28.6 % ss_cold (least) | same |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.63 ps tt, 1.10 ps ss_hot, 0.72 ps ff_hot, on the mux before its RC output; not in the sign-off run yet (time) | `python3 benches/phases.py` by hand |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | 103.5 ps, 0.204 ps at tt (0.402 ps with wire loads doubled) | `signoff sim signoff/pll.toml dtc --corner tt` |
