@@ -42,7 +42,11 @@ mkdir -p "$run" && run="$(cd "$run" && pwd)" || fail "cannot make the run folder
 # Yosys's abc hangs with a long TMPDIR or with TERM unset.
 export TMPDIR=/tmp
 export TERM="${TERM:-dumb}"
-export NUM_CORES="${NUM_CORES:-$(nproc)}"
+# Four threads, as in the measured run above: under signoff a bench sees one core (`nproc`
+# gave 1 in the clean-clone run of 2026-12-20, 18:43), and the whole logic's routing on one
+# thread overran the bench's time (docs/notes/flow-one-core.md).
+all_cores=$(nproc --all)
+export NUM_CORES="${NUM_CORES:-$(( all_cores < 4 ? all_cores : 4 ))}"
 cd "$run" || fail "cannot enter $run"
 
 make_flow() {
