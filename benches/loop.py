@@ -446,7 +446,7 @@ def main():
     deck = deck_text(cells, blocks_dir / "pll_core.sp", outputs, band, gain, vtune0, args.tstop,
                      args.step, args.window, so, wirex, args.rshunt)
     try:
-        log, figs = spicelib.run(deck, rundir, "loop", timeout=6600)
+        log, figs = spicelib.run(deck, rundir, "loop", timeout=5100)
     except spicelib.SimError as e:
         fail(str(e))
     if "ivdd" not in figs:

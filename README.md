@@ -34,8 +34,8 @@ python3 benches/<bench>.py`), not through signoff.
 | band_overlap (>= 20 %) | 51.8 % tt, 28.6 % ss_cold (least) | same |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.63 ps tt, 1.10 ps ss_hot, 0.72 ps ff_hot, on the mux before its RC output; not in the sign-off run yet (time) | `python3 benches/phases.py` by hand |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | 103.5 ps, 0.204 ps at tt (0.402 ps with wire loads doubled) | `signoff sim signoff/pll.toml dtc --corner tt` |
-| lock_typical (locked = 1) | see the clean-clone sign-off run below; the previous blocks locked at tt with TIE MAD 0.108 ps | loop bench in `signoff run` |
-| power (<= 32 mW) | 2.64 mW with the previous blocks | loop bench in `signoff run` (previous session) |
+| lock_typical (locked = 1) | **no figure this session**: the loop bench timed out at tt after 95 minutes of ngspice (0.9 us unfinished); the previous session's blocks locked at tt (TIE MAD 0.108 ps) | loop bench in the clean-clone `signoff run`, 2026-12-20 18:01 (commit 3699a36) |
+| power (<= 32 mW) | no figure this session (same time-out); 2.64 mW with the previous session's blocks | loop bench in `signoff run` |
 | bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 4.50 MHz / 2.43 dB tt, 2.06 MHz / 4.90 dB ss_hot (unmet); detector bench's sampled loop: 10.7 MHz / 1.30 dB tt, 12.1 / 1.51 ff_hot, 4.3 / 2.58 ss_hot | `python3 benches/model.py` and `python3 benches/detector.py` by hand |
 | jitter (<= 5 ps) | model: 10.2 ps tt, 21.7 ps ss_hot (unmet: the ring's current reference noise) | model bench by hand |
 | supply_jitter (<= 15 ps p-p) | model: 1.34 ps tt, 1.55 ps ss_hot | same |
@@ -90,5 +90,13 @@ benches, blocks and review findings not built yet.
 ## CI
 
 `.ci/run` installs numpy, scipy, matplotlib and pytest in a venv, runs `make test` (the whole
-sign-off run on every core, then the project's own tests) and prints `signoff/pending`. Its
-measured wall time on a clean clone is stated here after each session's run.
+sign-off run on every core, then the project's own tests) and prints `signoff/pending`.
+
+Clean-clone run of 2026-12-20 (started 18:01 on commit 3699a36, `bash .ci/run` with an empty
+HOME): not finished when this was written at 19:58 (the session ended at 20:19). By then the
+vco and dtc benches had run at every corner, the logic bench gave 0 failures and 99.7 % line
+coverage, the flow bench had overrun its 20 minutes on one core (fixed since: four threads,
+60 minutes; the flow then gave +0.0614 / +0.0233 ns and 0 violations through `signoff sim
+signoff/pll.toml flow --corner tt`, 25.5 minutes), the loop at ss_cold and ff_cold found no
+operating point, and the loop at tt and ss_hot timed out after 95 minutes of ngspice. With the
+loop's time-out now 85 minutes the run is expected to take about 105 minutes (not measured).
