@@ -30,10 +30,10 @@ python3 benches/<bench>.py`), not through signoff.
 
 | row (limit) | result | run |
 |---|---|---|
-| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.128 to 3.811 GHz at tt; fmin at most 2.286 GHz (ff_hot); fmax least 3.6035 GHz at ff_cold (3.5848 GHz with wire loads doubled: range_high_2x, a stretch row, missed) | vco bench by hand at each corner, process-free regulator reference (R15); ff_cold by `signoff sim signoff/pll.toml vco --corner ff_cold` |
-| band_overlap (>= 20 %) | 51.8 % tt, 28.6 % ss_cold (least) | same |
+| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.123 to 3.812 GHz at tt; fmin at most 2.286 GHz (ff_hot); fmax least 3.6035 GHz at ff_cold (3.5848 GHz with wire loads doubled: range_high_2x, a stretch row, missed) | vco bench in the clean-clone `signoff run`, 2026-12-20 18:01 (commit 3699a36), every corner, process-free regulator reference (R15) |
+| band_overlap (>= 20 %) | 51.75 % tt, 28.64 % ss_cold (least) | same |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.63 ps tt, 1.10 ps ss_hot, 0.72 ps ff_hot, on the mux before its RC output; not in the sign-off run yet (time) | `python3 benches/phases.py` by hand |
-| dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | 103.5 ps, 0.204 ps at tt (0.402 ps with wire loads doubled) | `signoff sim signoff/pll.toml dtc --corner tt` |
+| dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | 103.5 ps, 0.204 ps at tt (0.402 ps with wire loads doubled); least range 85.1 ps (ff_hot), worst INL 0.342 ps (ff_cold), 0.549 ps at ff_cold with wire loads doubled | dtc bench in the same clean-clone run, every corner |
 | lock_typical (locked = 1) | **no figure this session**: the loop bench timed out at tt after 95 minutes of ngspice (0.9 us unfinished); the previous session's blocks locked at tt (TIE MAD 0.108 ps) | loop bench in the clean-clone `signoff run`, 2026-12-20 18:01 (commit 3699a36) |
 | power (<= 32 mW) | no figure this session (same time-out); 2.64 mW with the previous session's blocks | loop bench in `signoff run` |
 | bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 4.50 MHz / 2.43 dB tt, 2.06 MHz / 4.90 dB ss_hot (unmet); detector bench's sampled loop: 10.7 MHz / 1.30 dB tt, 12.1 / 1.51 ff_hot, 4.3 / 2.58 ss_hot | `python3 benches/model.py` and `python3 benches/detector.py` by hand |
