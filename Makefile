@@ -1,5 +1,5 @@
 # globalsampleclock: the sampling-clock PLL.
-#   make loop   the main job: the closed transistor loop at tt (N = 12.2), through signoff
+#   make loop   the main job: the closed transistor loop at tt (N = 12.2), by hand (~2 h)
 #   make test   the tests: the whole sign-off run, then the project's own tests
 #   make logic  the logic's testbench alone;  make cosim  the d_cosim smoke test;
 #   make bench B=vco  one bench at tt
@@ -10,8 +10,10 @@ CORNER ?= tt
 
 .PHONY: loop test signoff own logic cosim bench lock clean
 
+# The loop bench by hand at tt (outside signoff, whose run stops it at 35 minutes of ngspice
+# for CI's time: benches/loop.py, SIM_TIMEOUT_MIN); about two hours on one core.
 loop:
-	signoff sim $(CONFIG) loop --corner tt
+	SIGNOFF_CORNER=tt python3 benches/loop.py --timeout-min 150 --rundir build/loop/tt
 
 test: signoff own
 

@@ -11,9 +11,10 @@ Command bench of signoff/pll.toml (every block in `cell`). At the corner that si
      and a 100 fF pad, 40 fF on each output, the register writes of the start-up (N = 12.2,
      band, gain, enable) and vtune started at the benched value (review R4: start near lock);
   4. prints, from the output's rising crossings against an ideal 12.2 x 250 MHz clock:
-       locked    1 when, over the last 100 reference periods, the time-interval error varies
-                 by at most 5 ps in mean absolute value about its average and the frequency
-                 error is at most 10 ppm; else 0
+       locked    1 when the logic's lock flag is up at the end of the run and, over the last
+                 100 reference periods, the time-interval error varies by at most 5 ps in
+                 mean absolute value about its average and the frequency error is at most
+                 10 ppm; else 0 (tie_locked prints the second test alone)
        power_mw  supply power of the loop over that window (logic excluded)
        lock_us   from the start of the transient to lock (first 4 ns bin after which every
                  bin's mean |TIE - final mean| stays within 5 ps)
@@ -23,17 +24,22 @@ Command bench of signoff/pll.toml (every block in `cell`). At the corner that si
      and exits non-zero with a one-line reason when a simulation fails or a figure cannot
      be measured.
 
-Header facts (review R4): 399 devices (ring 81, pmux 60, sscp 52, presc 42, sspd 32, cmp 30,
-dtc 27, phload 26, vreg 23, outbuf 12, refbuf 8, lpf 6), the logic through d_cosim and its
-XSPICE bridges; 0.9 us simulated (the last 100 reference periods judged); trap, one thread;
+Header facts (review R4): 421 devices (ring 92, pmux 60, sscp 59, presc 42, sspd 32, cmp 30,
+dtc 27, vreg 27, phload 26, outbuf 12, refbuf 8, lpf 6), the logic through d_cosim and its
+XSPICE bridges; 0.7 us simulated (the last 100 reference periods judged: in a 0.7 us run at
+tt the frequency error was within +-4 ppm from 400 ns, docs/notes/loop-bench-cost.md); trap,
+one thread;
 largest step 3 ps, with breakpoints every 5 ps through the windows where refbuf, the DTC, the
 sampler, the comparator and the pump switch (docs/notes/loop-timestep.md, loop-ff-cold-77ns.md).
-With the windows tt ran 150 ns at 5 ps, but the prescaler's first stages stop the transient
-after the ring starts at 6.5 ps (tt) and at 4 and 5 ps (ff_cold): docs/notes/presc-fast-edges.md.
-Measured minutes (tt, 2026-12-20, 150 ns runs on a machine loaded to ~1.5 runs a core): 21.1
-with the old 3 ps cap and no windows, 17.6 with windows and a 5 ps cap; a full 0.9 us run at
-this setting was not measured: by estimate the windows add ~15 % of time points to the old
-bench's 55 to 60 minutes, over R4's 30 (docs/notes/loop-bench-cost.md). Every run prints its own minutes.
+With the windows tt runs 150 ns at 5 ps; above 3 ps the transient stops on edges off the
+ring's slow phases, first the prescaler's (6.5 ps tt, 5 ps ff_cold; fixed in the block by its
+stack capacitors, docs/notes/presc-fast-edges.md), then pmux's (5 ps ff_cold, 89 ns).
+Measured minutes (2026-12-20, 150 ns runs, one core each, at this setting: 3 ps, windows,
+trap): 23.4 at tt (6.4 simulated ns a minute), 20.9 at ff_cold; a full 0.9 us run was not
+measured: by a 0.7 us tt run (483 ns in 68 minutes) 130 to 150 minutes at tt, 100 to 116
+for 0.7 us, far over R4's 30 (docs/notes/loop-bench-cost.md). The matrix
+load (BSIM-CMG through OSDI) is the whole cost; 5 ps holds at tt but stops at ff_cold on
+pmux's output edge (docs/notes/loop-step-newton.md). Every run prints its own minutes.
 
 The logic's output vector is read from rtl/gsc_cosim.sv (its declared width, its fields and
 their widths), so the bench follows it as it grows; pgain, when the logic has it, is bridged
@@ -43,7 +49,10 @@ lock output at the end of the run.
 Development options (never under signoff): --beh ring,dtc,... swaps blocks for the ideal
 stand-ins of benches/beh/; --band/--gain/--vtune skip the benching; --blocks DIR and --rtl DIR
 take the blocks and the logic from snapshots (while others edit them); --rshunt restores the
-old 10 Gohm shunts; --no-brk and --brk-h change the breakpoint windows (step studies).
+old 10 Gohm shunts; --no-brk and --brk-h change the breakpoint windows (step studies);
+--method gear[:maxord] and --solver klu change the integration method and the linear solver
+(both measured, neither adopted: docs/notes/loop-step-newton.md). Every run prints the loop
+transient's own minutes, simulated ns a minute, time points and Newton iterations.
 """
 import argparse
 import os
@@ -66,6 +75,12 @@ N_TARGET = 12.2
 T_REF = 1 / FREF
 T_VCO = 1 / (N_TARGET * FREF)
 STEP = 3e-12                       # largest time step (see the docstring)
+# ngspice's time-out. The deck needs 100 to 116 minutes for 0.7 us at tt (docs/notes/
+# loop-bench-cost.md), far over review R4's 30; under the sign-off run it is stopped at 35
+# minutes so that the whole CI run stays inside its 100 (it stops at 120), and the loop's rows
+# stay open (signoff/pending, loop-time). The main job, `make loop`, runs the bench by hand at
+# tt with --timeout-min 150, to the end.
+SIM_TIMEOUT_MIN = 35
 
 # d_cosim input vector din[24:0] of rtl/gsc_cosim.sv, MSB first
 DIN = ["drefo", "drst_n", "dcmpq", "ddiv16", "dwe", "da3", "da2", "da1", "da0"] + \
@@ -211,8 +226,25 @@ def d_source_file(path, writes, t_first_rise):
     return t
 
 
+# The held ring's state for the operating point. Held, the ring's ph1..ph3 and vsr sit on
+# subthreshold currents alone (ph0 0.08 to 0.15 V, ph1..ph3 0.31 to 0.34 V), and at ss_cold and
+# ff_cold the whole loop deck's Newton iteration finds no operating point without these values
+# (docs/notes/loop-cold-operating-point.md; the design fix, a hold that puts every ring node at
+# a rail, is open: signoff/pending ring-held-state). They are stated here, not in the block: the
+# vco bench enables the ring 50 ps after its operating point, and an .ic there froze the
+# ring's bias reference, through its 10 us filter, at a value off its own (the vco bench's
+# table moved by up to 1.7 GHz). Here the ring starts ~55 ns after the operating point.
+HELD_RING_IC = """* the held ring's state for the operating point (see benches/loop.py, HELD_RING_IC)
+.ic v(xcore.ph0)=0.1 v(xcore.ph1)=0.32 v(xcore.ph2)=0.32 v(xcore.ph3)=0.32 v(xcore.ph4)=0.53
++ v(xcore.ph5)=0.53 v(xcore.ph6)=0.53 v(xcore.ph7)=0.53 v(xcore.xring.vsr)=0.32
+.ic v(xcore.xring.a)=0.26 v(xcore.xring.b)=0.32 v(xcore.xring.c)=0.21 v(xcore.xring.tp)=0.32
++ v(xcore.xring.st)=0.13 v(xcore.xring.vcas)=0.02 v(xcore.xring.vcd)=0.40
++ v(xcore.xring.dd)=0.12 v(xcore.xring.sd)=0 v(xcore.xring.enb)=0.54
+"""
+
+
 def deck_text(cells, core, outputs, band, gain, vtune0, tstop, tstep_max, window, so_stem,
-              wirex, rshunt):
+              wirex, rshunt, method="trap", solver="sparse"):
     hdr = spicelib.header(wirex=wirex)
     din = " ".join(DIN)
     dout = " ".join("d" + n for n in outputs)
@@ -231,6 +263,14 @@ def deck_text(cells, core, outputs, band, gain, vtune0, tstop, tstep_max, window
 * presc set its own start state (docs/notes/loop-operating-point.md).
 .option rshunt=1e10
 """
+    opt = ""
+    if method != "trap":
+        # Development only (--method): the integration method, e.g. gear (maxord 2)
+        kind, _, order = method.partition(":")
+        opt = f".option method={kind}" + (f" maxord={order}" if order else "") + "\n"
+    if solver != "sparse":
+        # Development only (--solver): the direct linear solver (klu); no tolerance changes
+        opt += f".option {solver}\n"
     return f"""* loop bench: transistor PLL at N = 12.2 with gsc_ctrl through d_cosim
 {hdr}
 {cells}
@@ -255,11 +295,12 @@ Alogic [{din}] [{dout}] gsc
 Abr2 [{dig}] [{ana}] dacb
 * breakpoints through the windows where refbuf, the DTC, the sampler, the comparator and the
 * pump switch, every reference period (BRK_WINDOWS in benches/loop.py; a dummy node)
-{breakpoint_source()}{shunt}.ic v(vtune)={vtune0}
+{breakpoint_source()}{shunt}{opt}{HELD_RING_IC}.ic v(vtune)={vtune0}
 .tran 1p {tstop} 0 {tstep_max}
 .meas tran ivdd avg i(Vvdd) from={t0w} to={tstop}
 .control
 run
+rusage tranpoints traniter rejected trantime loadtime
 wrdata out.txt v(outp)-v(outn)
 wrdata vtune.txt v(vtune)
 wrdata samp.txt v(xcore.vsp)-v(xcore.vsn) v(refd)
@@ -373,10 +414,12 @@ def main():
     ap.add_argument("--band", type=int)
     ap.add_argument("--gain", type=int)
     ap.add_argument("--vtune", type=float)
-    ap.add_argument("--tstop", type=float, default=0.9e-6)
+    ap.add_argument("--tstop", type=float, default=0.7e-6)
     ap.add_argument("--window", type=float, default=100 * T_REF)
     ap.add_argument("--step", type=float, default=STEP, help="largest time step")
     ap.add_argument("--rundir")
+    ap.add_argument("--timeout-min", type=float, default=SIM_TIMEOUT_MIN,
+                    help="ngspice's time-out in minutes (a run by hand may give it longer)")
     ap.add_argument("--ctrl", type=lambda s: int(s, 0), default=CTRL_BENCH,
                     help="development: the CTRL word (0b1111 holds band, gain and offset)")
     ap.add_argument("--blocks", help="development: a snapshot folder of blocks/ (not under signoff)")
@@ -384,6 +427,10 @@ def main():
     ap.add_argument("--rshunt", action="store_true", help="development: 10 Gohm on every node")
     ap.add_argument("--brk-h", type=float, help="development: breakpoint spacing in the windows")
     ap.add_argument("--no-brk", action="store_true", help="development: no breakpoint windows")
+    ap.add_argument("--solver", default="sparse", choices=["sparse", "klu"],
+                    help="development: the linear solver (ngspice's default here is Sparse 1.3)")
+    ap.add_argument("--method", default="trap",
+                    help="development: integration method, trap (default) or gear[:maxord]")
     args = ap.parse_args()
     global BRK_H, BRK_WINDOWS
     if args.brk_h:
@@ -391,8 +438,10 @@ def main():
     if args.no_brk:
         BRK_WINDOWS = []
     under_signoff = bool(os.environ.get("SIGNOFF_NETLIST"))
-    if under_signoff and (args.blocks or args.rtl or args.rshunt or args.brk_h or args.no_brk):
-        fail("--blocks, --rtl, --rshunt and --brk-h are for development runs, not under signoff")
+    if under_signoff and (args.blocks or args.rtl or args.rshunt or args.brk_h or args.no_brk or
+                          args.method != "trap" or args.solver != "sparse"):
+        fail("--blocks, --rtl, --rshunt, --brk-h, --no-brk, --method and --solver are for "
+             "development runs, not under signoff")
     blocks_dir = pathlib.Path(args.blocks).resolve() if args.blocks else ROOT / "blocks"
     rtl_dir = pathlib.Path(args.rtl).resolve() if args.rtl else ROOT / "rtl"
     spicelib.BLOCKS_DIR = blocks_dir
@@ -444,9 +493,11 @@ def main():
     t_writes_end = d_source_file(rundir / "regs.txt", register_writes(band, gain, 16, ctrl),
                                  1e-9 + T_REF)
     deck = deck_text(cells, blocks_dir / "pll_core.sp", outputs, band, gain, vtune0, args.tstop,
-                     args.step, args.window, so, wirex, args.rshunt)
+                     args.step, args.window, so, wirex, args.rshunt, args.method,
+                     args.solver)
+    t_sim = time.time()
     try:
-        log, figs = spicelib.run(deck, rundir, "loop", timeout=5100)
+        log, figs = spicelib.run(deck, rundir, "loop", timeout=int(args.timeout_min * 60))
     except spicelib.SimError as e:
         fail(str(e))
     if "ivdd" not in figs:
@@ -455,17 +506,27 @@ def main():
     if data.ndim != 2 or data[-1, 0] < args.tstop * 0.999:
         fail("the transient stopped short of its stop time")
     tc = crossings(data[:, 0], data[:, 1])
-    locked, ferr, mad, lock_t, slip, tie = analyse_tie(tc, args.tstop, args.window)
+    tie_locked, ferr, mad, lock_t, slip, tie = analyse_tie(tc, args.tstop, args.window)
+    flag = lock_flag(rundir / "ctl.vcd")
+    locked = int(tie_locked and flag == 1)
     r2, nedges = r2_violations(rundir / "ctl.vcd", t_writes_end + T_REF)
     vdd = spicelib.param("vdd")
     power_mw = -figs["ivdd"] * vdd * 1e3
     minutes = (time.time() - t_begin) / 60
+    sim_minutes = (time.time() - t_sim) / 60
+    npts = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
+    niter = re.search(r"Transient iterations\s*=\s*(\d+)", log)
     np.savetxt(rundir / "tie.txt", np.column_stack([tc, tie]), header="t_s tie_s")
     print(f"# window: MAD of TIE {mad*1e12:.3f} ps, frequency error {ferr:.3f} ppm {slip}")
     print(f"# R2 window checked on {nedges} reference edges")
     print(f"# measured minutes {minutes:.1f}; blocks as stand-ins: {','.join(beh) or 'none'}; "
           f"blocks from {blocks_dir}, logic from {rtl_dir}; largest step {args.step*1e12:g} ps, "
-          f"breakpoint windows {'off' if not BRK_WINDOWS else f'every {BRK_H*1e12:g} ps'}")
+          f"breakpoint windows {'off' if not BRK_WINDOWS else f'every {BRK_H*1e12:g} ps'}; "
+          f"method {args.method}, solver {args.solver}")
+    print(f"# the loop's transient: {sim_minutes:.1f} minutes, "
+          f"{args.tstop * 1e9 / max(sim_minutes, 1e-9):.2f} simulated ns a minute, "
+          f"{npts.group(1) if npts else '?'} time points, "
+          f"{niter.group(1) if niter else '?'} Newton iterations")
     print(f"locked = {locked}")
     print(f"power_mw = {power_mw:.4f}")
     if lock_t is not None:
@@ -473,7 +534,8 @@ def main():
     else:
         print("# lock_us: not locked at the end of the run, no lock time")
     print(f"r2_violations = {r2}")
-    print(f"lock_flag = {lock_flag(rundir / 'ctl.vcd')}")
+    print(f"lock_flag = {flag}")
+    print(f"tie_locked = {tie_locked}")
     print(f"tie_mad_ps = {mad*1e12:.4f}")
     print(f"freq_err_ppm = {ferr:.4f}")
 

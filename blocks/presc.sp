@@ -100,6 +100,30 @@ Cw_n43 n43 0 {0.15f*wirex}
 Cw_q4b q4b 0 {0.15f*wirex}
 Cw_div16 div16 0 {0.15f*wirex}
 
+* Stack-node capacitors. The node between the two series devices of each branch (n_1 between
+* the q- and clock-gated PMOS, n_2 and n_3 under y and qb) carries only its wire and two
+* junctions, and the clock's overlap capacitance kicks it past the rails (n11 60 mV above vdd,
+* n12 70 mV below ground at tt); while ck1 is caught mid-edge, the loop deck's Newton iteration
+* at a 5 to 6.5 ps step diverged there and no smaller step recovered it (OSDI devices retry
+* from the failed iterate: docs/notes/loop-step-newton.md). 0.5 fF each (times cscale), a few
+* times what the node had, halves the kick (30 and 40 mV): the ring-start deck then runs at
+* 6.5 ps (tt) and 5 ps (ff_cold), where it stopped at 4.4 and 2.4 ns. The block's power at
+* 3.05 GHz, tt, goes from 5.2 to 6.7 uW; ph0 sees the same load (the capacitors sit behind the
+* buffer, whose devices are unchanged); it still divides by 16 from 1.0 GHz (ff_hot) to 8 GHz
+* (ss_hot).
+Cs_n11 n11 0 {0.5f*cscale}
+Cs_n12 n12 0 {0.5f*cscale}
+Cs_n13 n13 0 {0.5f*cscale}
+Cs_n21 n21 0 {0.5f*cscale}
+Cs_n22 n22 0 {0.5f*cscale}
+Cs_n23 n23 0 {0.5f*cscale}
+Cs_n31 n31 0 {0.5f*cscale}
+Cs_n32 n32 0 {0.5f*cscale}
+Cs_n33 n33 0 {0.5f*cscale}
+Cs_n41 n41 0 {0.5f*cscale}
+Cs_n42 n42 0 {0.5f*cscale}
+Cs_n43 n43 0 {0.5f*cscale}
+
 * Initial state of the divider. A TSPC stage leaves qb floating while its clock is low, and
 * x floating while its clock is high with qb low (its PMOS path is cut by the clock, its
 * NMOS by qb), so the operating point of any deck holding this block has no unique solution

@@ -17,7 +17,25 @@
 * Nc6/Nd/Nsk copy it 40x. Nr1, Nd and Nsk run at the same low density (~0.3 uA/fin, deep
 * subthreshold), where Vgs/R rises at slow process and falls at fast process about as much as
 * the ring's own speed does the opposite, so the band table moves least over the corners.
-* vtune adds a current into the sink's diode (Nt, Rt, Ntp/Nto): ~520 MHz/V at 3.05 GHz, tt.
+* vtune adds a current through its own diode and sink (Nt, Rt, Ntp/Nto into Ndt, copied 20x by
+* Ntk beside Nsk): ~520 MHz/V at 3.05 GHz, tt.
+*
+* Bias noise (docs/notes/model-ring-bias-noise.md). The sink's gate is low-passed: Rgf and Cgf
+* between the diode Nd (g) and the gates of Nsk and Ndk (gf), 16 kHz at tt. Unfiltered, the
+* reference's and its mirror's current noise (Nr1..Nr5, Rr, Nc6, Nd) reached vsr times 40: 7e-20
+* A^2/Hz, flat 1 .. 100 MHz, the ring's largest phase-noise term. The sink's gm (~64 mS, deep
+* subthreshold) also multiplies Rgf's own noise: above the corner it is gm^2*4kT/(Rgf*(w*Cgf)^2),
+* falling with Rgf and with Cgf squared; Rgf is kept small because the gates of Nsk and Ndk leak
+* (~0.1 nA at tt, ~0.2 nA hot): 100 k drops ~5 .. 20 uV (<= 0.06 % of the sink current).
+* Below the corner Rgf's noise is large but lies far inside the loop's bandwidth. vtune does not
+* pass the filter (a pole at 16 kHz in the tuning path would break the loop): its current has
+* its own diode Ndt and sink Ntk, at the density of Nd and Nsk. Copied 20x, not 40x, from twice
+* the current (the V-to-I stage doubled): gt, loaded by Ntk and Ndkt and driven by the tuning
+* current alone, settles twice as fast (with a 40x copy the vco bench's 0.25 V point, 1 ns after
+* a step from 0.15 V, read 2.9 MHz low), and the tuning path's noise halves. Nbyp
+* shorts Rgf while ring_en is low, so the filter charges with the reference at power-on (the ring
+* waits VREG_WAIT = 2 us held) and sits at the reference's level through standby: the wake
+* starts on a charged filter. Nbyp has its own inverter (enf) so that enb keeps its speed.
 *
 * Loads: every phase carries the same devices and capacitors; the mux, prescaler, output
 * buffer and dummy loads hang outside. Only ph0 carries the hold device Nfrc (8 fins, a few
@@ -26,16 +44,17 @@
 * input half on and the bench decks without an operating point at ff_cold and ss_cold (review
 * R16, docs/notes/ring-held-operating-point.md).
 *
-* Standby dummy (review R14): Ndk copies the sink on the sink's own gate g, behind a replica of
-* its cascode (Ndc on vcd, biased like vcas), on while ring_en is low; the regulator then sees
-* the same current held and running within -3 .. +2 % at every corner (ideal vreg, band 20,
-* vtune 0.30 V; a 212 ohm resistor in vreg.sp missed by -7 .. +23 %), and g, shared by both,
-* carries the same bias either way.
+* Standby dummy (review R14): Ndk and Ndkt copy the sink on the sink's own gates gf and gt,
+* behind a replica of its cascode (Ndc on vcd, biased like vcas), on while ring_en is low; the
+* regulator then sees the same current held and running within -3 .. +2 % at every corner
+* (ideal vreg, band 20, vtune 0.30 V; a 212 ohm resistor in vreg.sp missed by -7 .. +23 %), and
+* gf and gt, shared by both, carry the same bias either way. At the wake sd rises from 0 as dd
+* falls to 0: Ndk's overlap charge on gf cancels most of Nsk's.
 *
 * At tt (vreg 0.537 V, band 20, vtune 0.30 V): 2.79 mA from vreg running (1.50 mW), about the
 * same held (the dummy); the reference keeps running, so the ring restarts at once (start
 * delay and scatter: benches/wake.py). ph0 - ph4 swings +-0.38 V with 1.08 V/rad at its rising
-* zero crossing. 86 transistors.
+* zero crossing. 92 transistors.
 
 .subckt ring vreg vss vtune band4 band3 band2 band1 band0 ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
@@ -208,7 +227,7 @@ Nsw7_4 x7_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
 Rbl7_4 x7_4 vreg {1g*rscale}
 
 * ---- current sink: sets the ring current; cascode is also the enable switch ----
-Nsk sd g vss vss nmos_lvt nfin=7772 l=42n  $ 40x Nd: 2.3 mA at ~0.3 uA/fin, deep subthreshold
+Nsk sd gf vss vss nmos_lvt nfin=7452 l=42n $ 40x Nd: 2.3 mA at ~0.3 uA/fin, deep subthreshold
 Ncas vsr vcas sd vss nmos_lvt nfin=1740 l=21n $ cascode: sink gds/I 0.5/V -> ~0.1/V; off when vcas=0
 Cs vsr vreg {1p*cscale}                      $ holds the ring's swing over a cycle; pole >1 GHz
 * cascode bias: a copy of the reference current into a narrow diode, vcas ~0.40 V, sd ~0.12 V
@@ -230,13 +249,21 @@ Rr a vss {3.81k*rscale}                      $ sets the ring current: Vgs(Nr1)/R
 Cb b vss {0.5p*cscale}                       $ makes b the loop's slow node
 Rst vreg b {2meg*rscale}                     $ start-up: lifts b out of the zero-current state
 Nc6 g c vreg vreg pmos_lvt nfin=46 l=42n  $ copy of the master into the sink diode (same Vsd as Nr5)
-Nd g g vss vss nmos_lvt nfin=194 l=42n  $ sink diode, Nr1's density; low-impedance sink gate
+Nd g g vss vss nmos_lvt nfin=186 l=42n  $ sink diode, Nr1's density (63 uA, as 194 fins with the tuning current were)
+* ---- the sink's gate filter (bias noise, see the header) ----
+Rgf g gf {100k*rscale}                       $ corner 16 kHz with Cgf; small for the gates' leakage (drop <= 20 uV)
+Cgf gf vss {100p*cscale}                     $ sets the filtered noise above the corner; ~4000 um2 as NMOS capacitance at gf (0.036 fF a fin, 27 x 54 nm, at 0.24 V)
+Nbyp g enf gf vss nmos_lvt nfin=60 l=21n     $ shorts Rgf while held: Cgf charged within VREG_WAIT at power-on and through standby
+Nfn enf ring_en vss vss nmos_lvt nfin=2 l=21n  $ enf = not ring_en, Nbyp's own inverter: on enb, 20 fins had
+Nfp enf ring_en vreg vreg pmos_lvt nfin=4 l=21n $ ... slowed the wake's start by 0.8 ps (40 fins: 3.6 ps)
 
-* ---- fine tuning: vtune -> current into the sink diode ----
-Nt tp vtune st vss nmos_lvt nfin=100 l=42n $ wide, so the degeneration Rt dominates (linear)
-Rt st vss {47k*rscale}                       $ V-to-I gain: ~520 MHz/V at 3.05 GHz, tt
-Ntp tp tp vreg vreg pmos_lvt nfin=50 l=42n  $ wide diode: tp high, headroom for Nt
-Nto g tp vreg vreg pmos_lvt nfin=50 l=42n  $ mirror into g: ~+7 % sink current over 0.15 .. 0.45 V
+* ---- fine tuning: vtune -> current into its own diode Ndt, copied by Ntk into sd ----
+Nt tp vtune st vss nmos_lvt nfin=200 l=42n $ wide, so the degeneration Rt dominates (linear); 2x for the 20x copy
+Rt st vss {23.5k*rscale}                     $ V-to-I gain: ~520 MHz/V at 3.05 GHz, tt (2x current, 20x copy)
+Ntp tp tp vreg vreg pmos_lvt nfin=100 l=42n $ wide diode: tp high, headroom for Nt
+Nto gt tp vreg vreg pmos_lvt nfin=100 l=42n $ mirror into Ndt: 1 .. 11 uA, ~+7 % sink current over 0.15 .. 0.45 V
+Ndt gt gt vss vss nmos_lvt nfin=16 l=42n   $ tuning diode: Nd's density at vtune 0.30 V (5.7 uA); not filtered
+Ntk sd gt vss vss nmos_lvt nfin=320 l=42n  $ tuning sink beside Nsk: 20x Ndt (Nsk + Ntk = the former 7772 fins)
 
 * ---- enable ----
 Nen enb ring_en vss vss nmos_lvt nfin=1 l=21n $ enb = not ring_en
@@ -245,7 +272,8 @@ Nfrc ph0 enb vss vss nmos_lvt nfin=8 l=21n  $ hold: ph0 low (the prescaler's clo
 
 * ---- standby dummy load (review R14): a replica of the sink on the sink's own gate, on while
 * ring_en is low, so the regulator sees the same current held and running at every corner ----
-Ndk dd g vss vss nmos_lvt nfin=7170 l=42n   $ replica of Nsk on its gate (0.92x: the held ring draws ~0.2 mA elsewhere)
+Ndk dd gf vss vss nmos_lvt nfin=6875 l=42n  $ replica of Nsk on its gate (0.92x: the held ring draws ~0.2 mA elsewhere)
+Ndkt dd gt vss vss nmos_lvt nfin=295 l=42n  $ replica of Ntk on its gate (0.92x)
 Ndc vreg vcd dd vss nmos_lvt nfin=1740 l=21n $ replica of Ncas on a replica bias: dd sits where sd does
 Ncpd vcd c vreg vreg pmos_lvt nfin=46 l=42n  $ replica of Ncp (~63 uA), flows held and running alike
 Ncbd vcd vcd vss vss nmos_lvt nfin=8 l=42n   $ replica of Ncb: vcd ~ vcas while ring_en is low
@@ -267,9 +295,12 @@ Cw_a a 0 {0.15f*wirex}
 Cw_b b 0 {0.15f*wirex}
 Cw_c c 0 {0.15f*wirex}
 Cw_g g 0 {0.15f*wirex}
+Cw_gf gf 0 {0.15f*wirex}
+Cw_gt gt 0 {0.15f*wirex}
 Cw_st st 0 {0.15f*wirex}
 Cw_tp tp 0 {0.15f*wirex}
 Cw_enb enb 0 {0.15f*wirex}
+Cw_enf enf 0 {0.15f*wirex}
 Cw_dd dd 0 {0.15f*wirex}
 Cw_vcd vcd 0 {0.15f*wirex}
 Cw_x0_0 x0_0 0 {0.15f*wirex}

@@ -30,12 +30,12 @@ python3 benches/<bench>.py`), not through signoff.
 
 | row (limit) | result | run |
 |---|---|---|
-| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.123 to 3.812 GHz at tt; fmin at most 2.286 GHz (ff_hot); fmax least 3.6035 GHz at ff_cold (3.5848 GHz with wire loads doubled: range_high_2x, a stretch row, missed) | vco bench in the clean-clone `signoff run`, 2026-12-20 18:01 (commit 3699a36), every corner, process-free regulator reference (R15) |
-| band_overlap (>= 20 %) | 51.75 % tt, 28.64 % ss_cold (least) | same |
+| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.122 to 3.811 GHz at tt; fmin at most 2.286 GHz (ff_hot); fmax least 3.6023 GHz at ff_cold (a 0.06 % margin) | vco bench by hand at every corner on this landing's blocks (filtered ring bias), `SIGNOFF_CORNER=<c> python3 benches/vco.py`, 2026-12-20 23:43 to 23:54; the clean-clone sign-off run of the landing repeats them |
+| band_overlap (>= 20 %) | 53.02 % tt, 29.21 % ss_cold (least) | same |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.63 ps tt, 1.10 ps ss_hot, 0.72 ps ff_hot, on the mux before its RC output; not in the sign-off run yet (time) | `python3 benches/phases.py` by hand |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | 103.5 ps, 0.204 ps at tt (0.402 ps with wire loads doubled); least range 85.1 ps (ff_hot), worst INL 0.342 ps (ff_cold), 0.549 ps at ff_cold with wire loads doubled | dtc bench in the same clean-clone run, every corner |
-| lock_typical (locked = 1) | **no figure this session**: the loop bench timed out at tt after 95 minutes of ngspice (0.9 us unfinished); the previous session's blocks locked at tt (TIE MAD 0.108 ps) | loop bench in the clean-clone `signoff run`, 2026-12-20 18:01 (commit 3699a36) |
-| power (<= 32 mW) | no figure this session (same time-out); 2.64 mW with the previous session's blocks | loop bench in `signoff run` |
+| lock_typical (locked = 1), lock | **open**: under the sign-off run the loop bench's ngspice is stopped at 35 minutes for CI's time, and the deck needs 100 to 116 minutes for its 0.7 us at tt (docs/attempts/loop_time.md); ss_cold and ff_cold now find their operating point (60 ns runs by hand, 2026-12-20) | `make loop` (by hand at tt, about two hours); loop bench in `signoff run` |
+| power (<= 32 mW) | open (the same stop); 2.64 mW over the last 50 ns of a 150 ns run at tt, before lock (helper's run, 5 ps step, 2026-12-20 23:1x, docs/notes/loop-bench-cost.md) | `python3 benches/loop.py --tstop 150e-9 --window 50e-9 --step 5e-12` with a prescaler snapshot |
 | bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 4.50 MHz / 2.43 dB tt, 2.06 MHz / 4.90 dB ss_hot (unmet); detector bench's sampled loop: 10.7 MHz / 1.30 dB tt, 12.1 / 1.51 ff_hot, 4.3 / 2.58 ss_hot | `python3 benches/model.py` and `python3 benches/detector.py` by hand |
 | jitter (<= 5 ps) | model: 10.2 ps tt, 21.7 ps ss_hot (unmet: the ring's current reference noise) | model bench by hand |
 | supply_jitter (<= 15 ps p-p) | model: 1.34 ps tt, 1.55 ps ss_hot | same |
@@ -59,7 +59,7 @@ blocks' own figures: docs/datasheet.md. The review table: docs/review.md.
 On a fresh machine of this kind (ngspice 45, Verilator, Icarus, Yosys, OpenROAD, OpenSTA and
 the ASAP7 kit installed; Python 3 with numpy, scipy and matplotlib, which `.ci/run` installs):
 
-    make loop     # the main job: the closed transistor loop at tt, N = 12.2, through signoff
+    make loop     # the main job: the closed transistor loop at tt, N = 12.2 (by hand, about two hours)
     make test     # the tests: the whole sign-off run, then the project's own tests (.ci/run calls it)
 
 `make logic` runs the logic's testbench alone, `make cosim` the d_cosim smoke test and
@@ -92,11 +92,11 @@ benches, blocks and review findings not built yet.
 `.ci/run` installs numpy, scipy, matplotlib and pytest in a venv, runs `make test` (the whole
 sign-off run on every core, then the project's own tests) and prints `signoff/pending`.
 
-Clean-clone run of 2026-12-20 (started 18:01 on commit 3699a36, `bash .ci/run` with an empty
-HOME): not finished when this was written at 19:58 (the session ended at 20:19). By then the
-vco and dtc benches had run at every corner, the logic bench gave 0 failures and 99.7 % line
-coverage, the flow bench had overrun its 20 minutes on one core (fixed since: four threads,
-60 minutes; the flow then gave +0.0614 / +0.0233 ns and 0 violations through `signoff sim
-signoff/pll.toml flow --corner tt`, 25.5 minutes), the loop at ss_cold and ff_cold found no
-operating point, and the loop at tt and ss_hot timed out after 95 minutes of ngspice. With the
-loop's time-out now 85 minutes the run is expected to take about 105 minutes (not measured).
+The sign-off run schedules benches in the order of the limits' rows: vco and dtc at the five
+corners, then the loop at the five, then the wirex = 2 variants, then the logic and the flow.
+The loop bench's ngspice is stopped at 35 minutes (benches/loop.py, SIM_TIMEOUT_MIN) so that
+the whole run stays inside 100 minutes; its rows stay open (signoff/pending, loop-time).
+
+Clean-clone runs: the previous landing attempt (2026-12-20 18:01, commit 3699a36, with the
+loop's 85-minute time-out) did not end inside CI's 120 minutes (the loop at tt with doubled
+wire loads started about 40 minutes in). This landing's run: see the closing lines below.

@@ -12,5 +12,12 @@ points, and the other sources).
 Analysis: the ring's sink current is a Vgs/R reference mirrored 40x; its noise sets the ring
 at about -75 dBc/Hz at 1 MHz, against the 0.6 ps ring budget (docs/notes/model-ring-bias-noise.md).
 At ss_hot the regulator's noise reaches the ring through 2.5 to 3 GHz/V of pushing (review R6).
-Next: low-pass the sink's gate node (the note's proposal) and bring pushing back under
-1.5 GHz/V at ss_hot.
+3. The sink's gate low-passed (blocks/ring.sp: Rgf 100 k, Cgf 100 pF x cscale after the
+   mirror, bypassed while held; the tuning current on its own diode and sink), helper's runs
+   of benches/model.py's ring-noise functions with the model's other parameters kept
+   (2026-12-20, 22:00 to 23:08, docs/notes/model-ring-bias-noise.md): vsr noise 7.4e-20 ->
+   6.4e-21 A^2/Hz at 1 MHz (tt); ring share 8.49 -> 2.48 ps tt, 13.42 -> 3.84 ps ss_hot;
+   jitter in all 8.84 -> 3.50 ps tt, 18.13 -> 12.77 ps ss_hot (the regulator's own noise,
+   12.2 ps through the pushing, is now the largest term at ss_hot).
+Next: the regulator's output noise and its pushing at ss_hot (review R6); the cascode's bias
+(~40 % of the ring's remaining vsr noise).

@@ -50,3 +50,8 @@ largest step outside the windows is set by the next limit, the prescaler's edges
 ring starts (docs/notes/presc-fast-edges.md): 6.5 ps stops at tt, 4 and 5 ps at ff_cold. So
 the bench keeps 3 ps outside the windows; the windows also remove the ff_cold stop at 77 ns
 (docs/notes/loop-ff-cold-77ns.md).
+
+Why "at any smaller step" (2026-12-20): ngspice retries a failed step from the
+failed Newton iterate for the OSDI devices (no predictor, no limiting), so a diverged first
+attempt is never recovered; details and the Gear, KLU and chgtol runs in
+docs/notes/loop-step-newton.md.

@@ -26,3 +26,21 @@ help: the ring runs asynchronously to the reference.
 (benches/loop.py's STEP). Open: a prescaler whose
 first stage is not a cascade of fast edges off a slow input (or a cause found in the
 simulator) would let the loop run at 6.5 ps, 50 steps a VCO cycle.
+
+**Followed up 2026-12-20 (docs/notes/loop-step-newton.md).** Why no smaller step
+recovers: ngspice's OSDI load evaluates BSIM-CMG at the last Newton iterate with no predictor
+and no voltage limiting, and a retry after a failed attempt starts from the diverged iterate;
+Gear (maxord 2) stops earlier than trap at 5, 6.5 and 8 ps (tt) and 5 ps (ff_cold), Backward
+Euler before the ring starts. Node dumps of the ring-start deck (ring_en at 2 ns) show the
+second buffer inverter's output ck1 caught mid-edge every time, with stage 1's stack nodes,
+which carry only the 0.15 fF wire, kicked past the rails (n11 0.76 to 0.77 V, y1 -0.04 V).
+0.5 fF on each of the twelve stack nodes (n11 .. n43) lets the ring-start deck run 12 ns at
+6.5 ps (tt) and at 5 ps (ff_cold), where the committed block stops at 4.445 and 2.3675 ns; at
+ff_cold 6.5 ps and tt 8 ps the deck still stops, on the output inverter's edge and then on
+phload's and pmux's inverters off ph3 (the same structure in other blocks). A slower ck1
+(second inverter 1+1 fins) stops at the same instant as the committed block.
+**Fix (block):** the twelve stack capacitors (0.5 fF times cscale) are in blocks/presc.sp
+(input devices unchanged; divide-by-16 checked at every corner from 1.0 to 8 GHz). In the loop
+bench at 5 ps the deck now passes the ring's start at ff_cold too and stops 42 ns later on
+pmux's output edge (docs/notes/loop-step-newton.md), so the bench's step stays 3 ps; minutes in
+docs/notes/loop-bench-cost.md.

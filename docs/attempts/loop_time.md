@@ -1,0 +1,32 @@
+# loop-time: attempts
+
+Target: the loop bench (benches/loop.py, the whole transistor loop with the logic through
+d_cosim) <= 30 minutes at tt on one core (review R4, R16), so that it can run at every corner
+inside CI's 100 minutes and judge the rows lock_typical, lock, power and model_agreement.
+
+1. Breakpoint windows at the reference edge and a 5 ps largest step (2026-12-20, before this
+   file; docs/notes/loop-timestep.md): tt ran 150 ns at 5 ps in 17.6 minutes, but the
+   prescaler's first stages stopped the transient just after the ring started at 6.5 ps (tt)
+   and at 4 and 5 ps (ff_cold); the bench kept 3 ps. The clean-clone sign-off run (18:01,
+   commit 3699a36) timed out at tt and ss_hot after 95 minutes of ngspice, 0.9 us unfinished.
+2. Integration method and linear solver (helper's runs, 2026-12-20 22:02 to 23:26, 12 ns
+   ring-start deck and 150 ns loop runs; docs/notes/loop-step-newton.md): Gear stops at the
+   ring's first edges at 5, 6.5 and 8 ps (tt) and 5 ps (ff_cold), earlier than trap; backward
+   Euler stops at 6.5 ps before the ring starts; KLU in place of Sparse saves ~3 % and gives the
+   same waveforms to 0.02 ps (a KLU run of the clean-clone deck by the lead found no operating
+   point at tt, 22:04). Baseline at 3 ps, trap: 6.4 simulated ns a minute at tt (23.4 minutes
+   for 150 ns), 7.2 at ff_cold. Nearly all the time is the BSIM-CMG (OSDI) evaluation: ~6.3 ms
+   a Newton iteration for the deck's devices, 3.6 iterations a time point.
+3. The prescaler's stack nodes given 0.5 fF each (blocks/presc.sp; docs/notes/presc-fast-edges.md):
+   the ring-start deck runs at 6.5 ps (tt) and 5 ps (ff_cold); the loop at 5 ps runs 150 ns at
+   tt in 14.4 minutes (10.8 ns a minute, 1.63x) but stops at ff_cold at 89.4 ns on the phase
+   mux's output inverters. The bench stays at 3 ps; the capacitors stay in the block.
+
+Analysis: at 3 ps a 0.7 us run needs 100 to 116 minutes at tt (a 0.7 us run reached 483 ns
+in 68 minutes); even a 5 ps step held at every corner would give 62 to 71. The missing factor
+of four to five is in the devices' evaluation, not in the step or the solver; what is left is
+the bench's scope (fewer devices in the loop deck, e.g. the six dummy phase loads as their
+benched input capacitance, or a shorter judged window) or the simulator (ngspice retries a
+failed OSDI step from the diverged iterate: docs/notes/loop-step-newton.md). Status: unmet;
+under the sign-off run the bench's ngspice is stopped at 35 minutes (CI's time), and the
+loop rows stay open in signoff/pending.
