@@ -30,20 +30,20 @@ python3 benches/<bench>.py`), not through signoff.
 
 | row (limit) | result | run |
 |---|---|---|
-| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.122 to 3.811 GHz at tt; fmin at most 2.286 GHz (ff_hot); fmax least 3.6023 GHz at ff_cold (a 0.06 % margin) | vco bench by hand at every corner on this landing's blocks (filtered ring bias), `SIGNOFF_CORNER=<c> python3 benches/vco.py`, 2026-12-20 23:43 to 23:54; the clean-clone sign-off run of the landing repeats them |
-| band_overlap (>= 20 %) | 53.02 % tt, 29.21 % ss_cold (least) | same |
+| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.122 to 3.811 GHz at tt; fmin at most 2.2858 GHz (ff_hot); fmax least 3.6023 GHz at ff_cold (a 0.06 % margin; 3.5846 GHz with wire loads doubled: range_high_2x, a stretch row, missed) | vco bench in the clean-clone sign-off run of this landing (`bash .ci/run`, 2026-12-21 00:03, commit 60a5c80), every corner; tt's figures from `SIGNOFF_CORNER=tt python3 benches/vco.py` on the same blocks, 2026-12-20 23:43 |
+| band_overlap (>= 20 %) | 53.02 % tt (by hand), 29.21 % ss_cold (least; 30.25 % with wire loads doubled) | same |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.63 ps tt, 1.10 ps ss_hot, 0.72 ps ff_hot, on the mux before its RC output; not in the sign-off run yet (time) | `python3 benches/phases.py` by hand |
-| dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | 103.5 ps, 0.204 ps at tt (0.402 ps with wire loads doubled); least range 85.1 ps (ff_hot), worst INL 0.342 ps (ff_cold), 0.549 ps at ff_cold with wire loads doubled | dtc bench in the same clean-clone run, every corner |
+| dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | least range 85.147 ps (ff_hot), worst INL 0.342 ps (ff_cold); with wire loads doubled 86.461 ps and 0.549 ps | dtc bench in the same clean-clone run, every corner |
 | lock_typical (locked = 1), lock | **open**: under the sign-off run the loop bench's ngspice is stopped at 35 minutes for CI's time, and the deck needs 100 to 116 minutes for its 0.7 us at tt (docs/attempts/loop_time.md); ss_cold and ff_cold now find their operating point (60 ns runs by hand, 2026-12-20) | `make loop` (by hand at tt, about two hours); loop bench in `signoff run` |
 | power (<= 32 mW) | open (the same stop); 2.64 mW over the last 50 ns of a 150 ns run at tt, before lock (helper's run, 5 ps step, 2026-12-20 23:1x, docs/notes/loop-bench-cost.md) | `python3 benches/loop.py --tstop 150e-9 --window 50e-9 --step 5e-12` with a prescaler snapshot |
-| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 4.50 MHz / 2.43 dB tt, 2.06 MHz / 4.90 dB ss_hot (unmet); detector bench's sampled loop: 10.7 MHz / 1.30 dB tt, 12.1 / 1.51 ff_hot, 4.3 / 2.58 ss_hot | `python3 benches/model.py` and `python3 benches/detector.py` by hand |
-| jitter (<= 5 ps) | model: 10.2 ps tt, 21.7 ps ss_hot (unmet: the ring's current reference noise) | model bench by hand |
-| supply_jitter (<= 15 ps p-p) | model: 1.34 ps tt, 1.55 ps ss_hot | same |
-| relock (<= 0.5 us) | model: 0.484 us tt, 1.37 us ss_hot (unmet) | same |
-| frac_spur (<= -35 dBc, stretch) | model: -97.0 dBc tt, -95.5 ss_hot (DTC INL and the LMS; phase-step errors not yet in) | same |
-| logic_failures (0), logic_coverage (>= 90 %) | 0 failures over 650,136 checks; 99.7 % of lines | `bash benches/logic.sh` by hand |
-| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.061 ns, +0.023 ns, 0 (the whole logic: 526 + 16 flip-flops, 659 um2 of cells) | `NUM_CORES=4 bash benches/flow.sh` by hand (Yosys, OpenROAD, OpenSTA on ASAP7 cells) |
-| flow_power (stretch) | 0.559 mW at 250 MHz | same |
+| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 4.09 MHz / 2.63 dB tt on the landed blocks (unmet); 2.06 MHz / 4.90 dB ss_hot on earlier blocks; detector bench's sampled loop: 10.7 MHz / 1.30 dB tt, 12.1 / 1.51 ff_hot, 4.3 / 2.58 ss_hot | `SIGNOFF_CORNER=tt python3 benches/model.py` by hand, 2026-12-20 23:45 to 00:02; `python3 benches/detector.py` by hand |
+| jitter (<= 5 ps) | model: 4.30 ps tt on the landed blocks (ring 3.07, vreg 2.98 ps), after the ring's sink gate was filtered (10.2 ps before); ss_hot 12.8 ps by the ring-noise functions (the regulator's noise through its pushing), unmet | same model run; docs/attempts/jitter.md |
+| supply_jitter (<= 15 ps p-p) | model: 1.34 ps tt (landed blocks), 1.55 ps ss_hot (earlier blocks) | same |
+| relock (<= 0.5 us) | model: 0.476 us tt (landed blocks), 1.37 us ss_hot (earlier blocks, unmet) | same |
+| frac_spur (<= -35 dBc, stretch) | model: -97.3 dBc tt (landed blocks), -95.5 ss_hot (earlier); DTC INL and the LMS, phase-step errors not yet in | same |
+| logic_failures (0), logic_coverage (>= 90 %) | 0 failures; 99.7 % of lines | logic bench in the same clean-clone run |
+| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0614 ns, +0.0233 ns, 0 (the whole logic: 526 + 16 flip-flops, 659 um2 of cells) | flow bench in the same clean-clone run (Yosys, OpenROAD, OpenSTA on ASAP7 cells, four threads) |
+| flow_power (stretch) | 0.5589 mW at 250 MHz | same |
 
 The model and phases benches are built but not yet in the sign-off run: with the loop bench at
 55 to 65 minutes a corner they would take CI past its 100 minutes (signoff/pending). The
@@ -97,6 +97,13 @@ corners, then the loop at the five, then the wirex = 2 variants, then the logic 
 The loop bench's ngspice is stopped at 35 minutes (benches/loop.py, SIM_TIMEOUT_MIN) so that
 the whole run stays inside 100 minutes; its rows stay open (signoff/pending, loop-time).
 
-Clean-clone runs: the previous landing attempt (2026-12-20 18:01, commit 3699a36, with the
-loop's 85-minute time-out) did not end inside CI's 120 minutes (the loop at tt with doubled
-wire loads started about 40 minutes in). This landing's run: see the closing lines below.
+Clean-clone runs: the previous landing attempt (2026-12-20, commit 8ce361f, with the loop's
+85-minute time-out) did not end inside CI's 120 minutes (the loop at tt with doubled wire
+loads starts about 40 minutes in). This landing's run (`bash .ci/run` in a fresh clone with an
+empty HOME, started 2026-12-21 00:03 on commit 60a5c80, 8 cores): 5376 s (89.6 minutes) wall
+time, last sign-off line `SIGNOFF OPEN pll (not signed off): 1 passed; open: spec`, the
+project's tests 37 passed, exit 0. vco, dtc, logic and flow rows met at every corner where they
+run (range_high_2x, a stretch row, missed); the loop's operating point was found at all six
+variants and each was stopped at 35 minutes; the phases and model rows are not measured
+(benches not in the run). The figures are in the table above. The later commit changes only
+the README, signoff/pending's wording and the phase-noise plot.

@@ -36,7 +36,7 @@ Found by reading the plan and the specification; each was checked against what i
 | R12 loop gain neither known nor controlled | `benches/detector.py` (charge per radian through the real ring, pmux, sspd, sscp and lpf at the loop's operating point, with an exact sampled-loop calculation); pmux drives the sampler through an ideal 1.5 kohm (an RC edge), sspd's pulse carries R*C the other way, sscp's gm by Rdeg 8 kohm (docs/notes/detector-loop-gain.md); the model's bw_mhz and peaking_db (benches/model.py, budget.py) | tt 10.7 MHz / 1.30 dB and ff_hot 12.1 MHz / 1.51 dB by detector.py; ss_hot 4.3 MHz / 2.58 dB (the pump's input pair runs out of headroom at 0.665 V, 125 C); ss_cold and ff_cold not measured (docs/attempts/detector-gain-offset.md): pending `budget-loop-gain`, `pll:spec:bandwidth`, `pll:spec:peaking` |
 | R13 pump offset outside the comparator's trim | `benches/detector.py` offsets: the pump's null against the comparator's threshold over vtune 0.15, 0.30, 0.45 V; cascoded, balanced pump copies (docs/notes/sscp-null-over-vtune.md); the logic's offset loop drives the comparator's ones-density to 50 % | tt: null +27 / 0 / -19 mV, gap 1.6 mV; ff_hot gap 3.6 mV (trim at its end); ss_hot null +133 mV, beyond the trim (gap 75 mV): pending `budget-sscp-linearity`, `budget-cmp-offset` |
 | R14 waking upsets the regulator | the ring's standby dummy is a replica of its sink on the same gate (blocks/ring.sp); `benches/wake.py` at every corner: vreg step, start delay and scatter, frequency error, fed to the model's relock | vreg step 0.34 to 0.80 mV, start scatter 0.17 to 0.75 ps, frequency error under 1.5 MHz at the five corners (docs/notes/wake-bench.md, 2026-12-20); the model's relock: pending `pll:spec:relock` |
-| R15 range_high fails at ff_cold, vreg low | process-free regulator reference (docs/notes/vreg-process-reference.md); vco bench at every corner | vreg 0.527 to 0.546 V over the corners with the ring (the +-10 mV of the fix is met alone with a 2.7 mA load, 0.537 +- 8.5 mV; with the ring the spread is 18.8 mV); fmax 3.603 GHz at ff_cold by hand (`python3 benches/vco.py`, 2026-12-20); the sign-off run decides the row; supply pushing rose to 2.99 GHz/V at ss_hot: pending `review-R6` |
+| R15 range_high fails at ff_cold, vreg low | process-free regulator reference (docs/notes/vreg-process-reference.md); vco bench at every corner | vreg 0.527 to 0.546 V over the corners with the ring (the +-10 mV of the fix is met alone with a 2.7 mA load, 0.537 +- 8.5 mV; with the ring the spread is 18.8 mV); fmax 3.6023 GHz at ff_cold in the clean-clone sign-off run of 2026-12-21 00:03 (commit 60a5c80; range_high met at every corner, a 0.06 % margin); supply pushing rose to 2.99 GHz/V at ss_hot: pending `review-R6` |
 | R16 convergence and bench time | each failure fixed at its cause: the reference edge (breakpoint windows, docs/notes/loop-timestep.md), ff_cold at 77 ns (docs/notes/loop-ff-cold-77ns.md), the held ring's operating point with ph0 at vreg (docs/notes/ring-held-operating-point.md), the wake bench's step grid (docs/notes/wake-timestep.md); every bench's docstring states devices, simulated time, step and minutes | convergence fixed where found; the loop's operating point at ss_cold and ff_cold (the held ring's state, stated in blocks/ring.sp: docs/notes/loop-cold-operating-point.md; 60 ns loop runs at both, 2026-12-20); the loop bench's step stays 3 ps (gear, backward Euler and KLU tried; 5 ps stops at ff_cold on the phase mux: docs/notes/loop-step-newton.md), 100 to 116 minutes for 0.7 us at tt against 30, so its ngspice is stopped at 35 minutes under the sign-off run: pending `loop-time` (three attempts: docs/attempts/loop_time.md) |
 | R17 start-up and calibration were the bench's | the sequencer waits VREG_WAIT periods for the regulator (reset 512, 2 us, against 0.56 to 1.20 us of benched settling); the loop bench runs with the LMS and the offset loop active (CTRL = enable, band_ovr) from the benched band, gain and OFS = 16; the model runs power-on band search, LMS and offset trim | the loop bench's start codes come from its own benching, not yet from the model's run of the logic: pending `review-R17` |
 | R18 the detector's characteristic | the model takes `benches/detector.py` characteristic() over the whole period (model/pllm.sv); the wake starts the ring at the kept accumulator's phase plus START_OFS; model agreement with one step inside the linear range and one beyond | characteristic used by the model; the held ring restarts from a fixed state, not its stopping phase (docs/notes/model-wake-start-phase.md); the loop bench does not run the step comparison yet: pending `pll:spec:model_agreement`, `review-R18` |
