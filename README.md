@@ -35,7 +35,7 @@ python3 benches/<bench>.py`), not through signoff.
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.63 ps tt, 1.10 ps ss_hot, 0.72 ps ff_hot, on the mux before its RC output; not in the sign-off run yet (time) | `python3 benches/phases.py` by hand |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | least range 85.147 ps (ff_hot), worst INL 0.342 ps (ff_cold); with wire loads doubled 86.461 ps and 0.549 ps | dtc bench in the same clean-clone run, every corner |
 | lock_typical (locked = 1), lock | **open**: under the sign-off run the loop bench's ngspice is stopped at 35 minutes for CI's time, and the deck needs 100 to 116 minutes for its 0.7 us at tt (docs/attempts/loop_time.md); ss_cold and ff_cold now find their operating point (60 ns runs by hand, 2026-12-20) | `make loop` (by hand at tt, about two hours); loop bench in `signoff run` |
-| power (<= 32 mW) | open (the same stop); 2.64 mW over the last 50 ns of a 150 ns run at tt, before lock (helper's run, 5 ps step, 2026-12-20 23:1x, docs/notes/loop-bench-cost.md) | `python3 benches/loop.py --tstop 150e-9 --window 50e-9 --step 5e-12` with a prescaler snapshot |
+| power (<= 32 mW) | open (the same stop); 2.64 mW over the last 50 ns of a 150 ns run at tt, before lock (helper's run, 5 ps step, ended 2026-12-20 22:55, docs/notes/loop-bench-cost.md) | `python3 benches/loop.py --tstop 150e-9 --window 50e-9 --step 5e-12` with a prescaler snapshot |
 | bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 4.09 MHz / 2.63 dB tt on the landed blocks (unmet); 2.06 MHz / 4.90 dB ss_hot on earlier blocks; detector bench's sampled loop: 10.7 MHz / 1.30 dB tt, 12.1 / 1.51 ff_hot, 4.3 / 2.58 ss_hot | `SIGNOFF_CORNER=tt python3 benches/model.py` by hand, 2026-12-20 23:45 to 00:02; `python3 benches/detector.py` by hand |
 | jitter (<= 5 ps) | model: 4.30 ps tt on the landed blocks (ring 3.07, vreg 2.98 ps), after the ring's sink gate was filtered (10.2 ps before); ss_hot 12.8 ps by the ring-noise functions (the regulator's noise through its pushing), unmet | same model run; docs/attempts/jitter.md |
 | supply_jitter (<= 15 ps p-p) | model: 1.34 ps tt (landed blocks), 1.55 ps ss_hot (earlier blocks) | same |
