@@ -11,8 +11,8 @@ the band's value); refd is an ideal 250 MHz edge (20 ps) whose delay is stepped 
 successive samples cover one VCO period (NPTS points, those half a period apart in turn,
 so that the filter's net charge, and with it the ring's frequency, stays put). The
 charge each pulse puts into vtune is the integral of the current through a 0 V source between
-sscp and lpf over the reference period. 371 transistors at this writing (vreg 23, ring 81,
-pmux 60, phload 26, presc 42, outbuf 12, sspd 32, cmp 30, sscp 59, lpf 6; the script counts
+sscp and lpf over the reference period. 377 transistors at this writing (vreg 23, ring 81,
+pmux 60, phload 26, presc 42, outbuf 18, sspd 32, cmp 30, sscp 59, lpf 6; the script counts
 and prints them). Simulated time T_WARM + 4 ns x (NPTS + 1) = 140 ns, trap, 4 ps largest step.
 Offsets: sspd + cmp + sscp with mp/mn ideal DC levels (a held difference per period, changed
 while the sampler holds) and vtune held by a source at 0.15, 0.30 and 0.45 V: the held
@@ -196,7 +196,8 @@ Vre ring_en 0 pwl(0 0 {T_EN} 0 {T_EN + 50e-12} {vdd})
 {bands}Xvreg vdd 0 en ring_en vreg vreg
 Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
 Xpresc vdd 0 p0 div16 presc
-Xoutbuf vdd 0 p0 p4 outp outn outbuf
+* the output buffer's en high throughout (in the loop it follows ring_en)
+Xoutbuf vdd 0 p0 p4 vdd outp outn outbuf
 Clp outp 0 40f
 Cln outn 0 40f
 Xphload vdd 0 p1 p2 p3 p4 p5 p6 p7 phload

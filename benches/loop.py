@@ -24,8 +24,8 @@ Command bench of signoff/pll.toml (every block in `cell`). At the corner that si
      and exits non-zero with a one-line reason when a simulation fails or a figure cannot
      be measured.
 
-Header facts (review R4): 421 devices (ring 92, pmux 60, sscp 59, presc 42, sspd 32, cmp 30,
-dtc 27, vreg 27, phload 26, outbuf 12, refbuf 8, lpf 6), the logic through d_cosim and its
+Header facts (review R4): 427 devices (ring 92, pmux 60, sscp 59, presc 42, sspd 32, cmp 30,
+dtc 27, vreg 27, phload 26, outbuf 18, refbuf 8, lpf 6), the logic through d_cosim and its
 XSPICE bridges; 0.7 us simulated (the last 100 reference periods judged: in a 0.7 us run at
 tt the frequency error was within +-4 ppm from 400 ns, docs/notes/loop-bench-cost.md); trap,
 one thread;
@@ -76,11 +76,13 @@ T_REF = 1 / FREF
 T_VCO = 1 / (N_TARGET * FREF)
 STEP = 3e-12                       # largest time step (see the docstring)
 # ngspice's time-out. The deck needs 100 to 116 minutes for 0.7 us at tt (docs/notes/
-# loop-bench-cost.md), far over review R4's 30; under the sign-off run it is stopped at 35
-# minutes so that the whole CI run stays inside its 100 (it stops at 120), and the loop's rows
-# stay open (signoff/pending, loop-time). The main job, `make loop`, runs the bench by hand at
-# tt with --timeout-min 150, to the end.
-SIM_TIMEOUT_MIN = 35
+# loop-bench-cost.md), far over review R4's 30. Under the sign-off run it is stopped at 6
+# minutes (~40 ns of the loop: the operating point and the start are shown, no loop figure),
+# so that the model bench's ten variants fit beside it in CI's 100 minutes (it stops at 120);
+# at 35 minutes, as before, it gave no loop figure either. The loop's rows stay open
+# (signoff/pending, loop-time). The main job, `make loop`, runs the bench by hand at tt with
+# --timeout-min 150, to the end.
+SIM_TIMEOUT_MIN = 6
 
 # d_cosim input vector din[24:0] of rtl/gsc_cosim.sv, MSB first
 DIN = ["drefo", "drst_n", "dcmpq", "ddiv16", "dwe", "da3", "da2", "da1", "da0"] + \

@@ -67,20 +67,20 @@ Cost (review R4), one core a run, measured 2026-12-20 on the shared machine (loa
 its own stages. Runs: SIGNOFF_CORNER=<c> python3 benches/model.py --rundir build/modelfast/<c>
 (all stages; detector, df/dvreg, comparator and pushing then changed and rerun with --resume
 in build/modelfast/r3_<c>, r4_<c>, r5_<c>):
-  vco           benches/vco.py run_points, 253 transistors, 10 + 16 points (with the
+  vco           benches/vco.py run_points, 259 transistors, 10 + 16 points (with the
                 sessions' warm-up points) of ~2.2 ns at 4 ps                         3.0 / 2.8
   df/dvreg      own deck: ring + pmux (146), 10.5 ns at 3 ps                           0.3 / 0.3
   DTC           benches/dtc.py: refbuf + dtc (35), 5 spans, find_gain (10 spans),
                 128 codes in one 130 ns transient                                    1.5 / 1.5
   detector      own deck: ring, pmux, sspd, cmp, sscp (267; vreg an ideal source),
-                60 ns at 4 ps                                                        2.6 / 2.3
+                60 ns at 4 ps (since 2026-12-21 110 ns at 3 ps, refd at 4 ns)        2.6 / 2.3
   comparator    own decks: cmp (30), 2 x 41 ns at 2 ps                                 0.5 / 0.4
   leakage etc.  benches/leakage.py (10 seeds) and own ops of sscp + lpf (65)           0.9 / 0.8
   pushing       own decks: vreg + ring (113) 105 ns at 4 ps; refbuf + dtc 2 x 3 edges;
-                pmux (60) and outbuf (12) 4 x 3 ns at 1 ps                           1.9 / 1.6
+                pmux (60) and outbuf (18) 4 x 3 ns at 1 ps                           1.9 / 1.6
   noise         ring (86): two 45 ns transients at 2 ps (ISF, 2.3), 12 .noise (0.9);
                 vreg and pump .noise; benches/dtc.py jitter() 4 edges x 4 runs (2.2)  5.6 / 5.3
-  wake          benches/wake.py wake() (its docstring: 253 transistors, 4 ps)          2.5 / 2.4
+  wake          benches/wake.py wake() (its docstring: 259 transistors, 4 ps)          2.5 / 2.4
   the model     Verilator build, 13 runs of 30k to 47k periods, budget.py            0.6 / 0.5
   in all (sum of the stages; the all-stage runs took 20.2 / 19.1 wall,
   19.9 / 18.8 user CPU minutes)                                                19.4 / 17.9
@@ -121,7 +121,9 @@ CM_LOADS = "4f"          # per phase, standing in for the phase loads in the sma
 DTC_JIT_EDGES = 4        # dtc.jitter's edges: +-35 % statistical on its share (0.02 of 9 ps rms)
 DET_NPH = 24             # detector samples over one VCO cycle (1/24 = 14 ps at 3.05 GHz)
 DET_WALK = 1.15          # ... taken 1.15/24 cycle apart, so that 25 of them cover the cycle
-STEP_DET = 4e-12         # the detector deck's largest step (82 a VCO cycle, as benches/vco.py)
+STEP_DET = 3e-12         # the detector deck's largest step (110 a VCO cycle); at 4 ps the deck
+                         # stopped at ss_cold and ff_cold 58 ps after the first reference edge
+                         # (docs/notes/model-det-cold-op.md)
 PUSH_TSTOP = 105e-9      # ring pushing deck: two 20 MHz periods after 5 ns (62 ns moved the figure +45 %)
 
 
@@ -301,6 +303,17 @@ def bench_dtc(rundir, f_targets):
             "inl_max_ps": float(np.max(np.abs(inl)))}
 
 
+# The held ring's state for the detector deck's operating point, as benches/loop.py's
+# HELD_RING_IC states it for the loop (the ring is held at t = 0, ring_en rises at 50 ps): at
+# ss_cold and ff_cold the deck found no operating point without it ("Transient op failed,
+# timestep too small", model bench runs of 2026-12-21 03:20, docs/notes/model-det-cold-op.md).
+HELD_RING_IC_DET = """.ic v(p0)=0.1 v(p1)=0.32 v(p2)=0.32 v(p3)=0.32 v(p4)=0.53 v(p5)=0.53 v(p6)=0.53 v(p7)=0.53
+.ic v(xring.vsr)=0.32 v(xring.a)=0.26 v(xring.b)=0.32 v(xring.c)=0.21 v(xring.tp)=0.32
++ v(xring.st)=0.13 v(xring.vcas)=0.02 v(xring.vcd)=0.40 v(xring.dd)=0.12 v(xring.sd)=0
++ v(xring.enb)=0.54
+"""
+
+
 def detector_deck(hdr, band, vt, f0, nph, per_ref, vreg0):
     """Ring (vreg an ideal source at its benched level), pmux (sel 0), sspd, cmp (ofs 16),
     sscp (pump on, vtune held): refd from an ideal source whose period walks the sampled phase
@@ -334,7 +347,7 @@ Xsspd vdd 0 mp mn refd vsp vsn pulse cclk sspd
 Xcmp vdd 0 vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
 Xsscp vdds 0 vsp vsn pulse pump_en fup fdn vtune sscp
 Vvt vtune 0 {vt}
-.control
+{HELD_RING_IC_DET}.control
 tran {STEP_DET:.0e} {tstop:.6e} 0 {STEP_DET:.0e}
 wrdata det.txt v(p0)-v(p4) v(refd) v(vsp)-v(vsn) i(Vvt) v(cmpq) v(pulse)
 .endc
@@ -347,8 +360,12 @@ def bench_detector_own(rundir, band, vt, f0, vreg0, nph=DET_NPH):
     vdd = hdr_vdd(hdr)
     # the sampled phase walks 1.15/nph cycle an edge: the nph + 1 samples (the first edge,
     # with the pump just enabled, is not one) cover 1.2 cycles at f0, a full one when the ring
-    # runs up to 0.3 % off f0 in this deck (6 cycles an edge: 0.018 cycle a sample per 0.3 %)
-    per_ref = (6 + DET_WALK / nph) / f0
+    # runs up to 0.15 % off f0 in this deck (12 cycles an edge: 0.036 cycle a sample per 0.3 %).
+    # refd's period is the loop's (~4 ns, 12 VCO cycles): sspd's pump pulse comes from RC taps
+    # that discharge only while refd is low, so a ~2 ns period (6 cycles, as this deck had until
+    # 2026-12-21) cut the pulse from ~300 to ~130 ps and Kpd to ~0.4 of the loop's
+    # (docs/notes/sscp-charge-per-volt.md).
+    per_ref = (12 + DET_WALK / nph) / f0
     deck, tstop = detector_deck(hdr, band, vt, f0, nph, per_ref, vreg0)
     sl.run(deck, rundir / "det", "det", timeout=1800)
     t, (vph, refd, vd, ivt, cq, pulse) = load_wr(rundir / "det" / "det.txt", 6)
@@ -640,7 +657,7 @@ def delay_push(sub, hdr, block, f0):
         if block == "pmux":
             inst = "X1 vs 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 op on pmux\nCo1 op 0 50f\nCo2 on 0 50f"
         else:
-            inst = "X1 vs 0 p0 p4 op on outbuf\nCo1 op 0 40f\nCo2 on 0 40f"
+            inst = "X1 vs 0 p0 p4 vs op on outbuf\nCo1 op 0 40f\nCo2 on 0 40f"
         deck = f"""* model bench: {block} delay at vdd {dv * 1e3:+.0f} mV
 {hdr}
 {cells([block])}
@@ -975,7 +992,7 @@ def bench_all(rundir, resume=False):
         # benches/detector.py's the real filter lets the ring drift, and with it the samples
         # bunch in a quarter cycle; it also runs its own band search): docs/notes/model-bench-cost.md
         p["det"] = bench_detector_own(rundir, band, vt, p["f_ring_det"], v["vreg0"])
-        per = (6 + DET_WALK / DET_NPH) / p["f_ring_det"]
+        per = (12 + DET_WALK / DET_NPH) / p["f_ring_det"]
         src["det"] = (f"own deck: ring (vreg ideal, at its benched level), pmux, sspd, "
                       f"cmp, sscp, vtune held; {DET_NPH + 1} samples {DET_WALK}/{DET_NPH} cycle apart "
                       "at the ring's frequency there (the df/dvreg deck's)")
@@ -987,10 +1004,24 @@ def bench_all(rundir, resume=False):
         done("cmp", f"own decks: cmp {ndev(['cmp'])} transistors, 2 x 41 ns at 2 ps")
     if "ops" not in p:
         lk = other("leakage")
-        ops = bench_ops_own(rundir, v["vreg0"], lk is None)
+        lk_err = None
         if lk is not None:
-            ops["leak_a"] = float(lk.leakage(rundir / "leakage"))
+            try:
+                leak_a = float(lk.leakage(rundir / "leakage"))
+            except Exception as e:      # leakage.py's BenchError; its DC sweep has no .ic
+                # At ss_cold (2026-12-21) the DC sweep found no operating point for the held
+                # ring (signoff/pending ring-held-state; docs/notes/model-det-cold-op.md). Not
+                # silent: printed, and the source names the failure.
+                lk_err = str(e).splitlines()[0][:200]
+                print(f"# leakage: benches/leakage.py failed at this corner ({lk_err}); the "
+                      f"held-node leakage is taken from the own op of sscp + lpf without the ring")
+        ops = bench_ops_own(rundir, v["vreg0"], lk is None or lk_err is not None)
+        if lk is not None and lk_err is None:
+            ops["leak_a"] = leak_a
             src["leak"] = "benches/leakage.py leakage()"
+        elif lk_err is not None:
+            src["leak"] = ("own op: sscp + lpf in standby, worst of vtune 0.15/0.30/0.45 V, no "
+                           f"mismatch, no ring (benches/leakage.py failed: {lk_err})")
         else:
             src["leak"] = "own op: sscp + lpf in standby, worst of vtune 0.15/0.30/0.45 V, no mismatch"
         p["ops"] = ops

@@ -20,10 +20,14 @@ pmux   Eight ideal phases (sines 0..0.55 V at 3.05 GHz, ph_j lagging ph0 by j*T/
        vdd +- 10 mV gives the delay's supply pushing.
 presc  clkin a 0..0.55 V sine at 2.0, 3.05 and 4.2 GHz; every div16 period is checked to be
        16 input periods; power at each frequency.
-outbuf inp/inn complementary 0..0.55 V sines at 3.05 GHz, 40 fF on each output: duty of both
-       outputs, delay from the input crossing to outp's rising mid-point, power.
+outbuf inp/inn complementary 0..0.55 V sines at 3.05 GHz, en high, 40 fF on each output: duty
+       of both outputs, delay from the input crossing to outp's rising mid-point, power. Held:
+       en low, inp/inn static at the held ring's levels (0.08 / 0.54 V), 20 ns from the
+       operating point: crossings of outp - outn (none allowed) and the parked levels (outp low,
+       outn high; docs/notes/outbuf-held-oscillation.md).
 Input loads (cin, and gin in parallel, at 3.05 GHz) are printed for the ring's dummy loads.
-Exit status 1 when a budget is missed (presc division or power; outbuf swing, duty or power;
+Exit status 1 when a budget is missed (presc division or power; outbuf swing, duty, power or
+a crossing or level while held;
 the pmux step with mismatch when --seeds is given), 2 when a simulation fails.
 """
 import argparse
@@ -225,7 +229,7 @@ def outbuf_run(cell, rundir, vdd_delta=0.0):
         "Vdd vdd 0 {vdds}",
         f"Vp inp 0 SIN({VPH/2} {VPH/2} {F0} 0 0 0)",
         f"Vn inn 0 SIN({VPH/2} {VPH/2} {F0} 0 0 180)",
-        "Xo vdd 0 inp inn outp outn outbuf",
+        "Xo vdd 0 inp inn vdd outp outn outbuf",
         f"Clp outp 0 {CLOAD}", f"Cln outn 0 {CLOAD}",
         f".tran 0.25p {tstop:.4e} 0 0.5p",
         f".meas tran iavg avg i(Vdd) from={20 * T:.4e} to={40 * T:.4e}",
@@ -258,6 +262,28 @@ def outbuf_run(cell, rundir, vdd_delta=0.0):
     out["cin"] = y.imag / w
     out["gin"] = y.real
     return out
+
+
+HELD_INP, HELD_INN = 0.08, 0.54   # the held ring's ph0/ph4 (0.076..0.145 V, 0.538..0.539 V)
+
+
+def outbuf_held(cell, rundir):
+    """en low, inputs static at the held ring's levels: crossings of outp - outn in 20 ns and
+    the levels over its last 10 ns."""
+    tstop = 20e-9
+    deck = "\n".join([
+        sl.header(), cell, "Vdd vdd 0 {vdd}", "Ven en 0 0",
+        f"Vp inp 0 {HELD_INP}", f"Vn inn 0 {HELD_INN}",
+        "Xo vdd 0 inp inn en outp outn outbuf",
+        f"Clp outp 0 {CLOAD}", f"Cln outn 0 {CLOAD}",
+        f".tran 1p {tstop:.4e} 0 2p",
+        ".control", "run", "wrdata obh.dat v(outp) v(outn)", ".endc", ".end"]) + "\n"
+    sl.run(deck, rundir, "obh", tstop=tstop)
+    t, a = load(pathlib.Path(rundir) / "obh.dat")
+    d = a[:, 1] - a[:, 3]
+    n = len(crossings(t, d)) + len(crossings(t, d, rising=False))
+    late = t > tstop / 2
+    return n, a[late, 1].max(), a[late, 3].min()
 
 
 def presc_cin(cell, rundir):
@@ -375,6 +401,11 @@ def main():
         print(f"outbuf_gin_us = {o['gin'] * 1e6:.3f}")
         fail += not o["swing_ok"] or o["power"] > OUTBUF_MAX_W
         fail += any(abs(o[k] - 0.5) > 0.03 for k in ("duty_p", "duty_n"))
+        n, outp_max, outn_min = outbuf_held(cell, base / "outbuf_held")
+        print(f"outbuf_held_crossings = {n}")
+        print(f"outbuf_held_outp_max_v = {outp_max:.4f}")
+        print(f"outbuf_held_outn_min_v = {outn_min:.4f}")
+        fail += n > 0 or outp_max > 0.05 * vdd() or outn_min < 0.95 * vdd()
     return 1 if fail else 0
 
 

@@ -22,7 +22,7 @@ self-biased input inverters (bias time constant ~2 ns, longer at ss_hot): after 
 starts (the held phases stand at vreg, ph4 at 0) and after every sel change (the tree's load
 moves from one input to the next); the first crossing after a change was up to 7 ps off at
 ss_hot (docs/notes/phases-mux-bias-drift.md). Settling every selection of every seed would
-cost ~34 ns of 244 transistors a seed. Both transients come from the held levels, the tree
+cost ~34 ns of 250 transistors a seed. Both transients come from the held levels, the tree
 and the bias time constant, not from the mismatch, so the bench runs
   - the nominal netlist once: eight short windows (W_SEL = 1.01 ns, crossings from W_SKIP
     = 0.62 ns on, where the sel change has settled to < 0.1 ps at ss_hot) from T_EARLY =
@@ -43,7 +43,7 @@ Prints step_err_ps (worst step error over the seeds, the row's figure) and, as #
 the nominal steps and each seed's eight step errors. A figure that cannot be measured (ring
 not running, a window without crossings, a transient stopped short) exits 1 with the reason.
 
-Cost: 244 transistors (vreg 23, ring 81, pmux 60, presc 42, outbuf 12, phload 26); trap,
+Cost: 250 transistors (vreg 23, ring 81, pmux 60, presc 42, outbuf 18, phload 26); trap,
 maximum step TMAX = 3.93 ps (a step that divides the sel edges' times lands 1e-24 s short of
 a breakpoint: docs/notes/phases-breakpoint-abort.md); find_band 5 .. 14 single-point runs
 of 2.6 ns; one nominal run of 32.4 ns, mismatch_seeds runs of 12.1 ns. Measured 2026-12-20
@@ -128,7 +128,8 @@ def deck(netlist_text, band, vtune, header, starts, last=None):
         "* sampler (sspd) hold capacitors, 50 fF a side",
         "Chp mp 0 50f", "Chn mn 0 50f",
         "Xpresc vdd 0 p0 div16 presc",
-        "Xoutbuf vdd 0 p0 p4 outp outn outbuf",
+        "* the output buffer's en high throughout (in the loop it follows ring_en)",
+        "Xoutbuf vdd 0 p0 p4 vdd outp outn outbuf",
         "Clp outp 0 40f", "Cln outn 0 40f",
         "Xphload vdd 0 p1 p2 p3 p4 p5 p6 p7 phload",
         "* the prescaler's dynamic nodes need a DC path in the operating point",

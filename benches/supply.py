@@ -38,10 +38,10 @@ Exits 1 with a one-line reason when a run fails or a figure cannot be measured.
 Importable: pushing(rundir) -> dict(ring_ps_pp, refdtc_ps_pp, pmux_ps_pp, outbuf_ps_pp,
 psrr_db, ring_fm_hz_pp) at the corner of spicelib.
 
-Cost: 314 transistors (vreg 23, ring 81, pmux 60, presc 42, outbuf 12, phload 26, and twice
+Cost: 320 transistors (vreg 23, ring 81, pmux 60, presc 42, outbuf 18, phload 26, and twice
 refbuf 8 + dtc 27, the blocks as committed at 2026-12-20); one transient of T_END = 70 ns,
 trap, maximum step TMAX = 3.1 ps (it divides none of the source edges);
-find_band 5 .. 14 single-point runs of 2.6 ns of 244 transistors; find_gain ~10 runs of
+find_band 5 .. 14 single-point runs of 2.6 ns of 250 transistors; find_gain ~10 runs of
 3.4 ns of refbuf + dtc. Measured 2026-12-20 on the shared machine (load ~12 on 8 cores, one
 core a run): ff_hot 11.5 minutes; tt 10.5 minutes (find_band 1.6, find_gain 0.5, the ripple
 run 8.3, with T_END = 75 ns), against the 6 minutes of review R4
@@ -99,7 +99,8 @@ def deck(netlist_text, header, band, vtune, gain, sign):
         "Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 mp mn pmux",
         "Chp mp 0 50f", "Chn mn 0 50f",
         "Xpresc vdd 0 p0 div16 presc",
-        "Xoutbuf vdd 0 p0 p4 outp outn outbuf",
+        "* the output buffer's en high throughout (in the loop it follows ring_en)",
+        "Xoutbuf vdd 0 p0 p4 vdd outp outn outbuf",
         "Clp outp 0 40f", "Cln outn 0 40f",
         "Xphload vdd 0 p1 p2 p3 p4 p5 p6 p7 phload",
         "* the prescaler's dynamic nodes need a DC path in the operating point",

@@ -6,7 +6,7 @@ vdd and en at the corner's vdd, the five band bits at rail level, vtune from an 
 and every phase carrying its load in the loop (blocks/pll_core.sp): the phase mux on all
 eight (sel 0, outputs on 50 fF standing in for the sampler's hold capacitors), the prescaler
 and the output buffer (40 fF a side) on ph0/ph4, the dummy loads (blocks/phload.sp) on the
-other six; 244 transistors in all. A stand-in of 1 fF a phase put the ring 45 MHz (1.5 %) above
+other six; 250 transistors in all. A stand-in of 1 fF a phase put the ring 45 MHz (1.5 %) above
 what it runs at in the loop (docs/notes/vco-phase-loads.md).
 
 How: the operating point with ring_en low (ring held, ph0 low, vreg on the ring's standby
@@ -109,11 +109,12 @@ def deck(points, header, cells, step=None, vregs=None):
               "p0 p1 p2 p3 p4 p5 p6 p7 ring"]
     # the phases' own loads, as in blocks/pll_core.sp: the phase mux on all eight (sel 0,
     # its outputs on the sampler's 50 fF hold capacitors), the prescaler and the output
-    # buffer (40 fF a side) on ph0/ph4, the dummy loads on the other six
+    # buffer (40 fF a side) on ph0/ph4, the dummy loads on the other six; the buffer's en
+    # high throughout (in the loop it follows ring_en; its held state is not measured here)
     lines += ["Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 mp mn pmux",
               "Chp mp 0 50f", "Chn mn 0 50f",
               "Xpresc vdd 0 p0 div16 presc",
-              "Xoutbuf vdd 0 p0 p4 outp outn outbuf",
+              "Xoutbuf vdd 0 p0 p4 vdd outp outn outbuf",
               "Clp outp 0 40f", "Cln outn 0 40f",
               "Xphload vdd 0 p1 p2 p3 p4 p5 p6 p7 phload",
               # the prescaler's dynamic nodes need a DC path in the operating point

@@ -3,7 +3,7 @@
 
 What it simulates: blocks/vreg.sp feeding blocks/ring.sp from vdd at the corner of
 spicelib.header(), every phase carrying its loads in the loop as in the vco bench (pmux, presc,
-outbuf, phload; 253 transistors), band 20 (the band nearest 3.05 GHz at tt), vtune from an
+outbuf, phload; 259 transistors), band 20 (the band nearest 3.05 GHz at tt), vtune from an
 ideal source. The operating point is taken with ring_en low (ring held, the regulator on the
 ring's standby dummy, the replica of its sink); then one transient (trap, 4 ps largest step,
 56 ns; rerun at 3 ps if 4 ps stops with "timestep too small", as at ff_cold) wakes the ring
@@ -122,7 +122,8 @@ Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 mp mn pmux
 Chp mp 0 50f
 Chn mn 0 50f
 Xpresc vdd 0 p0 div16 presc
-Xoutbuf vdd 0 p0 p4 outp outn outbuf
+* the output buffer held with the ring, as in blocks/pll_core.sp
+Xoutbuf vdd 0 p0 p4 ring_en outp outn outbuf
 Clp outp 0 40f
 Cln outn 0 40f
 Xphload vdd 0 p1 p2 p3 p4 p5 p6 p7 phload

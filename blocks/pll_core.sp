@@ -17,7 +17,7 @@ Xcmp vdd vss vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
 Xsscp vdd vss vsp vsn pulse pump_en fup fdn vtune sscp
 Xlpf vreg vss preset vtune lpf
 Xpresc vdd vss ph0 div16 presc
-Xoutbuf vdd vss ph0 ph4 outp outn outbuf
+Xoutbuf vdd vss ph0 ph4 ring_en outp outn outbuf
 * the prescaler and the output buffer tap ph0/ph4; the other phases carry copies of their inputs
 Xphload vdd vss ph1 ph2 ph3 ph4 ph5 ph6 ph7 phload
 .ends pll_core

@@ -33,7 +33,8 @@
 // standby (band, gain, ofs, pgain, sel or code moved while in standby), and when armed: lock
 // (lock high and lol low), range (band off its rails 0 and 31, vtune within 0.15 to 0.45 V,
 // DTC gain off its rails 0 and 255).
-// Trace (+trace=): one line a period (columns named in its first line).
+// Trace (+trace=): one line a period (columns named in its first line); the last column, e, is
+// the helper's count error E / 2^20 in counts of 16 VCO cycles (rtl/gsc_helper.sv).
 `timescale 1ps / 1fs
 module gsc_model;
   import pllm::*;
@@ -198,7 +199,7 @@ module gsc_model;
     if (sfd == 0) $fatal(1, "gsc_model: cannot open %s", spath);
     tfd = $fopen(tpath, "w");
     $fwrite(tfd, "k t_us x_cyc vd_mv q_fc vtune band sel code gain ofs pgain cmpq fup fdn ");
-    $fwrite(tfd, "pump_en preset ring_en vreg_en lock lol ring_run phi\n");
+    $fwrite(tfd, "pump_en preset ring_en vreg_en lock lol ring_run phi e\n");
 
     // state at power-on: filter discharged to the preset level's neighbourhood (0 V), ring still
     t = 0.0;
@@ -312,8 +313,8 @@ module gsc_model;
       $fwrite(tfd, "%0d %.6f %.9f %.4f %.4f %.6f %0d %0d %0d %0d %0d %0d %0d %0d %0d ",
               k, t * 1e6, x, vd * 1e3, q * 1e15, vtune(), band, sel, code, gain, ofs, pgain,
               cmpq, fup, fdn);
-      $fwrite(tfd, "%0d %0d %0d %0d %0d %0d %0d %.9f\n", pump_en, preset, ring_en, vreg_en,
-              lock, lol, ring_run, phi);
+      $fwrite(tfd, "%0d %0d %0d %0d %0d %0d %0d %.9f %.4f\n", pump_en, preset, ring_en, vreg_en,
+              lock, lol, ring_run, phi, real'(u_ctrl.u_help.e_fx) / 1048576.0);
     end
     $fclose(tfd);
     $display("assert_helper = %0d", fails_helper);

@@ -61,7 +61,7 @@ module gsc_ctrl (
   logic [2:0]  state;
   logic [15:0] status;
   logic        band_found, search_done, wake, run_entry;
-  logic        pump_q, fup_q, fdn_q, lock_q, lol_q, lock_rise, pumping_next;
+  logic        pump_q, fup_q, fdn_q, lock_q, lol_q, lock_rise, pumping_next, help_eng;
   logic        step_up, step_dn, gain_rail, ofs_rail, lost;
   logic [1:0]  dcount;
   logic signed [31:0] e_fx;
@@ -79,7 +79,7 @@ module gsc_ctrl (
 
   assign n_fx    = {n_int, n_frac};
   assign loop_on = (state == S_RUN) && !open_loop && !lost;
-  assign status  = {5'd0, ofs_rail, gain_rail, lost, band_found, n_refused, fup | fdn, state,
+  assign status  = {5'd0, ofs_rail, gain_rail, lost, band_found, n_refused, help_eng, state,
                     lol, lock};
 
   // cmpq arrives by +1 ns and is captured on the fall at +2 ns (R2): into one flip-flop, with
@@ -120,8 +120,8 @@ module gsc_ctrl (
 
   gsc_helper u_help (
       .clk_n(refo), .rst_n, .active(loop_on), .recentre(lock_rise || run_entry), .dcount,
-      .n_fx, .hstep_win, .band_ovr, .fup(fup_q), .fdn(fdn_q), .pumping_next, .step_up,
-      .step_dn, .e_fx);
+      .n_fx, .hstep_win, .band_ovr, .fup(fup_q), .fdn(fdn_q), .pumping_next,
+      .engaged(help_eng), .step_up, .step_dn, .e_fx);
 
   gsc_lockdet u_lock (
       .clk_n(refo), .rst_n, .active(loop_on), .clear(!enable), .lost(lost || state == S_LOST),
@@ -130,13 +130,13 @@ module gsc_ctrl (
   gsc_lms u_lms (
       .clk_n(refo), .rst_n, .load(!enable || gain_ovr || wr_gain),
       .gain_reg(wr_gain ? reg_wdata[7:0] : gain_reg),
-      .en(loop_on && lock_q && !fup_q && !fdn_q && n_frac != 16'd0), .cmpq(cmpq_q), .code(code_q),
+      .en(loop_on && lock_q && !help_eng && n_frac != 16'd0), .cmpq(cmpq_q), .code(code_q),
       .lms_cnt,
       .gain, .rail(gain_rail));
 
   gsc_ofstrim u_ofs (
       .clk_n(refo), .rst_n, .load(!enable || ofs_ovr || wr_ofs),
-      .ofs_reg(wr_ofs ? reg_wdata[4:0] : ofs_reg), .en(loop_on && !fup_q && !fdn_q), .cmpq(cmpq_q),
+      .ofs_reg(wr_ofs ? reg_wdata[4:0] : ofs_reg), .en(loop_on && !help_eng), .cmpq(cmpq_q),
       .ofs_cnt, .ofs, .rail(ofs_rail));
 
   // the watchdog's gate (R9): no pump, no helper, no lock while the reference is lost

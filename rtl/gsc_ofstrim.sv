@@ -5,9 +5,11 @@
 // enabled:
 //     acc += cmpq ? +1 : -1;   acc >= +ofs_cnt: ofs + 1, acc = 0;   acc <= -ofs_cnt: ofs - 1
 // Too many ones raises the code: blocks/cmp.sp raises its threshold by one step a code.
-// ofs saturates at 0 and 31 (rail flags it in STATUS). Enabled in RUN with the loop closed,
-// the helper silent and the reference present; loaded from the OFS register while `load` is
-// high (CTRL.ofs_ovr, CTRL.enable low, or a write to OFS), so it starts from the register's
+// ofs saturates at 0 and 31 (rail flags it in STATUS): where the pump's null lies beyond the
+// trim's reach (review R13), the loop stops at that rail, never wraps, and lock detection's
+// balanced test fails where STATUS shows why. Enabled by gsc_ctrl in RUN with the loop closed,
+// the reference present and no helper pulse (en); loaded from the OFS register while `load`
+// is high (CTRL.ofs_ovr, CTRL.enable low, or a write to OFS), so it starts from the register's
 // value; otherwise held (standby, reference lost).
 module gsc_ofstrim (
     input  logic       clk_n,          // refo, falling edge

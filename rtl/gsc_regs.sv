@@ -18,10 +18,11 @@
 //  10 LOCK_WIN  [3:0]   reset 10           (lock window M = 2^LOCK_WIN periods, 7..15 used)
 //  11 LMS_CNT   [7:0]   reset 32           (accumulated LMS signs a gain step; 0 acts as 1)
 //  12 OFS_CNT   [7:0]   reset 64           (accumulated comparator signs an offset step)
-//  13 HSTEP_WIN [7:0]   reset 8            (helper windows of 128 periods pumping one sign
+//  13 HSTEP_WIN [7:0]   reset 8            (units of 32 helper-pumped periods of one sign
 //                                           before a band step; 0: no band step)
 //
-// STATUS: [0] lock [1] lol [4:2] state (gsc_seq's encoding) [5] helper pumping (fup or fdn)
+// STATUS: [0] lock [1] lol [4:2] state (gsc_seq's encoding) [5] helper engaged (pumping
+// this window, between its pulses too)
 // [6] n_refused [7] band found (search done) [8] reference lost (watchdog)
 // [9] DTC gain at a rail (0 or 255) [10] offset trim at a rail (0 or 31) [15:11] 0.
 //

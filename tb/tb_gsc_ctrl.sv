@@ -19,12 +19,14 @@
 //                 cmpq = v > C_OFS + (ofs - 16) * C_STEP        (+0.5 ns after the rise)
 //             the comparator offset C_OFS against the pump's null at v = 0 (review R13).
 //   pump      with pump_en, a phase kick -KP*v and vtune -= KI*v each period (a type-2 loop
-//             with a 0.25 cycle/cycle proportional path); fup/fdn move vtune by +-H a period;
+//             with a 0.25 cycle/cycle proportional path); fup/fdn move vtune by +-H a period
+//             (the real helper pump's charge a period: docs/notes/helper-charge-per-decision.md);
 //             preset holds vtune at 0.30 V.
 // Cases: the accumulator against an ideal VCO (R1, case 3); registers and refused N writes;
 // the sequencer (regulator wait, search, blanking, standby and wake, open loop); the band
 // search on targets +-30 MHz around each band boundary (R8); the helper's error parked at its
-// zone edges (R5); acquisition from power-on with LMS and offset loop converging; lock
+// zone edges, its engagement, pulse rate, and release on a stall and on a turn (R5);
+// acquisition from power-on with LMS and offset loop converging; lock
 // against a slipping VCO (case 2); reference stopped, and a runt edge, with the VCO still on
 // frequency when the reference returns (R9, case 4), and the reference lost in the band
 // search; standby and wake with codes kept; LMS and offset loop saturating; a band step by
@@ -140,7 +142,8 @@ module tb_gsc_ctrl;
   localparam real FREF   = 250.0e6;
   localparam real KP     = 0.25;         // proportional phase kick, cycles per unit v
   localparam real KI     = 0.0005;       // vtune per unit v per period (V)
-  localparam real H      = 0.0001;       // helper: vtune per period (V), 0.05 MHz a period
+  localparam real H      = 0.0019;       // helper: vtune per pumped period (V): sscp's 5.3 uA
+                                         // for 4 ns on the filter's 11 pF, ~1 MHz a period
   localparam real C_STEP = 0.0008;       // comparator threshold per ofs code (units of v)
   localparam real NOISE  = 0.002;        // rms of theta (cycles), about 0.7 ps at 3 GHz
 
@@ -669,9 +672,11 @@ module tb_gsc_ctrl;
     plant_on = 1'b0;
   endtask
 
-  // R5: the count error parked at the dead zone's edges. The VCO is stuck (no tuning), the
-  // band overridden, no band step; e is drifted by a frequency offset and parked by putting
-  // the VCO back on N * f_ref.
+  // R5: the count error parked at the dead zone's edges, and the helper's charge per decision
+  // (docs/notes/helper-charge-per-decision.md). The VCO is stuck (no tuning: the helper's
+  // pulses move nothing), the band overridden, no band step; e is drifted by a frequency
+  // offset and parked by putting the VCO back on N * f_ref. "Engaged" is the helper's state
+  // (dut.u_help.up / dn); fup and fdn are its one-period pump pulses.
   real f_on;                                              // the stuck VCO on frequency
 
   task automatic drift_to(input real e_counts, input real df);
@@ -690,89 +695,129 @@ module tb_gsc_ctrl;
     reanchor();
   endtask
 
-  // run n windows; count helper edges and the e range
-  task automatic watch(input int nwin, output int edges, output real emin, output real emax);
-    logic last;
+  // the VCO off N * f_ref by df from now on (df = 0: on frequency)
+  task automatic set_df(input real df);
+    df_force = f_on - f0[band] + df;
+    reanchor();
+  endtask
+
+  function automatic logic engaged();
+    return dut.u_help.up | dut.u_help.dn;
+  endfunction
+
+  // run n periods: pulses (periods with fup or fdn high), engagements and releases, the
+  // largest number of pulses in one 128-period window, and the e range
+  int   h_pulses = 0, h_engages = 0, h_releases = 0;     // all runs, from the helper's states
+  logic h_eng_last = 1'b0;
+  always @(posedge refo) begin
+    if (fup | fdn) h_pulses++;
+    if (engaged() && !h_eng_last) h_engages++;
+    if (!engaged() && h_eng_last) h_releases++;
+    h_eng_last = engaged();
+  end
+
+  task automatic watch(input int nper, output int pulses, output int engages, output int releases,
+                       output int most, output real emin, output real emax);
+    int p0 = h_pulses, g0 = h_engages, r0 = h_releases, inwin = 0;
     real e;
-    edges = 0;
+    most = 0;
     emin = 1.0e9;
     emax = -1.0e9;
-    last = fup | fdn;
-    for (int k = 0; k < nwin * 128; k++) begin
+    for (int k = 0; k < nper; k++) begin
       @(posedge refo);
-      if ((fup | fdn) != last) edges++;
-      last = fup | fdn;
+      if (fup | fdn) inwin++;
+      if (dut.u_help.wcnt == 7'd0) begin                 // a window ended at the last fall
+        if (inwin > most) most = inwin;
+        inwin = 0;
+      end
       e = real'(dut.u_help.e_fx) / 1048576.0;
       if (e < emin) emin = e;
       if (e > emax) emax = e;
     end
+    #0.1;                                                 // after the last edge's counters
+    pulses = h_pulses - p0;
+    engages = h_engages - g0;
+    releases = h_releases - r0;
   endtask
 
-  int   hedges = 0;                                       // helper edges so far
-  logic hlast = 1'b0;
-  always @(posedge refo) begin
-    if ((fup | fdn) != hlast) hedges++;
-    hlast = fup | fdn;
-  end
-
-  // drift e to e_counts at df, park, then watch nwin windows: helper edges from the drift's
-  // start, and the parked e range
-  task automatic park(input real e_counts, input real df, input int nwin, output int edges,
-                      output real emin, output real emax);
-    int h0 = hedges, dummy;
-    drift_to(e_counts, df);
-    watch(nwin, dummy, emin, emax);
-    edges = hedges - h0;
+  // periods until the helper's engaged state is `want` at a rising edge (-1 after limit)
+  task automatic wait_engaged(input logic want, input int limit, output int n);
+    n = 0;
+    while (engaged() != want && n <= limit) begin
+      @(posedge refo);
+      n++;
+    end
+    if (engaged() != want) n = -1;
+    #0.1;                                                 // after this edge's counters
   endtask
 
   task automatic test_helper_zone();
-    int edges, n;
+    int n, pulses, engages, releases, most, g0;
     real emin, emax;
     plant_start(int'(12.2 * 65536.0), C_EN | C_BANDOVR | C_GAINOVR | C_OFSOVR, 16'd2);
     wr(A_HSTEP, 16'd0);
     stuck = 1'b1;
     f_on = 13107.0 / 65536.0 * FREF + 12.0 * FREF;
-    df_force = f_on - f0[band];
-    reanchor();
+    set_df(0.0);
     wait_high(PUMP_EN, 100, n);
     periods(2);
     // parked at +3: the quantisation sweeps e over a count across the engage level; the
     // helper stays silent
-    park(3.0, 20.0e6, 30, edges, emin, emax);
-    check(edges == 0 && !fup && !fdn, $sformatf("[R5] parked at e = %.2f..%.2f: %0d helper edges",
-                                                emin, emax, edges));
-    $display("[R5] zone edge: e parked at %.2f..%.2f counts for 30 windows, %0d helper edges (want 0)",
-             emin, emax, edges);
-    // past the edge: engages once (fdn) and holds, no chatter
-    park(4.6, 20.0e6, 20, edges, emin, emax);
-    check(fdn && !fup && edges == 1, $sformatf("[R5] e = %.2f..%.2f: fdn %0d, %0d edges, want one engage",
-                                               emin, emax, fdn, edges));
-    $display("[R5] e parked at %.2f..%.2f: engaged (fdn), %0d edge in 20 windows", emin, emax, edges);
-    // back inside the hysteresis (above the release level): stays engaged
-    park(2.6, -20.0e6, 20, edges, emin, emax);
-    check(fdn && edges == 0, $sformatf("[R5] e = %.2f..%.2f: released or chattered (%0d edges)",
-                                       emin, emax, edges));
-    $display("[R5] e parked at %.2f..%.2f inside the hysteresis: %0d edges, still engaged", emin,
-             emax, edges);
-    // at the release level: releases once and stays silent
-    park(1.0, -20.0e6, 20, edges, emin, emax);
-    check(!fdn && !fup && edges == 1, $sformatf("[R5] e = %.2f..%.2f: fdn %0d, %0d edges, want one release",
-                                                emin, emax, fdn, edges));
-    $display("[R5] e parked at %.2f..%.2f: released, %0d edge", emin, emax, edges);
-    // the same on the negative side
-    park(-3.0, -20.0e6, 30, edges, emin, emax);
-    check(edges == 0 && !fup && !fdn, $sformatf("[R5] parked at e = %.2f..%.2f: %0d helper edges",
-                                                emin, emax, edges));
-    $display("[R5] zone edge: e parked at %.2f..%.2f for 30 windows, %0d helper edges (want 0)",
-             emin, emax, edges);
-    park(-4.6, -20.0e6, 20, edges, emin, emax);
-    check(fup && !fdn && edges == 1, $sformatf("[R5] e = %.2f..%.2f: fup %0d, %0d edges, want one engage",
-                                               emin, emax, fup, edges));
-    park(-1.0, 20.0e6, 20, edges, emin, emax);
-    check(!fdn && !fup && edges == 1, $sformatf("[R5] e = %.2f..%.2f: fup %0d, %0d edges, want one release",
-                                                emin, emax, fup, edges));
-    $display("[R5] negative side: engaged (fup) past -3, released at %.2f..%.2f, %0d edge", emin,
-             emax, edges);
+    drift_to(3.0, 20.0e6);
+    watch(30 * 128, pulses, engages, releases, most, emin, emax);
+    check(engages == 0 && pulses == 0, $sformatf("[R5] parked at e = %.2f..%.2f: %0d engagements, %0d pulses",
+                                                 emin, emax, engages, pulses));
+    $display("[R5] zone edge: e parked at %.2f..%.2f counts for 30 windows: %0d engagements, %0d pulses (want 0)",
+             emin, emax, engages, pulses);
+    // past the edge with the VCO 20 MHz fast: engages once (down) and pumps one period a
+    // window, then, e still running away, 2, 4 and 8 a window, never more, never up
+    set_df(20.0e6);
+    wait_engaged(1'b1, 8 * 128, n);
+    check(n >= 0 && dut.u_help.dn && fdn && !fup,
+          $sformatf("[R5] VCO 20 MHz fast past e = 3: not engaged down with its first pulse (%0d)", n));
+    watch(127, pulses, engages, releases, most, emin, emax);
+    check(pulses == 0 && engages == 0 && releases == 0,
+          $sformatf("[R5] first window engaged: %0d pulses after the first, want 0", pulses));
+    watch(24 * 128, pulses, engages, releases, most, emin, emax);
+    check(dut.u_help.dn && !dut.u_help.up && engages == 0 && releases == 0 && most == 8 && !fup,
+          $sformatf("[R5] running away: engaged %0d, %0d engagements, %0d releases, %0d pulses a window at most, want 8",
+                    dut.u_help.dn, engages, releases, most));
+    $display("[R5] e past +3 and running away (e %.2f..%.2f): engaged down once, one pulse in the first window, %0d pulses in the next 24 windows, at most %0d a window",
+             emin, emax, pulses, most);
+    // the VCO back on frequency: e stalls, the helper releases within STALL_WIN + 1 windows
+    // and re-centres; no new engagement while it stays there
+    set_df(0.0);
+    wait_engaged(1'b0, 6 * 128, n);
+    check(n >= 0, "[R5] stalled e: the helper did not release");
+    watch(20 * 128, pulses, engages, releases, most, emin, emax);
+    check(engages == 0 && pulses == 0 && emin > -1.0 && emax < 1.0,
+          $sformatf("[R5] after the stall: e %.2f..%.2f, %0d engagements, %0d pulses", emin, emax, engages, pulses));
+    $display("[R5] VCO back on frequency: released %0d periods later, e re-centred to %.2f..%.2f, %0d engagements in 20 windows",
+             n, emin, emax, engages);
+    // the negative side: parked at -3, silent; past it engaged up; then the VCO turns (40 MHz
+    // fast): the helper releases on the turn, one count back from the farthest, before the
+    // stall test could, and re-centres
+    drift_to(-3.0, -20.0e6);
+    watch(30 * 128, pulses, engages, releases, most, emin, emax);
+    check(engages == 0 && pulses == 0, $sformatf("[R5] parked at e = %.2f..%.2f: %0d engagements, %0d pulses",
+                                                 emin, emax, engages, pulses));
+    $display("[R5] zone edge: e parked at %.2f..%.2f for 30 windows: %0d engagements, %0d pulses (want 0)",
+             emin, emax, engages, pulses);
+    set_df(-20.0e6);
+    wait_engaged(1'b1, 8 * 128, n);
+    check(n >= 0 && dut.u_help.up, $sformatf("[R5] VCO 20 MHz slow past e = -3: not engaged up (%0d)", n));
+    watch(6 * 128, pulses, engages, releases, most, emin, emax);
+    set_df(40.0e6);
+    g0 = h_engages;
+    wait_engaged(1'b0, 6 * 128, n);
+    check(n >= 0 && n < 3 * 128 + 2, $sformatf("[R5] VCO turned: released after %0d periods, want within 3 windows", n));
+    set_df(0.0);
+    watch(20 * 128, pulses, engages, releases, most, emin, emax);
+    check(engages == 0 && pulses == 0 && h_engages == g0 && !fup && !fdn,
+          $sformatf("[R5] after the turn: %0d engagements, %0d pulses", engages, pulses));
+    $display("[R5] negative side: engaged up past -3; the VCO turned: released %0d periods later, re-centred (e %.2f..%.2f), silent for 20 windows",
+             n, emin, emax);
+    stuck = 1'b0;
     plant_on = 1'b0;
   endtask
 
@@ -919,7 +964,7 @@ module tb_gsc_ctrl;
     $display("[R9] %s: lol rose %.1f ns after the last reference edge; lock, pump and helper off; gain/ofs/band held",
              name, t_lol - t_stop);
     // return, the VCO on frequency (vtune held): no helper pulse, lock again
-    h0 = hedges;
+    h0 = h_pulses + h_engages;
     nfup = 0;
     ref_stop = 1'b0;
     rd(A_STATUS);
@@ -931,10 +976,10 @@ module tb_gsc_ctrl;
     end
     for (int k = 0; k < 3000; k++) @(posedge refo);
     check(n < 5000 && lock && !lol, $sformatf("[R9] %s: no relock after the reference returned (%0d periods)", name, n));
-    check(hedges == h0, $sformatf("[case 4] %s: the helper pumped %0d edges after the reference returned with the VCO on frequency",
-                                  name, hedges - h0));
-    $display("[case 4] %s: reference back, VCO on frequency: %0d helper edges, lock again after %0d periods, lol %0d",
-             name, hedges - h0, n, lol);
+    check(h_pulses + h_engages == h0, $sformatf("[case 4] %s: the helper engaged or pumped (%0d) after the reference returned with the VCO on frequency",
+                                  name, h_pulses + h_engages - h0));
+    $display("[case 4] %s: reference back, VCO on frequency: %0d helper engagements and pulses, lock again after %0d periods, lol %0d",
+             name, h_pulses + h_engages - h0, n, lol);
   endtask
 
   task automatic test_refloss();
@@ -991,7 +1036,7 @@ module tb_gsc_ctrl;
         break;
       end
     end
-    h0 = hedges;
+    h0 = h_pulses + h_engages;
     wr(A_CTRL, C_EN);
     th_max = 0.0;
     for (int k = 0; k < 8; k++) begin
@@ -1005,11 +1050,11 @@ module tb_gsc_ctrl;
       @(posedge refo);
       n++;
     end
-    check(n < 5000 && hedges == h0 && th_max < 0.02,
-          $sformatf("[standby] wake: lock after %0d periods, %0d helper edges, first samples within %.4f cycle",
-                    n, hedges - h0, th_max));
-    $display("[standby] 100 us kept band %0d gain %0d ofs %0d sel %0d code %0d; wake: |theta| <= %.4f cycle in blanking, %0d helper edges, lock after %0d periods",
-             bd, g, o, s, c, th_max, hedges - h0, n);
+    check(n < 5000 && h_pulses + h_engages == h0 && th_max < 0.02,
+          $sformatf("[standby] wake: lock after %0d periods, %0d helper engagements and pulses, first samples within %.4f cycle",
+                    n, h_pulses + h_engages - h0, th_max));
+    $display("[standby] 100 us kept band %0d gain %0d ofs %0d sel %0d code %0d; wake: |theta| <= %.4f cycle in blanking, %0d helper engagements and pulses, lock after %0d periods",
+             bd, g, o, s, c, th_max, h_pulses + h_engages - h0, n);
     plant_on = 1'b0;
   endtask
 

@@ -23,7 +23,7 @@ PORTS = {
     "sscp": "vdd vss vsp vsn pulse pump_en fup fdn vtune",
     "lpf": "vreg vss preset vtune",
     "presc": "vdd vss clkin div16",
-    "outbuf": "vdd vss inp inn outp outn",
+    "outbuf": "vdd vss inp inn en outp outn",
     "phload": "vdd vss ph1 ph2 ph3 ph4 ph5 ph6 ph7",
 }
 SUPPLIES = {"vdd", "vss", "vreg", "0"}

@@ -22,7 +22,7 @@ in ngspice through d_cosim and Verilator, and taken through Yosys, OpenROAD and 
 
 ## Results
 
-Figures at the typical corner unless a corner is named; each names its run (all 2026-12-20).
+Figures at the typical corner unless a corner is named; each names its run (2026-12-20 and 2026-12-21).
 The full table of every row at every corner is what `make test` prints (signoff's
 spec/table.md); rows not met yet are in `signoff/pending`, each with its reason.
 "By hand" means the bench script run directly at that corner (`SIGNOFF_CORNER=<corner>
@@ -34,20 +34,21 @@ python3 benches/<bench>.py`), not through signoff.
 | band_overlap (>= 20 %) | 53.02 % tt (by hand), 29.21 % ss_cold (least; 30.25 % with wire loads doubled) | same |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.63 ps tt, 1.10 ps ss_hot, 0.72 ps ff_hot, on the mux before its RC output; not in the sign-off run yet (time) | `python3 benches/phases.py` by hand |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | least range 85.147 ps (ff_hot), worst INL 0.342 ps (ff_cold); with wire loads doubled 86.461 ps and 0.549 ps | dtc bench in the same clean-clone run, every corner |
-| lock_typical (locked = 1), lock | **open**: under the sign-off run the loop bench's ngspice is stopped at 35 minutes for CI's time, and the deck needs 100 to 116 minutes for its 0.7 us at tt (docs/attempts/loop_time.md); ss_cold and ff_cold now find their operating point (60 ns runs by hand, 2026-12-20) | `make loop` (by hand at tt, about two hours); loop bench in `signoff run` |
+| lock_typical (locked = 1), lock | **open**: under the sign-off run the loop bench's ngspice is stopped at 6 minutes (about 40 ns: the operating point and the start at every corner), so that the model bench's ten variants fit in CI's time; the deck needs 100 to 116 minutes for its 0.7 us at tt (docs/attempts/loop_time.md). ss_cold and ff_cold find their operating point and run without a step failure on this landing's blocks (6-minute runs by hand, build/s10/loop_<c>, 2026-12-21 04:50) | `make loop` (by hand at tt, about two hours); loop bench in `signoff run` |
 | power (<= 32 mW) | open (the same stop); 2.64 mW over the last 50 ns of a 150 ns run at tt, before lock (helper's run, 5 ps step, ended 2026-12-20 22:55, docs/notes/loop-bench-cost.md) | `python3 benches/loop.py --tstop 150e-9 --window 50e-9 --step 5e-12` with a prescaler snapshot |
-| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 4.09 MHz / 2.63 dB tt on the landed blocks (unmet); 2.06 MHz / 4.90 dB ss_hot on earlier blocks; detector bench's sampled loop: 10.7 MHz / 1.30 dB tt, 12.1 / 1.51 ff_hot, 4.3 / 2.58 ss_hot | `SIGNOFF_CORNER=tt python3 benches/model.py` by hand, 2026-12-20 23:45 to 00:02; `python3 benches/detector.py` by hand |
-| jitter (<= 5 ps) | model: 4.30 ps tt on the landed blocks (ring 3.07, vreg 2.98 ps), after the ring's sink gate was filtered (10.2 ps before); ss_hot 12.8 ps by the ring-noise functions (the regulator's noise through its pushing), unmet | same model run; docs/attempts/jitter.md |
-| supply_jitter (<= 15 ps p-p) | model: 1.34 ps tt (landed blocks), 1.55 ps ss_hot (earlier blocks) | same |
-| relock (<= 0.5 us) | model: 0.476 us tt (landed blocks), 1.37 us ss_hot (earlier blocks, unmet) | same |
-| frac_spur (<= -35 dBc, stretch) | model: -97.3 dBc tt (landed blocks), -95.5 ss_hot (earlier); DTC INL and the LMS, phase-step errors not yet in | same |
+| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 12.34 MHz / 1.17 dB tt (13.37 / 1.12 with wire loads doubled), 9.67 / 1.75 ff_hot, 8.24 / 1.26 ss_cold; **unmet** at ss_hot 5.19 / 2.21 and ff_cold 18.83 / 0.92 (loop gain spreads 3.6x; the pump-gain code is not built) | model bench at tt: `signoff sim signoff/pll.toml model --corner tt` (2026-12-21 04:53 to 05:18, this landing's blocks); other corners by hand (`SIGNOFF_CORNER=<c> python3 benches/model.py --blocks <copy of the same blocks>`, build/s10/m1_<c>, 2026-12-21 04:53 to 05:20) |
+| jitter (<= 5 ps) | model: 2.14 ps tt (ring 1.73, vreg 1.21 ps), 2.44 ff_hot, 2.48 ss_cold, 1.74 ff_cold; **unmet** at ss_hot, 5.24 ps (vreg 4.72 ps through the ring's pushing) | same |
+| supply_jitter (<= 15 ps p-p) | model: 1.65 ps tt, 1.65 ss_hot, 0.93 ff_hot, 3.53 ss_cold, 1.19 ff_cold | same |
+| relock (<= 0.5 us) | model: 0.276 us tt, 0.412 ss_hot, 0.264 ff_hot, 0.336 ss_cold, 0.236 ff_cold | same |
+| frac_spur (<= -35 dBc, stretch) | model: -90.1 dBc tt, -79.8 ff_cold (worst); DTC INL and the LMS, phase-step errors not yet in | same |
+| model_assertions (0) | 0 at tt, ss_hot and ff_hot (power-on locks at N = 9.6, 12.2 and 14.4); **unmet**: 10,001 at ss_cold and ff_cold, the range assertion at N = 14.4 (3.6 GHz needs the top band there) | same |
 | logic_failures (0), logic_coverage (>= 90 %) | 0 failures; 99.7 % of lines | logic bench in the same clean-clone run |
 | flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0614 ns, +0.0233 ns, 0 (the whole logic: 526 + 16 flip-flops, 659 um2 of cells) | flow bench in the same clean-clone run (Yosys, OpenROAD, OpenSTA on ASAP7 cells, four threads) |
 | flow_power (stretch) | 0.5589 mW at 250 MHz | same |
 
-The model and phases benches are built but not yet in the sign-off run: with the loop bench at
-55 to 65 minutes a corner they would take CI past its 100 minutes (signoff/pending). The
-clean-clone sign-off run of this session: see "CI" below.
+The model bench is in the sign-off run since 2026-12-21 (ten variants, ~25 minutes each); the
+phases bench is built but not yet in it (CI's time; signoff/pending). The clean-clone
+sign-off run: see "CI" below.
 
 ![tuning](docs/plots/tuning.png) ![lock](docs/plots/lock.png) ![phase noise](docs/plots/phase_noise.png)
 
@@ -93,13 +94,14 @@ benches, blocks and review findings not built yet.
 sign-off run on every core, then the project's own tests) and prints `signoff/pending`.
 
 The sign-off run schedules benches in the order of the limits' rows: vco and dtc at the five
-corners, then the loop at the five, then the wirex = 2 variants, then the logic and the flow.
-The loop bench's ngspice is stopped at 35 minutes (benches/loop.py, SIM_TIMEOUT_MIN) so that
-the whole run stays inside 100 minutes; its rows stay open (signoff/pending, loop-time).
+corners, then the loop at the five, the model at the five, then the wirex = 2 variants, then
+the logic and the flow. The loop bench's ngspice is stopped at 6 minutes (benches/loop.py,
+SIM_TIMEOUT_MIN; it was 35, which gave no loop figure either) so that the model bench's ten
+variants fit in the run; the loop's rows stay open (signoff/pending, loop-time).
 
-Clean-clone runs: the previous landing attempt (2026-12-20, commit 8ce361f, with the loop's
+Clean-clone runs: an earlier landing attempt (2026-12-20, commit 8ce361f, with the loop's
 85-minute time-out) did not end inside CI's 120 minutes (the loop at tt with doubled wire
-loads starts about 40 minutes in). This landing's run (`bash .ci/run` in a fresh clone with an
+loads starts about 40 minutes in). The previous landing's run (`bash .ci/run` in a fresh clone with an
 empty HOME, started 2026-12-21 00:03 on commit 60a5c80, 8 cores): 5376 s (89.6 minutes) wall
 time, last sign-off line `SIGNOFF OPEN pll (not signed off): 1 passed; open: spec`, the
 project's tests 37 passed, exit 0. vco, dtc, logic and flow rows met at every corner where they

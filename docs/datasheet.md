@@ -14,7 +14,7 @@ from the blocks' own check scripts, not from signoff.
 | sel2..0, code6..0, gain7..0, band4..0, ofs4..0 | in | phase select, DTC code, DTC gain, capacitor band, comparator offset trim (from the logic) |
 | pump_en, fup, fdn, preset, ring_en, vreg_en | in | pump enable, helper up/down, filter preset, ring run, regulator on |
 | refo, cmpq, div16 | out | squared reference (the logic's clock), comparator decision, VCO/16 |
-| outp, outn | out | differential sampling clock, rail to rail, 40 fF a side |
+| outp, outn | out | differential sampling clock, rail to rail, 40 fF a side; parked outp low, outn high while the ring is held (standby, start-up), no edge (held check of `python3 benches/mux_check.py --only outbuf`, tt, ff_cold, ss_cold, 2026-12-21) |
 
 Register map of the logic (rtl/gsc_regs.sv; reads are registered: a read returns on the
 fall of refo after reg_addr is set):
@@ -28,13 +28,13 @@ fall of refo after reg_addr is set):
 | 4 | GAIN | [7:0] | 128 | DTC gain with gain_ovr; the LMS starts here |
 | 5 | OFS | [4:0] | 16 | offset trim with ofs_ovr; the offset loop starts here |
 | 6 | START_OFS | [3:0] | 0 | ring start lag on wake, 1/16 VCO cycle a step |
-| 7 | STATUS | read only | | [0] lock [1] lol [4:2] state [5] helper pumping [6] N write refused [7] band found [8] reference lost [9] gain at a rail [10] offset at a rail |
+| 7 | STATUS | read only | | [0] lock [1] lol [4:2] state [5] helper engaged [6] N write refused [7] band found [8] reference lost [9] gain at a rail [10] offset at a rail |
 | 8 | PGAIN | [2:0] | 4 | pump-gain code (driven out; not wired to the pump yet) |
 | 9 | VREG_WAIT | [15:0] | 512 | periods from vreg_en to the ring's start (the regulator settles in 0.56 to 1.20 us, wake bench) |
 | 10 | LOCK_WIN | [3:0] | 10 | lock window 2^LOCK_WIN periods (7 to 15) |
 | 11 | LMS_CNT | [7:0] | 32 | accumulated LMS signs a gain step |
 | 12 | OFS_CNT | [7:0] | 64 | accumulated comparator signs an offset step |
-| 13 | HSTEP_WIN | [7:0] | 8 | helper windows of one sign before a band step (0: none) |
+| 13 | HSTEP_WIN | [7:0] | 8 | units of 32 helper-pumped periods of one sign before a band step (0: none) |
 
 N is range-checked: a write that would put N = N_INT + N_FRAC/65536 outside 9.6 to 14.4
 (judged against the other register's current value) is refused, never applied, and sets
@@ -53,10 +53,10 @@ STATUS[6] until the next accepted write of N.
 | sspd | 32 | kT/C, one side | 0.287 mV tt, 0.36 mV ff_hot | `python3 benches/det_check.py`, 2026-12-20 |
 | sspd | | pump pulse | 99.8 ps wide, 317 ps after refd, tt | same |
 | cmp | 30 | decision time / trim step | 119 ps / 1.95 mV, tt | same |
-| sscp | 52 | pump charge per volt (Rdeg 5 kohm) | 25.3 fC/V, tt | same |
-| sscp + lpf | 52 + 6 | vtune leakage in standby | 0.25 pA at 0.30 V tt; 13.7 pA worst ff_hot | same |
-| logic | 526 + 16 flip-flops, 659 um2 | setup / hold slack, violations | +0.061 ns / +0.023 ns, 0 | `NUM_CORES=4 bash benches/flow.sh`, 2026-12-20 |
-| logic | | power at 250 MHz | 0.559 mW | same |
+| sscp | 73 | pump charge per volt over a 304 ps pulse, vtune 0.15 / 0.30 / 0.45 V | 30.1 / 34.5 / 33.6 fC/V tt, 19.2 / 23.5 / 20.4 ss_hot; null +25 / +1 / -16 mV tt | pump deck by hand on this landing's block (docs/notes/sscp-charge-per-volt.md), 2026-12-21 |
+| sscp + lpf + ring | 73 + 10 + 92 | vtune leakage in standby, 10 mismatch seeds | 48.2 pA worst, ff_hot (row 30 pA: unmet, review R7) | benches/leakage.py on a snapshot of this landing's blocks, ff_hot, 2026-12-21 |
+| logic | 573 main flip-flops | setup / hold slack, violations | +0.0525 ns / +0.0296 ns, 0 | `SIGNOFF_DIR=build/helperH/flow1 NUM_CORES=4 bash benches/flow.sh` on this landing's logic before its last edit (the helper's engaged state for the offset and LMS loops), 2026-12-21 |
+| logic | | power at 250 MHz | 0.756 mW | same |
 
 ## Loop
 
@@ -64,8 +64,8 @@ STATUS[6] until the next accepted write of N.
 |---|---|---|
 | N, reference, output | 12.2 (N_INT 12, N_FRAC 13107), 250 MHz, 3.05 GHz | |
 | loop filter | R 10 kohm, C1 10.6 pF, C2 0.44 pF (ideal, x rscale / cscale) | blocks/lpf.sp |
-| pump gm | ~120 uS DC (Rdeg 8 kohm), cascoded balanced copies; ~300 ps pulse timed by an ideal RC each reference period | blocks/sscp.sp, blocks/sspd.sp |
-| charge per radian (Kpd) | 1.371 uA/rad tt, 0.620 ss_hot, 1.492 ff_hot (mux output an RC edge through 1.5 kohm) | `python3 benches/detector.py` by hand (docs/notes/detector-loop-gain.md) |
+| pump gm | ~120 uS DC (Rdeg 8 kohm), cascoded balanced copies that conduct all the time, their cascodes steering the current to vtune during the pulse; ~300 ps pulse timed by an ideal RC each reference period | blocks/sscp.sp, blocks/sspd.sp |
+| charge per radian (Kpd) | 1.659 uA/rad tt, 0.864 ss_hot, 1.271 ff_hot; Kpd*R*Kvco 8.56 / 3.45 / 6.69 MHz | the model bench's detector deck with refd at the loop's 4 ns on this landing's pump (docs/notes/sscp-charge-per-volt.md), 2026-12-21 |
 | wake (R14) | vreg step 0.34 to 0.80 mV, start scatter 0.17 to 0.75 ps, frequency error under 1.5 MHz, over the five corners | `python3 benches/wake.py` by hand at each corner (docs/notes/wake-bench.md) |
 | held-band drift (second review, case 1) | -322 MHz at 125 C, +213 MHz at -40 C from a band chosen at 25 C; allowed 55 MHz (unmet) | `python3 benches/drift.py --band=21`, tt (docs/notes/drift-held-band.md) |
 | acquisition from the benched band/vtune | TIE within 5 ps from 0.36 us, within 0.4 ps of its final value from 0.5 us | `python3 benches/loop.py --tstop 0.7e-6`, tt, 2026-12-20 |

@@ -10,7 +10,7 @@ of `signoff/pending` (keys `review-R<n>`).
 | R2 codes changed inside the sampling window | loop bench prints `r2_violations` (changes of sel, code, gain between refo - 0.2 ns and refd + 50 ps, on the logic's outputs); flow/constraint.sdc states outputs launched on refo's fall with 1.5 ns to the next rise and cmpq by +1 ns; cmp holds cmpq in an output latch | built: see README for the loop's count and the flow's slack |
 | R3 loop constants missed bandwidth and peaking | loop filter R = 10 kohm, C1 = 10.6 pF, C2 = 0.44 pF (blocks/lpf.sp), pump gm by an ideal resistor (blocks/sscp.sp); the ideal-block loop locks (docs/notes/loop-behavioural.md); the model's bandwidth and peaking at every corner are not built yet | started: pending `review-R3` |
 | R4 benches did not fit CI | each bench states device count, simulated time, step and measured minutes; the loop starts near lock (band and vtune benched by the loop itself); CI runs benches on all cores (`signoff run -j`) | built for the benches that exist: docs/notes/loop-bench-cost.md |
-| R5 helper dead zone on a biased count | rtl/gsc_helper.sv (full-fraction count error, min/max over 128 periods, engage at 3, release at 1, re-centred at lock, wake and reference return); `benches/logic.sh`, tb case [R5]: e parked across +-3 counts gives no helper edge in 30 windows, engage/hold/release one edge each on both signs; model assertion "no helper pulse while lock is high" (benches/model.py) | logic built, tb case passes (logic bench failures = 0, 2026-12-20); the model's assertion runs but the model does not lock yet: pending `review-R5` |
+| R5 helper dead zone on a biased count | rtl/gsc_helper.sv (full-fraction count error, min/max over 128 periods, engage at 3, release at 1, re-centred at lock, wake and reference return; since 2026-12-21 one pumped period in every 128 >> rate of a window, released also when the count turns or stalls: docs/notes/helper-charge-per-decision.md); `benches/logic.sh`, tb case [R5]; model assertion "no helper pulse while lock is high" (benches/model.py) | fixed: tb case passes (logic bench failures 0, 99.8 %, build/s10/logic_eng, 2026-12-21); the model locks from power-on at N = 9.6, 12.2 and 14.4 at all five corners with the helper assertion at 0 (model bench at tt under `signoff sim`, the others by hand, 2026-12-21) |
 | R6 supply ripple through the regulator | ring frequency set by a ground-referenced current (blocks/ring.sp), regulator with a named decoupling capacitor (blocks/vreg.sp); transistor supply bench at every corner | blocks built to the fix; supply bench not built yet: pending `review-R6` |
 | R7 leakage of the held vtune node | every switch on vtune a series pair with its middle node held (blocks/sscp.sp, blocks/lpf.sp); vreg dummy load in standby (blocks/vreg.sp); leakage bench of the assembled node at ff_hot; wake start-phase scatter | blocks built to the fix; leakage bench not built yet: pending `review-R7` |
 | R8 band search coarser than a band | rtl/gsc_bandsearch.sv (64-period windows for three decisions, 1024 for two, nearer neighbour, band step after HSTEP_WIN helper windows of one sign); `benches/logic.sh`, tb case [R8]: 41 targets +-30 MHz around the boundaries of a stand-in band table (the tb's, shaped like the vco bench's) end on the nearest band, worst 7.3 MHz off; band step 17 -> 18 with the ring 110 MHz slow; model range assertion | logic built, tb case passes; the model's range assertion fires at N = 14.4 (tt) and ss_hot: pending `review-R8` |
@@ -33,8 +33,8 @@ Found by reading the plan and the specification; each was checked against what i
 
 | finding | test or run | status |
 |---|---|---|
-| R12 loop gain neither known nor controlled | `benches/detector.py` (charge per radian through the real ring, pmux, sspd, sscp and lpf at the loop's operating point, with an exact sampled-loop calculation); pmux drives the sampler through an ideal 1.5 kohm (an RC edge), sspd's pulse carries R*C the other way, sscp's gm by Rdeg 8 kohm (docs/notes/detector-loop-gain.md); the model's bw_mhz and peaking_db (benches/model.py, budget.py) | tt 10.7 MHz / 1.30 dB and ff_hot 12.1 MHz / 1.51 dB by detector.py; ss_hot 4.3 MHz / 2.58 dB (the pump's input pair runs out of headroom at 0.665 V, 125 C); ss_cold and ff_cold not measured (docs/attempts/detector-gain-offset.md): pending `budget-loop-gain`, `pll:spec:bandwidth`, `pll:spec:peaking` |
-| R13 pump offset outside the comparator's trim | `benches/detector.py` offsets: the pump's null against the comparator's threshold over vtune 0.15, 0.30, 0.45 V; cascoded, balanced pump copies (docs/notes/sscp-null-over-vtune.md); the logic's offset loop drives the comparator's ones-density to 50 % | tt: null +27 / 0 / -19 mV, gap 1.6 mV; ff_hot gap 3.6 mV (trim at its end); ss_hot null +133 mV, beyond the trim (gap 75 mV): pending `budget-sscp-linearity`, `budget-cmp-offset` |
+| R12 loop gain neither known nor controlled | the model bench's detector deck (charge per radian through the real ring, pmux, sspd, cmp and sscp at the loop's operating point, refd at the loop's 4 ns since 2026-12-21) and its exact sampled loop (model/budget.py); the pump's copies conduct all the time, their cascodes steering the current (docs/notes/sscp-charge-per-volt.md) | tt 12.34 MHz / 1.17 dB, ff_hot 9.67 / 1.75, ss_cold 8.24 / 1.26 met; ss_hot 5.19 / 2.21 and ff_cold 18.83 / 0.92 not (Kpd*R*Kvco 3.45 to 12.57 MHz); the pump-gain code is not built: pending `budget-loop-gain`, `pll:spec:bandwidth`, `pll:spec:peaking` |
+| R13 pump offset outside the comparator's trim | pump deck (docs/notes/sscp-charge-per-volt.md): the pump's null against zero input over vtune 0.15, 0.30, 0.45 V; cascoded, balanced pump copies (docs/notes/sscp-null-over-vtune.md); the logic's offset loop drives the comparator's ones-density to 50 %, held while the helper is engaged | null +25 / +1 / -16 mV tt, +55 / -8 / -100 mV ss_hot, +61 / -9 / -49 mV ff_hot; the model's offset loop settles off its rails at every corner (ofs 13 to 23, 2026-12-21); the ends of the vtune range at ss_hot stay beyond the trim: pending `budget-sscp-linearity`, `budget-cmp-offset` |
 | R14 waking upsets the regulator | the ring's standby dummy is a replica of its sink on the same gate (blocks/ring.sp); `benches/wake.py` at every corner: vreg step, start delay and scatter, frequency error, fed to the model's relock | vreg step 0.34 to 0.80 mV, start scatter 0.17 to 0.75 ps, frequency error under 1.5 MHz at the five corners (docs/notes/wake-bench.md, 2026-12-20); the model's relock: pending `pll:spec:relock` |
 | R15 range_high fails at ff_cold, vreg low | process-free regulator reference (docs/notes/vreg-process-reference.md); vco bench at every corner | vreg 0.527 to 0.546 V over the corners with the ring (the +-10 mV of the fix is met alone with a 2.7 mA load, 0.537 +- 8.5 mV; with the ring the spread is 18.8 mV); fmax 3.6023 GHz at ff_cold in the clean-clone sign-off run of 2026-12-21 00:03 (commit 60a5c80; range_high met at every corner, a 0.06 % margin); supply pushing rose to 2.99 GHz/V at ss_hot: pending `review-R6` |
 | R16 convergence and bench time | each failure fixed at its cause: the reference edge (breakpoint windows, docs/notes/loop-timestep.md), ff_cold at 77 ns (docs/notes/loop-ff-cold-77ns.md), the held ring's operating point with ph0 at vreg (docs/notes/ring-held-operating-point.md), the wake bench's step grid (docs/notes/wake-timestep.md); every bench's docstring states devices, simulated time, step and minutes | convergence fixed where found; the loop's operating point at ss_cold and ff_cold (the held ring's state, stated in blocks/ring.sp: docs/notes/loop-cold-operating-point.md; 60 ns loop runs at both, 2026-12-20); the loop bench's step stays 3 ps (gear, backward Euler and KLU tried; 5 ps stops at ff_cold on the phase mux: docs/notes/loop-step-newton.md), 100 to 116 minutes for 0.7 us at tt against 30, so its ngspice is stopped at 35 minutes under the sign-off run: pending `loop-time` (three attempts: docs/attempts/loop_time.md) |

@@ -21,3 +21,17 @@ Still unmet at ss_hot by every reading; analysis: the loop gain spreads ~2.2x fr
 ff_hot (R12), beyond the +-20 % the window allows. Next: a PMOS input pair or a smaller
 common-mode lift for the pump at ss_hot, then the architecture's 3-bit pump-gain code (the
 logic drives pgain[2:0] from a register; sscp does not take it yet).
+
+4. 2026-12-21. Two findings (docs/notes/sscp-charge-per-volt.md): the model bench's detector
+   deck ran refd every ~2 ns where the loop runs it every 4 ns, and sspd's pump pulse, timed by
+   RC taps that discharge only while refd is low, came out 129 ps instead of ~300 ps: the
+   model read ~0.4 of the loop's charge per radian (fixed in benches/model.py); and the pump's
+   copies, switched at their sources, delivered ~3/4 of gm*pulse (now they conduct all the
+   time and their cascodes steer the current). Model bench on this landing's blocks: tt 12.34
+   MHz / 1.17 dB (`signoff sim signoff/pll.toml model --corner tt`, 05:18; 13.37 / 1.12 with
+   wire loads doubled), ff_hot 9.67 / 1.75, ss_cold 8.24 / 1.26, ss_hot 5.19 / 2.21, ff_cold
+   18.83 / 0.92 (by hand, build/s10/m1_<c>, 04:53 to 05:20). Met at three corners; unmet at
+   ss_hot (low) and ff_cold (high): Kpd*R*Kvco runs 3.45 to 12.57 MHz, 3.6x. Analysis: the
+   pump (23 against 35 fC/V), the held sample's slope (0.20 against 0.25 V amplitude) and Kvco
+   all fall at ss_hot and rise at ff_cold; no fixed sizing holds +-20 %. Next: the 3-bit
+   pump-gain code, set after the band search (architecture, Loop design).
