@@ -30,21 +30,21 @@ python3 benches/<bench>.py`), not through signoff.
 
 | row (limit) | result | run |
 |---|---|---|
-| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.122 to 3.811 GHz at tt; fmin at most 2.2858 GHz (ff_hot); fmax least 3.6023 GHz at ff_cold (a 0.06 % margin; 3.5846 GHz with wire loads doubled: range_high_2x, a stretch row, missed) | vco bench in the clean-clone sign-off run of this landing (`bash .ci/run`, 2026-12-21 00:03, commit 60a5c80), every corner; tt's figures from `SIGNOFF_CORNER=tt python3 benches/vco.py` on the same blocks, 2026-12-20 23:43 |
+| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.122 to 3.811 GHz at tt; fmin at most 2.2858 GHz (ff_hot); fmax least 3.6022 GHz at ff_cold (a 0.06 % margin; 3.6023 before the output buffer's hold switches; 3.5846 GHz with wire loads doubled: range_high_2x, a stretch row, missed) | vco bench in the clean-clone sign-off run of this landing (`bash .ci/run`, 2026-12-21 05:18, commit b522c48), every corner (fmax ff_cold; the other figures equal to the previous landing's run of 2026-12-21 00:03); tt's figures from `SIGNOFF_CORNER=tt python3 benches/vco.py` on the same blocks, 2026-12-20 23:43 |
 | band_overlap (>= 20 %) | 53.02 % tt (by hand), 29.21 % ss_cold (least; 30.25 % with wire loads doubled) | same |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.63 ps tt, 1.10 ps ss_hot, 0.72 ps ff_hot, on the mux before its RC output; not in the sign-off run yet (time) | `python3 benches/phases.py` by hand |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | least range 85.147 ps (ff_hot), worst INL 0.342 ps (ff_cold); with wire loads doubled 86.461 ps and 0.549 ps | dtc bench in the same clean-clone run, every corner |
 | lock_typical (locked = 1), lock | **open**: under the sign-off run the loop bench's ngspice is stopped at 6 minutes (about 40 ns: the operating point and the start at every corner), so that the model bench's ten variants fit in CI's time; the deck needs 100 to 116 minutes for its 0.7 us at tt (docs/attempts/loop_time.md). ss_cold and ff_cold find their operating point and run without a step failure on this landing's blocks (6-minute runs by hand, build/s10/loop_<c>, 2026-12-21 04:50) | `make loop` (by hand at tt, about two hours); loop bench in `signoff run` |
 | power (<= 32 mW) | open (the same stop); 2.64 mW over the last 50 ns of a 150 ns run at tt, before lock (helper's run, 5 ps step, ended 2026-12-20 22:55, docs/notes/loop-bench-cost.md) | `python3 benches/loop.py --tstop 150e-9 --window 50e-9 --step 5e-12` with a prescaler snapshot |
-| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 12.34 MHz / 1.17 dB tt (13.37 / 1.12 with wire loads doubled), 9.67 / 1.75 ff_hot, 8.24 / 1.26 ss_cold; **unmet** at ss_hot 5.19 / 2.21 and ff_cold 18.83 / 0.92 (loop gain spreads 3.6x; the pump-gain code is not built) | model bench at tt: `signoff sim signoff/pll.toml model --corner tt` (2026-12-21 04:53 to 05:18, this landing's blocks); other corners by hand (`SIGNOFF_CORNER=<c> python3 benches/model.py --blocks <copy of the same blocks>`, build/s10/m1_<c>, 2026-12-21 04:53 to 05:20) |
-| jitter (<= 5 ps) | model: 2.14 ps tt (ring 1.73, vreg 1.21 ps), 2.44 ff_hot, 2.48 ss_cold, 1.74 ff_cold; **unmet** at ss_hot, 5.24 ps (vreg 4.72 ps through the ring's pushing) | same |
+| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 12.34 MHz / 1.17 dB tt (13.37 / 1.12 with wire loads doubled), 9.67 / 1.75 ff_hot, 8.24 / 1.26 ss_cold; **unmet** at ss_hot 5.19 / 2.21 and ff_cold 18.83 / 0.92 (loop gain spreads 3.6x; the pump-gain code is not built) | model bench in the clean-clone sign-off run of this landing (`bash .ci/run`, 2026-12-21 05:18, commit b522c48), every corner; the same figures by hand before it (build/s10/m1_<c>, 04:53 to 05:20) |
+| jitter (<= 5 ps) | model: 2.14 ps tt (ring 1.73, vreg 1.20 ps), 2.44 ff_hot, 2.48 ss_cold, 1.74 ff_cold; **unmet** at ss_hot, 5.24 ps (vreg 4.72 ps through the ring's pushing) | same |
 | supply_jitter (<= 15 ps p-p) | model: 1.65 ps tt, 1.65 ss_hot, 0.93 ff_hot, 3.53 ss_cold, 1.19 ff_cold | same |
-| relock (<= 0.5 us) | model: 0.276 us tt, 0.412 ss_hot, 0.264 ff_hot, 0.336 ss_cold, 0.236 ff_cold | same |
-| frac_spur (<= -35 dBc, stretch) | model: -90.1 dBc tt, -79.8 ff_cold (worst); DTC INL and the LMS, phase-step errors not yet in | same |
+| relock (<= 0.5 us) | model: 0.276 us tt, 0.436 ss_hot (0.412 by hand), 0.264 ff_hot, 0.336 ss_cold, 0.236 ff_cold | same |
+| frac_spur (<= -35 dBc, stretch) | model: -90.1 dBc tt, -79.8 ff_cold (worst); phase-step errors not yet in | same |
 | model_assertions (0) | 0 at tt, ss_hot and ff_hot (power-on locks at N = 9.6, 12.2 and 14.4); **unmet**: 10,001 at ss_cold and ff_cold, the range assertion at N = 14.4 (3.6 GHz needs the top band there) | same |
-| logic_failures (0), logic_coverage (>= 90 %) | 0 failures; 99.7 % of lines | logic bench in the same clean-clone run |
-| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0614 ns, +0.0233 ns, 0 (the whole logic: 526 + 16 flip-flops, 659 um2 of cells) | flow bench in the same clean-clone run (Yosys, OpenROAD, OpenSTA on ASAP7 cells, four threads) |
-| flow_power (stretch) | 0.5589 mW at 250 MHz | same |
+| logic_failures (0), logic_coverage (>= 90 %) | 0 failures; 99.8 % of lines | logic bench in the clean-clone sign-off run of this landing (`bash .ci/run`, 2026-12-21 05:18, commit b522c48), every corner |
+| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0575 ns, +0.0271 ns, 0 (the whole logic with the one-period helper) | flow bench in the same run (Yosys, OpenROAD, OpenSTA on ASAP7 cells, four threads) |
+| flow_power (stretch) | 0.8903 mW at 250 MHz | same |
 
 The model bench is in the sign-off run since 2026-12-21 (ten variants, ~25 minutes each); the
 phases bench is built but not yet in it (CI's time; signoff/pending). The clean-clone
@@ -99,13 +99,15 @@ the logic and the flow. The loop bench's ngspice is stopped at 6 minutes (benche
 SIM_TIMEOUT_MIN; it was 35, which gave no loop figure either) so that the model bench's ten
 variants fit in the run; the loop's rows stay open (signoff/pending, loop-time).
 
-Clean-clone runs: an earlier landing attempt (2026-12-20, commit 8ce361f, with the loop's
-85-minute time-out) did not end inside CI's 120 minutes (the loop at tt with doubled wire
-loads starts about 40 minutes in). The previous landing's run (`bash .ci/run` in a fresh clone with an
-empty HOME, started 2026-12-21 00:03 on commit 60a5c80, 8 cores): 5376 s (89.6 minutes) wall
-time, last sign-off line `SIGNOFF OPEN pll (not signed off): 1 passed; open: spec`, the
-project's tests 37 passed, exit 0. vco, dtc, logic and flow rows met at every corner where they
-run (range_high_2x, a stretch row, missed); the loop's operating point was found at all six
-variants and each was stopped at 35 minutes; the phases and model rows are not measured
-(benches not in the run). The figures are in the table above. The later commit changes only
-the README, signoff/pending's wording and the phase-noise plot.
+Clean-clone run of this landing (`bash .ci/run` in a fresh clone with an empty HOME, started
+2026-12-21 05:18 on commit b522c48, 8 cores): **6517 s (108.6 minutes)** wall time, over the
+100 minutes that review R16 asks (CI stops at 120; signoff/pending ci-time): the model bench's
+ten variants took 26 to 31 minutes each and the flow, last, 32. Last sign-off line `SIGNOFF
+OPEN pll (not signed off): 1 passed; open: spec`, the project's tests 37 passed, exit 0. vco,
+dtc, logic and flow rows met at every corner where they run (range_high_2x, a stretch row,
+missed); the model's rows at every corner as in the table (supply_jitter and relock met
+everywhere; bandwidth, peaking, jitter and model_assertions open); the loop's operating point
+found at all six variants, each stopped at 6 minutes. The previous landing's run (2026-12-21
+00:03, commit 60a5c80, loop stopped at 35 minutes, no model bench) took 89.6 minutes. The
+later commit changes only the README, the datasheet, signoff/pending, docs/review.md and the
+phase-noise plot (regenerated from this run's model parameters at tt).

@@ -55,8 +55,8 @@ STATUS[6] until the next accepted write of N.
 | cmp | 30 | decision time / trim step | 119 ps / 1.95 mV, tt | same |
 | sscp | 73 | pump charge per volt over a 304 ps pulse, vtune 0.15 / 0.30 / 0.45 V | 30.1 / 34.5 / 33.6 fC/V tt, 19.2 / 23.5 / 20.4 ss_hot; null +25 / +1 / -16 mV tt | pump deck by hand on this landing's block (docs/notes/sscp-charge-per-volt.md), 2026-12-21 |
 | sscp + lpf + ring | 73 + 10 + 92 | vtune leakage in standby, 10 mismatch seeds | 48.2 pA worst, ff_hot (row 30 pA: unmet, review R7) | benches/leakage.py on a snapshot of this landing's blocks, ff_hot, 2026-12-21 |
-| logic | 573 main flip-flops | setup / hold slack, violations | +0.0525 ns / +0.0296 ns, 0 | `SIGNOFF_DIR=build/helperH/flow1 NUM_CORES=4 bash benches/flow.sh` on this landing's logic before its last edit (the helper's engaged state for the offset and LMS loops), 2026-12-21 |
-| logic | | power at 250 MHz | 0.756 mW | same |
+| logic | 573 main flip-flops (flow run of the logic before its last edit, 2026-12-21) | setup / hold slack, violations | +0.0575 ns / +0.0271 ns, 0 | flow bench in the clean-clone sign-off run, 2026-12-21 05:18, commit b522c48 |
+| logic | | power at 250 MHz | 0.8903 mW | same |
 
 ## Loop
 

@@ -13,7 +13,7 @@ of `signoff/pending` (keys `review-R<n>`).
 | R5 helper dead zone on a biased count | rtl/gsc_helper.sv (full-fraction count error, min/max over 128 periods, engage at 3, release at 1, re-centred at lock, wake and reference return; since 2026-12-21 one pumped period in every 128 >> rate of a window, released also when the count turns or stalls: docs/notes/helper-charge-per-decision.md); `benches/logic.sh`, tb case [R5]; model assertion "no helper pulse while lock is high" (benches/model.py) | fixed: tb case passes (logic bench failures 0, 99.8 %, build/s10/logic_eng, 2026-12-21); the model locks from power-on at N = 9.6, 12.2 and 14.4 at all five corners with the helper assertion at 0 (model bench at tt under `signoff sim`, the others by hand, 2026-12-21) |
 | R6 supply ripple through the regulator | ring frequency set by a ground-referenced current (blocks/ring.sp), regulator with a named decoupling capacitor (blocks/vreg.sp); transistor supply bench at every corner | blocks built to the fix; supply bench not built yet: pending `review-R6` |
 | R7 leakage of the held vtune node | every switch on vtune a series pair with its middle node held (blocks/sscp.sp, blocks/lpf.sp); vreg dummy load in standby (blocks/vreg.sp); leakage bench of the assembled node at ff_hot; wake start-phase scatter | blocks built to the fix; leakage bench not built yet: pending `review-R7` |
-| R8 band search coarser than a band | rtl/gsc_bandsearch.sv (64-period windows for three decisions, 1024 for two, nearer neighbour, band step after HSTEP_WIN helper windows of one sign); `benches/logic.sh`, tb case [R8]: 41 targets +-30 MHz around the boundaries of a stand-in band table (the tb's, shaped like the vco bench's) end on the nearest band, worst 7.3 MHz off; band step 17 -> 18 with the ring 110 MHz slow; model range assertion | logic built, tb case passes; the model's range assertion fires at N = 14.4 (tt) and ss_hot: pending `review-R8` |
+| R8 band search coarser than a band | rtl/gsc_bandsearch.sv (64-period windows for three decisions, 1024 for two, nearer neighbour, band step after HSTEP_WIN x 32 helper-pumped periods of one sign); `benches/logic.sh`, tb case [R8]: 41 targets +-30 MHz around the boundaries of a stand-in band table (the tb's, shaped like the vco bench's) end on the nearest band, worst 7.3 MHz off; band step 17 -> 18 with the ring 110 MHz slow (relocked after 10,496 periods with the one-period helper, logic bench run build/helperH/logic4 of 2026-12-21; 2,432 before); model range assertion | logic built, tb case passes (build/s10/logic_eng, 2026-12-21); the model's range assertion fires at N = 14.4 at ss_cold and ff_cold, where 3.6 GHz needs the top band (model bench by hand, 2026-12-21): pending `review-R8` |
 | R9 lock stayed high with the reference gone | rtl/gsc_watchdog.sv (div16-clocked, 8 periods without a refo toggle: lock cleared, lol raised, pump tri-stated, LMS and trim frozen); `benches/logic.sh`, tb case [R9]: lol rises 48 to 51 ns after the reference stops and after a runt edge | fixed: logic bench failures = 0 (2026-12-20) |
 | R10 DTC gain code too coarse | dtc block: full scale an ideal R*C product with an 8-bit gain; dtc bench prints range_ps, inl_ps and fs_err_ps for every seed and corner; rtl/gsc_lms.sv steps on LMS_CNT accumulated signs, saturating (tb: 128 -> 150 against an ideal 150, both rails reached); model spur with the LMS active | DTC and LMS built; the model's spur leaves out the phase-step errors: pending `review-R10` |
 | R11 corners' passive skew hid R*C spread | the five corners of the locked limits, every row at every corner | rows at corners other than tt not met yet: pending `review-R11` |
