@@ -1008,7 +1008,7 @@ def bench_all(rundir, resume=False):
         if lk is not None:
             try:
                 leak_a = float(lk.leakage(rundir / "leakage"))
-            except Exception as e:      # leakage.py's BenchError; its DC sweep has no .ic
+            except lk.BenchError as e:  # its DC sweep has no .ic; any other error stops the bench
                 # At ss_cold (2026-12-21) the DC sweep found no operating point for the held
                 # ring (signoff/pending ring-held-state; docs/notes/model-det-cold-op.md). Not
                 # silent: printed, and the source names the failure.
