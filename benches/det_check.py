@@ -167,7 +167,8 @@ Vmn mn 0 SIN({cm} {-amp} {fv} 0 0 0)
 Vr refd 0 PULSE(0 {{vdd}} 1n 20p 20p 1.98n 4n)
 X1 vdds vss mp mn refd vsp vsn pulse cclk sspd
 X2 vddc vss vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
-X3 vddp vss vsp vsn pulse pump_en fup fdn vtune sscp
+* pump-gain code 4 (the register's reset code)
+X3 vddp vss vsp vsn pulse pump_en fup fdn vddp vss vss vtune sscp
 {ofs_sources(16)}Ven pump_en 0 {{vdd}}
 Vfu fup 0 0
 Vfd fdn 0 0
@@ -349,7 +350,8 @@ Ven pump_en 0 {{vdd}}
 Vfu fup 0 0
 Vfd fdn 0 0
 Vvt vtune 0 {vt}
-X1 vdd vss vsp vsn pulse pump_en fup fdn vtune sscp
+* pump-gain code 4 (the register's reset code)
+X1 vdd vss vsp vsn pulse pump_en fup fdn vdd vss vss vtune sscp
 .dc Vd -0.3 0.3 0.025
 .control
 run
@@ -394,7 +396,8 @@ Vfd fdn 0 {{{fdn}*vdd}}
 Vpr preset 0 0
 Vv1 vt1 0 {vt}
 Vv2 vt2 0 {vt}
-X1 vdd vss vsp vsn pulse pump_en fup fdn vt1 sscp
+* pump-gain code 4 (the register's reset code)
+X1 vdd vss vsp vsn pulse pump_en fup fdn vdd vss vss vt1 sscp
 X2 vreg vss preset vt2 lpf
 .control
 op

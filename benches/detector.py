@@ -205,7 +205,8 @@ Xpmux vddm 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 mp mn pmux
 Vrefd refd 0 pwl({' '.join(pts)})
 Xsspd vdds 0 mp mn refd vsp vsn pulse cclk sspd
 Xcmp vddc 0 vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
-{_ofs(16)}Xsscp vddp 0 vsp vsn pulse pump_en 0 0 vtp sscp
+* the pump at pump-gain code 4 (the register's reset code): pg2 high, pg1 and pg0 low
+{_ofs(16)}Xsscp vddp 0 vsp vsn pulse pump_en 0 0 vddp 0 0 vtp sscp
 Vpe pump_en 0 pwl(0 0 {ten:.5e} 0 {ten + 50e-12:.5e} {vdd})
 * the pump's charge into vtune: current through a 0 V source between sscp and lpf
 Vq vtp vtune 0
@@ -375,7 +376,8 @@ Vmn mn 0 pwl({' '.join(pn)})
 Vrefd refd 0 PULSE(0 {{vdd}} {t0 - 10e-12:.4e} 20p 20p 1.98n {TREF})
 Xsspd vdd 0 mp mn refd vsp vsn pulse cclk sspd
 Xcmp vdd 0 vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
-{_ofs(16)}Xsscp vdd 0 vsp vsn pulse pump_en 0 0 vtune sscp
+* the pump at pump-gain code 4 (the register's reset code): pg2 high, pg1 and pg0 low
+{_ofs(16)}Xsscp vdd 0 vsp vsn pulse pump_en 0 0 vdd 0 0 vtune sscp
 Vpe pump_en 0 {{vdd}}
 Vvt vtune 0 {vt}
 .control

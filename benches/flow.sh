@@ -15,10 +15,11 @@
 #   power_mw         power of the routed logic at 250 MHz, typical Liberty corner (TT, 0.7 V, 25 C),
 #                    OpenSTA's default activity
 # and exits non-zero, printing only what it measured, when a step fails or a figure is missing.
-# Measured 2026-12-20 (`NUM_CORES=4 bash benches/flow.sh`, the whole logic: 526 + 16 flip-flops,
-# about 5300 cells at synthesis, about 400 hold buffers after the tree): 28.7 min on a machine
-# loaded with six ngspice runs, of which detailed routing 14.2 min, global routing (with its pin
-# access, 2.1 min) 3.3 min, floorplan 1.3 min, clock tree 1.3 min, global placement 1.5 min.
+# Measured 2026-12-21 (`NUM_CORES=4 bash benches/flow.sh`, the whole logic with the pump-gain
+# calibration: 636 + 16 flip-flops, 820 um2 of cells at synthesis, 30 % utilisation): 25.3 min
+# on a machine loaded with five ngspice runs, of which detailed routing 11.8 min, global routing
+# 2.3 min, floorplan 1.2 min (build/lead/flow3). At 40 % utilisation the routing of the logic
+# before the calibration took 18 minutes in the clean-clone sign-off run of 2026-12-21 05:18.
 set -uo pipefail
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"

@@ -43,7 +43,7 @@ pmux's output edge (docs/notes/loop-step-newton.md). Every run prints its own mi
 
 The logic's output vector is read from rtl/gsc_cosim.sv (its declared width, its fields and
 their widths), so the bench follows it as it grows; pgain, when the logic has it, is bridged
-out as pg2..pg0 (not wired into pll_core by this bench), and `lock_flag` prints the logic's
+out as pg2..pg0 into pll_core's pump-gain ports, and `lock_flag` prints the logic's
 lock output at the end of the run.
 
 Development options (never under signoff): --beh ring,dtc,... swaps blocks for the ideal
@@ -91,11 +91,11 @@ DIN = ["drefo", "drst_n", "dcmpq", "ddiv16", "dwe", "da3", "da2", "da1", "da0"] 
 # here are one bit and keep their own name
 FIELD_NODES = {"sel": "sel", "code": "code", "gain": "gain", "band": "band", "ofs": "ofs",
                "pgain": "pg"}
-# pll_core's control ports, in its order, after refin (pgain is bridged out as pg2..pg0 for
-# the lead to wire when the pump uses it; vreg_en is tied on, see deck_text)
+# pll_core's control ports, in its order, after refin (vreg_en is tied on, see deck_text)
 CORE_CTRL = ["sel2", "sel1", "sel0"] + [f"code{i}" for i in range(6, -1, -1)] + \
             [f"gain{i}" for i in range(7, -1, -1)] + [f"band{i}" for i in range(4, -1, -1)] + \
-            [f"ofs{i}" for i in range(4, -1, -1)] + ["pump_en", "fup", "fdn", "preset", "ring_en"]
+            [f"ofs{i}" for i in range(4, -1, -1)] + ["pg2", "pg1", "pg0"] + \
+            ["pump_en", "fup", "fdn", "preset", "ring_en"]
 
 # Breakpoints where the blocks switch. ngspice's step control does not see the transistors'
 # charges (the BSIM-CMG devices through OSDI add nothing to the truncation-error estimate:

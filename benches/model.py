@@ -124,6 +124,10 @@ DET_WALK = 1.15          # ... taken 1.15/24 cycle apart, so that 25 of them cov
 STEP_DET = 3e-12         # the detector deck's largest step (110 a VCO cycle); at 4 ps the deck
                          # stopped at ss_cold and ff_cold 58 ps after the first reference edge
                          # (docs/notes/model-det-cold-op.md)
+DET_PGAIN = 2            # the pump-gain code of the detector, pump-noise and standby decks: the
+                         # one nearest the pump before the code (gm 126 against 130 uS at tt,
+                         # docs/notes/sscp-pump-gain-code.md); other codes scale its charge by
+                         # pgain_scale, benched by bench_pgain_own
 PUSH_TSTOP = 105e-9      # ring pushing deck: two 20 MHz periods after 5 ns (62 ns moved the figure +45 %)
 
 
@@ -163,6 +167,11 @@ def block_text(name):
 
 def cells(names):
     return "\n".join(block_text(n) for n in names) + "\n"
+
+
+def pg_sources(code):
+    """Rail-level sources for sscp's pump-gain code pg2..pg0 (MSB first)."""
+    return "\n".join(f"Vpg{i} pg{i} 0 {{{(code >> i) & 1}*vdd}}" for i in (2, 1, 0))
 
 
 def xcross(t, v, level=0.0, rising=True):
@@ -339,13 +348,14 @@ Vsel sel 0 0
 Vpe pump_en 0 {{vdd}}
 Vfu fup 0 0
 Vfd fdn 0 0
+{pg_sources(DET_PGAIN)}
 Vr refd 0 PULSE(0 {{vdd}} {t0} 20p 20p {per_ref / 2 - 20e-12:.6e} {per_ref:.6e})
 Xring vreg 0 vtp band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
 {loads}
 Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 sel sel sel mp mn pmux
 Xsspd vdd 0 mp mn refd vsp vsn pulse cclk sspd
 Xcmp vdd 0 vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
-Xsscp vdds 0 vsp vsn pulse pump_en fup fdn vtune sscp
+Xsscp vdds 0 vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune sscp
 Vvt vtune 0 {vt}
 {HELD_RING_IC_DET}.control
 tran {STEP_DET:.0e} {tstop:.6e} 0 {STEP_DET:.0e}
@@ -488,9 +498,10 @@ Ven pump_en 0 0
 Vfu fup 0 {{{fup}*vdd}}
 Vfd fdn 0 {{{fdn}*vdd}}
 Vpr preset 0 {{{preset}*vdd}}
+{pg_sources(DET_PGAIN)}
 Vv1 vt1 0 {vt}
 Vv2 vt2 0 {vt}
-X1 vdd 0 vsp vsn pulse pump_en fup fdn vt1 sscp
+X1 vdd 0 vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vt1 sscp
 X2 vreg 0 preset vt2 lpf
 .control
 op
@@ -862,11 +873,12 @@ wrdata nv.txt onoise_spectrum
     return a[:, 0].tolist(), (a[:, 1] ** 2).tolist()
 
 
-def bench_pump_noise(rundir, t_w):
-    """Charge noise of one pump pulse: sscp on (pulse, pump_en high), vsp = vsn, vtune held;
-    white current density into vtune at 1 GHz times half the pulse width (two-sided)."""
+def bench_pump_noise(rundir, t_w, code=DET_PGAIN):
+    """Charge noise of one pump pulse at pump-gain code `code`: sscp on (pulse, pump_en high),
+    vsp = vsn, vtune held; white current density into vtune at 1 GHz times half the pulse
+    width (two-sided)."""
     hdr = sl.header()
-    deck = f"""* model bench: pump noise during the pulse
+    deck = f"""* model bench: pump noise during the pulse, pump-gain code {code}
 {hdr}
 {cells(['sscp'])}
 Vdd vdd 0 {{vdd}}
@@ -876,8 +888,9 @@ Vpu pulse 0 {{vdd}}
 Ven pump_en 0 {{vdd}}
 Vfu fup 0 0
 Vfd fdn 0 0
+{pg_sources(code)}
 Vvt vtune 0 0.30
-X1 vdd 0 vsp vsn pulse pump_en fup fdn vtune sscp
+X1 vdd 0 vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune sscp
 H0 o0 0 Vvt 1
 Vdmy din 0 dc 0 ac 1
 Rdmy din 0 1k
@@ -889,10 +902,50 @@ wrdata np.txt onoise_spectrum
 .endc
 .end
 """
-    sl.run(deck, rundir / "pnoise", "n")
-    a = np.loadtxt(rundir / "pnoise" / "np.txt")
+    sub = rundir / ("pnoise" if code == DET_PGAIN else f"pnoise{code}")
+    sl.run(deck, sub, "n")
+    a = np.loadtxt(sub / "np.txt")
     s1g = float(np.interp(1e9, a[:, 0], a[:, 1] ** 2))
     return s1g / 2 * t_w
+
+
+def bench_pgain_own(rundir):
+    """The pump's transconductance at each pump-gain code, relative to the detector deck's
+    code DET_PGAIN: sscp alone, pulse and pump_en high, vtune held at 0.30 V, vsp - vsn at
+    -20 and +20 mV around 0.575 V (DC). The model scales the detector deck's charge by it
+    (the DC ratio stands for the charge ratio in sspd's pulse: docs/notes/sscp-pump-gain-code.md)."""
+    hdr = sl.header()
+    gm = []
+    for code in range(8):
+        deck = f"""* model bench: pump transconductance at pump-gain code {code}
+{hdr}
+{cells(['sscp'])}
+Vdd vdd 0 {{vdd}}
+Vsp vsp 0 0.575
+Vsn vsn 0 0.575
+Vpu pulse 0 {{vdd}}
+Ven pump_en 0 {{vdd}}
+Vfu fup 0 0
+Vfd fdn 0 0
+{pg_sources(code)}
+Vvt vtune 0 0.30
+X1 vdd 0 vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune sscp
+.control
+dc Vsp 0.555 0.595 0.04
+print i(Vvt)
+.endc
+.end
+"""
+        log, _ = sl.run(deck, rundir / f"pg{code}", "dc")
+        vals = [float(v) for v in re.findall(r"(?m)^\s*\d+\s+\S+\s+(\S+)\s*$", log)]
+        if len(vals) != 2:
+            raise BenchError(f"pump-gain code {code}: the DC sweep printed {len(vals)} points, not 2")
+        # a positive sample sinks from vtune: the source delivers it, i(Vvt) falls
+        gm.append(-(vals[1] - vals[0]) / 0.04)
+    if any(g <= 0 for g in gm) or any(b <= a for a, b in zip(gm, gm[1:])):
+        raise BenchError("pump-gain code: the transconductance does not rise with the code: "
+                         + ", ".join(f"{g * 1e6:.1f}" for g in gm) + " uS")
+    return {"gm_s": gm, "scale": [g / gm[DET_PGAIN] for g in gm]}
 
 
 def hold_capacitance():
@@ -998,6 +1051,12 @@ def bench_all(rundir, resume=False):
                       "at the ring's frequency there (the df/dvreg deck's)")
         done("det", f"own deck: {ndev(['ring', 'pmux', 'sspd', 'cmp', 'sscp'])} transistors, "
                     f"{(8e-9 + (DET_NPH + 1) * per + 2.0e-9) * 1e9:.0f} ns at {STEP_DET * 1e12:.0f} ps")
+    if "pgain" not in p:
+        p["pgain"] = bench_pgain_own(rundir)
+        p["pgain_scale"] = p["pgain"]["scale"]
+        src["pgain"] = (f"own DC decks: sscp's transconductance at the 8 pump-gain codes, "
+                        f"relative to code {DET_PGAIN} (the detector deck's)")
+        done("pgain", f"own decks: sscp {ndev(['sscp'])} transistors, 8 DC sweeps of 2 points")
     if "cmp" not in p:
         p["cmp"] = bench_cmp_own(rundir)
         src["cmp"] = "own deck: cmp staircase at ofs 16 and 20"
@@ -1045,9 +1104,11 @@ def bench_all(rundir, resume=False):
         vf, vv = bench_vreg_noise(rundir, isf["i_ring"], v["vreg0"])
         import dtc
         jit = dtc.jitter(64, gain, rundir / "dtcjit", edges=DTC_JIT_EDGES)
+        pq2 = [bench_pump_noise(rundir, p["det"]["t_width"], c) for c in range(8)]
         p["noise"] = {"ring": {"f": fr.tolist(), "s_phi": sphi.tolist()}, "isf": isf,
                       "vreg_f": vf, "vreg_v2": vv,
-                      "pump_q2": bench_pump_noise(rundir, p["det"]["t_width"]),
+                      "pump_q2": pq2[DET_PGAIN],
+                      "pump_q2_by_code": pq2,
                       "c_hold": hold_capacitance(),
                       "ref_s2": sum((x * 1e-15) ** 2 for x in jit.values()),
                       "dtc_jitter_fs": jit}
@@ -1056,7 +1117,7 @@ def bench_all(rundir, resume=False):
                         f"benches/dtc.py jitter() over {DTC_JIT_EDGES} edges")
         done("noise", f"ring {ndev(['ring'])} transistors: 2 transients of "
                       f"{(3e-9 + 32 * 4 / f0 + 0.5e-9) * 1e9:.0f} ns at 2 ps (16 kicks a node), "
-                      f"12 .noise; vreg, pump .noise; benches/dtc.py jitter() {DTC_JIT_EDGES} edges x 4 runs")
+                      f"12 .noise; vreg, pump .noise (8 codes); benches/dtc.py jitter() {DTC_JIT_EDGES} edges x 4 runs")
     # the wake last: its bench is the one that may stop the run (all else is measured by then)
     if "wake" not in p:
         wk = other("wake")
@@ -1104,8 +1165,11 @@ def write_params_txt(p, path, seed=1):
     put("v_preset_frac", p["ops"]["v_preset_frac"])
     put("r_preset", p["ops"]["r_preset"])
     put("vreg0", p["vco"]["vreg0"])
+    if "pgain_scale" not in p:
+        raise BenchError("the parameters have no pgain_scale (benched before the pump took its "
+                         "gain code): bench the blocks again")
     for i in range(8):
-        put("pgain_scale", p.get("pgain_scale", [1.0] * 8)[i], i)
+        put("pgain_scale", p["pgain_scale"][i], i)
     d = p["det"]
     put("det_n", len(d["x"]))
     for i in range(len(d["x"])):
@@ -1393,7 +1457,16 @@ def main():
             fails += f
             fires[name] = per
             traces[name] = (n, tr)
-        logic_start = own_search and logic_lock_period(traces["poweron_n12p2"][1]) is not None
+        # the pump-gain code the logic settled on at N = 12.2 (its calibration, or the register's
+        # code): the budget's loop takes the detector deck's charge times its scale
+        tr12 = traces["poweron_n12p2"][1]
+        p["pgain_used"] = int(tr12["pgain"][-1])
+        # and where it locked: the budget takes Kvco there (the benched operating point above
+        # is the band nearest 3.05 GHz at 0.30 V; the band search may settle a band away, at
+        # another vtune and another slope: at ss_cold 319 against 490 MHz/V, 2026-12-21)
+        p["op_loop"] = {"band": int(tr12["band"][-1]), "vtune": float(tr12["vtune"][-1])}
+        (rundir / "params.json").write_text(json.dumps(p, indent=1))
+        logic_start = own_search and logic_lock_period(tr12) is not None
         sc, k0, kw = dynamic_scenarios(p, logic_start)
         for name, (n, lines) in sc.items():
             f, per, tr = run_scenario(exe, rundir, name, lines)
@@ -1472,7 +1545,13 @@ def main():
     print("# relock by accumulator state at standby (us): " +
           ", ".join("none" if r is None else f"{r * 1e6:.3f}" for r in relocks))
     print("# supply p-p by path (ps): " + ", ".join(f"{k} {v:.2f}" for k, v in pp.items()))
-    print(f"# Kpd {bud['kpd_a_per_rad'] * 1e6:.3f} uA/rad, loop gain {bud['loop_g_mhz']:.2f} MHz")
+    if "pgain" in p:
+        print("# pump-gain code: gm " + ", ".join(f"{g * 1e6:.1f}" for g in p["pgain"]["gm_s"]) +
+              f" uS at codes 0..7; the logic's code at N = 12.2: {p['pgain_used']} "
+              f"(scale {p['pgain_scale'][p['pgain_used']]:.3f} of the detector deck's code {DET_PGAIN})")
+    print(f"# Kpd {bud['kpd_a_per_rad'] * 1e6:.3f} uA/rad, Kvco {bud['kvco_hz_per_v'] / 1e6:.1f} MHz/V "
+          f"at the logic's lock point (band {p['op_loop']['band']}, vtune {p['op_loop']['vtune']:.4f} V), "
+          f"loop gain {bud['loop_g_mhz']:.2f} MHz")
     for k, v in bud.get("jitter_by_source_ps", {}).items():
         print(f"# jitter {k}: {v:.3f} ps rms")
     for name, per in fires.items():
@@ -1483,6 +1562,7 @@ def main():
             print(f"# {name}: logic lock flag " +
                   (f"high from {lk * T_REF * 1e6:.2f} us" if lk is not None else "not high at the end") +
                   f"; band {int(tr['band'][-1])}, gain {int(tr['gain'][-1])}, ofs {int(tr['ofs'][-1])}, "
+                  f"pgain {int(tr['pgain'][-1])}, "
                   f"vtune {tr['vtune'][-1]:.4f} V")
     print(f"# model_agreement, the model's side: {rundir / 'step_response.json'} (x_ps, vtune against "
           f"t_us from each step, N = 12.2) for the loop bench's comparison")

@@ -4,7 +4,7 @@
 .subckt pll_core vdd vss refin
 + sel2 sel1 sel0 code6 code5 code4 code3 code2 code1 code0
 + gain7 gain6 gain5 gain4 gain3 gain2 gain1 gain0 band4 band3 band2 band1 band0
-+ ofs4 ofs3 ofs2 ofs1 ofs0 pump_en fup fdn preset ring_en vreg_en
++ ofs4 ofs3 ofs2 ofs1 ofs0 pg2 pg1 pg0 pump_en fup fdn preset ring_en vreg_en
 + refo refd cmpq div16 vtune outp outn
 Xrefbuf vdd vss refin refo refbuf
 Xdtc vdd vss refo code6 code5 code4 code3 code2 code1 code0
@@ -14,7 +14,7 @@ Xring vreg vss vtune band4 band3 band2 band1 band0 ring_en ph0 ph1 ph2 ph3 ph4 p
 Xpmux vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel2 sel1 sel0 mp mn pmux
 Xsspd vdd vss mp mn refd vsp vsn pulse cclk sspd
 Xcmp vdd vss vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
-Xsscp vdd vss vsp vsn pulse pump_en fup fdn vtune sscp
+Xsscp vdd vss vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune sscp
 Xlpf vreg vss preset vtune lpf
 Xpresc vdd vss ph0 div16 presc
 Xoutbuf vdd vss ph0 ph4 ring_en outp outn outbuf

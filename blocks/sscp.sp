@@ -1,10 +1,17 @@
 * sscp: pulsed transconductance pump and helper pump on vtune.
 *   Main pump: while pulse and pump_en are high it sinks gm*(vsp - vsn) from vtune (a
-*   positive sample lowers vtune). gm = 2/(Rdeg + 2/gm_M1) through the mirrors, ~120 uS at tt
-*   (DC, vtune 0.30 V). The output copies P4 and N4 conduct all the time and their cascodes
+*   positive sample lowers vtune). gm falls with the degeneration Rdeg between the pair's
+*   sources, which the 3-bit pump-gain code pg2..pg0 sets (review R12): each step of the code
+*   raises gm by 1.23 to 1.29 at tt (1.13 to 1.32 over the corners; DC, vtune 0.30 V: 76 /
+*   126 / 204 / 396 uS at codes 0 / 2 / 4 / 7 at tt, 43 ... 140 uS at ss_hot, 72 ... 474 uS
+*   at ff_cold; the logic calibrates the code after band search, docs/notes/
+*   sscp-pump-gain-code.md). Code 2 holds the gm of the fixed 8 kohm before the code (126
+*   against 130 uS at tt); the charge and null figures below without a code were taken there.
+*   The output copies P4 and N4 conduct all the time and their cascodes
 *   steer the current to m during the pulse and to a rail otherwise (review R12), so every
 *   node of the copies stays at its operating point and the current is at gm*v within ~40 ps
-*   of the pulse's edge: ~35 fC/V in a 304 ps pulse at tt, against 27 fC/V when the copies
+*   of the pulse's edge: ~35 fC/V in a 304 ps pulse at tt (fixed 8 kohm; 19.9 / 33.1 / 53.5 /
+*   103.6 fC/V at codes 0 / 2 / 4 / 7, vtune 0.30 V), against 27 fC/V when the copies
 *   were switched at their sources (docs/notes/sscp-charge-per-volt.md). The charge per
 *   radian is benched by the model bench's detector deck (benches/model.py), the DC transfer
 *   by benches/det_check.py.
@@ -22,13 +29,17 @@
 *   vtune 0.15 / 0.30 / 0.45 V at tt (docs/notes/sscp-null-over-vtune.md). What is left is
 *   headroom: at the ends of the vtune range a cascode leaves saturation (Nnc4 at 0.15 V,
 *   Npc4 at 0.45 V): null +25 / +1 / -16 mV at tt and +55 / -8 / -100 mV at ss_hot over vtune
-*   0.15 / 0.30 / 0.45 V (docs/notes/sscp-charge-per-volt.md).
+*   0.15 / 0.30 / 0.45 V with the fixed 8 kohm (docs/notes/sscp-charge-per-volt.md). The code
+*   leaves the output's offset charge as it is (-0.70 / -0.03 / +0.51 fC a pulse at tt), so the
+*   input-referred null scales as 1/gm: +40 / +1.7 / -26 mV at code 0, +8 / +0.3 / -5 mV at 7.
 *
 * Inputs vsp/vsn at ~0.64 V common mode (sspd lifts the held samples by ~0.3 V from pmux's
 * mid-rail). The core follows vsp/vsn while sspd tracks; sspd's pulse starts ~300 ps after the
 * hold, when the core has settled on the held value.
-* Ports: vdd vss vsp vsn pulse pump_en fup fdn vtune
-.subckt sscp vdd vss vsp vsn pulse pump_en fup fdn vtune
+* pg2 pg1 pg0: the pump-gain code, MSB first, rail-level static inputs from the logic (changed
+* only while the pump is calibrated, never per pulse); a higher code means more gm.
+* Ports: vdd vss vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune
+.subckt sscp vdd vss vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune
 
 * Bias: ideal 14 kohm into a 4-fin diode, ~23 uA at tt (vbn ~0.38 V).
 Rb vdd vbn {14k*rscale}
@@ -49,16 +60,117 @@ Cdp vcp vdd {500f*cscale}
 Cdn vcn vss {500f*cscale}
 
 * Transconductor: NMOS pair with its sources tied through Rdeg, a 6-fin 42 nm tail each
-* (~33 uA: above the ~25 uA that Rdeg carries at 0.2 V in; half the first cut's 66 uA, since
-* the zero-input current of the copies, and with it any residual null, scales with it).
-* Rdeg = 8 kohm: with the pair's own share (~8.5 kohm at tt, 2/gm_M1 through the mirrors)
-* gm ~120 uS: with the steered outputs, ~35 fC/V in sspd's ~304 ps pulse at tt, times the
-* RC-edge slope of the held sample, 1.66 uA/rad by the model bench's detector deck at tt
-* (0.86 at ss_hot, 1.27 at ff_hot; docs/notes/detector-loop-gain.md, sscp-charge-per-volt.md).
-* 32 fins.
+* (~33 uA: above the ~25 uA that the fixed 8 kohm carried at 0.2 V in; half the first cut's
+* 66 uA, since the zero-input current of the copies, and with it any residual null, scales
+* with it). At the high codes the tails set the range: at code 7 the output is 10 % short of
+* gm*v at ~+-85 mV in (tt; +-170 mV at ss_hot, which takes the high codes).
+* With the fixed Rdeg = 8 kohm of the cut before the code (gm 130 uS DC at tt, as code 2):
+* ~35 fC/V in sspd's ~304 ps pulse at tt, times the RC-edge slope of the held sample, 1.66
+* uA/rad by the model bench's detector deck at tt (0.86 at ss_hot, 1.27 at ff_hot;
+* docs/notes/detector-loop-gain.md, sscp-charge-per-volt.md). 32 fins.
 Nm1 d1 vsp s1 vss nmos_lvt nfin=32 l=21n
 Nm2 d2 vsn s2 vss nmos_lvt nfin=32 l=21n
-Rdeg s1 s2 {8k*rscale}
+* Pump-gain code (review R12; docs/notes/sscp-pump-gain-code.md). Rdeg is a 16 kohm base with
+* seven branches across it, branch j switched in when the code is above j (thermometer): Rdeg
+* ~16.0 / 11.6 / 8.4 / 5.9 / 4.1 / 2.8 / 1.75 / 0.97 kohm at codes 0..7, so that with the
+* pair's own share each step is one ratio of gm (~1.3 at tt). A linear binary series chain,
+* R0 + (7 - code)*dR, was the first plan: the pair's share is only ~3 (tt) to ~5 kohm (ss_hot),
+* so its steps at the top run to 1.6 to 2.4x. Codes 0 and 7 span what the loop needs: ss_hot
+* (loop gain 3.45 MHz at the fixed 8 kohm) reaches 2.1x its gm at code 7, ff_cold (12.6 MHz)
+* 0.57x at code 0. Each branch is two halves around a transmission gate. The TG sits at the
+* pair's sources' ~0.37 V: an NMOS alone there has ~0.33 V of gate drive, 17 kohm a fin at tt
+* (29 at ss_hot) and 54 at 0.45 V; the TG is 8.6 kohm a fin pair at tt (13 at ss_hot), 7.6 to
+* 10.1 over 0.30 to 0.45 V. Each TG is ~10 % of its branch at tt (~15 % at ss_hot, ~6 % at ff_cold),
+* the halves the other 90 %; the TG sits at the branch's mid-point, so s1 and s2 see equal
+* loads, and an off TG has ~0 V across it at zero input: it does not move the null.
+Rdeg s1 s2 {16k*rscale}
+Rba0 s1 ba0 {18.9k*rscale}
+Rbb0 bb0 s2 {18.9k*rscale}
+* Branch 0 (42 kohm with its TG): code 0 -> 1. 2-fin TG, ~4.3 kohm at tt.
+Ntn0 ba0 t0 bb0 vss nmos_lvt nfin=2 l=21n
+Ntp0 ba0 t0b bb0 vdd pmos_lvt nfin=2 l=21n
+* Branch 1 (30 kohm): code 1 -> 2. 3-fin TG, ~2.9 kohm.
+Rba1 s1 ba1 {13.5k*rscale}
+Rbb1 bb1 s2 {13.5k*rscale}
+Ntn1 ba1 t1 bb1 vss nmos_lvt nfin=3 l=21n
+Ntp1 ba1 t1b bb1 vdd pmos_lvt nfin=3 l=21n
+* Branch 2 (20.6 kohm): code 2 -> 3. 4-fin TG, ~2.1 kohm.
+Rba2 s1 ba2 {9.27k*rscale}
+Rbb2 bb2 s2 {9.27k*rscale}
+Ntn2 ba2 t2 bb2 vss nmos_lvt nfin=4 l=21n
+Ntp2 ba2 t2b bb2 vdd pmos_lvt nfin=4 l=21n
+* Branch 3 (13.7 kohm): code 3 -> 4, on with pg2 itself. 6-fin TG, ~1.4 kohm.
+Rba3 s1 ba3 {6.165k*rscale}
+Rbb3 bb3 s2 {6.165k*rscale}
+Ntn3 ba3 pg2 bb3 vss nmos_lvt nfin=6 l=21n
+Ntp3 ba3 pg2b bb3 vdd pmos_lvt nfin=6 l=21n
+* Branch 4 (8.5 kohm): code 4 -> 5. 10-fin TG, ~0.86 kohm.
+Rba4 s1 ba4 {3.825k*rscale}
+Rbb4 bb4 s2 {3.825k*rscale}
+Ntn4 ba4 t4 bb4 vss nmos_lvt nfin=10 l=21n
+Ntp4 ba4 t4b bb4 vdd pmos_lvt nfin=10 l=21n
+* Branch 5 (4.7 kohm): code 5 -> 6. 18-fin TG, ~0.48 kohm.
+Rba5 s1 ba5 {2.115k*rscale}
+Rbb5 bb5 s2 {2.115k*rscale}
+Ntn5 ba5 t5 bb5 vss nmos_lvt nfin=18 l=21n
+Ntp5 ba5 t5b bb5 vdd pmos_lvt nfin=18 l=21n
+* Branch 6 (2.2 kohm): code 6 -> 7. 40-fin TG, ~0.22 kohm.
+Rba6 s1 ba6 {0.99k*rscale}
+Rbb6 bb6 s2 {0.99k*rscale}
+Ntn6 ba6 t6 bb6 vss nmos_lvt nfin=40 l=21n
+Ntp6 ba6 t6b bb6 vdd pmos_lvt nfin=40 l=21n
+* Thermometer decoder, static, minimum size (the TGs' gates move only when the code does):
+* tjb = NOT(code > j), muxes on pg2 of the in-block complements pg1b, pg0b, ob = NOR(pg1, pg0)
+* and ab = NAND(pg1, pg0); each mux is a 1-fin TG from its data and one device to the rail, so
+* every node is driven at every code. (NOR/NAND/AOI stacks, the first cut, left nodes between
+* two off devices at some codes: ngspice found no operating point at ff_cold, code 6, until
+* they were shunted; docs/notes/sscp-pump-gain-code.md.) t3 is pg2 and t3b is pg2b.
+Nd2n pg2b pg2 vss vss nmos_lvt nfin=1 l=21n
+Nd2p pg2b pg2 vdd vdd pmos_lvt nfin=1 l=21n
+Nd1n pg1b pg1 vss vss nmos_lvt nfin=1 l=21n
+Nd1p pg1b pg1 vdd vdd pmos_lvt nfin=1 l=21n
+Nd0n pg0b pg0 vss vss nmos_lvt nfin=1 l=21n
+Nd0p pg0b pg0 vdd vdd pmos_lvt nfin=1 l=21n
+* ob = pg1 ? 0 : pg0b; ab = pg1 ? pg0b : 1.
+Nob1 ob pg1 vss vss nmos_lvt nfin=1 l=21n
+Nob2 ob pg1b pg0b vss nmos_lvt nfin=1 l=21n
+Nob3 ob pg1 pg0b vdd pmos_lvt nfin=1 l=21n
+Nab1 ab pg1 vdd vdd pmos_lvt nfin=1 l=21n
+Nab2 ab pg1 pg0b vss nmos_lvt nfin=1 l=21n
+Nab3 ab pg1b pg0b vdd pmos_lvt nfin=1 l=21n
+* t0b, t1b, t2b = pg2 ? 0 : ob, pg1b, ab.
+Nm01 t0b pg2 vss vss nmos_lvt nfin=1 l=21n
+Nm02 t0b pg2b ob vss nmos_lvt nfin=1 l=21n
+Nm03 t0b pg2 ob vdd pmos_lvt nfin=1 l=21n
+Nm11 t1b pg2 vss vss nmos_lvt nfin=1 l=21n
+Nm12 t1b pg2b pg1b vss nmos_lvt nfin=1 l=21n
+Nm13 t1b pg2 pg1b vdd pmos_lvt nfin=1 l=21n
+Nm21 t2b pg2 vss vss nmos_lvt nfin=1 l=21n
+Nm22 t2b pg2b ab vss nmos_lvt nfin=1 l=21n
+Nm23 t2b pg2 ab vdd pmos_lvt nfin=1 l=21n
+* t4b, t5b, t6b = pg2 ? ob, pg1b, ab : 1.
+Nm41 t4b pg2 vdd vdd pmos_lvt nfin=1 l=21n
+Nm42 t4b pg2 ob vss nmos_lvt nfin=1 l=21n
+Nm43 t4b pg2b ob vdd pmos_lvt nfin=1 l=21n
+Nm51 t5b pg2 vdd vdd pmos_lvt nfin=1 l=21n
+Nm52 t5b pg2 pg1b vss nmos_lvt nfin=1 l=21n
+Nm53 t5b pg2b pg1b vdd pmos_lvt nfin=1 l=21n
+Nm61 t6b pg2 vdd vdd pmos_lvt nfin=1 l=21n
+Nm62 t6b pg2 ab vss nmos_lvt nfin=1 l=21n
+Nm63 t6b pg2b ab vdd pmos_lvt nfin=1 l=21n
+* tj = INV(tjb), to the TGs' NMOS gates.
+Ni0n t0 t0b vss vss nmos_lvt nfin=1 l=21n
+Ni0p t0 t0b vdd vdd pmos_lvt nfin=1 l=21n
+Ni1n t1 t1b vss vss nmos_lvt nfin=1 l=21n
+Ni1p t1 t1b vdd vdd pmos_lvt nfin=1 l=21n
+Ni2n t2 t2b vss vss nmos_lvt nfin=1 l=21n
+Ni2p t2 t2b vdd vdd pmos_lvt nfin=1 l=21n
+Ni4n t4 t4b vss vss nmos_lvt nfin=1 l=21n
+Ni4p t4 t4b vdd vdd pmos_lvt nfin=1 l=21n
+Ni5n t5 t5b vss vss nmos_lvt nfin=1 l=21n
+Ni5p t5 t5b vdd vdd pmos_lvt nfin=1 l=21n
+Ni6n t6 t6b vss vss nmos_lvt nfin=1 l=21n
+Ni6p t6 t6b vdd vdd pmos_lvt nfin=1 l=21n
 Nt1 s1 vbn vss vss nmos_lvt nfin=6 l=42n
 Nt2 s2 vbn vss vss nmos_lvt nfin=6 l=42n
 
@@ -228,4 +340,35 @@ Cw_gnx gnx 0 {0.15f*wirex}
 Cw_xdp xdp 0 {0.15f*wirex}
 Cw_xdn xdn 0 {0.15f*wirex}
 Cw_peb peb 0 {0.15f*wirex}
+Cw_pg2b pg2b 0 {0.15f*wirex}
+Cw_pg1b pg1b 0 {0.15f*wirex}
+Cw_pg0b pg0b 0 {0.15f*wirex}
+Cw_ob ob 0 {0.15f*wirex}
+Cw_ab ab 0 {0.15f*wirex}
+Cw_t0b t0b 0 {0.15f*wirex}
+Cw_t1b t1b 0 {0.15f*wirex}
+Cw_t2b t2b 0 {0.15f*wirex}
+Cw_t4b t4b 0 {0.15f*wirex}
+Cw_t5b t5b 0 {0.15f*wirex}
+Cw_t6b t6b 0 {0.15f*wirex}
+Cw_t0 t0 0 {0.15f*wirex}
+Cw_t1 t1 0 {0.15f*wirex}
+Cw_t2 t2 0 {0.15f*wirex}
+Cw_t4 t4 0 {0.15f*wirex}
+Cw_t5 t5 0 {0.15f*wirex}
+Cw_t6 t6 0 {0.15f*wirex}
+Cw_ba0 ba0 0 {0.15f*wirex}
+Cw_ba1 ba1 0 {0.15f*wirex}
+Cw_ba2 ba2 0 {0.15f*wirex}
+Cw_ba3 ba3 0 {0.15f*wirex}
+Cw_ba4 ba4 0 {0.15f*wirex}
+Cw_ba5 ba5 0 {0.15f*wirex}
+Cw_ba6 ba6 0 {0.15f*wirex}
+Cw_bb0 bb0 0 {0.15f*wirex}
+Cw_bb1 bb1 0 {0.15f*wirex}
+Cw_bb2 bb2 0 {0.15f*wirex}
+Cw_bb3 bb3 0 {0.15f*wirex}
+Cw_bb4 bb4 0 {0.15f*wirex}
+Cw_bb5 bb5 0 {0.15f*wirex}
+Cw_bb6 bb6 0 {0.15f*wirex}
 .ends sscp

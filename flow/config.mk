@@ -26,19 +26,24 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export SETUP_SLACK_MARGIN = 30
 export HOLD_SLACK_MARGIN  = 30
 
-# A small die that follows the logic: the whole logic synthesises to 659 um2 of cells (526
-# flip-flops with asynchronous reset, 16 read-back ones; benches/flow.sh, 2026-12-20), which at
-# 40 % of the core give a square of 42.6 um, with room on its edges for the 78 ports (M4, M5) and
-# for the tree's and the repair's buffers (about 400 hold buffers, on the paths from reg_* and
-# rst_n, whose changes may come 50 ps after the fall).
-export CORE_UTILIZATION  = 40
+# A small die that follows the logic: the whole logic synthesises to 820 um2 of cells (636
+# flip-flops with asynchronous reset, 16 read-back ones; with the pump-gain calibration,
+# benches/flow.sh, 2026-12-21), which at 30 % of the core give a square of about 52 um, with
+# room on its edges for the ports (M4, M5) and for the tree's and the repair's buffers (about
+# 400 hold buffers, on the paths from reg_* and rst_n, whose changes may come 50 ps after the
+# fall). At 40 % and a placement density of 0.55 the detailed router spent 3728 CPU-seconds
+# (18 minutes on a loaded machine) clearing ~1240 first-pass violations; at 30 % and 0.45 it
+# spent 2345 on the same logic (build/lead/flowexp, 2026-12-21), the slack within 1 ps.
+export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
-export PLACE_DENSITY     = 0.55
+export PLACE_DENSITY     = 0.45
 
-# Clock-tree leaves of 12 sinks at most: the SDC's fanout limit of 16 holds for the tree too,
-# and the default clustering left leaf buffers driving 17 to 19 (docs/notes/flow-clock-leaf-fanout.md).
-export CTS_CLUSTER_SIZE = 12
+# Clock-tree leaves of 10 sinks at most: the SDC's fanout limit of 16 holds for the tree too.
+# The default clustering left leaf buffers driving 17 to 19, and with 12 the H-tree's second
+# level drove 17 clusters once the logic grew to 652 flip-flops; with 10 it takes a third level
+# and no clock net drives more than 10 (docs/notes/flow-clock-leaf-fanout.md).
+export CTS_CLUSTER_SIZE = 10
 
 # Regular-Vt cells, with low-Vt ones for the repair to swap in where a path needs them.
 export ASAP7_USE_VT = RVT LVT

@@ -12,7 +12,10 @@ The loop, once a reference period T (numpy, scipy):
                    G = expm(A (T - t_p)) (1, 1/C2, 0)
   closed loop      H(z) = phi/r = c (zI - Phi + G Kq c)^-1 G Kq,  c = (0, 0, 1)
 Kq (C/rad) is the benched characteristic's slope at its lock point (the rising zero of the
-charge sunk against the sampled phase). bw_mhz is the lowest frequency where |H| falls to
+charge sunk against the sampled phase), times pgain_scale[pgain_used]: the detector deck
+runs the pump at one code, the loop at the code the logic's calibration settled on. Kvco is
+the tuning slope of the model's f(band, vtune) where the logic locked at N = 12.2 (op_loop),
+else at the benched operating point. bw_mhz is the lowest frequency where |H| falls to
 1/sqrt(2); peaking_db the largest 20*log10|H|.
 
 Jitter, 10 kHz to 100 MHz: each source is a phase-noise density at its own point of the loop
@@ -22,7 +25,7 @@ vtune-like sources through 1 - H or the VCO's integration), summed in power:
   reference  -150 dBc/Hz floor at the reference, times N^2, through H
   sampler    kT/C of the hold capacitors referred to phase by the characteristic's slope,
              white, sampled once a period, through H
-  pump       its charge noise per pulse (noise.pump_q2, C^2) referred to phase by Kq, through H
+  pump       its charge noise per pulse at that code (noise.pump_q2_by_code, C^2) referred to phase by Kq, through H
   DTC+refbuf their delay noise (noise.ref_s2, s^2 per edge, white), times (2 pi f0)^2, through H
   vreg       its output noise density (noise.vreg_v2, V^2/Hz) times df/dvreg, integrated by
              the VCO, through 1 - H
@@ -162,7 +165,7 @@ def jitter(p, loop, kq, f0, n, temp_k):
     # open loop: v_R in series with R and C1, seen at vtune across C2:
     # vtune = v_R * (1/(s C2)) / (R + 1/(s C1) + 1/(s C2))
     g = (1 / (s * c2)) / (r + 1 / (s * c1) + 1 / (s * c2))
-    S["filter_R"] = vr2 * np.abs(g) ** 2 * (p["kvco_hz_per_v"] / f) ** 2 * np.abs(E) ** 2
+    S["filter_R"] = vr2 * np.abs(g) ** 2 * (loop.kvco / f) ** 2 * np.abs(E) ** 2
     if "ring" in nz:
         sr = np.interp(np.log(f), np.log(nz["ring"]["f"]), np.log(nz["ring"]["s_phi"]))
         S["ring"] = np.exp(sr) * np.abs(E) ** 2
@@ -201,15 +204,27 @@ def main():
     f0 = p["op"]["f0"]
     n = f0 / FREF
     kq, x0 = kq_at_lock(p["det"])
+    # the detector deck ran the pump at one code; the loop runs at the code the logic settled
+    # on (pgain_used), whose charge is pgain_scale[code] times it (benched DC ratio)
+    code = p.get("pgain_used")
+    if code is not None and "pgain_scale" in p:
+        kq *= p["pgain_scale"][code]
+        nz = p.get("noise", {})
+        if "pump_q2_by_code" in nz:
+            nz["pump_q2"] = nz["pump_q2_by_code"][code]
     kvco = p["kvco_hz_per_v"]
+    if "op_loop" in p:
+        # the tuning slope where the logic locked at N = 12.2 (the model's own f(band, vtune))
+        fv = np.asarray(p["vco"]["table"][p["op_loop"]["band"]])
+        kvco = float(np.interp(p["op_loop"]["vtune"], [0.225, 0.375], np.diff(fv) / 0.15))
     loop = Loop(p, kq, kvco)
     f3, pk = bw_peak(loop)
     temp_k = p.get("temp_c", 25.0) + 273.15
     p.setdefault("noise", {}).setdefault("vd_slope", vd_slope(p["det"], x0))
     f, S, jit, total, missing = jitter(p, loop, kq, f0, n, temp_k)
     spur, with_steps = frac_spur(p, loop, f0)
-    out = {"bw_mhz": f3 / 1e6, "peaking_db": pk, "kpd_a_per_rad": kq * FREF,
-           "loop_g_mhz": kq * FREF * p["filter"]["R1"] * kvco / 1e6,
+    out = {"bw_mhz": f3 / 1e6, "peaking_db": pk, "kpd_a_per_rad": kq * FREF, "pgain": code,
+           "loop_g_mhz": kq * FREF * p["filter"]["R1"] * kvco / 1e6, "kvco_hz_per_v": kvco,
            "lock_x_cyc": x0, "jitter_by_source_ps": jit, "jitter_missing": missing,
            "frac_spur_dbc": spur, "spur_with_phase_steps": with_steps}
     if not missing:

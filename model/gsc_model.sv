@@ -33,8 +33,9 @@
 // standby (band, gain, ofs, pgain, sel or code moved while in standby), and when armed: lock
 // (lock high and lol low), range (band off its rails 0 and 31, vtune within 0.15 to 0.45 V,
 // DTC gain off its rails 0 and 255).
-// Trace (+trace=): one line a period (columns named in its first line); the last column, e, is
-// the helper's count error E / 2^20 in counts of 16 VCO cycles (rtl/gsc_helper.sv).
+// Trace (+trace=): one line a period (columns named in its first line); e is the helper's count
+// error E / 2^20 in counts of 16 VCO cycles (rtl/gsc_helper.sv); pgs and pgdone the pump-gain
+// calibration's last score and done flag (rtl/gsc_pgcal.sv).
 `timescale 1ps / 1fs
 module gsc_model;
   import pllm::*;
@@ -199,7 +200,7 @@ module gsc_model;
     if (sfd == 0) $fatal(1, "gsc_model: cannot open %s", spath);
     tfd = $fopen(tpath, "w");
     $fwrite(tfd, "k t_us x_cyc vd_mv q_fc vtune band sel code gain ofs pgain cmpq fup fdn ");
-    $fwrite(tfd, "pump_en preset ring_en vreg_en lock lol ring_run phi e\n");
+    $fwrite(tfd, "pump_en preset ring_en vreg_en lock lol ring_run phi e pgs pgdone\n");
 
     // state at power-on: filter discharged to the preset level's neighbourhood (0 V), ring still
     t = 0.0;
@@ -313,8 +314,9 @@ module gsc_model;
       $fwrite(tfd, "%0d %.6f %.9f %.4f %.4f %.6f %0d %0d %0d %0d %0d %0d %0d %0d %0d ",
               k, t * 1e6, x, vd * 1e3, q * 1e15, vtune(), band, sel, code, gain, ofs, pgain,
               cmpq, fup, fdn);
-      $fwrite(tfd, "%0d %0d %0d %0d %0d %0d %0d %.9f %.4f\n", pump_en, preset, ring_en, vreg_en,
-              lock, lol, ring_run, phi, real'(u_ctrl.u_help.e_fx) / 1048576.0);
+      $fwrite(tfd, "%0d %0d %0d %0d %0d %0d %0d %.9f %.4f %0d %0d\n", pump_en, preset, ring_en,
+              vreg_en, lock, lol, ring_run, phi, real'(u_ctrl.u_help.e_fx) / 1048576.0,
+              u_ctrl.u_pgcal.score, u_ctrl.u_pgcal.done);
     end
     $fclose(tfd);
     $display("assert_helper = %0d", fails_helper);

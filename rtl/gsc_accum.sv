@@ -16,6 +16,11 @@
 // 1/16 of a VCO cycle (benched), is added to psi on the wake fall:
 //     psi = frac(psi + start_ofs/16)
 // so that the first sample after the wake sits on the crossing (q/1024 grows with a late ring).
+// Phase offset (gsc_pgcal, review R12): while poff is high, 1/16 VCO cycle (4096) is added to
+// the psi that is rounded into sel and code, not to psi itself, so the fraction runs on and
+// the offset leaves when poff falls:
+//     q = round(1024 * frac(psi + poff/16))
+// poff is gsc_pgcal's flip-flop: it changes on a fall and reaches sel and code on the next.
 module gsc_accum (
     input  logic        clk_n,      // refo: steps on its falling edge
     input  logic        rst_n,
@@ -24,12 +29,14 @@ module gsc_accum (
     input  logic        wake,       // the ring restarts on this fall (standby ends)
     input  logic [3:0]  start_ofs,  // the ring's start lag, 1/16 VCO cycle a step
     input  logic [15:0] n_frac,     // a * 65536
+    input  logic        poff,       // phase offset of 1/16 VCO cycle (pump-gain calibration)
     output logic [2:0]  sel,
     output logic [6:0]  code
 );
 
   logic [15:0] psi, psi_next;
-  logic [9:0]  q;                   // round(psi/64) mod 1024
+  logic [10:0] psi_r;               // (psi_next + poff * 4096)[15:5]: rounded, not kept
+  logic [9:0]  q;                   // round(psi_r/2) mod 1024
 
   always_comb begin
     if (clr)       psi_next = 16'd0;
@@ -38,7 +45,8 @@ module gsc_accum (
     else           psi_next = psi;
   end
 
-  assign q = psi_next[15:6] + {9'd0, psi_next[5]};   // round half up; 10 bits: 1024 -> 0
+  assign psi_r = psi_next[15:5] + {3'd0, poff, 7'd0};
+  assign q = psi_r[10:1] + {9'd0, psi_r[0]};          // round half up; 10 bits: 1024 -> 0
 
   always_ff @(negedge clk_n or negedge rst_n) begin
     if (!rst_n) begin

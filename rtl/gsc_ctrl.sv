@@ -18,6 +18,7 @@
 //   gsc_lockdet     lock and loss of lock (case 2)
 //   gsc_lms         sign-sign LMS on the DTC gain (R1, R10)
 //   gsc_ofstrim     comparator offset loop (R13)
+//   gsc_pgcal       pump-gain calibration from the loop's phase-step response (R12)
 //   gsc_watchdog    reference watchdog on div16 (R9)
 // Two clocks: refo (falling edge) and div16 (rising edge, the watchdog and the Gray count);
 // flow/constraint.sdc states the crossing.
@@ -51,13 +52,16 @@ module gsc_ctrl (
   logic [7:0]  n_int;
   logic [15:0] n_frac;
   logic [23:0] n_fx;
-  logic [5:0]  ctrl;
+  logic [6:0]  ctrl;
   logic [4:0]  band_reg, ofs_reg;
   logic [7:0]  gain_reg;
   logic [3:0]  start_ofs, lock_win;
   logic [15:0] vreg_wait;
   logic [7:0]  lms_cnt, ofs_cnt, hstep_win;
-  logic        n_refused, wr_gain, wr_ofs;
+  logic        n_refused, wr_gain, wr_ofs, wr_pgain;
+  logic [2:0]  pgain_reg;
+  logic [8:0]  pg_lo, pg_hi;
+  logic        poff, pg_busy, pg_done, pg_rail;
   logic [2:0]  state;
   logic [15:0] status;
   logic        band_found, search_done, wake, run_entry;
@@ -76,11 +80,12 @@ module gsc_ctrl (
   wire ofs_ovr   = ctrl[3];
   wire open_loop = ctrl[4];
   wire standby   = ctrl[5];
+  wire pgain_ovr = ctrl[6];
 
   assign n_fx    = {n_int, n_frac};
   assign loop_on = (state == S_RUN) && !open_loop && !lost;
-  assign status  = {5'd0, ofs_rail, gain_rail, lost, band_found, n_refused, help_eng, state,
-                    lol, lock};
+  assign status  = {pg_rail, pg_done, pgain, ofs_rail, gain_rail, lost, band_found, n_refused,
+                    help_eng, state, lol, lock};
 
   // cmpq arrives by +1 ns and is captured on the fall at +2 ns (R2): into one flip-flop, with
   // the code its sample was taken at (code before this fall's update), so that no chain of
@@ -98,8 +103,8 @@ module gsc_ctrl (
   gsc_regs u_regs (
       .clk_n(refo), .rst_n, .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
       .rdata(reg_rdata), .status, .n_int, .n_frac, .ctrl, .band(band_reg),
-      .gain(gain_reg), .ofs(ofs_reg), .start_ofs, .pgain, .vreg_wait, .lock_win, .lms_cnt,
-      .ofs_cnt, .hstep_win, .n_refused, .wr_gain, .wr_ofs);
+      .gain(gain_reg), .ofs(ofs_reg), .start_ofs, .pgain(pgain_reg), .vreg_wait, .lock_win,
+      .lms_cnt, .ofs_cnt, .hstep_win, .pg_lo, .pg_hi, .n_refused, .wr_gain, .wr_ofs, .wr_pgain);
 
   gsc_seq u_seq (
       .clk_n(refo), .rst_n, .enable, .open_loop, .standby, .band_ovr, .lost, .search_done,
@@ -107,8 +112,8 @@ module gsc_ctrl (
       .run_entry);
 
   gsc_accum u_accum (
-      .clk_n(refo), .rst_n, .clr(!enable), .step(ring_en), .wake, .start_ofs, .n_frac, .sel,
-      .code);
+      .clk_n(refo), .rst_n, .clr(!enable), .step(ring_en), .wake, .start_ofs, .n_frac, .poff,
+      .sel, .code);
 
   gsc_divcount u_count (.div16, .clk_n(refo), .rst_n, .dcount);
 
@@ -125,19 +130,29 @@ module gsc_ctrl (
 
   gsc_lockdet u_lock (
       .clk_n(refo), .rst_n, .active(loop_on), .clear(!enable), .lost(lost || state == S_LOST),
-      .cmpq(cmpq_q), .pumping_next, .e_fx, .lock_win, .lock(lock_q), .lol(lol_q), .lock_rise);
+      .hold(pg_busy), .cmpq(cmpq_q), .pumping_next, .e_fx, .lock_win, .lock(lock_q), .lol(lol_q), .lock_rise);
 
   gsc_lms u_lms (
       .clk_n(refo), .rst_n, .load(!enable || gain_ovr || wr_gain),
       .gain_reg(wr_gain ? reg_wdata[7:0] : gain_reg),
-      .en(loop_on && lock_q && !help_eng && n_frac != 16'd0), .cmpq(cmpq_q), .code(code_q),
+      .en(loop_on && lock_q && !help_eng && !pg_busy && n_frac != 16'd0), .cmpq(cmpq_q),
+      .code(code_q),
       .lms_cnt,
       .gain, .rail(gain_rail));
 
   gsc_ofstrim u_ofs (
       .clk_n(refo), .rst_n, .load(!enable || ofs_ovr || wr_ofs),
-      .ofs_reg(wr_ofs ? reg_wdata[4:0] : ofs_reg), .en(loop_on && !help_eng), .cmpq(cmpq_q),
-      .ofs_cnt, .ofs, .rail(ofs_rail));
+      .ofs_reg(wr_ofs ? reg_wdata[4:0] : ofs_reg), .en(loop_on && !help_eng && !pg_busy),
+      .cmpq(cmpq_q), .ofs_cnt, .ofs, .rail(ofs_rail));
+
+  // the pump-gain code (R12): calibrated once after each enable, from PGAIN, when the loop has
+  // held lock without the helper for 4096 periods; PGAIN's with pgain_ovr. While it measures
+  // (pg_busy) the LMS, the offset loop and the lock window hold.
+  gsc_pgcal u_pgcal (
+      .clk_n(refo), .rst_n, .clear(!enable), .load(pgain_ovr || wr_pgain),
+      .pg_reg(wr_pgain ? reg_wdata[2:0] : pgain_reg), .ok(loop_on && lock_q && !help_eng),
+      .cmpq(cmpq_q), .pg_lo, .pg_hi, .pgain, .poff, .busy(pg_busy), .done(pg_done),
+      .rail(pg_rail));
 
   // the watchdog's gate (R9): no pump, no helper, no lock while the reference is lost
   assign pump_en = pump_q && !lost;

@@ -20,12 +20,16 @@
 // when lock falls that way and falls when lock rises again.
 // Outside RUN: IDLE (clear) clears lock and lol; standby (hold) clears lock and keeps lol;
 // the reference lost (lost) clears lock and raises lol.
+// hold (gsc_pgcal measuring, review R12): the window stands still (count, ones, extremes,
+// lock and lol kept), so that the calibration's phase steps neither pass nor fail a window;
+// leaving RUN, the reference lost and the helper about to pump act as without it.
 module gsc_lockdet (
     input  logic        clk_n,          // refo, falling edge
     input  logic        rst_n,
     input  logic        active,
     input  logic        clear,
     input  logic        lost,
+    input  logic        hold,           // freeze the window (pump-gain calibration measuring)
     input  logic        cmpq,
     input  logic        pumping_next,   // the helper pumps after this fall
     input  logic signed [31:0] e_fx,    // the helper's count error E
@@ -52,7 +56,7 @@ module gsc_lockdet (
   assign balanced = imb <= ({1'b0, m} >> 2);                  // |ones - M/2| <= M/8
   assign still   = (wmax - wmin) <= (32'sd3 <<< 19);         // 1.5 counts
   assign pass    = !loud && !pumping_next && balanced && still;
-  assign lock_rise = active && !lock && win_end && pass;
+  assign lock_rise = active && !hold && !lock && win_end && pass;
 
   always_ff @(negedge clk_n or negedge rst_n) begin
     if (!rst_n) begin
@@ -76,6 +80,8 @@ module gsc_lockdet (
       wcnt <= 16'd0;
       ones <= 16'd0;
       loud <= 1'b0;
+    end else if (hold) begin
+      // the window stands still
     end else if (win_end) begin
       if (pass) begin
         lock <= 1'b1;

@@ -3,28 +3,36 @@
 // addr, so a read returns on the fall after addr is set, one reference period late at most
 // (docs/notes/rtl-rdata-mux-timing.md: the 14-word mux after the registers missed the output
 // window; now it sits between two falls). STATUS is read as it stood just before that fall.
-// Address 7 (STATUS) is read-only; addresses 14 and 15 read as zero and ignore writes.
+// Address 7 (STATUS) is read-only; every other address is a register.
 //
 //   0 N_INT     [7:0]   reset 12
 //   1 N_FRAC    [15:0]  reset 13107        (N = 12 + 13107/65536 = 12.2)
 //   2 CTRL      [0] enable [1] band_ovr [2] gain_ovr [3] ofs_ovr [4] open_loop [5] standby
+//               [6] pgain_ovr (the pump-gain code is PGAIN's, no calibration)
 //   3 BAND      [4:0]   reset 16           (the band with band_ovr)
 //   4 GAIN      [7:0]   reset 128          (the DTC gain with gain_ovr; the LMS starts here)
 //   5 OFS       [4:0]   reset 16           (the offset trim with ofs_ovr; the loop starts here)
 //   6 START_OFS [3:0]   reset 0            (ring start lag on wake, 1/16 VCO cycle a step)
 //   7 STATUS    read-only, see below
-//   8 PGAIN     [2:0]   reset 4            (pump-gain code, driven out on pgain, review R12)
+//   8 PGAIN     [2:0]   reset 4            (pump-gain code, review R12: the calibration
+//                                           starts here; the code with pgain_ovr; a write
+//                                           reloads the code)
 //   9 VREG_WAIT [15:0]  reset 512          (periods from vreg_en to the ring's start, R17)
 //  10 LOCK_WIN  [3:0]   reset 10           (lock window M = 2^LOCK_WIN periods, 7..15 used)
 //  11 LMS_CNT   [7:0]   reset 32           (accumulated LMS signs a gain step; 0 acts as 1)
 //  12 OFS_CNT   [7:0]   reset 64           (accumulated comparator signs an offset step)
 //  13 HSTEP_WIN [7:0]   reset 8            (units of 32 helper-pumped periods of one sign
 //                                           before a band step; 0: no band step)
+//  14 PG_LO     [8:0]   reset 150          (pump-gain calibration: a score below, code - 1)
+//  15 PG_HI     [8:0]   reset 195          (a score above, code + 1; gsc_pgcal; the window
+//                                           from the model bench, docs/notes/pump-gain-calibration.md)
 //
 // STATUS: [0] lock [1] lol [4:2] state (gsc_seq's encoding) [5] helper engaged (pumping
 // this window, between its pulses too)
 // [6] n_refused [7] band found (search done) [8] reference lost (watchdog)
-// [9] DTC gain at a rail (0 or 255) [10] offset trim at a rail (0 or 31) [15:11] 0.
+// [9] DTC gain at a rail (0 or 255) [10] offset trim at a rail (0 or 31) [13:11] the
+// pump-gain code in use [14] pump-gain calibration done [15] it ended at a rail (the code
+// would have left 0..7).
 //
 // N range. N = N_INT + N_FRAC/65536 must stay within 9.6 to 14.4, rounded inward to the
 // 16-bit fraction: 629146 <= 65536*N <= 943718. N is two registers, so each write is judged
@@ -44,7 +52,7 @@ module gsc_regs (
     input  logic [15:0] status,     // read-only word at address 7 (n_refused is put in here)
     output logic [7:0]  n_int,
     output logic [15:0] n_frac,
-    output logic [5:0]  ctrl,
+    output logic [6:0]  ctrl,
     output logic [4:0]  band,
     output logic [7:0]  gain,
     output logic [4:0]  ofs,
@@ -55,9 +63,12 @@ module gsc_regs (
     output logic [7:0]  lms_cnt,
     output logic [7:0]  ofs_cnt,
     output logic [7:0]  hstep_win,
+    output logic [8:0]  pg_lo,
+    output logic [8:0]  pg_hi,
     output logic        n_refused,
     output logic        wr_gain,    // a write to GAIN this fall (the LMS reloads from it)
-    output logic        wr_ofs      // a write to OFS this fall (the offset loop reloads)
+    output logic        wr_ofs,     // a write to OFS this fall (the offset loop reloads)
+    output logic        wr_pgain    // a write to PGAIN this fall (the calibration reloads)
 );
 
   localparam logic [23:0] N_MIN = 24'd629146;   // ceil(9.6 * 65536)
@@ -71,12 +82,13 @@ module gsc_regs (
   assign n_ok    = (n_cand >= N_MIN) && (n_cand <= N_MAX);
   assign wr_gain = we && addr == 4'd4;
   assign wr_ofs  = we && addr == 4'd5;
+  assign wr_pgain = we && addr == 4'd8;
 
   always_ff @(negedge clk_n or negedge rst_n) begin
     if (!rst_n) begin
       n_int     <= 8'd12;
       n_frac    <= 16'd13107;
-      ctrl      <= 6'd0;
+      ctrl      <= 7'd0;
       band      <= 5'd16;
       gain      <= 8'd128;
       ofs       <= 5'd16;
@@ -87,12 +99,14 @@ module gsc_regs (
       lms_cnt   <= 8'd32;
       ofs_cnt   <= 8'd64;
       hstep_win <= 8'd8;
+      pg_lo     <= 9'd150;
+      pg_hi     <= 9'd195;
       n_refused <= 1'b0;
     end else if (we) begin
       case (addr)
         4'd0: if (n_ok) n_int  <= wdata[7:0];
         4'd1: if (n_ok) n_frac <= wdata;
-        4'd2: ctrl      <= wdata[5:0];
+        4'd2: ctrl      <= wdata[6:0];
         4'd3: band      <= wdata[4:0];
         4'd4: gain      <= wdata[7:0];
         4'd5: ofs       <= wdata[4:0];
@@ -103,7 +117,9 @@ module gsc_regs (
         4'd11: lms_cnt  <= wdata[7:0];
         4'd12: ofs_cnt  <= wdata[7:0];
         4'd13: hstep_win <= wdata[7:0];
-        default: ;                      // 7 is read-only; 14 and 15 are not mapped
+        4'd14: pg_lo    <= wdata[8:0];
+        4'd15: pg_hi    <= wdata[8:0];
+        default: ;                      // 7 is read-only
       endcase
       if (n_write) n_refused <= !n_ok;
     end
@@ -115,7 +131,7 @@ module gsc_regs (
     case (addr)
       4'd0:    rword = {8'd0, n_int};
       4'd1:    rword = n_frac;
-      4'd2:    rword = {10'd0, ctrl};
+      4'd2:    rword = {9'd0, ctrl};
       4'd3:    rword = {11'd0, band};
       4'd4:    rword = {8'd0, gain};
       4'd5:    rword = {11'd0, ofs};
@@ -127,7 +143,8 @@ module gsc_regs (
       4'd11:   rword = {8'd0, lms_cnt};
       4'd12:   rword = {8'd0, ofs_cnt};
       4'd13:   rword = {8'd0, hstep_win};
-      default: rword = 16'd0;
+      4'd14:   rword = {7'd0, pg_lo};
+      default: rword = {7'd0, pg_hi};   // 15
     endcase
   end
 

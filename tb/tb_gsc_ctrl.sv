@@ -19,7 +19,8 @@
 //                 cmpq = v > C_OFS + (ofs - 16) * C_STEP        (+0.5 ns after the rise)
 //             the comparator offset C_OFS against the pump's null at v = 0 (review R13).
 //   pump      with pump_en, a phase kick -KP*v and vtune -= KI*v each period (a type-2 loop
-//             with a 0.25 cycle/cycle proportional path); fup/fdn move vtune by +-H a period
+//             with a 0.25 cycle/cycle proportional path at pump-gain code 4, both scaled by
+//             g(pgain)/g(4), g(c) = 1/(9 + 3*(7 - c)), the pump's gm against its code); fup/fdn move vtune by +-H a period
 //             (the real helper pump's charge a period: docs/notes/helper-charge-per-decision.md);
 //             preset holds vtune at 0.30 V.
 // Cases: the accumulator against an ideal VCO (R1, case 3); registers and refused N writes;
@@ -30,9 +31,14 @@
 // against a slipping VCO (case 2); reference stopped, and a runt edge, with the VCO still on
 // frequency when the reference returns (R9, case 4), and the reference lost in the band
 // search; standby and wake with codes kept; LMS and offset loop saturating; a band step by
-// the helper when the ring drifts out of its band's tuning (R8). Always: outputs move only while refo is low (R2; not while the
-// reference is stopped), no helper pulse while lock is high (R5), and the wrapper's dout
-// equals gsc_ctrl's outputs bit for bit.
+// the helper when the ring drifts out of its band's tuning (R8); the pump-gain calibration
+// (R12, [pgcal]) on a discrete type-II loop whose gain scales with the code: from a slow
+// loop, from a fast one, to a rail, under pgain_ovr, re-run by a second enable, aborted by
+// standby while measuring and kept over standby once done. Always: outputs move only while
+// refo is low (R2; not while the reference is stopped), no helper pulse while lock is high
+// (R5), the wrapper's dout equals gsc_ctrl's outputs bit for bit, the accumulator's sel/code
+// offset is exactly the calibration's poff of the fall before, poff is 0 outside measuring,
+// and while measuring the LMS, the offset loop and the lock window hold and lock stays high.
 `timescale 1ns / 1ps
 module tb_gsc_ctrl;
 
@@ -91,13 +97,15 @@ module tb_gsc_ctrl;
   // ---- register port: drive on the rising edge, the write lands on the fall between
   localparam logic [3:0] A_NINT = 0, A_NFRAC = 1, A_CTRL = 2, A_BAND = 3, A_GAIN = 4,
                          A_OFS = 5, A_START = 6, A_STATUS = 7, A_PGAIN = 8, A_VWAIT = 9,
-                         A_LOCKWIN = 10, A_LMSCNT = 11, A_OFSCNT = 12, A_HSTEP = 13;
+                         A_LOCKWIN = 10, A_LMSCNT = 11, A_OFSCNT = 12, A_HSTEP = 13,
+                         A_PGLO = 14, A_PGHI = 15;
   localparam logic [15:0] C_EN = 16'h1, C_BANDOVR = 16'h2, C_GAINOVR = 16'h4,
-                          C_OFSOVR = 16'h8, C_OPEN = 16'h10, C_STBY = 16'h20;
+                          C_OFSOVR = 16'h8, C_OPEN = 16'h10, C_STBY = 16'h20, C_PGOVR = 16'h40;
   localparam logic [2:0] S_IDLE = 0, S_VREG = 1, S_BLANK = 2, S_RUN = 3, S_STBY = 4,
                          S_SEARCH = 5, S_LOST = 6;
   // STATUS bits above the state
-  localparam int B_HELP = 5, B_NREF = 6, B_FOUND = 7, B_LOST = 8, B_GRAIL = 9, B_ORAIL = 10;
+  localparam int B_HELP = 5, B_NREF = 6, B_FOUND = 7, B_LOST = 8, B_GRAIL = 9, B_ORAIL = 10,
+                 B_PGDONE = 14, B_PGRAIL = 15;                 // [13:11] the pump-gain code
 
   task automatic wr(input logic [3:0] a, input logic [15:0] d);
     @(posedge refo);
@@ -154,7 +162,8 @@ module tb_gsc_ctrl;
   bit     plant_on = 1'b0;               // drive cmpq and div16 from the plant
   real    g_true = 150.0;                // DTC gain of an exact phase step
   real    c_ofs = -0.004;                // comparator offset against the pump's null
-  int     force_cmp = 0;                 // 0 plant; +1 cmpq = code > 64; -1 code < 64; 2 one; 3 zero
+  int     force_cmp = 0;                 // 0 plant; +1 cmpq = code > 64; -1 code < 64; 2 one; 3 zero;
+                                         // 4 the calibration's loop (lp_*, below)
   real    phi_a = 0.0, t_a = 0.0, f_now = 0.0;
   real    theta_last = 0.0;
   int unsigned lcg = 32'd12345;          // fixed seed
@@ -190,6 +199,91 @@ module tb_gsc_ctrl;
     f_now = f_vco();
   endtask
 
+  // ---- the calibration's loop (force_cmp = 4; review R12): a discrete type-II loop on the
+  // sampled phase error e (VCO cycles), standing in for the benched loop around the pump's
+  // gain code:
+  //     e(k)   = x(k) + off(k) + n(k)       off: the accumulator's sel/code offset (poff), read
+  //                                         from sel, code and psi; n: LP_NOISE rms
+  //     f(k+1) = f(k) - Ki * e(k);   x(k+1) = x(k) + f(k+1) - Kp * e(k)
+  //     Kp = lp_kl * 9 * g(pgain), Ki = Kp^2 / 5 (the zero at a fifth of the crossover)
+  // g(c) = 1/(9 + 3*(7 - c)), the pump's gm against its code (Kp = lp_kl at code 7); cmpq =
+  // e > (ofs - 16) * C_STEP. After a phase step e crosses zero ~2.15/Kp periods later; this
+  // loop scores (build/pgrtl/score.py) S ~ 470 at Kp 0.086, 390 at 0.1075, 280 at 0.143,
+  // 170 at 0.215, 118 at 0.307.
+  localparam real LP_NOISE = 0.002;
+  real    lp_kl = 0.17, lp_x = 0.0, lp_f = 0.0, lp_e = 0.0;
+
+  function automatic real gcode(input logic [2:0] c);
+    return 1.0 / (9.0 + 3.0 * (7.0 - real'(c)));
+  endfunction
+
+  function automatic real gscale();                    // the plant's pump against code 4
+    return gcode(pgain) / gcode(3'd4);
+  endfunction
+
+  function automatic int acc_off();                    // sel/code against psi, 1/1024 cycle
+    logic [9:0] d;
+    d = out_q(sel, code) - model_q(dut.u_accum.psi);
+    return d >= 10'd512 ? int'(d) - 1024 : int'(d);
+  endfunction
+
+  task automatic lp_step();
+    real kp, ki;
+    kp = lp_kl * 9.0 * gcode(pgain);
+    ki = kp * kp / 5.0;
+    lp_e = lp_x + real'(acc_off()) / 1024.0 + LP_NOISE * gauss();
+    lp_f = lp_f - ki * lp_e;
+    lp_x = lp_x + lp_f - kp * lp_e;
+  endtask
+
+  // The calibration, always: the accumulator's offset is exactly poff of the fall before
+  // (1/16 cycle, 64 in q), poff is 0 outside measuring, and while measuring the LMS, the
+  // offset loop and the lock window hold (gain, ofs kept) and lock stays high. For each step,
+  // the reference sign s0 is read from the first decision taken with the new offset (the
+  // decision's offset pipelined as cmpq_q is). The trace lists code:score of each measurement.
+  logic       pg_poff_d = 1'b0;                            // poff before the last fall
+  bit         pg_busy_d = 1'b0;
+  logic [7:0] pg_gain0;
+  logic [4:0] pg_ofs0;
+  int         pg_meas = 0, pg_s0 = 0;                       // periods measured; s0 reads checked
+  int         pg_off_s = 0, pg_off_q = 0, pg_off_qq = 0;    // offsets of samples, as cmpq pipelines
+  string      pg_trace = "";
+
+  always @(negedge rst_n) pg_poff_d = 1'b0;
+  always @(posedge refo) if (rst_n) begin
+    pg_off_s = acc_off();
+    if (pg_off_s == (pg_poff_d ? 64 : 0)) checks++;
+    else check(1'b0, $sformatf("[pgcal] sel/code offset %0d/1024 with poff %0d", pg_off_s, pg_poff_d));
+    if (dut.poff && !dut.pg_busy) check(1'b0, "[pgcal] poff high outside measuring");
+    if (dut.pg_busy) begin
+      if (!pg_busy_d) begin
+        pg_gain0 = gain;
+        pg_ofs0 = ofs;
+      end else if (gain == pg_gain0 && ofs == pg_ofs0 && lock && dut.u_lock.hold
+                   && !dut.u_lms.en && !dut.u_ofs.en) checks++;
+      else check(1'b0, $sformatf("[pgcal] measuring: gain %0d (%0d), ofs %0d (%0d), lock %0d, LMS en %0d, offset en %0d",
+                                 gain, pg_gain0, ofs, pg_ofs0, lock, dut.u_lms.en, dut.u_ofs.en));
+      pg_meas++;
+    end
+    pg_busy_d = dut.pg_busy;
+  end
+
+  always @(negedge refo) begin
+    int want;
+    if (dut.pg_busy && dut.u_pgcal.t >= 10'd2 && dut.u_pgcal.pos == 5'd0) begin
+      want = ((dut.u_pgcal.t - 10'd2) & 10'h20) == 0 ? 64 : 0;   // even steps +D
+      check(pg_off_q == want && pg_off_qq == 64 - want,
+            $sformatf("[pgcal] s0 read at t=%0d from a sample at offset %0d (the read before: %0d), want %0d (%0d)",
+                      dut.u_pgcal.t, pg_off_q, pg_off_qq, want, 64 - want));
+      pg_s0++;
+    end
+    if (dut.pg_busy && dut.u_pgcal.t == 10'd513)
+      pg_trace = {pg_trace, $sformatf(" %0d:%0d", pgain, dut.u_pgcal.score_next)};
+    pg_off_qq = pg_off_q;
+    pg_off_q = pg_off_s;
+    pg_poff_d = dut.poff;
+  end
+
   initial begin
     static real f = 2.20e9;
     for (int b = 0; b < 32; b++) begin
@@ -211,10 +305,11 @@ module tb_gsc_ctrl;
       theta_last = theta;
       v = $sin(2.0 * 3.14159265358979 * theta) / (2.0 * 3.14159265358979);
       th = c_ofs + real'(int'(ofs) - 16) * C_STEP;
-      if (pump_en) begin
-        phi_a = phi_a - KP * v;
-        vtune = vtune - KI * v;
+      if (pump_en && force_cmp != 4) begin
+        phi_a = phi_a - KP * gscale() * v;
+        vtune = vtune - KI * gscale() * v;
       end
+      if (force_cmp == 4) lp_step();
       if (fup) vtune = vtune + H;
       if (fdn) vtune = vtune - H;
       if (preset) vtune = 0.30;
@@ -225,6 +320,7 @@ module tb_gsc_ctrl;
         1:       cmpq = code > 7'd64;
         2:       cmpq = 1'b1;
         3:       cmpq = 1'b0;
+        4:       cmpq = lp_e > real'(int'(ofs) - 16) * C_STEP;
         default: cmpq = v > th;
       endcase
       reanchor();
@@ -343,11 +439,12 @@ module tb_gsc_ctrl;
 
   // ---- 2. registers
   task automatic test_registers();
-    logic [15:0] want[16] = '{16'd12, 16'd13107, 16'd0, 16'd16, 16'd128, 16'd16, 16'd0, 16'd0,
-                              16'd4, 16'd512, 16'd10, 16'd32, 16'd64, 16'd8, 16'd0, 16'd0};
-    logic [15:0] mask[16] = '{16'h00ff, 16'hffff, 16'h003f, 16'h001f, 16'h00ff, 16'h001f,
+    // reset words; STATUS (7) shows the pump-gain code 4 in [13:11]
+    logic [15:0] want[16] = '{16'd12, 16'd13107, 16'd0, 16'd16, 16'd128, 16'd16, 16'd0, 16'h2000,
+                              16'd4, 16'd512, 16'd10, 16'd32, 16'd64, 16'd8, 16'd150, 16'd195};
+    logic [15:0] mask[16] = '{16'h00ff, 16'hffff, 16'h007f, 16'h001f, 16'h00ff, 16'h001f,
                               16'h000f, 16'h0000, 16'h0007, 16'hffff, 16'h000f, 16'h00ff,
-                              16'h00ff, 16'h00ff, 16'h0000, 16'h0000};
+                              16'h00ff, 16'h00ff, 16'h01ff, 16'h01ff};
     logic [15:0] pat, prev_w[16];
     reset();
     for (int a = 0; a < 16; a++) begin
@@ -361,7 +458,7 @@ module tb_gsc_ctrl;
     // the sequencer)
     for (int p = 0; p < 2; p++) begin
       pat = p == 0 ? 16'ha5c3 : 16'h5a3c;
-      for (int a = 3; a < 14; a++) begin
+      for (int a = 3; a < 16; a++) begin
         if (a == int'(A_STATUS)) continue;
         wr(4'(a), pat);
         rd(4'(a));
@@ -377,7 +474,7 @@ module tb_gsc_ctrl;
     check(r == (C_BANDOVR | C_GAINOVR | C_OFSOVR | C_STBY), "CTRL read back");
     periods(3);
     rd(A_STATUS);
-    check(!vreg_en && r == 0, "sequencer left idle without enable");
+    check(!vreg_en && r == {2'b00, pgain, 11'd0}, "sequencer left idle without enable");
     wr(A_CTRL, 16'd0);
 
     // N: in range taken; out of range refused, flagged (sticky), never applied
@@ -422,16 +519,15 @@ module tb_gsc_ctrl;
     check(r[B_NREF], "[regs] N below 9.6 not flagged");
     $display("[regs] N writes: 14.4, 14.0, 12.6, 9.6 taken; 14.40001, 9.4, 255.x, 15.x, 14.6, 9.59998 refused and flagged");
 
-    // STATUS is read-only; 14 and 15 are not mapped and change nothing
+    // STATUS is read-only and a write to it changes nothing
     for (int a = 0; a < 16; a++) begin
       rd(4'(a));
       prev_w[a] = r;
     end
     wr(A_STATUS, 16'hffff);
-    for (int a = 14; a < 16; a++) wr(4'(a), 16'hffff);
     for (int a = 0; a < 16; a++) begin
       rd(4'(a));
-      check(r == prev_w[a], $sformatf("a write to 7, 14 or 15 changed address %0d", a));
+      check(r == prev_w[a], $sformatf("a write to 7 changed address %0d", a));
     end
     // no write without reg_we, across several falls
     @(posedge refo);
@@ -607,6 +703,7 @@ module tb_gsc_ctrl;
   task automatic plant_start(input int nfx, input logic [15:0] ctl, input logic [15:0] vwait);
     reset();
     plant_on = 1'b1;
+    pg_trace = "";
     stuck = 1'b0;
     df_force = 0.0;
     vtune = 0.30;
@@ -861,6 +958,12 @@ module tb_gsc_ctrl;
     check(lock, "[acquire] lock lost while the LMS and offset loop converged");
     $display("[LMS] gain from 128 to %0d (G_TRUE 150); [offset] ofs from 16 to %0d (ideal 21); lock %0d",
              gain, ofs, lock);
+    // the pump-gain calibration ran in those periods, on the plant's pump scaled by the code
+    rd(A_STATUS);
+    check(dut.pg_done && r[B_PGDONE] && r[13:11] == pgain,
+          $sformatf("[pgcal] plant: not done 30000 periods after lock (code %0d); trace%s", pgain, pg_trace));
+    $display("[pgcal] plant (KP %.2f at code 4): done, code %0d, rail %0d; code:score%s", KP, pgain,
+             r[B_PGRAIL], pg_trace);
     // another N at each end of the range
     acquire(int'(9.6 * 65536.0), C_EN, 40000, n);
     check(n > 0, $sformatf("[acquire] N = 9.6: no lock (band %0d, vtune %.3f)", band, vtune));
@@ -1123,6 +1226,147 @@ module tb_gsc_ctrl;
     plant_on = 1'b0;
   endtask
 
+
+  // ---- R12: the pump-gain calibration on the discrete loop (force_cmp = 4), the VCO stuck on
+  // N * f_ref (the helper silent, the count still), the band overridden
+  task automatic pg_start(input real kl, input logic [15:0] ctl, input logic [2:0] code0);
+    int nfx = int'(12.2 * 65536.0);
+    plant_start(nfx, ctl | C_BANDOVR, 16'd2);
+    wr(A_PGAIN, 16'(code0));                              // reloads the code
+    // the window for this plant's loop, whose constants are the tb's own (the reset window
+    // 150..195 was chosen on the model bench's loop: docs/notes/pump-gain-calibration.md)
+    wr(A_PGLO, 16'd300);
+    wr(A_PGHI, 16'd340);
+    stuck = 1'b1;
+    f_on = real'(nfx) / 65536.0 * FREF;
+    set_df(0.0);
+    force_cmp = 4;
+    lp_kl = kl; lp_x = 0.0; lp_f = 0.0; lp_e = 0.0;
+    pg_trace = "";
+  endtask
+
+  task automatic pg_wait_done(input int limit, output int n);
+    n = 0;
+    while (!dut.pg_done && n <= limit) begin
+      @(posedge refo);
+      n++;
+    end
+    if (!dut.pg_done) n = -1;
+  endtask
+
+  function automatic bit pg_in_window();
+    return dut.u_pgcal.score >= 10'd300 && dut.u_pgcal.score <= 10'd340;
+  endfunction
+
+  task automatic test_pgcal();
+    int n, m0;
+    logic [2:0] c0;
+    // (a) a slow loop (Kp 0.086 at code 4): the code rises and stops where S is in [LO, HI]
+    pg_start(0.171, C_EN, 3'd4);
+    pg_wait_done(20000, n);
+    rd(A_STATUS);
+    check(n > 0 && pgain > 4 && pg_in_window() && !dut.pg_rail && r[13:11] == pgain && r[B_PGDONE]
+          && !r[B_PGRAIL] && lock,
+          $sformatf("[pgcal] slow loop: done after %0d periods, code %0d, score %0d, STATUS %h, trace%s",
+                    n, pgain, dut.u_pgcal.score, r, pg_trace));
+    $display("[pgcal] slow loop (Kp %.3f at code 4): done %0d periods after the enable, code 4 -> %0d, score %0d in [300, 340]; code:score%s",
+             0.171 * 9.0 * gcode(3'd4), n, pgain, dut.u_pgcal.score, pg_trace);
+    c0 = pgain;
+    m0 = pg_meas;
+    periods(6000);
+    check(pg_meas == m0 && pgain == c0 && dut.pg_done && lock, "[pgcal] measured again, or moved, after done");
+    // (e) a second enable re-runs it from PGAIN
+    wr(A_CTRL, C_BANDOVR);
+    periods(2);
+    check(pgain == 4 && !dut.pg_done && !dut.pg_rail, $sformatf("[pgcal] enable low: code %0d done %0d, want 4 0",
+                                                              pgain, dut.pg_done));
+    pg_trace = "";
+    wr(A_CTRL, C_EN | C_BANDOVR);
+    pg_wait_done(20000, n);
+    check(n > 0 && pgain == c0 && pg_meas > m0 && pg_in_window(),
+          $sformatf("[pgcal] second enable: done after %0d periods at code %0d, want %0d; trace%s", n, pgain, c0, pg_trace));
+    $display("[pgcal] second enable: re-run from code 4, done after %0d periods at code %0d; code:score%s",
+             n, pgain, pg_trace);
+
+    // (b) a fast loop (Kp 0.171 at code 4), standby while it measures: the measurement is
+    // dropped with the code kept, and runs again after the wake; the code falls
+    pg_start(0.341, C_EN, 3'd4);
+    n = 0;
+    while (!dut.pg_busy && n < 20000) begin
+      @(posedge refo);
+      n++;
+    end
+    periods(100);
+    wr(A_CTRL, C_EN | C_BANDOVR | C_STBY);
+    periods(3);
+    check(!dut.pg_busy && !dut.poff && pgain == 4 && !dut.pg_done,
+          $sformatf("[pgcal] standby while measuring: busy %0d poff %0d code %0d", dut.pg_busy, dut.poff, pgain));
+    periods(500);
+    check(pgain == 4 && !dut.pg_busy, "[pgcal] standby: the code moved or a measurement ran");
+    pg_trace = "";
+    wr(A_CTRL, C_EN | C_BANDOVR);
+    pg_wait_done(20000, n);
+    check(n > 0 && pgain < 4 && pg_in_window() && !dut.pg_rail,
+          $sformatf("[pgcal] fast loop: done after %0d periods, code %0d, score %0d; trace%s",
+                    n, pgain, dut.u_pgcal.score, pg_trace));
+    $display("[pgcal] fast loop (Kp %.3f at code 4), standby while measuring (dropped, code kept): after the wake done in %0d periods, code 4 -> %0d, score %0d; code:score%s",
+             0.341 * 9.0 * gcode(3'd4), n, pgain, dut.u_pgcal.score, pg_trace);
+    // standby once done keeps the code, and the wake does not re-run it
+    c0 = pgain;
+    m0 = pg_meas;
+    wr(A_CTRL, C_EN | C_BANDOVR | C_STBY);
+    periods(3000);
+    check(pgain == c0 && dut.pg_done, "[pgcal] standby after done: code or done moved");
+    wr(A_CTRL, C_EN | C_BANDOVR);
+    periods(6000);
+    check(pgain == c0 && dut.pg_done && pg_meas == m0 && lock,
+          $sformatf("[pgcal] wake after done: code %0d (%0d), measured %0d periods, lock %0d", pgain, c0,
+                    pg_meas - m0, lock));
+    $display("[pgcal] standby for 3000 periods and wake once done: code %0d kept, no measurement, lock %0d", pgain, lock);
+
+    // (c) rails: too slow at the top, too fast at the bottom
+    pg_start(0.06, C_EN, 3'd6);
+    pg_wait_done(20000, n);
+    rd(A_STATUS);
+    check(n > 0 && pgain == 7 && dut.pg_rail && r[B_PGRAIL] && r[B_PGDONE] && r[13:11] == 3'd7,
+          $sformatf("[pgcal] top rail: code %0d rail %0d STATUS %h; trace%s", pgain, dut.pg_rail, r, pg_trace));
+    $display("[pgcal] too slow (Kp %.3f at code 7): code 6 -> %0d, rail flag %0d; code:score%s",
+             0.06, pgain, r[B_PGRAIL], pg_trace);
+    pg_start(0.9, C_EN, 3'd1);
+    pg_wait_done(20000, n);
+    rd(A_STATUS);
+    check(n > 0 && pgain == 0 && dut.pg_rail && r[B_PGRAIL] && r[B_PGDONE],
+          $sformatf("[pgcal] bottom rail: code %0d rail %0d STATUS %h; trace%s", pgain, dut.pg_rail, r, pg_trace));
+    $display("[pgcal] too fast (Kp %.3f at code 0): code 1 -> %0d, rail flag %0d; code:score%s",
+             0.9 * 9.0 * gcode(3'd0), pgain, r[B_PGRAIL], pg_trace);
+
+    // (f) the step over the window: slow at 6, fast at 7: stops on 7, the code just measured
+    pg_start(0.155, C_EN, 3'd6);
+    pg_wait_done(20000, n);
+    check(n > 0 && pgain == 7 && !dut.pg_rail && dut.u_pgcal.score < 10'd300,
+          $sformatf("[pgcal] reversal: code %0d rail %0d score %0d; trace%s", pgain, dut.pg_rail,
+                    dut.u_pgcal.score, pg_trace));
+    $display("[pgcal] slow at 6, fast at 7 (Kp %.3f at 7): stopped on the reversal at code %0d, no rail; code:score%s",
+             0.155, pgain, pg_trace);
+
+    // (d) pgain_ovr: the code is PGAIN's, no calibration; a write reloads it
+    pg_start(0.171, C_EN | C_PGOVR, 3'd2);
+    m0 = pg_meas;
+    wait_high(LOCK, 20000, n);
+    periods(6000);
+    check(n >= 0 && pgain == 2 && pg_meas == m0 && !dut.pg_done && lock,
+          $sformatf("[pgcal] pgain_ovr: code %0d, measured %0d periods, done %0d", pgain, pg_meas - m0, dut.pg_done));
+    wr(A_PGAIN, 16'd5);
+    check(pgain == 5, "[pgcal] pgain_ovr: a write to PGAIN did not reload the code");
+    periods(100);
+    check(pgain == 5 && pg_meas == m0, "[pgcal] pgain_ovr: the code moved after the write");
+    $display("[pgcal] pgain_ovr: code 2 held for 6000 locked periods, no measurement; a write of 5 taken at once");
+    $display("[pgcal] s0 reads checked against the pipeline: %0d; periods measured: %0d", pg_s0, pg_meas);
+    force_cmp = 0;
+    stuck = 1'b0;
+    plant_on = 1'b0;
+  endtask
+
   // ---- run
   initial begin
     test_registers();
@@ -1138,6 +1382,7 @@ module tb_gsc_ctrl;
     test_standby();
     test_saturation();
     test_bandstep();
+    test_pgcal();
     $display("tb_done");
     $display("tb_checks = %0d", checks);
     $display("tb_failures = %0d", failures);

@@ -20,7 +20,7 @@ PORTS = {
     "pmux": "vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel2 sel1 sel0 mp mn",
     "sspd": "vdd vss mp mn refd vsp vsn pulse cclk",
     "cmp": "vdd vss vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq",
-    "sscp": "vdd vss vsp vsn pulse pump_en fup fdn vtune",
+    "sscp": "vdd vss vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune",
     "lpf": "vreg vss preset vtune",
     "presc": "vdd vss clkin div16",
     "outbuf": "vdd vss inp inn en outp outn",

@@ -36,15 +36,15 @@ python3 benches/<bench>.py`), not through signoff.
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | least range 85.147 ps (ff_hot), worst INL 0.342 ps (ff_cold); with wire loads doubled 86.461 ps and 0.549 ps | dtc bench in the same clean-clone run, every corner |
 | lock_typical (locked = 1), lock | **open**: under the sign-off run the loop bench's ngspice is stopped at 6 minutes (about 40 ns: the operating point and the start at every corner), so that the model bench's ten variants fit in CI's time; the deck needs 100 to 116 minutes for its 0.7 us at tt (docs/attempts/loop_time.md). ss_cold and ff_cold find their operating point and run without a step failure on this landing's blocks (6-minute runs by hand, build/s10/loop_<c>, 2026-12-21 04:50) | `make loop` (by hand at tt, about two hours); loop bench in `signoff run` |
 | power (<= 32 mW) | open (the same stop); 2.64 mW over the last 50 ns of a 150 ns run at tt, before lock (helper's run, 5 ps step, ended 2026-12-20 22:55, docs/notes/loop-bench-cost.md) | `python3 benches/loop.py --tstop 150e-9 --window 50e-9 --step 5e-12` with a prescaler snapshot |
-| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 12.34 MHz / 1.17 dB tt (13.37 / 1.12 with wire loads doubled), 9.67 / 1.75 ff_hot, 8.24 / 1.26 ss_cold; **unmet** at ss_hot 5.19 / 2.21 and ff_cold 18.83 / 0.92 (loop gain spreads 3.6x; the pump-gain code is not built) | model bench in the clean-clone sign-off run of this landing (`bash .ci/run`, 2026-12-21 05:18, commit b522c48), every corner; the same figures by hand before it (build/s10/m1_<c>, 04:53 to 05:20) |
-| jitter (<= 5 ps) | model: 2.14 ps tt (ring 1.73, vreg 1.20 ps), 2.44 ff_hot, 2.48 ss_cold, 1.74 ff_cold; **unmet** at ss_hot, 5.24 ps (vreg 4.72 ps through the ring's pushing) | same |
-| supply_jitter (<= 15 ps p-p) | model: 1.65 ps tt, 1.65 ss_hot, 0.93 ff_hot, 3.53 ss_cold, 1.19 ff_cold | same |
-| relock (<= 0.5 us) | model: 0.276 us tt, 0.436 ss_hot (0.412 by hand), 0.264 ff_hot, 0.336 ss_cold, 0.236 ff_cold | same |
-| frac_spur (<= -35 dBc, stretch) | model: -90.1 dBc tt, -79.8 ff_cold (worst); phase-step errors not yet in | same |
-| model_assertions (0) | 0 at tt, ss_hot and ff_hot (power-on locks at N = 9.6, 12.2 and 14.4); **unmet**: 10,001 at ss_cold and ff_cold, the range assertion at N = 14.4 (3.6 GHz needs the top band there) | same |
-| logic_failures (0), logic_coverage (>= 90 %) | 0 failures; 99.8 % of lines | logic bench in the clean-clone sign-off run of this landing (`bash .ci/run`, 2026-12-21 05:18, commit b522c48), every corner |
-| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0575 ns, +0.0271 ns, 0 (the whole logic with the one-period helper) | flow bench in the same run (Yosys, OpenROAD, OpenSTA on ASAP7 cells, four threads) |
-| flow_power (stretch) | 0.8903 mW at 250 MHz | same |
+| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model, met at every corner: 11.96 MHz / 1.20 dB tt, 11.37 / 1.26 ss_hot, 11.84 / 1.52 ff_hot, 12.55 / 0.97 ss_cold, 13.75 / 1.11 ff_cold; the logic calibrates the pump's gain after lock (codes 2, 7, 3, 2, 1 at N = 12.2), so Kpd*R*Kvco sits at 7.92 to 9.46 MHz (3.45 to 12.57 before the code); at tt with wire loads doubled 12.96 MHz / 1.14 dB | model bench by hand at each corner on this landing's blocks (`SIGNOFF_CORNER=<c> python3 benches/model.py --blocks <copy of the blocks>`, build/lead/mA_<c>, 2026-12-21 09:38 to 10:08); tt and tt wirex=2 also by `signoff sim signoff/pll.toml model --corner tt` on the same tree, 10:12 to 10:36, the same tt figures |
+| jitter (<= 5 ps) | model, met at every corner: 2.17 ps tt (ring 1.76, vreg 1.23, pump 0.28 ps), 2.78 ss_hot (vreg 2.31), 2.20 ff_hot, 1.95 ss_cold, 1.97 ff_cold | same |
+| supply_jitter (<= 15 ps p-p) | model: 1.64 ps tt, 2.01 ss_hot, 0.99 ff_hot, 3.50 ss_cold, 1.09 ff_cold | same |
+| relock (<= 0.5 us) | model: 0.280 us tt, 0.292 ss_hot, 0.240 ff_hot, 0.340 ss_cold, 0.272 ff_cold | same |
+| frac_spur (<= -35 dBc, stretch) | model: -90.5 dBc tt, -82.7 ss_cold (worst); phase-step errors not yet in | same |
+| model_assertions (0) | 0 at tt, ss_hot and ff_hot (power-on locks at N = 9.6, 12.2 and 14.4, calibration included); **unmet**: 10,001 at ss_cold and ff_cold, the range assertion at N = 14.4 (3.6 GHz needs the top band there) | same |
+| logic_failures (0), logic_coverage (>= 90 %) | 0 failures of 1,460,617 (Verilator) and 1,460,363 (Icarus) checks; 99.8 % of lines (the pump-gain calibration's cases included) | `SIGNOFF_DIR=build/lead/logic1 bash benches/logic.sh`, 2026-12-21 09:16 |
+| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0603 ns, +0.0294 ns, 0 (the whole logic with the pump-gain calibration: 636 + 16 flip-flops, 820 um2 of cells, 30 % utilisation, clock leaves of 10) | `SIGNOFF_DIR=build/lead/flow3/run NUM_CORES=4 bash benches/flow.sh` on a copy of this landing's rtl/ and flow/, 2026-12-21 10:00 to 10:25 (Yosys, OpenROAD, OpenSTA on ASAP7 cells, four threads) |
+| flow_power (stretch) | 0.6337 mW at 250 MHz | same |
 
 The model bench is in the sign-off run since 2026-12-21 (ten variants, ~25 minutes each); the
 phases bench is built but not yet in it (CI's time; signoff/pending). The clean-clone

@@ -11,7 +11,7 @@ from the blocks' own check scripts, not from signoff.
 |---|---|---|
 | vdd, vss | supply | 0.7 V +-5 % |
 | refin | in | reference, 0..vdd, through 50 ohm and a 100 fF pad |
-| sel2..0, code6..0, gain7..0, band4..0, ofs4..0 | in | phase select, DTC code, DTC gain, capacitor band, comparator offset trim (from the logic) |
+| sel2..0, code6..0, gain7..0, band4..0, ofs4..0, pg2..0 | in | phase select, DTC code, DTC gain, capacitor band, comparator offset trim, pump-gain code (from the logic) |
 | pump_en, fup, fdn, preset, ring_en, vreg_en | in | pump enable, helper up/down, filter preset, ring run, regulator on |
 | refo, cmpq, div16 | out | squared reference (the logic's clock), comparator decision, VCO/16 |
 | outp, outn | out | differential sampling clock, rail to rail, 40 fF a side; parked outp low, outn high while the ring is held (standby, start-up), no edge (held check of `python3 benches/mux_check.py --only outbuf`, tt, ff_cold, ss_cold, 2026-12-21) |
@@ -23,22 +23,32 @@ fall of refo after reg_addr is set):
 |---|---|---|---|---|
 | 0 | N_INT | [7:0] | 12 | integer part of N |
 | 1 | N_FRAC | [15:0] | 13107 | fraction of N (N = 12.2) |
-| 2 | CTRL | [5:0] | 0 | [0] enable [1] band_ovr [2] gain_ovr [3] ofs_ovr [4] open_loop [5] standby |
+| 2 | CTRL | [6:0] | 0 | [0] enable [1] band_ovr [2] gain_ovr [3] ofs_ovr [4] open_loop [5] standby [6] pgain_ovr (the pump-gain code is PGAIN's, no calibration) |
 | 3 | BAND | [4:0] | 16 | the band with band_ovr |
 | 4 | GAIN | [7:0] | 128 | DTC gain with gain_ovr; the LMS starts here |
 | 5 | OFS | [4:0] | 16 | offset trim with ofs_ovr; the offset loop starts here |
 | 6 | START_OFS | [3:0] | 0 | ring start lag on wake, 1/16 VCO cycle a step |
-| 7 | STATUS | read only | | [0] lock [1] lol [4:2] state [5] helper engaged [6] N write refused [7] band found [8] reference lost [9] gain at a rail [10] offset at a rail |
-| 8 | PGAIN | [2:0] | 4 | pump-gain code (driven out; not wired to the pump yet) |
+| 7 | STATUS | read only | | [0] lock [1] lol [4:2] state [5] helper engaged [6] N write refused [7] band found [8] reference lost [9] gain at a rail [10] offset at a rail [13:11] pump-gain code in use [14] pump-gain calibration done [15] pump-gain code at a rail |
+| 8 | PGAIN | [2:0] | 4 | pump-gain code: the calibration's start, or the code with pgain_ovr; a write reloads the code |
 | 9 | VREG_WAIT | [15:0] | 512 | periods from vreg_en to the ring's start (the regulator settles in 0.56 to 1.20 us, wake bench) |
 | 10 | LOCK_WIN | [3:0] | 10 | lock window 2^LOCK_WIN periods (7 to 15) |
 | 11 | LMS_CNT | [7:0] | 32 | accumulated LMS signs a gain step |
 | 12 | OFS_CNT | [7:0] | 64 | accumulated comparator signs an offset step |
 | 13 | HSTEP_WIN | [7:0] | 8 | units of 32 helper-pumped periods of one sign before a band step (0: none) |
+| 14 | PG_LO | [8:0] | 150 | pump-gain calibration: a score below it lowers the code |
+| 15 | PG_HI | [8:0] | 195 | a score above it raises the code (the window from the model bench's loop) |
 
 N is range-checked: a write that would put N = N_INT + N_FRAC/65536 outside 9.6 to 14.4
 (judged against the other register's current value) is refused, never applied, and sets
 STATUS[6] until the next accepted write of N.
+
+Pump-gain calibration (rtl/gsc_pgcal.sv, review R12): once after each enable, 4096 periods
+after lock with the helper idle, the logic steps the sampled phase by +-1/16 VCO cycle (the
+accumulator's offset) 16 times, 32 periods each, and scores how many of the comparator's
+decisions stay on each step's side (16 to 512): a slow loop scores high. Above PG_HI the code
+rises, below PG_LO it falls; it stops in the window, at a rail (STATUS[15]) or when the
+direction reverses. A measurement takes 514 periods (2.1 us); the LMS, the offset loop and
+the lock window hold meanwhile (docs/notes/pump-gain-calibration.md).
 
 ## Blocks
 
@@ -53,10 +63,10 @@ STATUS[6] until the next accepted write of N.
 | sspd | 32 | kT/C, one side | 0.287 mV tt, 0.36 mV ff_hot | `python3 benches/det_check.py`, 2026-12-20 |
 | sspd | | pump pulse | 99.8 ps wide, 317 ps after refd, tt | same |
 | cmp | 30 | decision time / trim step | 119 ps / 1.95 mV, tt | same |
-| sscp | 73 | pump charge per volt over a 304 ps pulse, vtune 0.15 / 0.30 / 0.45 V | 30.1 / 34.5 / 33.6 fC/V tt, 19.2 / 23.5 / 20.4 ss_hot; null +25 / +1 / -16 mV tt | pump deck by hand on this landing's block (docs/notes/sscp-charge-per-volt.md), 2026-12-21 |
+| sscp | 133 | pump charge per volt over a 304 ps pulse, vtune 0.30 V, by pump-gain code | 19.9 / 33.1 / 53.5 / 103.6 fC/V at codes 0 / 2 / 4 / 7, tt; DC gm 76 to 396 uS tt, 43 to 140 ss_hot, 72 to 474 ff_cold (1.13 to 1.32x a code); the code leaves the output's offset charge as it is: null at 0.15 / 0.30 / 0.45 V +40 / +1.7 / -26 mV at code 0, +8 / +0.3 / -5 mV at code 7, tt | pump decks by hand on the landed block (docs/notes/sscp-pump-gain-code.md), 2026-12-21 |
 | sscp + lpf + ring | 73 + 10 + 92 | vtune leakage in standby, 10 mismatch seeds | 48.2 pA worst, ff_hot (row 30 pA: unmet, review R7) | benches/leakage.py on a snapshot of this landing's blocks, ff_hot, 2026-12-21 |
-| logic | 573 main flip-flops (flow run of the logic before its last edit, 2026-12-21) | setup / hold slack, violations | +0.0575 ns / +0.0271 ns, 0 | flow bench in the clean-clone sign-off run, 2026-12-21 05:18, commit b522c48 |
-| logic | | power at 250 MHz | 0.8903 mW | same |
+| logic | 636 + 16 flip-flops, 820 um2 of cells at synthesis | setup / hold slack, violations | +0.0603 ns / +0.0294 ns, 0 | `NUM_CORES=4 bash benches/flow.sh` on a copy of this landing's rtl/ and flow/ (build/lead/flow3), 2026-12-21 10:00 |
+| logic | | power at 250 MHz | 0.6337 mW | same |
 
 ## Loop
 
@@ -64,8 +74,8 @@ STATUS[6] until the next accepted write of N.
 |---|---|---|
 | N, reference, output | 12.2 (N_INT 12, N_FRAC 13107), 250 MHz, 3.05 GHz | |
 | loop filter | R 10 kohm, C1 10.6 pF, C2 0.44 pF (ideal, x rscale / cscale) | blocks/lpf.sp |
-| pump gm | ~120 uS DC (Rdeg 8 kohm), cascoded balanced copies that conduct all the time, their cascodes steering the current to vtune during the pulse; ~300 ps pulse timed by an ideal RC each reference period | blocks/sscp.sp, blocks/sspd.sp |
-| charge per radian (Kpd) | 1.659 uA/rad tt, 0.864 ss_hot, 1.271 ff_hot; Kpd*R*Kvco 8.56 / 3.45 / 6.69 MHz | the model bench's detector deck with refd at the loop's 4 ns on this landing's pump (docs/notes/sscp-charge-per-volt.md), 2026-12-21 |
+| pump gm | set by the 3-bit pump-gain code (a thermometer of degeneration branches), calibrated by the logic after lock; cascoded balanced copies that conduct all the time, their cascodes steering the current to vtune during the pulse; ~300 ps pulse timed by an ideal RC each reference period | blocks/sscp.sp, blocks/sspd.sp, rtl/gsc_pgcal.sv |
+| pump-gain code and loop gain at N = 12.2 | code 2 tt, 7 ss_hot, 3 ff_hot, 2 ss_cold, 1 ff_cold (the logic's calibration); Kpd 1.61 / 1.98 / 1.56 / 1.53 / 1.58 uA/rad; Kpd*R*Kvco 8.31 / 7.92 / 8.19 / 8.59 / 9.46 MHz (3.45 to 12.57 before the code) | model bench by hand at each corner (`SIGNOFF_CORNER=<c> python3 benches/model.py --blocks <copy of this landing's blocks>`, build/lead/mA_<c>), 2026-12-21 09:38 to 10:08 |
 | wake (R14) | vreg step 0.34 to 0.80 mV, start scatter 0.17 to 0.75 ps, frequency error under 1.5 MHz, over the five corners | `python3 benches/wake.py` by hand at each corner (docs/notes/wake-bench.md) |
 | held-band drift (second review, case 1) | -322 MHz at 125 C, +213 MHz at -40 C from a band chosen at 25 C; allowed 55 MHz (unmet) | `python3 benches/drift.py --band=21`, tt (docs/notes/drift-held-band.md) |
 | acquisition from the benched band/vtune | TIE within 5 ps from 0.36 us, within 0.4 ps of its final value from 0.5 us | `python3 benches/loop.py --tstop 0.7e-6`, tt, 2026-12-20 |

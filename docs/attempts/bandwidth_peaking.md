@@ -35,3 +35,17 @@ logic drives pgain[2:0] from a register; sscp does not take it yet).
    pump (23 against 35 fC/V), the held sample's slope (0.20 against 0.25 V amplitude) and Kvco
    all fall at ss_hot and rise at ff_cold; no fixed sizing holds +-20 %. Next: the 3-bit
    pump-gain code, set after the band search (architecture, Loop design).
+
+5. 2026-12-21. The architecture's 3-bit pump-gain code, built: sscp's degeneration a 16 kohm
+   base with seven branches switched in as a thermometer (gm 1.13 to 1.32x a code; 76 to 396
+   uS at tt; docs/notes/sscp-pump-gain-code.md), and the logic's calibration after lock
+   (rtl/gsc_pgcal.sv): 16 phase steps of 1/16 VCO cycle through the accumulator, scored by how
+   long the comparator stays on each step's side; the window (150 to 195) chosen from the
+   model's loop at each corner and code (docs/notes/pump-gain-calibration.md). The same runs
+   showed that model/budget.py took Kvco at the benched operating point, a band away from
+   where the logic locked at ss_cold (319 against 490 MHz/V); it now takes Kvco where the logic
+   locked. Model bench by hand at each corner (`SIGNOFF_CORNER=<c> python3 benches/model.py
+   --blocks <copy of this landing's blocks>`, build/lead/mA_<c>, 2026-12-21 09:38 to 10:08),
+   the code the logic settled on at N = 12.2, bandwidth, peaking: tt code 2, 11.96 MHz,
+   1.20 dB; ss_hot 7, 11.37, 1.26; ff_hot 3, 11.84, 1.52; ss_cold 2, 12.55, 0.97; ff_cold 1,
+   13.75, 1.11. Kpd*R*Kvco 7.92 to 9.46 MHz (+-9 %). Met at every corner.

@@ -21,3 +21,9 @@ At ss_hot the regulator's noise reaches the ring through 2.5 to 3 GHz/V of pushi
    12.2 ps through the pushing, is now the largest term at ss_hot).
 Next: the regulator's output noise and its pushing at ss_hot (review R6); the cascode's bias
 (~40 % of the ring's remaining vsr noise).
+4. 2026-12-21. The loop's gain calibrated by the logic (the pump-gain code, review R12;
+   docs/attempts/bandwidth_peaking.md attempt 5): at ss_hot the loop runs at 11.4 MHz instead
+   of 5.2, and the regulator's noise, which enters through 1 - H, falls from 4.72 to 2.31 ps.
+   Model bench by hand at each corner (`SIGNOFF_CORNER=<c> python3 benches/model.py --blocks
+   <copy of this landing's blocks>`, build/lead/mA_<c>, 2026-12-21 09:38 to 10:08): tt 2.17 ps,
+   ss_hot 2.78, ff_hot 2.20, ss_cold 1.95, ff_cold 1.97. Met at every corner.

@@ -20,3 +20,11 @@ With both fixes of the day (this one and the registered read-back, rtl-rdata-mux
 `NUM_CORES=4 bash benches/flow.sh` (2026-12-20, build/flowfix/flow1) gave max fanout 0 at both
 corners (the tree's report after clock_tree_synthesis: worst fanout slack 0, i.e. 16 on some
 net, none above), routing DRC 0, max slew 0, max capacitance 0: violations = 0.
+
+**Again, 2026-12-21.** With the pump-gain calibration (652 flip-flops, 646 clock sinks of refo)
+`NUM_CORES=4 bash benches/flow.sh` (build/lead/flow2) gave violations = 1: max fanout on
+`clkbuf_2_0__f_refo/Y`, 17 against 16, at both corners. Cause: with leaves of 12 the H-tree's
+53 clusters went four to a second level whose sub-regions stop at 15 sinks; one took 17 (the
+CTS log's fanout distribution: 12:53, 15:1, 17:1). Fix: `CTS_CLUSTER_SIZE = 10`: 66 leaves,
+a third level, largest fanout 10 (build/lead/flow3: setup +0.0603 ns, hold +0.0294 ns,
+violations 0, 25.3 minutes). The limit is not eased.

@@ -1,0 +1,27 @@
+# model_assertions: attempts
+
+Row: model.assertion_failures = 0 at every corner (lock, standby, helper and range assertions
+over the model bench's runs: power-on at N = 9.6, 12.2 and 14.4, a phase step, five standbys,
+the supply sine).
+
+1. 2026-12-21, the pump steered at its cascodes, the helper one period at a time (model bench
+   by hand, build/s10/m1_<c>, 04:53 to 05:20; tt in the clean-clone sign-off run of 05:18):
+   0 at tt, ss_hot and ff_hot; 10,001 at ss_cold and ff_cold, every one the range assertion of
+   the power-on run at N = 14.4 (3.6 GHz): the band search settles on band 31, the top band,
+   and the assertion wants the band off its rails.
+2. 2026-12-21, with the pump-gain code and its calibration (model bench by hand,
+   build/lead/mA_<c>, 09:38 to 10:08): the same, 0 at tt, ss_hot and ff_hot, 10,001 at
+   ss_cold (band 31 at vtune 0.285 V) and ff_cold (band 31 at 0.448 V); the calibration added
+   no firing (lock stays high while it measures).
+
+Analysis. 2.4 to 3.6 GHz takes bands 1 to 30 at ff_hot, 7 to 30 at tt, 9 to 29 at ss_hot, but
+13 to 31 at ss_cold and 7 to 31 at ff_cold (the bands the power-on runs settled on): at the cold
+corners the top of the range needs one band (about 2 %) more than the array has off its rail,
+and fmax at ff_cold has 0.06 % of margin (range_high). The ring's frequency is set by its sink
+current (a Vgs/R reference, blocks/ring.sp) and its node capacitance; a higher vreg does not buy
+the band (df/dvreg 0.9 GHz/V: 8 mV is 0.2 %). What would: about 3 % more frequency at the top
+bands at the cold corners without losing the bottom at ff_hot (fmin 2.2858 GHz, 4.8 % of
+margin): a sink current with a temperature term, or a band array whose top step spans more.
+The cause of the cold corners' shift (current or capacitance) is not yet separated by a bench;
+the held band's drift over temperature (second review, case 1, pending case-1-drift) is the
+same reference's temperature behaviour. Not tried yet.
