@@ -25,3 +25,20 @@ margin): a sink current with a temperature term, or a band array whose top step 
 The cause of the cold corners' shift (current or capacitance) is not yet separated by a bench;
 the held band's drift over temperature (second review, case 1, pending case-1-drift) is the
 same reference's temperature behaviour. Not tried yet.
+
+3. 2026-12-21, an exploration on a snapshot, not landed (docs/notes/ring-top-band-cold.md:
+   single (band, vtune) points of vco.run_points at ss_cold, ff_cold, ff_hot, tt and ss_hot,
+   31 runs). Cause: the ring's sink current, not the band array: the cold corners pair -40 C
+   with resistors 15 % high (rscale 1.15), and the Vgs/R reference's rise at -40 C makes up
+   for it at ss_cold (+15 % Vgs) but not at ff_cold (+4.4 %); with tt's current ff_cold reaches
+   3.943 GHz at band 31. The band search takes the band nearest the target at 0.30 V, so 3.6
+   GHz stays off band 31 only if f(30) + f(31) > 7.2 GHz at 0.30 V (6.950 at ff_cold, 7.117 at
+   ss_cold today), and 2.4 GHz off band 0 only if f(0) + f(1) < 4.8 GHz (4.747 at ff_hot).
+   Three candidates: the fixed phase capacitance 30 -> 22 fF (fmax +3.4 % ff_cold, +5.0 %
+   ss_cold, but 2.4 GHz falls on band 0 at ff_hot); the same with the band capacitors x1.052
+   (the bottom unchanged, ss_cold cleared, ff_cold still 0.3 % short: 7.177 against 7.2;
+   overlap at ss_cold 21.7 %); the reference resistor 3.81 -> 3.68 kohm (+2.7 % / +2.5 %, band 0
+   at ff_hot). Unmet by each alone. Next: the second candidate with a small cold-side term in
+   the sink reference (~+2 % at -40 C, ~-2 % at 125 C), which the held band's drift (case 1)
+   would then have to live with (~15 % more than its -3.2 MHz/K), or a band re-select while
+   locked for the drift.
