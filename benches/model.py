@@ -873,15 +873,10 @@ wrdata nv.txt onoise_spectrum
     return a[:, 0].tolist(), (a[:, 1] ** 2).tolist()
 
 
-def bench_pump_noise(rundir, t_w, code=DET_PGAIN):
-    """Charge noise of one pump pulse at pump-gain code `code`: sscp on (pulse, pump_en high),
-    vsp = vsn, vtune held; white current density into vtune at 1 GHz times half the pulse
-    width (two-sided)."""
-    hdr = sl.header()
-    deck = f"""* model bench: pump noise during the pulse, pump-gain code {code}
-{hdr}
-{cells(['sscp'])}
-Vdd vdd 0 {{vdd}}
+def pump_on(code):
+    """sscp alone, pumping: pulse and pump_en high, vsp = vsn = 0.575 V (a deck's source may
+    move vsp), vtune held at 0.30 V by Vvt, pump-gain code `code`."""
+    return f"""Vdd vdd 0 {{vdd}}
 Vsp vsp 0 0.575
 Vsn vsn 0 0.575
 Vpu pulse 0 {{vdd}}
@@ -890,7 +885,18 @@ Vfu fup 0 0
 Vfd fdn 0 0
 {pg_sources(code)}
 Vvt vtune 0 0.30
-X1 vdd 0 vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune sscp
+X1 vdd 0 vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune sscp"""
+
+
+def bench_pump_noise(rundir, t_w, code=DET_PGAIN):
+    """Charge noise of one pump pulse at pump-gain code `code`: sscp on (pulse, pump_en high),
+    vsp = vsn, vtune held; white current density into vtune at 1 GHz times half the pulse
+    width (two-sided)."""
+    hdr = sl.header()
+    deck = f"""* model bench: pump noise during the pulse, pump-gain code {code}
+{hdr}
+{cells(['sscp'])}
+{pump_on(code)}
 H0 o0 0 Vvt 1
 Vdmy din 0 dc 0 ac 1
 Rdmy din 0 1k
@@ -920,16 +926,7 @@ def bench_pgain_own(rundir):
         deck = f"""* model bench: pump transconductance at pump-gain code {code}
 {hdr}
 {cells(['sscp'])}
-Vdd vdd 0 {{vdd}}
-Vsp vsp 0 0.575
-Vsn vsn 0 0.575
-Vpu pulse 0 {{vdd}}
-Ven pump_en 0 {{vdd}}
-Vfu fup 0 0
-Vfd fdn 0 0
-{pg_sources(code)}
-Vvt vtune 0 0.30
-X1 vdd 0 vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune sscp
+{pump_on(code)}
 .control
 dc Vsp 0.555 0.595 0.04
 print i(Vvt)
