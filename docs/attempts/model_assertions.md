@@ -42,3 +42,12 @@ same reference's temperature behaviour. Not tried yet.
    the sink reference (~+2 % at -40 C, ~-2 % at 125 C), which the held band's drift (case 1)
    would then have to live with (~15 % more than its -3.2 MHz/K), or a band re-select while
    locked for the drift.
+
+4. 2026-12-21, a follow-up on snapshots, not landed (docs/notes/ring-top-band-cold.md,
+   "Follow-up"): candidate C, the fixed phase capacitance 30 -> 22 fF with the band
+   capacitors kept, and a colder sink reference (Nr1 49 -> 70 fins, Rr 3.81 -> 3.61 kohm: +1.4 %
+   of current at -40 C, -3.5 to -3.9 % at 125 C), keeps the nearest-band choice off both rails
+   at all five corners by single points (ff_cold's top +1.05 %, ff_hot's bottom -1.45 % of
+   margin), least overlap 27.2 % over the bands used at ss_cold, ring current +0.4 % at tt; the
+   held band's drift at tt grows from -315 / +211 to -390 / +254 MHz. The whole vco bench, the
+   model bench and the wirex = 2 rows were not run on it.

@@ -95,3 +95,126 @@ session's first, as in the vco bench's table) read the tuning current 0.005 mA (
 0.004 mA (ff_cold) higher than a settled first point: 0.0083 against 0.0030 mA. That is
 ~0.2 % of the sink current, so those f(b, 0.15) read slightly high and the bench's overlaps
 slightly low (conservative).
+
+## Follow-up (2026-12-21): K1's caps plus a colder Vgs/R reference (candidate C)
+
+Snapshot work only; no product file changed. Everything is under build/ringtop2/: the
+snapshot blocks-snap (blocks/ of 2026-12-21), the candidates A, B, C (made by `mkcand.py`
+from it), the runs and their .out files.
+
+**The cold-side term, built from the reference itself.** The spec keeps R and C ideal, with no
+temperature coefficient, so the term has to come from a device. Vgs(Nr1) falls with
+temperature more steeply the lower Nr1's current density is (the n*kT/q*ln(density) part is
+PTAT). So more fins on Nr1, with Rr trimmed back to tt's current, makes I = Vgs/Rr more CTAT.
+DC operating points of the reference were taken with the ring held, so the standby dummy
+carried the sink current. Driver: `SIGNOFF_CORNER=<c> python3 build/ringtop2/refdc.py <ring.sp>
+<dir> "nfin:Rr_k ..." [temp ...]`. The table gives I(Rr) against Nr1 = 49 fins, at equal
+current at tt and 25 C:
+
+| Nr1 fins, Rr | tt -40 C | tt 125 C | ss_cold | ff_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| 60, 3.71 k | +0.75 % | -1.95 % | +0.77 % | +0.77 % | -1.55 % | -2.20 % |
+| 70, 3.64 k | +1.34 % | -3.53 % | +1.39 % | +1.38 % | -2.77 % | -3.93 % |
+| 84, 3.55 k | +2.06 % | -5.46 % | +2.14 % | +2.09 % | -4.28 % | -6.16 % |
+
+The term is not the symmetric +-2 % that the note proposed. Hot Vgs is small (0.18 V at
+ff_hot), so the same PTAT drop is a larger share of it, and each +1 % when cold costs about
+-3 % at ff_hot. That is still useful. ff_hot's bottom is exactly what K2's band caps x1.052
+were bought for, and the hot loss fixes it instead. So the caps can go back to K1's (5 fF
+LSB, 25.6 % overlap at ss_cold against K2's 21.7 %). ff_hot's top has ~2.6 % to give.
+
+**Candidates.** All three have Cf 30 -> 22 fF and Nr1 49 -> 70 fins (0.23 uA/fin).
+
+- A: band caps x1.0, Rr 3.57 k (+2 % current at tt).
+- B: as A, with band caps x1.026.
+- C: band caps x1.0, Rr 3.61 k (+0.8 % reference current at tt).
+
+Single points were taken with ringtop's driver (`SIGNOFF_CORNER=<c> python3
+build/ringtop2/pts.py <cand> <rundir> "0:0.30 1:0.30 30:0.15 30:0.30 30:0.45 31:0.15 31:0.30
+31:0.45"`, summary in `build/ringtop2/summary.py`). The table gives the band search's sums
+against 7.2 and 4.8 GHz. Each needs 0.5 % to spare.
+
+| corner | A top / bottom | B top / bottom | C top / bottom |
+|---|---|---|---|
+| tt | +7.26 % / -5.63 % | +7.22 % / -6.67 % | +6.37 % / -6.46 % |
+| ss_hot | +7.20 % / -10.41 % | +7.17 % / -11.45 % | +6.44 % / -11.10 % |
+| ff_hot | +1.85 % / **-0.55 %** | +1.82 % / -1.49 % | +0.99 % / -1.45 % |
+| ss_cold | +5.82 % / -15.81 % | +5.79 % / -16.86 % | +4.95 % / -16.55 % |
+| ff_cold | +1.94 % / -4.46 % | +1.91 % / -5.43 % | +1.05 % / -5.35 % |
+| overlap 30/31, ss_cold | 23.4 % | **21.2 %** | 24.3 % |
+| sink current at tt (30, 0.30 V) | +1.6 % | +1.6 % | +0.4 % (I(vdd) +0.25 %) |
+
+- A passes, but with 0.05 % left at ff_hot's bottom.
+- B fails the 22 % overlap: the x1.026 LSB costs what the larger cold current costs again.
+- C centres the slack: 0.5 to 0.55 % beyond the required 0.5 % at ff_cold's top and
+  ff_hot's top, and 0.95 % at ff_hot's bottom.
+
+C's band choices:
+
+- 3.6 GHz never lands on band 31, since f(30, 0.30) + f(31, 0.30) > 7.2 GHz at every
+  corner. It lands on band 30 at ff_cold and ff_hot (f(30, 0.30) 3.6023 and 3.6043 GHz), on
+  band 29 at ss_cold (below), and on a lower band at tt and ss_hot (f(30, 0.30) 3.79 GHz
+  there; the band itself was not run).
+- 2.4 GHz stays off band 0 at every corner.
+- f moved 0.72x the sink current (ff_cold: +1.8 % current, +1.3 % top against K1).
+
+**C's overlap at ss_cold, over the bands it uses.** Bands 10 to 31 were run at 0.15, 0.30 and
+0.45 V, each band's three points in a row as in the vco bench. They ran as four pts.py runs
+of 15 to 18 points (bands 10-15, 16-20, 21-25, 26-31), 9.9 simulated minutes. Overlap is
+vco.figures' rule: (f(b, 0.45) - f(b+1, 0.15)) over the larger span
+(`build/ringtop2/ovtable.py ov_C_ss_cold_*`). The band search picks:
+
+- band 11 for 2.4 GHz (2.3957 GHz at 0.30 V),
+- band 22 for 3.05 GHz,
+- band 29 for 3.6 GHz (3.6168 GHz).
+
+Over the pairs 11/12 .. 28/29 the least overlap is 27.2 % (27/28); 28/29 is 28.7 %,
+23/24 33.5 % and 15/16 44.5 %. The pairs beyond the used range are 29/30 at 24.5 % and 30/31
+at 23.8 % (24.3 % in the separate run). The table's 0.15 V points follow a 0.45 V point, so
+these overlaps read slightly low (see "Seen in passing").
+
+**Held-band drift at tt.** Band 21 held from 25 C, vtune 0.30 V, 0.70 V (pts.py with
+temp=-40 / 25 / 125):
+
+- base: 3.0251 GHz at 25 C, +211.2 MHz at -40 C, -314.6 MHz at 125 C (+6.98 % / -10.40 %);
+- C: 3.1301 GHz at 25 C, +253.6 / -390.2 MHz (+8.10 % / -12.47 %).
+
+The drift bench, unchanged, was run on each snapshot through `build/ringtop2/drift_on.py`,
+which only points spicelib.BLOCKS_DIR at the snapshot (`SIGNOFF_CORNER=tt python3
+build/ringtop2/drift_on.py <blocks> <rundir> --band=B`):
+
+- base, band 21: drift_mhz -321.0 (+213.0 at -40 C), vtune_margin_mv -497;
+- C: band 21 no longer reaches 3.05 GHz at 25 C (3.0579 .. 3.2119), and the bench says so.
+  Band 20, C's band nearest 3.05 GHz, gives -391.1 / +251.3 MHz and -516 mV.
+
+So C makes the held band's drift about 20 % worse (-3.2 -> -3.9 MHz/K), the direction that
+the drift fix must cancel (drift-held-band.md). The range conflict with a PTAT drift fix
+stands as described above: C makes it larger, not smaller.
+
+**Costs and side effects of C, not benched:**
+
+- v(a) falls 0.2412 -> 0.2303 V at tt. Nr5 now works 13 mV below Nc6's Vsd (v(g) 0.2432 V),
+  where the two were 2 mV apart; the ratio error is fixed and inside the figures above.
+- ring.sp's header sentence "Nr1, Nd and Nsk run at the same low density" would change for
+  Nr1.
+- Rr's thermal noise current rises 5 % (3.81 -> 3.61 k), and Nr1's flicker falls with its
+  area. Both pass the Rgf/Cgf filter; the bias-noise figures were not rerun.
+- A larger gate on node a can change the reference's settling at power-on and at the wake.
+
+**Run:**
+
+- 25 pts.py runs: A and B at five corners, C at five corners plus the ss_cold overlap
+  table, and the drift points. 31.6 simulated minutes.
+- 3 drift bench runs (12.3 minutes).
+- ~45 DC operating points (under 2 minutes).
+- At most 4 ngspice runs at once, 2026-12-21. Wall clock about 20 minutes.
+
+**Not run:**
+
+- The whole vco bench at any corner, and the model bench (so the N = 14.4 assertion itself
+  was not rechecked).
+- The wirex = 2 rows.
+- Supply pushing, wake, standby-dummy match and bias noise with C.
+- Overlap at other corners beyond 30/31. There C gives 44.6 % (ss_hot), 50.9 % (tt), 57.0 %
+  (ff_cold) and 71.0 % (ff_hot).
+- Candidate A's and B's overlap below band 30.
