@@ -22,10 +22,10 @@ OSDI = f"{PDK}/asap7/models/osdi/bsimcmg.osdi"
 # The corners of signoff/pll.limits.toml, for runs outside signoff only.
 CORNERS = {
     "tt": ("TT", 0.70, 25, 1.0, 1.0),
-    "ss_hot": ("SS", 0.665, 125, 0.85, 1.15),
-    "ss_cold": ("SS", 0.665, -40, 1.15, 1.15),
-    "ff_cold": ("FF", 0.735, -40, 1.15, 0.85),
-    "ff_hot": ("FF", 0.735, 125, 0.85, 0.85),
+    "ss_hot": ("SS", 0.665, 125, 1.15, 1.15),
+    "ss_cold": ("SS", 0.665, -40, 0.85, 1.15),
+    "ff_cold": ("FF", 0.735, -40, 0.85, 0.85),
+    "ff_hot": ("FF", 0.735, 125, 1.15, 0.85),
 }
 
 # Where netlist() finds the block files outside signoff. A development run may point it at a
