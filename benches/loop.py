@@ -75,14 +75,17 @@ N_TARGET = 12.2
 T_REF = 1 / FREF
 T_VCO = 1 / (N_TARGET * FREF)
 STEP = 3e-12                       # largest time step (see the docstring)
-# ngspice's time-out. The deck needs 100 to 116 minutes for 0.7 us at tt (docs/notes/
-# loop-bench-cost.md), far over review R4's 30. Under the sign-off run it is stopped at 6
-# minutes (~40 ns of the loop: the operating point and the start are shown, no loop figure),
-# so that the model bench's ten variants fit beside it in CI's 100 minutes (it stops at 120);
-# at 35 minutes, as before, it gave no loop figure either. The loop's rows stay open
-# (signoff/pending, loop-time). The main job, `make loop`, runs the bench by hand at tt with
-# --timeout-min 150, to the end.
-SIM_TIMEOUT_MIN = 6
+# The run's length, by count: TSTOP of simulated time, judged over its last WINDOW (one lock
+# window of LOCK_WIN_BENCH). With the held ring started from its own operating point the loop
+# at tt settles within 5 ps ~20 ns after the pump starts (docs/notes/loop-held-ring-ic.md);
+# the pump starts ~87 ns into the run, the first lock window of 16 periods ends ~64 ns later
+# and the second at ~215 ns. TSTOP leaves the second window and a little more.
+TSTOP = 240e-9
+WINDOW = 16 * T_REF
+# ngspice's time-out, a guard only (the run's length is TSTOP): 160 ns at tt took 14.1 minutes
+# of ngspice on a loaded machine (11.4 simulated ns a minute), so TSTOP needs ~21 to 30; the
+# time-out sits at 40 (design review R22's budget for the whole bench).
+SIM_TIMEOUT_MIN = 40
 
 # d_cosim input vector din[24:0] of rtl/gsc_cosim.sv, MSB first
 DIN = ["drefo", "drst_n", "dcmpq", "ddiv16", "dwe", "da3", "da2", "da1", "da0"] + \
@@ -193,12 +196,15 @@ def build_logic(rundir, rtl_dir):
 #   VREG_WAIT (9) = 4 periods: the bench starts after power-up, with the regulator settled
 #     from the operating point, so the sequencer's 512-period wait for it (review R17, the
 #     reset value) would only cost simulated time;
-#   LOCK_WIN (10) = 7: lock windows of 128 periods, the shortest the logic takes, so that
-#     the lock flag can rise inside the run (the reset value is 1024 periods, 4.1 us);
+#   LOCK_WIN (10) = 4: lock windows of 16 periods, the shortest the register takes, so that
+#     the lock flag can rise inside the run (the reset value is 1024 periods, 4.1 us). A
+#     16-period window passes a VCO up to 150 MHz off (VCO fast; 193 MHz slow) and fails every
+#     one from 284 MHz (rtl/gsc_lockdet.sv, the logic bench's [lockwin] case): the flag says
+#     the logic's tests pass, the bench's TIE and edge-count tests say the phase is locked;
 #   CTRL (2) = enable | band_ovr: the band is the one benched here (the band search is the
 #     model's and the logic bench's to run), while the LMS on the DTC gain and the offset loop
 #     run from the GAIN and OFS start values written below (review R17).
-VREG_WAIT_BENCH, LOCK_WIN_BENCH = 4, 7
+VREG_WAIT_BENCH, LOCK_WIN_BENCH = 4, 4
 CTRL_BENCH = 0b0011
 
 
@@ -230,23 +236,34 @@ def d_source_file(path, writes, t_first_rise):
 
 # The held ring's state for the operating point. Held, the ring's ph1..ph3 and vsr sit on
 # subthreshold currents alone (ph0 0.08 to 0.15 V, ph1..ph3 0.31 to 0.34 V), and at ss_cold and
-# ff_cold the whole loop deck's Newton iteration finds no operating point without these values
-# (docs/notes/loop-cold-operating-point.md; the design fix, a hold that puts every ring node at
-# a rail, is open: signoff/pending ring-held-state). They are stated here, not in the block: the
-# vco bench enables the ring 50 ps after its operating point, and an .ic there froze the
-# ring's bias reference, through its 10 us filter, at a value off its own (the vco bench's
-# table moved by up to 1.7 GHz). Here the ring starts ~55 ns after the operating point.
-HELD_RING_IC = """* the held ring's state for the operating point (see benches/loop.py, HELD_RING_IC)
-.ic v(xcore.ph0)=0.1 v(xcore.ph1)=0.32 v(xcore.ph2)=0.32 v(xcore.ph3)=0.32 v(xcore.ph4)=0.53
-+ v(xcore.ph5)=0.53 v(xcore.ph6)=0.53 v(xcore.ph7)=0.53 v(xcore.xring.vsr)=0.32
-.ic v(xcore.xring.a)=0.26 v(xcore.xring.b)=0.32 v(xcore.xring.c)=0.21 v(xcore.xring.tp)=0.32
-+ v(xcore.xring.st)=0.13 v(xcore.xring.vcas)=0.02 v(xcore.xring.vcd)=0.40
-+ v(xcore.xring.dd)=0.12 v(xcore.xring.sd)=0 v(xcore.xring.enb)=0.54
-"""
+# ff_cold the whole loop deck's Newton iteration finds no operating point unless the phases,
+# vsr and the Vgs/R reference's a, b and c are given as .ic (.nodeset does not do it;
+# docs/notes/loop-cold-operating-point.md; the design fix, a hold that puts every ring node at
+# a rail, is review R24's: signoff/pending ring-held-state). The values are the circuit's own:
+# vco.held_state() takes them from the operating point of the vco bench's deck (vreg + ring with
+# the phases' loads, ring held) at this corner, band and vtune, every node of the ring that
+# the .ic names, the sink's gates g, gf and gt among them. Constant values written by hand
+# (this bench until 2026-12-21) froze the sink's filtered gate gf 1.6 mV high through its
+# 10 us filter, and the ring ran 3.0 to 3.5 % (tt) and 5.5 to 6.5 % (ss_hot) above the vco
+# bench's frequency for the same band and vtune (design review R22;
+# docs/notes/loop-held-ring-ic.md).
+
+
+def held_ring_ic(band, vtune0, rundir):
+    """.ic lines for the held ring in the loop deck, from the operating point of vco.deck()
+    (regulator, ring and the phases' loads; ring_en low) at this corner, band and vtune0."""
+    import vco
+    try:
+        state = vco.held_state(band, vtune0, rundir)
+    except (vco.BenchError, spicelib.SimError) as e:
+        fail(f"held ring's operating point: {e}")
+    return ("* the held ring's state for the operating point: the circuit's own, from the vco\n"
+            "* bench's deck at this corner, band and vtune (benches/vco.py, held_state)\n" +
+            vco.held_ic(state, "xcore.ph{k}", "xcore.xring.{n}")), state
 
 
 def deck_text(cells, core, outputs, band, gain, vtune0, tstop, tstep_max, window, so_stem,
-              wirex, rshunt, method="trap", solver="sparse"):
+              wirex, rshunt, held_ic, method="trap", solver="sparse"):
     hdr = spicelib.header(wirex=wirex)
     din = " ".join(DIN)
     dout = " ".join("d" + n for n in outputs)
@@ -297,7 +314,7 @@ Alogic [{din}] [{dout}] gsc
 Abr2 [{dig}] [{ana}] dacb
 * breakpoints through the windows where refbuf, the DTC, the sampler, the comparator and the
 * pump switch, every reference period (BRK_WINDOWS in benches/loop.py; a dummy node)
-{breakpoint_source()}{shunt}{opt}{HELD_RING_IC}.ic v(vtune)={vtune0}
+{breakpoint_source()}{shunt}{opt}{held_ic}.ic v(vtune)={vtune0}
 .tran 1p {tstop} 0 {tstep_max}
 .meas tran ivdd avg i(Vvdd) from={t0w} to={tstop}
 .control
@@ -306,7 +323,7 @@ rusage tranpoints traniter rejected trantime loadtime
 wrdata out.txt v(outp)-v(outn)
 wrdata vtune.txt v(vtune)
 wrdata samp.txt v(xcore.vsp)-v(xcore.vsn) v(refd)
-eprvcd drefo drefd {dig} dlock dlol > ctl.vcd
+eprvcd drefo drefd dcmpq {dig} dlock dlol > ctl.vcd
 quit
 .endc
 .end
@@ -329,8 +346,9 @@ def analyse_tie(tc, tstop, window):
         slip = "cycles missing or doubled in the window"
     else:
         slip = ""
-    a, b = np.polyfit(n, w, 1)
-    ferr_ppm = (T_VCO / a - 1) * 1e6
+    # frequency from edge counts (right also when cycles slip): rising crossings counted over
+    # the window, first to last
+    ferr_ppm = ((len(w) - 1) / (w[-1] - w[0]) * T_VCO - 1) * 1e6
     tie = w - (w[0] + n * T_VCO)
     mad = np.mean(np.abs(tie - tie.mean()))
     locked = int(mad <= 5e-12 and abs(ferr_ppm) <= 10 and not slip)
@@ -349,6 +367,32 @@ def analyse_tie(tc, tstop, window):
         last_bad = np.nonzero(bad)[0]
         lock_t = (last_bad.max() + 1) * T_REF if len(last_bad) else 0.0
     return locked, ferr_ppm, mad, lock_t, slip, tie_all
+
+
+START_SETTLE = 5e-9     # the ring's start, vreg's step and the bias settle (vco bench: 1.4 ns)
+
+
+def edge_rate(tc, t0, t1):
+    """Frequency from the rising crossings between t0 and t1: (count - 1) / (last - first)."""
+    w = tc[(tc >= t0) & (tc <= t1)]
+    if len(w) < 20:
+        return None
+    return (len(w) - 1) / (w[-1] - w[0])
+
+
+def ring_start(vcd):
+    """Times at which the logic raised ring_en and pump_en (their first rise in the trace)."""
+    ev = read_vcd(vcd)
+    ts = vcd_timescale(vcd)
+    out = []
+    for name in ("dring_en", "dpump_en"):
+        if name not in ev:
+            fail(f"ctl.vcd has no trace of {name}")
+        rises = [t * ts for t, v in ev[name] if v == "1"]
+        if not rises:
+            fail(f"the logic never raised {name[1:]}")
+        out.append(rises[0])
+    return out
 
 
 def read_vcd(path):
@@ -399,6 +443,37 @@ def r2_violations(vcd, t_start):
     return count, len(rises)
 
 
+def flag_rise(vcd):
+    """Time at which the logic's lock output last rose (None if it never did)."""
+    ev = read_vcd(vcd).get("dlock") or []
+    ts = vcd_timescale(vcd)
+    rises = [t * ts for t, v in ev if v == "1"]
+    return rises[-1] if rises else None
+
+
+def cmp_ones(vcd, t0, t1):
+    """Comparator decisions between t0 and t1: (ones, count), each read at refd + 1.5 ns."""
+    ev = read_vcd(vcd)
+    ts = vcd_timescale(vcd)
+    for need in ("dcmpq", "drefd"):
+        if need not in ev:
+            fail(f"ctl.vcd has no trace of {need}")
+    cq = [(t * ts, v) for t, v in ev["dcmpq"]]
+    ones = n = 0
+    for t, v in ev["drefd"]:
+        tr = t * ts
+        if v != "1" or tr < t0 or tr > t1:
+            continue
+        val = "0"
+        for tc, vc in cq:
+            if tc > tr + 1.5e-9:
+                break
+            val = vc
+        n += 1
+        ones += val == "1"
+    return ones, n
+
+
 def lock_flag(vcd):
     """The logic's lock output at the end of the run (its last value in the trace)."""
     ev = read_vcd(vcd).get("dlock")
@@ -416,8 +491,8 @@ def main():
     ap.add_argument("--band", type=int)
     ap.add_argument("--gain", type=int)
     ap.add_argument("--vtune", type=float)
-    ap.add_argument("--tstop", type=float, default=0.7e-6)
-    ap.add_argument("--window", type=float, default=100 * T_REF)
+    ap.add_argument("--tstop", type=float, default=TSTOP)
+    ap.add_argument("--window", type=float, default=WINDOW)
     ap.add_argument("--step", type=float, default=STEP, help="largest time step")
     ap.add_argument("--rundir")
     ap.add_argument("--timeout-min", type=float, default=SIM_TIMEOUT_MIN,
@@ -486,7 +561,22 @@ def main():
                 gain = dtc.find_gain(T_VCO * 1e12 / 8, rundir / "dtc")
             except (dtc.BenchError, spicelib.SimError) as e:
                 fail(f"DTC gain trim: {e}")
-    print(f"# band {band}, vtune0 {vtune0:.4f} V, gain {gain}")
+    # the vco bench's own frequency at the loop's start point (band, vtune0), and the held
+    # ring's operating point there (the loop deck's .ic, from the circuit itself)
+    f_vco = None
+    if "ring" in beh:
+        held_ic = ""
+    else:
+        import vco
+        try:
+            f_vco = vco.freq_ghz(band, vtune0, rundir / "vco") * 1e9
+        except (vco.BenchError, spicelib.SimError) as e:
+            fail(f"vco point at the start: {e}")
+        held_ic, held = held_ring_ic(band, vtune0, rundir / "held")
+        print(f"# held ring (own op): gf {held['xring.gf']:.5f} V, g {held['xring.g']:.5f} V, "
+              f"gt {held['xring.gt']:.5f} V, ph0 {held['p0']:.4f} V, vsr {held['xring.vsr']:.4f} V")
+    print(f"# band {band}, vtune0 {vtune0:.4f} V, gain {gain}"
+          + (f", vco bench there {f_vco/1e9:.5f} GHz" if f_vco else ""))
 
     # 2. the logic
     so = build_logic(rundir, rtl_dir)
@@ -495,7 +585,7 @@ def main():
     t_writes_end = d_source_file(rundir / "regs.txt", register_writes(band, gain, 16, ctrl),
                                  1e-9 + T_REF)
     deck = deck_text(cells, blocks_dir / "pll_core.sp", outputs, band, gain, vtune0, args.tstop,
-                     args.step, args.window, so, wirex, args.rshunt, args.method,
+                     args.step, args.window, so, wirex, args.rshunt, held_ic, args.method,
                      args.solver)
     t_sim = time.time()
     try:
@@ -509,6 +599,9 @@ def main():
         fail("the transient stopped short of its stop time")
     tc = crossings(data[:, 0], data[:, 1])
     tie_locked, ferr, mad, lock_t, slip, tie = analyse_tie(tc, args.tstop, args.window)
+    t_en, t_run = ring_start(rundir / "ctl.vcd")
+    f_start = edge_rate(tc, t_en + START_SETTLE, t_run)
+    f_first = edge_rate(tc, t_en + START_SETTLE, t_en + 100e-9)
     flag = lock_flag(rundir / "ctl.vcd")
     locked = int(tie_locked and flag == 1)
     r2, nedges = r2_violations(rundir / "ctl.vcd", t_writes_end + T_REF)
@@ -529,8 +622,26 @@ def main():
           f"{args.tstop * 1e9 / max(sim_minutes, 1e-9):.2f} simulated ns a minute, "
           f"{npts.group(1) if npts else '?'} time points, "
           f"{niter.group(1) if niter else '?'} Newton iterations")
+    print(f"# ring_en rose at {t_en*1e9:.2f} ns, the pump at {t_run*1e9:.2f} ns")
+    t_flag = flag_rise(rundir / "ctl.vcd")
+    ones, ndec = cmp_ones(rundir / "ctl.vcd", args.tstop - args.window, args.tstop)
+    print(f"# lock flag last rose at {t_flag*1e9:.2f} ns" if t_flag is not None
+          else "# the lock flag never rose")
+    print(f"# comparator: {ones} ones of {ndec} decisions in the judged window")
+    if f_start is None:
+        print("# start: too few output edges between the ring's start and the pump's")
+    else:
+        print(f"# start (pump blanked, vtune held): {f_start/1e9:.5f} GHz from edge counts")
+        if f_vco:
+            print(f"f_start_err_pct = {(f_start / f_vco - 1) * 100:.4f}")
+    if f_first is not None:
+        print(f"# the first 100 ns after the ring's start: {f_first/1e9:.5f} GHz from edge counts")
     print(f"locked = {locked}")
-    print(f"power_mw = {power_mw:.4f}")
+    # power is the row's only for a locked loop; otherwise it is printed as a comment
+    if locked:
+        print(f"power_mw = {power_mw:.4f}")
+    else:
+        print(f"# supply power over the window, loop not locked: {power_mw:.4f} mW")
     if lock_t is not None:
         print(f"lock_us = {lock_t*1e6:.4f}")
     else:

@@ -312,18 +312,17 @@ def bench_dtc(rundir, f_targets):
             "inl_max_ps": float(np.max(np.abs(inl)))}
 
 
-# The held ring's state for the detector deck's operating point, as benches/loop.py's
-# HELD_RING_IC states it for the loop (the ring is held at t = 0, ring_en rises at 50 ps): at
-# ss_cold and ff_cold the deck found no operating point without it ("Transient op failed,
-# timestep too small", model bench runs of 2026-12-21 03:20, docs/notes/model-det-cold-op.md).
-HELD_RING_IC_DET = """.ic v(p0)=0.1 v(p1)=0.32 v(p2)=0.32 v(p3)=0.32 v(p4)=0.53 v(p5)=0.53 v(p6)=0.53 v(p7)=0.53
-.ic v(xring.vsr)=0.32 v(xring.a)=0.26 v(xring.b)=0.32 v(xring.c)=0.21 v(xring.tp)=0.32
-+ v(xring.st)=0.13 v(xring.vcas)=0.02 v(xring.vcd)=0.40 v(xring.dd)=0.12 v(xring.sd)=0
-+ v(xring.enb)=0.54
-"""
+# The held ring's state for the detector deck's operating point (the ring is held at t = 0,
+# ring_en rises at 50 ps): at ss_cold and ff_cold the deck finds no operating point without it
+# ("Transient op failed, timestep too small", model bench runs of 2026-12-21 03:20,
+# docs/notes/model-det-cold-op.md). The values are the held ring's own operating point in the
+# vco bench's deck at this band and vtune (benches/vco.py held_state), as in the loop bench:
+# constants written by hand held the sink's filtered gate gf off its own value through its
+# 10 us filter, and at the specification's corners of 2026-12-21 the deck stopped at ff_cold
+# ("timestep too small" at 8.05 ns, node p0; docs/notes/loop-held-ring-ic.md).
 
 
-def detector_deck(hdr, band, vt, f0, nph, per_ref, vreg0):
+def detector_deck(hdr, band, vt, f0, nph, per_ref, vreg0, held_ic):
     """Ring (vreg an ideal source at its benched level), pmux (sel 0), sspd, cmp (ofs 16),
     sscp (pump on, vtune held): refd from an ideal source whose period walks the sampled phase
     DET_WALK/nph of a VCO cycle each edge; f0 the ring's frequency in these conditions (the df/dvreg
@@ -357,7 +356,7 @@ Xsspd vdd 0 mp mn refd vsp vsn pulse cclk sspd
 Xcmp vdd 0 vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
 Xsscp vdds 0 vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune sscp
 Vvt vtune 0 {vt}
-{HELD_RING_IC_DET}.control
+{held_ic}.control
 tran {STEP_DET:.0e} {tstop:.6e} 0 {STEP_DET:.0e}
 wrdata det.txt v(p0)-v(p4) v(refd) v(vsp)-v(vsn) i(Vvt) v(cmpq) v(pulse)
 .endc
@@ -376,7 +375,9 @@ def bench_detector_own(rundir, band, vt, f0, vreg0, nph=DET_NPH):
     # 2026-12-21) cut the pulse from ~300 to ~130 ps and Kpd to ~0.4 of the loop's
     # (docs/notes/sscp-charge-per-volt.md).
     per_ref = (12 + DET_WALK / nph) / f0
-    deck, tstop = detector_deck(hdr, band, vt, f0, nph, per_ref, vreg0)
+    import vco
+    held = vco.held_ic(vco.held_state(band, vt, rundir / "det_held", hdr))
+    deck, tstop = detector_deck(hdr, band, vt, f0, nph, per_ref, vreg0, held)
     sl.run(deck, rundir / "det", "det", timeout=1800)
     t, (vph, refd, vd, ivt, cq, pulse) = load_wr(rundir / "det" / "det.txt", 6)
     if t[-1] < tstop * 0.999:
@@ -663,12 +664,19 @@ def delay_push(sub, hdr, block, f0):
     """Delay of a phase block (pmux sel 0, or outbuf) per volt of its supply: ideal ring
     phases (0.275 +- 0.275 V sines), vdd -+ 5 mV, output crossing against input crossing."""
     res = []
+    t_end, t_meas = (3e-9, 1.5e-9) if block == "pmux" else (4.5e-9, 3.0e-9)
     for dv in (0.005, -0.005):
         ph = "\n".join(f"Vp{j} p{j} 0 SIN(0.275 0.275 {f0:.6e} 0 0 {-45 * j})" for j in range(8))
         if block == "pmux":
             inst = "X1 vs 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 op on pmux\nCo1 op 0 50f\nCo2 on 0 50f"
         else:
-            inst = "X1 vs 0 p0 p4 vs op on outbuf\nCo1 op 0 40f\nCo2 on 0 40f"
+            # en held low through the operating point, then high: the held buffer's slicer
+            # inputs sit at the rails, a state Newton finds at every corner (enabled from the
+            # start, the self-biased slicers and their cross pair gave no operating point at
+            # ss_cold, vdd - 5 mV: docs/notes/model-outbuf-push-op.md); measured from 3 ns,
+            # long after the slicers' ~0.4 ns bias settling
+            inst = ("Ven en 0 PWL(0 0 50p 0 100p {vdd+" + str(dv) + "})\n"
+                    "X1 vs 0 p0 p4 en op on outbuf\nCo1 op 0 40f\nCo2 on 0 40f")
         deck = f"""* model bench: {block} delay at vdd {dv * 1e3:+.0f} mV
 {hdr}
 {cells([block])}
@@ -676,7 +684,7 @@ Vs vs 0 {{vdd+{dv}}}
 {ph}
 {inst}
 .control
-tran 1p 3n 0 1p
+tran 1p {t_end:.1e} 0 1p
 wrdata d.txt v(p0)-v(p4) v(op)-v(on)
 .endc
 .end
@@ -686,8 +694,8 @@ wrdata d.txt v(p0)-v(p4) v(op)-v(on)
         t, (vi, vo) = load_wr(d / "d.txt", 2)
         ci = xcross(t, vi)
         co = xcross(t, vo)
-        ci = ci[ci > 1.5e-9]
-        co = co[co > 1.5e-9]
+        ci = ci[ci > t_meas]
+        co = co[co > t_meas]
         if len(ci) < 3 or len(co) < 3:
             raise BenchError(f"{block} pushing: no output edges")
         dl = [co[co > c][0] - c for c in ci[:-1] if np.any(co > c)]

@@ -30,7 +30,9 @@ figure cannot be measured (too few crossings, frequency still moving, transient 
 Importable: freq_ghz(band, vtune, rundir), find_band(target_ghz, rundir) -> (band, vtune)
 (at most 14 single-point runs), run_points(points, rundir, name, header) (benches/drift.py
 moves temperature and supply through header), and pushing(band, vtune, vreg, rundir) ->
-(df/dvreg in GHz/V, frequencies): the ring on an ideal vreg at vreg, vreg - 5 mV, vreg + 5 mV.
+(df/dvreg in GHz/V, frequencies): the ring on an ideal vreg at vreg, vreg - 5 mV, vreg + 5 mV;
+held_state(band, vtune, rundir) the held ring's own operating point and held_ic() its .ic lines
+(for the loop deck and the model bench's detector deck).
 
 Usage: python3 benches/vco.py [rundir]   (rundir defaults to $SIGNOFF_DIR or a new temp folder)
 """
@@ -254,6 +256,38 @@ def find_band(target_ghz, rundir, max_runs=14, header=None):
     if abs(fv - target_ghz) > 3e-3:
         raise BenchError(f"find_band: band {band} reached {fv:.4f} GHz, not {target_ghz} GHz")
     return band, round(v, 4)
+
+
+# The held ring's nodes that a deck with the whole ring needs as .ic for its operating point
+# (benches/loop.py, benches/model.py's detector deck): its phases, vsr, the Vgs/R reference
+# (a, b, c), the sink's gates (g, gf, gt) and the nodes around them.
+HELD_NODES = ["vsr", "a", "b", "c", "g", "gf", "gt", "tp", "st", "vcas", "vcd", "dd", "sd",
+              "enb", "enf"]
+
+
+def held_state(band, vtune, rundir, header=None):
+    """The held ring's own operating point (ring_en low) in this bench's deck at the corner,
+    band and vtune: {'p0'..'p7', 'xring.<node>'} in volts, for the .ic of the decks whose
+    operating point needs the held state stated (docs/notes/loop-held-ring-ic.md)."""
+    text, _ = deck([(band, vtune)], header or spicelib.header(), spicelib.netlist(CELLS))
+    names = [f"p{k}" for k in range(8)] + [f"xring.{n}" for n in HELD_NODES]
+    keys = {n: "h_" + n.replace(".", "_") for n in names}
+    ctl = "\n".join(["op"] + [f"let {keys[n]} = v({n})" for n in names] +
+                     [f"print {keys[n]}" for n in names])
+    text = text[:text.index(".control")] + f".control\n{ctl}\n.endc\n.end\n"
+    _, figs = spicelib.run(text, rundir, "held_op", timeout=600)
+    missing = [keys[n] for n in names if keys[n] not in figs]
+    if missing:
+        raise BenchError(f"held_state: {', '.join(missing)} not printed")
+    return {n: figs[keys[n]] for n in names}
+
+
+def held_ic(state, phase="p{k}", inner="xring.{n}"):
+    """.ic lines for a held ring's state, its phases and inner nodes named as in the deck."""
+    ic = [f"v({phase.format(k=k)})={state[f'p{k}']:.5f}" for k in range(8)] + \
+         [f"v({inner.format(n=n)})={state['xring.' + n]:.5f}" for n in HELD_NODES]
+    lines = [(".ic " if i == 0 else "+ ") + " ".join(ic[i:i + 5]) for i in range(0, len(ic), 5)]
+    return "\n".join(lines) + "\n"
 
 
 def pushing(band, vtune, vreg, rundir, dv=0.005):
