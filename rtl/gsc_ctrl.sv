@@ -58,10 +58,10 @@ module gsc_ctrl (
   logic [3:0]  start_ofs, lock_win;
   logic [15:0] vreg_wait;
   logic [7:0]  lms_cnt, ofs_cnt, hstep_win;
-  logic        n_refused, wr_gain, wr_ofs, wr_pgain;
+  logic        wr_refused, wr_gain, wr_ofs, wr_pgain;
   logic [2:0]  pgain_reg;
   logic [8:0]  pg_lo, pg_hi;
-  logic        poff, pg_busy, pg_done, pg_rail;
+  logic        poff, pg_busy, pg_hold, pg_done, pg_rail;
   logic [2:0]  state;
   logic [15:0] status;
   logic        band_found, search_done, wake, run_entry;
@@ -84,7 +84,7 @@ module gsc_ctrl (
 
   assign n_fx    = {n_int, n_frac};
   assign loop_on = (state == S_RUN) && !open_loop && !lost;
-  assign status  = {pg_rail, pg_done, pgain, ofs_rail, gain_rail, lost, band_found, n_refused,
+  assign status  = {pg_rail, pg_done, pgain, ofs_rail, gain_rail, lost, band_found, wr_refused,
                     help_eng, state, lol, lock};
 
   // cmpq arrives by +1 ns and is captured on the fall at +2 ns (R2): into one flip-flop, with
@@ -104,7 +104,7 @@ module gsc_ctrl (
       .clk_n(refo), .rst_n, .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
       .rdata(reg_rdata), .status, .n_int, .n_frac, .ctrl, .band(band_reg),
       .gain(gain_reg), .ofs(ofs_reg), .start_ofs, .pgain(pgain_reg), .vreg_wait, .lock_win,
-      .lms_cnt, .ofs_cnt, .hstep_win, .pg_lo, .pg_hi, .n_refused, .wr_gain, .wr_ofs, .wr_pgain);
+      .lms_cnt, .ofs_cnt, .hstep_win, .pg_lo, .pg_hi, .wr_refused, .wr_gain, .wr_ofs, .wr_pgain);
 
   gsc_seq u_seq (
       .clk_n(refo), .rst_n, .enable, .open_loop, .standby, .band_ovr, .lost, .search_done,
@@ -124,13 +124,13 @@ module gsc_ctrl (
       .step_up, .step_dn, .dcount, .n_fx, .band, .done(search_done));
 
   gsc_helper u_help (
-      .clk_n(refo), .rst_n, .active(loop_on), .recentre(lock_rise || run_entry), .dcount,
+      .clk_n(refo), .rst_n, .active(loop_on), .recentre((lock_rise && !lol_q) || run_entry), .dcount,
       .n_fx, .hstep_win, .band_ovr, .fup(fup_q), .fdn(fdn_q), .pumping_next,
       .engaged(help_eng), .step_up, .step_dn, .e_fx);
 
   gsc_lockdet u_lock (
       .clk_n(refo), .rst_n, .active(loop_on), .clear(!enable), .lost(lost || state == S_LOST),
-      .hold(pg_busy), .cmpq(cmpq_q), .pumping_next, .e_fx, .lock_win, .lock(lock_q), .lol(lol_q), .lock_rise);
+      .hold(pg_hold), .cmpq(cmpq_q), .pumping_next, .e_fx, .lock_win, .lock(lock_q), .lol(lol_q), .lock_rise);
 
   gsc_lms u_lms (
       .clk_n(refo), .rst_n, .load(!enable || gain_ovr || wr_gain),
@@ -147,11 +147,13 @@ module gsc_ctrl (
 
   // the pump-gain code (R12): calibrated once after each enable, from PGAIN, when the loop has
   // held lock without the helper for 4096 periods; PGAIN's with pgain_ovr. While it measures
-  // (pg_busy) the LMS, the offset loop and the lock window hold.
+  // (pg_busy) the LMS, the offset loop and the lock window hold; the lock window holds for
+  // 256 periods more after each measurement (pg_hold), while the last step's tail settles.
+  // lock_rise re-centres the helper's count only with lol low (gsc_lockdet's header).
   gsc_pgcal u_pgcal (
       .clk_n(refo), .rst_n, .clear(!enable), .load(pgain_ovr || wr_pgain),
       .pg_reg(wr_pgain ? reg_wdata[2:0] : pgain_reg), .ok(loop_on && lock_q && !help_eng),
-      .cmpq(cmpq_q), .pg_lo, .pg_hi, .pgain, .poff, .busy(pg_busy), .done(pg_done),
+      .cmpq(cmpq_q), .pg_lo, .pg_hi, .pgain, .poff, .busy(pg_busy), .hold(pg_hold), .done(pg_done),
       .rail(pg_rail));
 
   // the watchdog's gate (R9): no pump, no helper, no lock while the reference is lost

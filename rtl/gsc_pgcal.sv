@@ -35,7 +35,11 @@
 // three returns it to the start of the wait with the code kept (standby, the reference lost,
 // the helper engaging, lock falling: the measurement is not used). Not with pgain_ovr: the
 // code is the PGAIN register's. While measuring (busy) gsc_ctrl holds the LMS, the offset
-// loop and the lock detector's window, so that the steps move none of them.
+// loop and the lock detector's window, so that the steps move none of them. The lock window
+// stays held (hold) for SETTLE periods more after each measurement, in SETTLE_ST or once
+// done: after the last step the loop's slow pole keeps the comparator on one side for tens
+// of periods, which a short lock window (16 or 32 periods, LOCK_WIN 4 or 5) would read as
+// unbalanced, dropping lock and raising lol.
 // Loads: CTRL.enable low (clear) resets the block to the start of the wait with the code from
 // PGAIN, done and rail low; CTRL.pgain_ovr or a write to PGAIN (load) reloads the code from
 // PGAIN (the written word itself on the write's fall) and, unless done, returns to the start
@@ -53,6 +57,7 @@ module gsc_pgcal (
     output logic [2:0] pgain,
     output logic       poff,         // phase offset to gsc_accum: 1/16 VCO cycle
     output logic       busy,         // measuring
+    output logic       hold,         // measuring, or within SETTLE periods after a measurement
     output logic       done,
     output logic       rail
 );
@@ -84,6 +89,7 @@ module gsc_pgcal (
   assign want_up = score_next > {1'b0, pg_hi};
   assign want_dn = !want_up && score_next < {1'b0, pg_lo};
   assign busy    = state == MEAS;
+  assign hold    = busy || state == SETTLE_ST || (state == DONE && cnt != SETTLE);
 
   always_ff @(negedge clk_n or negedge rst_n) begin
     if (!rst_n) begin
@@ -108,8 +114,10 @@ module gsc_pgcal (
       up_last <= 1'b0;
       dn_last <= 1'b0;
     end else if (load) begin
-      if (state != DONE) state <= WAIT;
-      cnt     <= 12'd0;
+      if (state != DONE) begin
+        state <= WAIT;
+        cnt   <= 12'd0;
+      end
       pgain   <= pg_reg;
       poff    <= 1'b0;
       up_last <= 1'b0;
@@ -154,7 +162,8 @@ module gsc_pgcal (
             end
           end
         end
-        default: ;                    // DONE: until CTRL.enable falls
+        default: if (cnt != SETTLE) cnt <= cnt + 12'd1;   // DONE, until CTRL.enable falls:
+                                                          // the lock window's hold runs out
       endcase
     end
   end

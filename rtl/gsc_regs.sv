@@ -18,7 +18,14 @@
 //                                           starts here; the code with pgain_ovr; a write
 //                                           reloads the code)
 //   9 VREG_WAIT [15:0]  reset 512          (periods from vreg_en to the ring's start, R17)
-//  10 LOCK_WIN  [3:0]   reset 10           (lock window M = 2^LOCK_WIN periods, 7..15 used)
+//  10 LOCK_WIN  [3:0]   reset 10           (lock window M = 2^LOCK_WIN periods, 4..15; a
+//                                           value below 4 is refused. The window passes a
+//                                           VCO off by up to 150 MHz at 3.05 GHz (4.9 %,
+//                                           9.6 cycles slipped in it) at M = 16 and fails
+//                                           every one from 284 MHz; at M = 32 up to 92 MHz
+//                                           (3.0 %, 11.8 cycles), failing from 150 MHz; at
+//                                           M = 16 a harmonic lock (N +- 1) can pass:
+//                                           gsc_lockdet's header)
 //  11 LMS_CNT   [7:0]   reset 32           (accumulated LMS signs a gain step; 0 acts as 1)
 //  12 OFS_CNT   [7:0]   reset 64           (accumulated comparator signs an offset step)
 //  13 HSTEP_WIN [7:0]   reset 8            (units of 32 helper-pumped periods of one sign
@@ -29,19 +36,28 @@
 //
 // STATUS: [0] lock [1] lol [4:2] state (gsc_seq's encoding) [5] helper engaged (pumping
 // this window, between its pulses too)
-// [6] n_refused [7] band found (search done) [8] reference lost (watchdog)
+// [6] wr_refused (a write was refused, below) [7] band found (search done) [8] reference lost (watchdog)
 // [9] DTC gain at a rail (0 or 255) [10] offset trim at a rail (0 or 31) [13:11] the
 // pump-gain code in use [14] pump-gain calibration done [15] it ended at a rail (the code
 // would have left 0..7).
 //
+// Refused writes. A write is taken only when its word fits its register: no bit set above
+// the register's field (N_INT [7:0], CTRL [6:0], BAND [4:0], GAIN [7:0], OFS [4:0], START_OFS
+// [3:0], PGAIN [2:0], LOCK_WIN [3:0], LMS_CNT, OFS_CNT and HSTEP_WIN [7:0], PG_LO and PG_HI
+// [8:0]; N_FRAC and VREG_WAIT take all 16 bits), LOCK_WIN not below 4, and N in range
+// (below). A refused write changes nothing (no register, and no reload of the LMS, the offset
+// loop or the pump-gain code) and sets STATUS.wr_refused, a sticky flag that remembers the
+// register refused last (N_INT and N_FRAC count as one, N); the next accepted write to that
+// register clears it (and reset). Accepted writes to other registers leave it set; a write to
+// 7 (STATUS) is neither taken nor refused.
+//
 // N range. N = N_INT + N_FRAC/65536 must stay within 9.6 to 14.4, rounded inward to the
 // 16-bit fraction: 629146 <= 65536*N <= 943718. N is two registers, so each write is judged
 // on its own against the other register's CURRENT value: a write to N_INT is taken when
-// {wdata[7:0], N_FRAC} is in range, a write to N_FRAC when {N_INT, wdata} is. A refused write
-// changes nothing and sets STATUS.n_refused, a sticky flag that the next accepted write to
-// N_INT or N_FRAC clears (and reset). Every N in range is reachable in at most three writes:
-// write N_FRAC first when N_INT stays or moves up, N_INT first when it moves down, and where
-// either order leaves the range (from 14.4 to 9.6, say) go through N_INT = 12 first.
+// {wdata[7:0], N_FRAC} is in range, a write to N_FRAC when {N_INT, wdata} is. Every N in
+// range is reachable in at most three writes: write N_FRAC first when N_INT stays or moves
+// up, N_INT first when it moves down, and where either order leaves the range (from 14.4 to
+// 9.6, say) go through N_INT = 12 first.
 module gsc_regs (
     input  logic        clk_n,      // refo: registers load on its falling edge
     input  logic        rst_n,
@@ -49,7 +65,7 @@ module gsc_regs (
     input  logic [3:0]  addr,
     input  logic [15:0] wdata,
     output logic [15:0] rdata,
-    input  logic [15:0] status,     // read-only word at address 7 (n_refused is put in here)
+    input  logic [15:0] status,     // read-only word at address 7 (wr_refused is put in here)
     output logic [7:0]  n_int,
     output logic [15:0] n_frac,
     output logic [6:0]  ctrl,
@@ -65,24 +81,41 @@ module gsc_regs (
     output logic [7:0]  hstep_win,
     output logic [8:0]  pg_lo,
     output logic [8:0]  pg_hi,
-    output logic        n_refused,
-    output logic        wr_gain,    // a write to GAIN this fall (the LMS reloads from it)
-    output logic        wr_ofs,     // a write to OFS this fall (the offset loop reloads)
-    output logic        wr_pgain    // a write to PGAIN this fall (the calibration reloads)
+    output logic        wr_refused, // sticky: a write was refused (STATUS[6])
+    output logic        wr_gain,    // an accepted write to GAIN this fall (the LMS reloads)
+    output logic        wr_ofs,     // an accepted write to OFS this fall (the offset loop reloads)
+    output logic        wr_pgain    // an accepted write to PGAIN this fall (the calibration reloads)
 );
 
   localparam logic [23:0] N_MIN = 24'd629146;   // ceil(9.6 * 65536)
   localparam logic [23:0] N_MAX = 24'd943718;   // floor(14.4 * 65536)
 
   logic [23:0] n_cand;
-  logic        n_write, n_ok;
+  logic [15:0] field;               // the bits the register at addr takes
+  logic [3:0]  reg_id, ref_id;      // the register written (N_FRAC counted as N_INT); refused last
+  logic        n_reg, n_ok, fits, take, refuse;
 
-  assign n_write = we && (addr == 4'd0 || addr == 4'd1);
+  assign n_reg   = (addr == 4'd0 || addr == 4'd1);
   assign n_cand  = (addr == 4'd0) ? {wdata[7:0], n_frac} : {n_int, wdata};
   assign n_ok    = (n_cand >= N_MIN) && (n_cand <= N_MAX);
-  assign wr_gain = we && addr == 4'd4;
-  assign wr_ofs  = we && addr == 4'd5;
-  assign wr_pgain = we && addr == 4'd8;
+  always_comb
+    case (addr)
+      4'd0, 4'd4, 4'd11, 4'd12, 4'd13: field = 16'h00ff;
+      4'd2:                            field = 16'h007f;
+      4'd3, 4'd5:                      field = 16'h001f;
+      4'd6, 4'd10:                     field = 16'h000f;
+      4'd8:                            field = 16'h0007;
+      4'd14, 4'd15:                    field = 16'h01ff;
+      default:                         field = 16'hffff;   // N_FRAC, VREG_WAIT (and 7)
+    endcase
+  assign fits    = (wdata & ~field) == 16'd0 && (addr != 4'd10 || wdata[3:2] != 2'b00)
+                   && (!n_reg || n_ok);
+  assign take    = we && addr != 4'd7 && fits;
+  assign refuse  = we && addr != 4'd7 && !fits;
+  assign reg_id  = (addr == 4'd1) ? 4'd0 : addr;
+  assign wr_gain = take && addr == 4'd4;
+  assign wr_ofs  = take && addr == 4'd5;
+  assign wr_pgain = take && addr == 4'd8;
 
   always_ff @(negedge clk_n or negedge rst_n) begin
     if (!rst_n) begin
@@ -101,27 +134,35 @@ module gsc_regs (
       hstep_win <= 8'd8;
       pg_lo     <= 9'd150;
       pg_hi     <= 9'd195;
-      n_refused <= 1'b0;
-    end else if (we) begin
-      case (addr)
-        4'd0: if (n_ok) n_int  <= wdata[7:0];
-        4'd1: if (n_ok) n_frac <= wdata;
-        4'd2: ctrl      <= wdata[6:0];
-        4'd3: band      <= wdata[4:0];
-        4'd4: gain      <= wdata[7:0];
-        4'd5: ofs       <= wdata[4:0];
-        4'd6: start_ofs <= wdata[3:0];
-        4'd8: pgain     <= wdata[2:0];
-        4'd9: vreg_wait <= wdata;
-        4'd10: lock_win <= wdata[3:0];
-        4'd11: lms_cnt  <= wdata[7:0];
-        4'd12: ofs_cnt  <= wdata[7:0];
-        4'd13: hstep_win <= wdata[7:0];
-        4'd14: pg_lo    <= wdata[8:0];
-        4'd15: pg_hi    <= wdata[8:0];
-        default: ;                      // 7 is read-only
-      endcase
-      if (n_write) n_refused <= !n_ok;
+      wr_refused <= 1'b0;
+      ref_id    <= 4'd0;
+    end else begin
+      if (refuse) begin
+        wr_refused <= 1'b1;
+        ref_id     <= reg_id;
+      end else if (take && reg_id == ref_id) begin
+        wr_refused <= 1'b0;
+      end
+      if (take) begin
+        case (addr)
+          4'd0: n_int     <= wdata[7:0];
+          4'd1: n_frac    <= wdata;
+          4'd2: ctrl      <= wdata[6:0];
+          4'd3: band      <= wdata[4:0];
+          4'd4: gain      <= wdata[7:0];
+          4'd5: ofs       <= wdata[4:0];
+          4'd6: start_ofs <= wdata[3:0];
+          4'd8: pgain     <= wdata[2:0];
+          4'd9: vreg_wait <= wdata;
+          4'd10: lock_win <= wdata[3:0];
+          4'd11: lms_cnt  <= wdata[7:0];
+          4'd12: ofs_cnt  <= wdata[7:0];
+          4'd13: hstep_win <= wdata[7:0];
+          4'd14: pg_lo    <= wdata[8:0];
+          4'd15: pg_hi    <= wdata[8:0];
+          default: ;                      // 7 is read-only (never taken)
+        endcase
+      end
     end
   end
 

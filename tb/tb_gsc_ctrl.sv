@@ -23,12 +23,15 @@
 //             g(pgain)/g(4), g(c) = 1/(9 + 3*(7 - c)), the pump's gm against its code); fup/fdn move vtune by +-H a period
 //             (the real helper pump's charge a period: docs/notes/helper-charge-per-decision.md);
 //             preset holds vtune at 0.30 V.
-// Cases: the accumulator against an ideal VCO (R1, case 3); registers and refused N writes;
+// Cases: the accumulator against an ideal VCO (R1, case 3); registers, refused N writes and
+// refused out-of-field writes ([refuse], issue 13);
 // the sequencer (regulator wait, search, blanking, standby and wake, open loop); the band
 // search on targets +-30 MHz around each band boundary (R8); the helper's error parked at its
 // zone edges, its engagement, pulse rate, and release on a stall and on a turn (R5);
 // acquisition from power-on with LMS and offset loop converging; lock
-// against a slipping VCO (case 2); reference stopped, and a runt edge, with the VCO still on
+// against a slipping VCO (case 2); short lock windows of 16 and 32 periods against stuck VCOs
+// just inside and beyond what they pass, the harmonic lock, and a locked loop through the
+// calibration at M = 16 ([lockwin], issue 13); reference stopped, and a runt edge, with the VCO still on
 // frequency when the reference returns (R9, case 4), and the reference lost in the band
 // search; standby and wake with codes kept; LMS and offset loop saturating; a band step by
 // the helper when the ring drifts out of its band's tuning (R8); the pump-gain calibration
@@ -104,7 +107,7 @@ module tb_gsc_ctrl;
   localparam logic [2:0] S_IDLE = 0, S_VREG = 1, S_BLANK = 2, S_RUN = 3, S_STBY = 4,
                          S_SEARCH = 5, S_LOST = 6;
   // STATUS bits above the state
-  localparam int B_HELP = 5, B_NREF = 6, B_FOUND = 7, B_LOST = 8, B_GRAIL = 9, B_ORAIL = 10,
+  localparam int B_HELP = 5, B_REFD = 6, B_FOUND = 7, B_LOST = 8, B_GRAIL = 9, B_ORAIL = 10,
                  B_PGDONE = 14, B_PGRAIL = 15;                 // [13:11] the pump-gain code
 
   task automatic wr(input logic [3:0] a, input logic [15:0] d);
@@ -438,6 +441,22 @@ module tb_gsc_ctrl;
   endtask
 
   // ---- 2. registers
+  // a pattern cut to the field of the register at a (LOCK_WIN: at least 4)
+  function automatic logic [15:0] fit_w(input logic [3:0] a, input logic [15:0] pat);
+    logic [15:0] f;
+    case (a)
+      4'd0, 4'd4, 4'd11, 4'd12, 4'd13: f = 16'h00ff;
+      4'd2:        f = 16'h007f;
+      4'd3, 4'd5:  f = 16'h001f;
+      4'd6, 4'd10: f = 16'h000f;
+      4'd8:        f = 16'h0007;
+      4'd14, 4'd15: f = 16'h01ff;
+      default:     f = 16'hffff;
+    endcase
+    if (a == 4'd10 && (pat & f) < 16'd4) return (pat & f) | 16'd4;
+    return pat & f;
+  endfunction
+
   task automatic test_registers();
     // reset words; STATUS (7) shows the pump-gain code 4 in [13:11]
     logic [15:0] want[16] = '{16'd12, 16'd13107, 16'd0, 16'd16, 16'd128, 16'd16, 16'd0, 16'h2000,
@@ -445,7 +464,8 @@ module tb_gsc_ctrl;
     logic [15:0] mask[16] = '{16'h00ff, 16'hffff, 16'h007f, 16'h001f, 16'h00ff, 16'h001f,
                               16'h000f, 16'h0000, 16'h0007, 16'hffff, 16'h000f, 16'h00ff,
                               16'h00ff, 16'h00ff, 16'h01ff, 16'h01ff};
-    logic [15:0] pat, prev_w[16];
+    logic [15:0] pat, prev_w[16], bad, good;
+    int nref, nrefused_regs = 0;
     reset();
     for (int a = 0; a < 16; a++) begin
       rd(4'(a));
@@ -455,21 +475,86 @@ module tb_gsc_ctrl;
     check(!vreg_en && !ring_en && !pump_en && !preset && !fup && !fdn && !lock && !lol,
           "control outputs at reset");
     // write and read back two patterns (N and CTRL apart: N is range-checked, CTRL starts
-    // the sequencer)
+    // the sequencer), each cut to its register's field (LOCK_WIN not below 4)
     for (int p = 0; p < 2; p++) begin
       pat = p == 0 ? 16'ha5c3 : 16'h5a3c;
       for (int a = 3; a < 16; a++) begin
         if (a == int'(A_STATUS)) continue;
-        wr(4'(a), pat);
+        wr(4'(a), fit_w(4'(a), pat));
         rd(4'(a));
-        check(r == (pat & mask[a]), $sformatf("read back at %0d: %h, want %h", a, r,
-                                              pat & mask[a]));
+        check(r == fit_w(4'(a), pat), $sformatf("read back at %0d: %h, want %h", a, r,
+                                              fit_w(4'(a), pat)));
       end
       check(band == pat[4:0] && gain == pat[7:0] && ofs == pat[4:0] && pgain == pat[2:0],
             "band/gain/ofs/pgain outputs do not follow their registers");
+      rd(A_STATUS);
+      check(!r[B_REFD], "[refuse] wr_refused set by writes that fit");
     end
+    // refused writes: a word with a bit above its register's field (the bit just above, and
+    // the whole upper byte), or LOCK_WIN below 4, changes nothing (register, outputs, no
+    // reload) and raises wr_refused; an accepted write to another register leaves it set, the
+    // next accepted write to the same register clears it
+    for (int a = 0; a < 16; a++) begin
+      if (mask[a] == 16'hffff || mask[a] == 16'h0000) continue;   // N_FRAC, VREG_WAIT, STATUS
+      nref = 0;
+      rd(4'(a));
+      prev_w[a] = r;
+      for (int k = 0; k < 3; k++) begin
+        bad = k == 0 ? prev_w[a] | (mask[a] + 16'd1) : (k == 1 ? prev_w[a] | 16'hff00
+              : (prev_w[a] ^ 16'h0001) | 16'h8000);
+        wr(4'(a), bad);
+        check(band == dut.u_regs.band && gain == dut.u_regs.gain && ofs == dut.u_regs.ofs
+              && pgain == dut.u_regs.pgain && !vreg_en,
+              $sformatf("[refuse] a refused write of %h to %0d reached an output", bad, a));
+        rd(4'(a));
+        if (r == prev_w[a]) nref++;
+        check(r == prev_w[a], $sformatf("[refuse] address %0d took %h: reads %h, want %h kept", a, bad,
+                                        r, prev_w[a]));
+        rd(A_STATUS);
+        check(r[B_REFD], $sformatf("[refuse] %h to address %0d not flagged", bad, a));
+      end
+      wr(a == int'(A_BAND) ? A_OFS : A_BAND, 16'd9);              // another register: stays
+      rd(A_STATUS);
+      check(r[B_REFD], $sformatf("[refuse] flag of %0d cleared by a write to another register", a));
+      good = a == int'(A_NINT) ? 16'd13 : (a == int'(A_CTRL) ? 16'(C_STBY) : (prev_w[a] ^ 16'h0004));
+      wr(4'(a), good);                                             // in range: taken, clears
+      rd(4'(a));
+      check(r == good, $sformatf("[refuse] in-range %h to %0d not taken: reads %h", good, a, r));
+      rd(A_STATUS);
+      check(!r[B_REFD], $sformatf("[refuse] flag not cleared by the accepted write to %0d", a));
+      if (nref == 3) nrefused_regs++;
+    end
+    // LOCK_WIN below 4 refused, 4..15 taken
+    for (int v = 0; v < 16; v++) begin
+      wr(A_LOCKWIN, 16'd10);
+      wr(A_LOCKWIN, 16'(v));
+      rd(A_LOCKWIN);
+      check(r == (v < 4 ? 16'd10 : 16'(v)), $sformatf("[refuse] LOCK_WIN %0d: reads %0d", v, r));
+      rd(A_STATUS);
+      check(r[B_REFD] == (v < 4), $sformatf("[refuse] LOCK_WIN %0d: flag %0d", v, r[B_REFD]));
+    end
+    wr(A_LOCKWIN, 16'd10);
+    // GAIN, OFS and PGAIN reload the LMS, the offset loop and the code on their write's fall:
+    // a refused write must not, even for the one fall
+    wr(A_CTRL, C_EN | C_BANDOVR | C_OPEN);
+    wr(A_GAIN, 16'd77);
+    wr(A_OFS, 16'd11);
+    wr(A_PGAIN, 16'd3);
+    check(gain == 77 && ofs == 11 && pgain == 3, "[refuse] GAIN/OFS/PGAIN in range not reloaded");
+    wr(A_GAIN, 16'h0177);
+    check(gain == 77, $sformatf("[refuse] a refused GAIN write reloaded the LMS: %0d", gain));
+    wr(A_OFS, 16'h002b);
+    check(ofs == 11, $sformatf("[refuse] a refused OFS write reloaded the offset loop: %0d", ofs));
+    wr(A_PGAIN, 16'h000e);
+    check(pgain == 3, $sformatf("[refuse] a refused PGAIN write reloaded the code: %0d", pgain));
+    wr(A_CTRL, 16'd0);
+    wr(A_PGAIN, 16'd4);
+    rd(A_STATUS);
+    check(!r[B_REFD], "[refuse] flag not cleared by the accepted PGAIN write");
+    $display("[refuse] %0d registers refused three too-wide words each and kept their value; flag raised, kept over another register's write, cleared by an accepted write to the same register; LOCK_WIN 0..3 refused",
+             nrefused_regs);
     // CTRL read back with the sequencer off (enable = 0)
-    wr(A_CTRL, C_BANDOVR | C_GAINOVR | C_OFSOVR | C_STBY | 16'hff00);
+    wr(A_CTRL, C_BANDOVR | C_GAINOVR | C_OFSOVR | C_STBY);
     rd(A_CTRL);
     check(r == (C_BANDOVR | C_GAINOVR | C_OFSOVR | C_STBY), "CTRL read back");
     periods(3);
@@ -483,15 +568,15 @@ module tb_gsc_ctrl;
     rd(A_NINT);
     check(r == 14, "[regs] N_INT 14 (N = 14.4) refused");
     rd(A_STATUS);
-    check(!r[B_NREF], "[regs] n_refused set by a good write");
+    check(!r[B_REFD], "[regs] wr_refused set by a good write");
     wr(A_NFRAC, 16'd26215);                              // 14.40001: above the top
     rd(A_NFRAC);
     check(r == 26214, "[regs] N_FRAC above 14.4 applied");
     rd(A_STATUS);
-    check(r[B_NREF], "[regs] N above 14.4 not flagged");
+    check(r[B_REFD], "[regs] N above 14.4 not flagged");
     wr(A_BAND, 16'd7);                                   // another write: the flag stays
     rd(A_STATUS);
-    check(r[B_NREF], "[regs] n_refused not sticky");
+    check(r[B_REFD], "[regs] wr_refused not sticky");
     wr(A_NINT, 16'd9);                                   // 9.4: below the bottom
     rd(A_NINT);
     check(r == 14, "[regs] N_INT 9 (N = 9.4) applied");
@@ -501,7 +586,7 @@ module tb_gsc_ctrl;
     check(r == 14, "[regs] N_INT 255 or 15 applied");
     wr(A_NFRAC, 16'd0);                                  // 14.0: taken, clears the flag
     rd(A_STATUS);
-    check(!r[B_NREF], "[regs] n_refused not cleared by an accepted N write");
+    check(!r[B_REFD], "[regs] wr_refused not cleared by an accepted N write");
     wr(A_NFRAC, 16'd39322);                              // 14.6: refused
     rd(A_NFRAC);
     check(r == 0, "[regs] N_FRAC 14.6 applied");
@@ -511,12 +596,12 @@ module tb_gsc_ctrl;
     rd(A_NINT);
     check(r == 9 && dut.u_regs.n_frac == 16'd39322, "[regs] N = 9.6 not reached through 12");
     rd(A_STATUS);
-    check(!r[B_NREF], "[regs] n_refused after the path to 9.6");
+    check(!r[B_REFD], "[regs] wr_refused after the path to 9.6");
     wr(A_NFRAC, 16'd39321);                              // 9.59998: below the bottom
     rd(A_NFRAC);
     check(r == 39322, "[regs] N_FRAC below 9.6 applied");
     rd(A_STATUS);
-    check(r[B_NREF], "[regs] N below 9.6 not flagged");
+    check(r[B_REFD], "[regs] N below 9.6 not flagged");
     $display("[regs] N writes: 14.4, 14.0, 12.6, 9.6 taken; 14.40001, 9.4, 255.x, 15.x, 14.6, 9.59998 refused and flagged");
 
     // STATUS is read-only and a write to it changes nothing
@@ -530,12 +615,14 @@ module tb_gsc_ctrl;
       check(r == prev_w[a], $sformatf("a write to 7 changed address %0d", a));
     end
     // no write without reg_we, across several falls
+    rd(A_GAIN);
+    good = r;
     @(posedge refo);
     reg_addr = A_GAIN; reg_wdata = 16'h0011;
     periods(3);
     reg_addr = A_STATUS;
     rd(A_GAIN);
-    check(r == 16'h003c, "GAIN changed without reg_we");
+    check(r == good, "GAIN changed without reg_we");
     // asynchronous reset: takes effect between edges
     @(posedge refo);
     #0.5 rst_n = 1'b0;
@@ -1031,6 +1118,113 @@ module tb_gsc_ctrl;
     plant_on = 1'b0;
   endtask
 
+  // issue 13: short lock windows, LOCK_WIN 4 and 5 (M = 16 and 32). A stuck VCO df above
+  // N * f_ref (N = 12.2, 3.05 GHz), band, gain and offset overridden, no comparator offset (as
+  // in case 2 (a)). gsc_lockdet's header works out, on the window's count samples at every
+  // start phase, that every window passes up to 150 MHz at M = 16 and 92 MHz at M = 32, and
+  // every window fails from 284 and 150 MHz: 5 % inside the first, lock rises in the first
+  // windows; 5 % beyond the second, it never rises. At M = 32 the harmonic lock (250 MHz,
+  // N + 1) fails every window; at M = 16 it can pass, and the helper must drop lock again.
+  task automatic lockwin_case(input int lw, input int nfx, input real df, output int first,
+                              output int nlock, output bit lol_end);
+    int n;
+    plant_start(nfx, C_EN | C_BANDOVR | C_GAINOVR | C_OFSOVR, 16'd2);
+    wr(A_LOCKWIN, 16'(lw));
+    c_ofs = 0.0;
+    stuck = 1'b1;
+    df_force = real'(nfx) / 65536.0 * FREF + df - f0[band];
+    reanchor();
+    wait_high(PUMP_EN, 100, n);
+    first = -1;
+    nlock = 0;
+    for (int k = 0; k < 1000; k++) begin
+      @(posedge refo);
+      if (lock) begin
+        nlock++;
+        if (first < 0) first = k;
+      end
+    end
+    lol_end = lol;
+    rd(A_LOCKWIN);
+    check(r == 16'(lw), $sformatf("[lockwin] LOCK_WIN %0d not taken: %0d", lw, r));
+  endtask
+
+  task automatic test_lockwin();
+    int first, nlock, n, lf0, fl0, fu0, fm0, nrose;
+    bit lol_end;
+    real df_in[2] = '{142.5e6, 87.5e6};                  // 5 % inside 150 and 92 MHz
+    real df_out[2] = '{298.0e6, 157.5e6};                // 5 % beyond 284 and 150 MHz
+    for (int i = 0; i < 2; i++) begin
+      lockwin_case(4 + i, int'(12.2 * 65536.0), df_in[i], first, nlock, lol_end);
+      check(first >= 0 && first < 200,
+            $sformatf("[lockwin] M = %0d, VCO %.1f MHz off: lock did not rise in 200 periods (first %0d)",
+                      16 << i, df_in[i] / 1.0e6, first));
+      $display("[lockwin] M = %0d, stuck VCO %.1f MHz off (inside the all-pass bound): lock rose %0d periods after pump_en, high %0d of 1000 periods, lol at the end %0d",
+               16 << i, df_in[i] / 1.0e6, first, nlock, lol_end);
+      lockwin_case(4 + i, int'(12.2 * 65536.0), df_out[i], first, nlock, lol_end);
+      check(first < 0, $sformatf("[lockwin] M = %0d, VCO %.1f MHz off: lock rose (%0d periods high)",
+                                 16 << i, df_out[i] / 1.0e6, nlock));
+      $display("[lockwin] M = %0d, stuck VCO %.1f MHz off (beyond the all-fail bound): lock high %0d of 1000 periods",
+               16 << i, df_out[i] / 1.0e6, nlock);
+    end
+    // the harmonic lock, one VCO cycle a period (250 MHz)
+    lockwin_case(5, int'(12.2 * 65536.0), FREF, first, nlock, lol_end);
+    check(first < 0, $sformatf("[lockwin] M = 32, harmonic lock: lock rose (%0d periods high)", nlock));
+    // at M = 16 whether a window passes depends on where the count's quantisation stands:
+    // six runs, the VCO exactly on (N + 1) * f_ref for N = 12.2 to 12.7 (1 MHz off it, the
+    // detector holds it with a static phase error and `balanced` fails every window); in
+    // each, lock is low at the end with the helper engaged (lol high if lock had risen), and
+    // lock must have risen in one at least (so that the helper's count is shown not to be
+    // re-centred by each re-lock)
+    nrose = 0;
+    for (int j = 0; j < 6; j++) begin
+      lockwin_case(4, int'((12.2 + 0.1 * real'(j)) * 65536.0), FREF, first, nlock, lol_end);
+      if (first >= 0) nrose++;
+      check(!lock && (first < 0 || lol_end) && (dut.u_help.up || dut.u_help.dn),
+            $sformatf("[lockwin] M = 16, harmonic lock at N = 12.%0d: lock %0d at the end, lol %0d, helper engaged %0d (lock high %0d periods)",
+                      2 + j, lock, lol_end, dut.u_help.up | dut.u_help.dn, nlock));
+      if (first >= 0)
+        $display("[lockwin] harmonic lock (N = 12.%0d, VCO on 13.%0d * f_ref) at M = 16: lock rose after %0d periods, high %0d of 1000, then dropped by the helper, lol %0d",
+                 2 + j, 2 + j, first, nlock, lol_end);
+    end
+    check(nrose > 0, "[lockwin] M = 16, harmonic lock: lock rose in none of the six runs (case not exercised)");
+    $display("[lockwin] harmonic lock ((N + 1) * f_ref, 250 MHz off): M = 32 never; M = 16 lock rose in %0d of 6 runs (N = 12.2 to 12.7), every time dropped again by the helper",
+             nrose);
+    // a locked loop at M = 16: acquisition from power-on, then 24000 periods through the LMS,
+    // the offset loop and the pump-gain calibration (whose steps' tail the window waits out)
+    c_ofs = -0.004;
+    stuck = 1'b0;
+    plant_start(int'(12.2 * 65536.0), C_EN, 16'd512);
+    wr(A_LOCKWIN, 16'd4);
+    wait_high(LOCK, 40000, n);
+    check(n > 0, "[lockwin] M = 16: no lock from power-on");
+    lf0 = lock_falls; fl0 = fall_loud; fu0 = fall_unbal; fm0 = fall_moved;
+    periods(24000);
+    check(lock && dut.pg_done && lock_falls - lf0 <= 5,
+          $sformatf("[lockwin] M = 16 locked: lock %0d, calibration done %0d, lock fell %0d times (helper %0d, unbalanced %0d, e moved %0d)",
+                    lock, dut.pg_done, lock_falls - lf0, fall_loud - fl0, fall_unbal - fu0, fall_moved - fm0));
+    $display("[lockwin] M = 16 from power-on: lock after %0d periods; in the next 24000 (calibration done %0d, code %0d) lock fell %0d times (helper %0d, unbalanced %0d, e moved %0d)",
+             n, dut.pg_done, pgain, lock_falls - lf0, fall_loud - fl0, fall_unbal - fu0, fall_moved - fm0);
+    // the calibration at M = 16 on the slow discrete loop (Kp 0.086 at code 4, R12's case
+    // (a)): after each measurement's last step the loop's slow pole keeps the comparator on
+    // one side for tens of periods; the window waits that out (gsc_pgcal's hold)
+    pg_start(0.171, C_EN, 3'd4);
+    wr(A_LOCKWIN, 16'd4);
+    wait_high(LOCK, 20000, n);
+    lf0 = lock_falls; fl0 = fall_loud; fu0 = fall_unbal; fm0 = fall_moved;
+    pg_wait_done(20000, first);
+    periods(2000);
+    check(first > 0 && lock && lock_falls == lf0,
+          $sformatf("[lockwin] M = 16, calibration on the slow loop: done after %0d, lock %0d, lock fell %0d times (helper %0d, unbalanced %0d, e moved %0d); trace%s",
+                    first, lock, lock_falls - lf0, fall_loud - fl0, fall_unbal - fu0, fall_moved - fm0, pg_trace));
+    $display("[lockwin] M = 16, calibration on the slow discrete loop: lock after %0d periods, done %0d periods later (code %0d), lock fell %0d times through it and 2000 periods after; code:score%s",
+             n, first, pgain, lock_falls - lf0, pg_trace);
+    force_cmp = 0;
+    stuck = 1'b0;
+    df_force = 0.0;
+    plant_on = 1'b0;
+  endtask
+
   // R9 and case 4: the reference stopped for 1 us (and again after a runt edge); on its
   // return the VCO is still on frequency
   realtime t_lol = 0;                                     // when the watchdog fired
@@ -1378,6 +1572,7 @@ module tb_gsc_ctrl;
     test_helper_zone();
     test_acquisition();
     test_case2();
+    test_lockwin();
     test_refloss();
     test_standby();
     test_saturation();

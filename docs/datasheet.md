@@ -28,10 +28,10 @@ fall of refo after reg_addr is set):
 | 4 | GAIN | [7:0] | 128 | DTC gain with gain_ovr; the LMS starts here |
 | 5 | OFS | [4:0] | 16 | offset trim with ofs_ovr; the offset loop starts here |
 | 6 | START_OFS | [3:0] | 0 | ring start lag on wake, 1/16 VCO cycle a step |
-| 7 | STATUS | read only | | [0] lock [1] lol [4:2] state [5] helper engaged [6] N write refused [7] band found [8] reference lost [9] gain at a rail [10] offset at a rail [13:11] pump-gain code in use [14] pump-gain calibration done [15] pump-gain code at a rail |
+| 7 | STATUS | read only | | [0] lock [1] lol [4:2] state [5] helper engaged [6] a write was refused (a bit above its register's field, LOCK_WIN below 4, or N out of 9.6 to 14.4: nothing changed; sticky until the next accepted write to that register, N_INT and N_FRAC counting as one) [7] band found [8] reference lost [9] gain at a rail [10] offset at a rail [13:11] pump-gain code in use [14] pump-gain calibration done [15] pump-gain code at a rail |
 | 8 | PGAIN | [2:0] | 4 | pump-gain code: the calibration's start, or the code with pgain_ovr; a write reloads the code |
 | 9 | VREG_WAIT | [15:0] | 512 | periods from vreg_en to the ring's start (the regulator settles in 0.56 to 1.20 us, wake bench) |
-| 10 | LOCK_WIN | [3:0] | 10 | lock window 2^LOCK_WIN periods (7 to 15) |
+| 10 | LOCK_WIN | [3:0] | 10 | lock window 2^LOCK_WIN periods (4 to 15; below 4 refused). At 3.05 GHz a window of 16 passes a VCO up to 150 MHz off (9.6 cycles slipped in it) and fails every one from 284 MHz, and can pass the harmonic lock (N +- 1); a window of 32 passes up to 92 MHz (11.8 cycles), fails from 150 MHz and fails the harmonic; 1024 (reset): 2.0 and 2.5 MHz |
 | 11 | LMS_CNT | [7:0] | 32 | accumulated LMS signs a gain step |
 | 12 | OFS_CNT | [7:0] | 64 | accumulated comparator signs an offset step |
 | 13 | HSTEP_WIN | [7:0] | 8 | units of 32 helper-pumped periods of one sign before a band step (0: none) |
