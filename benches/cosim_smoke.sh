@@ -2,8 +2,9 @@
 # cosim_smoke: builds gsc_ctrl's d_cosim wrapper (rtl/gsc_cosim.sv) with `ngspice vlnggen`
 # and runs benches/cosim_smoke.sp, which drives it from SPICE sources through adc_bridge and
 # reads sel, code and pgain back through dac_bridge. Passes (exit 0) when sel/code step
-# through (0,0) (2,51) (4,102) (5,26) (7,77) (0,0) at N = 12.2 after two register writes
-# (VREG_WAIT = 4, then CTRL = enable | band_ovr), pgain reads its reset value 4, and the
+# through (0,0) (2,51) (4,102) (5,26) (5,77) (6,0) at N = 12.2 after two register writes
+# (VREG_WAIT = 4, then CTRL = enable | band_ovr; the last two carry the phase acquisition's
+# first step, +1/4 cycle, as cmpq is tied low), pgain reads its reset value 4, and the
 # sequencer's edges fall on the expected refo falls; exits non-zero otherwise.
 #
 #   benches/cosim_smoke.sh               build and run in a fresh folder ($SIGNOFF_DIR or a
@@ -78,7 +79,7 @@ try:
 except spicelib.SimError as e:
     print(f"cosim_smoke: {e}", file=sys.stderr)
     sys.exit(1)
-want = [(0, 0), (2, 51), (4, 102), (5, 26), (7, 77), (0, 0)]
+want = [(0, 0), (2, 51), (4, 102), (5, 26), (5, 77), (6, 0)]   # +1/4 cycle from fall 4 on
 bad = 0
 for i, (s, c) in enumerate(want):
     if f"sel_{i}" not in f or f"code_{i}" not in f:
@@ -95,8 +96,8 @@ if "pgain_0" not in f:
 ok = round(f["pgain_0"]) == 4
 bad += not ok
 print(f"pgain = {round(f['pgain_0'])}   want 4   {'ok' if ok else 'WRONG'}")
-# edges: the fall at 19, 35, 67 ns, plus the d_cosim and bridge delays (20 ps)
-for name, t in (("t_vreg", 19e-9), ("t_ring", 35e-9), ("t_pump", 67e-9)):
+# edges: the fall at 19, 35, 99 ns, plus the d_cosim and bridge delays (20 ps)
+for name, t in (("t_vreg", 19e-9), ("t_ring", 35e-9), ("t_pump", 99e-9)):
     if name not in f:
         print(f"cosim_smoke: {name} not measured", file=sys.stderr)
         sys.exit(1)

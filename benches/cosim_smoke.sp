@@ -4,9 +4,11 @@
 * 6 ns. The register port writes VREG_WAIT (9) = 4 on refo's fall at 11 ns and CTRL (2) = 3
 * (enable, band_ovr: no band search) on the fall at 15 ns, with N at its reset value 12.2.
 * vreg_en then rises on the fall at 19 ns, ring_en VREG_WAIT = 4 periods later (35 ns), the
-* accumulator steps on each fall from 39 ns on, and pump_en rises 8 periods after ring_en
-* (67 ns). Expected (sel, code) on the rising edges at 37, 41, 45, 49, 53, 57 ns:
-* (0,0) (2,51) (4,102) (5,26) (7,77) (0,0). Needs ./gsc_cosim.so (benches/cosim_smoke.sh).
+* accumulator steps on each fall from 39 ns on, and pump_en rises 16 periods after ring_en
+* (99 ns). Expected (sel, code) on the rising edges at 37, 41, 45, 49, 53, 57 ns:
+* (0,0) (2,51) (4,102) (5,26), the review's sequence, then (5,77) (6,0): cmpq is tied low, so
+* the phase acquisition's first decision (rtl/gsc_phacq.sv, fall 4 of the blanking, 51 ns)
+* reads "early" and adds 1/4 cycle to psi. Needs ./gsc_cosim.so (benches/cosim_smoke.sh).
 
 * ---- analog stimulus, rail levels 0 / 0.7 V
 Vrefo vrefo 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)
@@ -48,7 +50,7 @@ Bsel  selv  0 v = (4*v(s2) + 2*v(s1) + v(s0))/0.7
 Bcode codev 0 v = (64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0))/0.7
 Bpg   pgv   0 v = (4*v(p2) + 2*v(p1) + v(p0))/0.7
 
-.tran 10p 75n 0 20p
+.tran 10p 105n 0 20p
 
 * sampled 0.5 ns after each rising edge of refo from the one after ring_en rises
 .meas tran sel_0  find v(selv)  at=37.5n
@@ -65,7 +67,7 @@ Bpg   pgv   0 v = (4*v(p2) + 2*v(p1) + v(p0))/0.7
 .meas tran code_5 find v(codev) at=57.5n
 * pgain at its reset value 4 (PGAIN, address 8)
 .meas tran pgain_0 find v(pgv) at=37.5n
-* sequencer edges (s): vreg_en at 19 ns, ring_en at 35 ns, pump_en at 67 ns, each +10 ps
+* sequencer edges (s): vreg_en at 19 ns, ring_en at 35 ns, pump_en at 99 ns, each +10 ps
 .meas tran t_vreg when v(avreg)=0.35 rise=1
 .meas tran t_ring when v(aring)=0.35 rise=1
 .meas tran t_pump when v(apump)=0.35 rise=1

@@ -9,7 +9,7 @@
 #                           lines with a count over lines listed). Counted: the lines that
 #                           --coverage-line instruments in the rtl/*.sv files, i.e. the
 #                           procedural code of every block: gsc_regs, gsc_seq, gsc_accum,
-#                           gsc_divcount, gsc_watchdog, gsc_bandsearch, gsc_helper,
+#                           gsc_phacq, gsc_divcount, gsc_watchdog, gsc_bandsearch, gsc_helper,
 #                           gsc_lockdet, gsc_lms, gsc_ofstrim, gsc_pgcal and gsc_ctrl's
 #                           decision capture. gsc_cosim.sv holds only an instance and
 #                           continuous assignments, which carry no line points; the
@@ -19,9 +19,11 @@
 # and exits non-zero when a build or a run fails or a figure cannot be read; it prints no
 # figure it did not measure. Needs verilator, verilator_coverage and iverilog on PATH.
 # The testbench's cases are named after the design review's findings and cases ([R1], [R5],
-# [R8], [R9], [case 2], [case 3], [case 4], [pgcal] for R12); the log of each run keeps their
-# lines. Measured 2026-12-21 on this machine: 241 s with the pump-gain calibration's cases
-# (about 1.46 million checks a simulator; build/lead/logic1), one core each.
+# [R8], [R9], [case 2], [case 3], [case 4], [pgcal] for R12, [phacq] for the phase acquisition
+# in the blanking); the log of each run keeps their lines. Measured 2026-12-21 on this machine:
+# 241 s with the pump-gain calibration's cases (about 1.46 million checks a simulator;
+# build/lead/logic1), one core each; 146 s with [phacq] added (about 1.48 million checks a
+# simulator; build/logic2 of that change).
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)

@@ -21,6 +21,13 @@
 // the offset leaves when poff falls:
 //     q = round(1024 * frac(psi + poff/16))
 // poff is gsc_pgcal's flip-flop: it changes on a fall and reaches sel and code on the next.
+// Phase acquisition (gsc_phacq): adj, +-1/4 .. 1/128 cycle on six falls of BLANK and 0 on
+// every other fall, is added to psi while it steps:
+//     psi = frac(psi - a + adj/65536)
+// The rule where the three meet: clr wins over everything (psi = 0, adj dropped); the wake
+// fall adds start_ofs and no adj (it is the fall that enters BLANK, fall 0 of gsc_phacq's
+// count, where adj is 0 by construction); adj enters only on a stepping fall. Both offsets
+// act on psi itself, so they stay; poff acts on the rounded copy only.
 module gsc_accum (
     input  logic        clk_n,      // refo: steps on its falling edge
     input  logic        rst_n,
@@ -30,6 +37,7 @@ module gsc_accum (
     input  logic [3:0]  start_ofs,  // the ring's start lag, 1/16 VCO cycle a step
     input  logic [15:0] n_frac,     // a * 65536
     input  logic        poff,       // phase offset of 1/16 VCO cycle (pump-gain calibration)
+    input  logic [15:0] adj,        // phase acquisition's step, 1/65536 cycle (gsc_phacq)
     output logic [2:0]  sel,
     output logic [6:0]  code
 );
@@ -41,7 +49,7 @@ module gsc_accum (
   always_comb begin
     if (clr)       psi_next = 16'd0;
     else if (wake) psi_next = psi + {start_ofs, 12'd0};
-    else if (step) psi_next = psi - n_frac;        // modulo 2^16: frac()
+    else if (step) psi_next = psi - n_frac + adj;  // modulo 2^16: frac()
     else           psi_next = psi;
   end
 

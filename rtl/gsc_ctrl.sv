@@ -12,6 +12,7 @@
 //   gsc_seq         sequencer: regulator wait, band search, blanking, run, standby and wake,
 //                   reference lost, open loop
 //   gsc_accum       phase accumulator (R1, second review case 3), with the wake offset
+//   gsc_phacq       phase acquisition in BLANK: six sign decisions, a binary search on psi
 //   gsc_divcount    div16's count into refo's domain as a Gray count through two flip-flops
 //   gsc_bandsearch  counter band search (R8) and the helper's band steps
 //   gsc_helper      frequency helper (R5, case 4)
@@ -47,7 +48,7 @@ module gsc_ctrl (
     output logic        lol
 );
 
-  localparam logic [2:0] S_RUN = 3'd3, S_SEARCH = 3'd5, S_LOST = 3'd6;
+  localparam logic [2:0] S_BLANK = 3'd2, S_RUN = 3'd3, S_SEARCH = 3'd5, S_LOST = 3'd6;
 
   logic [7:0]  n_int;
   logic [15:0] n_frac;
@@ -72,6 +73,7 @@ module gsc_ctrl (
   logic        loop_on;
   logic        cmpq_q;                 // the last decision, captured on the fall
   logic [6:0]  code_q;                 // the code that set the DTC for that decision
+  logic [15:0] adj;                    // phase acquisition's step of psi (gsc_phacq)
 
   // CTRL bits
   wire enable    = ctrl[0];
@@ -111,9 +113,13 @@ module gsc_ctrl (
       .vreg_wait, .state, .band_found, .vreg_en, .ring_en, .pump_en(pump_q), .preset, .wake,
       .run_entry);
 
+  // phase acquisition (gsc_phacq): in BLANK, from the captured decision cmpq_q and its own
+  // count, so that no path runs from the cmpq input to the accumulator
+  gsc_phacq u_phacq (.clk_n(refo), .rst_n, .blank(state == S_BLANK), .cmpq(cmpq_q), .adj);
+
   gsc_accum u_accum (
       .clk_n(refo), .rst_n, .clr(!enable), .step(ring_en), .wake, .start_ofs, .n_frac, .poff,
-      .sel, .code);
+      .adj, .sel, .code);
 
   gsc_divcount u_count (.div16, .clk_n(refo), .rst_n, .dcount);
 

@@ -8,7 +8,9 @@
 //           benched regulator settling is 1.3 us, review R17)
 //   SEARCH  ring_en = 1, preset = 1 (vtune at mid), pump off: the band search (R8). Skipped
 //           with CTRL.band_ovr, and once a band has been found
-//   BLANK   ring_en = 1, pump blanked for 8 periods (R5)
+//   BLANK   ring_en = 1, pump blanked for 16 periods (R5), in which gsc_phacq brings the
+//           sampled phase to the accumulator's by six sign decisions on falls 4 .. 14 (the
+//           last one reaches sel and code two falls before the pump)
 //   RUN     pump_en = 1 unless CTRL.open_loop; helper, lock detection, LMS and offset loop run
 //           (gsc_ctrl); entering RUN re-centres the helper's count error
 //   STBY    CTRL.standby: pump tri-stated, helper off, ring held (ring_en = 0), vreg_en stays
@@ -16,7 +18,7 @@
 //           restarts the ring through BLANK, or through SEARCH when no band was found yet
 //   LOST    the watchdog lost the reference (R9): pump tri-stated, helper, LMS and trim off,
 //           the ring runs on. When the reference returns: BLANK (the count synchroniser
-//           refills during the 8 periods), then RUN with the count re-centred (case 4)
+//           refills during the 16 periods), then RUN with the count re-centred (case 4)
 //
 // CTRL.enable low returns to IDLE from any state. preset is high in SEARCH (and in LOST when
 // no band was found yet) and whenever CTRL.open_loop is set (bench mode: pump off, vtune at
@@ -43,7 +45,8 @@ module gsc_seq (
 
   localparam logic [2:0] IDLE = 3'd0, VREG = 3'd1, BLANK = 3'd2, RUN = 3'd3, STBY = 3'd4,
                          SEARCH = 3'd5, LOST = 3'd6;
-  localparam int BLANK_PERIODS = 8;   // pump blanked while the ring starts (R5)
+  localparam int BLANK_PERIODS = 16;  // pump blanked while the ring starts (R5) and its phase
+                                      // is acquired (gsc_phacq: decisions on falls 4 .. 14)
 
   logic [2:0]  next;
   logic [15:0] cnt, cnt_next;

@@ -2,7 +2,8 @@
 // Runs under Verilator (--binary --timing) and Icarus (-g2012); counts failed checks and
 // ends with "tb_failures = N" after "tb_done". Each case prints a line that starts with its
 // name in brackets: the design review's findings ([R1], [R5], [R8], [R9]) and the second
-// review's cases ([case 2], [case 3], [case 4]) by those names.
+// review's cases ([case 2], [case 3], [case 4]) by those names, and [phacq] for the phase
+// acquisition in BLANK.
 //
 // Around the logic, a behavioural plant stepped at refo's edges (stand-ins, not the benched
 // blocks; the model under model/ takes the benched ones):
@@ -37,7 +38,12 @@
 // the helper when the ring drifts out of its band's tuning (R8); the pump-gain calibration
 // (R12, [pgcal]) on a discrete type-II loop whose gain scales with the code: from a slow
 // loop, from a fast one, to a rail, under pgain_ovr, re-run by a second enable, aborted by
-// standby while measuring and kept over standby once done. Always: outputs move only while
+// standby while measuring and kept over standby once done. The phase acquisition ([phacq]):
+// its schedule against the pipeline (the step on each fall of BLANK against the decision of
+// the sample two falls before, from a seeded draw of cmpq), a BLANK cut short by standby, and
+// the sampled phase at the first pumped sample after starts at 20 phases over the cycle at
+// N = 12.2, 9.6 and 14.4, through a standby wake, with the ring 1 and 3 MHz off, and on the
+// default plant (DTC gain and comparator offset untrimmed). Always: outputs move only while
 // refo is low (R2; not while the reference is stopped), no helper pulse while lock is high
 // (R5), the wrapper's dout equals gsc_ctrl's outputs bit for bit, the accumulator's sel/code
 // offset is exactly the calibration's poff of the fall before, poff is 0 outside measuring,
@@ -147,6 +153,16 @@ module tb_gsc_ctrl;
   function automatic logic [9:0] out_q(input logic [2:0] s, input logic [6:0] c);
     return {3'd0 - s, c};                                // q = 128*(-sel mod 8) + code
   endfunction
+
+  // the phase acquisition's step of psi on fall k of BLANK (fall 0 the one that started the
+  // ring), for a decision `late` read on that fall: -+1/4 .. 1/128 cycle on falls 4 .. 14
+  function automatic logic [15:0] acq_step(input int k, input bit late);
+    int w;
+    if (k < 4 || k > 14 || k % 2 != 0) return 16'd0;
+    w = 16384 >> (k / 2 - 2);
+    return late ? 16'(65536 - w) : 16'(w);
+  endfunction
+  localparam logic [15:0] ACQ_EARLY = 16'd32256;         // six decisions "early": 63/128 cycle
 
   // ---- the behavioural plant
   localparam real KVCO   = 500.0e6;      // Hz/V
@@ -367,9 +383,15 @@ module tb_gsc_ctrl;
     return x - $floor(x + 0.5);
   endfunction
 
+  // With the plant off cmpq stays low, so the phase acquisition's six decisions in BLANK all
+  // read "early" and raise psi by 63/128 cycle in all (ACQ_EARLY): the sampled phase is
+  // checked against the acquisition's sum at every sample, and its stillness from the sample
+  // after fall 14 (the last step) on.
   task automatic vco_case(input int nint, input int nfrac, input int n_periods);
     real n_mod, phi, s, s0, dev, dev_max;
     int bad;
+    logic [15:0] acq;
+    cmpq = 1'b0;
     reset();
     wr(A_NFRAC, 16'(nfrac));                             // from N_INT = 12: always in range
     wr(A_NINT, 16'(nint));
@@ -383,31 +405,36 @@ module tb_gsc_ctrl;
       return;
     end
     wr(A_CTRL, C_EN | C_OPEN | C_BANDOVR);               // open loop: the ideal VCO needs no pump
-    @(posedge ring_en);                                  // the ring starts on this fall
+    @(posedge ring_en);                                  // the ring starts on this fall (0)
     n_mod = real'(nfrac) / 65536.0;                      // N mod 1; k*N_INT adds whole cycles
     phi = 0.0;                                           // VCO phase at the k-th sampling edge
+    acq = 16'd0;                                         // the acquisition's steps so far
     bad = 0;
     dev_max = 0.0;
     for (int k = 0; k < n_periods; k++) begin
-      @(posedge refo);                                   // sampling edge k
+      @(posedge refo);                                   // sampling edge k, after fall k
+      acq = acq + acq_step(k, 1'b0);
       s = phi + real'(code) / 1024.0 - real'(sel) / 8.0;
       s = s - $floor(s);
-      if (k == 0) s0 = s;
-      dev = wrap_half(s - s0);
-      if (dev < 0) dev = -dev;
-      if (dev > dev_max) dev_max = dev;
-      if (dev > 1.0 / 1024.0) bad++;
-      dev = wrap_half(s);                                // against psi = 0: half a code
+      if (k == 14) s0 = s;
+      if (k >= 14) begin                                 // still from the last step on
+        dev = wrap_half(s - s0);
+        if (dev < 0) dev = -dev;
+        if (dev > dev_max) dev_max = dev;
+        if (dev > 1.0 / 1024.0) bad++;
+      end
+      dev = wrap_half(s - real'(acq) / 65536.0);         // against psi = the steps: half a code
       if (dev < 0) dev = -dev;
       if (dev > worst_dev) worst_dev = dev;
       if (dev > 0.5 / 1024.0) bad++;
       phi = phi + n_mod;
       phi = phi - $floor(phi);
     end
-    check(bad == 0, $sformatf("[R1] [case 3] N = %0d + %0d/65536: sampled phase moved by up to %f code in %0d periods",
-                              nint, nfrac, dev_max * 1024.0, n_periods));
-    $display("[R1] [case 3] ideal VCO N_INT=%0d N_FRAC=%0d periods=%0d: sampled phase within %f code", nint, nfrac,
-             n_periods, dev_max * 1024.0);
+    check(bad == 0 && acq == ACQ_EARLY,
+          $sformatf("[R1] [case 3] N = %0d + %0d/65536: sampled phase moved by up to %f code in %0d periods",
+                    nint, nfrac, dev_max * 1024.0, n_periods));
+    $display("[R1] [case 3] ideal VCO N_INT=%0d N_FRAC=%0d periods=%0d: sampled phase within %f code after BLANK",
+             nint, nfrac, n_periods, dev_max * 1024.0);
   endtask
 
   task automatic test_accumulator();
@@ -415,24 +442,35 @@ module tb_gsc_ctrl;
     int nints[3] = '{9, 12, 14};
     logic [2:0] es[6] = '{0, 2, 4, 5, 7, 0};
     logic [6:0] ec[6] = '{0, 51, 102, 26, 77, 0};
-    // the review's sequence at a = 0.2 (N = 12.2 from reset), from psi = 0
+    logic [15:0] psi_m;
+    // the review's sequence at a = 0.2 (N = 12.2 from reset), from psi = 0: the samples after
+    // falls 0 .. 3 of BLANK, before the phase acquisition's first step (fall 4); then, cmpq
+    // held low, every sample against psi stepped by -a and the acquisition's "early" steps
+    cmpq = 1'b0;
     reset();
     wr(A_CTRL, C_EN | C_BANDOVR);
     @(posedge ring_en);
-    for (int k = 0; k < 6; k++) begin
-      @(posedge refo);
-      check(sel == es[k] && code == ec[k],
-            $sformatf("[R1] a = 0.2 step %0d: (sel, code) = (%0d, %0d), want (%0d, %0d)", k, sel,
-                      code, es[k], ec[k]));
+    psi_m = 16'd0;
+    for (int k = 0; k < 24; k++) begin
+      @(posedge refo);                                   // the sample after fall k
+      if (k > 0) psi_m = psi_m - 16'd13107 + acq_step(k, 1'b0);
+      if (k < 4)
+        check(sel == es[k] && code == ec[k],
+              $sformatf("[R1] a = 0.2 step %0d: (sel, code) = (%0d, %0d), want (%0d, %0d)", k, sel,
+                        code, es[k], ec[k]));
+      check(out_q(sel, code) == model_q(psi_m),
+            $sformatf("[R1] a = 0.2 with the acquisition's steps, sample %0d: q %0d, want %0d", k,
+                      out_q(sel, code), model_q(psi_m)));
     end
-    // integer N holds sel and code still
+    // integer N holds sel and code still (from the acquisition's last step on)
     reset();
     wr(A_NFRAC, 16'd0);
     wr(A_CTRL, C_EN | C_BANDOVR);
     @(posedge ring_en);
     for (int k = 0; k < 200; k++) begin
       @(posedge refo);
-      check(sel == 0 && code == 0, "[R1] integer N: sel or code moved");
+      if (k < 4) check(sel == 0 && code == 0, "[R1] integer N: sel or code moved before the acquisition");
+      if (k >= 14) check(out_q(sel, code) == model_q(ACQ_EARLY), "[R1] integer N: sel or code moved");
     end
     // the ideal VCO
     foreach (nints[i])
@@ -668,7 +706,7 @@ module tb_gsc_ctrl;
     logic [6:0] c_kept;
     logic [15:0] psi_kept;
     // closed-loop start, band overridden: vreg_en, ring_en VREG_WAIT = 512 periods later
-    // (review R17), pump 8 periods after ring_en
+    // (review R17), pump 16 periods after ring_en
     reset();
     check(state_is(S_IDLE), "STATUS not idle after reset");
     wr(A_CTRL, C_EN | C_BANDOVR);                        // written on the fall just passed
@@ -681,7 +719,7 @@ module tb_gsc_ctrl;
              t_ring * 4);
     check(!pump_en && state_is(S_BLANK), "not blanking after ring start");
     wait_high(PUMP_EN, 20, t_pump);
-    check(t_pump == 8, $sformatf("pump_en %0d periods after ring_en, want 8", t_pump));
+    check(t_pump == 16, $sformatf("pump_en %0d periods after ring_en, want 16", t_pump));
     check(state_is(S_RUN) && vreg_en && ring_en && !preset, "not running");
     periods(37);
     // standby: ring and pump off, vreg on, every code kept
@@ -702,7 +740,7 @@ module tb_gsc_ctrl;
             pgain == 4 && dut.u_accum.psi == psi_kept && !ring_en && !pump_en,
             "standby: a code moved or the ring/pump came on");
     end
-    // wake: the ring restarts, the pump is blanked 8 periods, the accumulator goes on
+    // wake: the ring restarts, the pump is blanked 16 periods, the accumulator goes on
     wr(A_CTRL, C_EN | C_BANDOVR);
     wait_high(RING_EN, 20, n);
     check(n == 1, $sformatf("wake: ring_en %0d periods after the write, want 1", n));
@@ -711,7 +749,7 @@ module tb_gsc_ctrl;
     check(out_q(sel, code) == model_q(psi_kept - 16'd13107),
           "wake: the accumulator did not resume from the kept psi");
     wait_high(PUMP_EN, 20, n);
-    check(n == 7, $sformatf("wake: pump_en %0d periods after ring_en, want 8", n + 1));
+    check(n == 15, $sformatf("wake: pump_en %0d periods after ring_en, want 16", n + 1));
     // wake with START_OFS = 5: psi grows by 5/16 cycle on the wake fall
     wr(A_START, 16'd5);
     wr(A_CTRL, C_EN | C_BANDOVR | C_STBY);
@@ -743,7 +781,7 @@ module tb_gsc_ctrl;
     check(pump_en && !preset, "closing the loop: pump_en/preset");
 
     // standby asked while vreg settles: the ring never starts; leaving it starts the ring
-    // with 8 blanked periods
+    // with 16 blanked periods
     reset();
     wr(A_VWAIT, 16'd4);
     wr(A_CTRL, C_EN | C_BANDOVR | C_STBY);
@@ -762,7 +800,7 @@ module tb_gsc_ctrl;
     check(!ring_en && !pump_en && state_is(S_STBY), "standby in blanking: state");
     wr(A_CTRL, C_EN | C_BANDOVR);
     wait_high(PUMP_EN, 20, n);
-    check(n == 9, $sformatf("standby in blanking: pump_en %0d periods after the wake write, want 1 + 8", n));
+    check(n == 17, $sformatf("standby in blanking: pump_en %0d periods after the wake write, want 1 + 16", n));
 
     // no band yet: VREG -> SEARCH (ring on, preset, pump off); standby in the search and a
     // wake go back to SEARCH, not BLANK
@@ -1311,14 +1349,15 @@ module tb_gsc_ctrl;
   endtask
 
   // standby for 100 us with every code kept; wake: blanking, helper silent, sampled phase
-  // where the kept accumulator expects it, lock again
+  // where the kept accumulator expects it before the phase acquisition's first step (the
+  // plant's ring freezes where it stopped) and at the first pumped sample, lock again
   task automatic test_standby();
     int n, h0;
     logic [7:0] g;
     logic [4:0] o, bd;
     logic [2:0] s, pg;
     logic [6:0] c;
-    real vt, th_max;
+    real vt, th_max, th_pump;
     acquire(int'(12.2 * 65536.0), C_EN, 40000, n);
     check(n > 0, "[standby] no lock before standby");
     periods(3000);
@@ -1336,12 +1375,16 @@ module tb_gsc_ctrl;
     h0 = h_pulses + h_engages;
     wr(A_CTRL, C_EN);
     th_max = 0.0;
-    for (int k = 0; k < 8; k++) begin
+    for (int k = 0; k < 16; k++) begin                    // the samples after falls 0 .. 15
       @(posedge refo);
       check(!pump_en, "[standby] pump not blanked after the wake");
-      #0.1 if ((theta_last < 0 ? -theta_last : theta_last) > th_max)
+      #0.1 if (k < 4 && (theta_last < 0 ? -theta_last : theta_last) > th_max)
         th_max = theta_last < 0 ? -theta_last : theta_last;
     end
+    @(posedge refo);                                      // after fall 16: the first pumped
+    #0.1 th_pump = theta_last < 0 ? -theta_last : theta_last;
+    check(pump_en && th_pump < 0.02,
+          $sformatf("[standby] wake: pump_en %0d at the sample after fall 16, |theta| %.4f cycle", pump_en, th_pump));
     n = 0;
     while (!lock && n < 5000) begin
       @(posedge refo);
@@ -1350,8 +1393,8 @@ module tb_gsc_ctrl;
     check(n < 5000 && h_pulses + h_engages == h0 && th_max < 0.02,
           $sformatf("[standby] wake: lock after %0d periods, %0d helper engagements and pulses, first samples within %.4f cycle",
                     n, h_pulses + h_engages - h0, th_max));
-    $display("[standby] 100 us kept band %0d gain %0d ofs %0d sel %0d code %0d; wake: |theta| <= %.4f cycle in blanking, %0d helper engagements and pulses, lock after %0d periods",
-             bd, g, o, s, c, th_max, h_pulses + h_engages - h0, n);
+    $display("[standby] 100 us kept band %0d gain %0d ofs %0d sel %0d code %0d; wake: |theta| <= %.4f cycle before the acquisition's first step, %.4f at the first pumped sample, %0d helper engagements and pulses, lock after %0d periods",
+             bd, g, o, s, c, th_max, th_pump, h_pulses + h_engages - h0, n);
     plant_on = 1'b0;
   endtask
 
@@ -1561,12 +1604,197 @@ module tb_gsc_ctrl;
     plant_on = 1'b0;
   endtask
 
+
+  // ---- [phacq]: phase acquisition by successive approximation in BLANK (rtl/gsc_phacq.sv)
+  // (a) the schedule against the pipeline, the plant off: cmpq from a seeded draw at every
+  // sample (+0.5 ns after the rise, as the comparator), and on every fall k of BLANK and the
+  // first falls of RUN psi's change (less the step -a) must be the step of the decision of the
+  // sample after fall k - 2: -+1/4 .. 1/128 cycle on falls 4 .. 14, nothing on the others.
+  int acq_sched_falls = 0;
+
+  task automatic acq_schedule(input int n_falls, input string what);
+    bit dec[64];
+    logic [15:0] psi_prev, d, want;
+    @(posedge ring_en);                                   // fall 0
+    #0.1 psi_prev = dut.u_accum.psi;
+    for (int k = 0; k < n_falls; k++) begin
+      @(posedge refo);                                    // the sample after fall k
+      #0.5 cmpq = uni() > 0.5;
+      dec[k] = cmpq;
+      @(negedge refo);                                    // fall k + 1
+      #0.1 d = dut.u_accum.psi - psi_prev + 16'd13107;
+      psi_prev = dut.u_accum.psi;
+      want = 16'd0;
+      if (k >= 1) want = acq_step(k + 1, dec[k - 1]);
+      if (d == want) checks++;
+      else check(1'b0, $sformatf("[phacq] %s: fall %0d stepped psi by %0d, want %0d", what, k + 1, d, want));
+      acq_sched_falls++;
+    end
+  endtask
+
+  // (b) the sampled phase: the ring held at phase ph0 (cycles) until ring_en, then the
+  // samples after falls 0 .. 16 of BLANK: th_first the plant's theta of the first sample the
+  // search uses (after fall 2), th_pump that of the first pumped sample, m the fall it follows
+  // (16)
+  task automatic acq_watch(output real th_first, output real th_pump, output int m);
+    th_first = 9.0;
+    m = 0;
+    @(posedge ring_en);                                   // fall 0
+    forever begin
+      @(posedge refo);                                    // the sample after fall m
+      #0.1;
+      if (m == 2) th_first = theta_last;
+      if (pump_en || m > 40) break;
+      m++;
+    end
+    th_pump = theta_last;
+  endtask
+
+  // the allowance of the first pumped sample: the search's residual 1/128, one code of the
+  // accumulator's rounding (two samples apart), 4 rms of the plant's noise
+  localparam real ACQ_TOL = 1.0 / 128.0 + 1.0 / 1024.0 + 4.0 * NOISE;
+  real acq_worst = 0.0;                                   // on frequency, exact DTC and comparator
+
+  function automatic int nearest_band(input real f);
+    int b = 0;
+    for (int k = 1; k < 32; k++)
+      if ((f0[k] > f ? f0[k] - f : f - f0[k]) < (f0[b] > f ? f0[b] - f : f - f0[b])) b = k;
+    return b;
+  endfunction
+
+  // one start from power-on at N = nfx/65536 with the ring held at ph0, df off frequency; the
+  // band overridden to the nearest, the plant on N * f_ref + df without tuning (no pump in
+  // BLANK)
+  task automatic acq_start(input int nfx, input real ph0, input real df, input logic [15:0] ctl,
+                           output real th_first, output real th_pump, output int m);
+    int b;
+    plant_start(nfx, ctl & ~C_EN, 16'd2);
+    b = nearest_band(real'(nfx) / 65536.0 * FREF);
+    wr(A_BAND, 16'(b));
+    df_force = real'(nfx) / 65536.0 * FREF - f0[b] + df;
+    phi_a = ph0;                                          // the held ring (f_now = 0)
+    wr(A_CTRL, ctl);
+    acq_watch(th_first, th_pump, m);
+  endtask
+
+  // starts at 20 phases over the cycle; every sixteenth of the cycle must hold the first used
+  // sample of one start at least; returns the worst |theta| at the first pumped sample
+  task automatic acq_sweep(input int nfx, input real df, input logic [15:0] ctl, input real tol,
+                           input string what, output real worst);
+    real thf, thp, a;
+    int m, nbin;
+    bit hit[16];
+    worst = 0.0;
+    foreach (hit[i]) hit[i] = 1'b0;
+    for (int i = 0; i < 20; i++) begin
+      acq_start(nfx, (real'(i) + 0.3) / 20.0, df, ctl, thf, thp, m);
+      a = thp < 0 ? -thp : thp;
+      if (a > worst) worst = a;
+      check(m == 16 && a <= tol,
+            $sformatf("[phacq] %s, start %0d: first pumped sample after fall %0d, |theta| %.4f cycle (first used %.4f), allowed %.4f",
+                      what, i, m, a, thf, tol));
+      hit[int'($floor((thf + 0.5) * 16.0)) % 16] = 1'b1;
+    end
+    nbin = 0;
+    foreach (hit[i]) nbin += hit[i];
+    check(nbin == 16, $sformatf("[phacq] %s: the first used samples fell in %0d of 16 sixteenths of the cycle", what, nbin));
+    $display("[phacq] %s: 20 starts, first used samples in %0d of 16 sixteenths of the cycle; |theta| at the first pumped sample <= %.4f cycle (allowed %.4f)",
+             what, nbin, worst, tol);
+  endtask
+
+  task automatic test_phacq();
+    int n, m, nfx;
+    real w, thf, thp, a, tol, wk;
+    logic [15:0] ctl_x;
+    // (a) schedule: from power-on (20 falls: BLANK and RUN's first four), a BLANK cut short by
+    // standby after 7 falls, and the wake after it (the search restarts from fall 0)
+    cmpq = 1'b0;
+    reset();
+    wr(A_VWAIT, 16'd4);
+    wr(A_CTRL, C_EN | C_BANDOVR);
+    acq_schedule(20, "power-on");
+    wr(A_CTRL, C_EN | C_BANDOVR | C_STBY);
+    periods(4);
+    wr(A_CTRL, C_EN | C_BANDOVR);
+    acq_schedule(7, "wake, cut short");
+    wr(A_CTRL, C_EN | C_BANDOVR | C_STBY);
+    periods(2);
+    check(dut.state == S_STBY && dut.u_phacq.cnt == 4'd1, "[phacq] standby in BLANK: count not back to 1");
+    wr(A_CTRL, C_EN | C_BANDOVR);
+    acq_schedule(20, "wake after a cut");
+    $display("[phacq] schedule: %0d falls checked, psi stepped on falls 4, 6, 8, 10, 12, 14 of BLANK by the decision of the sample after falls 2 .. 12, -+1/4 .. 1/128 cycle; a cut BLANK restarts the search",
+             acq_sched_falls);
+    cmpq = 1'b0;
+
+    // (b) the exact plant: DTC gain at the reset code (128 codes one phase step), comparator
+    // null at ofs 16; gain and offset held by their overrides
+    g_true = 128.0;
+    c_ofs = 0.0;
+    ctl_x = C_EN | C_BANDOVR | C_GAINOVR | C_OFSOVR;
+    acq_sweep(int'(12.2 * 65536.0), 0.0, ctl_x, ACQ_TOL, "N = 12.2 from power-on", w);
+    if (w > acq_worst) acq_worst = w;
+    acq_sweep(int'(9.6 * 65536.0), 0.0, ctl_x, ACQ_TOL, "N = 9.6 from power-on", w);
+    if (w > acq_worst) acq_worst = w;
+    acq_sweep(int'(14.4 * 65536.0), 0.0, ctl_x, ACQ_TOL, "N = 14.4 from power-on", w);
+    if (w > acq_worst) acq_worst = w;
+
+    // (c) through a standby wake: locked at N = 12.2, then 20 standbys, the held ring moved to
+    // another phase in each (it restarts from a fixed held state, not where it stopped)
+    nfx = int'(12.2 * 65536.0);
+    plant_start(nfx, ctl_x & ~C_EN, 16'd2);
+    wr(A_BAND, 16'(nearest_band(12.2 * FREF)));
+    df_force = real'(nfx) / 65536.0 * FREF - f0[nearest_band(12.2 * FREF)];
+    wr(A_CTRL, ctl_x);
+    wait_high(LOCK, 20000, n);
+    check(n > 0, "[phacq] wake: no lock before the standbys");
+    wk = 0.0;
+    for (int i = 0; i < 20; i++) begin
+      wr(A_CTRL, ctl_x | C_STBY);
+      periods(3);
+      check(!ring_en, "[phacq] wake: ring running in standby");
+      phi_a = (real'(i) + 0.3) / 20.0;                    // the held ring
+      wr(A_CTRL, ctl_x);
+      acq_watch(thf, thp, m);
+      a = thp < 0 ? -thp : thp;
+      if (a > wk) wk = a;
+      check(m == 16 && a <= ACQ_TOL,
+            $sformatf("[phacq] wake %0d: first pumped sample after fall %0d, |theta| %.4f cycle (first used %.4f)", i, m, a, thf));
+      periods(200);
+    end
+    if (wk > acq_worst) acq_worst = wk;
+    $display("[phacq] N = 12.2 through a standby wake: 20 wakes from a held ring moved over the cycle, |theta| at the first pumped sample <= %.4f cycle (allowed %.4f)",
+             wk, ACQ_TOL);
+
+    // (d) the ring 1 and 3 MHz off N * f_ref (0.004 and 0.012 cycle a period): the bound grows
+    // by the drift of the 14 periods from the first sample used to the first pumped one
+    for (int j = 0; j < 4; j++) begin
+      real df;
+      df = (j < 2 ? 1.0e6 : 3.0e6) * (j % 2 == 0 ? 1.0 : -1.0);
+      tol = ACQ_TOL + 14.0 * (df < 0 ? -df : df) / FREF;
+      acq_sweep(int'(12.2 * 65536.0), df, ctl_x, tol,
+                $sformatf("N = 12.2, ring %.0f MHz %s", df < 0 ? -df / 1.0e6 : df / 1.0e6,
+                          df < 0 ? "slow" : "fast"), w);
+    end
+
+    // (e) the default plant from power-on: DTC gain 128 against 150 (the sample up to
+    // (1 - 128/150) * 127/1024 early at code 127) and the comparator 0.004 below the null,
+    // both untrimmed in BLANK
+    g_true = 150.0;
+    c_ofs = -0.004;
+    tol = ACQ_TOL + (1.0 - 128.0 / 150.0) * 127.0 / 1024.0 + 0.004;
+    acq_sweep(int'(12.2 * 65536.0), 0.0, C_EN | C_BANDOVR, tol, "N = 12.2, default plant (gain and offset untrimmed)", w);
+    $display("[phacq] worst |theta| at the first pumped sample, on frequency with the exact DTC and comparator (power-on at N = 12.2, 9.6, 14.4 and standby wakes): %.4f cycle (%.2f ps at 3.05 GHz); allowed %.4f",
+             acq_worst, acq_worst * 1000.0 / 3.05, ACQ_TOL);
+    df_force = 0.0;
+    plant_on = 1'b0;
+  endtask
+
   // ---- run
   initial begin
     test_registers();
     test_sequencer();
     test_accumulator();
-    $display("[R1] [case 3] ideal VCO: worst |sampled phase| = %f code (rounding allows 0.5)",
+    $display("[R1] [case 3] ideal VCO: worst |sampled phase - the acquisition's steps| = %f code (rounding allows 0.5)",
              worst_dev * 1024.0);
     test_bandsearch();
     test_helper_zone();
@@ -1578,6 +1806,7 @@ module tb_gsc_ctrl;
     test_saturation();
     test_bandstep();
     test_pgcal();
+    test_phacq();
     $display("tb_done");
     $display("tb_checks = %0d", checks);
     $display("tb_failures = %0d", failures);
