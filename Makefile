@@ -1,5 +1,5 @@
 # globalsampleclock: the sampling-clock PLL.
-#   make loop   the main job: the closed transistor loop at tt (N = 12.2), by hand (~2 h)
+#   make loop   the main job: the closed transistor loop at tt (N = 12.2), 0.4 us (~40 min)
 #   make test   the tests: the whole sign-off run, then the project's own tests
 #   make logic  the logic's testbench alone;  make cosim  the d_cosim smoke test;
 #   make bench B=vco  one bench at tt
@@ -10,10 +10,12 @@ CORNER ?= tt
 
 .PHONY: loop test signoff own logic cosim bench lock clean
 
-# The loop bench by hand at tt (outside signoff, whose run stops it at 35 minutes of ngspice
-# for CI's time: benches/loop.py, SIM_TIMEOUT_MIN); about two hours on one core.
+# The loop bench by hand at tt, longer than under signoff (0.256 us there): 0.4 us, the last
+# 0.1 us judged; about 40 minutes on one core. Its run folder keeps the waveforms (out.txt,
+# vtune.txt, samp.txt, tie.txt, ctl.vcd); docs/plots/make_plots.py --loop draws the lock plot.
 loop:
-	SIGNOFF_CORNER=tt python3 benches/loop.py --timeout-min 150 --rundir build/loop/tt
+	SIGNOFF_CORNER=tt python3 benches/loop.py --tstop 400e-9 --window 100e-9 --timeout-min 150 \
+	  --rundir build/loop/tt
 
 test: signoff own
 

@@ -4,42 +4,49 @@
 Command bench of signoff/pll.toml (every block in `cell`). At the corner that signoff gives it
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR) it
   1. benches what it needs itself (benches share no results): the band and vtune for
-     3.05 GHz (vco bench's find_band on vreg + ring), and the DTC gain that makes 128 codes
-     one 3.05 GHz phase step (dtc bench's find_gain);
+     3.05 GHz (vco bench's find_band on vreg + ring), the vco bench's frequency at that band
+     and vtune, the held ring's own operating point there (vco.held_state: the loop deck's
+     .ic, design review R22, docs/notes/loop-held-ring-ic.md), and the DTC gain that makes 128
+     codes one 3.05 GHz phase step (dtc bench's find_gain);
   2. builds the logic (rtl/gsc_cosim.sv around gsc_ctrl) for d_cosim with `ngspice vlnggen`;
   3. runs blocks/pll_core.sp with every block as transistors, the reference through 50 ohm
      and a 100 fF pad, 40 fF on each output, the register writes of the start-up (N = 12.2,
-     band, gain, enable) and vtune started at the benched value (review R4: start near lock);
+     band, gain, offset trim, VREG_WAIT 4, LOCK_WIN 4, OFS_CNT 4, enable with band_ovr) and vtune started
+     at the benched value (review R4: start near lock). The logic then starts the ring, finds
+     its phase while the pump is blanked (gsc_phacq, 16 periods) and closes the loop with
+     the LMS on the DTC gain and the offset loop running;
   4. prints, from the output's rising crossings against an ideal 12.2 x 250 MHz clock:
+       f_start_err_pct  the ring's frequency from edge counts between its start (+5 ns)
+                 and the pump's start (pump blanked, vtune held) against the vco bench's at
+                 the same band and vtune (R22 asks within 0.2 %)
        locked    1 when the logic's lock flag is up at the end of the run and, over the last
-                 100 reference periods, the time-interval error varies by at most 5 ps in
-                 mean absolute value about its average and the frequency error is at most
+                 WINDOW (16 reference periods, one lock window), the time-interval error
+                 varies by at most 5 ps in mean absolute value about its average, no cycle
+                 is missing or doubled and the frequency error from edge counts is at most
                  10 ppm; else 0 (tie_locked prints the second test alone)
-       power_mw  supply power of the loop over that window (logic excluded)
+       power_mw  supply power of the loop over that window (logic excluded), printed only
+                 when locked (the row is the locked loop's power)
        lock_us   from the start of the transient to lock (first 4 ns bin after which every
                  bin's mean |TIE - final mean| stays within 5 ps)
        r2_violations  changes of sel, code or gain between refo - 0.2 ns and refd + 50 ps
                  (review R2), counted on the logic's own outputs
        lock_flag the logic's own lock output at the end of the run
      and exits non-zero with a one-line reason when a simulation fails or a figure cannot
-     be measured.
+     be measured. Not yet: the phase steps and their comparison with the model
+     (step_err_pct, row model_agreement; signoff/pending).
 
-Header facts (review R4): 427 devices (ring 92, pmux 60, sscp 59, presc 42, sspd 32, cmp 30,
-dtc 27, vreg 27, phload 26, outbuf 18, refbuf 8, lpf 6), the logic through d_cosim and its
-XSPICE bridges; 0.7 us simulated (the last 100 reference periods judged: in a 0.7 us run at
-tt the frequency error was within +-4 ppm from 400 ns, docs/notes/loop-bench-cost.md); trap,
-one thread;
-largest step 3 ps, with breakpoints every 5 ps through the windows where refbuf, the DTC, the
-sampler, the comparator and the pump switch (docs/notes/loop-timestep.md, loop-ff-cold-77ns.md).
-With the windows tt runs 150 ns at 5 ps; above 3 ps the transient stops on edges off the
-ring's slow phases, first the prescaler's (6.5 ps tt, 5 ps ff_cold; fixed in the block by its
-stack capacitors, docs/notes/presc-fast-edges.md), then pmux's (5 ps ff_cold, 89 ns).
-Measured minutes (2026-12-20, 150 ns runs, one core each, at this setting: 3 ps, windows,
-trap): 23.4 at tt (6.4 simulated ns a minute), 20.9 at ff_cold; a full 0.9 us run was not
-measured: by a 0.7 us tt run (483 ns in 68 minutes) 130 to 150 minutes at tt, 100 to 116
-for 0.7 us, far over R4's 30 (docs/notes/loop-bench-cost.md). The matrix
-load (BSIM-CMG through OSDI) is the whole cost; 5 ps holds at tt but stops at ff_cold on
-pmux's output edge (docs/notes/loop-step-newton.md). Every run prints its own minutes.
+Header facts (review R4, R22): 497 devices (sscp 129, ring 92, pmux 60, presc 42, sspd 32,
+cmp 30, dtc 27, vreg 27, phload 26, outbuf 18, refbuf 8, lpf 6), the logic through d_cosim
+and its XSPICE bridges; TSTOP = 256 ns simulated, the last 16 reference periods judged (the
+ring starts at ~55 ns, the pump at ~119 ns; lock windows end at ~183 and ~247 ns); trap, one
+thread; largest step 3 ps, with breakpoints every 5 ps through the windows where refbuf, the
+DTC, the sampler, the comparator and the pump switch (docs/notes/loop-timestep.md,
+loop-ff-cold-77ns.md); above 3 ps the transient stops on edges off the ring's slow phases
+(docs/notes/loop-step-newton.md). Measured minutes: 160 ns at tt took 14.1 minutes of ngspice
+(11.4 simulated ns a minute; 16.2 minutes in all with the benching, on a machine at a load of
+~9, 2026-12-21 17:43); TSTOP takes ~25 to 30 of ngspice at tt, under the 40 of review R22's
+budget for the whole bench, which is also the time-out. The BSIM-CMG evaluation through OSDI
+is the whole cost (docs/attempts/loop_time.md). Every run prints its own minutes.
 
 The logic's output vector is read from rtl/gsc_cosim.sv (its declared width, its fields and
 their widths), so the bench follows it as it grows; pgain, when the logic has it, is bridged
@@ -76,11 +83,10 @@ T_REF = 1 / FREF
 T_VCO = 1 / (N_TARGET * FREF)
 STEP = 3e-12                       # largest time step (see the docstring)
 # The run's length, by count: TSTOP of simulated time, judged over its last WINDOW (one lock
-# window of LOCK_WIN_BENCH). With the held ring started from its own operating point the loop
-# at tt settles within 5 ps ~20 ns after the pump starts (docs/notes/loop-held-ring-ic.md);
-# the pump starts ~87 ns into the run, the first lock window of 16 periods ends ~64 ns later
-# and the second at ~215 ns. TSTOP leaves the second window and a little more.
-TSTOP = 240e-9
+# window of LOCK_WIN_BENCH). The ring starts ~55 ns into the run; the logic finds its phase in
+# the 16 blanked periods and starts the pump at ~119 ns; the lock windows of 16 periods end at
+# ~183 and ~247 ns, so that the flag can rise inside the run even if the first window fails.
+TSTOP = 256e-9
 WINDOW = 16 * T_REF
 # ngspice's time-out, a guard only (the run's length is TSTOP): 160 ns at tt took 14.1 minutes
 # of ngspice on a loaded machine (11.4 simulated ns a minute), so TSTOP needs ~21 to 30; the
@@ -204,14 +210,20 @@ def build_logic(rundir, rtl_dir):
 #   CTRL (2) = enable | band_ovr: the band is the one benched here (the band search is the
 #     model's and the logic bench's to run), while the LMS on the DTC gain and the offset loop
 #     run from the GAIN and OFS start values written below (review R17).
-VREG_WAIT_BENCH, LOCK_WIN_BENCH = 4, 4
+#   OFS_CNT (12) = 4: the offset loop steps the comparator's trim on 4 accumulated signs, not
+#     64 (the reset value). At lock the loop sits on the pump's null, which lies some trim
+#     steps off the comparator's threshold: in 240 ns runs at ss_cold, ff_cold and ss_hot all
+#     16 decisions of the judged window read late (build/loopfix, 2026-12-21) and the trim had
+#     not moved, so the balanced-signs test could not pass inside the run. The trim acts on
+#     the comparator alone (cmp.sp), so its speed leaves the loop's dynamics as they are.
+VREG_WAIT_BENCH, LOCK_WIN_BENCH, OFS_CNT_BENCH = 4, 4, 4
 CTRL_BENCH = 0b0011
 
 
 def register_writes(band, gain, ofs, ctrl):
     """(address, data) of the start-up, written one a reference period."""
     return [(0, N_INT), (1, N_FRAC), (3, band), (4, gain), (5, ofs), (9, VREG_WAIT_BENCH),
-            (10, LOCK_WIN_BENCH), (2, ctrl)]
+            (10, LOCK_WIN_BENCH), (12, OFS_CNT_BENCH), (2, ctrl)]
 
 
 def d_source_file(path, writes, t_first_rise):

@@ -42,6 +42,17 @@ N is range-checked: a write that would put N = N_INT + N_FRAC/65536 outside 9.6 
 (judged against the other register's current value) is refused, never applied, and sets
 STATUS[6] until the next accepted write of N.
 
+Phase acquisition (rtl/gsc_phacq.sv, design review R22 and R24): each time the ring starts
+(power-on, after the band search, on a wake from standby, after the reference returns) the
+pump stays blanked for 16 periods (BLANK), and on falls 4, 6, .., 14 of them the logic moves
+the accumulator by 1/4, 1/8, .. 1/128 VCO cycle against the comparator's sign (a late sample
+lowers psi), so that the first pumped sample sits within 1/128 cycle (2.6 ps at 3.05 GHz) of
+the crossing the accumulator expects, plus the drift of a ring off frequency (14 periods x
+df/f_ref: 0.06 cycle at 1 MHz). The testbench's [phacq] case gives a worst 0.0126 cycle at
+the first pumped sample over 20 start phases at N = 12.2, 9.6 and 14.4 and through 20 wakes
+(logic bench, `bash benches/logic.sh`, 2026-12-21). START_OFS moves the start of that search
+only.
+
 Pump-gain calibration (rtl/gsc_pgcal.sv, review R12): once after each enable, 4096 periods
 after lock with the helper idle, the logic steps the sampled phase by +-1/16 VCO cycle (the
 accumulator's offset) 16 times, 32 periods each, and scores how many of the comparator's
