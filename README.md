@@ -30,21 +30,21 @@ python3 benches/<bench>.py`), not through signoff.
 
 | row (limit) | result | run |
 |---|---|---|
-| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | 2.122 to 3.811 GHz at tt; fmin at most 2.2858 GHz (ff_hot); fmax least 3.6022 GHz at ff_cold (a 0.06 % margin; 3.6023 before the output buffer's hold switches; 3.5846 GHz with wire loads doubled: range_high_2x, a stretch row, missed) | vco bench in the clean-clone sign-off runs of 2026-12-21 05:18 (commit b522c48) and 10:36 (commit e74b175, the same figures), every corner (fmax ff_cold; the other figures equal to the previous landing's run of 2026-12-21 00:03); tt's figures from `SIGNOFF_CORNER=tt python3 benches/vco.py` on the same blocks, 2026-12-20 23:43 |
-| band_overlap (>= 20 %) | 53.02 % tt (by hand), 29.21 % ss_cold (least; 30.25 % with wire loads doubled) | same |
+| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | **unmet at the specification's corners of 2026-12-21** (R pairs with temperature, design review R20): fmin 2.7558 GHz at ff_cold; fmax 2.9336 GHz at ff_hot (3.05 GHz out of reach there); at ss_hot the bench stops (band 2 at vtune 0.15 V does not oscillate); 2.122 to 3.811 GHz at tt; ss_cold 2.3496 to 4.5315 GHz; the ring's bias and band plan are the next issue's | by hand at the specification's corners of 2026-12-21 (`SIGNOFF_CORNER=<c> python3 benches/vco.py`, build/corners/vco_<c>, 17:25 to 17:45; tt from the clean-clone sign-off run of 2026-12-21 10:36, whose tt corner is unchanged) |
+| band_overlap (>= 20 %) | **unmet**: 18.93 % at ss_cold; ss_hot no figure (see above); 53.02 % tt, 57.11 % ff_cold, 72.56 % ff_hot | same |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.63 ps tt, 1.10 ps ss_hot, 0.72 ps ff_hot, on the mux before its RC output; not in the sign-off run yet (time) | `python3 benches/phases.py` by hand |
-| dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | least range 85.147 ps (ff_hot), worst INL 0.342 ps (ff_cold); with wire loads doubled 86.461 ps and 0.549 ps | dtc bench in the same clean-clone runs, every corner |
-| lock_typical (locked = 1), lock | **open**: under the sign-off run the loop bench's ngspice is stopped at 6 minutes (about 40 ns: the operating point and the start at every corner), so that the model bench's ten variants fit in CI's time; the deck needs 100 to 116 minutes for its 0.7 us at tt (docs/attempts/loop_time.md). ss_cold and ff_cold find their operating point and run without a step failure on this landing's blocks (6-minute runs by hand, build/s10/loop_<c>, 2026-12-21 04:50) | `make loop` (by hand at tt, about two hours); loop bench in `signoff run` |
-| power (<= 32 mW) | open (the same stop); 2.64 mW over the last 50 ns of a 150 ns run at tt, before lock (helper's run, 5 ps step, ended 2026-12-20 22:55, docs/notes/loop-bench-cost.md) | `python3 benches/loop.py --tstop 150e-9 --window 50e-9 --step 5e-12` with a prescaler snapshot |
-| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model, met at every corner: 11.96 MHz / 1.20 dB tt, 11.37 / 1.26 ss_hot, 11.84 / 1.52 ff_hot, 12.55 / 0.97 ss_cold, 13.75 / 1.11 ff_cold; the logic calibrates the pump's gain after lock (codes 2, 7, 3, 2, 1 at N = 12.2), so Kpd*R*Kvco sits at 7.92 to 9.46 MHz (3.45 to 12.57 before the code); at tt with wire loads doubled 12.96 MHz / 1.14 dB | model bench by hand at each corner on this landing's blocks (`SIGNOFF_CORNER=<c> python3 benches/model.py --blocks <copy of the blocks>`, build/lead/mA_<c>, 2026-12-21 09:38 to 10:08); tt and tt wirex=2 also by `signoff sim signoff/pll.toml model --corner tt` on the same tree, 10:12 to 10:36; every corner and variant again in the clean-clone sign-off run of this landing (`bash .ci/run`, 2026-12-21 10:36, commit e74b175), the same figures |
-| jitter (<= 5 ps) | model, met at every corner: 2.17 ps tt (ring 1.76, vreg 1.23, pump 0.28 ps), 2.78 ss_hot (vreg 2.31), 2.20 ff_hot, 1.95 ss_cold, 1.97 ff_cold | same |
-| supply_jitter (<= 15 ps p-p) | model: 1.64 ps tt, 2.01 ss_hot, 0.99 ff_hot, 3.50 ss_cold, 1.09 ff_cold | same |
-| relock (<= 0.5 us) | model: 0.280 us tt, 0.292 ss_hot, 0.240 ff_hot, 0.340 ss_cold, 0.272 ff_cold | same |
-| frac_spur (<= -35 dBc, stretch) | model: -90.5 dBc tt, -82.7 ss_cold (worst); phase-step errors not yet in | same |
-| model_assertions (0) | 0 at tt, ss_hot and ff_hot (power-on locks at N = 9.6, 12.2 and 14.4, calibration included); **unmet**: 10,001 at ss_cold and ff_cold, the range assertion at N = 14.4 (3.6 GHz needs the top band there) | same |
-| logic_failures (0), logic_coverage (>= 90 %) | 0 failures of 1,460,617 (Verilator) and 1,460,363 (Icarus) checks; 99.8 % of lines (the pump-gain calibration's cases included) | `SIGNOFF_DIR=build/lead/logic1 bash benches/logic.sh`, 2026-12-21 09:16; the same in the clean-clone sign-off run of this landing (2026-12-21 10:36, commit e74b175) |
-| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0603 ns, +0.0294 ns, 0 (the whole logic with the pump-gain calibration: 636 + 16 flip-flops, 820 um2 of cells, 30 % utilisation, clock leaves of 10) | `SIGNOFF_DIR=build/lead/flow3/run NUM_CORES=4 bash benches/flow.sh` on a copy of this landing's rtl/ and flow/, 2026-12-21 10:00 to 10:25 (Yosys, OpenROAD, OpenSTA on ASAP7 cells, four threads); the same figures in the clean-clone sign-off run of this landing (28.3 minutes) |
-| flow_power (stretch) | 0.6337 mW at 250 MHz | same |
+| dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | dtc bench by hand at the new corners (`SIGNOFF_CORNER=<c> python3 benches/dtc.py`, build/corners/dtc_<c>, 17:30 to 18:10); tt from the clean-clone run of 2026-12-21 10:36 |
+| lock_typical (locked = 1), lock | tt: **locked** (TIE MAD 0.099 ps and -4.0 ppm over the last 100 ns, lock flag from 187 ns, TIE within 5 ps from 88 ns: the logic finds the ring's phase while the pump is blanked); the ring starts within 0.0184 % of the vco bench's frequency (f_start_err_pct; 3.0 to 3.5 % before the held-state fix). Sign-off run: 320 ns, the last 16 periods judged (at 256 ns tt read -10.2 ppm, just over the 10 ppm test). **lock open**: ff_hot has no band for 3.05 GHz at the new corners; ss_hot (top band) still settling at 256 ns (2.0 ps, -127 ppm); ss_cold and ff_cold TIE-locked at 240 ns before the phase acquisition landed | `make loop` (0.4 us at tt, build/loop/tt, ended 2026-12-21 19:01); `signoff sim signoff/pll.toml loop --corner tt` (256 ns, 18:49); by hand `SIGNOFF_CORNER=<c> python3 benches/loop.py` (build/final/loop_ss_hot 18:49; build/loopfix/<c>240 17:46 to 18:17); every corner in the sign-off run |
+| power (<= 32 mW) | 2.71 mW at tt over the last 100 ns of the locked loop (logic excluded; 2.68 mW with wire loads doubled, power_2x) | `make loop`, build/loop/tt, 2026-12-21 19:01; power_2x: `signoff sim signoff/pll.toml loop --corner tt`, 18:49 |
+| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 13.53 MHz / 1.11 dB tt, 13.12 / 0.94 ss_hot, 10.52 / 1.32 ss_cold, 11.22 / 1.57 ff_cold (pump-gain codes 2, 5, 3, 0 at N = 12.2); **no figure at ff_hot** (the model bench stops: no band reaches 3.05 GHz there) | model bench by hand on this landing's tree (`SIGNOFF_CORNER=<c> python3 benches/model.py --rundir build/final/model_<c>`, 2026-12-21 18:10 to 18:33); ff_hot: `build/corners/model_ff_hot`, 17:50 |
+| jitter (<= 5 ps) | model: 2.04 ps tt, 2.51 ss_hot, 3.69 ss_cold, 1.80 ff_cold; ff_hot no figure | same |
+| supply_jitter (<= 15 ps p-p) | model: 1.68 ps tt, 1.60 ss_hot, 3.92 ss_cold, 1.16 ff_cold; ff_hot no figure | same |
+| relock (<= 0.5 us) | model: 0.076 us tt, 0.092 ss_hot, 0.076 ss_cold, 0.076 ff_cold (the logic now finds the ring's phase while the pump is blanked; 0.24 to 0.34 before); ff_hot no figure | same |
+| frac_spur (<= -35 dBc, stretch) | model: -78.6 dBc tt, -76.1 ff_cold (worst); phase-step errors not yet in | same |
+| model_assertions (0) | 0 at tt; **unmet**: 59,022 at ss_hot (band 31 at N = 12.2; N = 14.4 does not lock), 10,001 at ss_cold (band 0 at N = 9.6), 20,002 at ff_cold (N = 9.6 does not lock); ff_hot no figure: the ring's range at the new corners | same |
+| logic_failures (0), logic_coverage (>= 90 %) | 0 failures of 1,586,251 (Verilator) and 1,582,401 (Icarus) checks; 99.6 % of lines (cases [lockwin], [refuse] and [phacq] new) | `SIGNOFF_DIR=build/merge/logic bash benches/logic.sh`, 2026-12-21 18:05, this landing's logic |
+| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0484 ns, +0.0291 ns, 0 (the whole logic with the phase acquisition and the short lock windows) | `SIGNOFF_DIR=build/merge/flow NUM_CORES=4 bash benches/flow.sh` on this landing's rtl/ and flow/, 2026-12-21 18:08 to 18:30 (21.5 minutes, four threads) |
+| flow_power (stretch) | 0.7100 mW at 250 MHz | same |
 
 The model bench is in the sign-off run since 2026-12-21 (ten variants, ~20 minutes each); the
 phases bench is built but not yet in it (CI's time; signoff/pending). The clean-clone
@@ -60,7 +60,7 @@ blocks' own figures: docs/datasheet.md. The review table: docs/review.md.
 On a fresh machine of this kind (ngspice 45, Verilator, Icarus, Yosys, OpenROAD, OpenSTA and
 the ASAP7 kit installed; Python 3 with numpy, scipy and matplotlib, which `.ci/run` installs):
 
-    make loop     # the main job: the closed transistor loop at tt, N = 12.2 (by hand, about two hours)
+    make loop     # the main job: the closed transistor loop at tt, N = 12.2, 0.4 us (about 40 minutes)
     make test     # the tests: the whole sign-off run, then the project's own tests (.ci/run calls it)
 
 `make logic` runs the logic's testbench alone, `make cosim` the d_cosim smoke test and
@@ -95,9 +95,9 @@ sign-off run on every core, then the project's own tests) and prints `signoff/pe
 
 The sign-off run schedules benches in the order of the limits' rows: vco and dtc at the five
 corners, then the loop at the five, the model at the five, then the wirex = 2 variants, then
-the logic and the flow. The loop bench's ngspice is stopped at 6 minutes (benches/loop.py,
-SIM_TIMEOUT_MIN; it was 35, which gave no loop figure either) so that the model bench's ten
-variants fit in the run; the loop's rows stay open (signoff/pending, loop-time).
+the logic and the flow. The loop bench runs 320 ns of the whole transistor loop at each corner
+(~35 minutes a variant at tt; benches/loop.py's docstring); before this landing its ngspice
+was stopped at 6 minutes and gave no loop figure.
 
 Clean-clone run of this landing (`bash .ci/run` in a fresh clone with an empty HOME, started
 2026-12-21 10:36 on commit e74b175, 8 cores): **4903 s (81.7 minutes)** wall time, within the

@@ -41,3 +41,14 @@ Found by reading the plan and the specification; each was checked against what i
 | R17 start-up and calibration were the bench's | the sequencer waits VREG_WAIT periods for the regulator (reset 512, 2 us, against 0.56 to 1.20 us of benched settling); the loop bench runs with the LMS and the offset loop active (CTRL = enable, band_ovr) from the benched band, gain and OFS = 16; the model runs power-on band search, LMS and offset trim | the loop bench's start codes come from its own benching, not yet from the model's run of the logic: pending `review-R17` |
 | R18 the detector's characteristic | the model takes `benches/detector.py` characteristic() over the whole period (model/pllm.sv); the wake starts the ring at the kept accumulator's phase plus START_OFS; model agreement with one step inside the linear range and one beyond | characteristic used by the model; the held ring restarts from a fixed state, not its stopping phase (docs/notes/model-wake-start-phase.md); the loop bench does not run the step comparison yet: pending `pll:spec:model_agreement`, `review-R18` |
 | R19 a test repeated signoff's lock check | the test is removed from tests/test_blocks.py | fixed (commit of 2026-12-20) |
+
+## Review of logic, model and corners (findings R20 to R24)
+
+| finding | test or run | status |
+|---|---|---|
+| R20 the corners hid the ring's ends; a held band leaves its fine span | the specification's corners of 2026-12-21 (R with temperature) copied into signoff/pll.limits.toml and benches/spicelib.py; vco bench at the new corners; drift bench (benches/drift.py) | **fails, the next issue's** (ring bias and band plan): by hand at the new corners (`SIGNOFF_CORNER=<c> python3 benches/vco.py`, build/corners/vco_<c>, 2026-12-21 17:25 to 17:45) fmin 2.7558 GHz at ff_cold, fmax 2.9336 GHz at ff_hot (3.05 GHz not reached: the loop and the model bench stop there), overlap 18.93 % at ss_cold, and at ss_hot the bench stops (band 2 at vtune 0.15 V does not oscillate); held-band drift as case 1: pending `review-R20`, `case-1-drift` and the range rows |
+| R21 the pump-gain calibration is biased by noise and runs once | gsc_pgcal's estimator and the model's time-domain noise | not built in this landing: pending `review-R21` (the lock window is now held 256 periods after each measurement, docs/notes/rtl-lockwin-short.md) |
+| R22 the transistor loop did not lock; not the specified loop | the held ring's .ic from its own operating point (benches/vco.py held_state, docs/notes/loop-held-ring-ic.md); f_start_err_pct printed from edge counts; frequency error from edge counts; LOCK_WIN 4 (16 periods, rtl/gsc_lockdet.sv); the logic finds the ring's phase while the pump is blanked (rtl/gsc_phacq.sv); loop bench of 256 ns under the sign-off run | see the README's loop rows and `signoff/pending` (lock_typical, lock, power, model_agreement, review-R22) for the figures by run |
+| R23 the model's detector and pump benched off the loop's operating point | detector characteristic at the lock point, three vtunes, every sel | not built in this landing: pending `review-R23` |
+| R24 the wake assumed the ring kept its phase | rtl/gsc_phacq.sv: six successive-approximation steps of the accumulator from the comparator's signs while the pump is blanked (16 periods), 1/4 to 1/128 cycle, after every start of the ring; tb case [phacq]: worst sampled phase at the first pumped period 0.0126 cycle at N = 12.2, 9.6 and 14.4 and through 20 standby wakes (logic bench, 2026-12-21, build/merge/logic); every held ring node at a rail: not built | partly built: pending `review-R24` (held ring nodes on subthreshold currents; 1/1024 resolution; relock at each accumulator state with noise) |
+| lesser points (offset trim on the comparator, lock detector's still test, LMS grouping at a = 0.2, leakage bench at the cold corners, DTC INL at 52 and 34.7 ps, the supply model's sampler clock, the tuning path's pole) | none yet | pending `review-R20-lesser` |

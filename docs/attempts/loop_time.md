@@ -30,3 +30,15 @@ benched input capacitance, or a shorter judged window) or the simulator (ngspice
 failed OSDI step from the diverged iterate: docs/notes/loop-step-newton.md). Status: unmet;
 under the sign-off run the bench's ngspice is stopped at 35 minutes (CI's time), and the
 loop rows stay open in signoff/pending.
+
+4. The bench's scope, issue 13 (2026-12-21): the held ring started from its own operating
+   point (docs/notes/loop-held-ring-ic.md), so the loop needs no long acquisition; the logic
+   finds the ring's phase while the pump is blanked (rtl/gsc_phacq.sv); lock windows of 16
+   periods (LOCK_WIN 4) and the offset loop on 4 signs (OFS_CNT 4), so that the flag can rise
+   inside the run; 256 ns simulated, the last 16 periods judged. Measured: `signoff sim
+   signoff/pll.toml loop --corner tt` (ended 2026-12-21 18:49, a load of ~10 on 8 cores):
+   24.9 minutes of ngspice at tt (10.3 simulated ns a minute, 104,236 time points), 28.2 in
+   all with the benching; by hand at ss_hot 25.2 / 28.6. The deck still runs at its 3 ps step
+   and its cost a simulated ns is as before (a little less: the ring's start is cheap); what
+   changed is the simulated time needed. Status: within review R22's 40 minutes a variant at
+   tt and ss_hot.
