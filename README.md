@@ -100,16 +100,16 @@ the logic and the flow. The loop bench runs 320 ns of the whole transistor loop 
 was stopped at 6 minutes and gave no loop figure.
 
 Clean-clone run of this landing (`bash .ci/run` in a fresh clone with an empty HOME, started
-2026-12-21 10:36 on commit e74b175, 8 cores): **4903 s (81.7 minutes)** wall time, within the
-100 minutes that review R16 asks (CI stops at 120): the model bench's ten variants took 19.5 to
-23.1 minutes each, the flow 28.3 and started 53 minutes in. Last sign-off line `SIGNOFF OPEN
-pll (not signed off): 1 passed; open: spec` (15 of 21 spec items passed), the project's tests
-37 passed, exit 0. vco, dtc, logic and flow rows met at every corner where they run; the
-model's bandwidth, peaking, jitter, supply jitter and relock met at every corner, with wire
-loads doubled too (stretch rows: bandwidth 10.90 to 12.96 MHz, peaking 1.505 dB at most,
-jitter 2.72 ps at most); model_assertions open at ss_cold and ff_cold (the top band);
-range_high_2x (stretch) missed; the loop's operating point found at all six variants, each
-stopped at 6 minutes. The model's figures equal the by-hand runs in the table. The previous
-landing's run (2026-12-21 05:18, commit b522c48) took 108.6 minutes: the flow at 40 %
-utilisation started 73 minutes in and took 32. The later commit changes only the README,
-signoff/pending and docs.
+2026-12-21 19:03 on commit ed06f5e, 8 cores, without ../shared beside the clone, so `signoff
+lock` read N/A there; it passes in the work tree): **4624 s (77.1 minutes)** wall time, within
+the 100 minutes the issue asks (CI stops at 120). Last sign-off line `SIGNOFF OPEN pll (not
+signed off): 0 passed; open: spec` (9 of 21 spec items passed: lock_typical, power, dtc_range,
+dtc_inl, logic_failures, logic_coverage, flow_setup, flow_hold, flow_violations), the
+project's tests 37 passed, exit 0. Bench minutes a variant in that run: loop 28.3 to 33.1
+(ff_hot stops at its band search), model 14.6 to 17.4 (ff_hot stops), flow 14.9. The loop at
+320 ns: tt locked (TIE MAD 0.110 ps, -7.37 ppm over the last 16 periods, 2.714 mW; 2.682 mW
+with wire loads doubled), ss_cold locked (0.122 ps, +7.66 ppm, 2.925 mW), ff_cold locked
+(0.067 ps, -2.59 ppm, 3.443 mW), ss_hot not yet (0.976 ps, -61.0 ppm: the top band, pump code
+4), ff_hot no band for 3.05 GHz; f_start_err_pct 0.0123 to 0.0755 %. The model's, dtc's,
+logic's and flow's figures equal the by-hand runs in the table. The later commit changes only
+the README, the datasheet and the reasons in signoff/pending.

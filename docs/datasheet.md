@@ -38,9 +38,12 @@ fall of refo after reg_addr is set):
 | 14 | PG_LO | [8:0] | 150 | pump-gain calibration: a score below it lowers the code |
 | 15 | PG_HI | [8:0] | 195 | a score above it raises the code (the window from the model bench's loop) |
 
-N is range-checked: a write that would put N = N_INT + N_FRAC/65536 outside 9.6 to 14.4
-(judged against the other register's current value) is refused, never applied, and sets
-STATUS[6] until the next accepted write of N.
+Refused writes: a write that would put N = N_INT + N_FRAC/65536 outside 9.6 to 14.4 (judged
+against the other register's current value), that sets a bit above its register's field, or
+that sets LOCK_WIN below 4 is refused: nothing changes (no reload of the gain, offset or
+pump-gain loops either) and STATUS[6] rises. It stays up until the next accepted write to the
+register refused last (N_INT and N_FRAC count as one); writes to STATUS are neither taken nor
+refused (tb cases [refuse], logic bench, 2026-12-21).
 
 Phase acquisition (rtl/gsc_phacq.sv, design review R22 and R24): each time the ring starts
 (power-on, after the band search, on a wake from standby, after the reference returns) the
@@ -59,7 +62,9 @@ accumulator's offset) 16 times, 32 periods each, and scores how many of the comp
 decisions stay on each step's side (16 to 512): a slow loop scores high. Above PG_HI the code
 rises, below PG_LO it falls; it stops in the window, at a rail (STATUS[15]) or when the
 direction reverses. A measurement takes 514 periods (2.1 us); the LMS, the offset loop and
-the lock window hold meanwhile (docs/notes/pump-gain-calibration.md).
+the lock window hold meanwhile, and the lock window for 256 periods more after each
+measurement, while the loop's slow pole keeps the comparator on one side of the last step
+(docs/notes/pump-gain-calibration.md, docs/notes/rtl-lockwin-short.md).
 
 ## Blocks
 
