@@ -34,7 +34,7 @@ python3 benches/<bench>.py`), not through signoff.
 | band_overlap (>= 20 %) | **unmet**: 18.93 % at ss_cold; ss_hot no figure (see above); 53.02 % tt, 57.11 % ff_cold, 72.56 % ff_hot | same |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.63 ps tt, 1.10 ps ss_hot, 0.72 ps ff_hot, on the mux before its RC output; not in the sign-off run yet (time) | `python3 benches/phases.py` by hand |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | dtc bench by hand at the new corners (`SIGNOFF_CORNER=<c> python3 benches/dtc.py`, build/corners/dtc_<c>, 17:30 to 18:10); tt from the clean-clone run of 2026-12-21 10:36 |
-| lock_typical (locked = 1), lock | tt: **locked** (TIE MAD 0.099 ps and -4.0 ppm over the last 100 ns, lock flag from 187 ns, TIE within 5 ps from 88 ns: the logic finds the ring's phase while the pump is blanked); the ring starts within 0.0184 % of the vco bench's frequency (f_start_err_pct; 3.0 to 3.5 % before the held-state fix). Sign-off run: 320 ns, the last 16 periods judged (at 256 ns tt read -10.2 ppm, just over the 10 ppm test). **lock open**: ff_hot has no band for 3.05 GHz at the new corners; ss_hot (top band) still settling at 256 ns (2.0 ps, -127 ppm); ss_cold and ff_cold TIE-locked at 240 ns before the phase acquisition landed | `make loop` (0.4 us at tt, build/loop/tt, ended 2026-12-21 19:01); `signoff sim signoff/pll.toml loop --corner tt` (256 ns, 18:49); by hand `SIGNOFF_CORNER=<c> python3 benches/loop.py` (build/final/loop_ss_hot 18:49; build/loopfix/<c>240 17:46 to 18:17); every corner in the sign-off run |
+| lock_typical (locked = 1), lock | **locked at tt, ss_cold and ff_cold** in the sign-off run's 320 ns (TIE MAD 0.110 / 0.122 / 0.067 ps, -7.37 / +7.66 / -2.59 ppm over the last 16 periods, lock flag up); the ring starts within 0.012 to 0.076 % of the vco bench's frequency (f_start_err_pct; 3.0 to 3.5 % before the held-state fix) and the logic finds its phase while the pump is blanked (TIE within 5 ps from 88 ns at tt). `make loop` at tt: locked, 0.099 ps and -4.0 ppm over its last 100 ns. **lock open**: ss_hot (top band, pump code 4) still settling, 0.976 ps, -61.0 ppm; ff_hot has no band for 3.05 GHz at the new corners | clean-clone sign-off run of 2026-12-21 19:03 (commit ed06f5e); `make loop` (0.4 us at tt, build/loop/tt, ended 2026-12-21 19:01) |
 | power (<= 32 mW) | 2.71 mW at tt over the last 100 ns of the locked loop (logic excluded; 2.68 mW with wire loads doubled, power_2x) | `make loop`, build/loop/tt, 2026-12-21 19:01; power_2x: `signoff sim signoff/pll.toml loop --corner tt`, 18:49 |
 | bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 13.53 MHz / 1.11 dB tt, 13.12 / 0.94 ss_hot, 10.52 / 1.32 ss_cold, 11.22 / 1.57 ff_cold (pump-gain codes 2, 5, 3, 0 at N = 12.2); **no figure at ff_hot** (the model bench stops: no band reaches 3.05 GHz there) | model bench by hand on this landing's tree (`SIGNOFF_CORNER=<c> python3 benches/model.py --rundir build/final/model_<c>`, 2026-12-21 18:10 to 18:33); ff_hot: `build/corners/model_ff_hot`, 17:50 |
 | jitter (<= 5 ps) | model: 2.04 ps tt, 2.51 ss_hot, 3.69 ss_cold, 1.80 ff_cold; ff_hot no figure | same |
