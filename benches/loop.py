@@ -45,7 +45,9 @@ loop-ff-cold-77ns.md); above 3 ps the transient stops on edges off the ring's sl
 (docs/notes/loop-step-newton.md). Measured minutes (one core each, a machine at a load of ~10
 on 8 cores, 2026-12-21): 256 ns at tt took 24.9 minutes of ngspice (10.3 simulated ns a minute)
 and 28.2 in all under `signoff sim`; 400 ns took 39.0 (`make loop`). TSTOP takes ~31 minutes
-of ngspice at tt and ~35 in all, within review R22's 40 a variant; ngspice's time-out is 60. The BSIM-CMG evaluation through OSDI
+of ngspice at tt; the whole bench took 28.3 to 33.1 minutes a variant in the clean-clone
+sign-off run of 2026-12-21 19:03 (commit ed06f5e), within review R22's 40; ngspice's
+time-out is 60. The BSIM-CMG evaluation through OSDI
 is the whole cost (docs/attempts/loop_time.md). Every run prints its own minutes.
 
 The logic's output vector is read from rtl/gsc_cosim.sv (its declared width, its fields and
