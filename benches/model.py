@@ -999,10 +999,19 @@ def ndev(names):
     return sum(len(re.findall(r"(?m)^N\w*\s", block_text(n))) for n in names)
 
 
-def bench_all(rundir, resume=False):
+# The stages that the loop bench's model runs need (benches/loop.py: power-on at N = 12.2 and
+# the phase steps from its locked state; no supply sine, no standby, no noise budget).
+LOOP_STAGES = ("vco", "kvreg", "dtc", "det", "pgain", "cmp", "ops")
+
+
+def bench_all(rundir, resume=False, only=None):
     """Every parameter at the corner, stage by stage. Each stage's result is written to
     params.partial.json in the run folder as it lands; resume=True (a designer's rerun of a
-    run that stopped, never under signoff) takes the stages found there."""
+    run that stopped, never under signoff) takes the stages found there. only: the stages to
+    bench (LOOP_STAGES for the loop bench); the others are left out of the parameters, and
+    write_params_txt(..., loop_only=True) states them as unused."""
+    def want(stage):
+        return only is None or stage in only
     part = pathlib.Path(rundir) / "params.partial.json"
     p = json.loads(part.read_text()) if resume and part.exists() else {}
     p.setdefault("corner", sl.corner())
@@ -1092,7 +1101,7 @@ def bench_all(rundir, resume=False):
         src["help_preset"] = "own op: sscp helper current, lpf preset level and resistance"
         done("ops", f"benches/leakage.py and own ops of sscp + lpf ({ndev(['sscp', 'lpf'])} transistors)")
     gain = p["dtc"]["gain_trim"]["n12p2"]
-    if "push" not in p:
+    if "push" not in p and want("push"):
         # own decks at the model's operating point (benches/supply.py repeats the band and
         # gain searches and runs the whole loop twice: 11 of the 52 minutes)
         p["push"] = bench_push_own(rundir, band, vt, f_t["n12p2"], gain, v["vreg0"])
@@ -1101,7 +1110,7 @@ def bench_all(rundir, resume=False):
         done("push", f"own decks: vreg + ring {ndev(['vreg', 'ring'])} transistors "
                      f"{PUSH_TSTOP * 1e9:.0f} ns at 4 ps; refbuf + dtc 2 x 3 edges; pmux "
                      f"({ndev(['pmux'])}) and outbuf ({ndev(['outbuf'])}) 4 x 3 ns at 1 ps")
-    if "noise" not in p:
+    if "noise" not in p and want("noise"):
         f0 = float(np.interp(vt, VTS, fv))
         isf = bench_ring_isf(rundir, band, vt, v["vreg0"], f0)
         rn = bench_ring_noise(rundir, band, vt, v["vreg0"], isf)
@@ -1124,7 +1133,7 @@ def bench_all(rundir, resume=False):
                       f"{(3e-9 + 32 * 4 / f0 + 0.5e-9) * 1e9:.0f} ns at 2 ps (16 kicks a node), "
                       f"12 .noise; vreg, pump .noise (8 codes); benches/dtc.py jitter() {DTC_JIT_EDGES} edges x 4 runs")
     # the wake last: its bench is the one that may stop the run (all else is measured by then)
-    if "wake" not in p:
+    if "wake" not in p and want("wake"):
         wk = other("wake")
         if wk is not None:
             # a source of the relock row: when it fails, this bench fails (no fallback)
@@ -1190,7 +1199,11 @@ def write_params_txt(p, path, seed=1):
     for c in range(128):
         put("dtc_inl", dt["inl_ps"][c] * 1e-12, c)
     put("dtc_fs_inl", dt["fs_inl_ps"] * 1e-12)
-    w = p["wake"]
+    # Without the wake and pushing stages (the loop bench's parameters, bench_all's only):
+    # zero, and never read by its runs. They start the ring once, from power-on, where the
+    # logic's phase search in blanking (gsc_phacq) takes the ring's start phase whatever it is,
+    # and run no standby (vreg_step, wake_ferr) and no supply sine (push_*).
+    w = p.get("wake", {"vreg_step_mv": 0.0, "start_delay_ps": 0.0, "start_scatter_ps": 0.0})
     put("vreg_step", w["vreg_step_mv"] * 1e-3)
     put("start_delay", w["start_delay_ps"] * 1e-12)
     # the benches give the spread (largest less least start delay) of a few wakes; the model
@@ -1198,7 +1211,7 @@ def write_params_txt(p, path, seed=1):
     put("start_scatter", w["start_scatter_ps"] / 2 * 1e-12)
     put("wake_ferr", w.get("freq_err_mhz", 0.0) * 1e6)
     put("wake_ferr_t", 10e-9)
-    pu = p["push"]
+    pu = p.get("push", {"ring_hz_per_v": 0.0, "ref_s_per_v": 0.0, "mux_s_per_v": 0.0})
     put("push_ring", pu["ring_hz_per_v"])
     put("push_ref", pu["ref_s_per_v"])
     put("push_mux", pu["mux_s_per_v"])
@@ -1245,7 +1258,10 @@ def k_of(us):
 
 
 def start_ofs_code(p, f0):
-    """START_OFS: the ring's start lag on wake in 1/16 of a VCO cycle (rtl/gsc_accum.sv)."""
+    """START_OFS: the ring's start lag on wake in 1/16 of a VCO cycle (rtl/gsc_accum.sv); 0
+    without the wake stage (the loop bench's parameters: no wake in its runs)."""
+    if "wake" not in p:
+        return 0
     lag = p["wake"]["start_delay_ps"] * 1e-12 * f0
     return int(round(16 * (lag - math.floor(lag)))) % 16
 
