@@ -1,5 +1,6 @@
 # globalsampleclock: the sampling-clock PLL.
-#   make loop   the main job: the closed transistor loop at tt (N = 12.2), 0.4 us (~40 min)
+#   make loop   the main job: the model, then the closed transistor loop at tt (N = 12.2) with two
+#               phase steps (~50 min)
 #   make test   the tests: the whole sign-off run, then the project's own tests
 #   make logic  the logic's testbench alone;  make cosim  the d_cosim smoke test;
 #   make bench B=vco  one bench at tt
@@ -10,12 +11,17 @@ CORNER ?= tt
 
 .PHONY: loop test signoff own logic cosim bench lock clean
 
-# The loop bench by hand at tt, longer than under signoff (0.256 us there): 0.4 us, the last
-# 0.1 us judged; about 40 minutes on one core. Its run folder keeps the waveforms (out.txt,
-# vtune.txt, samp.txt, tie.txt, ctl.vcd); docs/plots/make_plots.py --loop draws the lock plot.
-loop:
-	SIGNOFF_CORNER=tt python3 benches/loop.py --tstop 400e-9 --window 100e-9 --timeout-min 150 \
-	  --rundir build/loop/tt
+# The loop bench by hand at tt, as under signoff: the model's stages and power-on, then the
+# transistor loop from its locked state with the two phase steps (~394 ns); about 50 minutes
+# on one core. Its run folder keeps the waveforms (out.txt, vtune.txt, samp.txt, tie.txt,
+# steps.txt, ctl.vcd); docs/plots/make_plots.py --loop draws the lock plot. Python with numpy
+# and scipy from requirements.txt, in build/venv (as .ci/run makes it).
+PY := build/venv/bin/python
+$(PY): requirements.txt
+	python3 -m venv build/venv && $(PY) -m pip install -q -r requirements.txt && touch $(PY)
+
+loop: $(PY)
+	SIGNOFF_CORNER=tt $(PY) benches/loop.py --timeout-min 150 --rundir build/loop/tt
 
 test: signoff own
 

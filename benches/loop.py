@@ -1,69 +1,92 @@
 #!/usr/bin/env python3
-"""loop bench: the whole transistor loop at one corner, with the logic co-simulated.
+"""loop bench: the whole transistor loop at one corner, with the logic co-simulated, started
+from the model's locked state and compared with the model on two reference phase steps.
 
-Command bench of signoff/pll.toml (every block in `cell`). At the corner that signoff gives it
-($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR) it
-  1. benches what it needs itself (benches share no results): the band and vtune for
-     3.05 GHz (vco bench's find_band on vreg + ring), the vco bench's frequency at that band
-     and vtune, the held ring's own operating point there (vco.held_state: the loop deck's
-     .ic, design review R22, docs/notes/loop-held-ring-ic.md), and the DTC gain that makes 128
-     codes one 3.05 GHz phase step (dtc bench's find_gain);
-  2. builds the logic (rtl/gsc_cosim.sv around gsc_ctrl) for d_cosim with `ngspice vlnggen`;
-  3. runs blocks/pll_core.sp with every block as transistors, the reference through 50 ohm
-     and a 100 fF pad, 40 fF on each output, the register writes of the start-up (N = 12.2,
-     band, gain, offset trim, VREG_WAIT 4, LOCK_WIN 4, OFS_CNT 4, enable with band_ovr) and vtune started
-     at the benched value (review R4: start near lock). The logic then starts the ring, finds
-     its phase while the pump is blanked (gsc_phacq, 16 periods) and closes the loop with
-     the LMS on the DTC gain and the offset loop running;
-  4. prints, from the output's rising crossings against an ideal 12.2 x 250 MHz clock:
+Command bench of signoff/pll.toml (every block in `cell`). One script serves the model and the
+loop (architecture, Benches): at the corner that signoff gives it ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST, $SIGNOFF_DIR) it
+  1. runs the model bench's stages that the loop needs (benches/model.py bench_all with
+     LOOP_STAGES: the vco table, df/dvreg, the DTC, the detector characteristic, the pump-gain
+     code's gm, the comparator, leakage and helper; no pushing, noise or wake, which its runs
+     never read), benched here at this corner (benches share no results), builds the model
+     around the real logic and runs its power-on at N = 12.2 with the logic's own band
+     search, the sequencer's 512-period wait for the regulator included; the locked state
+     at its end gives the band, the DTC gain, the offset trim and the pump-gain code, and its
+     vtune (a model whose power-on did not lock stops the bench, naming the stage);
+  2. finds vtune where vreg + ring run at 3.05 GHz at that band (vco.vtune_at: the vco
+     bench's deck, the secant from the model's vtune to 50 kHz; the model's vtune comes from
+     three benched points a band and is 2 to 10 mV off, a start 0.1 to 0.5 % off and a tail
+     of the filter's integrating node longer than the run), less the vco deck's time-step
+     error there (vco.freq_fine_ghz: its 4 ps step runs the ring 100 to 200 ppm slow, the
+     loop deck's ring runs at the step-free frequency; docs/notes/loop-start-step-error.md),
+     and the held ring's own operating point there (vco.held_state: the deck's .ic, review
+     R22, docs/notes/loop-held-ring-ic.md);
+  3. runs the model from the deck's start (the same register writes, one a period, vtune on
+     both filter capacitors) once to find where the logic starts the pump, and again with
+     the two steps (step_plan: 10 ps, inside the benched characteristic's linear range, then
+     one beyond it) at the deck's periods;
+  4. builds the logic (rtl/gsc_cosim.sv around gsc_ctrl) for d_cosim with `ngspice vlnggen`
+     and runs blocks/pll_core.sp with every block as transistors, the reference (with the
+     steps) through 50 ohm and a 100 fF pad, 40 fF on each output, the register writes
+     (BAND, GAIN, OFS, PGAIN, VREG_WAIT 1, LOCK_WIN 4, OFS_CNT 4, CTRL = enable | band_ovr |
+     pgain_ovr; N is the reset value 12.2) and vtune started at step 2's value. The LMS on the
+     DTC gain and the offset loop run from the written codes; the logic starts the ring,
+     finds its phase while the pump is blanked (gsc_phacq, 16 periods: the ring starts at the
+     accumulator's phase) and closes the loop; the codes it took are read back from its
+     outputs (a refused write stops the bench);
+  5. prints, from the output's rising crossings against an ideal 12.2 x 250 MHz clock:
        f_start_err_pct  the ring's frequency from edge counts between its start (+5 ns)
-                 and the pump's start (pump blanked, vtune held) against the vco bench's at
-                 the same band and vtune (R22 asks within 0.2 %)
-       locked    1 when the logic's lock flag is up at the end of the run and, over the last
-                 WINDOW (16 reference periods, one lock window), the time-interval error
-                 varies by at most 5 ps in mean absolute value about its average, no cycle
-                 is missing or doubled and the frequency error from edge counts is at most
+                 and the pump's start (pump blanked, vtune held) against the vco deck's
+                 step-free frequency at the same band and vtune (R22 asks within 0.2 %)
+       locked    1 when the logic's lock flag is up at the end of the judged window (the 16
+                 reference periods, one lock window, before the first step, K_JUDGE periods
+                 after the pump's start) and over that window the time-interval error varies
+                 by at most 5 ps in mean absolute value about its average, no cycle is
+                 missing or doubled and the frequency error from edge counts is at most
                  10 ppm; else 0 (tie_locked prints the second test alone)
-       power_mw  supply power of the loop over that window (logic excluded), printed only
-                 when locked (the row is the locked loop's power)
+       power_mw  supply power of the loop over the judged window (logic excluded), printed
+                 only when locked (the row is the locked loop's power)
        lock_us   from the start of the transient to lock (first 4 ns bin after which every
-                 bin's mean |TIE - final mean| stays within 5 ps)
+                 bin's mean |TIE - final mean| stays within 5 ps, to the judged window's end)
+       step_err_pct  the largest gap between the transistors' and the model's response to
+                 the two steps, in % of each step: both responses are the output's TIE at
+                 the model's period ends, less its mean over the 8 periods before the first
+                 step, over K_STEP1 and K_STEP2 periods (steps.txt keeps both)
        r2_violations  changes of sel, code or gain between refo - 0.2 ns and refd + 50 ps
                  (review R2), counted on the logic's own outputs
-       lock_flag the logic's own lock output at the end of the run
-     and exits non-zero with a one-line reason when a simulation fails or a figure cannot
-     be measured. Not yet: the phase steps and their comparison with the model
-     (step_err_pct, row model_agreement; signoff/pending).
+       lock_flag the logic's lock output at the end of the judged window
+     with the device count, simulated time and step, and the minutes of each stage, and exits
+     non-zero with a one-line reason naming the stage when a simulation fails, the model did
+     not lock, a code was not taken or a figure cannot be measured.
 
-Header facts (review R4, R22): 497 devices (sscp 129, ring 92, pmux 60, presc 42, sspd 32,
-cmp 30, dtc 27, vreg 27, phload 26, outbuf 18, refbuf 8, lpf 6), the logic through d_cosim
-and its XSPICE bridges; TSTOP = 320 ns simulated, the last 16 reference periods judged (the
-ring starts at ~59 ns, the pump at ~123 ns; lock windows end at ~187, ~251 and ~315 ns); trap, one
+Header facts (review R4, R22): the blocks' transistors as printed (561 on 2026-12-21's
+blocks), the logic through d_cosim and its XSPICE bridges; the run's length by count: the pump
+starts ~107 ns in (8 writes, VREG_WAIT 1, 16 blanked periods), the judged window ends 49
+periods later, the steps' responses take 10 and 12 periods (~394 ns simulated); trap, one
 thread; largest step 3 ps, with breakpoints every 5 ps through the windows where refbuf, the
-DTC, the sampler, the comparator and the pump switch (docs/notes/loop-timestep.md,
-loop-ff-cold-77ns.md); above 3 ps the transient stops on edges off the ring's slow phases
-(docs/notes/loop-step-newton.md). Measured minutes (one core each, a machine at a load of ~10
-on 8 cores, 2026-12-21): 256 ns at tt took 24.9 minutes of ngspice (10.3 simulated ns a minute)
-and 28.2 in all under `signoff sim`; 400 ns took 39.0 (`make loop`). TSTOP takes ~31 minutes
-of ngspice at tt; the whole bench took 28.3 to 33.1 minutes a variant in the clean-clone
-sign-off run of 2026-12-21 19:03 (commit ed06f5e), within review R22's 40; ngspice's
-time-out is 60. The BSIM-CMG evaluation through OSDI
-is the whole cost (docs/attempts/loop_time.md). Every run prints its own minutes.
+DTC, the sampler, the comparator and the pump switch, moved with the reference's steps
+(docs/notes/loop-timestep.md, loop-ff-cold-77ns.md); above 3 ps the transient stops on edges
+off the ring's slow phases (docs/notes/loop-step-newton.md). The BSIM-CMG evaluation through
+OSDI is the transient's whole cost (docs/attempts/loop_time.md): ~10 simulated ns a minute on
+a loaded machine (320 ns took 28.3 to 33.1 minutes a variant with the bench's own benching in
+the clean-clone sign-off run of 2026-12-21 19:03). Every run prints its own minutes by stage.
 
 The logic's output vector is read from rtl/gsc_cosim.sv (its declared width, its fields and
-their widths), so the bench follows it as it grows; pgain, when the logic has it, is bridged
-out as pg2..pg0 into pll_core's pump-gain ports, and `lock_flag` prints the logic's
-lock output at the end of the run.
+their widths), so the bench follows it as it grows; pgain is bridged out as pg2..pg0 into
+pll_core's pump-gain ports.
 
-Development options (never under signoff): --beh ring,dtc,... swaps blocks for the ideal
-stand-ins of benches/beh/; --band/--gain/--vtune skip the benching; --blocks DIR and --rtl DIR
-take the blocks and the logic from snapshots (while others edit them); --rshunt restores the
-old 10 Gohm shunts; --no-brk and --brk-h change the breakpoint windows (step studies);
---method gear[:maxord] and --solver klu change the integration method and the linear solver
-(both measured, neither adopted: docs/notes/loop-step-newton.md). Every run prints the loop
-transient's own minutes, simulated ns a minute, time points and Newton iterations.
+Development options (never under signoff): --band/--gain/--vtune start without the model (no
+steps; OFS 16, PGAIN 4; the window ends at --tstop); --beh ring,dtc,... swaps blocks for the
+ideal stand-ins of benches/beh/; --blocks DIR and --rtl DIR take the blocks and the logic from
+snapshots (while others edit them); --rshunt restores the old 10 Gohm shunts; --no-brk and
+--brk-h change the breakpoint windows (step studies); --method gear[:maxord] and --solver klu
+change the integration method and the linear solver (both measured, neither adopted:
+docs/notes/loop-step-newton.md); --replay reads the logs of decks already run in the run folder
+(the same text) instead of rerunning them (a run whose figures were lost after its transient).
 """
 import argparse
+import json
+import math
 import os
 import pathlib
 import re
@@ -84,21 +107,17 @@ N_TARGET = 12.2
 T_REF = 1 / FREF
 T_VCO = 1 / (N_TARGET * FREF)
 STEP = 3e-12                       # largest time step (see the docstring)
-# The run's length, by count: TSTOP of simulated time, judged over its last WINDOW (one lock
-# window of LOCK_WIN_BENCH). The ring starts ~59 ns into the run; the logic finds its phase in
-# the 16 blanked periods and starts the pump at ~123 ns; the lock windows of 16 periods end at
-# ~187, ~251 and ~315 ns. TSTOP is sized from the measured settling at tt (`make loop`, 0.4 us,
-# build/loop/tt, ended 2026-12-21 19:01): the output's TIE is within 0.2 ps from ~190 ns, but
-# the frequency error over a 16-period window ending at t, from edge counts, is -10.2 ppm at
-# 256 ns, -8.1 at 288, -7.4 at 320 and -3.8 at 400 (the filter's integrating node taking up the
-# ring's +0.018 % start offset); 320 ns leaves the 10 ppm test a quarter of margin at tt.
+# The run's length is set by count from the model's timeline (K_JUDGE, K_STEP1, K_STEP2 below,
+# ~394 ns). TSTOP is the development start's (--band/--gain/--vtune: no model, no steps), judged
+# over its last WINDOW (one lock window of LOCK_WIN_BENCH, 16 periods; also the signed-off
+# run's judged window).
 TSTOP = 320e-9
 WINDOW = 16 * T_REF
-# ngspice's time-out, a guard only (the run's length is TSTOP): 320 ns take ~31 minutes at tt
-# at 10.3 simulated ns a minute on a loaded machine; the guard sits at 60, half again over
-# review R22's budget of 40 a variant, so that a slower machine gives the figure late rather
-# than none (the bench prints its own minutes against the 40).
-SIM_TIMEOUT_MIN = 60
+# ngspice's time-out, a guard only (the run's length is set by count): ~394 ns take ~39
+# minutes at ~10 simulated ns a minute on a loaded machine; the guard sits at 75, so that a
+# slower machine gives the figure late rather than none (the bench prints its own minutes
+# against review R22's 40).
+SIM_TIMEOUT_MIN = 75
 
 # d_cosim input vector din[24:0] of rtl/gsc_cosim.sv, MSB first
 DIN = ["drefo", "drst_n", "dcmpq", "ddiv16", "dwe", "da3", "da2", "da1", "da0"] + \
@@ -161,23 +180,54 @@ def wrapper_outputs(rtl_dir):
     return nodes
 
 
-def breakpoint_source():
-    """A PWL on a dummy node whose corners are the breakpoints of BRK_WINDOWS, repeated every
-    reference period (r=0); its value alternates 0/1 mV and drives only its own resistor."""
-    pts = [0.0]
-    for a, b in BRK_WINDOWS:
-        n = int(round((b - a) / BRK_H))
-        pts += [a + i * BRK_H for i in range(n + 1)]
-    pts.append(T_REF)
-    body = " ".join(f"{t:.5e} {(i % 2) * 1e-3:g}" for i, t in enumerate(pts))
-    lines, line = [], "Vbrk brk 0 PWL("
-    for tok in body.split(" "):
+def pwl_card(head, pts, tail=""):
+    """A PWL source card from (time, value text) points, folded into continuation lines."""
+    lines, line = [], head + " PWL("
+    first = True
+    for t, v in pts:
+        tok = f"{t:.8e} {v}"
         if len(line) + len(tok) > 95:
             lines.append(line)
             line = "+"
-        line += (" " if line not in ("+", "Vbrk brk 0 PWL(") else "") + tok
-    lines.append(line + ") r=0")
-    return "\n".join(lines) + "\nRbrk brk 0 1k\n"
+            first = True
+        line += ("" if first and line.endswith("(") else " ") + tok
+        first = False
+    lines.append(line + ")" + tail)
+    return "\n".join(lines) + "\n"
+
+
+def ref_delays(nper, k_s1, k_s2, s1, s2):
+    """The reference's delay at each period k (the phase steps: s1 from period k_s1, s1 + s2
+    from k_s2; none when k_s1 is None)."""
+    d = np.zeros(nper)
+    if k_s1 is not None:
+        d[k_s1:] = s1
+        d[k_s2:] = s1 + s2
+    return d
+
+
+def ref_source(delays):
+    """The reference 0..vdd, rising at 1 ns + k x 4 ns + delay[k] with 125 ps 0-100 % edges
+    (100 ps 10-90 %) and 1.875 ns flat top: the earlier PULSE, with the phase steps."""
+    pts = [(0.0, "0")]
+    for k, d in enumerate(delays):
+        t0 = 1e-9 + k * T_REF + d
+        pts += [(t0, "0"), (t0 + 125e-12, "{vdd}"), (t0 + 2.0e-9, "{vdd}"), (t0 + 2.125e-9, "0")]
+    return pwl_card("Vref refsrc 0", pts)
+
+
+def breakpoint_source(delays):
+    """A PWL on a dummy node whose corners are the breakpoints of BRK_WINDOWS in every
+    reference period, moved with the reference's delay; its value alternates 0/1 mV and
+    drives only its own resistor."""
+    pts, i = [(0.0, "0")], 1
+    for k, d in enumerate(delays):
+        for a, b in BRK_WINDOWS:
+            n = int(round((b - a) / BRK_H))
+            for m in range(n + 1):
+                pts.append((k * T_REF + d + a + m * BRK_H, "1e-3" if i % 2 else "0"))
+                i += 1
+    return pwl_card("Vbrk brk 0", pts) + "Rbrk brk 0 1k\n"
 
 
 def fail(msg):
@@ -206,9 +256,10 @@ def build_logic(rundir, rtl_dir):
 
 
 # The bench's register settings beside N (rtl/gsc_regs.sv):
-#   VREG_WAIT (9) = 4 periods: the bench starts after power-up, with the regulator settled
+#   VREG_WAIT (9) = 1 period: the bench starts after power-up, with the regulator settled
 #     from the operating point, so the sequencer's 512-period wait for it (review R17, the
-#     reset value) would only cost simulated time;
+#     reset value) would only cost simulated time; the model's power-on, from which the
+#     codes come, runs the whole wait;
 #   LOCK_WIN (10) = 4: lock windows of 16 periods, the shortest the register takes, so that
 #     the lock flag can rise inside the run (the reset value is 1024 periods, 4.1 us). A
 #     16-period window passes a VCO up to 150 MHz off (VCO fast; 193 MHz slow) and fails every
@@ -223,13 +274,18 @@ def build_logic(rundir, rtl_dir):
 #     16 decisions of the judged window read late (build/loopfix, 2026-12-21) and the trim had
 #     not moved, so the balanced-signs test could not pass inside the run. The trim acts on
 #     the comparator alone (cmp.sp), so its speed leaves the loop's dynamics as they are.
-VREG_WAIT_BENCH, LOCK_WIN_BENCH, OFS_CNT_BENCH = 4, 4, 4
-CTRL_BENCH = 0b0011
+#   PGAIN (8) with CTRL.pgain_ovr: the pump-gain code of the model's locked state (its
+#     calibration's result at this corner; the logic's calibration would start only after
+#     4096 locked periods, far beyond the run).
+#   N_INT and N_FRAC are not written: their reset values are N = 12.2 (rtl/gsc_regs.sv), and
+#     two writes fewer start the ring 8 ns sooner.
+VREG_WAIT_BENCH, LOCK_WIN_BENCH, OFS_CNT_BENCH = 1, 4, 4
+CTRL_BENCH = 0b1000011
 
 
-def register_writes(band, gain, ofs, ctrl):
-    """(address, data) of the start-up, written one a reference period."""
-    return [(0, N_INT), (1, N_FRAC), (3, band), (4, gain), (5, ofs), (9, VREG_WAIT_BENCH),
+def register_writes(band, gain, ofs, pgain, ctrl):
+    """(address, data) of the start-up, written one a reference period from period 1."""
+    return [(3, band), (4, gain), (5, ofs), (8, pgain), (9, VREG_WAIT_BENCH),
             (10, LOCK_WIN_BENCH), (12, OFS_CNT_BENCH), (2, ctrl)]
 
 
@@ -281,7 +337,7 @@ def held_ring_ic(band, vtune0, rundir):
             vco.held_ic(state, "xcore.ph{k}", "xcore.xring.{n}")), state
 
 
-def deck_text(cells, core, outputs, band, gain, vtune0, tstop, tstep_max, window, so_stem,
+def deck_text(cells, core, outputs, vtune0, tstop, tstep_max, t_meas, delays, so_stem,
               wirex, rshunt, held_ic, method="trap", solver="sparse"):
     hdr = spicelib.header(wirex=wirex)
     din = " ".join(DIN)
@@ -289,7 +345,7 @@ def deck_text(cells, core, outputs, band, gain, vtune0, tstop, tstep_max, window
     bridged = [n for n in outputs if n not in ("lock", "lol")]
     ana = " ".join(bridged)
     dig = " ".join("d" + n for n in bridged)
-    t0w = tstop - window
+    t0w, t1w = t_meas
     # The regulator is on from the operating point: the bench starts after power-up, with
     # vreg settled (its start-up takes 0.5 to 1.3 us on its 1.2 nF decoupling capacitor,
     # longer than the sequencer's wait; see signoff/pending). The logic's vreg_en is traced.
@@ -315,9 +371,9 @@ def deck_text(cells, core, outputs, band, gain, vtune0, tstop, tstep_max, window
 .include {core}
 Vvdd vdd 0 {{vdd}}
 Vvss vss 0 0
-* reference 0..vdd, 100 ps 10-90 % edges (125 ps 0-100 %), behind 50 ohm into a 100 fF pad
-Vref refsrc 0 PULSE(0 {{vdd}} 1n 125p 125p 1.875n 4n)
-Rref refsrc refin 50
+* reference 0..vdd, 100 ps 10-90 % edges (125 ps 0-100 %), behind 50 ohm into a 100 fF pad,
+* with the phase steps (ref_source)
+{ref_source(delays)}Rref refsrc refin 50
 Cpad refin 0 100f
 Xcore {ports} pll_core
 Clp outp 0 40f
@@ -333,9 +389,9 @@ Alogic [{din}] [{dout}] gsc
 Abr2 [{dig}] [{ana}] dacb
 * breakpoints through the windows where refbuf, the DTC, the sampler, the comparator and the
 * pump switch, every reference period (BRK_WINDOWS in benches/loop.py; a dummy node)
-{breakpoint_source()}{shunt}{opt}{held_ic}.ic v(vtune)={vtune0}
+{breakpoint_source(delays)}{shunt}{opt}{held_ic}.ic v(vtune)={vtune0}
 .tran 1p {tstop} 0 {tstep_max}
-.meas tran ivdd avg i(Vvdd) from={t0w} to={tstop}
+.meas tran ivdd avg i(Vvdd) from={t0w} to={t1w}
 .control
 run
 rusage tranpoints traniter rejected trantime loadtime
@@ -355,9 +411,13 @@ def crossings(t, v):
     return t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
-def analyse_tie(tc, tstop, window):
-    """locked, lock time and the window's figures from the output's rising crossings."""
-    w = tc[tc >= tstop - window]
+def analyse_tie(tc, t_end, window):
+    """locked, lock time and the figures of the window ending at t_end (the first phase
+    step, or the run's end without steps) from the output's rising crossings. The wrapped
+    TIE is returned for every crossing of the run (the lock plot's)."""
+    tc_all = tc
+    tc = tc[tc <= t_end]
+    w = tc[tc >= t_end - window]
     if len(w) < 100:
         fail(f"only {len(w)} output crossings in the last {window*1e9:.0f} ns")
     n = np.round((w - w[0]) / T_VCO)
@@ -385,7 +445,8 @@ def analyse_tie(tc, tstop, window):
     if not bad[-1]:
         last_bad = np.nonzero(bad)[0]
         lock_t = (last_bad.max() + 1) * T_REF if len(last_bad) else 0.0
-    return locked, ferr_ppm, mad, lock_t, slip, tie_all
+    tie_run = (tc_all - ref + T_VCO / 2) % T_VCO - T_VCO / 2
+    return locked, ferr_ppm, mad, lock_t, slip, tie_run
 
 
 START_SETTLE = 5e-9     # the ring's start, vreg's step and the bias settle (vco bench: 1.4 ns)
@@ -493,15 +554,174 @@ def cmp_ones(vcd, t0, t1):
     return ones, n
 
 
-def lock_flag(vcd):
-    """The logic's lock output at the end of the run (its last value in the trace)."""
-    ev = read_vcd(vcd).get("dlock")
+def vcd_value(vcd, name, t):
+    """A traced bit's value at time t (its last event at or before t)."""
+    ev = read_vcd(vcd).get(name)
     if not ev:
-        fail("ctl.vcd has no trace of the logic's lock output")
-    last = ev[-1][1]
-    if last not in "01":
-        fail(f"the logic's lock output ends undefined ({last})")
-    return int(last)
+        fail(f"ctl.vcd has no trace of {name}")
+    ts = vcd_timescale(vcd)
+    val = None
+    for te, v in ev:
+        if te * ts > t:
+            break
+        val = v
+    if val is None or val not in "01":
+        fail(f"{name[1:]} is undefined ({val}) at {t * 1e9:.2f} ns")
+    return int(val)
+
+
+def lock_flag(vcd, t):
+    """The logic's lock output at time t."""
+    return vcd_value(vcd, "dlock", t)
+
+
+def vcd_word(vcd, base, width, t):
+    """A bridged output field (MSB first: base{width-1} .. base0) at time t."""
+    return sum(vcd_value(vcd, f"d{base}{i}", t) << i for i in range(width))
+
+
+# ---- the model's half: the same script as the model bench (architecture, Benches) ------------
+# The periods of the run after the pump's start (the logic's BLANK -> RUN), by count:
+#   K_JUDGE  the first phase step comes this many periods after the pump starts; `locked`,
+#            power_mw and the lock flag are judged over the LOCK_WIN_BENCH window that ends
+#            there. 49 periods (196 ns): one period after the third 16-period lock window
+#            ends, so that the flag carries that window's verdict (in the first runs of this
+#            bench at 44, ss_cold's flag rose at the third window's end, 14 ns after the
+#            judged window: the comparator's signs are one-sided for tens of periods while
+#            the offset loop walks, docs/notes/loop-comparator-one-sided.md);
+#   K_STEP1  periods of the response to the step inside the detector's linear range;
+#   K_STEP2  periods of the response to the step beyond it (the run's end).
+K_JUDGE, K_STEP1, K_STEP2 = 49, 10, 12
+STEP1 = 10e-12          # inside the linear range (checked against the benched characteristic)
+K_OFF = 1               # the model's period k is the transistor deck's period k + 1 (the deck
+                        # resets the logic through its period 0; the model before its k = 0)
+
+
+def model_side(rundir):
+    """The model bench's stages that the loop needs (benches/model.py LOOP_STAGES: the
+    blocks at this corner, no pushing, noise or wake), the model built around the real logic
+    and its power-on at N = 12.2 with the logic's own band search. Returns the module, the
+    parameters, the model's executable, its run folder and the locked state."""
+    import model as mdl
+    mdir = rundir / "model"
+    mdir.mkdir(parents=True, exist_ok=True)
+    try:
+        p = mdl.bench_all(mdir, only=mdl.LOOP_STAGES)
+        (mdir / "params.json").write_text(json.dumps(p, indent=1))
+        mdl.write_params_txt(p, mdir / "params.txt")
+        exe = mdl.build_model(mdir)
+        if not mdl.logic_has("search"):
+            fail("model stage: the logic has no band search, so the model has no power-on to "
+                 "take the locked state from")
+        sc, _ = mdl.poweron_scenarios(p, True)
+        n, lines = sc["poweron_n12p2"]
+        fires, per, tr = mdl.run_scenario(exe, mdir, "poweron_n12p2", lines)
+    except SystemExit:
+        raise
+    except Exception as e:        # the model bench's, vco's, dtc's or spicelib's own errors
+        fail(f"model stage: {type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
+    k_lock = mdl.logic_lock_period(tr)
+    if k_lock is None:
+        fail("model stage: the model's power-on at N = 12.2 did not lock (its lock flag is low "
+             "at the end of its run): no locked state to start the transistor loop from")
+    last = slice(-200, None)
+    state = {"band": int(tr["band"][-1]), "gain": int(tr["gain"][-1]),
+             "ofs": int(tr["ofs"][-1]), "pgain": int(tr["pgain"][-1]),
+             "vtune": float(tr["vtune"][-1]), "x_lock": float(np.mean(tr["x_cyc"][last])),
+             "k_lock": int(k_lock), "firings": int(fires)}
+    return mdl, p, exe, mdir, state
+
+
+def characteristic(p):
+    """The benched detector characteristic q(x) (charge a period against the sampled phase in
+    cycles, the model bench's own deck), periodic in x."""
+    x = np.array(p["det"]["x"], float)
+    q = np.array(p["det"]["q"], float)
+    return lambda u: np.interp(u, x, q, period=1.0)
+
+
+def step_plan(p, x_lock, f0):
+    """The two reference phase steps from the benched characteristic at the model's lock
+    point x_lock (cycles): the linear range is where q stays within 20 % of the tangent at
+    the lock point (the step delays the sampling instant: x grows); the first step, 10 ps,
+    must lie inside it; the second, 1.5 times the range's end, beyond it, capped at half the
+    way from there to the characteristic's next zero (where the loop would slip a cycle)."""
+    qf = characteristic(p)
+    h = 0.005
+    s0 = float((qf(x_lock + h) - qf(x_lock - h)) / (2 * h))
+    q0 = float(qf(x_lock))
+    u = np.arange(0.002, 0.75, 0.001)
+    qu = qf(x_lock + u)
+    dev = np.abs(qu - q0 - s0 * u) / np.abs(s0 * u)
+    out = np.nonzero(dev > 0.2)[0]
+    lin = float(u[out[0]]) if len(out) else float(u[-1])
+    zero = np.nonzero(np.sign(qu - q0) != np.sign(s0))[0]
+    x_zero = float(u[zero[0]]) if len(zero) else 0.75
+    s1 = STEP1 * f0
+    if s1 >= lin:
+        fail(f"step plan: the detector's linear range ends {lin / f0 * 1e12:.1f} ps above the lock "
+             f"point, below the {STEP1 * 1e12:.0f} ps step")
+    s2 = min(1.5 * lin, lin + 0.5 * (x_zero - lin)) - s1
+    return {"lin_ps": lin / f0 * 1e12, "zero_ps": x_zero / f0 * 1e12, "slope_fc": s0 * 1e15,
+            "s1": STEP1, "s2": s2 / f0}
+
+
+def model_run(mdl, exe, mdir, name, writes, vtune, k_end, steps=None):
+    """The model from the loop deck's start: vtune on both filter capacitors, the same
+    register writes one a period from k = 0 (the deck's period 1), the steps at their periods."""
+    L = [f"0 VT 0 {vtune:.6f}"] + [f"{j} W {a} {d}" for j, (a, d) in enumerate(writes)]
+    if steps:
+        (k1, s1), (k2, s2) = steps
+        L += [f"{k1} STEP 0 {s1:.6e}", f"{k2} STEP 0 {s1 + s2:.6e}"]
+    L.append(f"{k_end} END 0 0")
+    try:
+        fires, per, tr = mdl.run_scenario(exe, mdir, name, L)
+    except Exception as e:
+        fail(f"model stage ({name}): {e}")
+    return fires, tr
+
+
+def first_rise(tr, col):
+    on = np.nonzero(tr[col] > 0.5)[0]
+    if not len(on):
+        fail(f"model stage: {col} never rose in the model's run from the loop's start")
+    return int(tr["k"][on[0]])
+
+
+def tie_series(tc, t0):
+    """The output's time-interval error at each rising crossing from t0 on, against an ideal
+    12.2 x 250 MHz clock through the first of them; cycles counted interval by interval."""
+    c = tc[tc >= t0]
+    n = np.concatenate([[0], np.cumsum(np.round(np.diff(c) / T_VCO))])
+    return c, c - (c[0] + n * T_VCO)
+
+
+def step_compare(tc, tr, t_model0, k1, k2, k_end, s1, s2):
+    """Both responses against the model's periods k (its VCO phase at the period's end,
+    (k + 1) reference periods after its t = 0; the deck's time t_model0 + that), each less its
+    mean over the 8 periods before the first step. Returns the largest gaps as % of each
+    step, and the table of both responses."""
+    k = tr["k"].astype(int)
+    t_us = tr["t_us"]
+    m = (k >= k1 - 8) & (k <= k_end)
+    kk, tm = k[m], t_us[m] * 1e-6
+    phi = tr["phi"][m]
+    e_m = -(phi - phi[0] - N_TARGET * (kk - kk[0])) / (N_TARGET * FREF)
+    c, tie = tie_series(tc, t_model0 + tm[0] - 2 * T_REF)
+    t_at = t_model0 + tm
+    if t_at[-1] > c[-1]:
+        fail("step comparison: the deck's output ends before the model's last compared period")
+    e_t = np.interp(t_at, c, tie)
+    base = kk < k1
+    r_m = e_m - e_m[base].mean()
+    r_t = e_t - e_t[base].mean()
+    gap = np.abs(r_t - r_m)
+    w1 = (kk >= k1) & (kk < k2)
+    w2 = (kk >= k2) & (kk <= k_end)
+    pct1 = float(gap[w1].max() / s1 * 100)
+    pct2 = float(gap[w2].max() / s2 * 100)
+    table = np.column_stack([kk, t_at, r_t, r_m])
+    return pct1, pct2, table
 
 
 def main():
@@ -521,6 +741,9 @@ def main():
     ap.add_argument("--blocks", help="development: a snapshot folder of blocks/ (not under signoff)")
     ap.add_argument("--rtl", help="development: a snapshot folder of rtl/ (not under signoff)")
     ap.add_argument("--rshunt", action="store_true", help="development: 10 Gohm on every node")
+    ap.add_argument("--replay", action="store_true",
+                    help="development: decks already run in the run folder (same text) are read, "
+                         "not rerun (benches/model.py replay_runs)")
     ap.add_argument("--brk-h", type=float, help="development: breakpoint spacing in the windows")
     ap.add_argument("--no-brk", action="store_true", help="development: no breakpoint windows")
     ap.add_argument("--solver", default="sparse", choices=["sparse", "klu"],
@@ -535,9 +758,12 @@ def main():
         BRK_WINDOWS = []
     under_signoff = bool(os.environ.get("SIGNOFF_NETLIST"))
     if under_signoff and (args.blocks or args.rtl or args.rshunt or args.brk_h or args.no_brk or
-                          args.method != "trap" or args.solver != "sparse"):
-        fail("--blocks, --rtl, --rshunt, --brk-h, --no-brk, --method and --solver are for "
-             "development runs, not under signoff")
+                          args.method != "trap" or args.solver != "sparse" or args.replay):
+        fail("--blocks, --rtl, --rshunt, --brk-h, --no-brk, --method, --solver and --replay are "
+             "for development runs, not under signoff")
+    if args.replay:
+        import model as mdl_replay
+        mdl_replay.replay_runs()
     blocks_dir = pathlib.Path(args.blocks).resolve() if args.blocks else ROOT / "blocks"
     rtl_dir = pathlib.Path(args.rtl).resolve() if args.rtl else ROOT / "rtl"
     spicelib.BLOCKS_DIR = blocks_dir
@@ -560,92 +786,174 @@ def main():
             f".include {ROOT}/benches/beh/{b}.sp" if b in beh else f".include {blocks_dir}/{b}.sp"
             for b in spicelib.BLOCKS) + "\n"
 
-    # 1. bench what the loop needs at this corner
-    band, vtune0, gain = args.band, args.vtune, args.gain
-    if band is None or vtune0 is None:
-        if "ring" in beh:
-            band, vtune0 = 16, 0.30
-        else:
-            import vco
-            try:
-                band, vtune0 = vco.find_band(N_TARGET * FREF / 1e9, rundir / "vco")
-            except (vco.BenchError, spicelib.SimError) as e:
-                fail(f"band search: {e}")
-    if gain is None:
-        if "dtc" in beh:
-            gain = round((T_VCO * 1e12 / 8 - 34) * 255 / 46)
-        else:
-            import dtc
-            try:
-                gain = dtc.find_gain(T_VCO * 1e12 / 8, rundir / "dtc")
-            except (dtc.BenchError, spicelib.SimError) as e:
-                fail(f"DTC gain trim: {e}")
-    # the vco bench's own frequency at the loop's start point (band, vtune0), and the held
-    # ring's operating point there (the loop deck's .ic, from the circuit itself)
+    # 1. the model's half at this corner: its stages, its power-on of the real logic at
+    # N = 12.2, and the locked state (band, DTC gain, offset and pump-gain codes, vtune)
+    dev_start = args.band is not None
+    if dev_start and (args.gain is None or args.vtune is None):
+        fail("--band needs --gain and --vtune (a development start without the model)")
+    if dev_start and under_signoff:
+        fail("--band, --gain and --vtune are for development runs, not under signoff")
+    t_stage = time.time()
+    stage_min = {}
+    f0 = N_TARGET * FREF
+    if dev_start:
+        band, gain, vt_model = args.band, args.gain, args.vtune
+        ofs, pgain = 16, 4
+        mdl = None
+        print("# development start: no model, no phase steps (step_err_pct not printed)")
+    else:
+        mdl, p, exe, mdir, st = model_side(rundir)
+        band, gain, ofs, pgain, vt_model = st["band"], st["gain"], st["ofs"], st["pgain"], st["vtune"]
+        print(f"# model: power-on at N = 12.2 locked from period {st['k_lock']} "
+              f"({st['k_lock'] * T_REF * 1e6:.2f} us; the sequencer's 512-period wait for the "
+              f"regulator included), {st['firings']} assertion firings; its state: band {band}, "
+              f"gain {gain}, ofs {ofs}, pgain {pgain}, vtune {vt_model:.4f} V, sampled phase "
+              f"{st['x_lock']:.4f} cycle")
+        for k, v in p.get("stage_cost", {}).items():
+            print(f"# model stage {k}: {v}")
+    stage_min["model"] = (time.time() - t_stage) / 60
+    t_stage = time.time()
+    # 2. the transistors' start at that band: vtune where vreg + ring run at 3.05 GHz (the
+    # vco bench's deck, secant from the model's vtune, to 50 kHz), the vco bench's frequency
+    # there and the held ring's operating point (the deck's .ic)
     f_vco = None
     if "ring" in beh:
-        held_ic = ""
-    else:
+        vtune0, held_ic = (vt_model if dev_start else 0.30), ""
+    elif dev_start:
+        vtune0 = args.vtune
+    if "ring" not in beh:
         import vco
         try:
-            f_vco = vco.freq_ghz(band, vtune0, rundir / "vco") * 1e9
+            if not dev_start:
+                vt4, fg, kv = vco.vtune_at(band, f0 / 1e9, rundir / "vco", v0=vt_model)
+                # the vco deck's 4 ps step runs the ring some 100 to 200 ppm slow (trap's
+                # h^2 error); the loop deck's edges are taken in 0.5 to 3 ps steps and its
+                # ring runs at the step-free frequency: vtune moves by that error
+                ff, f3, f2 = vco.freq_fine_ghz(band, vt4, rundir / "vco")
+                vtune0 = round(vt4 - (ff - f0 / 1e9) / kv, 5)
+                f_vco = (ff + kv * (vtune0 - vt4)) * 1e9
+                print(f"# vco deck at band {band}: {vt4:.5f} V gives {fg:.6f} GHz at 4 ps "
+                      f"(secant, {kv:.3f} GHz/V), {f3:.6f} at 3 ps, {f2:.6f} at 2 ps, "
+                      f"{ff:.6f} step-free ({(ff / fg - 1) * 1e6:+.0f} ppm); start at "
+                      f"{vtune0:.5f} V, step-free {f_vco / 1e9:.6f} GHz there")
+            else:
+                f_vco = vco.freq_ghz(band, vtune0, rundir / "vco") * 1e9
         except (vco.BenchError, spicelib.SimError) as e:
-            fail(f"vco point at the start: {e}")
+            fail(f"vco stage at the model's band {band}: {e}")
         held_ic, held = held_ring_ic(band, vtune0, rundir / "held")
         print(f"# held ring (own op): gf {held['xring.gf']:.5f} V, g {held['xring.g']:.5f} V, "
               f"gt {held['xring.gt']:.5f} V, ph0 {held['p0']:.4f} V, vsr {held['xring.vsr']:.4f} V")
-    print(f"# band {band}, vtune0 {vtune0:.4f} V, gain {gain}"
-          + (f", vco bench there {f_vco/1e9:.5f} GHz" if f_vco else ""))
+    print(f"# start: band {band}, gain {gain}, ofs {ofs}, pgain {pgain}, vtune0 {vtune0:.5f} V "
+          f"(the model's {vt_model:.5f} V, {(vt_model - vtune0) * 1e3:+.2f} mV off)"
+          + (f", vco deck there {f_vco / 1e9:.6f} GHz" if f_vco else ""))
+    stage_min["vco"] = (time.time() - t_stage) / 60
 
-    # 2. the logic
+    # 3. the timeline, from the model's run of the same start (the same logic and writes)
+    writes = register_writes(band, gain, ofs, pgain, args.ctrl)
+    if dev_start:
+        k_s1 = k_s2 = None
+        tstop = args.tstop
+        t_judge = tstop
+        plan = None
+    else:
+        _, tr0 = model_run(mdl, exe, mdir, "loopstart", writes, vt_model, 200)
+        k_pump_m = first_rise(tr0, "pump_en")
+        k1m = k_pump_m + K_JUDGE
+        k2m = k1m + K_STEP1
+        kem = k2m + K_STEP2
+        plan = step_plan(p, st["x_lock"], f0)
+        fires_m, trm = model_run(mdl, exe, mdir, "loopsteps", writes, vt_model, kem,
+                                 ((k1m, plan["s1"]), (k2m, plan["s2"])))
+        k_s1, k_s2 = k1m + K_OFF, k2m + K_OFF
+        tstop = 1e-9 + (kem + K_OFF + 1) * T_REF + 0.5e-9
+        t_judge = 1e-9 + k_s1 * T_REF
+        print(f"# steps: {plan['s1'] * 1e12:.1f} ps at period {k_s1} ({t_judge * 1e9:.0f} ns), "
+              f"{plan['s2'] * 1e12:.1f} ps more at {k_s2}; the benched characteristic at the "
+              f"model's lock point: {plan['slope_fc']:.1f} fC/cycle, linear (within 20 %) to "
+              f"{plan['lin_ps']:.1f} ps above it, its next zero {plan['zero_ps']:.1f} ps above")
+    nper = int(math.ceil((tstop - 1e-9) / T_REF)) + 1
+    delays = ref_delays(nper, k_s1, k_s2, plan["s1"] if plan else 0, plan["s2"] if plan else 0)
+
+    # 4. the logic and the transistor loop
     so = build_logic(rundir, rtl_dir)
-    # 3. the loop
-    ctrl = args.ctrl
-    t_writes_end = d_source_file(rundir / "regs.txt", register_writes(band, gain, 16, ctrl),
-                                 1e-9 + T_REF)
-    deck = deck_text(cells, blocks_dir / "pll_core.sp", outputs, band, gain, vtune0, args.tstop,
-                     args.step, args.window, so, wirex, args.rshunt, held_ic, args.method,
-                     args.solver)
+    t_writes_end = d_source_file(rundir / "regs.txt", writes, 1e-9 + T_REF)
+    deck = deck_text(cells, blocks_dir / "pll_core.sp", outputs, vtune0, tstop, args.step,
+                     (t_judge - args.window, t_judge), delays, so, wirex, args.rshunt, held_ic,
+                     args.method, args.solver)
     t_sim = time.time()
     try:
         log, figs = spicelib.run(deck, rundir, "loop", timeout=int(args.timeout_min * 60))
     except spicelib.SimError as e:
-        fail(str(e))
+        fail(f"transient: {e}")
     if "ivdd" not in figs:
-        fail("the supply-current measure is missing")
+        fail("transient: the supply-current measure is missing")
     data = np.loadtxt(rundir / "out.txt")
-    if data.ndim != 2 or data[-1, 0] < args.tstop * 0.999:
-        fail("the transient stopped short of its stop time")
+    if data.ndim != 2 or data[-1, 0] < tstop * 0.999:
+        fail("transient: it stopped short of its stop time")
+    stage_min["transient"] = (time.time() - t_sim) / 60
+    vcd = rundir / "ctl.vcd"
+    # the codes the logic took from its registers (refused writes change nothing)
+    t_chk = t_writes_end + 0.5 * T_REF
+    got = {"band": vcd_word(vcd, "band", 5, t_chk), "gain": vcd_word(vcd, "gain", 8, t_chk),
+           "ofs": vcd_word(vcd, "ofs", 5, t_chk)}
+    if "pg2" in outputs:
+        got["pgain"] = vcd_word(vcd, "pg", 3, t_chk)
+    want = {"band": band, "gain": gain, "ofs": ofs, "pgain": pgain}
+    for key, v in got.items():
+        if v != want[key]:
+            fail(f"register writes: the logic's {key} is {v} after the writes, not the written {want[key]}")
     tc = crossings(data[:, 0], data[:, 1])
-    tie_locked, ferr, mad, lock_t, slip, tie = analyse_tie(tc, args.tstop, args.window)
-    t_en, t_run = ring_start(rundir / "ctl.vcd")
+    tie_locked, ferr, mad, lock_t, slip, tie = analyse_tie(tc, t_judge, args.window)
+    t_en, t_run = ring_start(vcd)
     f_start = edge_rate(tc, t_en + START_SETTLE, t_run)
     f_first = edge_rate(tc, t_en + START_SETTLE, t_en + 100e-9)
-    flag = lock_flag(rundir / "ctl.vcd")
+    flag = lock_flag(vcd, t_judge)
+    flag_end = lock_flag(vcd, tstop)
     locked = int(tie_locked and flag == 1)
-    r2, nedges = r2_violations(rundir / "ctl.vcd", t_writes_end + T_REF)
+    r2, nedges = r2_violations(vcd, t_writes_end + T_REF)
     vdd = spicelib.param("vdd")
     power_mw = -figs["ivdd"] * vdd * 1e3
+    # the model's and the deck's timelines must agree before the steps mean the same thing
+    pct = None
+    if plan is not None:
+        k_pump_t = int(math.floor((t_run - 1e-9) / T_REF))   # pump_en rises after refo's fall
+        if k_pump_t != k_pump_m + K_OFF:
+            fail(f"timeline: the deck's pump started in period {k_pump_t}, the model's in "
+                 f"{k_pump_m} (+{K_OFF} expected)")
+        ev = read_vcd(vcd)["drefo"]
+        ts = vcd_timescale(vcd)
+        rises = np.array([t * ts for t, v in ev if v == "1"])
+        r1 = rises[np.argmin(np.abs(rises - (1e-9 + K_OFF * T_REF)))]
+        t_model0 = r1 - delays[K_OFF]
+        pct1, pct2, table = step_compare(tc, trm, t_model0, k1m, k2m, kem, plan["s1"], plan["s2"])
+        pct = max(pct1, pct2)
+        np.savetxt(rundir / "steps.txt", table, header="k_model t_deck_s r_transistors_s r_model_s")
     minutes = (time.time() - t_begin) / 60
-    sim_minutes = (time.time() - t_sim) / 60
+    sim_minutes = stage_min["transient"]
     npts = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
     niter = re.search(r"Transient iterations\s*=\s*(\d+)", log)
     np.savetxt(rundir / "tie.txt", np.column_stack([tc, tie]), header="t_s tie_s")
-    print(f"# window: MAD of TIE {mad*1e12:.3f} ps, frequency error {ferr:.3f} ppm {slip}")
+    ndev = device_count(cells)
+    print(f"# judged window: the {args.window / T_REF:.0f} periods ending at {t_judge * 1e9:.1f} ns: "
+          f"MAD of TIE {mad*1e12:.3f} ps, frequency error {ferr:.3f} ppm {slip}")
     print(f"# R2 window checked on {nedges} reference edges")
-    print(f"# measured minutes {minutes:.1f}; blocks as stand-ins: {','.join(beh) or 'none'}; "
-          f"blocks from {blocks_dir}, logic from {rtl_dir}; largest step {args.step*1e12:g} ps, "
-          f"breakpoint windows {'off' if not BRK_WINDOWS else f'every {BRK_H*1e12:g} ps'}; "
-          f"method {args.method}, solver {args.solver}")
+    print(f"# deck: {ndev} transistors ({', '.join(spicelib.BLOCKS)}), the logic through d_cosim; "
+          f"{tstop * 1e9:.1f} ns simulated, largest step {args.step*1e12:g} ps, breakpoint windows "
+          f"{'off' if not BRK_WINDOWS else f'every {BRK_H*1e12:g} ps'}; method {args.method}, "
+          f"solver {args.solver}; blocks as stand-ins: {','.join(beh) or 'none'}; blocks from "
+          f"{blocks_dir}, logic from {rtl_dir}")
+    print("# minutes by stage: " + ", ".join(f"{k} {v:.1f}" for k, v in stage_min.items()) +
+          f"; in all {minutes:.1f} (review R22's budget: 40)")
     print(f"# the loop's transient: {sim_minutes:.1f} minutes, "
-          f"{args.tstop * 1e9 / max(sim_minutes, 1e-9):.2f} simulated ns a minute, "
+          f"{tstop * 1e9 / max(sim_minutes, 1e-9):.2f} simulated ns a minute, "
           f"{npts.group(1) if npts else '?'} time points, "
           f"{niter.group(1) if niter else '?'} Newton iterations")
     print(f"# ring_en rose at {t_en*1e9:.2f} ns, the pump at {t_run*1e9:.2f} ns")
-    t_flag = flag_rise(rundir / "ctl.vcd")
-    ones, ndec = cmp_ones(rundir / "ctl.vcd", args.tstop - args.window, args.tstop)
+    t_flag = flag_rise(vcd)
+    ones, ndec = cmp_ones(vcd, t_judge - args.window, t_judge)
     print(f"# lock flag last rose at {t_flag*1e9:.2f} ns" if t_flag is not None
           else "# the lock flag never rose")
+    print(f"# lock flag at the judged window's end {flag}, at the run's end {flag_end}")
     print(f"# comparator: {ones} ones of {ndec} decisions in the judged window")
     if f_start is None:
         print("# start: too few output edges between the ring's start and the pump's")
@@ -664,12 +972,28 @@ def main():
     if lock_t is not None:
         print(f"lock_us = {lock_t*1e6:.4f}")
     else:
-        print("# lock_us: not locked at the end of the run, no lock time")
+        print("# lock_us: not locked at the judged window's end, no lock time")
+    if pct is not None:
+        print(f"# model agreement: the {plan['s1'] * 1e12:.1f} ps step's largest gap {pct1:.1f} % "
+              f"of it over {K_STEP1} periods, the {plan['s2'] * 1e12:.1f} ps step's {pct2:.1f} % "
+              f"over {K_STEP2} (both responses: the output's TIE less its mean over the 8 periods "
+              f"before the first step; steps.txt); model firings in that run {fires_m}")
+        print(f"step_err_pct = {pct:.3f}")
     print(f"r2_violations = {r2}")
     print(f"lock_flag = {flag}")
     print(f"tie_locked = {tie_locked}")
     print(f"tie_mad_ps = {mad*1e12:.4f}")
     print(f"freq_err_ppm = {ferr:.4f}")
+
+
+def device_count(cells):
+    """Transistors in the deck's blocks (lines of the included files that start with N or M)."""
+    n = 0
+    for m in re.finditer(r"(?m)^\.include\s+(\S+)", cells):
+        for line in pathlib.Path(m.group(1)).read_text().splitlines():
+            if line[:1] in "NnMm":
+                n += 1
+    return n
 
 
 if __name__ == "__main__":

@@ -168,9 +168,10 @@ def measure(rows, xs, w0, w1, what):
     return 1 / (2 * slope) / 1e9, vreg, idd
 
 
-def run_points(points, rundir, name="vco", header=None, vregs=None):
+def run_points(points, rundir, name="vco", header=None, vregs=None, steps=None):
     """{(band, vtune): (f_ghz, vreg, idd)} for the points, at the corner of spicelib.header()
-    (or at the header given: benches/drift.py moves temperature and supply)."""
+    (or at the header given: benches/drift.py moves temperature and supply). steps: the
+    largest time steps to try (STEPS unless given)."""
     rundir = pathlib.Path(rundir)
     header = header or spicelib.header()
     cells = spicelib.netlist(CELLS)
@@ -184,7 +185,7 @@ def run_points(points, rundir, name="vco", header=None, vregs=None):
         # ASAP7 stops some transients with "timestep too small" (seen in the regulator's
         # reference at ff_cold with a 4 ps step); the session is rerun with a smaller largest
         # step, at most twice, and fails if that does not help either.
-        for step in STEPS:
+        for step in (steps or STEPS):
             vr = vregs and [vregs[s]] + vregs[s:s + POINTS_PER_SESSION]   # with the warm-up
             text, tstop = deck(chunk, header, cells, step, vr)
             try:
@@ -192,7 +193,7 @@ def run_points(points, rundir, name="vco", header=None, vregs=None):
                 break
             except spicelib.SimError as e:
                 log = (sub / "vco.log").read_text(errors="replace") if (sub / "vco.log").exists() else ""
-                if "imestep too small" not in log or step == STEPS[-1]:
+                if "imestep too small" not in log or step == (steps or STEPS)[-1]:
                     raise BenchError(str(e))
         rows = read_rows(sub / "wave.txt", tstop)
         xs = crossings([r[0] for r in rows], [r[1] for r in rows])
@@ -202,10 +203,23 @@ def run_points(points, rundir, name="vco", header=None, vregs=None):
     return res
 
 
-def freq_ghz(band, vtune, rundir, header=None):
-    """Frequency of vreg + ring at the corner, band 0..31, vtune in volts; GHz."""
-    tag = f"f_b{band:02d}_v{int(round(vtune * 1e4)):04d}"
-    return run_points([(int(band), float(vtune))], rundir, tag, header)[(int(band), float(vtune))][0]
+def freq_ghz(band, vtune, rundir, header=None, step=None):
+    """Frequency of vreg + ring at the corner, band 0..31, vtune in volts; GHz. step: one
+    largest time step (no retries) instead of STEPS."""
+    tag = f"f_b{band:02d}_v{int(round(vtune * 1e5)):05d}" + (f"_s{step * 1e12:g}" if step else "")
+    return run_points([(int(band), float(vtune))], rundir, tag, header,
+                      steps=(step,) if step else None)[(int(band), float(vtune))][0]
+
+
+def freq_fine_ghz(band, vtune, rundir, header=None):
+    """The frequency with the trapezoidal rule's time-step error taken out: the ring's
+    frequency falls with the largest step h as f0 - c h^2 (at tt, band 21, 0.3465 V:
+    3.049951 GHz at 4 ps, 3.050206 at 3 ps, 3.050394 at 2 ps, 2026-12-21; the loop deck, whose
+    breakpoints take the edges in steps of 0.5 to 2 ps, ran its ring at 3.050524), so
+    f0 = f(2 ps) + (f(2 ps) - f(3 ps)) * 4 / 5. Returns (f0, f(3 ps), f(2 ps)) in GHz."""
+    f3 = freq_ghz(band, vtune, rundir, header, step=3e-12)
+    f2 = freq_ghz(band, vtune, rundir, header, step=2e-12)
+    return f2 + (f2 - f3) * 4 / 5, f3, f2
 
 
 def find_band(target_ghz, rundir, max_runs=14, header=None):
@@ -237,15 +251,20 @@ def find_band(target_ghz, rundir, max_runs=14, header=None):
         band = hi
     else:
         band = lo if target_ghz - f(lo, 0.30) <= f(hi, 0.30) - target_ghz else hi
-    # vtune: regula falsi between the edges of the range
+    return band, solve_vtune(band, target_ghz, f, "find_band")
+
+
+def solve_vtune(band, target_ghz, f, who, tol_ghz=1e-3, iters=4, v0=0.30):
+    """vtune in 0.15 .. 0.45 V that puts band on target_ghz, by regula falsi from the range's
+    edges and v0, to tol_ghz (f(band, v) in GHz, the caller's runs)."""
     a, fa = 0.15, f(band, 0.15)
     b, fb = 0.45, f(band, 0.45)
     if not fa <= target_ghz <= fb:
-        raise BenchError(f"find_band: {target_ghz} GHz is outside band {band} "
+        raise BenchError(f"{who}: {target_ghz} GHz is outside band {band} "
                          f"({fa:.4f} .. {fb:.4f} GHz)")
-    v, fv = 0.30, f(band, 0.30)
-    for _ in range(4):
-        if abs(fv - target_ghz) < 1e-3:
+    v, fv = v0, f(band, v0)
+    for _ in range(iters):
+        if abs(fv - target_ghz) < tol_ghz:
             break
         if fv < target_ghz:
             a, fa = v, fv
@@ -253,9 +272,37 @@ def find_band(target_ghz, rundir, max_runs=14, header=None):
             b, fb = v, fv
         v = a + (b - a) * (target_ghz - fa) / (fb - fa)
         fv = f(band, v)
-    if abs(fv - target_ghz) > 3e-3:
-        raise BenchError(f"find_band: band {band} reached {fv:.4f} GHz, not {target_ghz} GHz")
-    return band, round(v, 4)
+    if abs(fv - target_ghz) > 3 * tol_ghz:
+        raise BenchError(f"{who}: band {band} reached {fv:.5f} GHz, not {target_ghz} GHz")
+    return round(v, 5)
+
+
+def vtune_at(band, target_ghz, rundir, v0=0.30, tol_ghz=0.05e-3, header=None):
+    """(vtune, frequency in GHz, its slope in GHz/V) of vreg + ring on target_ghz at a given
+    band (the loop bench's start at the model's band and near the model's vtune v0), to
+    tol_ghz, by the secant from v0 and v0 + 5 mV: at most 6 runs of this bench's deck."""
+    pts = []
+
+    def f(v):
+        v = round(v, 5)
+        if not 0.15 <= v <= 0.45:
+            raise BenchError(f"vtune_at: band {band} needs vtune {v:.4f} V for {target_ghz} GHz, "
+                             "outside 0.15 .. 0.45 V")
+        fv = freq_ghz(band, v, rundir, header)
+        pts.append((v, fv))
+        return v, fv
+
+    (va, fa), (vb, fb) = f(v0), f(v0 + 0.005)
+    for _ in range(4):
+        if abs(fb - target_ghz) < tol_ghz:
+            return vb, fb, (fb - fa) / (vb - va)
+        if fb == fa:
+            break
+        va, fa, (vb, fb) = vb, fb, f(vb + (target_ghz - fb) * (vb - va) / (fb - fa))
+    if abs(fb - target_ghz) < tol_ghz:
+        return vb, fb, (fb - fa) / (vb - va)
+    raise BenchError(f"vtune_at: band {band} not within {tol_ghz * 1e6:.0f} kHz of {target_ghz} GHz "
+                     f"in {len(pts)} runs: " + ", ".join(f"{v:.5f} V {x:.6f} GHz" for v, x in pts))
 
 
 # The held ring's nodes that a deck with the whole ring needs as .ic for its operating point

@@ -4,8 +4,8 @@
     python3 docs/plots/make_plots.py --vco VCO_LOG --loop LOOP_RUN_DIR
 
 VCO_LOG is the printed output of benches/vco.py (its '#' table lines: band, then f in GHz at
-vtune 0.15, 0.30 and 0.45 V); LOOP_RUN_DIR is a run folder of benches/loop.py (vtune.txt and
-tie.txt). Each plot's title names the run it came from (--tag).
+vtune 0.15, 0.30 and 0.45 V); LOOP_RUN_DIR is a run folder of benches/loop.py (vtune.txt,
+tie.txt and steps.txt when it ran the phase steps). Each plot's title names the run it came from (--tag).
 """
 import argparse
 import pathlib
@@ -45,8 +45,11 @@ def lock(loop_dir, tag):
     d = pathlib.Path(loop_dir)
     vt = np.loadtxt(d / "vtune.txt")
     tie = np.loadtxt(d / "tie.txt")
+    steps = d / "steps.txt"
     step = max(1, len(vt) // 4000)
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    n = 3 if steps.exists() else 2
+    fig, ax = plt.subplots(n, 1, figsize=(6, 2.4 * n), dpi=100)
+    a1, a2 = ax[0], ax[1]
     a1.plot(vt[::step, 0] * 1e6, vt[::step, 1], lw=0.8)
     a1.set_ylabel("vtune (V)")
     a1.set_title(f"Lock transient, transistor loop, N = 12.2 ({tag})", fontsize=9)
@@ -54,6 +57,15 @@ def lock(loop_dir, tag):
     a2.set_ylim(-170, 170)
     a2.set_ylabel("output TIE (ps, wrapped)")
     a2.set_xlabel("time (us)")
+    a2.sharex(a1)
+    if steps.exists():
+        st = np.loadtxt(steps)
+        a3 = ax[2]
+        a3.plot(st[:, 1] * 1e9, st[:, 2] * 1e12, "o-", ms=2, lw=0.8, label="transistors")
+        a3.plot(st[:, 1] * 1e9, st[:, 3] * 1e12, "s--", ms=2, lw=0.8, label="model")
+        a3.set_xlabel("time (ns)")
+        a3.set_ylabel("response to the\nphase steps (ps)")
+        a3.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(HERE / "lock.png")
 
