@@ -47,8 +47,10 @@ Parameter sources (each run's params.json says which was used):
                             on vdd (ring via vreg), refbuf + DTC, pmux and outbuf delays at
                             vdd -+ 5 mV (benches/supply.py repeats the band and gain searches
                             and the whole loop twice)
-  noise                     ring ISF by charge kicks (16 a node) and .noise at 12 bias points;
-                            vreg and pump .noise; kT/C of sspd; benches/dtc.py jitter(), 4 edges
+  noise                     ring ISF by charge kicks (16 a node, 2 cycles apart, placed evenly
+                            over the cycle from the run without kicks) and .noise at 12 bias
+                            points; vreg and pump .noise; kT/C of sspd; refbuf + DTC: every
+                            noise source of benches/dtc.py's jitter at once, 4 edges
   wake                      benches/wake.py wake(), benched last; when it fails this bench fails
                             (a source of the relock row); the own deck (vreg + ring, ring_en
                             rising three times) only when benches/wake.py is not there
@@ -62,30 +64,39 @@ after the wake (a lower bound) with a # line saying so.
 The run folder keeps params.json, budget.json and step_response.json (the phase-step
 responses at N = 12.2 for the loop bench's model_agreement).
 
-Cost (review R4), one core a run, measured 2026-12-20 on the shared machine (load 8 to 9 on
-8 cores; tt and ss_hot run at once), stage by stage in minutes, tt / ss_hot; each run prints
-its own stages. Runs: SIGNOFF_CORNER=<c> python3 benches/model.py --rundir build/modelfast/<c>
-(all stages; detector, df/dvreg, comparator and pushing then changed and rerun with --resume
-in build/modelfast/r3_<c>, r4_<c>, r5_<c>):
-  vco           benches/vco.py run_points, 259 transistors, 10 + 16 points (with the
-                sessions' warm-up points) of ~2.2 ns at 4 ps                         3.0 / 2.8
-  df/dvreg      own deck: ring + pmux (146), 10.5 ns at 3 ps                           0.3 / 0.3
-  DTC           benches/dtc.py: refbuf + dtc (35), 5 spans, find_gain (10 spans),
-                128 codes in one 130 ns transient                                    1.5 / 1.5
-  detector      own deck: ring, pmux, sspd, cmp, sscp (267; vreg an ideal source),
-                60 ns at 4 ps (since 2026-12-21 110 ns at 3 ps, refd at 4 ns)        2.6 / 2.3
-  comparator    own decks: cmp (30), 2 x 41 ns at 2 ps                                 0.5 / 0.4
-  leakage etc.  benches/leakage.py (10 seeds) and own ops of sscp + lpf (65)           0.9 / 0.8
-  pushing       own decks: vreg + ring (113) 105 ns at 4 ps; refbuf + dtc 2 x 3 edges;
-                pmux (60) and outbuf (18) 4 x 3 ns at 1 ps                           1.9 / 1.6
-  noise         ring (86): two 45 ns transients at 2 ps (ISF, 2.3), 12 .noise (0.9);
-                vreg and pump .noise; benches/dtc.py jitter() 4 edges x 4 runs (2.2)  5.6 / 5.3
-  wake          benches/wake.py wake() (its docstring: 259 transistors, 4 ps)          2.5 / 2.4
-  the model     Verilator build, 13 runs of 30k to 47k periods, budget.py            0.6 / 0.5
-  in all (sum of the stages; the all-stage runs took 20.2 / 19.1 wall,
-  19.9 / 18.8 user CPU minutes)                                                19.4 / 17.9
-against 52 before these cuts (at load 11 to 13) and R4's 12: still over it at this load
-(docs/notes/model-bench-cost.md says what is left).
+Cost (review R22: 10 minutes a variant on one core), stage by stage in minutes; each run prints
+its own stages. Runs, 2026-12-21, one core each on the shared 8-core machine:
+  A  `SIGNOFF_CORNER=tt python3 benches/model.py --rundir build/final/model_tt`, 18:10, four
+     corners at once with other jobs; the clean-clone sign-off run of 19:03 (commit ed06f5e,
+     8 jobs on 8 cores) took 14.6 to 17.4 a variant
+  B  the same command on commit 5340daf (build/h1/base2_tt) and
+  C  on this bench (build/h1/fin2_tt), B and C at once from 22:21 (load 8 to 10)
+  stage         what it simulates                                               A     B     C
+  vco           benches/vco.py run_points, 265 transistors, 24 points in two
+                sessions, ~2.2 ns a point at 4 ps                                2.2   1.2   1.2
+  df/dvreg      own deck: ring + pmux (152), 10.5 ns at 3 ps                     0.2   0.2   0.2
+  DTC           benches/dtc.py: refbuf + dtc (35), 5 spans, find_gain (10
+                spans), 128 codes in one 130 ns transient                        0.9   0.6   0.6
+  detector      own deck: ring, pmux, sspd, cmp, sscp (343; vreg an ideal
+                source), 110 ns at 3 ps                                          6.9   3.3   3.3
+  pump gain     own DC decks: sscp (129), 8 codes                                0.1   0.0   0.0
+  comparator    own decks: cmp (30), 2 x 41 ns at 2 ps                           0.3   0.2   0.2
+  leakage etc.  benches/leakage.py (11 DC sweeps, 162) and own ops of sscp + lpf 1.1   0.6   0.6
+  pushing       own decks: vreg + ring (119) 105 ns at 4 ps; refbuf + dtc 2 x 3
+                edges; pmux (60) and outbuf (18) 4 x 3 ns at 1 ps                1.6   0.8   0.8
+  noise         ring (92): two transients at 2 ps, 45 + 45 ns (A, B; ISF
+                kicks 4 cycles apart) or 26 + 25 ns (C; 2 apart, placed from the
+                run without kicks), 12 .noise; vreg and pump .noise; refbuf + dtc
+                jitter over 5 edges, 4 runs (A, B) or 2 (C, every source at once) 4.7   2.2   1.3
+  wake          benches/wake.py wake() (its docstring: 259 transistors, 56 ns
+                at 4 ps, rerun at 3 ps where 4 ps stops)                          2.3   1.0   1.0
+  the model     Verilator build (~11 s), 13 runs of 30k to 47k periods, budget   0.5   0.2   0.3
+  in all                                                                        20.7  10.4   9.5
+At ss_hot (build/h1/base_ss_hot, 21:22, against build/h1/fin_ss_hot, 22:07, at other loads)
+the noise stage took 2.4 and 1.3. CPU of the changed decks at tt (ngspice under /usr/bin/time,
+side by side): ISF 55 -> 31 s, refbuf + DTC jitter 58 -> 26 s. Still over R22's 10 minutes
+under the sign-off load: the detector deck is a third of the bench, and neither of its cuts
+tried kept the bandwidth (docs/notes/model-bench-cost.md).
 
 Usage: python3 benches/model.py [--rundir DIR] [--reuse | --resume | --replay] [--blocks SNAPSHOT]
   --reuse   take params.json from DIR instead of benching (a designer's rerun of the model)
@@ -118,7 +129,8 @@ T_REF = 1 / FREF
 TARGETS = {"n9p6": 9.6, "n12p2": 12.2, "n14p4": 14.4}
 VTS = (0.15, 0.30, 0.45)
 CM_LOADS = "4f"          # per phase, standing in for the phase loads in the small decks
-DTC_JIT_EDGES = 4        # dtc.jitter's edges: +-35 % statistical on its share (0.02 of 9 ps rms)
+DTC_JIT_EDGES = 4        # the reference path's jitter: edges (+-35 % statistical on its share,
+                         # 0.02 to 0.03 of 2 to 2.5 ps rms)
 DET_NPH = 24             # detector samples over one VCO cycle (1/24 = 14 ps at 3.05 GHz)
 DET_WALK = 1.15          # ... taken 1.15/24 cycle apart, so that 25 of them cover the cycle
 STEP_DET = 3e-12         # the detector deck's largest step (110 a VCO cycle); at 4 ps the deck
@@ -128,6 +140,9 @@ DET_PGAIN = 2            # the pump-gain code of the detector, pump-noise and st
                          # one nearest the pump before the code (gm 126 against 130 uS at tt,
                          # docs/notes/sscp-pump-gain-code.md); other codes scale its charge by
                          # pgain_scale, benched by bench_pgain_own
+ISF_KICKS = 16           # ring ISF: kicks a node, placed evenly over the cycle ...
+ISF_CYC = 2              # ... this many cycles apart (against 4: ring jitter +0.13 % at tt, +0.27 %
+                         # at ss_hot, 2026-12-21; docs/notes/model-bench-cost.md)
 PUSH_TSTOP = 105e-9      # ring pushing deck: two 20 MHz periods after 5 ns (62 ns moved the figure +45 %)
 
 
@@ -720,16 +735,18 @@ Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7
 """
 
 
-def bench_ring_isf(rundir, band, vt, vreg0, f0, nk=16, cyc=4, q=2e-15):
+def bench_ring_isf(rundir, band, vt, vreg0, f0, nk=ISF_KICKS, cyc=ISF_CYC, q=2e-15):
     """Phase shift per kicked charge against the phase of the cycle, at ph0 and at the ring's
     common source node vsr: nk kicks on each, cyc cycles apart, in one transient, against the
-    same transient without kicks. Returns x, h_ph0, h_vsr (rad/C) and node voltages."""
+    same transient without kicks. The run without kicks comes first: kick j lands (j mod nk)/nk
+    of a cycle after its rising crossing of ph0 - ph4 cyc*j cycles after the start, so that the
+    kicks sample the cycle evenly whatever the ring's frequency in this deck (from the table's
+    f0 they bunched: in pairs at cyc 2, gaps of 0.11 cycle at cyc 4; the ring here runs 1.6 to
+    2.5 % faster than f0). Returns x, h_ph0, h_vsr (rad/C) and node voltages."""
     hdr = sl.header()
     vdd = hdr_vdd(hdr)
     T0 = 1 / f0
     t_start = 3e-9
-    tk = [t_start + j * cyc * T0 + (j % nk) / nk * T0 for j in range(2 * nk)]
-    tstop = tk[-1] + cyc * T0 + 0.5e-9
     w = 2e-12
     ipk = 2 * q / w
 
@@ -738,12 +755,9 @@ def bench_ring_isf(rundir, band, vt, vreg0, f0, nk=16, cyc=4, q=2e-15):
         for t in times:
             pts.append(f"{t:.6e} 0 {t + w / 2:.6e} {ipk:.6e} {t + w:.6e} 0")
         return "pwl(" + " ".join(pts) + ")"
-    res = {}
-    for tag, kick in (("a", False), ("b", True)):
-        src = ""
-        if kick:
-            src = f"Ik0 0 p0 {pwl(tk[:nk])}\nIk1 0 xring.vsr {pwl(tk[nk:])}\n"
-        deck = f"""* model bench: ring ISF by charge kicks ({'with' if kick else 'without'} kicks)
+
+    def run(tag, src, tstop):
+        deck = f"""* model bench: ring ISF by charge kicks ({'with' if src else 'without'} kicks)
 {ring_base(hdr, band, vt, vreg0)}
 Ven ring_en 0 pwl(0 0 50p 0 100p {vdd})
 {src}
@@ -754,10 +768,20 @@ wrdata isf.txt v(p0)-v(p4) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xri
 .end
 """
         sl.run(deck, rundir / f"isf_{tag}", "isf", timeout=1800)
-        a = np.loadtxt(rundir / f"isf_{tag}" / "isf.txt")
-        res[tag] = a
-    ta, va = res["a"][:, 0], res["a"][:, 1]
-    tb, vb = res["b"][:, 0], res["b"][:, 1]
+        return np.loadtxt(rundir / f"isf_{tag}" / "isf.txt")
+    # without kicks: long enough for a ring 5 % slower than f0
+    tstop_a = t_start + (2 * nk * cyc + 2) * T0 * 1.05 + 0.5e-9
+    a = run("a", "", tstop_a)
+    ta, va = a[:, 0], a[:, 1]
+    rise = xcross(ta, va)
+    per = float(np.median(np.diff(rise[rise > t_start])))
+    i0 = int(np.argmax(rise > t_start))
+    if i0 + 2 * nk * cyc + 1 >= len(rise):
+        raise BenchError("ring ISF: too few cycles in the run without kicks")
+    tk = [rise[i0 + j * cyc] + (j % nk) / nk * per - w / 2 for j in range(2 * nk)]
+    tstop = tk[-1] + cyc * per + 0.5e-9
+    b = run("b", f"Ik0 0 p0 {pwl(tk[:nk])}\nIk1 0 xring.vsr {pwl(tk[nk:])}\n", tstop)
+    tb, vb = b[:, 0], b[:, 1]
     ca = np.sort(np.r_[xcross(ta, va), xcross(ta, va, rising=False)])
     cb = np.sort(np.r_[xcross(tb, vb), xcross(tb, vb, rising=False)])
     n = min(len(ca), len(cb))
@@ -765,8 +789,7 @@ wrdata isf.txt v(p0)-v(p4) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xri
     if np.max(np.abs(cb - ca)) > 0.25 * T0:
         raise BenchError("ring ISF: a kick moved the ring by more than a quarter cycle")
     shift = cb - ca                               # > 0: the kicked ring is late
-    rise = xcross(ta, va)
-    per = float(np.median(np.diff(rise[rise > t_start])))
+    rise_b = xcross(tb, vb)
     xs, hs = [], []
     for j, t in enumerate(tk):
         nxt = tk[j + 1] if j + 1 < len(tk) else tstop - 0.2e-9
@@ -775,20 +798,21 @@ wrdata isf.txt v(p0)-v(p4) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xri
         if not len(before) or not len(after):
             raise BenchError("ring ISF: no crossings around a kick")
         dphi = -2 * np.pi * (after.mean() - before.mean()) / per
-        r0 = rise[rise <= t][-1]
+        r0 = rise_b[rise_b <= t][-1]              # the kicked ring's own phase at the kick
         xs.append(((t + w / 2 - r0) / per) % 1.0)
         hs.append(dphi / q)
     xs, hs = np.array(xs), np.array(hs)
-    i_ring = -float(np.mean(res["a"][ta > t_start, 21]))        # i(Vrg), the 11th vector
+    i_ring = -float(np.mean(a[ta > t_start, 21]))        # i(Vrg), the 11th vector
     # node voltages at nb bias points of one clean cycle of the run without kicks
     nb = 12
-    r0 = rise[rise > tstop - 4 * per][0]
+    r0 = rise[rise > tstop_a - 4 * per][0]
     bias = []
     for m in range(nb):
         t = r0 + m / nb * per
-        bias.append([float(np.interp(t, ta, res["a"][:, 2 * c + 1])) for c in range(1, 10)])
+        bias.append([float(np.interp(t, ta, a[:, 2 * c + 1])) for c in range(1, 10)])
     return {"x_ph0": xs[:nk].tolist(), "h_ph0": hs[:nk].tolist(), "x_vsr": xs[nk:].tolist(),
-            "h_vsr": hs[nk:].tolist(), "period": per, "bias": bias, "i_ring": i_ring}
+            "h_vsr": hs[nk:].tolist(), "period": per, "bias": bias, "i_ring": i_ring,
+            "tstop_ns": [tstop_a * 1e9, tstop * 1e9]}
 
 
 def bench_ring_noise(rundir, band, vt, vreg0, isf):
@@ -953,6 +977,27 @@ print i(Vvt)
     return {"gm_s": gm, "scale": [g / gm[DET_PGAIN] for g in gm]}
 
 
+def bench_ref_jitter(rundir, gain, code=64, edges=DTC_JIT_EDGES, seed=1):
+    """rms delay jitter (fs) from the pad to refd of refbuf + DTC at one code and gain, every
+    noise source on at once: the pad's 50 ohm and the devices of refbuf and the DTC, with
+    benches/dtc.py's noise sources (with_noise) and deck (run_seq), one noisy run against one
+    without noise. The budget reads only the sum of the groups' variances (ref_s2), and the
+    groups are independent: one run instead of dtc.jitter()'s three noisy ones, whose time step
+    the noise sources' 0.49 ps hold sets alike. Returned as {"all": fs} (dtc.jitter()'s dict
+    has one entry a group)."""
+    import dtc
+    base = dtc._plain_netlist()
+    temp_c = float(re.search(r"(?mi)^\.temp\s+(\S+)", sl.header()).group(1))
+    sig = math.sqrt(4 * dtc.KB * (temp_c + 273.15) * 50 / (2 * dtc.TS_NOISE))
+    seq = [(gain, code)] * (edges + 1)
+    _, din_clean, _ = dtc.run_seq(base, seq, rundir, f"jit_clean_c{code}")
+    noisy = dtc.with_noise(base, {"refbuf", "dtc"}, temp_c)
+    rs_noise = f"Vnzrs padn pad trrandom(2 {dtc.TS_NOISE:.6g} 0 {sig:.6g} 0)\n"
+    _, din, _ = dtc.run_seq(f".option seed={seed}\n" + noisy, seq, rundir, f"jit_all_c{code}",
+                            rs_noise=rs_noise)
+    return {"all": float(np.std((din - din_clean)[1:]) * 1e3)}
+
+
 def hold_capacitance():
     text = block_text("sspd")
     tot = 0.0
@@ -1008,8 +1053,9 @@ def bench_all(rundir, resume=False, only=None):
     """Every parameter at the corner, stage by stage. Each stage's result is written to
     params.partial.json in the run folder as it lands; resume=True (a designer's rerun of a
     run that stopped, never under signoff) takes the stages found there. only: the stages to
-    bench (LOOP_STAGES for the loop bench); the others are left out of the parameters, and
-    write_params_txt(..., loop_only=True) states them as unused."""
+    bench (LOOP_STAGES for the loop bench): pushing, noise and wake are benched only when
+    named; left out, they are absent from the parameters and write_params_txt writes them as
+    zero (its comment says why the loop bench's runs never read them)."""
     def want(stage):
         return only is None or stage in only
     part = pathlib.Path(rundir) / "params.partial.json"
@@ -1116,8 +1162,7 @@ def bench_all(rundir, resume=False, only=None):
         rn = bench_ring_noise(rundir, band, vt, v["vreg0"], isf)
         fr, sphi = ring_phase_noise(isf, rn)
         vf, vv = bench_vreg_noise(rundir, isf["i_ring"], v["vreg0"])
-        import dtc
-        jit = dtc.jitter(64, gain, rundir / "dtcjit", edges=DTC_JIT_EDGES)
+        jit = bench_ref_jitter(rundir / "dtcjit", gain)
         pq2 = [bench_pump_noise(rundir, p["det"]["t_width"], c) for c in range(8)]
         p["noise"] = {"ring": {"f": fr.tolist(), "s_phi": sphi.tolist()}, "isf": isf,
                       "vreg_f": vf, "vreg_v2": vv,
@@ -1127,11 +1172,13 @@ def bench_all(rundir, resume=False, only=None):
                       "ref_s2": sum((x * 1e-15) ** 2 for x in jit.values()),
                       "dtc_jitter_fs": jit}
         src["noise"] = ("ring: own kicks (ISF) and .noise at 12 bias points; vreg, pump: own "
-                        ".noise; sampler: kT/C of sspd's hold capacitors; DTC+refbuf: "
-                        f"benches/dtc.py jitter() over {DTC_JIT_EDGES} edges")
+                        ".noise; sampler: kT/C of sspd's hold capacitors; DTC+refbuf: every noise source "
+                        f"of benches/dtc.py's jitter at once, {DTC_JIT_EDGES} edges")
         done("noise", f"ring {ndev(['ring'])} transistors: 2 transients of "
-                      f"{(3e-9 + 32 * 4 / f0 + 0.5e-9) * 1e9:.0f} ns at 2 ps (16 kicks a node), "
-                      f"12 .noise; vreg, pump .noise (8 codes); benches/dtc.py jitter() {DTC_JIT_EDGES} edges x 4 runs")
+                      f"{isf['tstop_ns'][0]:.0f} and {isf['tstop_ns'][1]:.0f} ns at 2 ps "
+                      f"({ISF_KICKS} kicks a node, {ISF_CYC} cycles apart), "
+                      f"12 .noise; vreg, pump .noise (8 codes); refbuf + dtc "
+                      f"{ndev(['refbuf', 'dtc'])} transistors, {DTC_JIT_EDGES + 1} edges x 2 runs")
     # the wake last: its bench is the one that may stop the run (all else is measured by then)
     if "wake" not in p and want("wake"):
         wk = other("wake")

@@ -47,3 +47,83 @@ over R4's 12. Left to cut, each with a cost in accuracy not yet measured: benche
 jitter() at 2 edges (2.2 min now, for a 0.015 ps share of 10 to 22 ps), the ring ISF at 12
 kicks a node or 3 cycles apart (2.3 min, the largest jitter source: only with a comparison
 run), the vco's coarse session at 5 bands (about 0.5 min), and benches/wake.py's own 2.5.
+
+## Second round, 2026-12-21: 14.6 to 17.4 minutes a variant against review R22's 10
+
+Seen in the clean-clone sign-off run of 2026-12-21 19:03 (8 jobs on 8 cores): 14.6 to 17.4
+minutes a variant (signoff/pending model-time). By stage, in a loaded run at tt the same day
+(`SIGNOFF_CORNER=tt python3 benches/model.py --rundir build/final/model_tt`): det 6.9, noise
+4.7, wake 2.3, vco 2.2, push 1.6, ops 1.1, dtc 0.9, the model 0.6, the rest 0.6.
+
+Cause. Part of the noise stage bought nothing: the ring's ISF ran its kicks 4 cycles apart,
+placed from the vco table's frequency and not the deck's, and benches/dtc.py's jitter() ran
+three noisy transients (one a noise group) where the budget reads only their sum.
+
+Fix (benches/model.py):
+- ring ISF: the run without kicks comes first and places each kick (j mod 16)/16 of a cycle
+  after a rising crossing of its own, 2 cycles apart (was 4, placed from f0). The ring in this
+  deck runs 1.6 to 2.5 % faster than the table's f0, so the kicks had bunched: in pairs
+  (8 phases) at 2 cycles, gaps of 0.11 cycle at 4. Two transients of 26 and 25 ns, not 45 and
+  45: 31 against 55 s of ngspice CPU at tt. The kick's phase is read on the kicked run's own
+  crossings (it lags the clean run by up to 0.04 cycle after 32 kicks).
+- refbuf + DTC jitter: one run with every noise source of benches/dtc.py (with_noise, the
+  pad's 50 ohm) against one without (bench_ref_jitter): 26 against 58 s of CPU at tt. The
+  budget's ref_s2 is the sum of the groups' variances, and the groups are independent.
+  benches/dtc.py is unchanged (its --jitter still reports the groups).
+CPU: each deck under /usr/bin/time, the committed and the new decks of tt side by side
+(2026-12-21 21:54, build/h1/base_tt against build/h1/new_tt).
+
+What it moved. bw_mhz, peaking_db, supply_jitter_pp_ps, relock_us, frac_spur_dbc and the
+assertions are the same to the last digit at tt, ss_hot, ss_cold and ff_cold (these stages feed only
+the budget's jitter); jitter_ps 2.0403 -> 2.0515 at tt (+0.55 %), 2.5148 -> 2.5349 ss_hot
+(+0.80 %), 3.6885 -> 3.7012 ss_cold (+0.34 %), 1.8011 -> 1.7918 ff_cold (-0.5 %). Nearly all
+of it is the even placement, not the shorter spacing: with even kicks 4 cycles apart the ring
+term is 1.6837 against 1.6859 ps at tt, 2.1184 against 2.1241 ss_hot, 1.2899 against 1.292
+ss_cold (0.1 to 0.3 %), where the bunched kicks gave 1.672, 2.100 and 1.255. Before the fix,
+kicks 2 and 3 cycles apart (still from f0) moved the ISF's samples by 12 to 14 % rms against 4,
+because they fell at other phases; a kick of 1.5 instead of 2 fC moved them 2.3 % rms.
+The reference path's share (0.013 to 0.033 ps rms of 1.8 to 3.7) moves jitter_ps by < 0.001
+ps; its 4-edge figure scatters with the seed: at tt, every source at once gave 34, 71 and 72 fs
+for seeds 1 to 3, the groups' root sum 54 and 103 fs for seeds 1 and 2; over 16 edges, 73 and
+76 fs (all at once, seeds 1 and 2) against 78 fs (groups, seed 1). Runs: build/h1/exp/isf*,
+rj_*, build/h1/base_<c>, build/h1/fin_<c>, build/final/model_<c> (same blocks and code
+before the change).
+
+Tried and not taken:
+- wake, the model bench's call with shorter runs (benches/wake.py's second wake 12 ns instead
+  of 20, the first from 2 ns: 45 ns instead of 56, 18 % of the deck's CPU): the relock
+  figure did not move at tt, ss_hot, ss_cold or ff_cold, but the vreg step did: -0.64 ->
+  +0.51 mV at ff_cold (with the first wake 12 ns too) and 0.59 -> 0.51 mV at ss_cold, and the
+  frequency error by up to 0.3 MHz. The regulator still drifts at the end of the 20 ns runs
+  (the largest deviation falls at 20 ns in 4 of the 8 wakes of tt, ss_hot, ss_cold and ff_cold
+  of build/final), so the vreg step is bounded by the window, and no shorter run keeps it.
+- detector deck, its first refd edge one period earlier (4.06 instead of 8 ns, the samples at
+  the same times, 106 instead of 110 ns): bw_mhz 13.530 -> 13.446 at tt, but 10.518 -> 13.196
+  at ss_cold. Kq moved 1.2 % (the early samples carry less of the first pulse's excess), and
+  the logic's pump-gain calibration in the power-on run at N = 12.2 then chose code 4 instead
+  of 3 (scale 1.577 against 1.260). The calibration sits on a code boundary at ss_cold: any
+  change of the characteristic of this size moves the bandwidth by a quarter
+  (build/h1/d3_ss_cold).
+- detector deck, 16 or 20 samples a cycle instead of 24 (a third or a sixth of the stage): on
+  the benched characteristics resampled by spline, Kq falls 3 to 5 % (the 4-point fit around
+  the lock point spans more of the curve) and bw_mhz 2 to 6 % at tt, ss_hot and ff_cold, beyond
+  the ~3 % that the samples' placement alone moves it at 24. Not run as a bench.
+- the 12 ring .noise decks in one ngspice session (alter between the analyses): the same
+  spectra, 18.1 against 16.6 s. The four jitter decks as copies in one transient: 81 against
+  58 s. The time is in the analyses, not in starting ngspice (0.01 s with the models).
+- ring pushing deck shorter than 105 ns: the fitted p-p depends on where the fit starts even
+  at 105 ns (0.56, 0.45, 0.35 ps from 5, 10, 15 ns at tt: the regulator's start tail), and on
+  any shorter record more. A run without the sine as reference would remove the tail (at the
+  same cost as now); not done here.
+- benches/leakage.py: 13 points a seed cost 5.1 s of CPU, 3 points 3.8 s (the first
+  operating point is most of it); not cut.
+
+Cost after (benches/model.py's docstring): at tt, the committed bench and this one side by
+side (build/h1/base2_tt and build/h1/fin2_tt, 2026-12-21 22:21, load 8 to 10 on 8 cores), the
+noise stage 2.2 -> 1.3 minutes and the bench 10.4 -> 9.5; every other stage the same. Scaled to
+the sign-off run's load (the loaded tt run took 20.7 where the committed bench took 10.4 in
+the side-by-side run) that is about 2 minutes
+off the 14.6 to 17.4 a variant, not a measurement. The detector deck (110 ns of 343 transistors
+at 3 ps, a third of the bench) is unchanged; with it the bench stays over R22's 10 minutes under
+the sign-off load. What is left there is the detector deck, and its cuts reach the bandwidth
+through the pump-gain calibration's code boundary at ss_cold.
