@@ -108,6 +108,10 @@ def with_mismatch(netlist_text, seed, sigma_1fin):
             j += 1
         logical = lines[i:j]
         if re.match(r"\s*[Nn]\w*\s", line):
+            # an inline '$ reason' comment would swallow the draw: ngspice reads all after '$'
+            # as comment (signoff's netlist comes without them; the block files by hand have
+            # them: by hand the ring and the regulator got no draw until 2026-12-21)
+            logical = [re.sub(r"\s\$.*$", "", x) for x in logical]
             m = re.search(r"(?i)\bnfin\s*=\s*([0-9.]+)", " ".join(logical))
             nfin = float(m.group(1)) if m else 1.0
             draw = rng.normal(0.0, sigma_1fin / math.sqrt(nfin))

@@ -14,3 +14,8 @@ the maximum step is 3.93 ps, which divides none of them. The step is the vco ben
 class: a crossing's time scatters by 0.019 ps rms at 3.93 .. 4 ps against 0.008 ps at 2 ps
 (28 ns nominal runs, sel 0), and the mean delay moves by 0.09 ps, which is common to all
 eight paths and cancels in the steps.
+
+**Later (2026-12-21 evening).** The 3.93 ps step of this note proved too coarse once the ring
+carried its mismatch: moving only vtune by 2 mV changed a seed's step errors by up to 0.36 ps;
+at 2.93 ps they stay within 0.04 ps of a 1.97 ps run. The bench now runs at 2.93 ps
+(docs/notes/phases-bench-cost.md).
