@@ -17,10 +17,10 @@ CORNER ?= tt
 # steps.txt, ctl.vcd); docs/plots/make_plots.py --loop draws the lock plot. Python with numpy
 # and scipy from requirements.txt, in build/venv (as .ci/run makes it).
 PY := build/venv/bin/python
-$(PY): requirements.txt
-	python3 -m venv build/venv && $(PY) -m pip install -q -r requirements.txt && touch $(PY)
+build/venv/.installed: requirements.txt
+	python3 -m venv build/venv && $(PY) -m pip install -q -r requirements.txt && touch $@
 
-loop: $(PY)
+loop: build/venv/.installed
 	SIGNOFF_CORNER=tt $(PY) benches/loop.py --timeout-min 150 --rundir build/loop/tt
 
 test: signoff own

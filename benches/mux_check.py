@@ -82,16 +82,9 @@ def devices(text):
     return [ln for ln in text.splitlines() if re.match(r"(?i)^N\w*\s", ln)]
 
 
-def with_mismatch(text, seed, sigma1):
-    """A copy of a subckt with delvtrand drawn per device, sigma1/sqrt(nfin), fixed seed."""
-    rng = np.random.default_rng(seed)
-    out = []
-    for ln in text.splitlines():
-        if re.match(r"(?i)^N\w*\s", ln):
-            nfin = int(re.search(r"nfin\s*=\s*(\d+)", ln).group(1))
-            ln = f"{ln} delvtrand={rng.normal(0.0, sigma1 / math.sqrt(nfin)):.6e}"
-        out.append(ln)
-    return "\n".join(out) + "\n"
+# the mismatch draw: benches/dtc.py's (a draw per device line in order, sigma1/sqrt(nfin),
+# fixed seed; the cell's inline '$' comments taken off so that they do not swallow the draw)
+from dtc import with_mismatch  # noqa: E402
 
 
 def crossings(t, y, rising=True):

@@ -32,10 +32,11 @@ python3 benches/<bench>.py`), not through signoff.
 |---|---|---|
 | range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | **unmet at the specification's corners of 2026-12-21** (R pairs with temperature, design review R20): fmin 2.7558 GHz at ff_cold; fmax 2.9336 GHz at ff_hot (3.05 GHz out of reach there); at ss_hot the bench stops (band 2 at vtune 0.15 V does not oscillate); 2.122 to 3.811 GHz at tt; ss_cold 2.3496 to 4.5315 GHz; the ring's bias and band plan are the next issue's | by hand at the specification's corners of 2026-12-21 (`SIGNOFF_CORNER=<c> python3 benches/vco.py`, build/corners/vco_<c>, 17:25 to 17:45; tt from the clean-clone sign-off run of 2026-12-21 10:36, whose tt corner is unchanged) |
 | band_overlap (>= 20 %) | **unmet**: 18.93 % at ss_cold; ss_hot no figure (see above); 53.02 % tt, 57.11 % ff_cold, 72.56 % ff_hot | same |
-| phase_steps (<= 1.5 ps, 10 seeds) | 0.63 ps tt, 1.10 ps ss_hot, 0.72 ps ff_hot, on the mux before its RC output; not in the sign-off run yet (time) | `python3 benches/phases.py` by hand |
+| phase_steps (<= 1.5 ps, 10 seeds) | 0.497 ps tt, 0.992 ss_hot, 0.652 ss_cold, 0.392 ff_cold, with the ring's and the regulator's mismatch drawn (by hand their inline comments had swallowed it before); **ff_hot no figure** (no band for 3.05 GHz); in the sign-off run from this landing | tt: `signoff sim` of the bench, others `SIGNOFF_CORNER=<c> python3 benches/phases.py`, build/h2, 2026-12-21 22:00 to 22:45 |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | dtc bench by hand at the new corners (`SIGNOFF_CORNER=<c> python3 benches/dtc.py`, build/corners/dtc_<c>, 17:30 to 18:10); tt from the clean-clone run of 2026-12-21 10:36 |
-| lock_typical (locked = 1), lock | **locked at tt, ss_cold and ff_cold** in the sign-off run's 320 ns (TIE MAD 0.110 / 0.122 / 0.067 ps, -7.37 / +7.66 / -2.59 ppm over the last 16 periods, lock flag up); the ring starts within 0.012 to 0.076 % of the vco bench's frequency (f_start_err_pct; 3.0 to 3.5 % before the held-state fix) and the logic finds its phase while the pump is blanked (TIE within 5 ps from 88 ns at tt). `make loop` at tt: locked, 0.099 ps and -4.0 ppm over its last 100 ns. **lock open**: ss_hot (top band, pump code 4) still settling, 0.976 ps, -61.0 ppm; ff_hot has no band for 3.05 GHz at the new corners | clean-clone sign-off run of 2026-12-21 19:03 (commit ed06f5e); `make loop` (0.4 us at tt, build/loop/tt, ended 2026-12-21 19:01) |
-| power (<= 32 mW) | 2.71 mW at tt over the last 100 ns of the locked loop (logic excluded; 2.68 mW with wire loads doubled, power_2x) | `make loop`, build/loop/tt, 2026-12-21 19:01; power_2x: `signoff sim signoff/pll.toml loop --corner tt`, 18:49 |
+| lock_typical (locked = 1), lock | the loop started from the model's locked state (codes through the registers): **locked at tt** (TIE MAD 0.063 ps, -5.47 ppm over the 16 periods before the first phase step, lock flag up) **and ff_cold** (0.107 ps, -8.16 ppm); the ring starts within -0.021 to +0.060 % of the vco deck's step-free frequency. **lock open**: ss_cold +15.5 ppm and ss_hot -40.5 ppm (the phase moves 3 and 10 ps after the pump starts while the offset loop walks the comparator's trim); ff_hot has no band for 3.05 GHz at the new corners | loop bench by hand from this landing's code, `SIGNOFF_CORNER=<c> python3 benches/loop.py` (the command `make loop` runs at tt), build/l13b/<c>, 2026-12-21 22:11 to 22:50 |
+| power (<= 32 mW) | 2.71 mW at tt over the judged window of the locked loop (logic excluded); 3.47 mW at ff_cold | same |
+| model_agreement (<= 20 %) | step_err_pct 3.34 % tt, 9.30 ss_hot, 9.73 ss_cold, 4.56 ff_cold: the output's response to a 10 ps reference step and to one beyond the detector's linear range (78 to 113 ps more), transistors against the model's run of the same start; **ff_hot no figure** (no band) | same |
 | bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 13.53 MHz / 1.11 dB tt, 13.12 / 0.94 ss_hot, 10.52 / 1.32 ss_cold, 11.22 / 1.57 ff_cold (pump-gain codes 2, 5, 3, 0 at N = 12.2); **no figure at ff_hot** (the model bench stops: no band reaches 3.05 GHz there) | model bench by hand on this landing's tree (`SIGNOFF_CORNER=<c> python3 benches/model.py --rundir build/final/model_<c>`, 2026-12-21 18:10 to 18:33); ff_hot: `build/corners/model_ff_hot`, 17:50 |
 | jitter (<= 5 ps) | model: 2.04 ps tt, 2.51 ss_hot, 3.69 ss_cold, 1.80 ff_cold; ff_hot no figure | same |
 | supply_jitter (<= 15 ps p-p) | model: 1.68 ps tt, 1.60 ss_hot, 3.92 ss_cold, 1.16 ff_cold; ff_hot no figure | same |
@@ -46,9 +47,10 @@ python3 benches/<bench>.py`), not through signoff.
 | flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0484 ns, +0.0291 ns, 0 (the whole logic with the phase acquisition and the short lock windows) | `SIGNOFF_DIR=build/merge/flow NUM_CORES=4 bash benches/flow.sh` on this landing's rtl/ and flow/, 2026-12-21 18:08 to 18:30 (21.5 minutes, four threads) |
 | flow_power (stretch) | 0.7100 mW at 250 MHz | same |
 
-The model bench is in the sign-off run since 2026-12-21 (ten variants, ~20 minutes each); the
-phases bench is built but not yet in it (CI's time; signoff/pending). The clean-clone
-sign-off run: see "CI" below.
+The model bench is in the sign-off run since 2026-12-21 (ten variants, 15 to 17 minutes each);
+the phases bench joins it with this landing (5.3 to 6.1 minutes a variant by hand). The loop
+bench runs the model's stages and power-on before the transistor loop (31 to 35 minutes a
+variant by hand). The clean-clone sign-off run: see "CI" below.
 
 ![tuning](docs/plots/tuning.png) ![lock](docs/plots/lock.png) ![phase noise](docs/plots/phase_noise.png)
 
@@ -60,7 +62,8 @@ blocks' own figures: docs/datasheet.md. The review table: docs/review.md.
 On a fresh machine of this kind (ngspice 45, Verilator, Icarus, Yosys, OpenROAD, OpenSTA and
 the ASAP7 kit installed; Python 3 with numpy, scipy and matplotlib, which `.ci/run` installs):
 
-    make loop     # the main job: the closed transistor loop at tt, N = 12.2, 0.4 us (about 40 minutes)
+    make loop     # the main job: the model at tt, then the closed transistor loop from its locked
+                  # state, N = 12.2, with two reference phase steps (~394 ns; about 50 minutes)
     make test     # the tests: the whole sign-off run, then the project's own tests (.ci/run calls it)
 
 `make logic` runs the logic's testbench alone, `make cosim` the d_cosim smoke test and
@@ -93,13 +96,13 @@ benches, blocks and review findings not built yet.
 `.ci/run` installs numpy, scipy, matplotlib and pytest in a venv, runs `make test` (the whole
 sign-off run on every core, then the project's own tests) and prints `signoff/pending`.
 
-The sign-off run schedules benches in the order of the limits' rows: vco and dtc at the five
-corners, then the loop at the five, the model at the five, then the wirex = 2 variants, then
-the logic and the flow. The loop bench runs 320 ns of the whole transistor loop at each corner
-(~35 minutes a variant at tt; benches/loop.py's docstring); before this landing its ngspice
-was stopped at 6 minutes and gave no loop figure.
+The sign-off run schedules benches in the order of the limits' rows: vco, phases and dtc at
+the five corners, then the loop at the five, the model at the five, then the wirex = 2
+variants, then the logic and the flow. The loop bench runs the model's stages and power-on,
+then 393.5 ns of the whole transistor loop from the model's locked state with two phase steps
+(31 to 35 minutes a variant by hand at a load of ~9; benches/loop.py's docstring).
 
-Clean-clone run of this landing (`bash .ci/run` in a fresh clone with an empty HOME, started
+Clean-clone run of the previous landing (`bash .ci/run` in a fresh clone with an empty HOME, started
 2026-12-21 19:03 on commit ed06f5e, 8 cores, without ../shared beside the clone, so `signoff
 lock` read N/A there; it passes in the work tree): **4624 s (77.1 minutes)** wall time, within
 the 100 minutes the issue asks (CI stops at 120). Last sign-off line `SIGNOFF OPEN pll (not

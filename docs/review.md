@@ -38,8 +38,8 @@ Found by reading the plan and the specification; each was checked against what i
 | R14 waking upsets the regulator | the ring's standby dummy is a replica of its sink on the same gate (blocks/ring.sp); `benches/wake.py` at every corner: vreg step, start delay and scatter, frequency error, fed to the model's relock | vreg step 0.34 to 0.80 mV, start scatter 0.17 to 0.75 ps, frequency error under 1.5 MHz at the five corners (docs/notes/wake-bench.md, 2026-12-20); the model's relock: pending `pll:spec:relock` |
 | R15 range_high fails at ff_cold, vreg low | process-free regulator reference (docs/notes/vreg-process-reference.md); vco bench at every corner | vreg 0.527 to 0.546 V over the corners with the ring (the +-10 mV of the fix is met alone with a 2.7 mA load, 0.537 +- 8.5 mV; with the ring the spread is 18.8 mV); fmax 3.6023 GHz at ff_cold in the clean-clone sign-off run of 2026-12-21 00:03 (commit 60a5c80; range_high met at every corner, a 0.06 % margin); supply pushing rose to 2.99 GHz/V at ss_hot: pending `review-R6` |
 | R16 convergence and bench time | each failure fixed at its cause: the reference edge (breakpoint windows, docs/notes/loop-timestep.md), ff_cold at 77 ns (docs/notes/loop-ff-cold-77ns.md), the held ring's operating point with ph0 at vreg (docs/notes/ring-held-operating-point.md), the wake bench's step grid (docs/notes/wake-timestep.md); every bench's docstring states devices, simulated time, step and minutes | convergence fixed where found; the loop's operating point at ss_cold and ff_cold (the held ring's state, stated in blocks/ring.sp: docs/notes/loop-cold-operating-point.md; 60 ns loop runs at both, 2026-12-20); the loop bench's step stays 3 ps (gear, backward Euler and KLU tried; 5 ps stops at ff_cold on the phase mux: docs/notes/loop-step-newton.md), 100 to 116 minutes for 0.7 us at tt against 30, so its ngspice is stopped at 6 minutes under the sign-off run: pending `loop-time` (three attempts: docs/attempts/loop_time.md); the clean-clone `.ci/run` took 81.7 minutes (2026-12-21 10:36, commit e74b175), within the 100 asked |
-| R17 start-up and calibration were the bench's | the sequencer waits VREG_WAIT periods for the regulator (reset 512, 2 us, against 0.56 to 1.20 us of benched settling); the loop bench runs with the LMS and the offset loop active (CTRL = enable, band_ovr) from the benched band, gain and OFS = 16; the model runs power-on band search, LMS and offset trim | the loop bench's start codes come from its own benching, not yet from the model's run of the logic: pending `review-R17` |
-| R18 the detector's characteristic | the model takes `benches/detector.py` characteristic() over the whole period (model/pllm.sv); the wake starts the ring at the kept accumulator's phase plus START_OFS; model agreement with one step inside the linear range and one beyond | characteristic used by the model; the held ring restarts from a fixed state, not its stopping phase (docs/notes/model-wake-start-phase.md); the loop bench does not run the step comparison yet: pending `pll:spec:model_agreement`, `review-R18` |
+| R17 start-up and calibration were the bench's | the sequencer waits VREG_WAIT periods for the regulator (reset 512, 2 us, against 0.56 to 1.20 us of benched settling); the loop bench takes its codes from the model's power-on of the real logic at its corner (band search, LMS, offset trim, pump-gain calibration, the 512-period wait included) and writes band, gain, offset and pump-gain code through the registers, read back from the logic's outputs, with the LMS and the offset loop running (benches/loop.py) | built: loop bench by hand, `SIGNOFF_CORNER=<c> python3 benches/loop.py`, build/l13b/<c>, 2026-12-21 22:11 to 22:50; the regulator's start-up itself is shown in the model's power-on, not simulated in the transistor loop (VREG_WAIT 1 there) |
+| R18 the detector's characteristic | the model takes the benched characteristic over the whole period (model/pllm.sv); the loop bench applies a 10 ps reference step inside the characteristic's linear range and one beyond it (78 to 113 ps more) and prints step_err_pct against the model's run of the same start | step_err_pct 3.34 % tt, 9.30 ss_hot, 9.73 ss_cold, 4.56 ff_cold (loop bench by hand, `SIGNOFF_CORNER=<c> python3 benches/loop.py`, build/l13b/<c>, 2026-12-21 22:11 to 22:50); ff_hot has no band (pending `pll:spec:model_agreement`); the held ring restarts from a fixed state, not its stopping phase (docs/notes/model-wake-start-phase.md) |
 | R19 a test repeated signoff's lock check | the test is removed from tests/test_blocks.py | fixed (commit of 2026-12-20) |
 
 ## Review of logic, model and corners (findings R20 to R24)
@@ -48,7 +48,7 @@ Found by reading the plan and the specification; each was checked against what i
 |---|---|---|
 | R20 the corners hid the ring's ends; a held band leaves its fine span | the specification's corners of 2026-12-21 (R with temperature) copied into signoff/pll.limits.toml and benches/spicelib.py; vco bench at the new corners; drift bench (benches/drift.py) | **fails, the next issue's** (ring bias and band plan): by hand at the new corners (`SIGNOFF_CORNER=<c> python3 benches/vco.py`, build/corners/vco_<c>, 2026-12-21 17:25 to 17:45) fmin 2.7558 GHz at ff_cold, fmax 2.9336 GHz at ff_hot (3.05 GHz not reached: the loop and the model bench stop there), overlap 18.93 % at ss_cold, and at ss_hot the bench stops (band 2 at vtune 0.15 V does not oscillate); held-band drift as case 1: pending `review-R20`, `case-1-drift` and the range rows |
 | R21 the pump-gain calibration is biased by noise and runs once | gsc_pgcal's estimator and the model's time-domain noise | not built in this landing: pending `review-R21` (the lock window is now held 256 periods after each measurement, docs/notes/rtl-lockwin-short.md) |
-| R22 the transistor loop did not lock; not the specified loop | the held ring's .ic from its own operating point (benches/vco.py held_state, docs/notes/loop-held-ring-ic.md); f_start_err_pct printed from edge counts; frequency error from edge counts; LOCK_WIN 4 (16 periods, rtl/gsc_lockdet.sv); the logic finds the ring's phase while the pump is blanked (rtl/gsc_phacq.sv); loop bench of 256 ns under the sign-off run | see the README's loop rows and `signoff/pending` (lock_typical, lock, power, model_agreement, review-R22) for the figures by run |
+| R22 the transistor loop did not lock; not the specified loop | the held ring's .ic from its own operating point (benches/vco.py held_state, docs/notes/loop-held-ring-ic.md); frequency error from edge counts; LOCK_WIN 4 (16 periods, rtl/gsc_lockdet.sv); the logic finds the ring's phase while the pump is blanked (rtl/gsc_phacq.sv); the loop bench is the model's second bench: model stages, power-on, the transistor loop from the locked state, two phase steps compared (benches/loop.py); vtune from the vco deck with its time-step error taken out (docs/notes/loop-start-step-error.md) | locked at tt and ff_cold, not at ss_cold (+15.5 ppm) and ss_hot (-40.5 ppm) in the judged window, ff_hot no band; 30.9 to 34.8 minutes a variant (loop bench by hand, `SIGNOFF_CORNER=<c> python3 benches/loop.py`, build/l13b/<c>, 2026-12-21 22:11 to 22:50); pending `pll:spec:lock`, `review-R22` |
 | R23 the model's detector and pump benched off the loop's operating point | detector characteristic at the lock point, three vtunes, every sel | not built in this landing: pending `review-R23` |
 | R24 the wake assumed the ring kept its phase | rtl/gsc_phacq.sv: six successive-approximation steps of the accumulator from the comparator's signs while the pump is blanked (16 periods), 1/4 to 1/128 cycle, after every start of the ring; tb case [phacq]: worst sampled phase at the first pumped period 0.0126 cycle at N = 12.2, 9.6 and 14.4 and through 20 standby wakes (logic bench, 2026-12-21, build/merge/logic); every held ring node at a rail: not built | partly built: pending `review-R24` (held ring nodes on subthreshold currents; 1/1024 resolution; relock at each accumulator state with noise) |
 | lesser points (offset trim on the comparator, lock detector's still test, LMS grouping at a = 0.2, leakage bench at the cold corners, DTC INL at 52 and 34.7 ps, the supply model's sampler clock, the tuning path's pole) | none yet | pending `review-R20-lesser` |

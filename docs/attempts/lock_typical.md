@@ -19,3 +19,20 @@ average and the frequency error is at most 10 ppm).
    timed out: ngspice stopped after 5700 s with the 0.9 us transient unfinished (ss_hot the
    same; ss_cold and ff_cold found no operating point, docs/notes/loop-cold-operating-point.md).
    No figure. The row is pending again until the bench fits its time (pending loop-time).
+6. Issue 13 (2026-12-21 19:03, clean-clone sign-off run, commit ed06f5e): the held ring's .ic
+   from its own operating point, the phase found in blanking, 320 ns: locked at tt (0.110 ps,
+   -7.37 ppm), ss_cold (0.122 ps, +7.66 ppm) and ff_cold (0.067 ps, -2.59 ppm); ss_hot not
+   (0.976 ps, -61.0 ppm); ff_hot has no band. Met at tt.
+7. Issue 13, the loop bench from the model's locked state (codes of the model's power-on,
+   vtune from the vco deck with its time-step error taken out), lock judged 49 periods after
+   the pump starts, then two phase steps (`SIGNOFF_CORNER=<c> python3 benches/loop.py`,
+   build/l13b/<c>, 2026-12-21 22:11 to 22:50): locked at tt (0.063 ps, -5.47 ppm, 2.71 mW)
+   and ff_cold (0.107 ps, -8.16 ppm); not at ss_cold (+15.49 ppm) and ss_hot (-40.49 ppm,
+   flag low). The start is right there (f_start_err_pct +0.0011 and +0.0601 %); after the pump
+   starts the phase moves 3 ps (ss_cold) and 10 ps (ss_hot) from where the phase search left
+   it while the offset loop walks the comparator's trim towards the pump's null, and the
+   integrating node (106 ns) takes that up through the judged window. Analysis: the phase
+   search aligns the ring to the comparator's threshold, the loop settles at the pump's null;
+   a search against the pump's null, or the offset trimmed before the pump starts, is the
+   lever (issue 14's wake and start work, review R24). lock_typical met at tt; lock unmet at
+   ss_cold, ss_hot and ff_hot (signoff/pending).

@@ -42,3 +42,13 @@ loop rows stay open in signoff/pending.
    and its cost a simulated ns is as before (a little less: the ring's start is cheap); what
    changed is the simulated time needed. Status: within review R22's 40 minutes a variant at
    tt and ss_hot.
+
+5. The loop bench as the model's second bench (issue 13, 2026-12-21): the model bench's stages
+   that the loop needs (no pushing, noise or wake) and the model's power-on at the bench's
+   own corner, then the transistor loop from that state with two phase steps: 393.5 ns
+   simulated (8 register writes, VREG_WAIT 1, the pump at 107 ns, the judged window ending
+   49 periods later, 10 + 12 periods of step responses). Measured by hand at a load of ~9 on
+   8 cores (`SIGNOFF_CORNER=<c> python3 benches/loop.py`, build/l13b/<c>, 22:11 to 22:50):
+   model stages 7.0 to 8.0 minutes, vco points 0.8 to 1.2, transient 22.9 to 25.3 (15.5 to
+   17.2 simulated ns a minute), 30.9 to 34.8 in all. Status: within review R22's 40 a variant
+   by hand; not yet measured under the sign-off run.
