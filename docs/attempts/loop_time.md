@@ -51,4 +51,5 @@ loop rows stay open in signoff/pending.
    8 cores (`SIGNOFF_CORNER=<c> python3 benches/loop.py`, build/l13b/<c>, 22:11 to 22:50):
    model stages 7.0 to 8.0 minutes, vco points 0.8 to 1.2, transient 22.9 to 25.3 (15.5 to
    17.2 simulated ns a minute), 30.9 to 34.8 in all. Status: within review R22's 40 a variant
-   by hand; not yet measured under the sign-off run.
+   by hand. Under the clean-clone sign-off run of 2026-12-21 22:53 (commit b9d08a9, 8 cores):
+   26.6 to 29.9 minutes a variant (model stages 5.6 to 6.5, transient 20.1 to 22.4), within 40.
