@@ -251,20 +251,15 @@ def find_band(target_ghz, rundir, max_runs=14, header=None):
         band = hi
     else:
         band = lo if target_ghz - f(lo, 0.30) <= f(hi, 0.30) - target_ghz else hi
-    return band, solve_vtune(band, target_ghz, f, "find_band")
-
-
-def solve_vtune(band, target_ghz, f, who, tol_ghz=1e-3, iters=4, v0=0.30):
-    """vtune in 0.15 .. 0.45 V that puts band on target_ghz, by regula falsi from the range's
-    edges and v0, to tol_ghz (f(band, v) in GHz, the caller's runs)."""
+    # vtune: regula falsi between the edges of the range
     a, fa = 0.15, f(band, 0.15)
     b, fb = 0.45, f(band, 0.45)
     if not fa <= target_ghz <= fb:
-        raise BenchError(f"{who}: {target_ghz} GHz is outside band {band} "
+        raise BenchError(f"find_band: {target_ghz} GHz is outside band {band} "
                          f"({fa:.4f} .. {fb:.4f} GHz)")
-    v, fv = v0, f(band, v0)
-    for _ in range(iters):
-        if abs(fv - target_ghz) < tol_ghz:
+    v, fv = 0.30, f(band, 0.30)
+    for _ in range(4):
+        if abs(fv - target_ghz) < 1e-3:
             break
         if fv < target_ghz:
             a, fa = v, fv
@@ -272,9 +267,9 @@ def solve_vtune(band, target_ghz, f, who, tol_ghz=1e-3, iters=4, v0=0.30):
             b, fb = v, fv
         v = a + (b - a) * (target_ghz - fa) / (fb - fa)
         fv = f(band, v)
-    if abs(fv - target_ghz) > 3 * tol_ghz:
-        raise BenchError(f"{who}: band {band} reached {fv:.5f} GHz, not {target_ghz} GHz")
-    return round(v, 5)
+    if abs(fv - target_ghz) > 3e-3:
+        raise BenchError(f"find_band: band {band} reached {fv:.4f} GHz, not {target_ghz} GHz")
+    return band, round(v, 4)
 
 
 def vtune_at(band, target_ghz, rundir, v0=0.30, tol_ghz=0.05e-3, header=None):
