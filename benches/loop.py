@@ -17,7 +17,7 @@ $SIGNOFF_NETLIST, $SIGNOFF_DIR) it
      bench's deck, the secant from the model's vtune to 50 kHz; the model's vtune comes from
      three benched points a band and is 2 to 10 mV off, a start 0.1 to 0.5 % off and a tail
      of the filter's integrating node longer than the run), less the vco deck's time-step
-     error there (vco.freq_fine_ghz: its 4 ps step runs the ring 100 to 200 ppm slow, the
+     error there (vco.freq_fine_ghz: its 4 ps step runs the ring 170 to 330 ppm slow, the
      loop deck's ring runs at the step-free frequency; docs/notes/loop-start-step-error.md),
      and the held ring's own operating point there (vco.held_state: the deck's .ic, review
      R22, docs/notes/loop-held-ring-ic.md);
@@ -826,7 +826,7 @@ def main():
         try:
             if not dev_start:
                 vt4, fg, kv = vco.vtune_at(band, f0 / 1e9, rundir / "vco", v0=vt_model)
-                # the vco deck's 4 ps step runs the ring some 100 to 200 ppm slow (trap's
+                # the vco deck's 4 ps step runs the ring some 170 to 330 ppm slow (trap's
                 # h^2 error); the loop deck's edges are taken in 0.5 to 3 ps steps and its
                 # ring runs at the step-free frequency: vtune moves by that error
                 ff, f3, f2 = vco.freq_fine_ghz(band, vt4, rundir / "vco")
