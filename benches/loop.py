@@ -705,8 +705,8 @@ def step_compare(tc, tr, t_model0, k1, k2, k_end, s1, s2):
     t_us = tr["t_us"]
     m = (k >= k1 - 8) & (k <= k_end)
     kk, tm = k[m], t_us[m] * 1e-6
-    phi = tr["phi"][m]
-    e_m = -(phi - phi[0] - N_TARGET * (kk - kk[0])) / (N_TARGET * FREF)
+    import model as mdl
+    _, e_m = mdl.tie_s(tr, N_TARGET, k1 - 8, k_end)     # the model bench's own TIE
     c, tie = tie_series(tc, t_model0 + tm[0] - 2 * T_REF)
     t_at = t_model0 + tm
     if t_at[-1] > c[-1]:
