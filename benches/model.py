@@ -122,6 +122,9 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import spicelib as sl  # noqa: E402
 
+sys.path.insert(0, str(HERE.parent / "model"))
+import budget  # noqa: E402
+
 ROOT = sl.ROOT
 MODEL = ROOT / "model"
 FREF = 250e6
@@ -1262,8 +1265,56 @@ def write_params_txt(p, path, seed=1):
     put("push_ring", pu["ring_hz_per_v"])
     put("push_ref", pu["ref_s_per_v"])
     put("push_mux", pu["mux_s_per_v"])
+    # noise: the pump's charge noise by code and the held difference's slope at the lock point
+    # (the sampler's kT/C to phase); without the noise stage (the loop bench's parameters)
+    # zero, and its runs read no noise file
+    q2 = p.get("noise", {}).get("pump_q2_by_code", [0.0] * 8)
+    for i in range(8):
+        put("pump_q2", q2[i], i)
+    put("vd_slope", vd_slope_cyc(p))
     put("seed", seed)
     pathlib.Path(path).write_text("\n".join(L) + "\n")
+
+
+def vd_slope_cyc(p):
+    """The held difference's slope at the lock point, V per VCO cycle (model/budget.py's)."""
+    return budget.vd_slope(p["det"], budget.kq_at_lock(p["det"])[1]) * 2 * np.pi
+
+
+NOISE_COLS = ("ring_cyc", "vreg_v", "pump_n", "samp_v", "tref_s", "vr_v")
+
+
+def noise_draws(p, n_per, seed):
+    """Per-period noise of the model (model/gsc_model.sv's header: one column a source) over
+    n_per periods from a fixed seed, from model/budget.py's source_noise: the same params.json
+    figures and spectra as the budget's jitter. The coloured ones (the ring's phase, the
+    regulator's phase through df/dvreg) are phase sequences at the reference's instants with
+    the source's one-sided density S(f): white normal numbers shaped in frequency over
+    L >= 2 n_per + 2 periods (bins m fref/L, |X_m|^2 = S fref L / 2, DC and fref/2 empty), the
+    first n_per + 1 kept and differenced. The white ones are normal draws a period."""
+    temp_k = p.get("temp_c", 25.0) + 273.15
+    src = budget.source_noise(p, temp_k)
+    need = ("ring_s_phi", "vreg_v2", "sampler_v2", "pump_q2", "ref_s2")
+    missing = [k for k in need if k not in src]
+    if missing:
+        raise BenchError("the model's noise: params.json lacks " + ", ".join(missing) +
+                         " (bench the noise stage)")
+    rng = np.random.default_rng(seed)
+    L = 1 << int(math.ceil(math.log2(2 * n_per + 2)))
+    f = np.arange(1, L // 2) * FREF / L
+
+    def phase(s_f):          # rad, n_per + 1 instants
+        X = np.zeros(L // 2 + 1, complex)
+        X[1:L // 2] = (np.sqrt(s_f * FREF * L / 2) *
+                       (rng.standard_normal(L // 2 - 1) + 1j * rng.standard_normal(L // 2 - 1)) / math.sqrt(2))
+        return np.fft.irfft(X, L)[:n_per + 1]
+
+    ring = np.diff(phase(src["ring_s_phi"](f))) / (2 * np.pi)
+    vreg = np.diff(phase(src["vreg_v2"](f) * (src["kvreg"] / f) ** 2)) / (2 * np.pi) / (src["kvreg"] * T_REF)
+    return np.c_[ring, vreg, rng.standard_normal(n_per),
+                 rng.standard_normal(n_per) * math.sqrt(src["sampler_v2"]),
+                 rng.standard_normal(n_per) * math.sqrt(src["ref_s2"] + src["floor_s2"]),
+                 rng.standard_normal(n_per) * math.sqrt(src["r_v2"] * FREF / 2)]
 
 
 def build_model(rundir):
@@ -1298,6 +1349,12 @@ POWERON_US = {True: 120.0, False: 10.0}     # logic with / without its band sear
 ARM_US = {True: 80.0, False: 5.0}
 SETTLE_US = 30.0                             # after a deliberate disturbance, to re-arm
 RELOCK_WINDOW_US = SETTLE_US + 10.0          # simulated after the wake (dynamic_scenarios)
+PGCAL_SEEDS = tuple(range(1, 21))            # the calibration's runs, one a seed (review R21)
+PGCAL_PERIODS = 30000                        # each calibration run's limit: the power-on run's
+                                             # 120 us; a calibration not done by then counts
+PGCAL_BW_MHZ = (8.0, 16.0)                   # the window its bandwidth must end in (R21 item 4)
+JIT_PERIODS = 1 << 16                        # the jitter check's window (262 us: 3.8 kHz bins)
+SCENARIO_SEED0 = 101                         # the other scenarios' seeds: 101, 102, .. in order
 
 
 def k_of(us):
@@ -1387,7 +1444,78 @@ def dynamic_scenarios(p, logic_start):
     for mask, name in ((1, "ring"), (2, "ref"), (4, "mux")):
         sc[f"supply_{name}"] = (n, base + [f"{k0} SFREQ 0 20e6", f"{k0} SUPPLY {mask} 5e-3",
                                            f"{k0 + 2000} END 0 0"])
+    # the locked loop left alone for JIT_PERIODS after the calibration (jitter_check), armed
+    sc["jitter_n12p2"] = (n, base + [f"{k0 + JIT_PERIODS + 4096} END 0 0"])
     return sc, k0, kw
+
+
+def pgcal_scenarios(p, own_search):
+    """The pump-gain calibration at N = 12.2 from power-on (CTRL without pgain_ovr: the
+    logic's own calibration), one run a seed of PGCAL_SEEDS, each ending after the period that
+    finds STATUS[14] (calibration done) high, or at PGCAL_PERIODS."""
+    n = TARGETS["n12p2"]
+    codes = None if own_search else op_codes(p, n)
+    L = start_lines(n, p, own_search, codes) + [f"{K_EN} ENDIF 14 0", f"{PGCAL_PERIODS - 1} END 0 0"]
+    return {f"pgcal_n12p2_s{sd:02d}": (sd, n, L) for sd in PGCAL_SEEDS}
+
+
+def bw_at_code(p, code):
+    """model/budget.py's closed-loop -3 dB bandwidth (MHz) with the pump at this code."""
+    loop, _, _ = budget.loop_at(p, code)
+    return budget.bw_peak(loop)[0] / 1e6
+
+
+def pgcal_summary(p, traces):
+    """Each seed's calibration: the period its STATUS[14] first read high (None: not within
+    the run), the code then, whether it ended at a rail, and the bandwidth of that code."""
+    rows = []
+    for name, (n, tr) in traces.items():
+        dn = np.nonzero(tr["pgdone"] > 0.5)[0]
+        kd = int(tr["k"][dn[0]]) if len(dn) else None
+        code = int(tr["pgain"][dn[0]] if len(dn) else tr["pgain"][-1])
+        rail = bool(len(dn) and tr["pgrail"][dn[0]] > 0.5)
+        rows.append({"run": name, "done_period": kd, "code": code, "rail": rail,
+                     "bw_mhz": bw_at_code(p, code)})
+    return rows
+
+
+def jitter_check(p, tr, n, k0):
+    """The locked loop's TIE in the long noisy run against model/budget.py's jitter over the
+    same band. Window: JIT_PERIODS from the later of k0 and 512 periods after the calibration's
+    done. TIE: the VCO phase at each period's end against the written N's frequency (a line
+    fitted and removed), its periodogram (Hann) integrated over 10 kHz to 100 MHz, the
+    budget's band; the budget at the code the run settled on, over the same band. Also the
+    fractional line at fref/5 and 2 fref/5 over the window, with the bins around it."""
+    dn = np.nonzero(tr["pgdone"] > 0.5)[0]
+    kd = max(k0, int(tr["k"][dn[0]]) + 512) if len(dn) else k0
+    k = tr["k"]
+    m = (k >= kd) & (k < kd + JIT_PERIODS)
+    kk, phi = k[m], tr["phi"][m]
+    e = -(phi - np.polyval(np.polyfit(kk - kk[0], phi, 1), kk - kk[0])) / (n * FREF)
+    w = np.hanning(len(e))
+    X = np.fft.rfft(e * w)
+    fr = np.fft.rfftfreq(len(e), T_REF)
+    s1 = 2 * np.abs(X) ** 2 / (FREF * np.sum(w ** 2))            # s^2/Hz, one-sided
+    band = (fr >= 1e4) & (fr <= 1e8)
+    tie_band = math.sqrt(np.sum(s1[band]) * (fr[1] - fr[0])) * 1e12
+    code = int(tr["pgain"][m][-1])
+    loop, kq, x0 = budget.loop_at(p, code)
+    pc = json.loads(json.dumps(p))
+    pc.setdefault("noise", {}).setdefault("vd_slope", budget.vd_slope(p["det"], x0))
+    temp_k = p.get("temp_c", 25.0) + 273.15
+    jb = budget.jitter(pc, loop, kq, p["op"]["f0"], p["op"]["f0"] / FREF, temp_k, code=code)
+    # the fractional lines: the coherent mean c at each (dBc as frac_spur_dbc), and the noise's
+    # share of it, E|c|^2 = fref S / (2 N), S the periodogram's mean 10 to 50 bins either side
+    spur = []
+    for fs in (FREF / 5, 2 * FREF / 5):
+        c = np.mean(e * np.exp(-2j * np.pi * fs * kk * T_REF))
+        i = int(round(fs / (fr[1] - fr[0])))
+        s_nb = float(np.mean(np.r_[s1[i - 50:i - 10], s1[i + 11:i + 51]]))
+        spur.append((fs, 20 * math.log10(2 * np.pi * n * FREF * abs(c) + 1e-30),
+                     10 * math.log10((2 * np.pi * n * FREF) ** 2 * FREF * s_nb / (2 * len(e)))))
+    return {"k_from": int(kk[0]), "k_to": int(kk[-1]), "code": code, "tie_ps": e.std() * 1e12,
+            "tie_band_ps": tie_band, "budget_ps": jb[3], "budget_by_source_ps": jb[2],
+            "spur": spur}
 
 
 def read_trace(path):
@@ -1397,13 +1525,24 @@ def read_trace(path):
     return {nm: a[:, i] for i, nm in enumerate(names)}
 
 
-def run_scenario(exe, rundir, name, lines):
+def run_scenario(exe, rundir, name, lines, seed=None, p=None):
+    """One model run. With seed (and the parameters p): per-period noise drawn from that
+    seed (noise_draws) over the scenario's periods to its END, and the model's own draws
+    (the ring's start scatter) from it too; the noise file is removed after the run (the
+    seed makes it again). Without: no noise (the loop bench's runs)."""
     d = pathlib.Path(rundir) / "runs"
     d.mkdir(parents=True, exist_ok=True)
     (d / f"{name}.scn").write_text("\n".join(lines) + "\n")
-    r = subprocess.run([str(exe), f"+params={pathlib.Path(rundir) / 'params.txt'}",
-                        f"+scenario={d / (name + '.scn')}", f"+trace={d / (name + '.trace')}"],
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=600)
+    cmd = [str(exe), f"+params={pathlib.Path(rundir) / 'params.txt'}",
+           f"+scenario={d / (name + '.scn')}", f"+trace={d / (name + '.trace')}"]
+    nfile = d / f"{name}.noise"
+    if seed is not None:
+        kend = max(int(ln.split()[0]) for ln in lines if ln.split()[1] == "END")
+        np.savetxt(nfile, noise_draws(p, kend + 1, seed), fmt="%.6e", header=" ".join(NOISE_COLS),
+                   comments="")
+        cmd += [f"+noise={nfile}", f"+seed={seed}"]
+    r = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=600)
+    nfile.unlink(missing_ok=True)
     out = r.stdout.decode(errors="replace")
     (d / f"{name}.log").write_text(out)
     m = re.search(r"(?m)^assertion_failures = (\d+)", out)
@@ -1493,14 +1632,17 @@ def main():
     ap.add_argument("--resume", action="store_true",
                     help="take the stages of params.partial.json in rundir (a stopped run)")
     ap.add_argument("--blocks", help="a snapshot of blocks/ (outside signoff only)")
+    ap.add_argument("--no-noise", action="store_true",
+                    help="the model's runs without their per-period noise (outside signoff only)")
     args = ap.parse_args()
     t_begin = time.time()
     rundir = pathlib.Path(args.rundir or os.environ.get("SIGNOFF_DIR") or
                           ROOT / "build" / "model" / sl.corner()).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     if (os.environ.get("SIGNOFF_NETLIST") or os.environ.get("SIGNOFF_DIR")) and (
-            args.reuse or args.resume or args.replay or args.blocks):
-        fail("--reuse, --resume, --replay and --blocks are for development runs, not under signoff")
+            args.reuse or args.resume or args.replay or args.blocks or args.no_noise):
+        fail("--reuse, --resume, --replay, --blocks and --no-noise are for development runs, "
+             "not under signoff")
     if args.blocks:
         sl.BLOCKS_DIR = pathlib.Path(args.blocks).resolve()
     try:
@@ -1517,14 +1659,24 @@ def main():
             (rundir / "params.json").write_text(json.dumps(p, indent=1))
         write_params_txt(p, rundir / "params.txt")
         exe = build_model(rundir)
+        t_model = time.time()
         own_search = logic_has("search")
         sc, k_po = poweron_scenarios(p, own_search)
         fails, fires, traces = 0, {}, {}
-        for name, (n, lines) in sc.items():
-            f, per, tr = run_scenario(exe, rundir, name, lines)
+        seeds = {}                              # each run's noise seed (None: without noise)
+
+        def run(name, lines, seed=None):
+            nonlocal fails
+            if seed is None:
+                seed = SCENARIO_SEED0 + len([s for s in seeds if not s.startswith("pgcal")])
+            seeds[name] = None if args.no_noise else seed
+            f, per, tr = run_scenario(exe, rundir, name, lines, seeds[name], p)
             fails += f
             fires[name] = per
-            traces[name] = (n, tr)
+            return tr
+
+        for name, (n, lines) in sc.items():
+            traces[name] = (n, run(name, lines))
         # the pump-gain code the logic settled on at N = 12.2 (its calibration, or the register's
         # code): the budget's loop takes the detector deck's charge times its scale
         tr12 = traces["poweron_n12p2"][1]
@@ -1534,13 +1686,23 @@ def main():
         # another vtune and another slope: at ss_cold 319 against 490 MHz/V, 2026-12-21)
         p["op_loop"] = {"band": int(tr12["band"][-1]), "vtune": float(tr12["vtune"][-1])}
         (rundir / "params.json").write_text(json.dumps(p, indent=1))
+        # the calibration over PGCAL_SEEDS from power-on at N = 12.2 (review R21): each run
+        # whose calibration ends outside PGCAL_BW_MHZ or is not done within PGCAL_PERIODS
+        # counts as an assertion firing
+        t_pg = time.time()
+        pg_tr = {}
+        for name, (sd, n, lines) in pgcal_scenarios(p, own_search).items():
+            pg_tr[name] = (n, run(name, lines, seed=sd))
+        pg_rows = pgcal_summary(p, pg_tr)
+        pg_bad = [r for r in pg_rows if r["done_period"] is None or
+                  not PGCAL_BW_MHZ[0] <= r["bw_mhz"] <= PGCAL_BW_MHZ[1]]
+        fails += len(pg_bad)
+        pg_minutes = (time.time() - t_pg) / 60
         logic_start = own_search and logic_lock_period(tr12) is not None
         sc, k0, kw = dynamic_scenarios(p, logic_start)
         for name, (n, lines) in sc.items():
-            f, per, tr = run_scenario(exe, rundir, name, lines)
-            fails += f
-            fires[name] = per
-            traces[name] = (n, tr)
+            traces[name] = (n, run(name, lines))
+        jit = jitter_check(p, traces["jitter_n12p2"][1], TARGETS["n12p2"], k0)
         # the phase-step responses, for the loop bench's comparison (model agreement)
         n, tr = traces["step_n12p2"]
         steps = {}
@@ -1583,6 +1745,18 @@ def main():
         if r.returncode != 0:
             raise BenchError("model/budget.py failed: " + r.stdout.decode(errors="replace").strip().splitlines()[-1])
         bud = json.loads((rundir / "budget.json").read_text())
+        # the calibration's spread over the seeds, for the datasheet
+        bws = [r["bw_mhz"] for r in pg_rows]
+        bud["pgcal_spread"] = {
+            "runs": len(pg_rows), "seeds": list(PGCAL_SEEDS), "noise": not args.no_noise,
+            "codes": sorted({r["code"] for r in pg_rows}),
+            "code_count": {str(c): sum(r["code"] == c for r in pg_rows) for c in range(8)},
+            "bw_mhz_min": min(bws), "bw_mhz_max": max(bws), "bw_mhz_mean": float(np.mean(bws)),
+            "bw_mhz_std": float(np.std(bws)), "window_mhz": list(PGCAL_BW_MHZ),
+            "outside_or_not_done": len(pg_bad), "period_limit": PGCAL_PERIODS, "by_run": pg_rows}
+        bud["model_tie_check"] = {k: v for k, v in jit.items() if k != "spur"}
+        (rundir / "budget.json").write_text(json.dumps(bud, indent=1))
+        model_minutes = (time.time() - t_model) / 60
     except (BenchError, sl.SimError) as e:
         fail(str(e))
     except Exception as e:                     # another bench's own error class
@@ -1624,6 +1798,29 @@ def main():
         print(f"# jitter {k}: {v:.3f} ps rms")
     for name, per in fires.items():
         print(f"# assertions {name}: " + ", ".join(f"{k} {v}" for k, v in per.items()))
+    print("# noise: " + ("none (--no-noise)" if args.no_noise else
+                         "per-period draws from params.json's noise figures (model/gsc_model.sv "
+                         "header), seed by run: " + ", ".join(f"{k} {v}" for k, v in seeds.items())))
+    ps = bud["pgcal_spread"]
+    print(f"# pgcal: {ps['runs']} runs from power-on at N = 12.2, seeds {PGCAL_SEEDS[0]} to "
+          f"{PGCAL_SEEDS[-1]}, each to STATUS[14] or {PGCAL_PERIODS} periods; "
+          f"{pg_minutes:.2f} minutes")
+    for r in pg_rows:
+        print(f"#   {r['run']}: " + (f"done in period {r['done_period']}" if r["done_period"] is not None
+                                     else f"NOT DONE within {PGCAL_PERIODS} periods") +
+              f", code {r['code']}{' (at a rail)' if r['rail'] else ''}, bandwidth {r['bw_mhz']:.2f} MHz")
+    print(f"# pgcal spread: codes " + ", ".join(f"{c} x{ps['code_count'][str(c)]}" for c in ps["codes"]) +
+          f"; bandwidth {ps['bw_mhz_min']:.2f} to {ps['bw_mhz_max']:.2f} MHz (mean {ps['bw_mhz_mean']:.2f}, "
+          f"sd {ps['bw_mhz_std']:.2f}); {ps['outside_or_not_done']} of {ps['runs']} outside "
+          f"{PGCAL_BW_MHZ[0]:.0f} to {PGCAL_BW_MHZ[1]:.0f} MHz or not done (counted in assertion_failures)")
+    print(f"# jitter check (run jitter_n12p2, periods {jit['k_from']} to {jit['k_to']}, pump code "
+          f"{jit['code']}): model TIE {jit['tie_band_ps']:.3f} ps rms over 10 kHz to 100 MHz "
+          f"({jit['tie_ps']:.3f} ps over all it sees, 3.8 kHz to 125 MHz); budget.py at that code "
+          f"over 10 kHz to 100 MHz {jit['budget_ps']:.3f} ps")
+    for fs, lvl, fl in jit["spur"]:
+        print(f"#   its line at {fs / 1e6:.0f} MHz: {lvl:.1f} dBc, of which noise alone would read "
+              f"{fl:.1f} dBc (the bins around it)")
+    print(f"# stage model runs: {len(seeds)} runs, {model_minutes:.2f} minutes (pgcal {pg_minutes:.2f})")
     for name, (n, tr) in traces.items():
         if name.startswith("poweron"):
             lk = logic_lock_period(tr)

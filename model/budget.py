@@ -127,53 +127,107 @@ def bw_peak(loop):
     return f3, pk
 
 
-def jitter(p, loop, kq, f0, n, temp_k):
+REF_FLOOR_DBC = -150.0      # the reference's own phase-noise floor at 250 MHz, dBc/Hz (white)
+
+
+def source_noise(p, temp_k):
+    """Each noise source at its own point of the loop, from params.json's noise figures: the
+    budget's spectra and the model's per-period draws (benches/model.py noise_file) both read
+    these, so that the time-domain jitter and the budget agree.
+      ring_s_phi(f)  the free-running ring's phase noise, rad^2/Hz one-sided (noise.ring,
+                     interpolated log-log in f as benched: its 1/f^2 and flicker parts)
+      vreg_v2(f)     the regulator's output noise, V^2/Hz (noise.vreg_f, vreg_v2)
+      kvreg          df/dvreg, Hz/V (kvreg_hz_per_v)
+      sampler_v2     kT/C of the held difference, V^2 a sample: 2 kT / C_hold (noise.c_hold)
+      pump_q2        the pump's charge noise a pulse by code, C^2 (noise.pump_q2_by_code)
+      ref_s2         the DTC and reference buffer's delay noise, s^2 an edge (noise.ref_s2)
+      floor_s2       the reference's REF_FLOOR_DBC floor as a white delay, s^2 an edge:
+                     2*10^(dBc/10) rad^2/Hz over 0 .. fref/2 at fref
+      r_v2           4kTR of the filter resistor, V^2/Hz
+    A key is absent when its bench is missing."""
+    nz = p.get("noise", {})
+    out = {"kvreg": p["kvreg_hz_per_v"], "r_v2": 4 * K_B * temp_k * p["filter"]["R1"],
+           "floor_s2": 2 * 10 ** (REF_FLOOR_DBC / 10) * FREF / 2 / (2 * np.pi * FREF) ** 2}
+    if "ring" in nz:
+        lf, ls = np.log(nz["ring"]["f"]), np.log(nz["ring"]["s_phi"])
+        out["ring_s_phi"] = lambda f: np.exp(np.interp(np.log(f), lf, ls))
+    if "vreg_v2" in nz:
+        out["vreg_v2"] = lambda f: np.interp(f, nz["vreg_f"], nz["vreg_v2"])
+    if "c_hold" in nz:
+        out["sampler_v2"] = 2 * K_B * temp_k / nz["c_hold"]
+    if "pump_q2_by_code" in nz:
+        out["pump_q2"] = list(nz["pump_q2_by_code"])
+    elif "pump_q2" in nz:
+        out["pump_q2"] = [nz["pump_q2"]] * 8
+    if "ref_s2" in nz:
+        out["ref_s2"] = nz["ref_s2"]
+    return out
+
+
+def jitter(p, loop, kq, f0, n, temp_k, band=(1e4, 1e8), code=None):
     """Phase-noise densities (rad^2/Hz, one-sided, at the output) by source, and the rms
-    jitter (ps) by source and in all, 10 kHz to 100 MHz."""
-    f = np.logspace(4, 8, 400)
+    jitter (ps) by source and in all, over band (10 kHz to 100 MHz unless told). code: the
+    pump-gain code whose charge noise applies (None: noise.pump_q2, the run's own)."""
+    f = np.logspace(math.log10(band[0]), math.log10(band[1]), 400)
     H = loop.H(f)
     E = 1 - H
     nz = p.get("noise", {})
+    src = source_noise(p, temp_k)
     S = {}
     missing = []
-    # reference floor: -150 dBc/Hz at 250 MHz -> S_phi = 2*10^(-15) rad^2/Hz, times N^2
-    S["reference"] = 2 * 10 ** (-150 / 10) * n ** 2 * np.abs(H) ** 2
+    # reference floor, a white delay at the reference: times (2 pi f0)^2, through H
+    S["reference"] = 2 * src["floor_s2"] * (2 * np.pi * f0) ** 2 / FREF * np.abs(H) ** 2
     # sampler kT/C: per sample, differential vn^2 = 2 kT/C_hold; phase (VCO rad) vn / slope
-    if "c_hold" in nz and "vd_slope" in nz:
-        th2 = 2 * K_B * temp_k / nz["c_hold"] / nz["vd_slope"] ** 2
+    if "sampler_v2" in src and "vd_slope" in nz:
+        th2 = src["sampler_v2"] / nz["vd_slope"] ** 2
         S["sampler"] = 2 * th2 / FREF * np.abs(H) ** 2
     else:
         missing.append("sampler")
-    if "pump_q2" in nz:
-        S["pump"] = 2 * nz["pump_q2"] / kq ** 2 / FREF * np.abs(H) ** 2
+    q2 = nz.get("pump_q2") if code is None else src.get("pump_q2", [None] * 8)[code]
+    if q2 is not None:
+        S["pump"] = 2 * q2 / kq ** 2 / FREF * np.abs(H) ** 2
     else:
         missing.append("pump")
-    if "ref_s2" in nz:
-        S["dtc_refbuf"] = 2 * nz["ref_s2"] * (2 * np.pi * f0) ** 2 / FREF * np.abs(H) ** 2
+    if "ref_s2" in src:
+        S["dtc_refbuf"] = 2 * src["ref_s2"] * (2 * np.pi * f0) ** 2 / FREF * np.abs(H) ** 2
     else:
         missing.append("dtc_refbuf")
-    if "vreg_v2" in nz:
-        sv = np.interp(f, nz["vreg_f"], nz["vreg_v2"])
-        S["vreg"] = sv * (p["kvreg_hz_per_v"] / f) ** 2 * np.abs(E) ** 2
+    if "vreg_v2" in src:
+        S["vreg"] = src["vreg_v2"](f) * (src["kvreg"] / f) ** 2 * np.abs(E) ** 2
     else:
         missing.append("vreg")
-    # filter resistor: 4kTR in series with C1 -> a current noise into vtune of
-    # 4kT/R * |s R C1 / (1 + s R C1)|^2 ... taken exactly: vtune noise = v_R * Zc2/(...)
+    # filter resistor: 4kTR in series with R and C1, seen at vtune across C2:
+    # vtune = v_R * (1/(s C2)) / (R + 1/(s C1) + 1/(s C2)), then Kvco, the VCO, 1 - H
     s = 2j * np.pi * f
     r, c1, c2 = loop.r, loop.c1, loop.c2
-    vr2 = 4 * K_B * temp_k * r
-    # open loop: v_R in series with R and C1, seen at vtune across C2:
-    # vtune = v_R * (1/(s C2)) / (R + 1/(s C1) + 1/(s C2))
     g = (1 / (s * c2)) / (r + 1 / (s * c1) + 1 / (s * c2))
-    S["filter_R"] = vr2 * np.abs(g) ** 2 * (loop.kvco / f) ** 2 * np.abs(E) ** 2
-    if "ring" in nz:
-        sr = np.interp(np.log(f), np.log(nz["ring"]["f"]), np.log(nz["ring"]["s_phi"]))
-        S["ring"] = np.exp(sr) * np.abs(E) ** 2
+    S["filter_R"] = src["r_v2"] * np.abs(g) ** 2 * (loop.kvco / f) ** 2 * np.abs(E) ** 2
+    if "ring_s_phi" in src:
+        S["ring"] = src["ring_s_phi"](f) * np.abs(E) ** 2
     else:
         missing.append("ring")
     jit = {k: math.sqrt(np.trapezoid(v, f)) / (2 * np.pi * f0) * 1e12 for k, v in S.items()}
     total = math.sqrt(sum(j ** 2 for j in jit.values()))
     return f, S, jit, total, missing
+
+
+def loop_at(p, code=None):
+    """The sampled loop of params.json at a pump-gain code (None: pgain_used, the code the
+    logic settled on in the model's power-on run at N = 12.2, when given). Returns the loop,
+    Kq (C/rad) and the lock point x0 (cycles)."""
+    kq, x0 = kq_at_lock(p["det"])
+    # the detector deck ran the pump at one code; the loop runs at the code the logic settled
+    # on (pgain_used), whose charge is pgain_scale[code] times it (benched DC ratio)
+    if code is None:
+        code = p.get("pgain_used")
+    if code is not None and "pgain_scale" in p:
+        kq *= p["pgain_scale"][code]
+    kvco = p["kvco_hz_per_v"]
+    if "op_loop" in p:
+        # the tuning slope where the logic locked at N = 12.2 (the model's own f(band, vtune))
+        fv = np.asarray(p["vco"]["table"][p["op_loop"]["band"]])
+        kvco = float(np.interp(p["op_loop"]["vtune"], [0.225, 0.375], np.diff(fv) / 0.15))
+    return Loop(p, kq, kvco), kq, x0
 
 
 def frac_spur(p, loop, f0):
@@ -203,21 +257,13 @@ def main():
     p = json.load(open(a.params))
     f0 = p["op"]["f0"]
     n = f0 / FREF
-    kq, x0 = kq_at_lock(p["det"])
-    # the detector deck ran the pump at one code; the loop runs at the code the logic settled
-    # on (pgain_used), whose charge is pgain_scale[code] times it (benched DC ratio)
     code = p.get("pgain_used")
     if code is not None and "pgain_scale" in p:
-        kq *= p["pgain_scale"][code]
         nz = p.get("noise", {})
         if "pump_q2_by_code" in nz:
             nz["pump_q2"] = nz["pump_q2_by_code"][code]
-    kvco = p["kvco_hz_per_v"]
-    if "op_loop" in p:
-        # the tuning slope where the logic locked at N = 12.2 (the model's own f(band, vtune))
-        fv = np.asarray(p["vco"]["table"][p["op_loop"]["band"]])
-        kvco = float(np.interp(p["op_loop"]["vtune"], [0.225, 0.375], np.diff(fv) / 0.15))
-    loop = Loop(p, kq, kvco)
+    loop, kq, x0 = loop_at(p, code)
+    kvco = loop.kvco
     f3, pk = bw_peak(loop)
     temp_k = p.get("temp_c", 25.0) + 273.15
     p.setdefault("noise", {}).setdefault("vd_slope", vd_slope(p["det"], x0))

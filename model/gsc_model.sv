@@ -20,6 +20,28 @@
 // it had when it stopped. After a standby the regulator sits vreg_step off from then on, and
 // the ring runs wake_ferr off its frequency until wake_ferr_t after ring_en rose.
 //
+// Noise (+noise=FILE, one line a period, read at the period's start; without it the loop runs
+// without noise). benches/model.py noise_file writes the file from a fixed seed with each
+// source's figure from params.json, through model/budget.py's source_noise (the budget's own
+// spectra), one column a source:
+//   ring_cyc  the free-running ring's phase increment over the period, cycles: a phase
+//             sequence with the benched S_phi (noise.ring, its 1/f^2 and flicker parts as
+//             tabulated, interpolated log-log as in the budget), drawn by shaping white
+//             normal numbers in frequency (length >= twice the run, the first part kept),
+//             differenced. Added as a frequency ring_cyc/T over the period while the ring runs.
+//   vreg_v    the regulator's noise, its mean over the period, V: the phase it gives through
+//             df/dvreg (noise.vreg_v2 times (kvreg/f)^2) drawn as above, over kvreg*T. Added to
+//             the regulator's deviation in f (not in the preset's level).
+//   pump_n    a unit normal a decision: the pump's packet carries pump_n*sqrt(pump_q2[pgain])
+//             more charge (noise.pump_q2_by_code at the code in use).
+//   samp_v    kT/C of the held difference, V (sigma sqrt(2kT/C_hold), noise.c_hold): the
+//             detector reads the phase x + samp_v/vd_slope (held difference and pump charge).
+//   tref_s    the sampling instant's jitter, s (sigma sqrt(noise.ref_s2 + the budget's
+//             -150 dBc/Hz reference floor as a white delay)): added to the instant t_s.
+//   vr_v      the filter resistor's 4kTR, V, held over the period (sigma sqrt(4kTR fref/2)):
+//             pllm::vr_n, in series with R in the filter's update.
+// A noise file shorter than the run stops it ($fatal).
+//
 // Scenario file (+scenario=), one command a line, "period command a value", in period order:
 //   k W addr data       register write, captured on period k's falling edge
 //   k STEP 0 seconds    the reference's sampling instant moves by this much from period k on
@@ -29,13 +51,16 @@
 //   k VT 0 volts        both filter capacitors set to this voltage (a bench's start near lock)
 //   k ARM 0 0 / DISARM  the steady-state assertions (lock, range) from period k / off
 //   k END 0 0           last period
+//   k ENDIF b 0         from period k on, the run also ends after the first period whose end
+//                       finds STATUS bit b high (14: the pump-gain calibration done)
 // Assertions (each firing counted, per period): helper (fup or fdn while lock is high),
 // standby (band, gain, ofs, pgain, sel or code moved while in standby), and when armed: lock
 // (lock high and lol low), range (band off its rails 0 and 31, vtune within 0.15 to 0.45 V,
 // DTC gain off its rails 0 and 255).
 // Trace (+trace=): one line a period (columns named in its first line); e is the helper's count
-// error E / 2^20 in counts of 16 VCO cycles (rtl/gsc_helper.sv); pgs and pgdone the pump-gain
-// calibration's last score and done flag (rtl/gsc_pgcal.sv).
+// error E / 2^20 in counts of 16 VCO cycles (rtl/gsc_helper.sv); pgs the pump-gain
+// calibration's last figure (the estimator's own register, rtl/gsc_pgcal.sv: its score),
+// pgdone its done flag as STATUS[14] reads it and pgrail STATUS[15] (it ended at a rail).
 `timescale 1ps / 1fs
 module gsc_model;
   import pllm::*;
@@ -77,6 +102,9 @@ module gsc_model;
   real step_s;              // reference phase step, s
   real s_amp, s_freq;       // supply sine
   int  s_mask;
+  // noise this period (the noise file's columns; 0 without +noise)
+  real ring_n = 0.0, vreg_n = 0.0, pump_n = 0.0, samp_n = 0.0, tref_n = 0.0;
+  int  endif_bit = -1;      // ENDIF's STATUS bit (-1: none)
   // register mirror (what the scenario wrote)
   int  n_int_w = 12, n_frac_w = 13107, ctrl_w = 0;
 
@@ -152,7 +180,7 @@ module gsc_model;
       if (ring_run) begin
         f0 = f_band(int'(band), v0);
         k0 = kvco(int'(band), v0);
-        dphi = f0 * h + k0 * (area - v0 * h) + kvreg * dvreg * h;
+        dphi = f0 * h + k0 * (area - v0 * h) + kvreg * (dvreg + vreg_n) * h + ring_n / t_ref * h;
         // after a wake, the ring's start-up frequency error (wake bench) until wake_ferr_t
         if (woke && t < t_ring_en + wake_ferr_t)
           dphi = dphi + wake_ferr * ((t + h < t_ring_en + wake_ferr_t) ? h : t_ring_en + wake_ferr_t - t);
@@ -187,20 +215,28 @@ module gsc_model;
   endtask
 
   initial begin
-    string ppath, spath, tpath, cmd;
-    int    sfd, tfd, n, ka, a, k, kend, kcmd;
-    real   va, ts, x, vd, q, fnom, phi_s;
+    string ppath, spath, tpath, npath, cmd;
+    int    sfd, tfd, nfd, n, ka, a, k, kend, kcmd, seed_arg;
+    real   va, ts, x, xn, vd, q, fnom, phi_s, vr;
     bit    cq, have_cmd, stby_req;
     if (!$value$plusargs("params=%s", ppath)) ppath = "params.txt";
     if (!$value$plusargs("scenario=%s", spath)) spath = "scenario.txt";
     if (!$value$plusargs("trace=%s", tpath)) tpath = "trace.txt";
     load(ppath);
+    if ($value$plusargs("seed=%d", seed_arg)) seed = seed_arg;
     lcg = seed;
+    nfd = 0;
+    if ($value$plusargs("noise=%s", npath)) begin
+      nfd = $fopen(npath, "r");
+      if (nfd == 0) $fatal(1, "gsc_model: cannot open %s", npath);
+      void'($fgets(cmd, nfd));           // the column names
+      $display("# noise: %s, seed %0d", npath, seed);
+    end
     sfd = $fopen(spath, "r");
     if (sfd == 0) $fatal(1, "gsc_model: cannot open %s", spath);
     tfd = $fopen(tpath, "w");
     $fwrite(tfd, "k t_us x_cyc vd_mv q_fc vtune band sel code gain ofs pgain cmpq fup fdn ");
-    $fwrite(tfd, "pump_en preset ring_en vreg_en lock lol ring_run phi e pgs pgdone\n");
+    $fwrite(tfd, "pump_en preset ring_en vreg_en lock lol ring_run phi e pgs pgdone pgrail\n");
 
     // state at power-on: filter discharged to the preset level's neighbourhood (0 V), ring still
     t = 0.0;
@@ -261,22 +297,31 @@ module gsc_model;
           "ARM":    armed = 1'b1;
           "DISARM": armed = 1'b0;
           "END":    kend = k;
+          "ENDIF":  endif_bit = a;
           default:  $fatal(1, "gsc_model: unknown scenario command %s", cmd);
         endcase
+      end
+
+      // this period's noise
+      if (nfd != 0) begin
+        n = $fscanf(nfd, "%e %e %e %e %e %e\n", ring_n, vreg_n, pump_n, samp_n, tref_n, vr);
+        if (n != 6) $fatal(1, "gsc_model: the noise file ends before period %0d", k);
+        vr_n = vr;
       end
 
       // rising edge of refo: sample, decide, pump
       refo = 1'b1;
       fnom = fref * (real'(n_int_w) + real'(n_frac_w) / 65536.0);
-      ts = dtc_delay(int'(code), int'(gain)) + step_s;
+      ts = dtc_delay(int'(code), int'(gain)) + step_s + tref_n;
       if ((s_mask & 2) != 0) ts = ts + push_ref * ripple(t);
       if (ts < 1e-12) ts = 1e-12;
       advance(ts);
       phi_s = phi;
       if ((s_mask & 4) != 0) phi_s = phi_s - fnom * push_mux * ripple(t);
       x = wrap(phi_s - real'(sel) / 8.0);
-      vd = det(x, 0);
-      q = det(x, 1) * pgain_scale[pgain];
+      xn = nfd != 0 ? x + samp_n / vd_slope : x;     // the held difference's kT/C as phase
+      vd = det(xn, 0);
+      q = det(xn, 1) * pgain_scale[pgain] + pump_n * $sqrt(pump_q2[pgain]);
       cq = cmp_decide(vd, int'(ofs));
       advance(t_pulse);
       if (pump_en && ring_run) begin
@@ -314,11 +359,14 @@ module gsc_model;
       $fwrite(tfd, "%0d %.6f %.9f %.4f %.4f %.6f %0d %0d %0d %0d %0d %0d %0d %0d %0d ",
               k, t * 1e6, x, vd * 1e3, q * 1e15, vtune(), band, sel, code, gain, ofs, pgain,
               cmpq, fup, fdn);
-      $fwrite(tfd, "%0d %0d %0d %0d %0d %0d %0d %.9f %.4f %0d %0d\n", pump_en, preset, ring_en,
+      $fwrite(tfd, "%0d %0d %0d %0d %0d %0d %0d %.9f %.4f %0d %0d %0d\n", pump_en, preset, ring_en,
               vreg_en, lock, lol, ring_run, phi, real'(u_ctrl.u_help.e_fx) / 1048576.0,
-              u_ctrl.u_pgcal.score, u_ctrl.u_pgcal.done);
+              u_ctrl.u_pgcal.score, u_ctrl.status[14], u_ctrl.status[15]);
+      if (endif_bit >= 0 && u_ctrl.status[endif_bit]) kend = k;
     end
     $fclose(tfd);
+    if (nfd != 0) $fclose(nfd);
+    $display("periods = %0d", kend + 1);
     $display("assert_helper = %0d", fails_helper);
     $display("assert_standby = %0d", fails_standby);
     $display("assert_lock = %0d", fails_lock);

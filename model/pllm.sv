@@ -19,6 +19,12 @@
 //   cmp     cmpq = (vsp - vsn > cmp_vos + (ofs - 16) * cmp_step)   (blocks/cmp.sp)
 //   dtc     delay(code, gain) = d0 + fs(gain) * code/128 + inl(code) * fs(gain)/fs_inl
 //           fs(gain) the benched full scale over the gain code (128 codes).
+//   noise   per-period draws read by gsc_model from its noise file (written by
+//           benches/model.py noise_file from model/budget.py's source_noise, the budget's own
+//           spectra); here only the figures that scale them: pump_q2 (charge noise a pulse by
+//           code, C^2), vd_slope (held difference per cycle at the lock point, V, to refer the
+//           sampler's kT/C to phase) and vr_n, the filter resistor's noise voltage this period,
+//           which filter_step applies in series with R.
 package pllm;
 
   // ---- parameters (loaded by load()) ----------------------------------------------------
@@ -53,6 +59,10 @@ package pllm;
   real push_ring;                  // ring frequency per volt of vdd at the sine's frequency, Hz/V
   real push_ref;                   // refbuf + DTC delay per volt of vdd, s/V
   real push_mux;                   // pmux + sampler-clock delay per volt of vdd, s/V
+  // noise (benches/model.py noise_file draws the sequences; these scale or apply them)
+  real pump_q2[0:7];               // pump charge noise a pulse by code, C^2 (noise.pump_q2_by_code)
+  real vd_slope;                   // held difference per cycle at the lock point, V
+  real vr_n = 0.0;                 // filter resistor's noise voltage this period, V (in series with R)
   int  seed;
 
   function automatic void load(string path);
@@ -98,6 +108,8 @@ package pllm;
         "push_ring":     push_ring = v;
         "push_ref":      push_ref = v;
         "push_mux":      push_mux = v;
+        "pump_q2":       pump_q2[idx] = v;
+        "vd_slope":      vd_slope = v;
         "seed":          seed = int'(v);
         default:         $display("# pllm: unused parameter %s", key);
       endcase
@@ -135,11 +147,13 @@ package pllm;
 
   // ---- filter: exact update over dt with a constant current i into vtune ------------------
   // State (q_tot, d) = (C1*v1 + C2*v2, v2 - v1). Returns the integral of vtune over the step.
+  // The resistor's noise voltage vr_n in series with R moves the level d relaxes to:
+  //   dd/dt = I/C2 - (d - vr_n)/tau
   function automatic real filter_step(inout real q_tot, inout real d, input real i, input real dt);
     real ct, tau, d_inf, e, area;
     ct = c1 + c2;
     tau = r_f * c1 * c2 / ct;
-    d_inf = i * tau / c2;
+    d_inf = i * tau / c2 + vr_n;
     e = $exp(-dt / tau);
     area = (q_tot * dt + i * dt * dt / 2.0) / ct
          + (c1 / ct) * (d_inf * dt + (d - d_inf) * tau * (1.0 - e));
