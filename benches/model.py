@@ -1285,7 +1285,7 @@ NOISE_COLS = ("ring_cyc", "vreg_v", "pump_n", "samp_v", "tref_s", "vr_v")
 
 
 def noise_draws(p, n_per, seed):
-    """Per-period noise of the model (model/gsc_model.sv's header: one column a source) over
+    """Per-period noise of the model (model/gsc_model.sv's header: one column a source, NOISE_COLS) over
     n_per periods from a fixed seed, from model/budget.py's source_noise: the same params.json
     figures and spectra as the budget's jitter. The coloured ones (the ring's phase, the
     regulator's phase through df/dvreg) are phase sequences at the reference's instants with
@@ -1538,8 +1538,7 @@ def run_scenario(exe, rundir, name, lines, seed=None, p=None):
     nfile = d / f"{name}.noise"
     if seed is not None:
         kend = max(int(ln.split()[0]) for ln in lines if ln.split()[1] == "END")
-        np.savetxt(nfile, noise_draws(p, kend + 1, seed), fmt="%.6e", header=" ".join(NOISE_COLS),
-                   comments="")
+        noise_draws(p, kend + 1, seed).astype(">f8").tofile(nfile)     # NOISE_COLS a period
         cmd += [f"+noise={nfile}", f"+seed={seed}"]
     r = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=600)
     nfile.unlink(missing_ok=True)

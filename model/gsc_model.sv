@@ -20,10 +20,11 @@
 // it had when it stopped. After a standby the regulator sits vreg_step off from then on, and
 // the ring runs wake_ferr off its frequency until wake_ferr_t after ring_en rose.
 //
-// Noise (+noise=FILE, one line a period, read at the period's start; without it the loop runs
-// without noise). benches/model.py noise_file writes the file from a fixed seed with each
-// source's figure from params.json, through model/budget.py's source_noise (the budget's own
-// spectra), one column a source:
+// Noise (+noise=FILE, read at each period's start; without it the loop runs without noise).
+// benches/model.py noise_draws makes the sequences from a fixed seed (+seed=, which also seeds
+// the start scatter) with each source's figure from params.json, through model/budget.py's
+// source_noise (the budget's own spectra); run_scenario writes them as six big-endian doubles
+// a period, in this order:
 //   ring_cyc  the free-running ring's phase increment over the period, cycles: a phase
 //             sequence with the benched S_phi (noise.ring, its 1/f^2 and flicker parts as
 //             tabulated, interpolated log-log as in the budget), drawn by shaping white
@@ -105,6 +106,7 @@ module gsc_model;
   // noise this period (the noise file's columns; 0 without +noise)
   real ring_n = 0.0, vreg_n = 0.0, pump_n = 0.0, samp_n = 0.0, tref_n = 0.0;
   int  endif_bit = -1;      // ENDIF's STATUS bit (-1: none)
+  logic [63:0] nrow [0:5];  // one period of the noise file: six doubles, big-endian
   // register mirror (what the scenario wrote)
   int  n_int_w = 12, n_frac_w = 13107, ctrl_w = 0;
 
@@ -227,9 +229,8 @@ module gsc_model;
     lcg = seed;
     nfd = 0;
     if ($value$plusargs("noise=%s", npath)) begin
-      nfd = $fopen(npath, "r");
+      nfd = $fopen(npath, "rb");
       if (nfd == 0) $fatal(1, "gsc_model: cannot open %s", npath);
-      void'($fgets(cmd, nfd));           // the column names
       $display("# noise: %s, seed %0d", npath, seed);
     end
     sfd = $fopen(spath, "r");
@@ -304,9 +305,14 @@ module gsc_model;
 
       // this period's noise
       if (nfd != 0) begin
-        n = $fscanf(nfd, "%e %e %e %e %e %e\n", ring_n, vreg_n, pump_n, samp_n, tref_n, vr);
-        if (n != 6) $fatal(1, "gsc_model: the noise file ends before period %0d", k);
-        vr_n = vr;
+        n = $fread(nrow, nfd);
+        if (n != 48) $fatal(1, "gsc_model: the noise file ends before period %0d", k);
+        ring_n = $bitstoreal(nrow[0]);
+        vreg_n = $bitstoreal(nrow[1]);
+        pump_n = $bitstoreal(nrow[2]);
+        samp_n = $bitstoreal(nrow[3]);
+        tref_n = $bitstoreal(nrow[4]);
+        vr_n = $bitstoreal(nrow[5]);
       end
 
       // rising edge of refo: sample, decide, pump

@@ -19,9 +19,9 @@
 //   cmp     cmpq = (vsp - vsn > cmp_vos + (ofs - 16) * cmp_step)   (blocks/cmp.sp)
 //   dtc     delay(code, gain) = d0 + fs(gain) * code/128 + inl(code) * fs(gain)/fs_inl
 //           fs(gain) the benched full scale over the gain code (128 codes).
-//   noise   per-period draws read by gsc_model from its noise file (written by
-//           benches/model.py noise_file from model/budget.py's source_noise, the budget's own
-//           spectra); here only the figures that scale them: pump_q2 (charge noise a pulse by
+//   noise   per-period draws read by gsc_model from its noise file (benches/model.py
+//           noise_draws, from model/budget.py's source_noise, the budget's own spectra); here
+//           only the figures that scale or apply them: pump_q2 (charge noise a pulse by
 //           code, C^2), vd_slope (held difference per cycle at the lock point, V, to refer the
 //           sampler's kT/C to phase) and vr_n, the filter resistor's noise voltage this period,
 //           which filter_step applies in series with R.
