@@ -7,9 +7,11 @@ Command bench (every block in `cell`). At the corner of $SIGNOFF_HEADER / $SIGNO
   1. benches the blocks near the target bands only and writes params.json (and the model's
      params.txt) in its run folder; each parameter names its source in params.json;
   2. builds model/ (real-number block models around rtl/'s gsc_ctrl) with Verilator there;
-  3. runs the scenarios: power-on start-up at N = 9.6, 12.2 and 14.4; a reference phase step
-     inside the detector's linear range and one beyond it; 100 us of standby and the wake;
-     the 10 mV p-p, 20 MHz supply sine, path by path;
+  3. runs the scenarios, each with its own per-period noise (below): power-on start-up at
+     N = 9.6, 12.2 and 14.4; the pump-gain calibration from power-on at N = 12.2, once a seed
+     for seeds 1 to 20; a reference phase step inside the detector's linear range and one
+     beyond it; 100 us of standby and the wake; the 10 mV p-p, 20 MHz supply sine, path by
+     path; the locked loop left alone for 2^16 periods (the jitter check);
   4. runs model/budget.py (bandwidth, peaking, jitter, spur) on params.json;
 and prints
   bw_mhz, peaking_db      closed-loop -3 dB bandwidth and peaking of the sampled loop (budget.py)
@@ -19,9 +21,36 @@ and prints
                           own p-p; the paths' p-p add (architecture, supply budget)
   relock_us               wake to within 5 ps mean phase error (model, 100 us standby)
   frac_spur_dbc           (budget.py, from the benched INL and the phase-step errors)
-  assertion_failures      every assertion firing, every period, over all runs
+  assertion_failures      every assertion firing, every period, over all runs, plus each
+                          calibration run (seeds 1 to 20) that ends outside 8 to 16 MHz or
+                          is not done (STATUS[14]) within 30000 periods
 with the parameters as # comments, and exits non-zero with a one-line reason when a bench or
 the model fails.
+
+Noise in the model's runs (review R21, R23). Every scenario draws per-period noise from the
+budget's own figures (model/budget.py source_noise, on this params.json): the ring's
+free-running phase noise (noise.ring's S_phi, 1/f^2 and flicker parts as tabulated) as a phase
+increment a period, the regulator's noise (noise.vreg_v2) through df/dvreg, the pump's charge
+noise a decision (noise.pump_q2_by_code at the code in use), the held difference's kT/C
+(noise.c_hold), the sampling instant's jitter (noise.ref_s2 and the budget's -150 dBc/Hz
+reference floor) and the filter resistor's 4kTR; how each is drawn: model/gsc_model.sv's
+header and noise_draws. Seeds are fixed: the calibration runs take 1 to 20, the other runs
+101, 102, .. in the order they run (poweron_n9p6 101 .. jitter_n12p2 113); the output's
+`# noise:` line names each run's seed. --no-noise runs them without (development only).
+The jitter check: the locked loop's TIE over 2^16 periods after the calibration, its
+periodogram over 10 kHz to 100 MHz, against budget.py's jitter at the code that run settled on
+over the same band (# line; also its fractional lines at fref/5, 2 fref/5 over that window
+with the level the noise alone gives in one bin). budget.json keeps the calibration's spread
+(pgcal_spread: each seed's done period, code, rail and bandwidth; codes, bandwidth min, max,
+mean, sd) and the jitter check (model_tie_check).
+With the noise, three rows read the noise as well as the loop (--reuse runs of 2026-12-22
+01:34 to 01:36 at tt, ss_hot, ss_cold, ff_cold, build/n2_<corner> against build/q2_<corner>):
+the relock's 8-period mean of the sampled phase has an sd of 0.8 to 1.8 ps, so at ss_hot and
+ss_cold its 5 ps window is left again late in the 40 us after the wake (relock_us 38.4, 39.5
+against 0.092, 0.076 without); frac_spur_dbc's 500-period window holds the noise of its bin
+(-60.0 to -63.9 dBc against -76.1 to -83.0 without); the step lines' 1 ps settling band is
+within the noise. step_response.json carries the noise too (the loop bench runs its own model
+runs, without noise).
 
 Parameter sources (each run's params.json says which was used):
   f(band, vtune), Kvco      benches/vco.py run_points: bands 0, 4, .., 28, 31 at 0.30 V, then
@@ -57,7 +86,7 @@ Parameter sources (each run's params.json says which was used):
   filter                    R1, C1, C2 of blocks/lpf.sp times rscale / cscale
 Each stage prints `# stage NAME: what it simulated (devices, time, step); minutes`.
 
-relock_us: the largest over the five accumulator states; when the mean phase error is not
+relock_us: the largest over the five accumulator states (each run with its noise); when the mean phase error is not
 within 5 ps by the run's end in some state, relock is unmet and printed as the 40 us simulated
 after the wake (a lower bound) with a # line saying so.
 
@@ -92,6 +121,10 @@ its own stages. Runs, 2026-12-21, one core each on the shared 8-core machine:
                 at 4 ps, rerun at 3 ps where 4 ps stops)                          2.3   1.0   1.0
   the model     Verilator build (~11 s), 13 runs of 30k to 47k periods, budget   0.5   0.2   0.3
   in all                                                                        20.7  10.4   9.5
+The model's runs with the noise and the calibration's seeds (33 runs: the 13, 20 calibration
+runs of 10k to 12k periods, one of 90k periods), --reuse at tt, ss_hot, ss_cold, ff_cold, three
+at once, 2026-12-22 01:34 to 01:36: 0.16 to 0.18 minutes a corner (the calibration 0.07 to
+0.08), against 0.14 to 0.17 for the same runs without the noise; the Verilator build ~11 s more.
 At ss_hot (build/h1/base_ss_hot, 21:22, against build/h1/fin_ss_hot, 22:07, at other loads)
 the noise stage took 2.4 and 1.3. CPU of the changed decks at tt (ngspice under /usr/bin/time,
 side by side): ISF 55 -> 31 s, refbuf + DTC jitter 58 -> 26 s. Still over R22's 10 minutes
@@ -99,10 +132,12 @@ under the sign-off load: the detector deck is a third of the bench, and neither 
 tried kept the bandwidth (docs/notes/model-bench-cost.md).
 
 Usage: python3 benches/model.py [--rundir DIR] [--reuse | --resume | --replay] [--blocks SNAPSHOT]
+                                [--no-noise]
   --reuse   take params.json from DIR instead of benching (a designer's rerun of the model)
   --resume  take the stages already in DIR/params.partial.json (a stopped run)
   --replay  read the logs of decks already run in DIR (same text) instead of rerunning them
   --blocks  a copy of blocks/ to bench (while others edit them)
+  --no-noise  the model's runs without their noise (to set the rows with it against without)
 none of them under signoff.
 """
 import argparse
