@@ -31,6 +31,9 @@ vtune-like sources through 1 - H or the VCO's integration), summed in power:
              the VCO, through 1 - H
   R          4kTR of the filter resistor, through the filter to vtune, Kvco, the VCO, 1 - H
 A source whose bench is missing is reported as missing, and then jitter_ps is not given.
+source_noise gives each source's figure from params.json; benches/model.py draws the model's
+per-period noise from the same function, so that the model's time-domain jitter and this
+budget read the same numbers (the model bench's jitter check sets one against the other).
 
 Fractional spur (stretch): the per-state sampling errors of the accumulator's cycle at
 N = 12.2 (DTC INL at each code, and the phase steps' errors when benched) form a periodic
