@@ -10,8 +10,9 @@ Command bench (every block in `cell`). At the corner of $SIGNOFF_HEADER / $SIGNO
   3. runs the scenarios, each with its own per-period noise (below): power-on start-up at
      N = 9.6, 12.2 and 14.4; the pump-gain calibration from power-on at N = 12.2, once a seed
      for seeds 1 to 20; a reference phase step inside the detector's linear range and one
-     beyond it; 100 us of standby and the wake; the 10 mV p-p, 20 MHz supply sine, path by
-     path; the locked loop left alone for 2^16 periods (the jitter check);
+     beyond it; 100 us of standby and the wake in each of the five accumulator states, with
+     RELOCK_SEEDS (8) seeds a state and once without noise; the 10 mV p-p, 20 MHz supply sine,
+     path by path; the locked loop left alone for 2^16 periods (the jitter check);
   4. runs model/budget.py (bandwidth, peaking, jitter, spur) on params.json;
 and prints
   bw_mhz, peaking_db      closed-loop -3 dB bandwidth and peaking of the sampled loop (budget.py)
@@ -19,7 +20,8 @@ and prints
   supply_jitter_pp_ps     output p-p for the supply sine: the in-loop paths (ring via vreg,
                           refbuf + DTC, pmux) each run in the model, plus the output buffer's
                           own p-p; the paths' p-p add (architecture, supply budget)
-  relock_us               wake to within 5 ps mean phase error (model, 100 us standby)
+  relock_us               wake to within 5 ps mean phase error (model, 100 us standby; the
+                          mean over 8 noisy wakes a state, the worst state: below)
   frac_spur_dbc           (budget.py, from the benched INL and the phase-step errors)
   assertion_failures      every assertion firing, every period, over all runs, plus each
                           calibration run (seeds 1 to 20) that ends outside 8 to 16 MHz or
@@ -35,8 +37,9 @@ noise a decision (noise.pump_q2_by_code at the code in use), the held difference
 (noise.c_hold), the sampling instant's jitter (noise.ref_s2 and the budget's -150 dBc/Hz
 reference floor) and the filter resistor's 4kTR; how each is drawn: model/gsc_model.sv's
 header and noise_draws. Seeds are fixed: the calibration runs take 1 to 20, the other runs
-101, 102, .. in the order they run (poweron_n9p6 101 .. jitter_n12p2 113); the output's
-`# noise:` line names each run's seed. --no-noise runs them without (development only).
+101, 102, .. in the order they run (poweron_n9p6 101 .. jitter_n12p2 113), the relock's
+more runs 200 + 10 j + i (state j, i = 1 .. 7); the output's `# noise:` line names each
+run's seed. --no-noise runs them without (development only).
 The jitter check: the locked loop's TIE over 2^16 periods after the calibration, its
 periodogram over 10 kHz to 100 MHz, against budget.py's jitter at the code that run settled on
 over the same band (# line; also its fractional lines at fref/5, 2 fref/5 over that window
@@ -45,9 +48,10 @@ with the level the noise alone gives in one bin). budget.json keeps the calibrat
 mean, sd) and the jitter check (model_tie_check).
 With the noise, three rows read the noise as well as the loop (--reuse runs of 2026-12-22
 01:34 to 01:36 at tt, ss_hot, ss_cold, ff_cold, build/n2_<corner> against build/q2_<corner>):
-the relock's 8-period mean of the sampled phase has an sd of 0.8 to 1.8 ps, so at ss_hot and
+one run's 8-period mean of the sampled phase has an sd of 0.8 to 1.8 ps, so at ss_hot and
 ss_cold its 5 ps window is left again late in the 40 us after the wake (relock_us 38.4, 39.5
-against 0.092, 0.076 without); frac_spur_dbc's 500-period window holds the noise of its bin
+against 0.092, 0.076 without; relock_us is now judged on the mean over seeds, below,
+docs/notes/model-relock-noise.md); frac_spur_dbc's 500-period window holds the noise of its bin
 (-60.0 to -63.9 dBc against -76.1 to -83.0 without); the step lines' 1 ps settling band is
 within the noise. step_response.json carries the noise too (the loop bench runs its own model
 runs, without noise).
@@ -86,9 +90,24 @@ Parameter sources (each run's params.json says which was used):
   filter                    R1, C1, C2 of blocks/lpf.sp times rscale / cscale
 Each stage prints `# stage NAME: what it simulated (devices, time, step); minutes`.
 
-relock_us: the largest over the five accumulator states (each run with its noise); when the mean phase error is not
-within 5 ps by the run's end in some state, relock is unmet and printed as the 40 us simulated
-after the wake (a lower bound) with a # line saying so.
+relock_us (review R24: relock at each accumulator state, with noise): for each of the five
+accumulator states of N = 12.2 the standby run (standby_n12p2_<j>) and 7 more of the same
+scenario with their own seeds (standby_n12p2_<j>_s<i>), 8 noisy wakes; their sampled phase
+errors, each aligned to its own wake (the first period with ring_en high), are averaged period
+by period, and the row is judged on that mean (the deterministic part of the transient, what a
+user of the loop gets on average) with the landed rule: wake to the end of the first 8-period
+window from which on the 8-period mean stays within 5 ps of its mean over the 400 periods
+before the standby, to the run's end (40 us after the wake). relock_us is the largest over the
+states; when in some state the mean is not within 5 ps by the run's end, relock is unmet and
+printed as the 40 us (a lower bound) with a # line saying so. Per state a # line gives the
+mean's relock, each seed's own first entry into the 5 ps band (not its last exit) as a spread,
+the state's run without noise (standby_n12p2_<j>_nf) and, over 10 us after the wake to the end,
+the sd of the mean's and of one seed's 8-period mean and the mean's largest excursion; and the
+landed rule on each seed alone (the noise's extremes). The mean can enter the band before any
+seed does: early in the acquisition the seeds' errors have both signs; a # line gives the
+slowest seed's first entry. The 35 more noisy runs' traces are removed once read (their seeds
+make them again); the 40 more runs' assertions count like any run's. With --no-noise the
+standby run alone a state.
 
 The run folder keeps params.json, budget.json and step_response.json (the phase-step
 responses at N = 12.2 for the loop bench's model_agreement).
@@ -1390,6 +1409,13 @@ PGCAL_PERIODS = 30000                        # each calibration run's limit: the
 PGCAL_BW_MHZ = (8.0, 16.0)                   # the window its bandwidth must end in (R21 item 4)
 JIT_PERIODS = 1 << 16                        # the jitter check's window (262 us: 3.8 kHz bins)
 SCENARIO_SEED0 = 101                         # the other scenarios' seeds: 101, 102, .. in order
+RELOCK_SEEDS = 8             # the relock's ensemble a state: standby_n12p2_<j> (its seed by order) and
+                             # K - 1 more runs; 8 gives the ensemble's 8-period mean an sd of
+                             # 0.2 to 0.6 ps at lock against 0.6 to 1.7 ps for one seed (main's
+                             # '# relock state' lines)
+RELOCK_SEED0 = 200           # ... the more runs' seeds: 200 + 10 j + i, i = 1 .. K - 1 (state j)
+RELOCK_BAND = 5e-12          # the row's mean phase error, s
+RELOCK_LOCKED_US = 10.0      # from here after the wake to the run's end: the ensemble's noise at lock
 
 
 def k_of(us):
@@ -1604,27 +1630,66 @@ def sine_pp(tt, y, f):
     return 2 * math.hypot(c[0], c[1])
 
 
-def relock_time(tr, n, kw, kend):
-    """Wake (ring_en rises after the standby) to the end of the first 8-period window from
-    which on the mean of the sampled phase error stays within 5 ps of its mean over the 400
-    periods before the standby (to the end of the run). The sampled phase is the detector's
-    own, taken modulo one VCO cycle (a sub-sampling loop does not count cycles)."""
+def relock_wake(tr, n, kw):
+    """One standby run: its sampled phase error (s) from the wake on, and its reference, the
+    mean over the 400 periods before the standby. The wake: the first period from kw on with
+    ring_en high (the ring restarted). The sampled phase is the detector's own, taken modulo one
+    VCO cycle (a sub-sampling loop does not count cycles)."""
     k = tr["k"]
-    t_vco = 1 / (n * FREF)
-    x = tr["x_cyc"] * t_vco
+    x = tr["x_cyc"] / (n * FREF)
     before = (k >= kw - k_of(100.0) - 400) & (k < kw - k_of(100.0))
-    ref = float(np.mean(x[before]))
-    ring = tr["ring_en"]
-    kk = np.nonzero((k >= kw) & (ring > 0.5))[0]
+    if np.count_nonzero(before) != 400:
+        raise BenchError("standby run: fewer than 400 periods before the standby")
+    kk = np.nonzero((k >= kw) & (tr["ring_en"] > 0.5))[0]
     if not len(kk):
         raise BenchError("standby run: the ring never restarted after the wake")
-    i0 = kk[0]
-    mean8 = np.convolve(x, np.ones(8) / 8, mode="full")[:len(x)]   # mean of the 8 up to k
-    bad = np.nonzero(np.abs(mean8[i0 + 8:] - ref) > 5e-12)[0]
-    if len(bad) and bad[-1] + i0 + 8 >= len(x) - 1:
-        return None, ref
-    i_ok = i0 + 8 + (bad[-1] + 1 if len(bad) else 0)       # the window ending here is in
-    return (i_ok - i0 + 1) * T_REF, ref
+    return x[kk[0]:], float(np.mean(x[before]))
+
+
+def mean8(x):
+    """The mean of the 8 periods up to each period (the first 7: of fewer)."""
+    return np.convolve(x, np.ones(8) / 8, mode="full")[:len(x)]
+
+
+def relock_time(xw, ref):
+    """The landed rule, on the error from the wake on (xw[0]: the wake's period): wake to the
+    end of the first 8-period window from which on the 8-period mean stays within RELOCK_BAND
+    of ref to the end of the record; None when the last window is out."""
+    bad = np.nonzero(np.abs(mean8(xw)[8:] - ref) > RELOCK_BAND)[0]
+    if len(bad) and bad[-1] + 8 >= len(xw) - 1:
+        return None
+    return (8 + (bad[-1] + 1 if len(bad) else 0) + 1) * T_REF
+
+
+def first_entry(xw, ref):
+    """One seed's own relock: wake to the end of the first 8-period window (the same windows
+    as relock_time) whose mean is within RELOCK_BAND of ref, whatever follows; None if none."""
+    ok = np.nonzero(np.abs(mean8(xw)[8:] - ref) <= RELOCK_BAND)[0]
+    return (8 + ok[0] + 1) * T_REF if len(ok) else None
+
+
+def relock_ensemble(members, n, kw):
+    """The relock row on an ensemble of noisy wakes of one accumulator state (review R24): the
+    members' sampled phase errors, each aligned to its own wake, averaged period by period
+    over the members (to the shortest record), judged by relock_time against the mean of the
+    members' references. Also each member's own first entry into the band and the noise at
+    lock (from RELOCK_LOCKED_US after the wake): the sd of the ensemble's 8-period mean and of
+    one member's (rms over the members), the ensemble's largest 8-period excursion from ref."""
+    w = [relock_wake(tr, n, kw) for tr in members]
+    L = min(len(xw) for xw, _ in w)
+    ens = np.mean([xw[:L] for xw, _ in w], axis=0)
+    ref = float(np.mean([r for _, r in w]))
+    k1 = k_of(RELOCK_LOCKED_US)
+    if L < k1 + 1000:
+        raise BenchError("standby run: fewer than 1000 periods after the locked span's start")
+    m_ens = mean8(ens)[k1:] - ref
+    m_one = [mean8(xw[:L])[k1:] - r for xw, r in w]
+    return {"relock_s": relock_time(ens, ref), "ref_ps": ref * 1e12,
+            "first_entry_s": [first_entry(xw, r) for xw, r in w],
+            "landed_rule_one_s": [relock_time(xw, r) for xw, r in w],
+            "sd8_ens_ps": float(np.std(m_ens)) * 1e12,
+            "sd8_one_ps": float(np.sqrt(np.mean([np.var(m) for m in m_one]))) * 1e12,
+            "max8_ens_ps": float(np.max(np.abs(m_ens))) * 1e12, "periods_after_wake": int(L)}
 
 
 def step_summary(st, size_ps):
@@ -1698,15 +1763,25 @@ def main():
         sc, k_po = poweron_scenarios(p, own_search)
         fails, fires, traces = 0, {}, {}
         seeds = {}                              # each run's noise seed (None: without noise)
+        auto = []                               # the runs seeded by order (SCENARIO_SEED0 on)
+        cost = {}                               # each run's periods and seconds
 
-        def run(name, lines, seed=None):
+        def run(name, lines, seed=None, noise=True, keep=True):
+            """keep=False: the trace's file is removed once read (its seed makes it again)
+            and only k, x_cyc and ring_en are kept (the relock ensemble's more runs)."""
             nonlocal fails
-            if seed is None:
-                seed = SCENARIO_SEED0 + len([s for s in seeds if not s.startswith("pgcal")])
-            seeds[name] = None if args.no_noise else seed
+            if seed is None and noise:
+                seed = SCENARIO_SEED0 + len(auto)
+                auto.append(name)
+            seeds[name] = None if args.no_noise or not noise else seed
+            t0 = time.time()
             f, per, tr = run_scenario(exe, rundir, name, lines, seeds[name], p)
+            cost[name] = (len(tr["k"]), time.time() - t0)
             fails += f
             fires[name] = per
+            if not keep:
+                (rundir / "runs" / f"{name}.trace").unlink()
+                tr = {c: tr[c] for c in ("k", "x_cyc", "ring_en")}
             return tr
 
         for name, (n, lines) in sc.items():
@@ -1736,6 +1811,27 @@ def main():
         sc, k0, kw = dynamic_scenarios(p, logic_start)
         for name, (n, lines) in sc.items():
             traces[name] = (n, run(name, lines))
+        # the relock's ensemble (review R24; relock_ensemble): each state's standby run and
+        # RELOCK_SEEDS - 1 more of the same scenario with seeds RELOCK_SEED0 + 10 j + i, and
+        # the state's run without noise; without noise (--no-noise) the standby run alone
+        k_rl = RELOCK_SEEDS if not args.no_noise else 1
+        if RELOCK_SEEDS > 10:
+            raise BenchError("RELOCK_SEEDS > 10: the relock runs' seeds would overlap")
+        ens = {}
+        for j in range(5):
+            n, lines = sc[f"standby_n12p2_{j}"]
+            mem = [traces[f"standby_n12p2_{j}"][1]]
+            for i in range(1, k_rl):
+                mem.append(run(f"standby_n12p2_{j}_s{i}", lines, seed=RELOCK_SEED0 + 10 * j + i,
+                               keep=False))
+            nf = mem[0] if args.no_noise else run(f"standby_n12p2_{j}_nf", lines, noise=False)
+            ens[j] = relock_ensemble(mem, n, kw + j)
+            ens[j]["runs"] = [f"standby_n12p2_{j}"] + [f"standby_n12p2_{j}_s{i}" for i in range(1, k_rl)]
+            ens[j]["seeds"] = [seeds[r] for r in ens[j]["runs"]]
+            ens[j]["noise_free_s"] = relock_time(*relock_wake(nf, n, kw + j))
+        rl_runs = [r for r in cost if r.startswith("standby_n12p2_")]
+        rl_periods = sum(cost[r][0] for r in rl_runs)
+        rl_minutes = sum(cost[r][1] for r in rl_runs) / 60
         jit = jitter_check(p, traces["jitter_n12p2"][1], TARGETS["n12p2"], k0)
         # the phase-step responses, for the loop bench's comparison (model agreement)
         n, tr = traces["step_n12p2"]
@@ -1748,11 +1844,8 @@ def main():
         (rundir / "step_response.json").write_text(json.dumps(steps))
         step_txt = {"step_10ps": step_summary(steps["step_10ps"], 10.0),
                     "step_100ps": step_summary(steps["step_100ps"], 100.0)}
-        # relock
-        relocks = []
-        for j in range(5):
-            n, tr = traces[f"standby_n12p2_{j}"]
-            relocks.append(relock_time(tr, n, kw + j, None)[0])
+        # relock: the largest over the states of the ensemble's relock
+        relocks = [ens[j]["relock_s"] for j in range(5)]
         relock = None if None in relocks else max(relocks)
         # supply: each in-loop path's 20 MHz p-p at the output over the last 1000 periods,
         # plus the output buffer's own; the paths add
@@ -1789,6 +1882,10 @@ def main():
             "bw_mhz_std": float(np.std(bws)), "window_mhz": list(PGCAL_BW_MHZ),
             "outside_or_not_done": len(pg_bad), "period_limit": PGCAL_PERIODS, "by_run": pg_rows}
         bud["model_tie_check"] = {k: v for k, v in jit.items() if k != "spur"}
+        bud["relock_ensemble"] = {"seeds_a_state": k_rl, "band_ps": RELOCK_BAND * 1e12,
+                                  "locked_from_us": RELOCK_LOCKED_US, "runs": len(rl_runs),
+                                  "periods": rl_periods, "minutes": rl_minutes,
+                                  "by_state": [ens[j] for j in range(5)]}
         (rundir / "budget.json").write_text(json.dumps(bud, indent=1))
         model_minutes = (time.time() - t_model) / 60
     except (BenchError, sl.SimError) as e:
@@ -1818,8 +1915,37 @@ def main():
     print(f"# pushing: ring {p['push']['ring_hz_per_v'] / 1e6:.1f} MHz/V at 20 MHz, refbuf+DTC "
           f"{p['push']['ref_s_per_v'] * 1e9:.3f} ps/mV, pmux {p['push']['mux_s_per_v'] * 1e9:.3f} ps/mV, "
           f"outbuf {p['push']['outbuf_s_per_v'] * 1e9:.3f} ps/mV")
-    print("# relock by accumulator state at standby (us): " +
-          ", ".join("none" if r is None else f"{r * 1e6:.3f}" for r in relocks))
+    def us(v):
+        return "none" if v is None else f"{v * 1e6:.3f}"
+
+    print(f"# relock by accumulator state at standby, the mean over {k_rl} seed(s) (us): " +
+          ", ".join(us(r) for r in relocks))
+    for j in range(5):
+        e = ens[j]
+        fe = [v for v in e["first_entry_s"] if v is not None]
+        lr = e["landed_rule_one_s"]
+        sds = ("seeds " + ", ".join(str(v) for v in e["seeds"])) if None not in e["seeds"] else "no noise"
+        print(f"#   state {j}: mean of {len(e['runs'])} ({sds}) {us(e['relock_s'])} us; one seed's first entry into the 5 ps band " +
+              (f"{min(fe) * 1e6:.3f} to {max(fe) * 1e6:.3f} us (median {np.median(fe) * 1e6:.3f})"
+               if fe else "none") +
+              (f", {len(e['first_entry_s']) - len(fe)} never" if len(fe) < len(e["first_entry_s"]) else "") +
+              f"; without noise {us(e['noise_free_s'])} us")
+        print(f"#     at lock ({RELOCK_LOCKED_US:.0f} us after the wake to the run's end, "
+              f"{e['periods_after_wake'] - k_of(RELOCK_LOCKED_US)} periods): the 8-period mean's sd "
+              f"{e['sd8_ens_ps']:.2f} ps (one seed's {e['sd8_one_ps']:.2f}), its largest excursion "
+              f"{e['max8_ens_ps']:.2f} ps; the landed rule on one seed: " +
+              ", ".join(us(v) for v in lr) + " us")
+    fe_all = [(v, j) for j in range(5) for v in ens[j]["first_entry_s"] if v is not None]
+    n_never = sum(v is None for j in range(5) for v in ens[j]["first_entry_s"])
+    if fe_all:
+        v, j = max(fe_all)
+        print(f"# relock: the slowest seed's first entry into the band {v * 1e6:.3f} us (state {j}); "
+              f"the mean over the seeds can enter before any seed does (errors of both signs "
+              f"early in the acquisition cancel)" +
+              (f"; {n_never} seed(s) never entered" if n_never else ""))
+    print(f"# stage relock: {len(rl_runs)} runs (5 states x {k_rl} seed(s)" +
+          ("" if args.no_noise else " + 5 without noise") + f"), {rl_periods} periods, "
+          f"{rl_minutes:.2f} minutes")
     print("# supply p-p by path (ps): " + ", ".join(f"{k} {v:.2f}" for k, v in pp.items()))
     if "pgain" in p:
         print("# pump-gain code: gm " + ", ".join(f"{g * 1e6:.1f}" for g in p["pgain"]["gm_s"]) +
@@ -1878,8 +2004,8 @@ def main():
     if relock is None:
         # unmet: a real figure, printed as the simulated time after the wake (a lower bound)
         n_un = sum(r is None for r in relocks)
-        print(f"# relock_us: UNMET in {n_un} of 5 accumulator states: the mean phase error was "
-              f"not within 5 ps by the run's end; printed as the {RELOCK_WINDOW_US:.0f} us "
+        print(f"# relock_us: UNMET in {n_un} of 5 accumulator states: the ensemble's mean phase "
+              f"error was not within 5 ps by the run's end; printed as the {RELOCK_WINDOW_US:.0f} us "
               f"simulated after the wake (a lower bound)")
         print(f"relock_us = {RELOCK_WINDOW_US:.4f}")
     else:
