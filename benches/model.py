@@ -104,8 +104,10 @@ mean's relock, each seed's own first entry into the 5 ps band (not its last exit
 the state's run without noise (standby_n12p2_<j>_nf) and, over 10 us after the wake to the end,
 the sd of the mean's and of one seed's 8-period mean and the mean's largest excursion; and the
 landed rule on each seed alone (the noise's extremes). The mean can enter the band before any
-seed does: early in the acquisition the seeds' errors have both signs; a # line gives the
-slowest seed's first entry. The 35 more noisy runs' traces are removed once read (their seeds
+seed does: early in the acquisition the seeds' errors have both signs (ss_cold, state 4: the
+mean 0.040 us, the seeds' first entries 0.044 to 0.104 us, build/e2_ss_cold, --reuse,
+2026-12-22 01:42; 10 periods after the wake the seeds' 8-period means -81 to +36 ps, their
+mean -4.4 ps, in the same 8 runs remade from their seeds); a # line gives the slowest seed's first entry. The 35 more noisy runs' traces are removed once read (their seeds
 make them again); the 40 more runs' assertions count like any run's. With --no-noise the
 standby run alone a state.
 
@@ -144,6 +146,10 @@ The model's runs with the noise and the calibration's seeds (33 runs: the 13, 20
 runs of 10k to 12k periods, one of 90k periods), --reuse at tt, ss_hot, ss_cold, ff_cold, three
 at once, 2026-12-22 01:34 to 01:36: 0.16 to 0.18 minutes a corner (the calibration 0.07 to
 0.08), against 0.14 to 0.17 for the same runs without the noise; the Verilator build ~11 s more.
+The relock's ensemble adds 40 runs (35 with noise, 5 without) to the 5 standby runs: 45 runs of
+55,501 periods, 2,497,635 in all, 0.35 to 0.37 minutes a corner, and the model's 73 runs 0.47
+to 0.52 (--reuse at tt, ss_hot, ss_cold, ff_cold, 2026-12-22 01:42 to 01:44, three at once then
+one, build/e2_<corner>).
 At ss_hot (build/h1/base_ss_hot, 21:22, against build/h1/fin_ss_hot, 22:07, at other loads)
 the noise stage took 2.4 and 1.3. CPU of the changed decks at tt (ngspice under /usr/bin/time,
 side by side): ISF 55 -> 31 s, refbuf + DTC jitter 58 -> 26 s. Still over R22's 10 minutes
@@ -1411,8 +1417,9 @@ JIT_PERIODS = 1 << 16                        # the jitter check's window (262 us
 SCENARIO_SEED0 = 101                         # the other scenarios' seeds: 101, 102, .. in order
 RELOCK_SEEDS = 8             # the relock's ensemble a state: standby_n12p2_<j> (its seed by order) and
                              # K - 1 more runs; 8 gives the ensemble's 8-period mean an sd of
-                             # 0.2 to 0.6 ps at lock against 0.6 to 1.7 ps for one seed (main's
-                             # '# relock state' lines)
+                             # 0.24 to 0.73 ps at lock (largest excursion 2.62 ps) against 0.68 to
+                             # 2.00 ps for one seed (main's '# relock' lines; --reuse at tt,
+                             # ss_hot, ss_cold, ff_cold, 2026-12-22 01:42, build/e2_<corner>)
 RELOCK_SEED0 = 200           # ... the more runs' seeds: 200 + 10 j + i, i = 1 .. K - 1 (state j)
 RELOCK_BAND = 5e-12          # the row's mean phase error, s
 RELOCK_LOCKED_US = 10.0      # from here after the wake to the run's end: the ensemble's noise at lock

@@ -12,3 +12,9 @@ kept accumulator's phase plus START_OFS wakes 0.1 to 0.5 cycle off, depending on
 accumulator's state at standby (docs/notes/model-wake-start-phase.md); at ss_hot the loop's
 low bandwidth (R12) then takes over 1 us to pull it in. Next: load the accumulator absolutely
 on wake (the phase the ring restarts at), and the ss_hot loop gain.
+3. Model bench with per-period noise (build/n2_<c>, --reuse, 2026-12-22 01:34): one wake's
+   8-period mean leaves the 5 ps band again by chance, relock_us 38.4 ss_hot, 39.5 ss_cold.
+   Judged on the mean over 8 seeds a state (build/e2_<c>, --reuse, 2026-12-22 01:42): 0.068
+   tt, 0.072 ss_hot, 0.064 ss_cold, 0.068 ff_cold; one seed's 8-period mean has an sd of 0.7
+   to 2.0 ps at lock, the mean of 8 0.24 to 0.73 ps; the slowest seed's first entry into the
+   band 0.104 to 0.124 us (docs/notes/model-relock-noise.md).
