@@ -107,9 +107,10 @@ landed rule on each seed alone (the noise's extremes). The mean can enter the ba
 seed does: early in the acquisition the seeds' errors have both signs (ss_cold, state 4: the
 mean 0.040 us, the seeds' first entries 0.044 to 0.104 us, build/e2_ss_cold, --reuse,
 2026-12-22 01:42; 10 periods after the wake the seeds' 8-period means -81 to +36 ps, their
-mean -4.4 ps, in the same 8 runs remade from their seeds); a # line gives the slowest seed's first entry. The 35 more noisy runs' traces are removed once read (their seeds
-make them again); the 40 more runs' assertions count like any run's. With --no-noise the
-standby run alone a state.
+mean -4.4 ps, in the same 8 runs remade from their seeds); a # line gives the slowest seed's
+first entry. The 35 more noisy runs' traces are removed once read (their seeds make them
+again); the 40 more runs' assertions count like any run's. With --no-noise the standby run
+alone a state.
 
 The run folder keeps params.json, budget.json and step_response.json (the phase-step
 responses at N = 12.2 for the loop bench's model_agreement).
