@@ -19,7 +19,7 @@
 //   gsc_lockdet     lock and loss of lock (case 2)
 //   gsc_lms         sign-sign LMS on the DTC gain (R1, R10)
 //   gsc_ofstrim     comparator offset loop (R13)
-//   gsc_pgcal       pump-gain calibration from the loop's phase-step response (R12)
+//   gsc_pgcal       pump-gain calibration from the loop's phase-step response (R12, R21)
 //   gsc_watchdog    reference watchdog on div16 (R9)
 // Two clocks: refo (falling edge) and div16 (rising edge, the watchdog and the Gray count);
 // flow/constraint.sdc states the crossing.
@@ -61,7 +61,10 @@ module gsc_ctrl (
   logic [7:0]  lms_cnt, ofs_cnt, hstep_win;
   logic        wr_refused, wr_gain, wr_ofs, wr_pgain;
   logic [2:0]  pgain_reg;
-  logic [8:0]  pg_lo, pg_hi;
+  logic [3:0]  pg_l1, pg_l2;
+  logic [7:0]  pg_db;
+  logic [4:0]  band_d;                 // the band before the last fall
+  logic        band_step, vt_move;
   logic        poff, pg_busy, pg_hold, pg_done, pg_rail;
   logic [2:0]  state;
   logic [15:0] status;
@@ -106,7 +109,7 @@ module gsc_ctrl (
       .clk_n(refo), .rst_n, .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
       .rdata(reg_rdata), .status, .n_int, .n_frac, .ctrl, .band(band_reg),
       .gain(gain_reg), .ofs(ofs_reg), .start_ofs, .pgain(pgain_reg), .vreg_wait, .lock_win,
-      .lms_cnt, .ofs_cnt, .hstep_win, .pg_lo, .pg_hi, .wr_refused, .wr_gain, .wr_ofs, .wr_pgain);
+      .lms_cnt, .ofs_cnt, .hstep_win, .pg_l1, .pg_l2, .pg_db, .wr_refused, .wr_gain, .wr_ofs, .wr_pgain);
 
   gsc_seq u_seq (
       .clk_n(refo), .rst_n, .enable, .open_loop, .standby, .band_ovr, .lost, .search_done,
@@ -118,7 +121,7 @@ module gsc_ctrl (
   gsc_phacq u_phacq (.clk_n(refo), .rst_n, .blank(state == S_BLANK), .cmpq(cmpq_q), .adj);
 
   gsc_accum u_accum (
-      .clk_n(refo), .rst_n, .clr(!enable), .step(ring_en), .wake, .start_ofs, .n_frac, .poff,
+      .clk_n(refo), .rst_n, .clr(!enable), .step(ring_en), .wake, .start_ofs, .n_int, .n_frac, .poff,
       .adj, .sel, .code);
 
   gsc_divcount u_count (.div16, .clk_n(refo), .rst_n, .dcount);
@@ -151,16 +154,26 @@ module gsc_ctrl (
       .ofs_reg(wr_ofs ? reg_wdata[4:0] : ofs_reg), .en(loop_on && !help_eng && !pg_busy),
       .cmpq(cmpq_q), .ofs_cnt, .ofs, .rail(ofs_rail));
 
-  // the pump-gain code (R12): calibrated once after each enable, from PGAIN, when the loop has
-  // held lock without the helper for 4096 periods; PGAIN's with pgain_ovr. While it measures
-  // (pg_busy) the LMS, the offset loop and the lock window hold; the lock window holds for
-  // 256 periods more after each measurement (pg_hold), while the last step's tail settles.
-  // lock_rise re-centres the helper's count only with lol low (gsc_lockdet's header).
+  // the pump-gain code (R12, R21): calibrated after each enable, from PGAIN, and again after
+  // each band step, from the code in use, when the loop has held lock without the helper for
+  // 4096 periods; PGAIN's with pgain_ovr. A band step is any change of band from one fall to
+  // the next (a BAND write under band_ovr, the helper's step, a search result). vt_move, a
+  // rerun on a vtune move of ~50 mV, waits for review R20's vtune monitor: not built, tied
+  // low. While it measures (pg_busy) the LMS, the offset loop and the lock window hold; the
+  // lock window holds for 256 periods more after each measurement (pg_hold), while the last
+  // step's tail settles. lock_rise re-centres the helper's count only with lol low
+  // (gsc_lockdet's header).
+  always_ff @(negedge refo or negedge rst_n)
+    if (!rst_n) band_d <= 5'd16;
+    else        band_d <= band;
+  assign band_step = band != band_d;
+  assign vt_move   = 1'b0;             // R20's vtune monitor: not built
+
   gsc_pgcal u_pgcal (
       .clk_n(refo), .rst_n, .clear(!enable), .load(pgain_ovr || wr_pgain),
-      .pg_reg(wr_pgain ? reg_wdata[2:0] : pgain_reg), .ok(loop_on && lock_q && !help_eng),
-      .cmpq(cmpq_q), .pg_lo, .pg_hi, .pgain, .poff, .busy(pg_busy), .hold(pg_hold), .done(pg_done),
-      .rail(pg_rail));
+      .pg_reg(wr_pgain ? reg_wdata[2:0] : pgain_reg), .band_step, .vt_move,
+      .ok(loop_on && lock_q && !help_eng), .cmpq(cmpq_q), .pg_l1, .pg_l2, .pg_db, .pgain, .poff,
+      .busy(pg_busy), .hold(pg_hold), .done(pg_done), .rail(pg_rail));
 
   // the watchdog's gate (R9): no pump, no helper, no lock while the reference is lost
   assign pump_en = pump_q && !lost;

@@ -1,61 +1,88 @@
-// gsc_pgcal: the pump-gain calibration (design review R12). The loop gain Kpd*R*Kvco spreads
-// 3.6x over the corners; the pump takes a 3-bit code pgain (a higher code, more gm: a
-// thermometer of degeneration branches in blocks/sscp.sp, 1.13 to 1.32x a code over the
-// corners). This block sets the code after lock from the loop's own response to a phase
-// step, timed by the comparator's signs (docs/notes/pump-gain-calibration.md).
+// gsc_pgcal: the pump-gain calibration (design review R12; its estimator redone for R21). The
+// loop gain Kpd*R*Kvco spreads 3.6x over the corners; the pump takes a 3-bit code pgain (a
+// higher code, more gm: a thermometer of degeneration branches in blocks/sscp.sp, 1.13 to
+// 1.32x a code over the corners). This block sets the code after lock, and again after a band
+// step, from the sign of the loop's error at fixed lags after small phase steps
+// (docs/notes/pump-gain-calibration.md).
 //
-// Method. The loop is type II with its zero at about a fifth of its crossover: after a phase
-// step D the error decays and crosses zero after t0 ~ 2.15 / (2 pi LG) (LG the loop gain in
-// Hz/rad; ~10 reference periods at tt, ~25 at ss_hot, ~7 at ff_cold), then stays on the
-// other side for a long while (the slow pole). A slower loop keeps the comparator on the
-// step's side longer. A measurement is M = 16 steps of W = 32 periods: step i sets the
-// phase offset poff (1 for even i, 0 for odd i), which gsc_accum adds as 1/16 VCO cycle to the
-// psi it rounds into sel and code, so the steps alternate +D and -D (D = 1/16 cycle, ~20 ps
-// at 3 GHz) and the measurement ends with poff = 0 where it began. For each step the first
-// decision made with the new offset is the reference sign s0, and the score counts, over the
-// W decisions from that one on (s0 included), how many equal s0:
-//     S = sum over the M steps (16..512)
+// Steps. A measurement is M = 64 steps of W = 16 periods. Step i sets the phase offset poff
+// (1 for even i, 0 for odd i); gsc_accum adds D = 8 ps to the sampling edge while poff is high
+// (D * fref * N cycles, from the N registers, so the step is the same time at N = 9.6 to
+// 14.4), so the steps alternate +D and -D and the measurement ends with poff = 0 where it
+// began. 8 ps lies inside the detector's linear range at every corner (about 21 ps at tt).
+// Estimator. After a step of sign s the type-II loop's error e(L) (L: the lag in reference
+// periods, 0 at the first sample on the new offset) starts at s*D, crosses zero at t0 and
+// stays below for tens of periods (an undershoot of 0.6 to 1 ps at D = 8 ps); t0 ~ 120 / bw
+// (bw the closed-loop -3 dB bandwidth in MHz, from model/budget.py's loop with W = 16
+// alternation). The comparator reads sign(e(L) + n), n the sampled noise, so
+//     P(decision at lag L = s) > 1/2  exactly when  E[s e(L)] > 0  (t0 > L)
+// for any noise that is symmetric about the comparator's trip point: noise pulls the
+// probability towards 1/2 and never across it. The block counts, over the M steps, the
+// decisions equal to the step's sign in two blocks of K = 4 lags:
+//     A = #{ i, L in L1 .. L1+3 : cmpq = s_i }      B = #{ i, L in L2 .. L2+3 : cmpq = s_i }
+// each out of M K = 256 (HALF = 128), and decides
+//     A < HALF - DB   (the error has crossed within block A: the loop is fast)   code - 1
+//     B > HALF + DB   (still on the step's side in block B: the loop is slow)     code + 1
+//     both, or neither                                                           done
+// A block, not one lag: a loop far too fast (t0 of 3 or 4 periods, above ~30 MHz) rings out
+// its undershoot by lag 8, and a single late lag then reads a tie; four lags from L1 keep its
+// undershoot in view. The decision point of a block sits inside its four lags whatever the
+// noise (with every lag of a block beyond t0 every term is below 1/2), so noise moves the
+// codes the block stops on by less than its width, never past it. The +D and -D steps come in
+// equal numbers, so a comparator offset cancels to first order. L1 = 7, L2 = 12, DB = 0
+// (PG_LAG, PG_DB): t0 in about 8.5 .. 13.5 periods, bw 9 to 14 MHz; a monte carlo of this
+// rule on budget.py's loop at tt, ss_hot, ss_cold and ff_cold with 2 ps rms of white noise at
+// the sampler, 20 seeds each from codes 0 and 4, settled every run within 8.0 to 16.0 MHz
+// (build/r21/pgmap.py 64 7 12 0 20 16 0,4,7 4, 2026-12-22; from code 7 it did not at tt and
+// ff_cold, where codes 5 to 7 put the loop at 29 to 75 MHz). DB = 0: a tie decides either
+// way with equal odds and moves the code by one across a block, which the window between the
+// blocks (a ratio of ~1.6 in t0) takes, and the reversal stop ends any ping-pong; a dead band
+// of a few counts costs the fast side its power (the undershoot reads p ~ 0.4 at best).
 // Pipeline (t = the measurement's period count, 0 on the fall that starts it):
 //     fall t       poff changes (this block's flip-flop)
 //     fall t+1     gsc_accum loads sel and code with the offset
 //     rise         the sampler decides on the new offset; cmpq by +1 ns
 //     fall t+2     gsc_ctrl captures it in cmpq_q
 //     fall t+3     this block reads cmpq_q (its counter then still shows t+2)
-// so the reads of step i are those on the falls whose count reads 32 i + 2 .. 32 i + 33, the
-// first one s0; the next step toggles poff at 32 (i + 1), at once, and its first decision is
-// read on the fall after the previous step's last. The last read is at count 513.
-// Decision: S > HI (PG_HI): the loop is slow, code + 1; S < LO (PG_LO): fast, code - 1; else
-// done. After a change the block waits SETTLE periods and measures again. It stops (done)
-// when the score is within [LO, HI], when the code would leave 0..7 (done, rail flag; the
-// code stays at the rail), or when the direction reverses (done on the code just measured:
-// the step over the window was wider than the window).
-// Start: once after each CTRL.enable, when the loop runs (loop_on), lock is high and the
-// frequency helper is not engaged, and has been so for START_WAIT consecutive periods (the
-// LMS converges in that time). While waiting, measuring or settling, any period without those
-// three returns it to the start of the wait with the code kept (standby, the reference lost,
-// the helper engaging, lock falling: the measurement is not used). Not with pgain_ovr: the
-// code is the PGAIN register's. While measuring (busy) gsc_ctrl holds the LMS, the offset
-// loop and the lock detector's window, so that the steps move none of them. The lock window
-// stays held (hold) for SETTLE periods more after each measurement, in SETTLE_ST or once
-// done: after the last step the loop's slow pole keeps the comparator on one side for tens
-// of periods, which a short lock window (16 or 32 periods, LOCK_WIN 4 or 5) would read as
-// unbalanced, dropping lock and raising lol.
+// so the read at count t is of step i = (t - 2) / 16 at lag (t - 2) mod 16; the next step
+// toggles poff at 16 (i + 1), and its lag 0 is read on the fall after the previous step's lag
+// 15. The last read is at count 1025; a measurement takes 1026 periods (4.1 us).
+// Walk: after a change the block waits SETTLE periods and measures again. It stops (done)
+// when neither or both blocks decide, when the code would leave 0..7 (done, rail flag; the
+// code stays at the rail), or when the direction reverses (done on the code just measured).
+// Start: after each CTRL.enable, and again after each band step (band_step: the band changed,
+// a BAND write under band_ovr, the helper's step or a new search result) or a move of vtune
+// (vt_move: review R20's monitor, not built; gsc_ctrl ties it low), when the loop runs
+// (loop_on), lock is high and the frequency helper is not engaged, and has been so for
+// START_WAIT consecutive periods (the LMS converges in that time). A rerun starts from the
+// code in use, not from PGAIN, with done and rail cleared. While waiting, measuring or
+// settling, any period without those three returns it to the start of the wait with the code
+// kept (standby, the reference lost, the helper engaging, lock falling: the measurement is not
+// used). No periodic rerun: each run moves the sampling phase for 4 us or more. Not with
+// pgain_ovr: the code is the PGAIN register's. While measuring (busy) gsc_ctrl holds the LMS,
+// the offset loop and the lock detector's window, so that the steps move none of them. The
+// lock window stays held (hold) for SETTLE periods more after each measurement, in SETTLE_ST
+// or once done: after the last step the loop's slow pole keeps the comparator on one side for
+// tens of periods, which a short lock window (16 or 32 periods) would read as unbalanced.
 // Loads: CTRL.enable low (clear) resets the block to the start of the wait with the code from
 // PGAIN, done and rail low; CTRL.pgain_ovr or a write to PGAIN (load) reloads the code from
 // PGAIN (the written word itself on the write's fall) and, unless done, returns to the start
-// of the wait.
+// of the wait. clear before load before a rerun.
 module gsc_pgcal (
     input  logic       clk_n,        // refo, falling edge
     input  logic       rst_n,
     input  logic       clear,        // CTRL.enable low
     input  logic       load,         // CTRL.pgain_ovr, or a write to PGAIN this fall
     input  logic [2:0] pg_reg,       // PGAIN (the written word on a write's fall)
+    input  logic       band_step,    // the band changed on the last fall: calibrate again
+    input  logic       vt_move,      // vtune moved (R20's monitor, not built; tied low)
     input  logic       ok,           // loop_on, lock, helper not engaged
     input  logic       cmpq,         // cmpq_q: the decision captured on the last fall
-    input  logic [8:0] pg_lo,
-    input  logic [8:0] pg_hi,
+    input  logic [3:0] pg_l1,        // block A's first lag, 0..12
+    input  logic [3:0] pg_l2,        // block B's first lag, 0..12
+    input  logic [7:0] pg_db,        // dead band, counts of 256
     output logic [2:0] pgain,
-    output logic       poff,         // phase offset to gsc_accum: 1/16 VCO cycle
+    output logic       poff,         // phase offset to gsc_accum: D = 8 ps
     output logic       busy,         // measuring
     output logic       hold,         // measuring, or within SETTLE periods after a measurement
     output logic       done,
@@ -64,30 +91,41 @@ module gsc_pgcal (
 
   localparam logic [11:0] START_WAIT = 12'd4095;   // 4096 periods, counted from 0
   localparam logic [11:0] SETTLE     = 12'd255;    // 256 periods
-  localparam logic [9:0]  T_STEPS    = 10'd512;    // M * W
-  localparam logic [9:0]  T_LAST     = 10'd513;    // the count at the last read
+  localparam logic [10:0] T_STEPS    = 11'd1024;   // M * W
+  localparam logic [10:0] T_LAST     = 11'd1025;   // the count at the last read
+  localparam logic [9:0]  HALF       = 10'd128;    // M * K / 2
 
   typedef enum logic [1:0] {WAIT, MEAS, SETTLE_ST, DONE} st_t;
   st_t         state;
   logic [11:0] cnt;               // WAIT and SETTLE: periods
-  logic [9:0]  t, t_next;         // MEAS: periods since the first step; 0..513
-  logic [4:0]  pos;               // the read's place in its step, (t - 2) mod 32
-  logic [9:0]  score, score_next; // S (kept after the decision, for inspection)
-  logic        s0;                // this step's reference sign
+  logic [10:0] t, t_next;         // MEAS: periods since the first step; 0..1025
+  logic [4:0]  rd;                // (t - 2) mod 32: the step's parity rd[4], the lag rd[3:0]
+  logic [3:0]  lag;
+  logic        reading, agree, in_a, in_b;
+  logic [4:0]  da, db_;           // lag - L1, lag - L2 (5 bits: negative shows in bit 4)
+  logic [8:0]  cnt_a, cnt_b, cnt_a_next, cnt_b_next;   // A and B (kept after the decision)
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [9:0]  score;             // A, read by the model's trace (model/gsc_model.sv)
+  /* verilator lint_on UNUSEDSIGNAL */
   logic        up_last, dn_last;  // the last change of code
-  logic        want_up, want_dn;
+  logic        fast, slow, want_up, want_dn;
 
-  assign t_next = t + 10'd1;
-  assign pos    = t[4:0] - 5'd2;
-  always_comb begin
-    score_next = score;
-    if (t >= 10'd2) begin
-      if (pos == 5'd0)  score_next = score + 10'd1;                 // s0 itself
-      else if (cmpq == s0) score_next = score + 10'd1;
-    end
-  end
-  assign want_up = score_next > {1'b0, pg_hi};
-  assign want_dn = !want_up && score_next < {1'b0, pg_lo};
+  assign t_next  = t + 11'd1;
+  assign rd      = t[4:0] - 5'd2;
+  assign lag     = rd[3:0];
+  assign reading = t >= 11'd2;
+  assign agree   = cmpq == !rd[4];                  // even steps +D: the decision reads 1
+  assign da      = {1'b0, lag} - {1'b0, pg_l1};
+  assign db_     = {1'b0, lag} - {1'b0, pg_l2};
+  assign in_a    = da < 5'd4;                       // L1 <= lag <= L1 + 3
+  assign in_b    = db_ < 5'd4;
+  assign cnt_a_next = cnt_a + {8'd0, reading && in_a && agree};
+  assign cnt_b_next = cnt_b + {8'd0, reading && in_b && agree};
+  assign fast    = {1'b0, cnt_a_next} + {2'b0, pg_db} < HALF;
+  assign slow    = {1'b0, cnt_b_next} > HALF + {2'b0, pg_db};
+  assign want_up = slow && !fast;
+  assign want_dn = fast && !slow;
+  assign score   = {1'b0, cnt_a};
   assign busy    = state == MEAS;
   assign hold    = busy || state == SETTLE_ST || (state == DONE && cnt != SETTLE);
 
@@ -95,9 +133,9 @@ module gsc_pgcal (
     if (!rst_n) begin
       state   <= WAIT;
       cnt     <= 12'd0;
-      t       <= 10'd0;
-      score   <= 10'd0;
-      s0      <= 1'b0;
+      t       <= 11'd0;
+      cnt_a   <= 9'd0;
+      cnt_b   <= 9'd0;
       pgain   <= 3'd4;
       poff    <= 1'b0;
       done    <= 1'b0;
@@ -122,6 +160,14 @@ module gsc_pgcal (
       poff    <= 1'b0;
       up_last <= 1'b0;
       dn_last <= 1'b0;
+    end else if (band_step || vt_move) begin
+      state   <= WAIT;                // calibrate again, from the code in use
+      cnt     <= 12'd0;
+      poff    <= 1'b0;
+      done    <= 1'b0;
+      rail    <= 1'b0;
+      up_last <= 1'b0;
+      dn_last <= 1'b0;
     end else if (!ok && state != DONE) begin
       state <= WAIT;                  // not running, not locked, or helped: start again
       cnt   <= 12'd0;
@@ -132,8 +178,9 @@ module gsc_pgcal (
           if (cnt == (state == WAIT ? START_WAIT : SETTLE)) begin
             state <= MEAS;
             cnt   <= 12'd0;
-            t     <= 10'd0;
-            score <= 10'd0;
+            t     <= 11'd0;
+            cnt_a <= 9'd0;
+            cnt_b <= 9'd0;
             poff  <= 1'b1;            // step 0: +D
           end else begin
             cnt <= cnt + 12'd1;
@@ -141,9 +188,9 @@ module gsc_pgcal (
         end
         MEAS: begin
           t     <= t_next;
-          poff  <= (t_next < T_STEPS) && !t_next[5];
-          score <= score_next;
-          if (t >= 10'd2 && pos == 5'd0) s0 <= cmpq;
+          poff  <= (t_next < T_STEPS) && !t_next[4];
+          cnt_a <= cnt_a_next;
+          cnt_b <= cnt_b_next;
           if (t == T_LAST) begin
             poff <= 1'b0;
             if (want_up && !dn_last && pgain != 3'd7) begin
@@ -155,15 +202,16 @@ module gsc_pgcal (
               dn_last <= 1'b1;
               state   <= SETTLE_ST;
             end else begin
-              state <= DONE;          // within [LO, HI], reversed, or at a rail
+              state <= DONE;          // neither or both, reversed, or at a rail
               done  <= 1'b1;
               rail  <= (want_up && !dn_last && pgain == 3'd7)
                        || (want_dn && !up_last && pgain == 3'd0);
             end
           end
         end
-        default: if (cnt != SETTLE) cnt <= cnt + 12'd1;   // DONE, until CTRL.enable falls:
-                                                          // the lock window's hold runs out
+        default: if (cnt != SETTLE) cnt <= cnt + 12'd1;   // DONE, until CTRL.enable falls
+                                                          // or a rerun: the lock window's
+                                                          // hold runs out
       endcase
     end
   end

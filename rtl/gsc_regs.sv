@@ -30,9 +30,15 @@
 //  12 OFS_CNT   [7:0]   reset 64           (accumulated comparator signs an offset step)
 //  13 HSTEP_WIN [7:0]   reset 8            (units of 32 helper-pumped periods of one sign
 //                                           before a band step; 0: no band step)
-//  14 PG_LO     [8:0]   reset 150          (pump-gain calibration: a score below, code - 1)
-//  15 PG_HI     [8:0]   reset 195          (a score above, code + 1; gsc_pgcal; the window
-//                                           from the model bench, docs/notes/pump-gain-calibration.md)
+//  14 PG_LAG    [3:0] L1 reset 7, [7:4] L2 reset 12 (word 199): the pump-gain calibration's
+//                                           two blocks of four lags after each step, L1..L1+3
+//                                           (fewer than half agree: code - 1) and L2..L2+3
+//                                           (more than half: code + 1); a lag above 12 is
+//                                           refused (its block would pass the step's last
+//                                           read, lag 15). gsc_pgcal;
+//                                           docs/notes/pump-gain-calibration.md
+//  15 PG_DB     [7:0]   reset 0            (the calibration's dead band around half, counts of
+//                                           the 256 decisions a block)
 //
 // STATUS: [0] lock [1] lol [4:2] state (gsc_seq's encoding) [5] helper engaged (pumping
 // this window, between its pulses too)
@@ -43,8 +49,9 @@
 //
 // Refused writes. A write is taken only when its word fits its register: no bit set above
 // the register's field (N_INT [7:0], CTRL [6:0], BAND [4:0], GAIN [7:0], OFS [4:0], START_OFS
-// [3:0], PGAIN [2:0], LOCK_WIN [3:0], LMS_CNT, OFS_CNT and HSTEP_WIN [7:0], PG_LO and PG_HI
-// [8:0]; N_FRAC and VREG_WAIT take all 16 bits), LOCK_WIN not below 4, and N in range
+// [3:0], PGAIN [2:0], LOCK_WIN [3:0], LMS_CNT, OFS_CNT, HSTEP_WIN, PG_LAG and PG_DB [7:0];
+// N_FRAC and VREG_WAIT take all 16 bits), LOCK_WIN not below 4, neither lag of PG_LAG above
+// 12, and N in range
 // (below). A refused write changes nothing (no register, and no reload of the LMS, the offset
 // loop or the pump-gain code) and sets STATUS.wr_refused, a sticky flag that remembers the
 // register refused last (N_INT and N_FRAC count as one, N); the next accepted write to that
@@ -79,8 +86,9 @@ module gsc_regs (
     output logic [7:0]  lms_cnt,
     output logic [7:0]  ofs_cnt,
     output logic [7:0]  hstep_win,
-    output logic [8:0]  pg_lo,
-    output logic [8:0]  pg_hi,
+    output logic [3:0]  pg_l1,      // PG_LAG[3:0]
+    output logic [3:0]  pg_l2,      // PG_LAG[7:4]
+    output logic [7:0]  pg_db,      // PG_DB
     output logic        wr_refused, // sticky: a write was refused (STATUS[6])
     output logic        wr_gain,    // an accepted write to GAIN this fall (the LMS reloads)
     output logic        wr_ofs,     // an accepted write to OFS this fall (the offset loop reloads)
@@ -100,15 +108,16 @@ module gsc_regs (
   assign n_ok    = (n_cand >= N_MIN) && (n_cand <= N_MAX);
   always_comb
     case (addr)
-      4'd0, 4'd4, 4'd11, 4'd12, 4'd13: field = 16'h00ff;
+      4'd0, 4'd4, 4'd11, 4'd12, 4'd13,
+      4'd14, 4'd15:                    field = 16'h00ff;
       4'd2:                            field = 16'h007f;
       4'd3, 4'd5:                      field = 16'h001f;
       4'd6, 4'd10:                     field = 16'h000f;
       4'd8:                            field = 16'h0007;
-      4'd14, 4'd15:                    field = 16'h01ff;
       default:                         field = 16'hffff;   // N_FRAC, VREG_WAIT (and 7)
     endcase
   assign fits    = (wdata & ~field) == 16'd0 && (addr != 4'd10 || wdata[3:2] != 2'b00)
+                   && (addr != 4'd14 || (wdata[3:0] <= 4'd12 && wdata[7:4] <= 4'd12))
                    && (!n_reg || n_ok);
   assign take    = we && addr != 4'd7 && fits;
   assign refuse  = we && addr != 4'd7 && !fits;
@@ -132,8 +141,9 @@ module gsc_regs (
       lms_cnt   <= 8'd32;
       ofs_cnt   <= 8'd64;
       hstep_win <= 8'd8;
-      pg_lo     <= 9'd150;
-      pg_hi     <= 9'd195;
+      pg_l1     <= 4'd7;
+      pg_l2     <= 4'd12;
+      pg_db     <= 8'd0;
       wr_refused <= 1'b0;
       ref_id    <= 4'd0;
     end else begin
@@ -158,8 +168,8 @@ module gsc_regs (
           4'd11: lms_cnt  <= wdata[7:0];
           4'd12: ofs_cnt  <= wdata[7:0];
           4'd13: hstep_win <= wdata[7:0];
-          4'd14: pg_lo    <= wdata[8:0];
-          4'd15: pg_hi    <= wdata[8:0];
+          4'd14: {pg_l2, pg_l1} <= wdata[7:0];
+          4'd15: pg_db    <= wdata[7:0];
           default: ;                      // 7 is read-only (never taken)
         endcase
       end
@@ -184,8 +194,8 @@ module gsc_regs (
       4'd11:   rword = {8'd0, lms_cnt};
       4'd12:   rword = {8'd0, ofs_cnt};
       4'd13:   rword = {8'd0, hstep_win};
-      4'd14:   rword = {7'd0, pg_lo};
-      default: rword = {7'd0, pg_hi};   // 15
+      4'd14:   rword = {8'd0, pg_l2, pg_l1};
+      default: rword = {8'd0, pg_db};   // 15
     endcase
   end
 

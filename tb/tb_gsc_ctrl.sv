@@ -36,9 +36,11 @@
 // frequency when the reference returns (R9, case 4), and the reference lost in the band
 // search; standby and wake with codes kept; LMS and offset loop saturating; a band step by
 // the helper when the ring drifts out of its band's tuning (R8); the pump-gain calibration
-// (R12, [pgcal]) on a discrete type-II loop whose gain scales with the code: from a slow
-// loop, from a fast one, to a rail, under pgain_ovr, re-run by a second enable, aborted by
-// standby while measuring and kept over standby once done. The phase acquisition ([phacq]):
+// (R12, R21, [pgcal]) on a discrete type-II loop whose gain scales with the code: from a slow
+// loop, from a fast one, with the loop's noise at 2 ps rms, to a rail, the reversal stop,
+// under pgain_ovr, re-run by a second enable and by a band step (from the code in use),
+// aborted by standby while measuring and kept over standby once done, and its step of 8 ps
+// at N = 9.6, 12.2 and 14.4. The phase acquisition ([phacq]):
 // its schedule against the pipeline (the step on each fall of BLANK against the decision of
 // the sample two falls before, from a seeded draw of cmpq), a BLANK cut short by standby, and
 // the sampled phase at the first pumped sample after starts at 20 phases over the cycle at
@@ -46,8 +48,9 @@
 // default plant (DTC gain and comparator offset untrimmed). Always: outputs move only while
 // refo is low (R2; not while the reference is stopped), no helper pulse while lock is high
 // (R5), the wrapper's dout equals gsc_ctrl's outputs bit for bit, the accumulator's sel/code
-// offset is exactly the calibration's poff of the fall before, poff is 0 outside measuring,
-// and while measuring the LMS, the offset loop and the lock window hold and lock stays high.
+// offset is exactly the calibration's step (round(2.048 N) codes) when poff was high on the
+// fall before and 0 else, poff is 0 outside measuring, and while measuring the LMS, the
+// offset loop and the lock window hold and lock stays high.
 `timescale 1ns / 1ps
 module tb_gsc_ctrl;
 
@@ -107,7 +110,7 @@ module tb_gsc_ctrl;
   localparam logic [3:0] A_NINT = 0, A_NFRAC = 1, A_CTRL = 2, A_BAND = 3, A_GAIN = 4,
                          A_OFS = 5, A_START = 6, A_STATUS = 7, A_PGAIN = 8, A_VWAIT = 9,
                          A_LOCKWIN = 10, A_LMSCNT = 11, A_OFSCNT = 12, A_HSTEP = 13,
-                         A_PGLO = 14, A_PGHI = 15;
+                         A_PGLAG = 14, A_PGDB = 15;
   localparam logic [15:0] C_EN = 16'h1, C_BANDOVR = 16'h2, C_GAINOVR = 16'h4,
                           C_OFSOVR = 16'h8, C_OPEN = 16'h10, C_STBY = 16'h20, C_PGOVR = 16'h40;
   localparam logic [2:0] S_IDLE = 0, S_VREG = 1, S_BLANK = 2, S_RUN = 3, S_STBY = 4,
@@ -218,18 +221,21 @@ module tb_gsc_ctrl;
     f_now = f_vco();
   endtask
 
-  // ---- the calibration's loop (force_cmp = 4; review R12): a discrete type-II loop on the
-  // sampled phase error e (VCO cycles), standing in for the benched loop around the pump's
+  // ---- the calibration's loop (force_cmp = 4; reviews R12, R21): a discrete type-II loop on
+  // the sampled phase error e (VCO cycles), standing in for the benched loop around the pump's
   // gain code:
   //     e(k)   = x(k) + off(k) + n(k)       off: the accumulator's sel/code offset (poff), read
-  //                                         from sel, code and psi; n: LP_NOISE rms
+  //                                         from sel, code and psi; n: lp_noise rms
   //     f(k+1) = f(k) - Ki * e(k);   x(k+1) = x(k) + f(k+1) - Kp * e(k)
   //     Kp = lp_kl * 9 * g(pgain), Ki = Kp^2 / 5 (the zero at a fifth of the crossover)
   // g(c) = 1/(9 + 3*(7 - c)), the pump's gm against its code (Kp = lp_kl at code 7); cmpq =
-  // e > (ofs - 16) * C_STEP. After a phase step e crosses zero ~2.15/Kp periods later; this
-  // loop scores (build/pgrtl/score.py) S ~ 470 at Kp 0.086, 390 at 0.1075, 280 at 0.143,
-  // 170 at 0.215, 118 at 0.307.
-  localparam real LP_NOISE = 0.002;
+  // e > (ofs - 16) * C_STEP. After a phase step e crosses zero ~2.5/Kp periods later. The
+  // noise n is 0.002 cycle rms (0.66 ps at 3.05 GHz), raised to 0.0061 (2.0 ps, review R21's
+  // figure) in the noise case. lp_t0 gives the lag at which the mean of s_i e over the
+  // calibration's 64 alternating steps of 16 periods first falls below 0, noise-free: the
+  // crossing that the estimator reads (rtl/gsc_pgcal.sv).
+  localparam real LP_NOISE = 0.002, LP_NOISE_R21 = 0.0061;
+  real    lp_noise = LP_NOISE;
   real    lp_kl = 0.17, lp_x = 0.0, lp_f = 0.0, lp_e = 0.0;
 
   function automatic real gcode(input logic [2:0] c);
@@ -246,33 +252,61 @@ module tb_gsc_ctrl;
     return d >= 10'd512 ? int'(d) - 1024 : int'(d);
   endfunction
 
+  // the noise-free crossing lag of the plant at gain kp, the step d (cycles): 400 periods at
+  // rest, then 64 steps of 16 periods, +d on the even ones (the calibration's sequence)
+  function automatic int lp_t0(input real kp, input real d);
+    real x, f, e, ki, m[16];
+    ki = kp * kp / 5.0;
+    x = 0.0; f = 0.0;
+    for (int l = 0; l < 16; l++) m[l] = 0.0;
+    for (int k = 0; k < 400 + 1024; k++) begin
+      e = x + ((k >= 400 && ((k - 400) / 16) % 2 == 0) ? d : 0.0);
+      if (k >= 400) m[(k - 400) % 16] += (((k - 400) / 16) % 2 == 0) ? e : -e;
+      f = f - ki * e;
+      x = x + f - kp * e;
+    end
+    for (int l = 0; l < 16; l++) if (m[l] < 0.0) return l;
+    return 16;
+  endfunction
+
   task automatic lp_step();
     real kp, ki;
     kp = lp_kl * 9.0 * gcode(pgain);
     ki = kp * kp / 5.0;
-    lp_e = lp_x + real'(acc_off()) / 1024.0 + LP_NOISE * gauss();
+    lp_e = lp_x + real'(acc_off()) / 1024.0 + lp_noise * gauss();
     lp_f = lp_f - ki * lp_e;
     lp_x = lp_x + lp_f - kp * lp_e;
   endtask
 
-  // The calibration, always: the accumulator's offset is exactly poff of the fall before
-  // (1/16 cycle, 64 in q), poff is 0 outside measuring, and while measuring the LMS, the
-  // offset loop and the lock window hold (gain, ofs kept) and lock stays high. For each step,
-  // the reference sign s0 is read from the first decision taken with the new offset (the
-  // decision's offset pipelined as cmpq_q is). The trace lists code:score of each measurement.
+  // The calibration, always: the accumulator's offset is exactly the step D when poff was high
+  // on the fall before (round(2.048 N) codes of 1/1024 cycle, from the N registers: 8 ps at
+  // 250 MHz) and 0 else, poff is 0 outside measuring, and while measuring the LMS, the offset
+  // loop and the lock window hold (gain, ofs kept) and lock stays high. The read of each
+  // step's lag 0 is checked to come from the first sample taken with the new offset (the
+  // decision's offset pipelined as cmpq_q is). The trace lists code:A/B of each measurement.
   logic       pg_poff_d = 1'b0;                            // poff before the last fall
   bit         pg_busy_d = 1'b0;
   logic [7:0] pg_gain0;
   logic [4:0] pg_ofs0;
   int         pg_meas = 0, pg_s0 = 0;                       // periods measured; s0 reads checked
   int         pg_off_s = 0, pg_off_q = 0, pg_off_qq = 0;    // offsets of samples, as cmpq pipelines
+  int         pg_d_want = 25;                               // the step in codes at the N of the fall before
+  int         pg_d_ok = 0;                                  // samples with the step checked
   string      pg_trace = "";
+
+  // the step in codes of 1/1024 cycle at N = the registers: round(1024 * 8 ps * 250 MHz * N)
+  function automatic int pg_d_codes();
+    return int'($floor(real'({dut.u_regs.n_int, dut.u_regs.n_frac}) * 131.0 / 4194304.0 + 0.5));
+  endfunction
 
   always @(negedge rst_n) pg_poff_d = 1'b0;
   always @(posedge refo) if (rst_n) begin
     pg_off_s = acc_off();
-    if (pg_off_s == (pg_poff_d ? 64 : 0)) checks++;
-    else check(1'b0, $sformatf("[pgcal] sel/code offset %0d/1024 with poff %0d", pg_off_s, pg_poff_d));
+    if (pg_off_s == (pg_poff_d ? pg_d_want : 0)) begin
+      checks++;
+      if (pg_poff_d) pg_d_ok++;
+    end else check(1'b0, $sformatf("[pgcal] sel/code offset %0d/1024 with poff %0d, want %0d", pg_off_s,
+                                   pg_poff_d, pg_poff_d ? pg_d_want : 0));
     if (dut.poff && !dut.pg_busy) check(1'b0, "[pgcal] poff high outside measuring");
     if (dut.pg_busy) begin
       if (!pg_busy_d) begin
@@ -289,18 +323,19 @@ module tb_gsc_ctrl;
 
   always @(negedge refo) begin
     int want;
-    if (dut.pg_busy && dut.u_pgcal.t >= 10'd2 && dut.u_pgcal.pos == 5'd0) begin
-      want = ((dut.u_pgcal.t - 10'd2) & 10'h20) == 0 ? 64 : 0;   // even steps +D
-      check(pg_off_q == want && pg_off_qq == 64 - want,
-            $sformatf("[pgcal] s0 read at t=%0d from a sample at offset %0d (the read before: %0d), want %0d (%0d)",
-                      dut.u_pgcal.t, pg_off_q, pg_off_qq, want, 64 - want));
+    if (dut.pg_busy && dut.u_pgcal.t >= 11'd2 && dut.u_pgcal.lag == 4'd0) begin
+      want = ((dut.u_pgcal.t - 11'd2) & 11'h10) == 0 ? pg_d_want : 0;   // even steps +D
+      check(pg_off_q == want && pg_off_qq == pg_d_want - want,
+            $sformatf("[pgcal] lag 0 read at t=%0d from a sample at offset %0d (the read before: %0d), want %0d (%0d)",
+                      dut.u_pgcal.t, pg_off_q, pg_off_qq, want, pg_d_want - want));
       pg_s0++;
     end
-    if (dut.pg_busy && dut.u_pgcal.t == 10'd513)
-      pg_trace = {pg_trace, $sformatf(" %0d:%0d", pgain, dut.u_pgcal.score_next)};
+    if (dut.pg_busy && dut.u_pgcal.t == 11'd1025)
+      pg_trace = {pg_trace, $sformatf(" %0d:%0d/%0d", pgain, dut.u_pgcal.cnt_a_next, dut.u_pgcal.cnt_b_next)};
     pg_off_qq = pg_off_q;
     pg_off_q = pg_off_s;
     pg_poff_d = dut.poff;
+    pg_d_want = pg_d_codes();
   end
 
   initial begin
@@ -483,12 +518,11 @@ module tb_gsc_ctrl;
   function automatic logic [15:0] fit_w(input logic [3:0] a, input logic [15:0] pat);
     logic [15:0] f;
     case (a)
-      4'd0, 4'd4, 4'd11, 4'd12, 4'd13: f = 16'h00ff;
+      4'd0, 4'd4, 4'd11, 4'd12, 4'd13, 4'd14, 4'd15: f = 16'h00ff;
       4'd2:        f = 16'h007f;
       4'd3, 4'd5:  f = 16'h001f;
       4'd6, 4'd10: f = 16'h000f;
       4'd8:        f = 16'h0007;
-      4'd14, 4'd15: f = 16'h01ff;
       default:     f = 16'hffff;
     endcase
     if (a == 4'd10 && (pat & f) < 16'd4) return (pat & f) | 16'd4;
@@ -498,10 +532,10 @@ module tb_gsc_ctrl;
   task automatic test_registers();
     // reset words; STATUS (7) shows the pump-gain code 4 in [13:11]
     logic [15:0] want[16] = '{16'd12, 16'd13107, 16'd0, 16'd16, 16'd128, 16'd16, 16'd0, 16'h2000,
-                              16'd4, 16'd512, 16'd10, 16'd32, 16'd64, 16'd8, 16'd150, 16'd195};
+                              16'd4, 16'd512, 16'd10, 16'd32, 16'd64, 16'd8, 16'd199, 16'd0};
     logic [15:0] mask[16] = '{16'h00ff, 16'hffff, 16'h007f, 16'h001f, 16'h00ff, 16'h001f,
                               16'h000f, 16'h0000, 16'h0007, 16'hffff, 16'h000f, 16'h00ff,
-                              16'h00ff, 16'h00ff, 16'h01ff, 16'h01ff};
+                              16'h00ff, 16'h00ff, 16'h00ff, 16'h00ff};
     logic [15:0] pat, prev_w[16], bad, good;
     int nref, nrefused_regs = 0;
     reset();
@@ -572,6 +606,19 @@ module tb_gsc_ctrl;
       check(r[B_REFD] == (v < 4), $sformatf("[refuse] LOCK_WIN %0d: flag %0d", v, r[B_REFD]));
     end
     wr(A_LOCKWIN, 16'd10);
+    // PG_LAG: a lag above 12 refused in either field (its block of four would pass lag 15)
+    for (int v = 0; v < 16; v++) begin
+      wr(A_PGLAG, 16'd199);
+      wr(A_PGLAG, 16'(v));                                // L1 = v, L2 = 0
+      rd(A_PGLAG);
+      check(r == (v > 12 ? 16'd199 : 16'(v)), $sformatf("[refuse] PG_LAG L1 %0d: reads %0d", v, r));
+      wr(A_PGLAG, 16'(v * 16 + 3));                       // L2 = v, L1 = 3
+      rd(A_PGLAG);
+      check(r == (v > 12 ? 16'd199 : 16'(v * 16 + 3)), $sformatf("[refuse] PG_LAG L2 %0d: reads %0d", v, r));
+      rd(A_STATUS);
+      check(r[B_REFD] == (v > 12), $sformatf("[refuse] PG_LAG L2 %0d: flag %0d", v, r[B_REFD]));
+    end
+    wr(A_PGLAG, 16'd199);
     // GAIN, OFS and PGAIN reload the LMS, the offset loop and the code on their write's fall:
     // a refused write must not, even for the one fall
     wr(A_CTRL, C_EN | C_BANDOVR | C_OPEN);
@@ -589,7 +636,7 @@ module tb_gsc_ctrl;
     wr(A_PGAIN, 16'd4);
     rd(A_STATUS);
     check(!r[B_REFD], "[refuse] flag not cleared by the accepted PGAIN write");
-    $display("[refuse] %0d registers refused three too-wide words each and kept their value; flag raised, kept over another register's write, cleared by an accepted write to the same register; LOCK_WIN 0..3 refused",
+    $display("[refuse] %0d registers refused three too-wide words each and kept their value; flag raised, kept over another register's write, cleared by an accepted write to the same register; LOCK_WIN 0..3 refused, PG_LAG's lags 13..15 refused",
              nrefused_regs);
     // CTRL read back with the sequencer off (enable = 0)
     wr(A_CTRL, C_BANDOVR | C_GAINOVR | C_OFSOVR | C_STBY);
@@ -1087,7 +1134,7 @@ module tb_gsc_ctrl;
     rd(A_STATUS);
     check(dut.pg_done && r[B_PGDONE] && r[13:11] == pgain,
           $sformatf("[pgcal] plant: not done 30000 periods after lock (code %0d); trace%s", pgain, pg_trace));
-    $display("[pgcal] plant (KP %.2f at code 4): done, code %0d, rail %0d; code:score%s", KP, pgain,
+    $display("[pgcal] plant (KP %.2f at code 4): done, code %0d, rail %0d; code:A/B%s", KP, pgain,
              r[B_PGRAIL], pg_trace);
     // another N at each end of the range
     acquire(int'(9.6 * 65536.0), C_EN, 40000, n);
@@ -1255,7 +1302,7 @@ module tb_gsc_ctrl;
     check(first > 0 && lock && lock_falls == lf0,
           $sformatf("[lockwin] M = 16, calibration on the slow loop: done after %0d, lock %0d, lock fell %0d times (helper %0d, unbalanced %0d, e moved %0d); trace%s",
                     first, lock, lock_falls - lf0, fall_loud - fl0, fall_unbal - fu0, fall_moved - fm0, pg_trace));
-    $display("[lockwin] M = 16, calibration on the slow discrete loop: lock after %0d periods, done %0d periods later (code %0d), lock fell %0d times through it and 2000 periods after; code:score%s",
+    $display("[lockwin] M = 16, calibration on the slow discrete loop: lock after %0d periods, done %0d periods later (code %0d), lock fell %0d times through it and 2000 periods after; code:A/B%s",
              n, first, pgain, lock_falls - lf0, pg_trace);
     force_cmp = 0;
     stuck = 1'b0;
@@ -1464,22 +1511,26 @@ module tb_gsc_ctrl;
   endtask
 
 
-  // ---- R12: the pump-gain calibration on the discrete loop (force_cmp = 4), the VCO stuck on
-  // N * f_ref (the helper silent, the count still), the band overridden
+  // ---- R12, R21: the pump-gain calibration on the discrete loop (force_cmp = 4), the VCO
+  // stuck on N * f_ref (the helper silent, the count still), the band overridden; the
+  // calibration's reset lags (PG_LAG: L1 7, L2 12) and dead band (PG_DB 0)
+  int pg_nfx = 799539;                                    // 65536 * 12.2
+  int pg_first = -1;                                      // the code of the first measurement of a trace
+
+  always @(negedge refo)
+    if (dut.pg_busy && dut.u_pgcal.t == 11'd1025 && pg_first < 0) pg_first = int'(pgain);
+
   task automatic pg_start(input real kl, input logic [15:0] ctl, input logic [2:0] code0);
-    int nfx = int'(12.2 * 65536.0);
-    plant_start(nfx, ctl | C_BANDOVR, 16'd2);
+    plant_start(pg_nfx, ctl | C_BANDOVR, 16'd2);
     wr(A_PGAIN, 16'(code0));                              // reloads the code
-    // the window for this plant's loop, whose constants are the tb's own (the reset window
-    // 150..195 was chosen on the model bench's loop: docs/notes/pump-gain-calibration.md)
-    wr(A_PGLO, 16'd300);
-    wr(A_PGHI, 16'd340);
     stuck = 1'b1;
-    f_on = real'(nfx) / 65536.0 * FREF;
+    f_on = real'(pg_nfx) / 65536.0 * FREF;
     set_df(0.0);
     force_cmp = 4;
+    lp_noise = LP_NOISE;
     lp_kl = kl; lp_x = 0.0; lp_f = 0.0; lp_e = 0.0;
     pg_trace = "";
+    pg_first = -1;
   endtask
 
   task automatic pg_wait_done(input int limit, output int n);
@@ -1491,43 +1542,103 @@ module tb_gsc_ctrl;
     if (!dut.pg_done) n = -1;
   endtask
 
-  function automatic bit pg_in_window();
-    return dut.u_pgcal.score >= 10'd300 && dut.u_pgcal.score <= 10'd340;
+  // the plant's noise-free crossing lag at code c, and whether it lies within the lags the
+  // two blocks read (L1 .. L2 + 3): a code the estimator may stop on
+  function automatic int pg_t0(input logic [2:0] c);
+    return lp_t0(lp_kl * 9.0 * gcode(c), real'(pg_d_want) / 1024.0);
+  endfunction
+
+  function automatic bit pg_fits(input logic [2:0] c);
+    int t0 = pg_t0(c);
+    return t0 >= int'(dut.u_regs.pg_l1) && t0 <= int'(dut.u_regs.pg_l2) + 3;
+  endfunction
+
+  function automatic string pg_t0s();
+    string st = "";
+    for (int c = 0; c < 8; c++) st = {st, $sformatf(" %0d", pg_t0(3'(c)))};
+    return st;
   endfunction
 
   task automatic test_pgcal();
-    int n, m0;
+    int n, m0, c_quiet, c_noisy, b0;
     logic [2:0] c0;
-    // (a) a slow loop (Kp 0.086 at code 4): the code rises and stops where S is in [LO, HI]
-    pg_start(0.171, C_EN, 3'd4);
+    real d_ps;
+    // (a) a slow loop (Kp 0.14 at code 4): the code rises and stops where the plant's
+    // crossing lies between the blocks
+    pg_start(0.28, C_EN, 3'd4);
     pg_wait_done(20000, n);
     rd(A_STATUS);
-    check(n > 0 && pgain > 4 && pg_in_window() && !dut.pg_rail && r[13:11] == pgain && r[B_PGDONE]
+    check(n > 0 && pgain > 4 && pg_fits(pgain) && !dut.pg_rail && r[13:11] == pgain && r[B_PGDONE]
           && !r[B_PGRAIL] && lock,
-          $sformatf("[pgcal] slow loop: done after %0d periods, code %0d, score %0d, STATUS %h, trace%s",
-                    n, pgain, dut.u_pgcal.score, r, pg_trace));
-    $display("[pgcal] slow loop (Kp %.3f at code 4): done %0d periods after the enable, code 4 -> %0d, score %0d in [300, 340]; code:score%s",
-             0.171 * 9.0 * gcode(3'd4), n, pgain, dut.u_pgcal.score, pg_trace);
+          $sformatf("[pgcal] slow loop: done after %0d periods, code %0d (t0 %0d), STATUS %h, trace%s",
+                    n, pgain, pg_t0(pgain), r, pg_trace));
+    $display("[pgcal] slow loop (Kp %.3f at code 4; t0 by code%s): done %0d periods after the enable, code 4 -> %0d (t0 %0d in [7, 15]); code:A/B%s",
+             0.28 * 9.0 * gcode(3'd4), pg_t0s(), n, pgain, pg_t0(pgain), pg_trace);
     c0 = pgain;
+    c_quiet = int'(pgain);
     m0 = pg_meas;
     periods(6000);
     check(pg_meas == m0 && pgain == c0 && dut.pg_done && lock, "[pgcal] measured again, or moved, after done");
-    // (e) a second enable re-runs it from PGAIN
+    // (h) a band step once done: the calibration runs again from the code in use, not from
+    // PGAIN (4); the plant's gain 1.5x on the new band
+    lp_kl = 0.42;
+    b0 = int'(band);
+    wr(A_BAND, 16'(b0 + 1));
+    wait (int'(band) != b0);                              // the band output follows BAND a fall later
+    set_df(0.0);                                          // the stuck VCO back on N * f_ref
+    pg_trace = "";
+    pg_first = -1;
+    periods(2);
+    check(!dut.pg_done && !dut.pg_busy && pgain == c0 && int'(band) == b0 + 1,
+          $sformatf("[pgcal] band step: done %0d busy %0d code %0d (was %0d), band %0d", dut.pg_done,
+                    dut.pg_busy, pgain, c0, band));
+    m0 = pg_meas;
+    pg_wait_done(20000, n);
+    check(n > 0 && pg_meas > m0 && pg_first == int'(c0) && pgain < c0 && pg_fits(pgain) && !dut.pg_rail && lock,
+          $sformatf("[pgcal] rerun after a band step: done after %0d, first measured at %0d (want %0d), code %0d (t0 %0d); trace%s",
+                    n, pg_first, c0, pgain, pg_t0(pgain), pg_trace));
+    $display("[pgcal] band step %0d -> %0d once done (plant's gain 1.5x; t0 by code%s): rerun from code %0d, done %0d periods later at code %0d (t0 %0d); code:A/B%s",
+             b0, b0 + 1, pg_t0s(), pg_first, n, pgain, pg_t0(pgain), pg_trace);
+    // (e) a second enable re-runs it from PGAIN (4), on (a)'s plant
+    lp_kl = 0.28;
     wr(A_CTRL, C_BANDOVR);
     periods(2);
     check(pgain == 4 && !dut.pg_done && !dut.pg_rail, $sformatf("[pgcal] enable low: code %0d done %0d, want 4 0",
                                                               pgain, dut.pg_done));
     pg_trace = "";
     wr(A_CTRL, C_EN | C_BANDOVR);
+    m0 = pg_meas;
     pg_wait_done(20000, n);
-    check(n > 0 && pgain == c0 && pg_meas > m0 && pg_in_window(),
+    check(n > 0 && pgain == c0 && pg_meas > m0,
           $sformatf("[pgcal] second enable: done after %0d periods at code %0d, want %0d; trace%s", n, pgain, c0, pg_trace));
-    $display("[pgcal] second enable: re-run from code 4, done after %0d periods at code %0d; code:score%s",
+    $display("[pgcal] second enable: re-run from code 4, done after %0d periods at code %0d; code:A/B%s",
              n, pgain, pg_trace);
 
-    // (b) a fast loop (Kp 0.171 at code 4), standby while it measures: the measurement is
+    // (g) review R21: (a)'s plant with its noise raised to 2 ps rms at the sampler (0.0061
+    // cycle at 3.05 GHz); the landed estimator's score rose with the noise (its code settled
+    // high: docs/notes/pump-gain-calibration.md); here the code must still be one whose
+    // crossing lies between the blocks
+    pg_start(0.28, C_EN, 3'd4);
+    lp_noise = LP_NOISE_R21;
+    pg_wait_done(20000, n);
+    c_noisy = int'(pgain);
+    check(n > 0 && pg_fits(pgain) && !dut.pg_rail && lock,
+          $sformatf("[pgcal] 2 ps noise, slow loop: done after %0d, code %0d (t0 %0d), rail %0d; trace%s",
+                    n, pgain, pg_t0(pgain), dut.pg_rail, pg_trace));
+    $display("[pgcal] 2 ps rms noise, slow loop (Kp %.3f at code 4): code 4 -> %0d (t0 %0d in [7, 15]; %0d at 0.66 ps); code:A/B%s",
+             0.28 * 9.0 * gcode(3'd4), c_noisy, pg_t0(pgain), c_quiet, pg_trace);
+    pg_start(0.7, C_EN, 3'd4);
+    lp_noise = LP_NOISE_R21;
+    pg_wait_done(20000, n);
+    check(n > 0 && pg_fits(pgain) && pgain < 4 && !dut.pg_rail && lock,
+          $sformatf("[pgcal] 2 ps noise, fast loop: done after %0d, code %0d (t0 %0d), rail %0d; trace%s",
+                    n, pgain, pg_t0(pgain), dut.pg_rail, pg_trace));
+    $display("[pgcal] 2 ps rms noise, fast loop (Kp %.3f at code 4; t0 by code%s): code 4 -> %0d (t0 %0d in [7, 15]); code:A/B%s",
+             0.7 * 9.0 * gcode(3'd4), pg_t0s(), pgain, pg_t0(pgain), pg_trace);
+
+    // (b) a fast loop (Kp 0.35 at code 4), standby while it measures: the measurement is
     // dropped with the code kept, and runs again after the wake; the code falls
-    pg_start(0.341, C_EN, 3'd4);
+    pg_start(0.7, C_EN, 3'd4);
     n = 0;
     while (!dut.pg_busy && n < 20000) begin
       @(posedge refo);
@@ -1543,11 +1654,11 @@ module tb_gsc_ctrl;
     pg_trace = "";
     wr(A_CTRL, C_EN | C_BANDOVR);
     pg_wait_done(20000, n);
-    check(n > 0 && pgain < 4 && pg_in_window() && !dut.pg_rail,
-          $sformatf("[pgcal] fast loop: done after %0d periods, code %0d, score %0d; trace%s",
-                    n, pgain, dut.u_pgcal.score, pg_trace));
-    $display("[pgcal] fast loop (Kp %.3f at code 4), standby while measuring (dropped, code kept): after the wake done in %0d periods, code 4 -> %0d, score %0d; code:score%s",
-             0.341 * 9.0 * gcode(3'd4), n, pgain, dut.u_pgcal.score, pg_trace);
+    check(n > 0 && pgain < 4 && pg_fits(pgain) && !dut.pg_rail,
+          $sformatf("[pgcal] fast loop: done after %0d periods, code %0d (t0 %0d); trace%s",
+                    n, pgain, pg_t0(pgain), pg_trace));
+    $display("[pgcal] fast loop (Kp %.3f at code 4), standby while measuring (dropped, code kept): after the wake done in %0d periods, code 4 -> %0d (t0 %0d in [7, 15]); code:A/B%s",
+             0.7 * 9.0 * gcode(3'd4), n, pgain, pg_t0(pgain), pg_trace);
     // standby once done keeps the code, and the wake does not re-run it
     c0 = pgain;
     m0 = pg_meas;
@@ -1567,27 +1678,30 @@ module tb_gsc_ctrl;
     rd(A_STATUS);
     check(n > 0 && pgain == 7 && dut.pg_rail && r[B_PGRAIL] && r[B_PGDONE] && r[13:11] == 3'd7,
           $sformatf("[pgcal] top rail: code %0d rail %0d STATUS %h; trace%s", pgain, dut.pg_rail, r, pg_trace));
-    $display("[pgcal] too slow (Kp %.3f at code 7): code 6 -> %0d, rail flag %0d; code:score%s",
+    $display("[pgcal] too slow (Kp %.3f at code 7): code 6 -> %0d, rail flag %0d; code:A/B%s",
              0.06, pgain, r[B_PGRAIL], pg_trace);
-    pg_start(0.9, C_EN, 3'd1);
+    pg_start(1.5, C_EN, 3'd1);
     pg_wait_done(20000, n);
     rd(A_STATUS);
     check(n > 0 && pgain == 0 && dut.pg_rail && r[B_PGRAIL] && r[B_PGDONE],
           $sformatf("[pgcal] bottom rail: code %0d rail %0d STATUS %h; trace%s", pgain, dut.pg_rail, r, pg_trace));
-    $display("[pgcal] too fast (Kp %.3f at code 0): code 1 -> %0d, rail flag %0d; code:score%s",
-             0.9 * 9.0 * gcode(3'd0), pgain, r[B_PGRAIL], pg_trace);
+    $display("[pgcal] too fast (Kp %.3f at code 0): code 1 -> %0d, rail flag %0d; code:A/B%s",
+             1.5 * 9.0 * gcode(3'd0), pgain, r[B_PGRAIL], pg_trace);
 
-    // (f) the step over the window: slow at 6, fast at 7: stops on 7, the code just measured
-    pg_start(0.155, C_EN, 3'd6);
+    // (f) the reversal stop: both blocks at lags 9..12 (PG_LAG 0x99), a window narrower than
+    // a code's step: slow at 6 (t0 12), fast at 7 (t0 8): stops on 7, the code just measured
+    pg_start(0.28, C_EN, 3'd6);
+    wr(A_PGLAG, 16'h0099);
     pg_wait_done(20000, n);
-    check(n > 0 && pgain == 7 && !dut.pg_rail && dut.u_pgcal.score < 10'd300,
-          $sformatf("[pgcal] reversal: code %0d rail %0d score %0d; trace%s", pgain, dut.pg_rail,
-                    dut.u_pgcal.score, pg_trace));
-    $display("[pgcal] slow at 6, fast at 7 (Kp %.3f at 7): stopped on the reversal at code %0d, no rail; code:score%s",
-             0.155, pgain, pg_trace);
+    check(n > 0 && pgain == 7 && !dut.pg_rail && dut.pg_done && dut.u_pgcal.cnt_a < 9'd128,
+          $sformatf("[pgcal] reversal: code %0d rail %0d A %0d; trace%s", pgain, dut.pg_rail,
+                    dut.u_pgcal.cnt_a, pg_trace));
+    $display("[pgcal] PG_LAG 0x99 (both blocks at lags 9..12), slow at 6, fast at 7 (Kp %.3f at 7): stopped on the reversal at code %0d, no rail; code:A/B%s",
+             0.28, pgain, pg_trace);
 
-    // (d) pgain_ovr: the code is PGAIN's, no calibration; a write reloads it
-    pg_start(0.171, C_EN | C_PGOVR, 3'd2);
+    // (d) pgain_ovr: the code is PGAIN's, no calibration; a write reloads it; a band step
+    // does not start one
+    pg_start(0.28, C_EN | C_PGOVR, 3'd2);
     m0 = pg_meas;
     wait_high(LOCK, 20000, n);
     periods(6000);
@@ -1595,10 +1709,38 @@ module tb_gsc_ctrl;
           $sformatf("[pgcal] pgain_ovr: code %0d, measured %0d periods, done %0d", pgain, pg_meas - m0, dut.pg_done));
     wr(A_PGAIN, 16'd5);
     check(pgain == 5, "[pgcal] pgain_ovr: a write to PGAIN did not reload the code");
-    periods(100);
-    check(pgain == 5 && pg_meas == m0, "[pgcal] pgain_ovr: the code moved after the write");
-    $display("[pgcal] pgain_ovr: code 2 held for 6000 locked periods, no measurement; a write of 5 taken at once");
-    $display("[pgcal] s0 reads checked against the pipeline: %0d; periods measured: %0d", pg_s0, pg_meas);
+    b0 = int'(band);
+    wr(A_BAND, 16'(b0 + 1));
+    wait (int'(band) != b0);
+    set_df(0.0);
+    periods(6000);
+    check(pgain == 5 && pg_meas == m0, "[pgcal] pgain_ovr: the code moved, or a band step measured");
+    $display("[pgcal] pgain_ovr: code 2 held for 6000 locked periods, no measurement; a write of 5 taken at once; a band step then starts none in 6000 periods");
+
+    // (i) the step in time at N = 9.6, 12.2, 14.4: the sel/code offset while poff is high is
+    // checked at every sample against round(2.048 N) codes (above); here that step in ps
+    // against 8 ps within half a code, and that samples with the step were taken at each N
+    for (int k = 0; k < 3; k++) begin
+      pg_nfx = k == 0 ? 629146 : (k == 1 ? 799539 : 943718);   // 65536 N at N = 9.6, 12.2, 14.4
+      pg_start(0.28, C_EN, 3'd4);
+      m0 = pg_d_ok;
+      n = 0;
+      while (!dut.pg_busy && n < 20000) begin
+        @(posedge refo);
+        n++;
+      end
+      periods(300);
+      d_ps = real'(pg_d_want) / 1024.0 / (real'(pg_nfx) / 65536.0 * FREF) * 1.0e12;
+      check(pg_d_ok - m0 >= 100 && d_ps > 8.0 - 0.5e12 / 1024.0 / (real'(pg_nfx) / 65536.0 * FREF)
+            && d_ps < 8.0 + 0.5e12 / 1024.0 / (real'(pg_nfx) / 65536.0 * FREF),
+            $sformatf("[pgcal] step at N = %f: %0d codes, %.3f ps, %0d samples on the step", real'(pg_nfx) / 65536.0,
+                      pg_d_want, d_ps, pg_d_ok - m0));
+      $display("[pgcal] step at N = %.4f: %0d codes of 1/1024 cycle = %.3f ps (8 ps within half a code, %.3f ps); %0d samples on the step checked",
+               real'(pg_nfx) / 65536.0, pg_d_want, d_ps, 0.5e12 / 1024.0 / (real'(pg_nfx) / 65536.0 * FREF),
+               pg_d_ok - m0);
+    end
+    pg_nfx = 799539;
+    $display("[pgcal] lag-0 reads checked against the pipeline: %0d; periods measured: %0d", pg_s0, pg_meas);
     force_cmp = 0;
     stuck = 1'b0;
     plant_on = 1'b0;
