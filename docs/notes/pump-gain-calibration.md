@@ -110,6 +110,25 @@ A rerun starts from a calibrated code, one code or so from its new target, and t
 The monte carlo is the script's linear loop with white noise, not the model bench with its
 noise sources (the model bench's own >= 20 seeds a corner is that bench's work).
 
+**In the model bench's loop.** The model (model/gsc_model.sv: the real gsc_ctrl around the
+benched blocks' models, with little noise in its time steps) run on copies of the same
+params.json, with this RTL and with the landed one (commit 2bbfac2), at N = 12.2
+(`SIGNOFF_CORNER=<corner> python benches/model.py --rundir build/r21/m_<corner> --reuse`, and
+from a copy of 2bbfac2 into build/r21/L_<corner>; 2026-12-22 01:39 to 01:45; ff_cold's landed
+figure is the earlier tree's final run): the code and budget.py's bandwidth
+
+| corner | landed | this estimator |
+|---|---|---|
+| tt | 2, 13.5 MHz | 2, 13.5 MHz |
+| ss_hot | 5, 13.1 | 4, 10.6 |
+| ss_cold | 3, 10.5 | 4, 13.4 |
+| ff_cold | 0, 11.2 (earlier tree) | 1, 14.7 |
+
+(at N = 9.6 and 14.4 the codes were tt 3 and 2, ss_hot 5 and 4, ss_cold 4 and 3, ff_cold 0 at
+14.4). The assertion counts of the two RTLs were the same at each corner (tt 0; ss_hot 59022,
+ss_cold 10001 and ff_cold 20002, all from the band search at a rail at one N, as in the earlier
+final runs): the calibration changed none of them.
+
 ## Testbench (tb/tb_gsc_ctrl.sv, `[pgcal]`)
 
 A discrete type-II loop stands for the benched one: e = x + off + n (off: the accumulator's
