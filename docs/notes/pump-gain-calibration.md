@@ -124,8 +124,9 @@ figure is the earlier tree's final run): the code and budget.py's bandwidth
 | ss_cold | 3, 10.5 | 4, 13.4 |
 | ff_cold | 0, 11.2 (earlier tree) | 1, 14.7 |
 
-(at N = 9.6 and 14.4 the codes were tt 3 and 2, ss_hot 5 and 4, ss_cold 4 and 3, ff_cold 0 at
-14.4). The assertion counts of the two RTLs were the same at each corner (tt 0; ss_hot 59022,
+(at N = 9.6 and 14.4 the codes were tt 3 and 2, ss_hot 5 at 9.6, ss_cold 4 and 3, ff_cold 0 at
+14.4; ss_hot at 14.4 and ff_cold at 9.6 did not lock, with either RTL, and kept the reset code
+4). The assertion counts of the two RTLs were the same at each corner (tt 0; ss_hot 59022,
 ss_cold 10001 and ff_cold 20002, all from the band search at a rail at one N, as in the earlier
 final runs): the calibration changed none of them.
 
