@@ -5,7 +5,7 @@
 // step, from the sign of the loop's error at fixed lags after small phase steps
 // (docs/notes/pump-gain-calibration.md).
 //
-// Steps. A measurement is M = 64 steps of W = 16 periods. Step i sets the phase offset poff
+// Steps. A measurement is M = 128 steps of W = 16 periods. Step i sets the phase offset poff
 // (1 for even i, 0 for odd i); gsc_accum adds D = 8 ps to the sampling edge while poff is high
 // (D * fref * N cycles, from the N registers, so the step is the same time at N = 9.6 to
 // 14.4), so the steps alternate +D and -D and the measurement ends with poff = 0 where it
@@ -20,7 +20,7 @@
 // probability towards 1/2 and never across it. The block counts, over the M steps, the
 // decisions equal to the step's sign in two blocks of K = 4 lags:
 //     A = #{ i, L in L1 .. L1+3 : cmpq = s_i }      B = #{ i, L in L2 .. L2+3 : cmpq = s_i }
-// each out of M K = 256 (HALF = 128), and decides
+// each out of M K = 512 (HALF = 256), and decides
 //     A < HALF - DB   (the error has crossed within block A: the loop is fast)   code - 1
 //     B > HALF + DB   (still on the step's side in block B: the loop is slow)     code + 1
 //     both, or neither                                                           done
@@ -29,12 +29,19 @@
 // undershoot in view. The decision point of a block sits inside its four lags whatever the
 // noise (with every lag of a block beyond t0 every term is below 1/2), so noise moves the
 // codes the block stops on by less than its width, never past it. The +D and -D steps come in
-// equal numbers, so a comparator offset cancels to first order. L1 = 7, L2 = 12, DB = 0
-// (PG_LAG, PG_DB): t0 in about 8.5 .. 13.5 periods, bw 9 to 14 MHz; a monte carlo of this
-// rule on budget.py's loop at tt, ss_hot, ss_cold and ff_cold with 2 ps rms of white noise at
-// the sampler, 20 seeds each from codes 0 and 4, settled every run within 8.0 to 16.0 MHz
-// (build/r21/pgmap.py 64 7 12 0 20 16 0,4,7 4, 2026-12-22; from code 7 it did not at tt and
-// ff_cold, where codes 5 to 7 put the loop at 29 to 75 MHz). DB = 0: a tie decides either
+// equal numbers, so a comparator offset cancels to first order. L1 = 8, L2 = 12, DB = 0
+// (PG_LAG, PG_DB): t0 in about 9.5 .. 13.5 periods, bw about 8 to 15 MHz (t0 * bw = 110 to
+// 140 MHz periods). M = 128, not 64: the sampled noise is correlated from period to period
+// (at ss_cold 0.93 at one period, 0.71 at four, 0.40 at eight: a block's four lags are
+// nearly one sample), so a block's decisions are fewer independent ones than their count;
+// with M = 64 and L1 = 7 or 8 the model bench's noisy runs ended 1 or 2 seeds of 20 at tt on
+// code 3 (17.7 MHz). A monte carlo of this rule on budget.py's loop with 2 ps rms of white
+// noise at the sampler, 20 seeds a corner from codes 0 and 4, settled every run within 8.48
+// to 13.52 MHz (build/lag/pg/pgmap.py 128 8 12 0 20 16 0,4,7 4, 2026-12-22 02:03; from code
+// 7, 4 of 20 stayed at 7 at tt, 42.5 MHz, and 4 of 20 at ff_cold, 75.4 MHz). In the model
+// bench with its noise (benches/model.py --reuse, 20 seeds a corner, 2026-12-22 01:58 to
+// 01:59) every seed ended within 9.8 to 14.8 MHz by the Kvco of the band and vtune it locked
+// on (docs/notes/pump-gain-calibration.md). DB = 0: a tie decides either
 // way with equal odds and moves the code by one across a block, which the window between the
 // blocks (a ratio of ~1.6 in t0) takes, and the reversal stop ends any ping-pong; a dead band
 // of a few counts costs the fast side its power (the undershoot reads p ~ 0.4 at best).
@@ -46,7 +53,7 @@
 //     fall t+3     this block reads cmpq_q (its counter then still shows t+2)
 // so the read at count t is of step i = (t - 2) / 16 at lag (t - 2) mod 16; the next step
 // toggles poff at 16 (i + 1), and its lag 0 is read on the fall after the previous step's lag
-// 15. The last read is at count 1025; a measurement takes 1026 periods (4.1 us).
+// 15. The last read is at count 2049; a measurement takes 2050 periods (8.2 us).
 // Walk: after a change the block waits SETTLE periods and measures again. It stops (done)
 // when neither or both blocks decide, when the code would leave 0..7 (done, rail flag; the
 // code stays at the rail), or when the direction reverses (done on the code just measured).
@@ -58,7 +65,7 @@
 // code in use, not from PGAIN, with done and rail cleared. While waiting, measuring or
 // settling, any period without those three returns it to the start of the wait with the code
 // kept (standby, the reference lost, the helper engaging, lock falling: the measurement is not
-// used). No periodic rerun: each run moves the sampling phase for 4 us or more. Not with
+// used). No periodic rerun: each run moves the sampling phase for 8 us or more. Not with
 // pgain_ovr: the code is the PGAIN register's. While measuring (busy) gsc_ctrl holds the LMS,
 // the offset loop and the lock detector's window, so that the steps move none of them. The
 // lock window stays held (hold) for SETTLE periods more after each measurement, in SETTLE_ST
@@ -80,7 +87,7 @@ module gsc_pgcal (
     input  logic       cmpq,         // cmpq_q: the decision captured on the last fall
     input  logic [3:0] pg_l1,        // block A's first lag, 0..12
     input  logic [3:0] pg_l2,        // block B's first lag, 0..12
-    input  logic [7:0] pg_db,        // dead band, counts of 256
+    input  logic [7:0] pg_db,        // dead band, counts of 512
     output logic [2:0] pgain,
     output logic       poff,         // phase offset to gsc_accum: D = 8 ps
     output logic       busy,         // measuring
@@ -91,41 +98,41 @@ module gsc_pgcal (
 
   localparam logic [11:0] START_WAIT = 12'd4095;   // 4096 periods, counted from 0
   localparam logic [11:0] SETTLE     = 12'd255;    // 256 periods
-  localparam logic [10:0] T_STEPS    = 11'd1024;   // M * W
-  localparam logic [10:0] T_LAST     = 11'd1025;   // the count at the last read
-  localparam logic [9:0]  HALF       = 10'd128;    // M * K / 2
+  localparam logic [11:0] T_STEPS    = 12'd2048;   // M * W
+  localparam logic [11:0] T_LAST     = 12'd2049;   // the count at the last read
+  localparam logic [10:0] HALF       = 11'd256;    // M * K / 2
 
   typedef enum logic [1:0] {WAIT, MEAS, SETTLE_ST, DONE} st_t;
   st_t         state;
   logic [11:0] cnt;               // WAIT and SETTLE: periods
-  logic [10:0] t, t_next;         // MEAS: periods since the first step; 0..1025
+  logic [11:0] t, t_next;         // MEAS: periods since the first step; 0..2049
   logic [4:0]  rd;                // (t - 2) mod 32: the step's parity rd[4], the lag rd[3:0]
   logic [3:0]  lag;
   logic        reading, agree, in_a, in_b;
   logic [4:0]  da, db_;           // lag - L1, lag - L2 (5 bits: negative shows in bit 4)
-  logic [8:0]  cnt_a, cnt_b, cnt_a_next, cnt_b_next;   // A and B (kept after the decision)
+  logic [9:0]  cnt_a, cnt_b, cnt_a_next, cnt_b_next;   // A and B (kept after the decision)
   /* verilator lint_off UNUSEDSIGNAL */
   logic [9:0]  score;             // A, read by the model's trace (model/gsc_model.sv)
   /* verilator lint_on UNUSEDSIGNAL */
   logic        up_last, dn_last;  // the last change of code
   logic        fast, slow, want_up, want_dn;
 
-  assign t_next  = t + 11'd1;
+  assign t_next  = t + 12'd1;
   assign rd      = t[4:0] - 5'd2;
   assign lag     = rd[3:0];
-  assign reading = t >= 11'd2;
+  assign reading = t >= 12'd2;
   assign agree   = cmpq == !rd[4];                  // even steps +D: the decision reads 1
   assign da      = {1'b0, lag} - {1'b0, pg_l1};
   assign db_     = {1'b0, lag} - {1'b0, pg_l2};
   assign in_a    = da < 5'd4;                       // L1 <= lag <= L1 + 3
   assign in_b    = db_ < 5'd4;
-  assign cnt_a_next = cnt_a + {8'd0, reading && in_a && agree};
-  assign cnt_b_next = cnt_b + {8'd0, reading && in_b && agree};
-  assign fast    = {1'b0, cnt_a_next} + {2'b0, pg_db} < HALF;
-  assign slow    = {1'b0, cnt_b_next} > HALF + {2'b0, pg_db};
+  assign cnt_a_next = cnt_a + {9'd0, reading && in_a && agree};
+  assign cnt_b_next = cnt_b + {9'd0, reading && in_b && agree};
+  assign fast    = {1'b0, cnt_a_next} + {3'b0, pg_db} < HALF;
+  assign slow    = {1'b0, cnt_b_next} > HALF + {3'b0, pg_db};
   assign want_up = slow && !fast;
   assign want_dn = fast && !slow;
-  assign score   = {1'b0, cnt_a};
+  assign score   = cnt_a;
   assign busy    = state == MEAS;
   assign hold    = busy || state == SETTLE_ST || (state == DONE && cnt != SETTLE);
 
@@ -133,9 +140,9 @@ module gsc_pgcal (
     if (!rst_n) begin
       state   <= WAIT;
       cnt     <= 12'd0;
-      t       <= 11'd0;
-      cnt_a   <= 9'd0;
-      cnt_b   <= 9'd0;
+      t       <= 12'd0;
+      cnt_a   <= 10'd0;
+      cnt_b   <= 10'd0;
       pgain   <= 3'd4;
       poff    <= 1'b0;
       done    <= 1'b0;
@@ -178,9 +185,9 @@ module gsc_pgcal (
           if (cnt == (state == WAIT ? START_WAIT : SETTLE)) begin
             state <= MEAS;
             cnt   <= 12'd0;
-            t     <= 11'd0;
-            cnt_a <= 9'd0;
-            cnt_b <= 9'd0;
+            t     <= 12'd0;
+            cnt_a <= 10'd0;
+            cnt_b <= 10'd0;
             poff  <= 1'b1;            // step 0: +D
           end else begin
             cnt <= cnt + 12'd1;

@@ -30,7 +30,7 @@
 //  12 OFS_CNT   [7:0]   reset 64           (accumulated comparator signs an offset step)
 //  13 HSTEP_WIN [7:0]   reset 8            (units of 32 helper-pumped periods of one sign
 //                                           before a band step; 0: no band step)
-//  14 PG_LAG    [3:0] L1 reset 7, [7:4] L2 reset 12 (word 199): the pump-gain calibration's
+//  14 PG_LAG    [3:0] L1 reset 8, [7:4] L2 reset 12 (word 200): the pump-gain calibration's
 //                                           two blocks of four lags after each step, L1..L1+3
 //                                           (fewer than half agree: code - 1) and L2..L2+3
 //                                           (more than half: code + 1); a lag above 12 is
@@ -38,7 +38,7 @@
 //                                           read, lag 15). gsc_pgcal;
 //                                           docs/notes/pump-gain-calibration.md
 //  15 PG_DB     [7:0]   reset 0            (the calibration's dead band around half, counts of
-//                                           the 256 decisions a block)
+//                                           the 512 decisions a block)
 //
 // STATUS: [0] lock [1] lol [4:2] state (gsc_seq's encoding) [5] helper engaged (pumping
 // this window, between its pulses too)
@@ -141,7 +141,7 @@ module gsc_regs (
       lms_cnt   <= 8'd32;
       ofs_cnt   <= 8'd64;
       hstep_win <= 8'd8;
-      pg_l1     <= 4'd7;
+      pg_l1     <= 4'd8;
       pg_l2     <= 4'd12;
       pg_db     <= 8'd0;
       wr_refused <= 1'b0;

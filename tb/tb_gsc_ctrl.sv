@@ -323,14 +323,14 @@ module tb_gsc_ctrl;
 
   always @(negedge refo) begin
     int want;
-    if (dut.pg_busy && dut.u_pgcal.t >= 11'd2 && dut.u_pgcal.lag == 4'd0) begin
-      want = ((dut.u_pgcal.t - 11'd2) & 11'h10) == 0 ? pg_d_want : 0;   // even steps +D
+    if (dut.pg_busy && dut.u_pgcal.t >= 12'd2 && dut.u_pgcal.lag == 4'd0) begin
+      want = ((dut.u_pgcal.t - 12'd2) & 12'h10) == 0 ? pg_d_want : 0;   // even steps +D
       check(pg_off_q == want && pg_off_qq == pg_d_want - want,
             $sformatf("[pgcal] lag 0 read at t=%0d from a sample at offset %0d (the read before: %0d), want %0d (%0d)",
                       dut.u_pgcal.t, pg_off_q, pg_off_qq, want, pg_d_want - want));
       pg_s0++;
     end
-    if (dut.pg_busy && dut.u_pgcal.t == 11'd1025)
+    if (dut.pg_busy && dut.u_pgcal.t == dut.u_pgcal.T_LAST)
       pg_trace = {pg_trace, $sformatf(" %0d:%0d/%0d", pgain, dut.u_pgcal.cnt_a_next, dut.u_pgcal.cnt_b_next)};
     pg_off_qq = pg_off_q;
     pg_off_q = pg_off_s;
@@ -532,7 +532,7 @@ module tb_gsc_ctrl;
   task automatic test_registers();
     // reset words; STATUS (7) shows the pump-gain code 4 in [13:11]
     logic [15:0] want[16] = '{16'd12, 16'd13107, 16'd0, 16'd16, 16'd128, 16'd16, 16'd0, 16'h2000,
-                              16'd4, 16'd512, 16'd10, 16'd32, 16'd64, 16'd8, 16'd199, 16'd0};
+                              16'd4, 16'd512, 16'd10, 16'd32, 16'd64, 16'd8, 16'd200, 16'd0};
     logic [15:0] mask[16] = '{16'h00ff, 16'hffff, 16'h007f, 16'h001f, 16'h00ff, 16'h001f,
                               16'h000f, 16'h0000, 16'h0007, 16'hffff, 16'h000f, 16'h00ff,
                               16'h00ff, 16'h00ff, 16'h00ff, 16'h00ff};
@@ -608,17 +608,17 @@ module tb_gsc_ctrl;
     wr(A_LOCKWIN, 16'd10);
     // PG_LAG: a lag above 12 refused in either field (its block of four would pass lag 15)
     for (int v = 0; v < 16; v++) begin
-      wr(A_PGLAG, 16'd199);
+      wr(A_PGLAG, 16'd200);
       wr(A_PGLAG, 16'(v));                                // L1 = v, L2 = 0
       rd(A_PGLAG);
-      check(r == (v > 12 ? 16'd199 : 16'(v)), $sformatf("[refuse] PG_LAG L1 %0d: reads %0d", v, r));
+      check(r == (v > 12 ? 16'd200 : 16'(v)), $sformatf("[refuse] PG_LAG L1 %0d: reads %0d", v, r));
       wr(A_PGLAG, 16'(v * 16 + 3));                       // L2 = v, L1 = 3
       rd(A_PGLAG);
-      check(r == (v > 12 ? 16'd199 : 16'(v * 16 + 3)), $sformatf("[refuse] PG_LAG L2 %0d: reads %0d", v, r));
+      check(r == (v > 12 ? 16'd200 : 16'(v * 16 + 3)), $sformatf("[refuse] PG_LAG L2 %0d: reads %0d", v, r));
       rd(A_STATUS);
       check(r[B_REFD] == (v > 12), $sformatf("[refuse] PG_LAG L2 %0d: flag %0d", v, r[B_REFD]));
     end
-    wr(A_PGLAG, 16'd199);
+    wr(A_PGLAG, 16'd200);
     // GAIN, OFS and PGAIN reload the LMS, the offset loop and the code on their write's fall:
     // a refused write must not, even for the one fall
     wr(A_CTRL, C_EN | C_BANDOVR | C_OPEN);
@@ -1292,7 +1292,12 @@ module tb_gsc_ctrl;
              n, dut.pg_done, pgain, lock_falls - lf0, fall_loud - fl0, fall_unbal - fu0, fall_moved - fm0);
     // the calibration at M = 16 on the slow discrete loop (Kp 0.086 at code 4, R12's case
     // (a)): after each measurement's last step the loop's slow pole keeps the comparator on
-    // one side for tens of periods; the window waits that out (gsc_pgcal's hold)
+    // one side for tens of periods; the window waits that out (gsc_pgcal's hold). A listed
+    // miss under Verilator since M = 128 (lock fell once, 16 periods after the hold's end):
+    // the offset loop runs between measurements (held only while measuring, gsc_ctrl's
+    // pg_busy), reads the steps' tails (one side for tens of periods after a measurement's
+    // last step) and stood at ofs 17 against 16 at the end; the signs then stay below half
+    // until it steps back, some 300 periods later (docs/notes/pump-gain-calibration.md)
     pg_start(0.171, C_EN, 3'd4);
     wr(A_LOCKWIN, 16'd4);
     wait_high(LOCK, 20000, n);
@@ -1449,15 +1454,22 @@ module tb_gsc_ctrl;
   task automatic test_saturation();
     int n;
     // cmpq = (code < 64): every LMS sign says "gain too low"
+    // (the pump-gain calibration starts 4096 periods after lock and holds the LMS while it
+    // measures: 2050 periods a measurement since M = 128, 1026 before; the first wait is
+    // 1024 periods longer for the first measurement, and the overrides below wait for the
+    // calibration's end so that none of their writes falls inside a measurement)
     acquire(int'(12.2 * 65536.0), C_EN, 40000, n);
     force_cmp = -1;
-    periods(6000);
+    periods(6000 + 1024);
     rd(A_STATUS);
     check(gain == 255 && r[B_GRAIL], $sformatf("[LMS] forced up: gain %0d, rail flag %0d, want 255 1",
                                                gain, r[B_GRAIL]));
     periods(2000);
     check(gain == 255, "[LMS] left the top rail");
     $display("[LMS] saturates at the top: gain %0d, STATUS rail %0d", gain, r[B_GRAIL]);
+    pg_wait_done(20000, n);
+    check(n >= 0 && gain == 255, $sformatf("[LMS] forced up: calibration not done in 20000 periods (%0d) or gain %0d left the rail",
+                                           n, gain));
     // overrides: gain and ofs follow their registers, the loops stop
     wr(A_GAIN, 16'd100);
     check(gain == 100, "[LMS] a write to GAIN did not reload the gain");
@@ -1513,12 +1525,12 @@ module tb_gsc_ctrl;
 
   // ---- R12, R21: the pump-gain calibration on the discrete loop (force_cmp = 4), the VCO
   // stuck on N * f_ref (the helper silent, the count still), the band overridden; the
-  // calibration's reset lags (PG_LAG: L1 7, L2 12) and dead band (PG_DB 0)
+  // calibration's reset lags (PG_LAG: L1 8, L2 12) and dead band (PG_DB 0)
   int pg_nfx = 799539;                                    // 65536 * 12.2
   int pg_first = -1;                                      // the code of the first measurement of a trace
 
   always @(negedge refo)
-    if (dut.pg_busy && dut.u_pgcal.t == 11'd1025 && pg_first < 0) pg_first = int'(pgain);
+    if (dut.pg_busy && dut.u_pgcal.t == dut.u_pgcal.T_LAST && pg_first < 0) pg_first = int'(pgain);
 
   task automatic pg_start(input real kl, input logic [15:0] ctl, input logic [2:0] code0);
     plant_start(pg_nfx, ctl | C_BANDOVR, 16'd2);
@@ -1693,7 +1705,7 @@ module tb_gsc_ctrl;
     pg_start(0.28, C_EN, 3'd6);
     wr(A_PGLAG, 16'h0099);
     pg_wait_done(20000, n);
-    check(n > 0 && pgain == 7 && !dut.pg_rail && dut.pg_done && dut.u_pgcal.cnt_a < 9'd128,
+    check(n > 0 && pgain == 7 && !dut.pg_rail && dut.pg_done && dut.u_pgcal.cnt_a < 10'd256,
           $sformatf("[pgcal] reversal: code %0d rail %0d A %0d; trace%s", pgain, dut.pg_rail,
                     dut.u_pgcal.cnt_a, pg_trace));
     $display("[pgcal] PG_LAG 0x99 (both blocks at lags 9..12), slow at 6, fast at 7 (Kp %.3f at 7): stopped on the reversal at code %0d, no rail; code:A/B%s",
