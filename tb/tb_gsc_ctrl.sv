@@ -253,13 +253,13 @@ module tb_gsc_ctrl;
   endfunction
 
   // the noise-free crossing lag of the plant at gain kp, the step d (cycles): 400 periods at
-  // rest, then 64 steps of 16 periods, +d on the even ones (the calibration's sequence)
+  // rest, then 128 steps of 16 periods, +d on the even ones (the calibration's sequence)
   function automatic int lp_t0(input real kp, input real d);
     real x, f, e, ki, m[16];
     ki = kp * kp / 5.0;
     x = 0.0; f = 0.0;
     for (int l = 0; l < 16; l++) m[l] = 0.0;
-    for (int k = 0; k < 400 + 1024; k++) begin
+    for (int k = 0; k < 400 + 2048; k++) begin
       e = x + ((k >= 400 && ((k - 400) / 16) % 2 == 0) ? d : 0.0);
       if (k >= 400) m[(k - 400) % 16] += (((k - 400) / 16) % 2 == 0) ? e : -e;
       f = f - ki * e;
@@ -1584,7 +1584,7 @@ module tb_gsc_ctrl;
           && !r[B_PGRAIL] && lock,
           $sformatf("[pgcal] slow loop: done after %0d periods, code %0d (t0 %0d), STATUS %h, trace%s",
                     n, pgain, pg_t0(pgain), r, pg_trace));
-    $display("[pgcal] slow loop (Kp %.3f at code 4; t0 by code%s): done %0d periods after the enable, code 4 -> %0d (t0 %0d in [7, 15]); code:A/B%s",
+    $display("[pgcal] slow loop (Kp %.3f at code 4; t0 by code%s): done %0d periods after the enable, code 4 -> %0d (t0 %0d in [8, 15]); code:A/B%s",
              0.28 * 9.0 * gcode(3'd4), pg_t0s(), n, pgain, pg_t0(pgain), pg_trace);
     c0 = pgain;
     c_quiet = int'(pgain);
@@ -1637,7 +1637,7 @@ module tb_gsc_ctrl;
     check(n > 0 && pg_fits(pgain) && !dut.pg_rail && lock,
           $sformatf("[pgcal] 2 ps noise, slow loop: done after %0d, code %0d (t0 %0d), rail %0d; trace%s",
                     n, pgain, pg_t0(pgain), dut.pg_rail, pg_trace));
-    $display("[pgcal] 2 ps rms noise, slow loop (Kp %.3f at code 4): code 4 -> %0d (t0 %0d in [7, 15]; %0d at 0.66 ps); code:A/B%s",
+    $display("[pgcal] 2 ps rms noise, slow loop (Kp %.3f at code 4): code 4 -> %0d (t0 %0d in [8, 15]; %0d at 0.66 ps); code:A/B%s",
              0.28 * 9.0 * gcode(3'd4), c_noisy, pg_t0(pgain), c_quiet, pg_trace);
     pg_start(0.7, C_EN, 3'd4);
     lp_noise = LP_NOISE_R21;
@@ -1645,7 +1645,7 @@ module tb_gsc_ctrl;
     check(n > 0 && pg_fits(pgain) && pgain < 4 && !dut.pg_rail && lock,
           $sformatf("[pgcal] 2 ps noise, fast loop: done after %0d, code %0d (t0 %0d), rail %0d; trace%s",
                     n, pgain, pg_t0(pgain), dut.pg_rail, pg_trace));
-    $display("[pgcal] 2 ps rms noise, fast loop (Kp %.3f at code 4; t0 by code%s): code 4 -> %0d (t0 %0d in [7, 15]); code:A/B%s",
+    $display("[pgcal] 2 ps rms noise, fast loop (Kp %.3f at code 4; t0 by code%s): code 4 -> %0d (t0 %0d in [8, 15]); code:A/B%s",
              0.7 * 9.0 * gcode(3'd4), pg_t0s(), pgain, pg_t0(pgain), pg_trace);
 
     // (b) a fast loop (Kp 0.35 at code 4), standby while it measures: the measurement is
@@ -1669,7 +1669,7 @@ module tb_gsc_ctrl;
     check(n > 0 && pgain < 4 && pg_fits(pgain) && !dut.pg_rail,
           $sformatf("[pgcal] fast loop: done after %0d periods, code %0d (t0 %0d); trace%s",
                     n, pgain, pg_t0(pgain), pg_trace));
-    $display("[pgcal] fast loop (Kp %.3f at code 4), standby while measuring (dropped, code kept): after the wake done in %0d periods, code 4 -> %0d (t0 %0d in [7, 15]); code:A/B%s",
+    $display("[pgcal] fast loop (Kp %.3f at code 4), standby while measuring (dropped, code kept): after the wake done in %0d periods, code 4 -> %0d (t0 %0d in [8, 15]); code:A/B%s",
              0.7 * 9.0 * gcode(3'd4), n, pgain, pg_t0(pgain), pg_trace);
     // standby once done keeps the code, and the wake does not re-run it
     c0 = pgain;
