@@ -194,7 +194,12 @@ band and vtune on which it finished (build/lag/ana/own.py on the M = 128 runs' t
 Every one of the 80 runs ended inside 8 to 16 MHz by its own loop. The bench's summary still
 counts 2 at ss_cold (in assertion_failures: 10003 at ss_cold, 10001 of them the power-on run
 at N = 9.6, as before); its bandwidth should take each run's band and vtune at STATUS[14]
-(the trace's band and vtune columns), not op_loop's: benches/model.py, not changed here.
+(the trace's band and vtune columns), not op_loop's: benches/model.py, not changed here. The
+committed estimator (M = 64, L1 = 7) run again at ss_cold from an archive of commit ebeba33
+(build/lag/m64src, `SIGNOFF_CORNER=ss_cold python benches/model.py --rundir build/ss_cold
+--reuse` there, 2026-12-22 02:17; codes 3 (6), 4 (12), 5 (2) as in its log) had one run outside
+by its own Kvco: seed 2, code 5 on band 14, 17.01 MHz; seeds 9 and 20, on band 15 there too,
+ended at 11.16 MHz (code 5) and 8.90 MHz (code 4).
 
 **The form kept.** M = 128, L1 = 8, L2 = 12, DB = 0, D = 8 ps. L1 = 8 puts the fast block's
 decision point near t0 = 9.5 periods instead of 8.5, away from 16 MHz (t0 * bw up to 140 MHz
@@ -306,7 +311,11 @@ periods (pg_hold), then sees the signs below half. The same plant held at code 6
 locked periods each. At M = 64 the same
 case passed (0 falls, code 7); the draws differ. The fix would hold the LMS and the offset
 loop with pg_hold rather than pg_busy in gsc_ctrl (not changed here: gsc_ctrl is outside this
-change; not run).
+change). Tried on a scratch copy of the RTL only (build/lag/dbg/h, the whole tb under
+Verilator, 2026-12-22 02:17): the [lockwin] case then passed (lock fell 0 times, code 7), every
+walk ended on the same code, and the [LMS] forced-up case failed instead (gain 253 after 7024
+periods of forcing: the LMS now also waits out each settle), so that change needs that case's
+timing as well.
 
 **Open.** The model bench's pgcal summary reads every run's bandwidth at op_loop's band and
 vtune, and so counts 2 of 20 at ss_cold outside 8 to 16 MHz that are inside by their own Kvco
