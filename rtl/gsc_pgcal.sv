@@ -39,10 +39,11 @@
 // noise at the sampler, 20 seeds a corner from codes 0 and 4, settled every run within 8.48
 // to 13.52 MHz (build/lag/pg/pgmap.py 128 8 12 0 20 16 0,4,7 4, 2026-12-22 02:03; from code
 // 7, 4 of 20 stayed at 7 at tt, 42.5 MHz, and 4 of 20 at ff_cold, 75.4 MHz). In the model
-// bench with its noise (benches/model.py --reuse, 20 seeds a corner, 2026-12-22 01:58 to
-// 01:59) every seed ended within 9.8 to 14.8 MHz by the Kvco of the band and vtune it locked
-// on (docs/notes/pump-gain-calibration.md). DB = 0: a tie decides either
-// way with equal odds and moves the code by one across a block, which the window between the
+// bench with its noise (SIGNOFF_CORNER=<c> python benches/model.py --rundir build/lag/<c>
+// --reuse at tt, ss_hot, ss_cold and ff_cold, 20 seeds a corner, 2026-12-22 01:58 to 01:59)
+// every seed ended within 9.8 to 14.8 MHz by the Kvco of the band and vtune it locked on; the
+// bench's summary, which takes one band's Kvco for all, counts 2 of 20 at ss_cold outside
+// (docs/notes/pump-gain-calibration.md). DB = 0: a tie decides either way with equal odds and moves the code by one across a block, which the window between the
 // blocks (a ratio of ~1.6 in t0) takes, and the reversal stop ends any ping-pong; a dead band
 // of a few counts costs the fast side its power (the undershoot reads p ~ 0.4 at best).
 // Pipeline (t = the measurement's period count, 0 on the fall that starts it):
