@@ -43,8 +43,9 @@
 // --reuse at tt, ss_hot, ss_cold and ff_cold, 20 seeds a corner, 2026-12-22 01:58 to 01:59)
 // every seed ended within 9.8 to 14.8 MHz by the Kvco of the band and vtune it locked on; the
 // bench's summary, which takes one band's Kvco for all, counts 2 of 20 at ss_cold outside
-// (docs/notes/pump-gain-calibration.md). DB = 0: a tie decides either way with equal odds and moves the code by one across a block, which the window between the
-// blocks (a ratio of ~1.6 in t0) takes, and the reversal stop ends any ping-pong; a dead band
+// (docs/notes/pump-gain-calibration.md). DB = 0: a tie decides either way with equal odds
+// and moves the code by one across a block, which the window between the blocks (a ratio of
+// ~1.6 in t0) takes, and the reversal stop ends any ping-pong; a dead band
 // of a few counts costs the fast side its power (the undershoot reads p ~ 0.4 at best).
 // Pipeline (t = the measurement's period count, 0 on the fall that starts it):
 //     fall t       poff changes (this block's flip-flop)
