@@ -1488,7 +1488,13 @@ def dynamic_scenarios(p, logic_start):
     sc = {}
     n = TARGETS["n12p2"]
     codes = None if logic_start else op_codes(p, n)
-    k0 = k_of(ARM_US[logic_start])
+    # from the logic's own start, the disturbances come after the pump-gain calibration's limit
+    # (PGCAL_PERIODS): its 128 steps of +-8 ps would otherwise fall into the relock, step and
+    # supply runs. At 80 us (ARM_US) the calibrations of 2026-12-22 were still running in some
+    # runs (done up to period 21277, 85 us), and ff_cold's relock read 25.6 to 28.7 us from the
+    # steps after the wake (model bench --reuse, build/m13/ff_cold, 2026-12-22 02:45).
+    # check_cal_done counts a run whose calibration is not done by then.
+    k0 = PGCAL_PERIODS if logic_start else k_of(ARM_US[logic_start])
     kset = k_of(SETTLE_US)
     base = start_lines(n, p, logic_start, codes) + [f"{k0} ARM 0 0"]
     # reference phase steps: 10 ps, inside the detector's linear range, then 100 ps more,
@@ -1528,23 +1534,31 @@ def pgcal_scenarios(p, own_search):
     return {f"pgcal_n12p2_s{sd:02d}": (sd, n, L) for sd in PGCAL_SEEDS}
 
 
-def bw_at_code(p, code):
-    """model/budget.py's closed-loop -3 dB bandwidth (MHz) with the pump at this code."""
+def bw_at_code(p, code, band=None, vtune=None):
+    """model/budget.py's closed-loop -3 dB bandwidth (MHz) with the pump at this code; with band
+    and vtune, at that lock point's Kvco instead of op_loop's (a seed may settle a band away:
+    at ss_cold two of 20 locked on band 15 at 0.23 V, 282 to 288 against band 14's 416 MHz/V,
+    and read at band 14 they came out 17.0 and 21.5 MHz instead of 11.2 and 14.3, 2026-12-22)."""
+    if band is not None:
+        p = dict(p, op_loop={"band": int(band), "vtune": float(vtune)})
     loop, _, _ = budget.loop_at(p, code)
     return budget.bw_peak(loop)[0] / 1e6
 
 
 def pgcal_summary(p, traces):
     """Each seed's calibration: the period its STATUS[14] first read high (None: not within
-    the run), the code then, whether it ended at a rail, and the bandwidth of that code."""
+    the run), the code then, whether it ended at a rail, and the bandwidth of that code at the
+    run's own band and vtune then (its Kvco)."""
     rows = []
     for name, (n, tr) in traces.items():
         dn = np.nonzero(tr["pgdone"] > 0.5)[0]
         kd = int(tr["k"][dn[0]]) if len(dn) else None
         code = int(tr["pgain"][dn[0]] if len(dn) else tr["pgain"][-1])
         rail = bool(len(dn) and tr["pgrail"][dn[0]] > 0.5)
+        i = dn[0] if len(dn) else -1
+        band, vt = int(tr["band"][i]), float(tr["vtune"][i])
         rows.append({"run": name, "done_period": kd, "code": code, "rail": rail,
-                     "bw_mhz": bw_at_code(p, code)})
+                     "band": band, "vtune": vt, "bw_mhz": bw_at_code(p, code, band, vt)})
     return rows
 
 
@@ -1774,9 +1788,13 @@ def main():
         auto = []                               # the runs seeded by order (SCENARIO_SEED0 on)
         cost = {}                               # each run's periods and seconds
 
-        def run(name, lines, seed=None, noise=True, keep=True):
+        cal_late = []                           # dynamic runs whose calibration was not done by k0
+
+        def run(name, lines, seed=None, noise=True, keep=True, k_cal=None):
             """keep=False: the trace's file is removed once read (its seed makes it again)
-            and only k, x_cyc and ring_en are kept (the relock ensemble's more runs)."""
+            and only k, x_cyc and ring_en are kept (the relock ensemble's more runs).
+            k_cal: the period by which the pump-gain calibration must be done (STATUS[14]);
+            a run where it is not counts as an assertion firing (cal_late)."""
             nonlocal fails
             if seed is None and noise:
                 seed = SCENARIO_SEED0 + len(auto)
@@ -1787,6 +1805,11 @@ def main():
             cost[name] = (len(tr["k"]), time.time() - t0)
             fails += f
             fires[name] = per
+            if k_cal is not None:
+                at = np.nonzero(tr["k"] >= k_cal)[0]
+                if not len(at) or tr["pgdone"][at[0]] < 0.5:
+                    cal_late.append(name)
+                    fails += 1
             if not keep:
                 (rundir / "runs" / f"{name}.trace").unlink()
                 tr = {c: tr[c] for c in ("k", "x_cyc", "ring_en")}
@@ -1817,8 +1840,9 @@ def main():
         pg_minutes = (time.time() - t_pg) / 60
         logic_start = own_search and logic_lock_period(tr12) is not None
         sc, k0, kw = dynamic_scenarios(p, logic_start)
+        k_cal = k0 if logic_start and logic_has("pgain") else None
         for name, (n, lines) in sc.items():
-            traces[name] = (n, run(name, lines))
+            traces[name] = (n, run(name, lines, k_cal=k_cal))
         # the relock's ensemble (review R24; relock_ensemble): each state's standby run and
         # RELOCK_SEEDS - 1 more of the same scenario with seeds RELOCK_SEED0 + 10 j + i, and
         # the state's run without noise; without noise (--no-noise) the standby run alone
@@ -1831,8 +1855,9 @@ def main():
             mem = [traces[f"standby_n12p2_{j}"][1]]
             for i in range(1, k_rl):
                 mem.append(run(f"standby_n12p2_{j}_s{i}", lines, seed=RELOCK_SEED0 + 10 * j + i,
-                               keep=False))
-            nf = mem[0] if args.no_noise else run(f"standby_n12p2_{j}_nf", lines, noise=False)
+                               keep=False, k_cal=k_cal))
+            nf = mem[0] if args.no_noise else run(f"standby_n12p2_{j}_nf", lines, noise=False,
+                                                  k_cal=k_cal)
             ens[j] = relock_ensemble(mem, n, kw + j)
             ens[j]["runs"] = [f"standby_n12p2_{j}"] + [f"standby_n12p2_{j}_s{i}" for i in range(1, k_rl)]
             ens[j]["seeds"] = [seeds[r] for r in ens[j]["runs"]]
@@ -1976,11 +2001,15 @@ def main():
     for r in pg_rows:
         print(f"#   {r['run']}: " + (f"done in period {r['done_period']}" if r["done_period"] is not None
                                      else f"NOT DONE within {PGCAL_PERIODS} periods") +
-              f", code {r['code']}{' (at a rail)' if r['rail'] else ''}, bandwidth {r['bw_mhz']:.2f} MHz")
+              f", code {r['code']}{' (at a rail)' if r['rail'] else ''}, band {r['band']}, vtune {r['vtune']:.3f} V, bandwidth {r['bw_mhz']:.2f} MHz")
     print(f"# pgcal spread: codes " + ", ".join(f"{c} x{ps['code_count'][str(c)]}" for c in ps["codes"]) +
           f"; bandwidth {ps['bw_mhz_min']:.2f} to {ps['bw_mhz_max']:.2f} MHz (mean {ps['bw_mhz_mean']:.2f}, "
           f"sd {ps['bw_mhz_std']:.2f}); {ps['outside_or_not_done']} of {ps['runs']} outside "
           f"{PGCAL_BW_MHZ[0]:.0f} to {PGCAL_BW_MHZ[1]:.0f} MHz or not done (counted in assertion_failures)")
+    if k_cal is not None:
+        print(f"# calibration done by period {k_cal} (the step, standby, supply and jitter runs' "
+              f"start): {len(cal_late)} run(s) not done (counted in assertion_failures)"
+              + (": " + ", ".join(cal_late) if cal_late else ""))
     print(f"# jitter check (run jitter_n12p2, periods {jit['k_from']} to {jit['k_to']}, pump code "
           f"{jit['code']}): model TIE {jit['tie_band_ps']:.3f} ps rms over 10 kHz to 100 MHz "
           f"({jit['tie_ps']:.3f} ps over all it sees, 3.8 kHz to 125 MHz); budget.py at that code "

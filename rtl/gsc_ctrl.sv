@@ -144,14 +144,14 @@ module gsc_ctrl (
   gsc_lms u_lms (
       .clk_n(refo), .rst_n, .load(!enable || gain_ovr || wr_gain),
       .gain_reg(wr_gain ? reg_wdata[7:0] : gain_reg),
-      .en(loop_on && lock_q && !help_eng && !pg_busy && n_frac != 16'd0), .cmpq(cmpq_q),
+      .en(loop_on && lock_q && !help_eng && !pg_hold && n_frac != 16'd0), .cmpq(cmpq_q),
       .code(code_q),
       .lms_cnt,
       .gain, .rail(gain_rail));
 
   gsc_ofstrim u_ofs (
       .clk_n(refo), .rst_n, .load(!enable || ofs_ovr || wr_ofs),
-      .ofs_reg(wr_ofs ? reg_wdata[4:0] : ofs_reg), .en(loop_on && !help_eng && !pg_busy),
+      .ofs_reg(wr_ofs ? reg_wdata[4:0] : ofs_reg), .en(loop_on && !help_eng && !pg_hold),
       .cmpq(cmpq_q), .ofs_cnt, .ofs, .rail(ofs_rail));
 
   // the pump-gain code (R12, R21): calibrated after each enable, from PGAIN, and again after
@@ -159,9 +159,10 @@ module gsc_ctrl (
   // 4096 periods; PGAIN's with pgain_ovr. A band step is any change of band from one fall to
   // the next (a BAND write under band_ovr, the helper's step, a search result). vt_move, a
   // rerun on a vtune move of ~50 mV, waits for review R20's vtune monitor: not built, tied
-  // low. While it measures (pg_busy) the LMS, the offset loop and the lock window hold; the
-  // lock window holds for 256 periods more after each measurement (pg_hold), while the last
-  // step's tail settles. lock_rise re-centres the helper's count only with lol low
+  // low. While it measures and for 256 periods after each measurement (pg_hold), while the
+  // last step's tail settles, the LMS, the offset loop and the lock window hold: the offset
+  // loop running through that tail walked its trim one code off (16 -> 17) and the lock
+  // window then fell once (tb [lockwin], M = 16, 2026-12-22; docs/notes/pump-gain-calibration.md). lock_rise re-centres the helper's count only with lol low
   // (gsc_lockdet's header).
   always_ff @(negedge refo or negedge rst_n)
     if (!rst_n) band_d <= 5'd16;

@@ -1292,12 +1292,13 @@ module tb_gsc_ctrl;
              n, dut.pg_done, pgain, lock_falls - lf0, fall_loud - fl0, fall_unbal - fu0, fall_moved - fm0);
     // the calibration at M = 16 on the slow discrete loop (Kp 0.086 at code 4, R12's case
     // (a)): after each measurement's last step the loop's slow pole keeps the comparator on
-    // one side for tens of periods; the window waits that out (gsc_pgcal's hold). A listed
-    // miss under Verilator since M = 128 (lock fell once, 16 periods after the hold's end):
-    // the offset loop runs between measurements (held only while measuring, gsc_ctrl's
-    // pg_busy), reads the steps' tails (one side for tens of periods after a measurement's
-    // last step) and stood at ofs 17 against 16 at the end; the signs then stay below half
-    // until it steps back, some 300 periods later (docs/notes/pump-gain-calibration.md)
+    // one side for tens of periods; the window waits that out (gsc_pgcal's hold). At M = 128
+    // with the LMS and the offset loop held only while measuring (pg_busy) this case failed
+    // under Verilator (lock fell once, 16 periods after the hold's end): the offset loop read
+    // the steps' tails between measurements and stood at ofs 17 against 16, and the signs
+    // stayed below half until it stepped back some 300 periods later. Fixed in gsc_ctrl: both
+    // hold through pg_hold (logic bench, build/logic13c, 2026-12-22;
+    // docs/notes/pump-gain-calibration.md)
     pg_start(0.171, C_EN, 3'd4);
     wr(A_LOCKWIN, 16'd4);
     wait_high(LOCK, 20000, n);
@@ -1455,12 +1456,16 @@ module tb_gsc_ctrl;
     int n;
     // cmpq = (code < 64): every LMS sign says "gain too low"
     // (the pump-gain calibration starts 4096 periods after lock and holds the LMS while it
-    // measures: 2050 periods a measurement since M = 128, 1026 before; the first wait is
-    // 1024 periods longer for the first measurement, and the overrides below wait for the
-    // calibration's end so that none of their writes falls inside a measurement)
+    // measures and for 256 periods after each measurement: 2050 + 256 periods a measurement
+    // since M = 128 and the hold through the settling (2026-12-22), 1026 before. Here cmpq =
+    // (code < 64) follows the calibration's own offset steps, so it walks for more than one
+    // measurement; the LMS, held meanwhile, reached 253 to 254 by 6000 + 2048 periods and the
+    // rail by 6000 + 4096 (logic bench, build/logic13b and 13c, 2026-12-22). The overrides
+    // below wait for the calibration's end so that none of their writes falls inside a
+    // measurement.)
     acquire(int'(12.2 * 65536.0), C_EN, 40000, n);
     force_cmp = -1;
-    periods(6000 + 1024);
+    periods(6000 + 4096);
     rd(A_STATUS);
     check(gain == 255 && r[B_GRAIL], $sformatf("[LMS] forced up: gain %0d, rail flag %0d, want 255 1",
                                                gain, r[B_GRAIL]));

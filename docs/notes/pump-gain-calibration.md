@@ -297,7 +297,7 @@ for the calibration's done before the override writes, which had fallen inside a
 (the `[pgcal] measuring` checks failed then: 453 failed checks under Verilator and 452 under
 Icarus in all on the first run at M = 128, build/logicM). Its checks are unchanged.
 
-**Listed miss: [lockwin], calibration on the slow loop at M = 16 (Verilator).** Lock fell once,
+**Failure, fixed: [lockwin], calibration on the slow loop at M = 16 (Verilator).** Lock fell once,
 in the first 16-period window after the hold's end (1 of 16 signs high), 256 periods after the
 last measurement at code 7. Traced on a scratch copy of the tb (build/lag/dbg, 2026-12-22
 02:06 to 02:09): ofs stood at 16 from lock to the first measurement and at 17 when the
@@ -309,17 +309,18 @@ measurement's last step) and steps off its trim; the lock window, held for SETTL
 periods (pg_hold), then sees the signs below half. The same plant held at code 6 or 7
 (pgain_ovr, no calibration; the scratch copy running only [lockwin]) fell 0 times in 100000
 locked periods each. At M = 64 the same
-case passed (0 falls, code 7); the draws differ. The fix would hold the LMS and the offset
-loop with pg_hold rather than pg_busy in gsc_ctrl (not changed here: gsc_ctrl is outside this
-change). Tried on a scratch copy of the RTL only (build/lag/dbg/h, the whole tb under
-Verilator, 2026-12-22 02:17): the [lockwin] case then passed (lock fell 0 times, code 7), every
-walk ended on the same code, and the [LMS] forced-up case failed instead (gain 253 after 7024
-periods of forcing: the LMS now also waits out each settle), so that change needs that case's
-timing as well.
+case passed (0 falls, code 7); the draws differ. Fix (rtl/gsc_ctrl.sv): the LMS and
+the offset loop hold through pg_hold (each measurement and the 256 periods after it) rather
+than pg_busy. The [lockwin] case then passes (lock fell 0 times through the calibration and
+2000 periods after, code 7). The [LMS] forced-up case's forcing before its top-rail check went
+from 6000 + 1024 to 6000 + 4096 periods: its cmpq = (code < 64) follows the calibration's own
+offset steps, so the calibration walks for more than one measurement while it holds the LMS
+(gain 253 to 254 at 6000 + 2048, build/logic13b); its checks are unchanged. Logic bench
+`SIGNOFF_DIR=$PWD/build/logic13c bash benches/logic.sh` (2026-12-22 02:37): `failures = 0`,
+`line_coverage_pct = 99.6`, 155 s.
 
 **Open.** The model bench's pgcal summary reads every run's bandwidth at op_loop's band and
 vtune, and so counts 2 of 20 at ss_cold outside 8 to 16 MHz that are inside by their own Kvco
-(above; benches/model.py). The offset loop and the LMS run between measurements and read the
-steps' tails (the [lockwin] miss above; gsc_ctrl). Loops above ~40 MHz (a start code two or more
+(above; benches/model.py; fixed there since: each run's own band and vtune at its done). Loops above ~40 MHz (a start code two or more
 codes too high at tt or ff_cold) read a tie (above). The vtune-move rerun waits for R20's
 monitor.
