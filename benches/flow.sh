@@ -20,6 +20,8 @@
 # on a machine loaded with five ngspice runs, of which detailed routing 11.8 min, global routing
 # 2.3 min, floorplan 1.2 min (build/lead/flow3). At 40 % utilisation the routing of the logic
 # before the calibration took 18 minutes in the clean-clone sign-off run of 2026-12-21 05:18.
+# The estimator of 2026-12-22 (review R21) synthesises to 883 um2, 660 + 16 flip-flops (the
+# synth step alone, 01:36, flow/config.mk); its whole flow was not run by hand.
 set -uo pipefail
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"

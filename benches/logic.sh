@@ -23,7 +23,8 @@
 # in the blanking); the log of each run keeps their lines. Measured 2026-12-21 on this machine:
 # 241 s with the pump-gain calibration's cases (about 1.46 million checks a simulator;
 # build/lead/logic1), one core each; 146 s with [phacq] added (about 1.48 million checks a
-# simulator; build/logic2 of that change).
+# simulator; build/logic2 of that change); 155 s with the calibration's estimator of
+# 2026-12-22 (review R21, M = 128; about 1.84 million checks a simulator; build/logic13c).
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)

@@ -1492,7 +1492,7 @@ def dynamic_scenarios(p, logic_start):
     # (PGCAL_PERIODS): its 128 steps of +-8 ps would otherwise fall into the relock, step and
     # supply runs. At 80 us (ARM_US) the calibrations of 2026-12-22 were still running in some
     # runs (done up to period 21277, 85 us), and ff_cold's relock read 25.6 to 28.7 us from the
-    # steps after the wake (model bench --reuse, build/m13/ff_cold, 2026-12-22 02:45).
+    # steps after the wake (model bench --reuse, build/m13/ff_cold, 2026-12-22 02:29).
     # check_cal_done counts a run whose calibration is not done by then.
     k0 = PGCAL_PERIODS if logic_start else k_of(ARM_US[logic_start])
     kset = k_of(SETTLE_US)

@@ -26,9 +26,11 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export SETUP_SLACK_MARGIN = 30
 export HOLD_SLACK_MARGIN  = 30
 
-# A small die that follows the logic: the whole logic synthesises to 820 um2 of cells (636
+# A small die that follows the logic: the whole logic synthesised to 820 um2 of cells (636
 # flip-flops with asynchronous reset, 16 read-back ones; with the pump-gain calibration,
-# benches/flow.sh, 2026-12-21), which at 30 % of the core give a square of about 52 um, with
+# benches/flow.sh, 2026-12-21); the calibration's estimator of 2026-12-22 (review R21) takes it
+# to 883 um2, 660 + 16 flip-flops, 7169 cells (this flow's synth step alone on gsc_ctrl,
+# build/r21 of that change, 2026-12-22 01:36, before its M = 128 counters' 4 more bits), which at 30 % of the core give a square of about 52 um, with
 # room on its edges for the ports (M4, M5) and for the tree's and the repair's buffers (about
 # 400 hold buffers, on the paths from reg_* and rst_n, whose changes may come 50 ps after the
 # fall). At 40 % and a placement density of 0.55 the detailed router spent 3728 CPU-seconds

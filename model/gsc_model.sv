@@ -60,7 +60,8 @@
 // DTC gain off its rails 0 and 255).
 // Trace (+trace=): one line a period (columns named in its first line); e is the helper's count
 // error E / 2^20 in counts of 16 VCO cycles (rtl/gsc_helper.sv); pgs the pump-gain
-// calibration's last figure (the estimator's own register, rtl/gsc_pgcal.sv: its score),
+// calibration's last figure (the estimator's own register, rtl/gsc_pgcal.sv: its count A, the
+// decisions on the step's side at lags L1..L1+3; B is not traced),
 // pgdone its done flag as STATUS[14] reads it and pgrail STATUS[15] (it ended at a rail).
 `timescale 1ps / 1fs
 module gsc_model;

@@ -35,8 +35,8 @@ fall of refo after reg_addr is set):
 | 11 | LMS_CNT | [7:0] | 32 | accumulated LMS signs a gain step |
 | 12 | OFS_CNT | [7:0] | 64 | accumulated comparator signs an offset step |
 | 13 | HSTEP_WIN | [7:0] | 8 | units of 32 helper-pumped periods of one sign before a band step (0: none) |
-| 14 | PG_LO | [8:0] | 150 | pump-gain calibration: a score below it lowers the code |
-| 15 | PG_HI | [8:0] | 195 | a score above it raises the code (the window from the model bench's loop) |
+| 14 | PG_LAG | [3:0] L1, [7:4] L2 | 200 (L1 8, L2 12) | pump-gain calibration: its two blocks of four lags after each step, L1..L1+3 (fewer than half of the decisions on the step's side: the code falls) and L2..L2+3 (more than half: it rises); a lag above 12 is refused |
+| 15 | PG_DB | [7:0] | 0 | the calibration's dead band about half, in decisions of the 512 a block |
 
 Refused writes: a write that would put N = N_INT + N_FRAC/65536 outside 9.6 to 14.4 (judged
 against the other register's current value), that sets a bit above its register's field, or
@@ -56,15 +56,33 @@ the first pumped sample over 20 start phases at N = 12.2, 9.6 and 14.4 and throu
 (logic bench, `bash benches/logic.sh`, 2026-12-21). START_OFS moves the start of that search
 only.
 
-Pump-gain calibration (rtl/gsc_pgcal.sv, review R12): once after each enable, 4096 periods
-after lock with the helper idle, the logic steps the sampled phase by +-1/16 VCO cycle (the
-accumulator's offset) 16 times, 32 periods each, and scores how many of the comparator's
-decisions stay on each step's side (16 to 512): a slow loop scores high. Above PG_HI the code
-rises, below PG_LO it falls; it stops in the window, at a rail (STATUS[15]) or when the
-direction reverses. A measurement takes 514 periods (2.1 us); the LMS, the offset loop and
-the lock window hold meanwhile, and the lock window for 256 periods more after each
-measurement, while the loop's slow pole keeps the comparator on one side of the last step
-(docs/notes/pump-gain-calibration.md, docs/notes/rtl-lockwin-short.md).
+Pump-gain calibration (rtl/gsc_pgcal.sv, review R12, its estimator redone for R21): after
+each enable, and again after each band step (from the code in use), 4096 periods after lock
+with the helper idle, the logic steps the sampling edge by +-8 ps (the accumulator's offset,
+round(2.048 N) codes of 1/1024 cycle from the N registers: 8.14, 8.01, 7.87 ps at N = 9.6, 12.2,
+14.4) 128 times, 16 periods each, and counts the comparator's decisions on each step's side at
+lags L1..L1+3 (A) and L2..L2+3 (B), 512 a block. After a step the type-II loop's error crosses
+zero at a lag t0 set by its bandwidth; a decision agrees with the step more often than not
+exactly while t0 lies beyond its lag, whatever the noise, so noise moves the code by less than
+a block, never past it. A below half: the loop is fast, the code falls; B above half: slow, it
+rises; else done (also at a rail, STATUS[15], or when the direction reverses). A measurement
+takes 2050 periods (8.2 us); the LMS, the offset loop and the lock window hold meanwhile and
+for 256 periods after each measurement. A rerun on a vtune move of ~50 mV waits for the vtune
+monitor of review R20 (not built). Settled code and bandwidth over 20 noise seeds a corner
+(the model's runs with per-period noise drawn from the budget's spectra, from power-on at
+N = 12.2; `SIGNOFF_CORNER=<c> python3 benches/model.py --rundir build/m13/<c> --reuse` on the
+parameters of 2026-12-21 18:10, 2026-12-22 02:30):
+
+| corner | codes (runs) | bandwidth, MHz: min to max (mean, sd) | outside 8 to 16 MHz |
+|---|---|---|---|
+| tt | 1 (4), 2 (16) | 10.36 to 13.55 (12.90, 1.26) | 0 of 20 |
+| ss_hot | 4 (16), 5 (4) | 10.58 to 13.13 (11.09, 1.01) | 0 of 20 |
+| ss_cold | 3 (12), 4 (6), 5 (1), 6 (1) | 10.52 to 14.28 (11.59, 1.42) | 0 of 20 |
+| ff_cold | 0 (14), 1 (6) | 9.76 to 14.82 (12.11, 1.60) | 0 of 20 |
+
+ff_hot has no band for 3.05 GHz (range_high, the next issue's). The estimator that landed
+first (agreements with the first decision after +-1/16-cycle steps) ended outside the window
+in 78 of these 80 runs (docs/notes/model-noise-pgcal.md, docs/notes/pump-gain-calibration.md).
 
 ## Blocks
 

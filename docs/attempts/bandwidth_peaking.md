@@ -49,3 +49,15 @@ logic drives pgain[2:0] from a register; sscp does not take it yet).
    the code the logic settled on at N = 12.2, bandwidth, peaking: tt code 2, 11.96 MHz,
    1.20 dB; ss_hot 7, 11.37, 1.26; ff_hot 3, 11.84, 1.52; ss_cold 2, 12.55, 0.97; ff_cold 1,
    13.75, 1.11. Kpd*R*Kvco 7.92 to 9.46 MHz (+-9 %). Met at every corner.
+
+6. 2026-12-22, review R21. With the model's per-period noise (drawn from the budget's spectra)
+   the estimator of attempt 5 ended outside 8 to 16 MHz in 78 of 80 runs (20 seeds at each of
+   tt, ss_hot, ss_cold, ff_cold: 13 to 36 MHz; docs/notes/model-noise-pgcal.md): the noise
+   raised its score. Replaced by the sign counts at fixed lags (rtl/gsc_pgcal.sv: +-8 ps steps,
+   128 of them, 16 periods each; blocks at lags 8..11 and 12..15; docs/notes/pump-gain-calibration.md),
+   which noise cannot push past its decision point. Model bench with noise, 20 seeds a corner,
+   from power-on at N = 12.2 (`SIGNOFF_CORNER=<c> python3 benches/model.py --rundir
+   build/m13/<c> --reuse`, the parameters of 2026-12-21 18:10, 2026-12-22 02:30): every run
+   inside 8 to 16 MHz, 9.76 to 14.82 MHz over the four corners (the datasheet's table); the
+   bandwidth row of that run (the power-on run's code) 10.36 tt, 10.58 ss_hot, 10.52 ss_cold,
+   14.72 ff_cold MHz. ff_hot has no band (range_high).

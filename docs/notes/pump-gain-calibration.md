@@ -316,7 +316,7 @@ than pg_busy. The [lockwin] case then passes (lock fell 0 times through the cali
 from 6000 + 1024 to 6000 + 4096 periods: its cmpq = (code < 64) follows the calibration's own
 offset steps, so the calibration walks for more than one measurement while it holds the LMS
 (gain 253 to 254 at 6000 + 2048, build/logic13b); its checks are unchanged. Logic bench
-`SIGNOFF_DIR=$PWD/build/logic13c bash benches/logic.sh` (2026-12-22 02:37): `failures = 0`,
+`SIGNOFF_DIR=$PWD/build/logic13c bash benches/logic.sh` (2026-12-22 02:26): `failures = 0`,
 `line_coverage_pct = 99.6`, 155 s.
 
 **Open.** The model bench's pgcal summary reads every run's bandwidth at op_loop's band and
