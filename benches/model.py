@@ -38,8 +38,13 @@ Parameter sources (each run's params.json says which was used):
                             conditions (the df/dvreg deck, same ring and loads), the first edge
                             (pump just enabled) not one (benches/detector.py's real filter lets
                             the ring drift, so that its samples bunched in a quarter cycle; it
-                            also repeats the band search)
-  comparator threshold      own deck: cmp alone, a staircase of vsp - vsn at ofs 16 and 20
+                            also repeats the band search); the held common mode of each
+                            sample, and at the lock point (the comparator's bench takes it)
+  comparator threshold      own decks: cmp at ofs 0, 6, 11, 16, 21, 26, 31, staircases of
+                            vsp - vsn about the detector deck's held common mode at its lock
+                            point (10, 1, 0.1 mV steps); the model interpolates the threshold
+                            between the codes. Until R23: ofs 16 and 20 at 0.575 V in 1 mV
+                            steps (docs/notes/model-cmp-common-mode.md)
   leakage, helper, preset   benches/leakage.py leakage() when it exists, else an own op of
                             sscp + lpf in standby at vtune 0.15, 0.30, 0.45 V (no mismatch);
                             helper current and the preset's level and resistance by op
@@ -373,7 +378,7 @@ Xsscp vdds 0 vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune sscp
 Vvt vtune 0 {vt}
 {held_ic}.control
 tran {STEP_DET:.0e} {tstop:.6e} 0 {STEP_DET:.0e}
-wrdata det.txt v(p0)-v(p4) v(refd) v(vsp)-v(vsn) i(Vvt) v(cmpq) v(pulse)
+wrdata det.txt v(p0)-v(p4) v(refd) v(vsp)-v(vsn) i(Vvt) v(cmpq) v(pulse) v(vsp)+v(vsn)
 .endc
 .end
 """, tstop
@@ -394,7 +399,7 @@ def bench_detector_own(rundir, band, vt, f0, vreg0, nph=DET_NPH):
     held = vco.held_ic(vco.held_state(band, vt, rundir / "det_held", hdr))
     deck, tstop = detector_deck(hdr, band, vt, f0, nph, per_ref, vreg0, held)
     sl.run(deck, rundir / "det", "det", timeout=1800)
-    t, (vph, refd, vd, ivt, cq, pulse) = load_wr(rundir / "det" / "det.txt", 6)
+    t, (vph, refd, vd, ivt, cq, pulse, vsum) = load_wr(rundir / "det" / "det.txt", 7)
     if t[-1] < tstop * 0.999:
         raise BenchError("detector deck: transient stopped short")
     xr = xcross(t, vph)
@@ -414,7 +419,8 @@ def bench_detector_own(rundir, band, vt, f0, vreg0, nph=DET_NPH):
         m = (t > ts) & (t < ts + 1.5e-9)
         q = float(-np.trapezoid(ivt[m], t[m]))     # i(Vvt) < 0: the pump sinks from vtune
         c = int(np.interp(ts + 1.0e-9, t, cq) > vdd / 2)
-        rows.append((x, hold, q, c))
+        cm = float(np.interp(ts + 0.25e-9, t, vsum)) / 2      # held common mode, as hold
+        rows.append((x, hold, q, c, cm))
     if len(rows) < nph - 2:
         raise BenchError(f"detector deck: only {len(rows)} samples")
     pulses = tp[tp > tr[0]]
@@ -422,9 +428,25 @@ def bench_detector_own(rundir, band, vt, f0, vreg0, nph=DET_NPH):
     tpf = xcross(t, pulse, vdd / 2, rising=False)
     t_width = float(np.median([tpf[tpf > p][0] - p for p in pulses[:10] if np.any(tpf > p)]))
     rows.sort()
-    x, vd_, q_, c_ = (np.array(c) for c in zip(*rows))
+    x, vd_, q_, c_, cm_ = (np.array(c) for c in zip(*rows))
+    # the held common mode at the lock point (the rising zero of q nearest x = 0, as
+    # model/budget.py kq_at_lock takes it): the comparator's threshold is benched about it
+    zs = [(x[i] - q_[i] * (x[i + 1] - x[i]) / (q_[i + 1] - q_[i]), i)
+          for i in range(len(x) - 1) if q_[i] <= 0 < q_[i + 1]]
+    if not zs:
+        raise BenchError("detector deck: the charge has no rising zero over the cycle")
+    x0, i0 = min(zs, key=lambda z: abs(z[0]))
+    cm_lock = float(np.interp(x0, x[i0:i0 + 2], cm_[i0:i0 + 2]))
+    vd_lock = float(np.interp(x0, x[i0:i0 + 2], vd_[i0:i0 + 2]))
+    # the comparator in this deck (ofs 16) decides on the held difference: its threshold in
+    # place lies between the largest vd decided 0 and the smallest decided 1 (a check of the
+    # comparator bench, printed; None when the decisions overlap)
+    v0, v1 = vd_[c_ == 0], vd_[c_ == 1]
+    th16 = (float((v0.max() + v1.min()) / 2) if len(v0) and len(v1) and v0.max() < v1.min()
+            else None)
     return {"x": x.tolist(), "vd": vd_.tolist(), "q": q_.tolist(), "cmp": c_.tolist(),
-            "t_pulse": t_pulse, "t_width": t_width}
+            "cm": cm_.tolist(), "x_lock": float(x0), "cm_lock": cm_lock, "vd_lock": vd_lock,
+            "cmp16_in_deck": th16, "t_pulse": t_pulse, "t_width": t_width}
 
 
 def bench_pulse_own(rundir):
@@ -458,47 +480,84 @@ wrdata p.txt v(refd) v(pulse)
     return start - float(tr[0]), float(tf[tf > start][0]) - start
 
 
-def bench_cmp_own(rundir):
-    """Comparator threshold at ofs 16 and 20: a staircase of vsp - vsn, cclk at 1 GHz."""
-    hdr = sl.header()
-    out = {}
-    lv = np.arange(-20e-3, 20.01e-3, 1e-3)   # thresholds at ofs 16 and 20: 0.5 and 8 to 11 mV
-    for code in (16, 20):
-        ofs = "\n".join(f"Vo{i} ofs{i} 0 {{{(code >> i) & 1}*vdd}}" for i in range(5))
+CMP_CODES = (0, 6, 11, 16, 21, 26, 31)   # trim codes benched: the model interpolates between
+                                         # them (the loops walked ofs 7 to 16, 2026-12-21)
+CMP_PASSES = ((-0.1, 0.1, 21), 11, 11)   # staircase: +-100 mV in 10 mV, then 1 mV, then 0.1 mV
+                                         # about the previous pass's bracket (threshold +-0.05 mV)
+
+
+def cmp_deck(hdr, cm, stairs, name):
+    """One instance of cmp a trim code, each with its own staircase of vsp - vsn about the
+    common mode cm (a level a 1 ns cclk period, decided on cclk's rising edge at 0.5 ns)."""
+    lines = []
+    for j, (code, lv) in enumerate(stairs):
         pts = []
         for i, v in enumerate(lv):
             a = i * 1e-9
-            pts.append(f"{a + 0.05e-9:.4e} {0.575 + v / 2:.6f} {a + 0.95e-9:.4e} {0.575 + v / 2:.6f}")
-        pwl_p = " ".join(pts)
-        pwl_n = " ".join(f"{p.split()[0]} {1.15 - float(p.split()[1]):.6f} {p.split()[2]} "
-                         f"{1.15 - float(p.split()[3]):.6f}" for p in pts)
-        deck = f"""* model bench: comparator threshold, ofs {code}
+            pts.append((a + 0.05e-9, v))
+            pts.append((a + 0.95e-9, v))
+        pp = " ".join(f"{t:.4e} {cm + v / 2:.6f}" for t, v in pts)
+        pn = " ".join(f"{t:.4e} {cm - v / 2:.6f}" for t, v in pts)
+        ofs = " ".join(f"o{j}_{i}" for i in (4, 3, 2, 1, 0))
+        lines += [f"Vp{j} vsp{j} 0 pwl({pp})", f"Vn{j} vsn{j} 0 pwl({pn})"]
+        lines += [f"Vo{j}_{i} o{j}_{i} 0 {{{(code >> i) & 1}*vdd}}" for i in (4, 3, 2, 1, 0)]
+        lines.append(f"X{j} vdd 0 vsp{j} vsn{j} cclk {ofs} q{j} cmp")
+    n = max(len(lv) for _, lv in stairs)
+    body = "\n".join(lines)
+    qs = " ".join(f"v(q{j})" for j in range(len(stairs)))
+    return f"""* model bench: comparator thresholds at the held common mode ({name})
 {hdr}
 {cells(['cmp'])}
 Vdd vdd 0 {{vdd}}
-Vp vsp 0 pwl({pwl_p})
-Vn vsn 0 pwl({pwl_n})
 Vc cclk 0 PULSE(0 {{vdd}} 0.5n 20p 20p 0.46n 1n)
-{ofs}
-X1 vdd 0 vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
+{body}
 .control
-tran 2p {len(lv) * 1e-9:.4e} 0 2p
-wrdata cmp.txt v(cmpq)
+tran 2p {n * 1e-9:.4e} 0 2p
+wrdata cmp.txt {qs}
 .endc
 .end
-"""
-        sub = rundir / f"cmp{code}"
+""", n
+
+
+def bench_cmp_own(rundir, cm, codes=CMP_CODES):
+    """The comparator's threshold at each trim code of `codes`, vsp/vsn about the held common
+    mode cm (the detector deck's at its lock point; until R23 this bench held 0.575 V, ~65 mV
+    below it, and gave 1.5 to 2.5 mV a code against ~3.9: docs/notes/model-cmp-common-mode.md).
+    One deck a pass, one cmp a code in it, each on its own staircase: +-100 mV in 10 mV steps,
+    then 1 mV and 0.1 mV steps across the bracket of the pass before, each fine staircase
+    started 5 mV below it (a known previous decision). Threshold: between the last level
+    decided 0 and the first decided 1 (the decisions must be monotonic)."""
+    hdr = sl.header()
+    vdd = hdr_vdd(hdr)
+    lo, hi, n = CMP_PASSES[0]
+    br = {c: (lo, hi) for c in codes}
+    for k, npts in enumerate([n] + list(CMP_PASSES[1:])):
+        stairs = []
+        for c in codes:
+            a, b = br[c]
+            lv = np.linspace(a, b, npts)
+            if k:
+                lv = np.r_[a - 5e-3, lv]
+            stairs.append((c, lv))
+        deck, nst = cmp_deck(hdr, cm, stairs, f"pass {k}")
+        sub = rundir / f"cmp_p{k}"
         sl.run(deck, sub, "cmp")
-        t, (q,) = load_wr(sub / "cmp.txt", 1)
-        dec = np.array([np.interp(i * 1e-9 + 0.95e-9, t, q) for i in range(len(lv))])
-        vdd = hdr_vdd(hdr)
-        ones = dec > vdd / 2
-        if ones.all() or not ones.any():
-            raise BenchError(f"cmp ofs {code}: threshold outside +-20 mV")
-        # threshold: between the last 0 and the first 1 of the rising staircase
-        i1 = int(np.argmax(ones))
-        out[code] = float(lv[i1] - 0.5e-3)
-    return {"vos": out[16], "step": (out[20] - out[16]) / 4}
+        a_ = np.loadtxt(sub / "cmp.txt")
+        t = a_[:, 0]
+        for j, (c, lv) in enumerate(stairs):
+            q = a_[:, 2 * j + 1]
+            dec = np.array([np.interp(i * 1e-9 + 0.95e-9, t, q) > vdd / 2 for i in range(len(lv))])
+            if k:
+                dec, lv = dec[1:], lv[1:]
+            ones, zeros = np.nonzero(dec)[0], np.nonzero(~dec)[0]
+            if not len(ones) or not len(zeros) or zeros.max() > ones.min():
+                raise BenchError(f"cmp ofs {c}: decisions not monotonic, or the threshold outside "
+                                 f"{lv[0] * 1e3:.1f} .. {lv[-1] * 1e3:.1f} mV (pass {k})")
+            br[c] = (float(lv[zeros.max()]), float(lv[ones.min()]))
+    th = [float(sum(br[c]) / 2) for c in codes]
+    slope = float(np.polyfit(codes, th, 1)[0])
+    return {"cm": cm, "codes": list(codes), "th": th, "vos": th[list(codes).index(16)],
+            "step": slope}
 
 
 def standby_deck(hdr, vt, fup=0, fdn=0, preset=0, vreg=0.55):
@@ -1118,9 +1177,16 @@ def bench_all(rundir, resume=False, only=None):
                         f"relative to code {DET_PGAIN} (the detector deck's)")
         done("pgain", f"own decks: sscp {ndev(['sscp'])} transistors, 8 DC sweeps of 2 points")
     if "cmp" not in p:
-        p["cmp"] = bench_cmp_own(rundir)
-        src["cmp"] = "own deck: cmp staircase at ofs 16 and 20"
-        done("cmp", f"own decks: cmp {ndev(['cmp'])} transistors, 2 x 41 ns at 2 ps")
+        if "cm_lock" not in p["det"]:
+            raise BenchError("the detector stage has no held common mode (benched before R23): "
+                             "bench the detector again")
+        p["cmp"] = bench_cmp_own(rundir, p["det"]["cm_lock"])
+        src["cmp"] = (f"own decks: cmp at ofs {', '.join(map(str, CMP_CODES))}, staircases about "
+                      f"the detector deck's held common mode at its lock point "
+                      f"({p['det']['cm_lock']:.4f} V), 10, 1, 0.1 mV steps")
+        ns = [CMP_PASSES[0][2]] + [k + 1 for k in CMP_PASSES[1:]]
+        done("cmp", f"own decks: cmp {ndev(['cmp'])} transistors x {len(CMP_CODES)} codes, "
+                    f"{' + '.join(map(str, ns))} ns at 2 ps")
     if "ops" not in p:
         lk = other("leakage")
         lk_err = None
@@ -1239,6 +1305,12 @@ def write_params_txt(p, path, seed=1):
         put("det_q", d["q"][i], i)
     put("cmp_vos", p["cmp"]["vos"])
     put("cmp_step", p["cmp"]["step"])
+    cm = p["cmp"]
+    if "codes" in cm:                 # the threshold by trim code (R23), interpolated in pllm
+        put("cmp_n", len(cm["codes"]))
+        for i, (c, th) in enumerate(zip(cm["codes"], cm["th"])):
+            put("cmp_code", c, i)
+            put("cmp_th", th, i)
     dt = p["dtc"]
     put("dtc_d0", dt["d0_ps"] * 1e-12)
     for g in range(256):

@@ -16,7 +16,9 @@
 //           the charge the pump sinks from vtune in one pulse, against the sampled phase x of
 //           the selected ring phase (x > 0: sample after its rising crossing, VCO early),
 //           interpolated linearly and periodic in x.
-//   cmp     cmpq = (vsp - vsn > cmp_vos + (ofs - 16) * cmp_step)   (blocks/cmp.sp)
+//   cmp     cmpq = (vsp - vsn > th(ofs)), th the benched threshold by trim code at the held
+//           common mode, linear between the benched codes and beyond the end ones with the end
+//           slope (blocks/cmp.sp); without a table, cmp_vos + (ofs - 16) * cmp_step
 //   dtc     delay(code, gain) = d0 + fs(gain) * code/128 + inl(code) * fs(gain)/fs_inl
 //           fs(gain) the benched full scale over the gain code (128 codes).
 package pllm;
@@ -41,6 +43,9 @@ package pllm;
   real det_vd[0:1023];             // held difference, V
   real det_q[0:1023];              // charge sunk from vtune per pulse, C
   real cmp_vos, cmp_step;          // comparator threshold at ofs 16 and per code, V
+  int  cmp_n;                      // trim codes benched (0: none, cmp_vos and cmp_step)
+  real cmp_code[0:31];             // their codes, rising
+  real cmp_th[0:31];               // the threshold at each, V
   // DTC
   real dtc_d0;                     // delay at code 0, s
   real dtc_fs[0:255];              // full scale (128 codes) by gain, s
@@ -86,6 +91,9 @@ package pllm;
         "det_q":         det_q[idx] = v;
         "cmp_vos":       cmp_vos = v;
         "cmp_step":      cmp_step = v;
+        "cmp_n":         cmp_n = int'(v);
+        "cmp_code":      cmp_code[idx] = v;
+        "cmp_th":        cmp_th[idx] = v;
         "dtc_d0":        dtc_d0 = v;
         "dtc_fs":        dtc_fs[idx] = v;
         "dtc_inl":       dtc_inl[idx] = v;
@@ -173,8 +181,18 @@ package pllm;
     return ya + (yb - ya) * (x - xa) / (xb - xa);
   endfunction
 
+  function automatic real cmp_thr(int ofs);
+    int j;
+    if (cmp_n < 2) return cmp_vos + real'(ofs - 16) * cmp_step;
+    j = 0;
+    for (int i = 0; i < cmp_n - 1; i++) if (cmp_code[i] <= real'(ofs)) j = i;
+    if (j > cmp_n - 2) j = cmp_n - 2;
+    return cmp_th[j] + (cmp_th[j + 1] - cmp_th[j]) * (real'(ofs) - cmp_code[j])
+                       / (cmp_code[j + 1] - cmp_code[j]);
+  endfunction
+
   function automatic bit cmp_decide(real vd, int ofs);
-    return vd > cmp_vos + real'(ofs - 16) * cmp_step;
+    return vd > cmp_thr(ofs);
   endfunction
 
   // ---- DTC -------------------------------------------------------------------------------
