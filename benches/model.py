@@ -28,21 +28,28 @@ Parameter sources (each run's params.json says which was used):
                             the band nearest each target (2.4, 3.05, 3.6 GHz) at 0.15, 0.30,
                             0.45 V and its two neighbours at 0.30 V (24 points in all); other
                             bands and the neighbours' tuning scaled for the band search only
-  df/dvreg                  own deck: ring + pmux, vreg an ideal source +-10 mV, target band;
-                            also the ring's frequency there for the detector deck
+  df/dvreg                  own deck: ring + pmux, vreg an ideal source +-10 mV, target band
   DTC delay(code, gain)     benches/dtc.py: full scale at 5 gains (span_ps), the trim gain
                             (find_gain) and all 128 codes at it (delays_ps), no mismatch
-  detector characteristic   own deck: ring (vreg an ideal source at its benched level), pmux,
-                            sspd, cmp (ofs 16), sscp at the operating point, vtune held; 25
-                            samples 1.15/24 cycle apart at the ring's frequency in these
-                            conditions (the df/dvreg deck, same ring and loads), the first edge
-                            (pump just enabled) not one (benches/detector.py's real filter lets
-                            the ring drift, so that its samples bunched in a quarter cycle; it
-                            also repeats the band search); the held common mode of each
-                            sample, and at the lock point (the comparator's bench takes it)
-  comparator threshold      own decks: cmp at ofs 0, 6, 11, 16, 21, 26, 31, staircases of
+  detector characteristic   own deck (review R23): the regulator (blocks/vreg.sp) and the ring
+                            with the phases' own loads as in blocks/pll_core.sp (pmux, presc,
+                            outbuf with 40 fF a side, phload), sspd, cmp (ofs 16), sscp at
+                            pump-gain code 4 (the calibration's reset code), vtune held at the
+                            lock point's (band and vtune for 3.05 GHz); 25 samples 1.15/24 cycle
+                            apart at the vco bench's frequency there (same regulator and loads),
+                            the first edge (pump just enabled) not one; each sample's held vsp
+                            and vsn. Until R23: an ideal vreg, 4 fF a phase, pump code 2
+                            (docs/notes/model-det-loads.md)
+  charge by code and vtune  own DC deck: sscp at the 8 codes and vtune 0.15, 0.30, 0.45 V and
+                            the deck's, at each sample's own held vsp and vsn: the deck's charge
+                            plus an effective pulse width (fitted on the deck's own charge)
+                            times the current's change from code 4 at the deck's vtune; the
+                            model interpolates it in vtune (pllm.sv det_charge). pgain_scale
+                            (the budget's) is its slope at the lock point by code. Until R23:
+                            one DC gm ratio at vsp = vsn = 0.575 V, no vtune axis
+  comparator threshold      own decks: cmp at ofs 0, 8, 12, 16, 20, 31, staircases of
                             vsp - vsn about the detector deck's held common mode at its lock
-                            point (10, 1, 0.1 mV steps); the model interpolates the threshold
+                            point (25, 2.5, 0.25 mV steps); the model interpolates the threshold
                             between the codes. Until R23: ofs 16 and 20 at 0.575 V in 1 mV
                             steps (docs/notes/model-cmp-common-mode.md)
   leakage, helper, preset   benches/leakage.py leakage() when it exists, else an own op of
@@ -83,7 +90,7 @@ its own stages. Runs, 2026-12-21, one core each on the shared 8-core machine:
   DTC           benches/dtc.py: refbuf + dtc (35), 5 spans, find_gain (10
                 spans), 128 codes in one 130 ns transient                        0.9   0.6   0.6
   detector      own deck: ring, pmux, sspd, cmp, sscp (343; vreg an ideal
-                source), 110 ns at 3 ps                                          6.9   3.3   3.3
+                source; R23 below), 110 ns at 3 ps                               6.9   3.3   3.3
   pump gain     own DC decks: sscp (129), 8 codes                                0.1   0.0   0.0
   comparator    own decks: cmp (30), 2 x 41 ns at 2 ps                           0.3   0.2   0.2
   leakage etc.  benches/leakage.py (11 DC sweeps, 162) and own ops of sscp + lpf 1.1   0.6   0.6
@@ -102,6 +109,25 @@ the noise stage took 2.4 and 1.3. CPU of the changed decks at tt (ngspice under 
 side by side): ISF 55 -> 31 s, refbuf + DTC jitter 58 -> 26 s. Still over R22's 10 minutes
 under the sign-off load: the detector deck is a third of the bench, and neither of its cuts
 tried kept the bandwidth (docs/notes/model-bench-cost.md).
+
+Review R23 (2026-12-22) changed the detector, pump-gain and comparator stages. Their minutes,
+the loop bench's model stage (bench_all with LOOP_STAGES; the power-on at N = 12.2), three
+such jobs at once on the machine (load ~3):
+  D  before: commit 2bbfac2 by a driver in build/r23 (base_<corner>), from 01:27
+  E  after: `SIGNOFF_CORNER=<c> python3 benches/loop.py --rundir build/r23/loop_<c>`, 01:55
+  stage         what it simulates (after)                            D ss_hot ss_cold  E ss_hot ss_cold
+  detector      own deck: vreg, ring and its loads, pmux, sspd, cmp,
+                sscp (456; was 343 with an ideal vreg), 109 ns at 3 ps       3.3     3.7       4.5     4.9
+  pump table    own DC decks: sscp (129), 32 decks of 25 points             -       -         0.3     0.5
+  pump gain     own DC decks: sscp (129), 8 codes (printed only)             0.0     0.0       0.1     0.0
+  comparator    own decks: cmp (30) x 6 codes, 9 + 12 + 12 ns at 2 ps
+                (was 2 x 41 ns)                                              0.2     0.2       0.5     0.5
+  the three                                                                  3.5     3.9       5.4     5.9
+So the bench takes ~2 minutes more a variant: over R22's 10 minutes under the sign-off load
+(8.4 to 10.5 in the clean-clone sign-off run of 2026-12-21 22:53), and the loop bench, which
+runs these stages, ~2 minutes more than its 26.6 to 29.9 (within its 40). The whole bench at
+tt after R23 (`SIGNOFF_CORNER=tt python3 benches/model.py --rundir build/r23/model_tt`,
+2026-12-22 02:07, three jobs at once): 11.8 minutes, the detector stage 4.7 of them.
 
 Usage: python3 benches/model.py [--rundir DIR] [--reuse | --resume | --replay] [--blocks SNAPSHOT]
   --reuse   take params.json from DIR instead of benching (a designer's rerun of the model)
@@ -141,10 +167,9 @@ DET_WALK = 1.15          # ... taken 1.15/24 cycle apart, so that 25 of them cov
 STEP_DET = 3e-12         # the detector deck's largest step (110 a VCO cycle); at 4 ps the deck
                          # stopped at ss_cold and ff_cold 58 ps after the first reference edge
                          # (docs/notes/model-det-cold-op.md)
-DET_PGAIN = 2            # the pump-gain code of the detector, pump-noise and standby decks: the
-                         # one nearest the pump before the code (gm 126 against 130 uS at tt,
-                         # docs/notes/sscp-pump-gain-code.md); other codes scale its charge by
-                         # pgain_scale, benched by bench_pgain_own
+DET_PGAIN = 2            # the pump-gain code of the pump-noise and standby decks: the one
+                         # nearest the pump before the code (gm 126 against 130 uS at tt,
+                         # docs/notes/sscp-pump-gain-code.md); the detector deck's is DET_CODE
 ISF_KICKS = 16           # ring ISF: kicks a node, placed evenly over the cycle ...
 ISF_CYC = 2              # ... this many cycles apart (against 4: ring jitter +0.13 % at tt, +0.27 %
                          # at ss_hot, 2026-12-21; docs/notes/model-bench-cost.md)
@@ -342,23 +367,31 @@ def bench_dtc(rundir, f_targets):
 # ("timestep too small" at 8.05 ns, node p0; docs/notes/loop-held-ring-ic.md).
 
 
-def detector_deck(hdr, band, vt, f0, nph, per_ref, vreg0, held_ic):
-    """Ring (vreg an ideal source at its benched level), pmux (sel 0), sspd, cmp (ofs 16),
-    sscp (pump on, vtune held): refd from an ideal source whose period walks the sampled phase
-    DET_WALK/nph of a VCO cycle each edge; f0 the ring's frequency in these conditions (the df/dvreg
-    deck, same ring, loads and vreg), so that the walk covers the cycle."""
+# The ring's loads in the detector deck, as in blocks/pll_core.sp: the regulator (vreg.sp) supplies
+# the ring; pmux on all eight phases, the prescaler and the output buffer (enabled with the ring,
+# 40 fF a side, as the vco bench's deck) on ph0/ph4, the dummy loads on the other six. Until R23
+# the deck had an ideal vreg at its benched level and 4 fF a phase (docs/notes/model-det-loads.md).
+DET_CELLS = ["vreg", "ring", "pmux", "presc", "outbuf", "phload", "sspd", "cmp", "sscp"]
+DET_CODE = 4     # the detector deck's pump-gain code: the calibration's reset code (rtl/gsc_pgcal.sv);
+                 # the other codes and vtunes by the pump's transfer (bench_pump_table)
+
+
+def detector_deck(hdr, band, vt, nph, per_ref, held_ic):
+    """vreg + ring with the phases' own loads, pmux (sel 0), sspd, cmp (ofs 16), sscp (pump on at
+    DET_CODE, vtune held): refd from an ideal source whose period walks the sampled phase
+    DET_WALK/nph of a VCO cycle each edge (per_ref from the ring's frequency in the vco bench's
+    deck, the same regulator and loads), so that the walk covers the cycle."""
     vdd = hdr_vdd(hdr)
     bits = "\n".join(f"Vb{i} band{i} 0 {vdd if (band >> i) & 1 else 0}" for i in range(5))
     ofs = "\n".join(f"Vo{i} ofs{i} 0 {vdd if (16 >> i) & 1 else 0}" for i in range(5))
-    loads = "\n".join(f"Cl{i} p{i} 0 {CM_LOADS}" for i in range(8))
     t0 = 8e-9                              # ring started, pmux input bias (1.8 ns) settled
     tstop = t0 + (nph + 1) * per_ref + 2.0e-9
-    return f"""* model bench: detector characteristic through the real ring, pmux, sspd, cmp, sscp
+    return f"""* model bench: detector characteristic through the real vreg, ring, loads, pmux, sspd, cmp, sscp
 {hdr}
-{cells(['ring', 'pmux', 'sspd', 'cmp', 'sscp'])}
+{cells(DET_CELLS)}
 Vdd vdd 0 {{vdd}}
 Vsup vdds 0 {{vdd}}
-Vrg vreg 0 {vreg0:.6f}
+Ven en 0 {{vdd}}
 Vre ring_en 0 pwl(0 0 50p 0 100p {{vdd}})
 Vt vtp 0 {vt}
 {bits}
@@ -367,24 +400,36 @@ Vsel sel 0 0
 Vpe pump_en 0 {{vdd}}
 Vfu fup 0 0
 Vfd fdn 0 0
-{pg_sources(DET_PGAIN)}
+{pg_sources(DET_CODE)}
 Vr refd 0 PULSE(0 {{vdd}} {t0} 20p 20p {per_ref / 2 - 20e-12:.6e} {per_ref:.6e})
+Xvreg vdd 0 en ring_en vreg vreg
 Xring vreg 0 vtp band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
-{loads}
 Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 sel sel sel mp mn pmux
+Xpresc vdd 0 p0 div16 presc
+Xoutbuf vdd 0 p0 p4 ring_en outp outn outbuf
+Clp outp 0 40f
+Cln outn 0 40f
+Xphload vdd 0 p1 p2 p3 p4 p5 p6 p7 phload
 Xsspd vdd 0 mp mn refd vsp vsn pulse cclk sspd
 Xcmp vdd 0 vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
 Xsscp vdds 0 vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune sscp
 Vvt vtune 0 {vt}
 {held_ic}.control
 tran {STEP_DET:.0e} {tstop:.6e} 0 {STEP_DET:.0e}
-wrdata det.txt v(p0)-v(p4) v(refd) v(vsp)-v(vsn) i(Vvt) v(cmpq) v(pulse) v(vsp)+v(vsn)
+wrdata det.txt v(p0)-v(p4) v(refd) v(vsp)-v(vsn) i(Vvt) v(cmpq) v(pulse) v(vsp)+v(vsn) v(vreg)
 .endc
 .end
 """, tstop
 
 
-def bench_detector_own(rundir, band, vt, f0, vreg0, nph=DET_NPH):
+def f_quad(fv, vt):
+    """The ring's frequency at vt from the vco bench's three points (Lagrange, as pllm.sv)."""
+    x, y = VTS, fv
+    return sum(y[i] * np.prod([(vt - x[j]) / (x[i] - x[j]) for j in range(3) if j != i])
+               for i in range(3))
+
+
+def bench_detector_own(rundir, band, vt, f0, nph=DET_NPH):
     hdr = sl.header()
     vdd = hdr_vdd(hdr)
     # the sampled phase walks 1.15/nph cycle an edge: the nph + 1 samples (the first edge,
@@ -397,14 +442,19 @@ def bench_detector_own(rundir, band, vt, f0, vreg0, nph=DET_NPH):
     per_ref = (12 + DET_WALK / nph) / f0
     import vco
     held = vco.held_ic(vco.held_state(band, vt, rundir / "det_held", hdr))
-    deck, tstop = detector_deck(hdr, band, vt, f0, nph, per_ref, vreg0, held)
+    deck, tstop = detector_deck(hdr, band, vt, nph, per_ref, held)
     sl.run(deck, rundir / "det", "det", timeout=1800)
-    t, (vph, refd, vd, ivt, cq, pulse, vsum) = load_wr(rundir / "det" / "det.txt", 7)
+    t, (vph, refd, vd, ivt, cq, pulse, vsum, vrg) = load_wr(rundir / "det" / "det.txt", 8)
     if t[-1] < tstop * 0.999:
         raise BenchError("detector deck: transient stopped short")
     xr = xcross(t, vph)
     tr = xcross(t, refd, vdd / 2)
     tp = xcross(t, pulse, vdd / 2)
+    # the ring's frequency in this deck over the samples (the walk's check) and the regulator
+    m = t > 8e-9
+    xs = xr[xr > 8e-9]
+    f_deck = float(1 / np.polyfit(np.arange(len(xs)), xs, 1)[0]) if len(xs) > 8 else float("nan")
+    vreg_mean = float(np.mean(vrg[m]))
     rows = []
     for k, ts in enumerate(tr):
         if ts < 8e-9 + per_ref / 2 or ts + 1.5e-9 > t[-1]:     # the first: pump just enabled
@@ -440,13 +490,15 @@ def bench_detector_own(rundir, band, vt, f0, vreg0, nph=DET_NPH):
     vd_lock = float(np.interp(x0, x[i0:i0 + 2], vd_[i0:i0 + 2]))
     # the comparator in this deck (ofs 16) decides on the held difference: its threshold in
     # place lies between the largest vd decided 0 and the smallest decided 1 (a check of the
-    # comparator bench, printed; None when the decisions overlap)
+    # comparator bench, ~70 mV wide at 25 samples; None when the decisions overlap)
     v0, v1 = vd_[c_ == 0], vd_[c_ == 1]
-    th16 = (float((v0.max() + v1.min()) / 2) if len(v0) and len(v1) and v0.max() < v1.min()
+    th16 = ([float(v0.max()), float(v1.min())] if len(v0) and len(v1) and v0.max() < v1.min()
             else None)
+    gap = float(np.max(np.diff(np.r_[x, x[0] + 1.0])))
     return {"x": x.tolist(), "vd": vd_.tolist(), "q": q_.tolist(), "cmp": c_.tolist(),
             "cm": cm_.tolist(), "x_lock": float(x0), "cm_lock": cm_lock, "vd_lock": vd_lock,
-            "cmp16_in_deck": th16, "t_pulse": t_pulse, "t_width": t_width}
+            "cmp16_bracket": th16, "t_pulse": t_pulse, "t_width": t_width, "code": DET_CODE,
+            "vtune": vt, "f_walk": f0, "f_deck": f_deck, "vreg": vreg_mean, "x_gap": gap}
 
 
 def bench_pulse_own(rundir):
@@ -480,10 +532,11 @@ wrdata p.txt v(refd) v(pulse)
     return start - float(tr[0]), float(tf[tf > start][0]) - start
 
 
-CMP_CODES = (0, 6, 11, 16, 21, 26, 31)   # trim codes benched: the model interpolates between
-                                         # them (the loops walked ofs 7 to 16, 2026-12-21)
-CMP_PASSES = ((-0.1, 0.1, 21), 11, 11)   # staircase: +-100 mV in 10 mV, then 1 mV, then 0.1 mV
-                                         # about the previous pass's bracket (threshold +-0.05 mV)
+CMP_CODES = (0, 8, 12, 16, 20, 31)      # trim codes benched: the model interpolates between
+                                        # them (the loops walked ofs 7 to 16, 2026-12-21; at tt
+                                        # the threshold is within 0.4 mV of a line from 20 to 31)
+CMP_PASSES = ((-0.1, 0.1, 9), 11, 11)   # staircase: +-100 mV in 25 mV, then 2.5 mV, then 0.25 mV
+                                        # about the previous pass's bracket (threshold +-0.125 mV)
 
 
 def cmp_deck(hdr, cm, stairs, name):
@@ -523,8 +576,8 @@ def bench_cmp_own(rundir, cm, codes=CMP_CODES):
     """The comparator's threshold at each trim code of `codes`, vsp/vsn about the held common
     mode cm (the detector deck's at its lock point; until R23 this bench held 0.575 V, ~65 mV
     below it, and gave 1.5 to 2.5 mV a code against ~3.9: docs/notes/model-cmp-common-mode.md).
-    One deck a pass, one cmp a code in it, each on its own staircase: +-100 mV in 10 mV steps,
-    then 1 mV and 0.1 mV steps across the bracket of the pass before, each fine staircase
+    One deck a pass, one cmp a code in it, each on its own staircase: +-100 mV in 25 mV steps,
+    then 2.5 mV and 0.25 mV steps across the bracket of the pass before, each fine staircase
     started 5 mV below it (a known previous decision). Threshold: between the last level
     decided 0 and the first decided 1 (the decisions must be monotonic)."""
     hdr = sl.header()
@@ -532,28 +585,42 @@ def bench_cmp_own(rundir, cm, codes=CMP_CODES):
     lo, hi, n = CMP_PASSES[0]
     br = {c: (lo, hi) for c in codes}
     for k, npts in enumerate([n] + list(CMP_PASSES[1:])):
-        stairs = []
-        for c in codes:
-            a, b = br[c]
-            lv = np.linspace(a, b, npts)
-            if k:
-                lv = np.r_[a - 5e-3, lv]
-            stairs.append((c, lv))
-        deck, nst = cmp_deck(hdr, cm, stairs, f"pass {k}")
-        sub = rundir / f"cmp_p{k}"
-        sl.run(deck, sub, "cmp")
-        a_ = np.loadtxt(sub / "cmp.txt")
-        t = a_[:, 0]
-        for j, (c, lv) in enumerate(stairs):
-            q = a_[:, 2 * j + 1]
-            dec = np.array([np.interp(i * 1e-9 + 0.95e-9, t, q) > vdd / 2 for i in range(len(lv))])
-            if k:
-                dec, lv = dec[1:], lv[1:]
-            ones, zeros = np.nonzero(dec)[0], np.nonzero(~dec)[0]
-            if not len(ones) or not len(zeros) or zeros.max() > ones.min():
-                raise BenchError(f"cmp ofs {c}: decisions not monotonic, or the threshold outside "
-                                 f"{lv[0] * 1e3:.1f} .. {lv[-1] * 1e3:.1f} mV (pass {k})")
-            br[c] = (float(lv[zeros.max()]), float(lv[ones.min()]))
+        pend, widen = list(codes), 0
+        while pend:
+            stairs = []
+            for c in pend:
+                a, b = br[c]
+                lv = np.linspace(a - widen * (b - a), b + widen * (b - a), (2 * widen + 1) * (npts - 1) + 1)
+                if k:
+                    lv = np.r_[lv[0] - 5e-3, lv]
+                stairs.append((c, lv))
+            deck, nst = cmp_deck(hdr, cm, stairs, f"pass {k}" + (f", widened {widen}" if widen else ""))
+            sub = rundir / (f"cmp_p{k}" + (f"w{widen}" if widen else ""))
+            sl.run(deck, sub, "cmp")
+            a_ = np.loadtxt(sub / "cmp.txt")
+            t = a_[:, 0]
+            missed = []
+            for j, (c, lv) in enumerate(stairs):
+                q = a_[:, 2 * j + 1]
+                dec = np.array([np.interp(i * 1e-9 + 0.95e-9, t, q) > vdd / 2 for i in range(len(lv))])
+                if k:
+                    dec, lv = dec[1:], lv[1:]
+                ones, zeros = np.nonzero(dec)[0], np.nonzero(~dec)[0]
+                if len(ones) and len(zeros) and zeros.max() > ones.min():
+                    raise BenchError(f"cmp ofs {c}: decisions not monotonic in "
+                                     f"{lv[0] * 1e3:.2f} .. {lv[-1] * 1e3:.2f} mV (pass {k})")
+                if not len(ones) or not len(zeros):
+                    # the threshold depends a little on the level before: at ss_cold ofs 16
+                    # decided 0 at 0 mV after -10 mV and 1 at 0 mV after -5 mV (2026-12-22
+                    # 02:04); a finer pass whose bracket misses it is rerun a bracket wider
+                    # on each side, at the same step, up to twice
+                    missed.append(c)
+                    continue
+                br[c] = (float(lv[zeros.max()]), float(lv[ones.min()]))
+            pend, widen = missed, widen + 1
+            if pend and (k == 0 or widen > 2):
+                raise BenchError(f"cmp ofs {', '.join(map(str, pend))}: the threshold outside "
+                                 f"the staircase (pass {k}, widened {widen - 1})")
     th = [float(sum(br[c]) / 2) for c in codes]
     slope = float(np.polyfit(codes, th, 1)[0])
     return {"cm": cm, "codes": list(codes), "th": th, "vos": th[list(codes).index(16)],
@@ -1007,10 +1074,10 @@ wrdata np.txt onoise_spectrum
 
 
 def bench_pgain_own(rundir):
-    """The pump's transconductance at each pump-gain code, relative to the detector deck's
-    code DET_PGAIN: sscp alone, pulse and pump_en high, vtune held at 0.30 V, vsp - vsn at
-    -20 and +20 mV around 0.575 V (DC). The model scales the detector deck's charge by it
-    (the DC ratio stands for the charge ratio in sspd's pulse: docs/notes/sscp-pump-gain-code.md)."""
+    """The pump's transconductance at each pump-gain code: sscp alone, pulse and pump_en high,
+    vtune held at 0.30 V, vsp - vsn at -20 and +20 mV around 0.575 V (DC); "scale" relative to
+    code DET_PGAIN. Printed only since R23: the model takes the charge at each code from
+    bench_pump_table, at the held samples' own vsp and vsn."""
     hdr = sl.header()
     gm = []
     for code in range(8):
@@ -1034,6 +1101,96 @@ print i(Vvt)
         raise BenchError("pump-gain code: the transconductance does not rise with the code: "
                          + ", ".join(f"{g * 1e6:.1f}" for g in gm) + " uS")
     return {"gm_s": gm, "scale": [g / gm[DET_PGAIN] for g in gm]}
+
+
+def kq_rising_zero(x, q):
+    """The rising zero of q(x) nearest x = 0 and the slope there (C per cycle), as
+    model/budget.py kq_at_lock takes the lock point; None when q has no rising zero."""
+    best = None
+    for i in range(len(x) - 1):
+        if q[i] <= 0 < q[i + 1]:
+            x0 = x[i] - q[i] * (x[i + 1] - x[i]) / (q[i + 1] - q[i])
+            if best is None or abs(x0) < abs(best[0]):
+                best = (x0, i)
+    if best is None:
+        return None
+    x0, i = best
+    lo, hi = max(i - 1, 0), min(i + 3, len(x))
+    return x0, float(np.polyfit(x[lo:hi], q[lo:hi], 1)[0])
+
+
+def bench_pump_table(rundir, det):
+    """The pump's charge at every pump-gain code and at vtune 0.15, 0.30, 0.45 V and the
+    detector deck's, for each of the detector deck's samples: sscp's output current into a held
+    vtune at each sample's own held vsp and vsn (the detector deck's, so at its common mode),
+    pulse and pump_en high, a DC deck a code and vtune sweeping the samples.
+    The pump's output copies conduct all the time and only their cascodes steer the current
+    to vtune during the pulse (blocks/sscp.sp), so the charge of a pulse is its current times
+    an effective width plus the steering's edge charge: both fitted on the detector deck's
+    own charge at its code and vtune (DET_CODE), against the current at that code and vtune.
+    q(x; code, vt) = q_det(x) + t_eff * (I(x; code, vt) - I(x; DET_CODE, vt_det)): the
+    detector deck's transient charge exactly at its point, the DC transfer's change elsewhere."""
+    hdr = sl.header()
+    vd = np.array(det["vd"])
+    cm = np.array(det["cm"])
+    n = len(vd)
+    vts = sorted(set(VTS) | {round(det["vtune"], 5)})
+    # the samples in the order of vd, swept from the one nearest vd = 0 outwards both ways, so
+    # that each point starts from its neighbour's solution
+    order = np.argsort(vd)
+    i0 = int(np.argmin(np.abs(vd[order])))
+    pw = lambda vals: ", ".join(f"{k}, {v:.6f}" for k, v in enumerate(vals))
+    cur = np.empty((len(vts), 8, n))                 # sunk from vtune, A
+    for j, v in enumerate(vts):
+        for c in range(8):
+            # one instance a deck: 32 in one deck failed gmin and source stepping at ss_cold
+            # (2026-12-22 01:39), one alone converges in 0.2 s
+            deck = f"""* model bench: the pump's output current at code {c}, vtune {v} V, at the detector deck's held samples
+{hdr}
+{cells(['sscp'])}
+Vidx idx 0 {i0}
+Bsp vsp 0 V = pwl(v(idx), {pw((cm + vd / 2)[order])})
+Bsn vsn 0 V = pwl(v(idx), {pw((cm - vd / 2)[order])})
+Vdd vdd 0 {{vdd}}
+Vhi hi 0 {{vdd}}
+{pg_sources(c)}
+X1 vdd 0 vsp vsn hi hi 0 0 pg2 pg1 pg0 vt sscp
+Vvt vt 0 {v}
+.control
+dc Vidx {i0} {n - 1} 1
+wrdata up.txt i(Vvt)
+dc Vidx {i0} 0 -1
+wrdata dn.txt i(Vvt)
+.endc
+.end
+"""
+            sub = rundir / "ptab" / f"v{j}c{c}"
+            sl.run(deck, sub, "ptab")
+            up = np.loadtxt(sub / "up.txt", ndmin=2)
+            dn = np.loadtxt(sub / "dn.txt", ndmin=2)
+            if up.shape[0] != n - i0 or dn.shape[0] != i0 + 1:
+                raise BenchError(f"pump table: code {c}, vtune {v} V: the DC sweeps did not print "
+                                 "every sample")
+            cur[j, c, order[i0:]] = -up[:, 1]
+            cur[j, c, order[:i0 + 1]] = -dn[::-1, 1]
+    jd = vts.index(round(det["vtune"], 5))
+    ref = cur[jd, DET_CODE]
+    q = np.array(det["q"])
+    A = np.vstack([ref, np.ones(n)]).T
+    (t_eff, q_edge), *_ = np.linalg.lstsq(A, q, rcond=None)
+    resid = q - (t_eff * ref + q_edge)
+    tab = q[None, None, :] + t_eff * (cur - ref[None, None, :])
+    x = np.array(det["x"])
+    kq = [[kq_rising_zero(x, tab[j, c]) for c in range(8)] for j in range(len(vts))]
+    if any(k is None for row in kq for k in row):
+        raise BenchError("pump table: a code or vtune without a rising zero of the charge")
+    k_det = kq[jd][DET_CODE][1]
+    return {"vts": vts, "t_eff": float(t_eff), "q_edge": float(q_edge),
+            "fit_rms_rel": float(np.sqrt(np.mean(resid ** 2)) / np.max(np.abs(q))),
+            "q": tab.tolist(), "i_a": cur.tolist(),
+            "x0": [[k[0] for k in row] for row in kq],
+            "kq_rel": [[k[1] / k_det for k in row] for row in kq],
+            "scale": [kq[jd][c][1] / k_det for c in range(8)]}
 
 
 def bench_ref_jitter(rundir, gain, code=64, edges=DTC_JIT_EDGES, seed=1):
@@ -1105,7 +1262,7 @@ def ndev(names):
 
 # The stages that the loop bench's model runs need (benches/loop.py: power-on at N = 12.2 and
 # the phase steps from its locked state; no supply sine, no standby, no noise budget).
-LOOP_STAGES = ("vco", "kvreg", "dtc", "det", "pgain", "cmp", "ops")
+LOOP_STAGES = ("vco", "kvreg", "dtc", "det", "ptab", "pgain", "cmp", "ops")
 
 
 def bench_all(rundir, resume=False, only=None):
@@ -1163,18 +1320,30 @@ def bench_all(rundir, resume=False, only=None):
         # own deck, vtune held by a source: the samples walk the whole cycle evenly (in
         # benches/detector.py's the real filter lets the ring drift, and with it the samples
         # bunch in a quarter cycle; it also runs its own band search): docs/notes/model-bench-cost.md
-        p["det"] = bench_detector_own(rundir, band, vt, p["f_ring_det"], v["vreg0"])
-        per = (12 + DET_WALK / DET_NPH) / p["f_ring_det"]
-        src["det"] = (f"own deck: ring (vreg ideal, at its benched level), pmux, sspd, "
-                      f"cmp, sscp, vtune held; {DET_NPH + 1} samples {DET_WALK}/{DET_NPH} cycle apart "
-                      "at the ring's frequency there (the df/dvreg deck's)")
-        done("det", f"own deck: {ndev(['ring', 'pmux', 'sspd', 'cmp', 'sscp'])} transistors, "
+        f_walk = float(f_quad(fv, vt))
+        p["det"] = bench_detector_own(rundir, band, vt, f_walk)
+        per = (12 + DET_WALK / DET_NPH) / f_walk
+        src["det"] = (f"own deck: vreg + ring with the phases' loads of pll_core.sp (pmux, presc, "
+                      f"outbuf, phload), sspd, cmp, sscp at pump-gain code {DET_CODE}, vtune held at "
+                      f"{vt:.4f} V (band {band}); {DET_NPH + 1} samples {DET_WALK}/{DET_NPH} cycle "
+                      "apart at the vco bench's frequency there")
+        done("det", f"own deck: {ndev(DET_CELLS)} transistors, "
                     f"{(8e-9 + (DET_NPH + 1) * per + 2.0e-9) * 1e9:.0f} ns at {STEP_DET * 1e12:.0f} ps")
+    if "ptab" not in p:
+        p["ptab"] = bench_pump_table(rundir, p["det"])
+        p["pgain_scale"] = p["ptab"]["scale"]
+        src["ptab"] = (f"own DC decks: sscp at the 8 pump-gain codes and vtune "
+                       f"{', '.join(f'{v:.2f}' for v in p['ptab']['vts'])} V at each detector "
+                       f"sample's held vsp, vsn; charge = the detector deck's + t_eff times the "
+                       f"current's change from code {DET_CODE} at the deck's vtune")
+        src["pgain_scale"] = (f"the pump table's slope at the lock point by code, relative to code "
+                              f"{DET_CODE}, at the detector deck's vtune")
+        done("ptab", f"own DC decks: sscp {ndev(['sscp'])} transistors, "
+                     f"{8 * len(p['ptab']['vts'])} decks of {len(p['det']['x'])} points")
     if "pgain" not in p:
         p["pgain"] = bench_pgain_own(rundir)
-        p["pgain_scale"] = p["pgain"]["scale"]
-        src["pgain"] = (f"own DC decks: sscp's transconductance at the 8 pump-gain codes, "
-                        f"relative to code {DET_PGAIN} (the detector deck's)")
+        src["pgain"] = (f"own DC decks: sscp's transconductance at the 8 pump-gain codes at 0.575 V "
+                        f"(printed only; the model takes the pump table)")
         done("pgain", f"own decks: sscp {ndev(['sscp'])} transistors, 8 DC sweeps of 2 points")
     if "cmp" not in p:
         if "cm_lock" not in p["det"]:
@@ -1183,7 +1352,7 @@ def bench_all(rundir, resume=False, only=None):
         p["cmp"] = bench_cmp_own(rundir, p["det"]["cm_lock"])
         src["cmp"] = (f"own decks: cmp at ofs {', '.join(map(str, CMP_CODES))}, staircases about "
                       f"the detector deck's held common mode at its lock point "
-                      f"({p['det']['cm_lock']:.4f} V), 10, 1, 0.1 mV steps")
+                      f"({p['det']['cm_lock']:.4f} V), 25, 2.5, 0.25 mV steps")
         ns = [CMP_PASSES[0][2]] + [k + 1 for k in CMP_PASSES[1:]]
         done("cmp", f"own decks: cmp {ndev(['cmp'])} transistors x {len(CMP_CODES)} codes, "
                     f"{' + '.join(map(str, ns))} ns at 2 ps")
@@ -1303,6 +1472,14 @@ def write_params_txt(p, path, seed=1):
         put("det_x", d["x"][i], i)
         put("det_vd", d["vd"][i], i)
         put("det_q", d["q"][i], i)
+    if "ptab" in p:                   # q by vtune and code (R23), interpolated in pllm
+        pt = p["ptab"]
+        put("det_nvt", len(pt["vts"]))
+        for j, v in enumerate(pt["vts"]):
+            put("det_vt", v, j)
+            for c in range(8):
+                for i in range(len(d["x"])):
+                    put("det_qt", pt["q"][j][c][i], (j * 8 + c) * 256 + i)
     put("cmp_vos", p["cmp"]["vos"])
     put("cmp_step", p["cmp"]["step"])
     cm = p["cmp"]

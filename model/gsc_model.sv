@@ -4,8 +4,8 @@
 // One reference period k, refo rising at t_k = k*T:
 //   t_s   = t_k + step + delay(code, gain) + push_ref*ripple(t_k)      sampling instant
 //   x     = wrap(phi(t_s) - sel/8 + f*push_mux*ripple(t_s))            sampled phase, cycles
-//   vd    = vd(x), q = q(x) * pgain_scale[pgain]                       benched characteristic
-//   cmpq  = vd > cmp_vos + (ofs - 16)*cmp_step
+//   vd    = vd(x), q = q(x; pgain, vtune)                             benched characteristic
+//   cmpq  = vd > th(ofs)                                              benched by trim code
 //   at t_s + t_pulse, if pump_en: the pump sinks q from vtune (Q -= q, d -= q/C2)
 //   at t_k + T/2 refo falls: gsc_ctrl updates sel, code, gain, band, ofs, pgain, fup, fdn,
 //   pump_en, preset, ring_en from cmpq and div16
@@ -276,7 +276,7 @@ module gsc_model;
       if ((s_mask & 4) != 0) phi_s = phi_s - fnom * push_mux * ripple(t);
       x = wrap(phi_s - real'(sel) / 8.0);
       vd = det(x, 0);
-      q = det(x, 1) * pgain_scale[pgain];
+      q = det_charge(x, int'(pgain), vtune());
       cq = cmp_decide(vd, int'(ofs));
       advance(t_pulse);
       if (pump_en && ring_run) begin

@@ -15,7 +15,9 @@
 //   detector  the benched characteristic over one VCO period: held difference vsp - vsn and
 //           the charge the pump sinks from vtune in one pulse, against the sampled phase x of
 //           the selected ring phase (x > 0: sample after its rising crossing, VCO early),
-//           interpolated linearly and periodic in x.
+//           interpolated linearly and periodic in x. The charge q(x; code, vtune): a table a
+//           pump-gain code and benched vtune (det_qt), linear in vtune between them and held
+//           at the end ones; without it, the deck's charge times pgain_scale[code].
 //   cmp     cmpq = (vsp - vsn > th(ofs)), th the benched threshold by trim code at the held
 //           common mode, linear between the benched codes and beyond the end ones with the end
 //           slope (blocks/cmp.sp); without a table, cmp_vos + (ofs - 16) * cmp_step
@@ -42,6 +44,9 @@ package pllm;
   real det_x[0:1023];              // sampled phase, VCO cycles in [-0.5, 0.5)
   real det_vd[0:1023];             // held difference, V
   real det_q[0:1023];              // charge sunk from vtune per pulse, C
+  int  det_nvt;                    // vtunes of the charge table (0: no table)
+  real det_vt[0:3];                // its vtunes, rising, V
+  real det_qt[0:3][0:7][0:255];    // charge by vtune, pump-gain code and sample, C
   real cmp_vos, cmp_step;          // comparator threshold at ofs 16 and per code, V
   int  cmp_n;                      // trim codes benched (0: none, cmp_vos and cmp_step)
   real cmp_code[0:31];             // their codes, rising
@@ -89,6 +94,9 @@ package pllm;
         "det_x":         det_x[idx] = v;
         "det_vd":        det_vd[idx] = v;
         "det_q":         det_q[idx] = v;
+        "det_nvt":       det_nvt = int'(v);
+        "det_vt":        det_vt[idx] = v;
+        "det_qt":        det_qt[idx / 2048][(idx / 256) % 8][idx % 256] = v;
         "cmp_vos":       cmp_vos = v;
         "cmp_step":      cmp_step = v;
         "cmp_n":         cmp_n = int'(v);
@@ -113,6 +121,8 @@ package pllm;
     $fclose(fd);
     t_ref = 1.0 / fref;
     if (det_n < 8) $fatal(1, "pllm: the detector characteristic has %0d points", det_n);
+    if (det_nvt > 0 && (det_n > 256 || det_nvt > 4 || det_nvt < 2))
+      $fatal(1, "pllm: the charge table has %0d points at %0d vtunes", det_n, det_nvt);
   endfunction
 
   // ---- vco: f(band, vtune) and its slope ---------------------------------------------------
@@ -165,20 +175,46 @@ package pllm;
     return x - $floor(x + 0.5);
   endfunction
 
-  // linear interpolation, periodic in x; which = 0 held difference, 1 charge
-  function automatic real det(real x_in, int which);
-    real x, xa, xb, ya, yb;
-    int i, j;
+  // the interval [j, j + 1] (periodic) that holds x and the weight of point j + 1
+  function automatic void det_at(real x_in, output int j, output real w);
+    real x, xa, xb;
     x = wrap(x_in);
     j = 0;
-    for (i = 0; i < det_n; i++) if (det_x[i] <= x) j = i;
+    for (int i = 0; i < det_n; i++) if (det_x[i] <= x) j = i;
     if (x < det_x[0]) j = det_n - 1;             // between the last point and the first
     xa = det_x[j];
     xb = (j == det_n - 1) ? det_x[0] + 1.0 : det_x[j + 1];
     if (x < xa) x = x + 1.0;
+    w = (x - xa) / (xb - xa);
+  endfunction
+
+  // linear interpolation, periodic in x; which = 0 held difference, 1 charge (the deck's code)
+  function automatic real det(real x_in, int which);
+    int j, k;
+    real w, ya, yb;
+    det_at(x_in, j, w);
+    k = (j + 1) % det_n;
     ya = which == 0 ? det_vd[j] : det_q[j];
-    yb = which == 0 ? det_vd[(j + 1) % det_n] : det_q[(j + 1) % det_n];
-    return ya + (yb - ya) * (x - xa) / (xb - xa);
+    yb = which == 0 ? det_vd[k] : det_q[k];
+    return ya + (yb - ya) * w;
+  endfunction
+
+  // the charge sunk from vtune in one pulse at pump-gain code `code` and vtune vt
+  function automatic real det_charge(real x_in, int code, real vt);
+    int j, k, m;
+    real w, u, qa, qb;
+    if (det_nvt == 0) return det(x_in, 1) * pgain_scale[code];
+    det_at(x_in, j, w);
+    k = (j + 1) % det_n;
+    m = 0;
+    for (int i = 0; i < det_nvt - 1; i++) if (det_vt[i] <= vt) m = i;
+    if (m > det_nvt - 2) m = det_nvt - 2;
+    u = (vt - det_vt[m]) / (det_vt[m + 1] - det_vt[m]);
+    if (u < 0.0) u = 0.0;
+    if (u > 1.0) u = 1.0;
+    qa = det_qt[m][code][j] + (det_qt[m][code][k] - det_qt[m][code][j]) * w;
+    qb = det_qt[m + 1][code][j] + (det_qt[m + 1][code][k] - det_qt[m + 1][code][j]) * w;
+    return qa + (qb - qa) * u;
   endfunction
 
   function automatic real cmp_thr(int ofs);

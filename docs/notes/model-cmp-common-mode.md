@@ -17,19 +17,32 @@ transistors' for the same null.
 
 **Fix.** The detector deck writes each sample's held common mode and the bench takes it at
 the lock point (the rising zero of the charge nearest x = 0, as model/budget.py); the
-comparator is benched at ofs 0, 6, 11, 16, 21, 26 and 31 about it, each code on its own
-staircase (10, 1 and 0.1 mV steps: +-0.05 mV), and the model interpolates the threshold
-between the codes (pllm.sv cmp_thr). At ss_hot: held common mode 0.616 V, threshold +0.05 mV
-at 16 and 3.88 mV a code (was +0.5 mV and 2.5).
+comparator is benched about it at ofs 0, 8, 12, 16, 20 and 31, each code on its own
+staircase (25, 2.5 and 0.25 mV steps: +-0.125 mV), and the model interpolates the threshold
+between the codes (pllm.sv cmp_thr). Held common mode, threshold at 16 and step (was, at
+0.575 V): ss_hot 0.616 V, +0.13 mV, 3.89 mV a code (+0.5, 2.5); ss_cold 0.610 V, -0.13 mV,
+2.29 mV a code (-0.5, 1.5), both build/r23/loop_<corner>/model, 2026-12-22 01:55; tt 0.641 V,
++0.12 mV, 3.72 mV a code (+0.5, 2.0; build/r23/model_tt, 02:07).
+
+The first cut of this bench (seven codes, 10, 1 and 0.1 mV steps, commit 424717a) stopped at
+ss_cold: ofs 16 decided 0 at 0 mV after a step from -10 mV, and 1 at 0 mV after a step from
+-5 mV (build/r23/p1_ss_cold, 2026-12-22 02:04), so the finer pass's bracket missed the
+threshold. The threshold depends on the level before it by a fraction of a mV; a finer pass
+that misses it is now rerun a bracket wider on each side at the same step (up to twice), and
+decisions that are not monotonic within a staircase still stop the bench.
 
 **Effect on the model's offset code at N = 12.2** (the loop bench's model stage alone:
 benches/model.py bench_all with LOOP_STAGES and the power-on at N = 12.2, by a driver in
 build/r23, `SIGNOFF_CORNER=<c>`, 2026-12-22):
 
-| corner | before (HEAD 2bbfac2, 01:27) | comparator only (01:55) | with R23's detector deck (01:34) | transistor loop, 2026-12-21 |
+| corner | before (HEAD 2bbfac2, 01:27) | comparator only (01:55, 02:05) | with R23's detector deck (01:55) | transistor loop, 2026-12-21 |
 |---|---|---|---|---|
-| ss_hot | 8 | 10 | 12 | 8 -> 16 -> 13 |
-| ss_cold | 15 | see below | see below | 15 -> 11 -> 14 |
+| ss_hot | 8 (pump code 4) | 10 (5) | 12 (5) | 8 -> 16 -> 13 |
+| ss_cold | 15 (3) | 15 (3) | 16 (4) | 15 -> 11 -> 14 |
+
+("comparator only": commit 424717a's detector deck with the comparator bench, its first cut at
+ss_hot and this one at ss_cold, build/r23/p1_<corner>;
+"with R23's detector deck": the loop bench's own model stage, build/r23/loop_<corner>.)
 
 What is left at ss_hot is the pump's null at the lock point: the held difference where the
 detector deck's charge crosses zero is -13.3 mV (pump code 4, vtune 0.362 V, real regulator
