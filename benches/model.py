@@ -28,7 +28,9 @@ Parameter sources (each run's params.json says which was used):
                             the band nearest each target (2.4, 3.05, 3.6 GHz) at 0.15, 0.30,
                             0.45 V and its two neighbours at 0.30 V (24 points in all); other
                             bands and the neighbours' tuning scaled for the band search only
-  df/dvreg                  own deck: ring + pmux, vreg an ideal source +-10 mV, target band
+  df/dvreg                  own deck: ring with the phases' own loads (pmux, presc, outbuf,
+                            phload; 4 fF a phase until R23), vreg an ideal source +-10 mV,
+                            target band
   DTC delay(code, gain)     benches/dtc.py: full scale at 5 gains (span_ps), the trim gain
                             (find_gain) and all 128 codes at it (delays_ps), no mismatch
   detector characteristic   own deck (review R23): the regulator (blocks/vreg.sp) and the ring
@@ -86,7 +88,7 @@ its own stages. Runs, 2026-12-21, one core each on the shared 8-core machine:
   stage         what it simulates                                               A     B     C
   vco           benches/vco.py run_points, 265 transistors, 24 points in two
                 sessions, ~2.2 ns a point at 4 ps                                2.2   1.2   1.2
-  df/dvreg      own deck: ring + pmux (152), 10.5 ns at 3 ps                     0.2   0.2   0.2
+  df/dvreg      own deck: ring + pmux (152; R23 below), 10.5 ns at 3 ps          0.2   0.2   0.2
   DTC           benches/dtc.py: refbuf + dtc (35), 5 spans, find_gain (10
                 spans), 128 codes in one 130 ns transient                        0.9   0.6   0.6
   detector      own deck: ring, pmux, sspd, cmp, sscp (343; vreg an ideal
@@ -127,7 +129,9 @@ So the bench takes ~2 minutes more a variant: over R22's 10 minutes under the si
 (8.4 to 10.5 in the clean-clone sign-off run of 2026-12-21 22:53), and the loop bench, which
 runs these stages, ~2 minutes more than its 26.6 to 29.9 (within its 40). The whole bench at
 tt after R23 (`SIGNOFF_CORNER=tt python3 benches/model.py --rundir build/r23/model_tt`,
-2026-12-22 02:07, three jobs at once): 11.8 minutes, the detector stage 4.7 of them.
+2026-12-22 02:07, three jobs at once): 11.8 minutes, the detector stage 4.7 of them. The
+df/dvreg deck with the phases' own loads (R23, 238 transistors against 152) took 0.3 minutes
+alone at tt and ss_cold (build/r23/kv_<corner>, 02:20) against 0.1 to 0.2.
 
 Usage: python3 benches/model.py [--rundir DIR] [--reuse | --resume | --replay] [--blocks SNAPSHOT]
   --reuse   take params.json from DIR instead of benching (a designer's rerun of the model)
@@ -290,28 +294,40 @@ def bench_vco(rundir):
             "points": len(coarse) + len(pts)}
 
 
+KVREG_CELLS = ["ring", "pmux", "presc", "outbuf", "phload"]
+
+
 def bench_kvreg(rundir, band, vt, vreg0):
-    """df/dvreg of the ring with its phase loads stood in for (pmux, sel 0, and 4 fF a phase:
-    the detector deck's ring), vreg an ideal source; returns it and the frequency at vreg0."""
+    """df/dvreg of the ring with the phases' own loads as in blocks/pll_core.sp (pmux, sel 0, on
+    the sampler's 50 fF hold capacitors as in the vco bench; presc, outbuf with 40 fF a side,
+    phload; until R23 pmux and 4 fF a phase), vreg an ideal source; returns it and the
+    frequency at vreg0."""
     hdr = sl.header()
     vdd = hdr_vdd(hdr)
     bits = "\n".join(f"Vb{i} band{i} 0 {vdd if (band >> i) & 1 else 0}" for i in range(5))
     steps = (vreg0 - 0.01, vreg0, vreg0 + 0.01)
     win = [(2.5e-9 + 3e-9 * k, 4.5e-9 + 3e-9 * k) for k in range(3)]
     pwl = f"0 {steps[0]} 4.6n {steps[0]} 4.65n {steps[1]} 7.6n {steps[1]} 7.65n {steps[2]}"
-    loads = "\n".join(f"Cl{i} p{i} 0 {CM_LOADS}" for i in range(8))
+    import vco
+    held = vco.held_ic(vco.held_state(band, vt, rundir / "kvreg_held", hdr))   # as the detector deck
     deck = f"""* model bench: df/dvreg of the ring, vreg from an ideal source
 {hdr}
-{cells(['ring', 'pmux'])}
+{cells(KVREG_CELLS)}
 Vdd vdd 0 {{vdd}}
 Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 mp mn pmux
+Chp mp 0 50f
+Chn mn 0 50f
+Xpresc vdd 0 p0 div16 presc
+Xoutbuf vdd 0 p0 p4 ring_en outp outn outbuf
+Clp outp 0 40f
+Cln outn 0 40f
+Xphload vdd 0 p1 p2 p3 p4 p5 p6 p7 phload
 Vrg vreg 0 pwl({pwl})
 Vt vtune 0 {vt}
 Ven ring_en 0 pwl(0 0 50p 0 100p {vdd})
 {bits}
 Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
-{loads}
-.control
+{held}.control
 tran 3p 10.5n 0 3p
 wrdata kvreg.txt v(p0)-v(p4)
 .endc
@@ -1309,8 +1325,10 @@ def bench_all(rundir, resume=False, only=None):
     p["kvco_hz_per_v"] = float(np.interp(vt, [0.225, 0.375], np.diff(fv) / 0.15))
     if "kvreg_hz_per_v" not in p:
         p["kvreg_hz_per_v"], p["f_ring_det"] = bench_kvreg(rundir, band, vt, v["vreg0"])
-        src["kvreg"] = "own deck: ring, vreg from an ideal source +-10 mV"
-        done("kvreg_hz_per_v", f"own deck: ring + pmux {ndev(['ring', 'pmux'])} transistors, 10.5 ns at 3 ps")
+        src["kvreg"] = ("own deck: ring with the phases' loads of pll_core.sp, vreg from an ideal "
+                        "source +-10 mV")
+        done("kvreg_hz_per_v", f"own deck: ring and its loads {ndev(KVREG_CELLS)} transistors, "
+                               "10.5 ns at 3 ps")
     if "dtc" not in p:
         p["dtc"] = bench_dtc(rundir, f_t)
         src["dtc"] = "benches/dtc.py span_ps, find_gain, delays_ps (no mismatch)"

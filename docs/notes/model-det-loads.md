@@ -41,4 +41,10 @@ driver in build/r23, new_tt and new_ss_hot, 2026-12-22 01:27 and 01:34.)
   (2026-12-22 01:39, build/r23/new_ss_cold, stopped); one instance a deck converges by dynamic
   gmin stepping in 0.2 s, and the 32 decks take 0.3 minutes.
 
+The df/dvreg deck had the same 4 fF stand-ins; with the phases' own loads (its regulator
+still an ideal source, stepped +-10 mV) df/dvreg is 1.051 against 1.016 GHz/V at tt and 3.449
+against 3.383 GHz/V at ss_cold, and the ring runs at 3.0507 against 3.0176 GHz at tt (the
+deck alone, bench_kvreg at each corner's band and vtune, build/r23/kv_<corner>, 2026-12-22
+02:20; 0.3 minutes each).
+
 **Effect on the model's offset code at N = 12.2**: docs/notes/model-cmp-common-mode.md.
