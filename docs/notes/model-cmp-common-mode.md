@@ -35,14 +35,33 @@ decisions that are not monotonic within a staircase still stop the bench.
 benches/model.py bench_all with LOOP_STAGES and the power-on at N = 12.2, by a driver in
 build/r23, `SIGNOFF_CORNER=<c>`, 2026-12-22):
 
-| corner | before (HEAD 2bbfac2, 01:27) | comparator only (01:55, 02:05) | with R23's detector deck (01:55) | transistor loop, 2026-12-21 |
-|---|---|---|---|---|
-| ss_hot | 8 (pump code 4) | 10 (5) | 12 (5) | 8 -> 16 -> 13 |
-| ss_cold | 15 (3) | 15 (3) | 16 (4) | 15 -> 11 -> 14 |
+| corner | before (HEAD 2bbfac2, 01:27) | comparator only (01:55, 02:05) | with R23's detector deck (01:55) |
+|---|---|---|---|
+| ss_hot | 8 (pump code 4) | 10 (5) | 12 (5) |
+| ss_cold | 15 (3) | 15 (3) | 16 (4) |
 
 ("comparator only": commit 424717a's detector deck with the comparator bench, its first cut at
-ss_hot and this one at ss_cold, build/r23/p1_<corner>;
-"with R23's detector deck": the loop bench's own model stage, build/r23/loop_<corner>.)
+ss_hot and this one at ss_cold, build/r23/p1_<corner>; "with R23's detector deck": the loop
+bench's own model stage, build/r23/loop_<corner>.)
+
+**The transistor loop from these states** (`SIGNOFF_CORNER=<c> python3 benches/loop.py
+--rundir build/r23/loop_<c>`, 2026-12-22 01:55 to 02:33, the model bench of commit 41b1a5f less
+its comparator rerun, which no staircase there needed; against
+build/l13b of 2026-12-21 22:11 to 22:50; the trim read from ctl.vcd every 16 ns from 100 ns, the
+pump starting at 107 ns, the judged window ending at 301 ns):
+
+| corner | run | trim over the run | judged window | step_err_pct |
+|---|---|---|---|---|
+| ss_hot | before | 8 up to 16 at 244 ns, 13 at 292 ns, 16 at 388 ns | 0 ones of 16, -40.5 ppm, flag low | 9.299 |
+| ss_hot | after | 12 up to 17 at 196 ns, 14 at 292 ns, 16 at 388 ns | 6 ones of 16, -24.8 ppm, flag high | 5.827 |
+| ss_cold | before | 15 down to 11 at 212 ns, 14 at 292 ns, 20 at 388 ns | 14 ones of 16, +15.5 ppm | 9.734 |
+| ss_cold | after | 16 down to 12 at 212 ns, 14 at 292 ns, 19 at 388 ns | 13 ones of 16, +11.1 ppm | 6.441 |
+
+Neither corner locks yet (locked = 0: the frequency error over the window is above 10 ppm).
+At ss_hot the trim now starts 2 to 5 codes from where the transistors take it instead of 5 to
+8. At ss_cold the walk has the same shape from either start, 4 to 5 codes down and back: it
+follows the loop's phase moving after the pump starts (docs/notes/loop-phase-search-vs-null.md),
+not the model's offset estimate.
 
 What is left at ss_hot is the pump's null at the lock point: the held difference where the
 detector deck's charge crosses zero is -13.3 mV (pump code 4, vtune 0.362 V, real regulator
