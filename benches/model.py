@@ -126,8 +126,9 @@ such jobs at once on the machine (load ~3):
                 (was 2 x 41 ns)                                              0.2     0.2       0.5     0.5
   the three                                                                  3.5     3.9       5.4     5.9
 So the bench takes ~2 minutes more a variant: over R22's 10 minutes under the sign-off load
-(8.4 to 10.5 in the clean-clone sign-off run of 2026-12-21 22:53), and the loop bench, which
-runs these stages, ~2 minutes more than its 26.6 to 29.9 (within its 40). The whole bench at
+(8.4 to 10.5 in the clean-clone sign-off run of 2026-12-21 22:53). The loop bench, which runs
+these stages, took 31.2 (model stage 7.8) at ss_hot and 33.7 (8.8) at ss_cold in E, against
+30.9 (7.0) and 33.0 (7.6) in build/l13b, 2026-12-21 22:11 (within its 40). The whole bench at
 tt after R23 (`SIGNOFF_CORNER=tt python3 benches/model.py --rundir build/r23/model_tt`,
 2026-12-22 02:07, three jobs at once): 11.8 minutes, the detector stage 4.7 of them. The
 df/dvreg deck with the phases' own loads (R23, 238 transistors against 152) took 0.3 minutes
