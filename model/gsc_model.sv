@@ -4,8 +4,8 @@
 // One reference period k, refo rising at t_k = k*T:
 //   t_s   = t_k + step + delay(code, gain) + push_ref*ripple(t_k)      sampling instant
 //   x     = wrap(phi(t_s) - sel/8 + f*push_mux*ripple(t_s))            sampled phase, cycles
-//   vd    = vd(x), q = q(x) * pgain_scale[pgain]                       benched characteristic
-//   cmpq  = vd > cmp_vos + (ofs - 16)*cmp_step
+//   vd    = vd(x), q = q(x; pgain, vtune)                             benched characteristic
+//   cmpq  = vd > th(ofs)                                              benched by trim code
 //   at t_s + t_pulse, if pump_en: the pump sinks q from vtune (Q -= q, d -= q/C2)
 //   at t_k + T/2 refo falls: gsc_ctrl updates sel, code, gain, band, ofs, pgain, fup, fdn,
 //   pump_en, preset, ring_en from cmpq and div16
@@ -328,7 +328,7 @@ module gsc_model;
       x = wrap(phi_s - real'(sel) / 8.0);
       xn = nfd != 0 ? x + samp_n / vd_slope : x;     // the held difference's kT/C as phase
       vd = det(xn, 0);
-      q = det(xn, 1) * pgain_scale[pgain] + pump_n * $sqrt(pump_q2[pgain]);
+      q = det_charge(xn, int'(pgain), vtune()) + pump_n * $sqrt(pump_q2[pgain]);
       cq = cmp_decide(vd, int'(ofs));
       advance(t_pulse);
       if (pump_en && ring_run) begin
