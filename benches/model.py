@@ -2251,7 +2251,7 @@ def main():
     if "pgain" in p:
         print("# pump-gain code: gm " + ", ".join(f"{g * 1e6:.1f}" for g in p["pgain"]["gm_s"]) +
               f" uS at codes 0..7; the logic's code at N = 12.2: {p['pgain_used']} "
-              f"(scale {p['pgain_scale'][p['pgain_used']]:.3f} of the detector deck's code {DET_PGAIN})")
+              f"(scale {p['pgain_scale'][p['pgain_used']]:.3f} of the detector deck's code {DET_CODE} at its lock point)")
     print(f"# Kpd {bud['kpd_a_per_rad'] * 1e6:.3f} uA/rad, Kvco {bud['kvco_hz_per_v'] / 1e6:.1f} MHz/V "
           f"at the logic's lock point (band {p['op_loop']['band']}, vtune {p['op_loop']['vtune']:.4f} V), "
           f"loop gain {bud['loop_g_mhz']:.2f} MHz")
