@@ -36,3 +36,22 @@ average and the frequency error is at most 10 ppm).
    a search against the pump's null, or the offset trimmed before the pump starts, is the
    lever (issue 14's wake and start work, review R24). lock_typical met at tt; lock unmet at
    ss_cold, ss_hot and ff_hot (signoff/pending).
+8. Issue 13, 2026-12-22: the model's detector, pump and comparator benched at the loop's
+   operating point (review R23: the comparator at the held common mode, 0.610 to 0.616 V, not
+   0.575 V; the detector deck with the real regulator and the phases' own loads at pump code
+   4; the pump's charge by code and vtune from DC decks at each sample's held levels;
+   docs/notes/model-cmp-common-mode.md, model-det-loads.md), so that the model's offset code,
+   from which the transistor loop starts, sits nearer the transistors' null: ss_hot 8 -> 12,
+   ss_cold 15 -> 16. Loop bench by hand on those stages (`SIGNOFF_CORNER=<c> python
+   benches/loop.py --rundir build/r23/loop_<c>`, branch r23det at 41b1a5f, 2026-12-22 01:55 to
+   02:29): ss_hot -40.5 -> -24.8 ppm over the judged window, lock flag low -> high, TIE MAD
+   0.395 ps, step_err_pct 9.30 -> 5.83; ss_cold +15.5 -> +11.1 ppm, flag high, 0.204 ps,
+   step_err_pct 9.73 -> 6.44; locked = 0 at both. The transistors' trim still walks after the
+   pump starts (ss_hot 12 -> 17 -> 14, ss_cold 16 -> 12 -> 14), the same shape from either
+   start code: the phase search's alignment to the comparator's threshold against the pump's
+   null (docs/notes/loop-phase-search-vs-null.md) remains, and the integrating node's tail
+   (106 ns) carries it through the judged window. Third recorded attempt at lock for ss_cold
+   and ss_hot (6, 7, 8): the row stays open with these figures until the start work of review
+   R24 (a phase search against the pump's null, or the offset trimmed in blanking; the next
+   issue's) or a judged window past the tail, which the bench's 40 minutes do not hold (each
+   16 periods more cost ~3.7 minutes of transient at ss_cold).
