@@ -1187,17 +1187,7 @@ print i(Vvt)
 def kq_rising_zero(x, q):
     """The rising zero of q(x) nearest x = 0 and the slope there (C per cycle), as
     model/budget.py kq_at_lock takes the lock point; None when q has no rising zero."""
-    best = None
-    for i in range(len(x) - 1):
-        if q[i] <= 0 < q[i + 1]:
-            x0 = x[i] - q[i] * (x[i + 1] - x[i]) / (q[i + 1] - q[i])
-            if best is None or abs(x0) < abs(best[0]):
-                best = (x0, i)
-    if best is None:
-        return None
-    x0, i = best
-    lo, hi = max(i - 1, 0), min(i + 3, len(x))
-    return x0, float(np.polyfit(x[lo:hi], q[lo:hi], 1)[0])
+    return budget.rising_zero(x, q)
 
 
 def bench_pump_table(rundir, det):

@@ -58,10 +58,11 @@ FREF = 250e6
 T = 1 / FREF
 
 
-def kq_at_lock(det):
-    """Charge sunk per radian at the lock point: the rising zero of q(x) nearest x = 0."""
-    x = np.asarray(det["x"])
-    q = np.asarray(det["q"])
+def rising_zero(x, q):
+    """The rising zero of q(x) nearest x = 0 (cycles) and the slope there (C per cycle, a line
+    through the samples from one before to two after it); None when q has no rising zero."""
+    x = np.asarray(x)
+    q = np.asarray(q)
     best = None
     for i in range(len(x) - 1):
         if q[i] <= 0 < q[i + 1]:
@@ -69,10 +70,18 @@ def kq_at_lock(det):
             if best is None or abs(x0) < abs(best[0]):
                 best = (x0, i)
     if best is None:
-        raise SystemExit("budget: the characteristic has no rising zero of the charge")
+        return None
     x0, i = best
     lo, hi = max(i - 1, 0), min(i + 3, len(x))
-    slope = np.polyfit(x[lo:hi], q[lo:hi], 1)[0]     # C per cycle
+    return x0, float(np.polyfit(x[lo:hi], q[lo:hi], 1)[0])
+
+
+def kq_at_lock(det):
+    """Charge sunk per radian at the lock point: the rising zero of q(x) nearest x = 0."""
+    z = rising_zero(det["x"], det["q"])
+    if z is None:
+        raise SystemExit("budget: the characteristic has no rising zero of the charge")
+    x0, slope = z
     return slope / (2 * np.pi), x0
 
 
