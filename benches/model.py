@@ -66,18 +66,15 @@ Parameter sources (each run's params.json says which was used):
                             target band
   DTC delay(code, gain)     benches/dtc.py: full scale at 5 gains (span_ps), the trim gain
                             (find_gain) and all 128 codes at it (delays_ps), no mismatch
-  detector characteristic   own decks (review R23): the regulator (blocks/vreg.sp) and the ring
+  detector characteristic   own deck (review R23): the regulator (blocks/vreg.sp) and the ring
                             with the phases' own loads as in blocks/pll_core.sp (pmux, presc,
-                            outbuf with 40 fF a side, phload), 16 ns; one settled period of
-                            its eight phases (16 harmonics, the ring deck's phase at 8 ns kept)
-                            drives pmux, sspd, cmp (ofs 16), sscp at pump-gain code 4 (the
-                            calibration's reset code), vtune held at the lock point's (band and
-                            vtune for 3.05 GHz); 25 samples 1.15/24 cycle apart at the vco
-                            bench's frequency there (same regulator and loads), the first edge
-                            (pump just enabled) not one; each sample's held vsp and vsn. Until
-                            R23: an ideal vreg, 4 fF a phase, pump code 2
-                            (docs/notes/model-det-loads.md); until 2026-12-22 03:00 the ring in
-                            the one deck with the detector (docs/notes/model-bench-cost.md)
+                            outbuf with 40 fF a side, phload), sspd, cmp (ofs 16), sscp at
+                            pump-gain code 4 (the calibration's reset code), vtune held at the
+                            lock point's (band and vtune for 3.05 GHz); 25 samples 1.15/24 cycle
+                            apart at the vco bench's frequency there (same regulator and loads),
+                            the first edge (pump just enabled) not one; each sample's held vsp
+                            and vsn. Until R23: an ideal vreg, 4 fF a phase, pump code 2
+                            (docs/notes/model-det-loads.md)
   charge by code and vtune  own DC deck: sscp at the 8 codes and vtune 0.15, 0.30, 0.45 V and
                             the deck's, at each sample's own held vsp and vsn: the deck's charge
                             plus an effective pulse width (fitted on the deck's own charge)
@@ -455,94 +452,30 @@ def bench_dtc(rundir, f_targets):
 # the ring; pmux on all eight phases, the prescaler and the output buffer (enabled with the ring,
 # 40 fF a side, as the vco bench's deck) on ph0/ph4, the dummy loads on the other six. Until R23
 # the deck had an ideal vreg at its benched level and 4 fF a phase (docs/notes/model-det-loads.md).
-DET_RING_CELLS = ["vreg", "ring", "pmux", "presc", "outbuf", "phload"]
-DET_CELLS = ["pmux", "sspd", "cmp", "sscp"]
+DET_CELLS = ["vreg", "ring", "pmux", "presc", "outbuf", "phload", "sspd", "cmp", "sscp"]
 DET_CODE = 4     # the detector deck's pump-gain code: the calibration's reset code (rtl/gsc_pgcal.sv);
                  # the other codes and vtunes by the pump's transfer (bench_pump_table)
-DET_T0 = 8e-9    # the detector deck's first refd edge: ring started, pmux input bias (1.8 ns) settled
-DET_RING_T = 16e-9   # the ring deck's length: its period is fitted from DET_T0 on (24 cycles)
-DET_HARM = 16    # harmonics a phase (to 49 GHz): 0.65 mV the largest error on the 0.38 V swing at
-                 # tt (12: 1.9 mV, 8: 5.6 mV; the ring deck of build/cut_tt, 2026-12-22)
 
 
-def det_ring_deck(hdr, band, vt, held_ic):
-    """The detector deck's ring side alone: the regulator (blocks/vreg.sp) and the ring with the
-    phases' own loads as in blocks/pll_core.sp (pmux, sel 0, on the sampler's 50 fF hold
-    capacitors as in the vco bench; presc, outbuf with 40 fF a side, phload), from the held
-    ring's state, DET_RING_T at the detector deck's step."""
+def detector_deck(hdr, band, vt, nph, per_ref, held_ic):
+    """vreg + ring with the phases' own loads, pmux (sel 0), sspd, cmp (ofs 16), sscp (pump on at
+    DET_CODE, vtune held): refd from an ideal source whose period walks the sampled phase
+    DET_WALK/nph of a VCO cycle each edge (per_ref from the ring's frequency in the vco bench's
+    deck, the same regulator and loads), so that the walk covers the cycle."""
     vdd = hdr_vdd(hdr)
     bits = "\n".join(f"Vb{i} band{i} 0 {vdd if (band >> i) & 1 else 0}" for i in range(5))
-    return f"""* model bench: the detector deck's ring side (vreg, ring, the phases' own loads)
-{hdr}
-{cells(DET_RING_CELLS)}
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vre ring_en 0 pwl(0 0 50p 0 100p {{vdd}})
-Vt vtp 0 {vt}
-{bits}
-Xvreg vdd 0 en ring_en vreg vreg
-Xring vreg 0 vtp band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
-Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 mp mn pmux
-Chp mp 0 50f
-Chn mn 0 50f
-Xpresc vdd 0 p0 div16 presc
-Xoutbuf vdd 0 p0 p4 ring_en outp outn outbuf
-Clp outp 0 40f
-Cln outn 0 40f
-Xphload vdd 0 p1 p2 p3 p4 p5 p6 p7 phload
-{held_ic}.control
-tran {STEP_DET:.0e} {DET_RING_T:.6e} 0 {STEP_DET:.0e}
-wrdata ring.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vreg)
-.endc
-.end
-"""
-
-
-def det_phases(t, ph, vrg):
-    """One settled period of the eight phases from the ring deck, as periodic sources: each phase
-    a B source of its first DET_HARM harmonics (a PWL source's corners are breakpoints, and a
-    corner every step cut the detector deck's steps to a tenth after each: slower than the whole
-    ring, docs/notes/model-bench-cost.md). The period is fitted on the rising crossings of
-    p0 - p4 from DET_T0 on; the sources keep the ring deck's phase at its first crossing from
-    DET_T0 - 0.5 ns (so the detector deck's refd edges fall where they would on the running
-    ring) and take the waveform of the last full cycle."""
-    xr = xcross(t, ph[0] - ph[4])
-    xs = xr[xr > DET_T0 - 0.5e-9]
-    if len(xs) < 16:
-        raise BenchError("detector ring deck: the ring does not run")
-    per = float(np.polyfit(np.arange(len(xs)), xs, 1)[0])
-    t_a = float(xs[0])                          # the anchor
-    t_c = float(xs[xs + per < t[-1]][-1])       # the last full cycle
-    n = 512
-    tau = np.arange(n) * per / n
-    srcs = []
-    for k in range(8):
-        c = np.fft.rfft(np.interp(t_c + tau, t, ph[k])) / n
-        terms = [f"{c[0].real:.6e}"]
-        for h in range(1, DET_HARM + 1):
-            ph_h = float(np.mod(np.angle(c[h]) - 2 * np.pi * h * t_a / per, 2 * np.pi))
-            terms.append(f"{2 * abs(c[h]):.6e}*cos({2 * np.pi * h / per:.12e}*time{ph_h:+.12e})")
-        srcs.append(f"Bp{k} p{k} 0 V = " + " +\n+ ".join(" + ".join(terms[i:i + 3])
-                                                       for i in range(0, len(terms), 3)))
-    m = t > DET_T0
-    return "\n".join(srcs) + "\n", 1 / per, float(np.mean(vrg[m])), float(np.ptp(vrg[m]))
-
-
-def detector_deck(hdr, vt, nph, per_ref, phases):
-    """pmux (sel 0) on the ring's phases (periodic B sources from the ring deck, det_phases),
-    sspd, cmp (ofs 16), sscp (pump on at DET_CODE, vtune held): refd from an ideal source whose
-    period walks the sampled phase DET_WALK/nph of a VCO cycle each edge (per_ref from the
-    ring's frequency in the vco bench's deck, the same regulator and loads), so that the walk
-    covers the cycle."""
-    vdd = hdr_vdd(hdr)
     ofs = "\n".join(f"Vo{i} ofs{i} 0 {vdd if (16 >> i) & 1 else 0}" for i in range(5))
-    t0 = DET_T0
+    t0 = 8e-9                              # ring started, pmux input bias (1.8 ns) settled
     tstop = t0 + (nph + 1) * per_ref + 2.0e-9
-    return f"""* model bench: detector characteristic through the real pmux, sspd, cmp, sscp on the ring's phases
+    return f"""* model bench: detector characteristic through the real vreg, ring, loads, pmux, sspd, cmp, sscp
 {hdr}
 {cells(DET_CELLS)}
 Vdd vdd 0 {{vdd}}
 Vsup vdds 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vre ring_en 0 pwl(0 0 50p 0 100p {{vdd}})
+Vt vtp 0 {vt}
+{bits}
 {ofs}
 Vsel sel 0 0
 Vpe pump_en 0 {{vdd}}
@@ -550,14 +483,21 @@ Vfu fup 0 0
 Vfd fdn 0 0
 {pg_sources(DET_CODE)}
 Vr refd 0 PULSE(0 {{vdd}} {t0} 20p 20p {per_ref / 2 - 20e-12:.6e} {per_ref:.6e})
-{phases}Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 sel sel sel mp mn pmux
+Xvreg vdd 0 en ring_en vreg vreg
+Xring vreg 0 vtp band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 sel sel sel mp mn pmux
+Xpresc vdd 0 p0 div16 presc
+Xoutbuf vdd 0 p0 p4 ring_en outp outn outbuf
+Clp outp 0 40f
+Cln outn 0 40f
+Xphload vdd 0 p1 p2 p3 p4 p5 p6 p7 phload
 Xsspd vdd 0 mp mn refd vsp vsn pulse cclk sspd
 Xcmp vdd 0 vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp
 Xsscp vdds 0 vsp vsn pulse pump_en fup fdn pg2 pg1 pg0 vtune sscp
 Vvt vtune 0 {vt}
-.control
+{held_ic}.control
 tran {STEP_DET:.0e} {tstop:.6e} 0 {STEP_DET:.0e}
-wrdata det.txt v(p0)-v(p4) v(refd) v(vsp)-v(vsn) i(Vvt) v(cmpq) v(pulse) v(vsp)+v(vsn)
+wrdata det.txt v(p0)-v(p4) v(refd) v(vsp)-v(vsn) i(Vvt) v(cmpq) v(pulse) v(vsp)+v(vsn) v(vreg)
 .endc
 .end
 """, tstop
@@ -583,22 +523,19 @@ def bench_detector_own(rundir, band, vt, f0, nph=DET_NPH):
     per_ref = (12 + DET_WALK / nph) / f0
     import vco
     held = vco.held_ic(vco.held_state(band, vt, rundir / "det_held", hdr))
-    sl.run(det_ring_deck(hdr, band, vt, held), rundir / "det_ring", "ring", timeout=1800)
-    t, cols = load_wr(rundir / "det_ring" / "ring.txt", 9)
-    if t[-1] < DET_RING_T * 0.999:
-        raise BenchError("detector ring deck: transient stopped short")
-    phases, f_ring, vreg_mean, vreg_pp = det_phases(t, cols[:8], cols[8])
-    deck, tstop = detector_deck(hdr, vt, nph, per_ref, phases)
+    deck, tstop = detector_deck(hdr, band, vt, nph, per_ref, held)
     sl.run(deck, rundir / "det", "det", timeout=1800)
-    t, (vph, refd, vd, ivt, cq, pulse, vsum) = load_wr(rundir / "det" / "det.txt", 7)
+    t, (vph, refd, vd, ivt, cq, pulse, vsum, vrg) = load_wr(rundir / "det" / "det.txt", 8)
     if t[-1] < tstop * 0.999:
         raise BenchError("detector deck: transient stopped short")
     xr = xcross(t, vph)
     tr = xcross(t, refd, vdd / 2)
     tp = xcross(t, pulse, vdd / 2)
-    # the ring's frequency in this deck over the samples (the walk's check): the tiled period's
+    # the ring's frequency in this deck over the samples (the walk's check) and the regulator
+    m = t > 8e-9
     xs = xr[xr > 8e-9]
     f_deck = float(1 / np.polyfit(np.arange(len(xs)), xs, 1)[0]) if len(xs) > 8 else float("nan")
+    vreg_mean = float(np.mean(vrg[m]))
     rows = []
     for k, ts in enumerate(tr):
         if ts < 8e-9 + per_ref / 2 or ts + 1.5e-9 > t[-1]:     # the first: pump just enabled
@@ -642,8 +579,7 @@ def bench_detector_own(rundir, band, vt, f0, nph=DET_NPH):
     return {"x": x.tolist(), "vd": vd_.tolist(), "q": q_.tolist(), "cmp": c_.tolist(),
             "cm": cm_.tolist(), "x_lock": float(x0), "cm_lock": cm_lock, "vd_lock": vd_lock,
             "cmp16_bracket": th16, "t_pulse": t_pulse, "t_width": t_width, "code": DET_CODE,
-            "vtune": vt, "f_walk": f0, "f_deck": f_deck, "f_ring": f_ring, "vreg": vreg_mean,
-            "vreg_pp": vreg_pp, "x_gap": gap}
+            "vtune": vt, "f_walk": f0, "f_deck": f_deck, "vreg": vreg_mean, "x_gap": gap}
 
 
 def bench_pulse_own(rundir):
@@ -1470,16 +1406,12 @@ def bench_all(rundir, resume=False, only=None):
         f_walk = float(f_quad(fv, vt))
         p["det"] = bench_detector_own(rundir, band, vt, f_walk)
         per = (12 + DET_WALK / DET_NPH) / f_walk
-        src["det"] = (f"own decks: vreg + ring with the phases' loads of pll_core.sp (pmux, presc, "
-                      f"outbuf, phload), {DET_RING_T * 1e9:.0f} ns; pmux, sspd, cmp, sscp at "
-                      f"pump-gain code {DET_CODE} on one settled period of its eight phases "
-                      f"({DET_HARM} harmonics), vtune held at {vt:.4f} V (band {band}); "
-                      f"{DET_NPH + 1} samples {DET_WALK}/{DET_NPH} cycle apart at the vco bench's "
-                      "frequency there")
-        done("det", f"own decks: vreg + ring and its loads {ndev(DET_RING_CELLS)} transistors, "
-                    f"{DET_RING_T * 1e9:.0f} ns; pmux, sspd, cmp, sscp {ndev(DET_CELLS)} on its "
-                    f"phases, {(DET_T0 + (DET_NPH + 1) * per + 2.0e-9) * 1e9:.0f} ns; "
-                    f"at {STEP_DET * 1e12:.0f} ps")
+        src["det"] = (f"own deck: vreg + ring with the phases' loads of pll_core.sp (pmux, presc, "
+                      f"outbuf, phload), sspd, cmp, sscp at pump-gain code {DET_CODE}, vtune held at "
+                      f"{vt:.4f} V (band {band}); {DET_NPH + 1} samples {DET_WALK}/{DET_NPH} cycle "
+                      "apart at the vco bench's frequency there")
+        done("det", f"own deck: {ndev(DET_CELLS)} transistors, "
+                    f"{(8e-9 + (DET_NPH + 1) * per + 2.0e-9) * 1e9:.0f} ns at {STEP_DET * 1e12:.0f} ps")
     if "ptab" not in p:
         p["ptab"] = bench_pump_table(rundir, p["det"])
         p["pgain_scale"] = p["ptab"]["scale"]
