@@ -127,3 +127,88 @@ off the 14.6 to 17.4 a variant, not a measurement. The detector deck (110 ns of 
 at 3 ps, a third of the bench) is unchanged; with it the bench stays over R22's 10 minutes under
 the sign-off load. What is left there is the detector deck, and its cuts reach the bandwidth
 through the pump-gain calibration's code boundary at ss_cold.
+
+## Third round, 2026-12-22: the detector deck's ring side in its own deck (tried, not taken)
+
+Seen in the by-hand runs of 2026-12-22 02:35 to 02:55 (`SIGNOFF_CORNER=<c> python3
+benches/model.py`, load ~7 on 8 cores): 13.7 to 15.9 minutes a variant against review R22's
+10, the detector deck (456 transistors since R23, 109 ns at 3 ps) 6.0 to 6.9 of them.
+
+Tried (commit 6138f93, reverted after it): the regulator, the ring and the phases' own loads
+(pmux, sel 0, on 50 fF hold capacitors as in the vco bench; presc, outbuf with 40 fF a side,
+phload) in their own deck from the held ring's state, 16 ns at 3 ps; one settled period of
+the eight phases (the last full cycle, the period fitted on p0 - p4's rising crossings from
+7.5 ns on) drives pmux, sspd, cmp and sscp (251 transistors) through 109 ns, the same walk
+of refd. Each phase is a B source of its first 16 harmonics, phased so that the ring deck's
+crossing at ~8 ns is kept (largest error against the ring deck from 7.5 to 16 ns 0.9 to 1.3
+mV of a 0.38 V swing at tt; 12 harmonics 1.9 mV, 8 harmonics 5.6 mV on one period). A PWL
+source of the period with a point a step (r=0) was tried first: its run was ended after 4.8
+minutes of CPU at tt, unfinished (each PWL corner is a breakpoint, and ngspice shortens the
+step after a breakpoint; the step count was not read).
+
+Cost, at the same load (~4 on 8 cores, 2026-12-22 02:57 to 03:06: three jobs and a loop deck
+of /work/wt/run): the one-deck detector deck of build/model_tt (the 02:35 run), rerun alone
+under /usr/bin/time, 5.8 minutes (349 s of CPU); the split stage 2.9 (tt) and 3.0 (ss_hot)
+minutes from the bench's own `# stage det` line (held op 5 s, ring deck 27 s, detector deck
+2.5 minutes). About half of the stage.
+
+What it moved (`SIGNOFF_CORNER=<c> python3 benches/model.py --rundir build/cut_<c> --resume`,
+the stages before det from the 02:35 run's params.partial.json, det, ptab, pgain, cmp and noise
+rebenched, 2026-12-22 02:56 to 03:08; against the 02:35 run of the committed bench):
+  corner  row                                    one deck       split
+  tt      bw_mhz                                 12.737         12.464 (-2.1 %)
+          peaking_db                             1.149          1.165
+          Kpd at the logic's lock point          1.705          1.671 uA/rad
+          offset code at N = 9.6, 12.2, 14.4     16, 15, 18     16, 15, 18
+          x_lock, cm_lock                        0.2399, 0.64139 V   0.2401, 0.64141 V
+          step_response.json, model side         the largest gap 2.3 % of the 10 ps step, 0.15 %
+                                                 of the 100 ps step
+  ss_hot  bw_mhz                                 12.577         12.473 (-0.8 %)
+          peaking_db                             0.965          0.970
+          Kpd                                    1.365          1.355 uA/rad
+          offset code at N = 9.6, 12.2, 14.4     14, 13, 4      14, 12, 4
+          x_lock, cm_lock                        0.2604, 0.61632 V   0.2601, 0.61636 V
+          step_response.json, model side         1.7 % of the 10 ps step, 0.15 % of the 100 ps
+The comparator's decisions at the 25 samples are the same at both corners, the pump-gain code
+the same (2 at tt, 5 at ss_hot), and the held common mode within 1.2 mV at every sample.
+assertion_failures is 248775 at ss_hot in both (the 02:35 run's own figure). Not taken: bw
+moves 2.1 % at tt and the offset code at N = 12.2 at ss_hot.
+
+Cause: the samples' placement, not the characteristic. The charge q(x) of the split deck, read
+against the one deck's interpolated at the same x, differs by at most 0.19 fC of 11.5 (tt) and
+0.18 of 5.6 (ss_hot), about the linear interpolation's own error; but the samples sit
+elsewhere: x moves by up to 0.021 cycle at tt (0.011 at ss_hot), two fifths of the 0.048
+between samples. In the one deck the regulator is still settling from the held state over
+the whole walk (vreg 0.53222 V at 2 to 10 ns, 0.53176 at 50 to 58 ns, 0.53186 at 106 ns at
+tt), and the ring's frequency with it (3.05053 GHz at 10 to 18 ns, 3.05027 at 50 to 58 ns,
+3.05030 GHz fitted over the walk); the split deck's phases run at the 7.5 to 16 ns frequency
+(3.05054 GHz), 8e-5 faster, and over the 300 cycles of the walk the samples slide by 0.02
+cycle. model/budget.py's Kq is a 4-point fit about the charge's zero, so it reads the curve
+over 0.15 to 0.3 cycle, and moving those four points moves it (-1.6 % at tt, -0.3 % ss_hot).
+A diagnostic run made the split deck's phases run at the one deck's own fitted frequency
+(build/diag_fixf.py, not a bench method: it reads the 02:35 run's f_deck; build/fixf_<c>,
+2026-12-22 03:09): x then within 0.0036 cycle of the one deck's at tt (0.0020 at ss_hot), Kq
++0.13 % (tt) and -0.06 % (ss_hot), x_lock 0.2398 and 0.2605, cm_lock within 0.06 mV;
+bw_mhz 12.783 at tt (+0.36 % on 12.737), 12.568 at ss_hot (-0.07 % on 12.577), peaking_db
+1.147 and 0.965, Kpd 1.711 and 1.365 uA/rad, the offset codes at N = 9.6, 12.2, 14.4 the one
+deck's (16, 15, 18 and 14, 13, 4), the model side of step_response.json within 1.6 % (tt) and
+1.0 % (ss_hot) of the 10 ps step and 0.05 and 0.09 % of the 100 ps step (the step runs carry
+the noise, same seeds). The DTC gain the logic settles on moved by one code at one N in each
+(tt N = 14.4 95 against 94, ss_hot N = 9.6 139 against 138; in the split runs tt N = 9.6 175
+against 176). The diagnostic's det stage took 3.1 (tt) and 3.2 (ss_hot) minutes.
+So the split deck keeps the charge characteristic through the real sampler, comparator and
+pump; what the bench's bandwidth also carries is where the walk's 25 samples fall, and that
+is set by the regulator's start tail over the whole 100 ns, which only the long ring deck
+gives.
+
+Left open (not done here):
+- the split deck with the walk's placement made explicit: tile the phases at the ring deck's
+  frequency and set refd's period so that the samples fall at fixed x (for example the one
+  deck's grid); this changes the figure's placement from the regulator's tail to a stated
+  grid, a change of the bench's figure that needs its own comparison at the four corners;
+- Kq less bound to placement (more samples near the zero, or a fit on a spline through all
+  25): at 24 samples the placement alone moves bw by 2 to 3 % (second round above), so the
+  1 % criterion for a cut cannot tell a faithful cut from a moved sample grid until the figure
+  is made placement-insensitive.
+The detector deck stays the one deck of R23; the bench's cost is as before (13.7 to 15.9
+minutes a variant at load ~7).
