@@ -22,7 +22,7 @@ in ngspice through d_cosim and Verilator, and taken through Yosys, OpenROAD and 
 
 ## Results
 
-Figures at the typical corner unless a corner is named; each names its run (2026-12-20 and 2026-12-21).
+Figures at the typical corner unless a corner is named; each names its run (2026-12-20 to 2026-12-22).
 The full table of every row at every corner is what `make test` prints (signoff's
 spec/table.md); rows not met yet are in `signoff/pending`, each with its reason.
 "By hand" means the bench script run directly at that corner (`SIGNOFF_CORNER=<corner>
@@ -32,25 +32,26 @@ python3 benches/<bench>.py`), not through signoff.
 |---|---|---|
 | range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | **unmet at the specification's corners of 2026-12-21** (R pairs with temperature, design review R20): fmin 2.7558 GHz at ff_cold; fmax 2.9336 GHz at ff_hot (3.05 GHz out of reach there); at ss_hot the bench stops (band 2 at vtune 0.15 V does not oscillate); 2.122 to 3.811 GHz at tt; ss_cold 2.3496 to 4.5315 GHz; the ring's bias and band plan are the next issue's | by hand at the specification's corners of 2026-12-21 (`SIGNOFF_CORNER=<c> python3 benches/vco.py`, build/corners/vco_<c>, 17:25 to 17:45; tt from the clean-clone sign-off run of 2026-12-21 10:36, whose tt corner is unchanged) |
 | band_overlap (>= 20 %) | **unmet**: 18.93 % at ss_cold; ss_hot no figure (see above); 53.02 % tt, 57.11 % ff_cold, 72.56 % ff_hot | same |
-| phase_steps (<= 1.5 ps, 10 seeds) | 0.497 ps tt, 0.992 ss_hot, 0.652 ss_cold, 0.392 ff_cold, with the ring's and the regulator's mismatch drawn; **ff_hot no figure** (no band for 3.05 GHz); wires doubled 0.543 / 1.071 / 0.721 / 0.392 | clean-clone sign-off run of 2026-12-21 22:53 (commit b9d08a9) |
+| phase_steps (<= 1.5 ps, 10 seeds) | 0.497 ps tt, 0.992 ss_hot, 0.652 ss_cold, 0.392 ff_cold, with the ring's and the regulator's mismatch drawn; **ff_hot no figure** (no band for 3.05 GHz); wires doubled 0.543 / 1.071 / 0.721 / 0.392 | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140) |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | dtc bench by hand at the new corners (`SIGNOFF_CORNER=<c> python3 benches/dtc.py`, build/corners/dtc_<c>, 17:30 to 18:10); tt from the clean-clone run of 2026-12-21 10:36 |
-| lock_typical (locked = 1), lock | the loop started from the model's locked state (codes through the registers): **locked at tt** (TIE MAD 0.063 ps, -5.47 ppm over the 16 periods before the first phase step, lock flag up; 0.040 ps, -3.76 ppm with wires doubled) **and ff_cold** (0.107 ps, -8.16 ppm); the ring starts within -0.021 to +0.060 % of the vco deck's step-free frequency. **lock open**: ss_cold +15.5 ppm and ss_hot -40.5 ppm (the phase moves 3 and 10 ps after the pump starts while the offset loop walks the comparator's trim, docs/notes/loop-phase-search-vs-null.md); ff_hot: the model's power-on finds no band for 3.05 GHz at the new corners, so the bench stops at its model stage | clean-clone sign-off run of 2026-12-21 22:53 (commit b9d08a9); the same figures by hand in build/l13b (2026-12-21 22:11 to 22:50) |
-| power (<= 32 mW) | 2.71 mW at tt over the judged window of the locked loop (logic excluded); 2.73 mW with wires doubled (power_2x); 3.47 mW at ff_cold | clean-clone sign-off run of 2026-12-21 22:53 (commit b9d08a9) |
-| model_agreement (<= 20 %) | step_err_pct 3.34 % tt, 9.32 ss_hot, 9.73 ss_cold, 4.56 ff_cold, 2.47 tt with wires doubled: the output's response to a 10 ps reference step and to one beyond the detector's linear range (78 to 113 ps more), transistors against the model's run of the same start; **ff_hot no figure** (no band) | clean-clone sign-off run of 2026-12-21 22:53 (commit b9d08a9) |
-| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model: 13.53 MHz / 1.11 dB tt, 13.12 / 0.94 ss_hot, 10.52 / 1.32 ss_cold, 11.22 / 1.57 ff_cold; wires doubled 14.04 / 1.08 tt, 9.90 / 1.12 ss_hot, 12.50 / 1.18 ss_cold, 10.60 / 1.64 ff_cold; **no figure at ff_hot** (the model bench stops: no band reaches 3.05 GHz there) | clean-clone sign-off run of 2026-12-21 22:53 (commit b9d08a9) |
-| jitter (<= 5 ps) | model: 2.05 ps tt, 2.53 ss_hot, 3.70 ss_cold, 1.79 ff_cold; ff_hot no figure | same |
-| supply_jitter (<= 15 ps p-p) | model: 1.68 ps tt, 1.60 ss_hot, 3.92 ss_cold, 1.16 ff_cold; ff_hot no figure | same |
-| relock (<= 0.5 us) | model: 0.076 us tt, 0.080 ss_hot, 0.076 ss_cold, 0.076 ff_cold (the logic finds the ring's phase while the pump is blanked); ff_hot no figure | same |
-| frac_spur (<= -35 dBc, stretch) | model: -78.6 dBc tt, -76.1 ff_cold (worst); phase-step errors not yet in | same |
-| model_assertions (0) | 0 at tt; **unmet**: 59,022 at ss_hot (band 31 at N = 12.2; N = 14.4 does not lock), 10,001 at ss_cold (band 0 at N = 9.6), 20,002 at ff_cold (N = 9.6 does not lock); ff_hot no figure: the ring's range at the new corners | same |
-| logic_failures (0), logic_coverage (>= 90 %) | 0 failures of 1,586,251 (Verilator) and 1,582,401 (Icarus) checks; 99.6 % of lines (cases [lockwin], [refuse] and [phacq] new) | `SIGNOFF_DIR=build/merge/logic bash benches/logic.sh`, 2026-12-21 18:05, this landing's logic |
-| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0484 ns, +0.0291 ns, 0 (the whole logic with the phase acquisition and the short lock windows) | `SIGNOFF_DIR=build/merge/flow NUM_CORES=4 bash benches/flow.sh` on this landing's rtl/ and flow/, 2026-12-21 18:08 to 18:30 (21.5 minutes, four threads) |
-| flow_power (stretch) | 0.7100 mW at 250 MHz | same |
+| lock_typical (locked = 1), lock | the loop started from the model's locked state (codes through the registers): **locked at tt** (TIE MAD 0.063 ps, -5.47 ppm over the 16 periods before the first phase step, lock flag up; 0.041 ps, -3.98 ppm with wires doubled) **and ff_cold** (0.107 ps, -8.16 ppm); the ring starts within -0.021 to +0.060 % of the vco deck's step-free frequency. **lock open** after three recorded attempts: ss_cold +11.06 ppm (flag up), ss_hot -32.90 ppm (flag low; -24.76 ppm, flag up, by hand with pump code 5): the phase moves after the pump starts while the offset loop walks the comparator's trim (docs/notes/loop-phase-search-vs-null.md); ff_hot: the model's power-on finds no band for 3.05 GHz at the new corners, so the bench stops at its model stage | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140); docs/attempts/lock_typical.md |
+| power (<= 32 mW) | 2.71 mW at tt over the judged window of the locked loop (logic excluded); 2.73 mW with wires doubled (power_2x); 3.47 mW at ff_cold | same |
+| model_agreement (<= 20 %) | step_err_pct 4.49 % tt, 8.59 ss_hot, 6.44 ss_cold, 5.06 ff_cold, 3.00 tt with wires doubled: the output's response to a 10 ps reference step and to one beyond the detector's linear range, transistors against the model's run of the same start; **ff_hot no figure** (no band) | same |
+| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model, at the code the logic's calibration settles on in the power-on run with noise: 12.74 MHz / 1.15 dB tt, 12.58 / 0.97 ss_hot, 9.75 / 1.39 ss_cold, 14.41 / 1.33 ff_cold; wires doubled 13.08 / 1.13 tt, 12.51 / 0.97 ss_hot, 9.08 / 1.46 ss_cold, 12.12 / 1.49 ff_cold; the calibration over 20 noise seeds a corner: every run inside 8 to 16 MHz (9.00 to 15.47 MHz over the eight variants); **no figure at ff_hot** (the model bench stops: no band reaches 3.05 GHz there) | same |
+| jitter (<= 5 ps) | model: 2.14 ps tt, 2.64 ss_hot, 4.00 ss_cold, 1.59 ff_cold (the time-domain model's TIE with per-period noise, 10 kHz to 100 MHz, within 1 % of it at tt, ss_hot and ff_cold and 5 to 8 % below it at ss_cold); ff_hot no figure | same |
+| supply_jitter (<= 15 ps p-p) | model: 2.27 ps tt, 2.12 ss_hot, 4.13 ss_cold, 1.69 ff_cold; ff_hot no figure | same |
+| relock (<= 0.5 us) | model with per-period noise, the mean of 8 wakes at each of the five accumulator states, the worst state: 0.064 us tt, 0.108 ss_hot, 0.116 ss_cold, 0.060 ff_cold; ff_hot no figure | same |
+| frac_spur (<= -35 dBc, stretch) | model: -65.3 dBc tt, -63.4 ss_hot (worst; the noise is now in its bin); phase-step errors not yet in | same |
+| model_assertions (0) | 0 at tt; **unmet**: 248,775 at ss_hot (band 31 at N = 12.2, in every run from that power-on; N = 14.4 does not lock), 10,001 at ss_cold (band 0 at N = 9.6), 20,002 at ff_cold (N = 9.6 does not lock); ff_hot no figure: the ring's range at the new corners | same |
+| logic_failures (0), logic_coverage (>= 90 %) | 0 failures of 1,849,298 (Verilator) and 1,843,265 (Icarus) checks; 99.6 % of lines (the pump-gain calibration's new estimator, review R21) | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140) |
+| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0450 ns, +0.0296 ns, 0 (the whole logic with the calibration's new estimator) | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140) (12.4 minutes) |
+| flow_power (stretch) | 0.7289 mW at 250 MHz | same |
 
-The model bench is in the sign-off run since 2026-12-21 (ten variants, 8.4 to 10.5 minutes
-each in the run of 22:53); the phases bench joins it with this landing (5.1 to 6.0 minutes a
-variant). The loop bench runs the model's stages and power-on before the transistor loop
-(26.6 to 29.9 minutes a variant). The clean-clone sign-off run: see "CI" below.
+The model's time-domain runs draw per-period noise from the budget's own spectra with fixed
+seeds (review R21), and its detector, pump and comparator are benched at the loop's operating
+point (review R23, in part). The model bench takes 12.6 to 17.3 minutes a variant in the
+sign-off run against review R22's 10, the loop bench 35.3 to 42.3 against 40 (signoff/pending
+model-time, loop-time). The clean-clone sign-off run: see "CI" below.
 
 ![tuning](docs/plots/tuning.png) ![lock](docs/plots/lock.png) ![phase noise](docs/plots/phase_noise.png)
 
@@ -100,22 +101,25 @@ The sign-off run schedules benches in the order of the limits' rows: vco, phases
 the five corners, then the loop at the five, the model at the five, then the wirex = 2
 variants, then the logic and the flow. The loop bench runs the model's stages and power-on,
 then 393.5 ns of the whole transistor loop from the model's locked state with two phase steps
-(31 to 35 minutes a variant by hand at a load of ~9; benches/loop.py's docstring).
+(35.3 to 42.3 minutes a variant in the sign-off run of 2026-12-22 03:17; benches/loop.py's docstring).
 
 Clean-clone run of this landing (`bash .ci/run` in a fresh clone with an empty HOME and
-../shared beside it, started 2026-12-21 22:53 on commit b9d08a9, 8 cores): **4162 s (69.4
+../shared beside it, started 2026-12-22 03:17 on commit 52a6140, 8 cores): **5658 s (94.3
 minutes)** wall time, within the 100 minutes the issue asks (CI stops at 120). `signoff lock`
 passed; last sign-off line `SIGNOFF OPEN pll (not signed off): 1 passed; open: spec` (9 of 21
 spec items passed: lock_typical, power, dtc_range, dtc_inl, logic_failures, logic_coverage,
 flow_setup, flow_hold, flow_violations), the project's tests 37 passed, exit 0. Minutes a
-variant, from each run folder's creation to its last file (the loop and phases benches also
-print their own): loop 26.6 to 29.9 (ff_hot stops at its model stage in 5.6), model 8.4 to
-10.5 (ff_cold 10.5 against 10), phases 5.1 to 6.0 (its own print 5.11 to 6.02, ff_cold with
-wires doubled), vco 3.7 to 4.6 (ss_hot stops in 1.3), dtc 5.2 to 5.6, logic 1.6, flow 10.3;
-387 core-minutes of benches in all (the flow on four threads counted once), the rest of the
-wall time the venv, the sign-off's own set-up and the tests.
-The loop: tt locked (TIE MAD 0.063 ps, -5.47 ppm, 2.712 mW, step_err_pct 3.34), tt with wires
-doubled locked (0.040 ps, -3.76 ppm, 2.726 mW, 2.47), ff_cold locked (0.107 ps, -8.16 ppm,
-3.473 mW, 4.56), ss_cold not (+15.49 ppm, 9.73), ss_hot not (-40.49 ppm, flag low, 9.32),
-ff_hot no band; f_start_err_pct -0.0213 to +0.0601 %. These equal the by-hand runs of
-build/l13b but for ss_hot's step_err_pct (9.30 by hand). Commits after it change only the README and signoff/pending.
+variant, from each run folder's creation to its last file (the loop and phases benches by
+their own print): loop 35.3 to 42.3 (tt 40.6, ss_cold 40.5, ff_cold 42.3 over 40; ff_hot
+stops at its model stage), model 12.6 to 17.3, phases 5.73 to 8.04, vco 4.5 to 6.1 (ss_hot
+stops in 1.6), dtc 5.6 to 6.5, logic 2.2, flow 12.4; about 530 core-minutes of benches in all
+(the flow on four threads counted once), the rest of the wall time the venv, the sign-off's
+own set-up and the tests. The run of 2026-12-21 22:53 (commit b9d08a9) took 69.4 minutes and
+387 core-minutes: the model bench's detector deck of review R23 (456 transistors, the real
+regulator and loads) added ~3.5 minutes to each model and loop variant and loaded the others.
+The loop: tt locked (TIE MAD 0.063 ps, -5.47 ppm, 2.712 mW, step_err_pct 4.49), tt with wires
+doubled locked (0.041 ps, -3.98 ppm, 2.727 mW, 3.00), ff_cold locked (0.107 ps, -8.16 ppm,
+3.473 mW, 5.06), ss_cold not (+11.06 ppm, 6.44), ss_hot not (-32.90 ppm, flag low, 8.59),
+ff_hot no band; f_start_err_pct -0.0213 to +0.0601 %. `make loop` on commit fc62191 (the same
+blocks and logic, 2026-12-22 02:34 to 03:17, by hand) gave the same tt figures. Commits after
+it change only the README, docs and signoff/pending.
