@@ -391,7 +391,8 @@ Vrg vreg 0 pwl({pwl})
 Vt vtune 0 {vt}
 Ven ring_en 0 pwl(0 0 50p 0 100p {vdd})
 {bits}
-Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
+Vrck rck 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
 {held}.control
 tran 3p 10.5n 0 3p
 wrdata kvreg.txt v(p0)-v(p4)
@@ -484,7 +485,8 @@ Vfd fdn 0 0
 {pg_sources(DET_CODE)}
 Vr refd 0 PULSE(0 {{vdd}} {t0} 20p 20p {per_ref / 2 - 20e-12:.6e} {per_ref:.6e})
 Xvreg vdd 0 en ring_en vreg vreg
-Xring vreg 0 vtp band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xring vreg 0 vtp band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
+Vrck rck 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
 Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 sel sel sel mp mn pmux
 Xpresc vdd 0 p0 div16 presc
 Xoutbuf vdd 0 p0 p4 ring_en outp outn outbuf
@@ -789,7 +791,8 @@ Vre ring_en 0 pwl({' '.join(pts)})
 Vt vtune 0 {vt}
 {bits}
 Xvreg vdd 0 en ring_en vreg vreg
-Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
+Vrck rck 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
 {loads}
 .control
 tran 3p 50n 0 3p
@@ -846,7 +849,8 @@ Vre ring_en 0 pwl(0 0 50p 0 100p {vdd})
 Vt vtune 0 {vt}
 {bits}
 Xvreg vdd 0 en ring_en vreg vreg
-Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
+Vrck rck 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
 {loads}
 .control
 tran 4p {PUSH_TSTOP:.4e} 0 4p
@@ -937,7 +941,8 @@ def ring_base(hdr, band, vt, vreg0):
 Vrg vreg 0 {vreg0}
 Vt vtune 0 {vt}
 {bits}
-Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
+Vrck rck 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
 {loads}
 """
 

@@ -90,7 +90,7 @@ def netlist(blocks=None):
     return "\n".join(f".include {BLOCKS_DIR}/{b}.sp" for b in blocks) + "\n"
 
 
-def run(deck, rundir, name="deck", timeout=3600, tstop=None):
+def run(deck, rundir, name="deck", timeout=3600, tstop=None, prepared=False):
     """Run one deck in rundir; return (log text, dict of 'name = value' figures).
 
     deck must not hold a .control section that calls 'quit' early; measures are printed
@@ -99,6 +99,8 @@ def run(deck, rundir, name="deck", timeout=3600, tstop=None):
     rundir = pathlib.Path(rundir).resolve()   # ngspice runs in rundir: the log's path is absolute
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    if prepared is False:
+        deck = prepare(deck, rundir, name)
     path = rundir / f"{name}.sp"
     path.write_text(deck)
     log = rundir / f"{name}.log"
@@ -130,6 +132,88 @@ def run(deck, rundir, name="deck", timeout=3600, tstop=None):
         if not re.search(r"(?i)transient analysis|tran", text):
             raise SimError(f"{name}: no transient analysis in the log")
     return text, figs
+
+
+# The ring's switched-capacitor reference (blocks/ring.sp) has no DC path through its
+# capacitor: an operating point of the real switches finds the zero-current state. Its
+# averaged equivalent, the "*sc-avg" lines of the block, stands in for the switches (the
+# lines tagged "[sc-switch]") wherever ngspice solves a DC state: in .op, .dc, .ac and .noise
+# decks, and in the start state of every transient, whose .ic takes the reference's two slow
+# nodes (a, the held level, and c, its amplifier's output) from the averaged operating point.
+# The transient itself runs the switches. Review R20; docs/notes/ring-sc-reference.md.
+SC_AVG = "*sc-avg "
+SC_SWITCH = "[sc-switch]"
+SC_SLOW_NODES = ("a", "c")
+
+
+def expand_includes(text):
+    """The deck with each .include of a file that holds "*sc-avg" lines written in place."""
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
+        if m and pathlib.Path(m.group(1)).is_file():
+            body = pathlib.Path(m.group(1)).read_text()
+            if SC_AVG in body:
+                out.append(f"* {line.strip()} (written in place)")
+                out.append(body)
+                continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def averaged(text):
+    """The deck with the switched capacitor's averaged equivalent in place of its switches."""
+    out = []
+    for line in expand_includes(text).splitlines():
+        if line.startswith(SC_AVG):
+            out.append(line[len(SC_AVG):])
+        elif SC_SWITCH in line and not line.lstrip().startswith("*"):
+            out.append("* (averaged) " + line)
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def has_sc(text):
+    return SC_AVG in expand_includes(text)
+
+
+def sc_start_ic(deck, rundir, name):
+    """.ic lines for the slow nodes of every switched-capacitor reference in a transient deck,
+    from the averaged deck's operating point (nodes the deck already sets by .ic are kept)."""
+    body = averaged(deck)
+    cut = body.lower().find(".control")
+    body = body[:cut] if cut >= 0 else re.sub(r"(?im)^\s*\.(tran|end)\b.*$", "", body)
+    body = re.sub(r"(?im)^\s*\.tran\b.*$", "", body)
+    body += ".control\nop\nprint all\n.endc\n.end\n"
+    text, _ = run(body, rundir, name + "_scop", timeout=900, prepared=True)
+    have = {m.lower() for m in re.findall(r"(?i)v\(([^)]+)\)\s*=", "\n".join(
+        l for l in deck.splitlines() if l.lstrip().lower().startswith((".ic", "+"))))}
+    ic = []
+    for m in re.finditer(r"(?m)^\s*(\S*xring\.(?:%s))\s*=\s*(\S+)" % "|".join(SC_SLOW_NODES), text):
+        node, val = m.group(1).lower(), float(m.group(2))
+        if node not in have:
+            ic.append(f".ic v({node})={val:.6f}")
+    if not ic:
+        raise SimError(f"{name}: the averaged operating point printed no switched-capacitor node")
+    return "\n".join(ic) + "\n"
+
+
+def prepare(deck, rundir, name):
+    """The deck as it runs: averaged for DC-type analyses; for a transient, the switches with
+    the start state of sc_start_ic. Decks without the switched capacitor pass unchanged."""
+    if not has_sc(deck):
+        return deck
+    if not re.search(r"(?im)^\s*\.?tran\b", deck):
+        return averaged(deck)
+    if all(re.search(r"(?i)v\([^)]*xring\.%s\)\s*=" % n, deck) for n in SC_SLOW_NODES):
+        return expand_includes(deck)      # the deck states them already (vco.held_ic)
+    ic = sc_start_ic(deck, rundir, name)
+    full = expand_includes(deck)
+    cut = full.lower().find(".control")
+    if cut < 0:
+        cut = full.lower().rfind(".end")
+    return full[:cut] + "* start state of the switched-capacitor reference (averaged op)\n" + ic + full[cut:]
 
 
 def last_error(text):

@@ -107,8 +107,10 @@ def deck(points, header, cells, step=None, vregs=None):
     for b in range(5):
         lines.append(f"Vb{b} band{b} 0 {pwl([vdd if (band >> b) & 1 else 0 for band, _ in points], wins)}")
     lines += [f"Vreg vreg 0 {pwl(vregs, wins)}" if vregs else "Xvreg vdd 0 en ring_en vreg vreg",
-              "Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en "
-              "p0 p1 p2 p3 p4 p5 p6 p7 ring"]
+              "Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck "
+              "p0 p1 p2 p3 p4 p5 p6 p7 ring",
+              # the reference clock (refo's 250 MHz) of the ring's switched-capacitor bias
+              "Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)"]
     # the phases' own loads, as in blocks/pll_core.sp: the phase mux on all eight (sel 0,
     # its outputs on the sampler's 50 fF hold capacitors), the prescaler and the output
     # buffer (40 fF a side) on ph0/ph4, the dummy loads on the other six; the buffer's en
@@ -303,7 +305,7 @@ def vtune_at(band, target_ghz, rundir, v0=0.30, tol_ghz=0.05e-3, header=None):
 # The held ring's nodes that a deck with the whole ring needs as .ic for its operating point
 # (benches/loop.py, benches/model.py's detector deck): its phases, vsr, the Vgs/R reference
 # (a, b, c), the sink's gates (g, gf, gt) and the nodes around them.
-HELD_NODES = ["vsr", "a", "b", "c", "g", "gf", "gt", "tp", "st", "vcas", "vcd", "dd", "sd",
+HELD_NODES = ["vsr", "a", "c", "g", "gf", "gt", "tp", "st", "vcas", "vcd", "dd", "sd",
               "enb", "enf"]
 
 

@@ -10,7 +10,7 @@ Xrefbuf vdd vss refin refo refbuf
 Xdtc vdd vss refo code6 code5 code4 code3 code2 code1 code0
 + gain7 gain6 gain5 gain4 gain3 gain2 gain1 gain0 refd dtc
 Xvreg vdd vss vreg_en ring_en vreg vreg
-Xring vreg vss vtune band4 band3 band2 band1 band0 ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
+Xring vreg vss vtune band4 band3 band2 band1 band0 ring_en refo ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
 Xpmux vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel2 sel1 sel0 mp mn pmux
 Xsspd vdd vss mp mn refd vsp vsn pulse cclk sspd
 Xcmp vdd vss vsp vsn cclk ofs4 ofs3 ofs2 ofs1 ofs0 cmpq cmp

@@ -56,7 +56,7 @@
 * delay and scatter: benches/wake.py). ph0 - ph4 swings +-0.38 V with 1.08 V/rad at its rising
 * zero crossing. 92 transistors.
 
-.subckt ring vreg vss vtune band4 band3 band2 band1 band0 ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+.subckt ring vreg vss vtune band4 band3 band2 band1 band0 ring_en refo ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
 * ---- ring core: eight inverters, ph_m = not ph_(m+3), between vreg and vsr ----
 * l = 2x min for flicker; NMOS 450 fins and PMOS 1350 fins (PMOS ~3x weaker per fin here)
@@ -235,20 +235,51 @@ Ncp vcas c vreg vreg pmos_lvt nfin=46 l=42n  $ copy of Nr4 (~63 uA)
 Ncb vcas vcas vss vss nmos_lvt nfin=8 l=42n   $ narrow diode: Vgs(Ncb) - Vgs(Ncas) = sink Vds
 Npd vcas enb vss vss nmos_lvt nfin=20 l=21n   $ ring_en low: vcas to 0, sink path cut
 
-* ---- Vgs/R reference: I(Rr) = Vgs(Nr1)/Rr, copied to Nd ----
-* Loop a -> Nr1 -> b -> Nr3 -> c -> Nr5 -> a (three inversions, negative). Nr2 gives Nr1 only
-* a quarter of the master current, which keeps the local b-c-b loop weak so that the small Cb
-* compensates it (settles in ~1 ns). All PMOS copies sit at the same Vsd, so their vreg
-* dependence cancels in the ratio that the loop fixes.
-Nr1 b a vss vss nmos_lvt nfin=49 l=42n   $ the Vgs: ~16 uA at ~0.33 uA/fin, the sink's density
-Nr2 b c vreg vreg pmos_lvt nfin=12 l=42n  $ load of Nr1: 1/4 of the master
-Nr3 c b vss vss nmos_lvt nfin=30 l=42n   $ gain stage, drives the master diode
-Nr4 c c vreg vreg pmos_lvt nfin=46 l=42n  $ master diode, ~63 uA (Vgs(Nr1)/Rr)
-Nr5 a c vreg vreg pmos_lvt nfin=46 l=42n  $ feeds Rr with the master current
-Rr a vss {3.81k*rscale}                      $ sets the ring current: Vgs(Nr1)/Rr ~63 uA
-Cb b vss {0.5p*cscale}                       $ makes b the loop's slow node
-Rst vreg b {2meg*rscale}                     $ start-up: lifts b out of the zero-current state
-Nc6 g c vreg vreg pmos_lvt nfin=46 l=42n  $ copy of the master into the sink diode (same Vsd as Nr5)
+* ---- switched-capacitor reference (review R20): I = Csc * vh * fref, copied to Nd ----
+* vh = vreg * Rd2/(Rd1 + Rd2), a ratio of ideal resistors (rscale drops out) of the regulator's
+* flat output. The amplifier (Npa/Npb, mirror Nma/Nmb) sets c so that the master Nr5 feeds a
+* exactly the charge that Csc takes from a each reference period: V(a) = vh on average, and
+* I = Csc * vh * fref, free of the resistors' spread and of temperature, and proportional to
+* cscale like the bands and Cf, so that f ~ I / C keeps neither. c is the loop's dominant node
+* (Cc); Ca holds a between the charge packets (Csc/Ca ~ 5 %, ~8 mV of ripple on a).
+* For benches' operating points only: the lines "*sc-avg" are the switched capacitor's
+* averaged equivalent (1/(Csc*fref)); benches/spicelib.py averaged() swaps them in for the
+* switches in .op, .dc, .noise and for the start state of a transient (the ring's bias has no
+* DC path through Csc); the transient runs the switches.
+Rd1 vreg vh {350k*rscale}                    $ divider: vh = 0.3 vreg ~0.16 V, 1.5 uA
+Rd2 vh vss {150k*rscale}                     $ low vh: the PMOS pair's tail keeps ~0.15 V of Vds at ss
+Cvh vh vss {2p*cscale}                       $ keeps the switches' kick off vh
+Nr5 a c vreg vreg pmos_lvt nfin=46 l=42n      $ master: feeds a with the reference current (~70 uA)
+Ca a vss {40p*cscale}                        $ holds a between packets: 1.75p/40p ~ 4 % dip
+Ns1 a ck1 xs vss nmos_lvt nfin=120 l=21n     $ [sc-switch] phase 1: Csc to a; 120 fins: Ron*Csc ~0.2 ns at Vgs ~0.37 V (7 tau in a half period)
+Ns2 xs ck2 vss vss nmos_lvt nfin=60 l=21n    $ [sc-switch] phase 2: Csc emptied to ground (Vgs = vreg)
+Csc xs vss {1.75p*cscale}                    $ sets the current: 1.75 pF * 0.16 V * 250 MHz ~ 70 uA at tt
+*sc-avg Rsc a vss {1/(1.75p*cscale*250meg)}
+* non-overlapping phases from refo (gates on vreg; refo's 0.7 V high turns the PMOS fully off)
+Nci0 rfb refo vss vss nmos_lvt nfin=2 l=21n   $ rfb = not refo
+Nci1 rfb refo vreg vreg pmos_lvt nfin=4 l=21n
+Nk1a ck1 rfb vss vss nmos_lvt nfin=2 l=21n    $ ck1 = nor(rfb, ck2): high while refo is high, after ck2 fell
+Nk1b ck1 ck2 vss vss nmos_lvt nfin=2 l=21n
+Nk1c k1m rfb vreg vreg pmos_lvt nfin=4 l=21n
+Nk1d ck1 ck2 k1m vreg pmos_lvt nfin=4 l=21n
+Nk2a ck2 refo vss vss nmos_lvt nfin=2 l=21n   $ ck2 = nor(refo, ck1): high while refo is low, after ck1 fell
+Nk2b ck2 ck1 vss vss nmos_lvt nfin=2 l=21n
+Nk2c k2m refo vreg vreg pmos_lvt nfin=4 l=21n
+Nk2d ck2 ck1 k2m vreg pmos_lvt nfin=4 l=21n
+* amplifier: PMOS pair (inputs at ~0.16 V) with a mirror load, output o; o drives the gain
+* stage Nr3, which sinks the master diode Nr4's current, so c = vreg - Vsg(Nr4) sits where the
+* master's own density puts it and the pair keeps its Vsd at every corner (c driven by the
+* pair's drain left the vh side in triode at ff_hot: an operating point 16 mV off balance).
+Npt t c vreg vreg pmos_lvt nfin=12 l=42n      $ tail: 1/4 of the master (~18 uA), self-biased
+Npa o a t vreg pmos_lvt nfin=16 l=42n        $ input a: a above vh -> less current here -> o down
+Npb m vh t vreg pmos_lvt nfin=16 l=42n       $ input vh
+Nma m m vss vss nmos_lvt nfin=8 l=42n        $ mirror diode (~9 uA)
+Nmb o m vss vss nmos_lvt nfin=8 l=42n        $ mirror output: o at the diode's level when balanced
+Nr3 c o vss vss nmos_lvt nfin=64 l=42n       $ gain stage: sinks the master current from Nr4; ~1.1 uA/fin puts o near m (Vsd of the pair alike)
+Nr4 c c vreg vreg pmos_lvt nfin=46 l=42n      $ master diode (~70 uA): c = vreg - Vsg
+Co o vss {20p*cscale}                        $ dominant pole of the reference loop (o): ~4 kHz, crossover ~0.3 MHz below a's pole
+Rst vreg o {5meg*rscale}                     $ start-up: lifts o out of the zero-current state (~70 nA, ~0.3 mV of offset)
+Nc6 g c vreg vreg pmos_lvt nfin=46 l=42n  $ copy of the master into the sink diode
 Nd g g vss vss nmos_lvt nfin=186 l=42n  $ sink diode, Nr1's density (63 uA, as 194 fins with the tuning current were)
 * ---- the sink's gate filter (bias noise, see the header) ----
 Rgf g gf {100k*rscale}                       $ corner 16 kHz with Cgf; small for the gates' leakage (drop <= 20 uV)
@@ -292,7 +323,16 @@ Cw_vsr vsr 0 {0.15f*wirex}
 Cw_sd sd 0 {0.15f*wirex}
 Cw_vcas vcas 0 {0.15f*wirex}
 Cw_a a 0 {0.15f*wirex}
-Cw_b b 0 {0.15f*wirex}
+Cw_vh vh 0 {0.15f*wirex}
+Cw_xs xs 0 {0.15f*wirex}
+Cw_t t 0 {0.15f*wirex}
+Cw_m m 0 {0.15f*wirex}
+Cw_o o 0 {0.15f*wirex}
+Cw_rfb rfb 0 {0.15f*wirex}
+Cw_ck1 ck1 0 {0.15f*wirex}
+Cw_ck2 ck2 0 {0.15f*wirex}
+Cw_k1m k1m 0 {0.15f*wirex}
+Cw_k2m k2m 0 {0.15f*wirex}
 Cw_c c 0 {0.15f*wirex}
 Cw_g g 0 {0.15f*wirex}
 Cw_gf gf 0 {0.15f*wirex}

@@ -1,7 +1,7 @@
 * Ideal ring: f = fc(band) + kv*(vtune - 0.30), eight sine phases 41 ps apart at 3.05 GHz,
 * with the transistor ring's tuning gain, mid-level and swing at tt (benches/vco.py, 2026-12-20);
 * a sixteenth of a cycle of offset keeps every phase off mid-rail in the operating point
-.subckt ring vreg vss vtune band4 band3 band2 band1 band0 ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+.subckt ring vreg vss vtune band4 band3 band2 band1 band0 ring_en refo ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + f0=3.05e9 fstep=60e6 kv=520e6 amp=0.19 mid=0.36
 Bband bandv 0 V = 16*u(V(band4)-0.35) + 8*u(V(band3)-0.35) + 4*u(V(band2)-0.35)
 + + 2*u(V(band1)-0.35) + u(V(band0)-0.35)
