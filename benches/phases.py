@@ -53,9 +53,11 @@ aid; the comparisons are in the notes).
 
 Prints step_err_ps (worst step error over the seeds, the row's figure) and, as # comments,
 the band, the ring's frequency, the nominal steps, each seed's eight step errors and the
-minutes of each stage. A figure that cannot be measured (no band for 3.05 GHz at the corner,
-ring not running or off frequency, a window without its crossing, a transient stopped short)
-exits 1 with a one-line reason and prints no figure.
+minutes by stage (band search, nominal, seeds). A figure that cannot be measured (no band for
+3.05 GHz at the corner, ring not running or off frequency, a window without its crossing, a
+transient stopped short) exits 1 with a one-line reason and prints no figure; a transient
+that stops short is named by its stage with the time it reached ("phases: seed 4: transient
+stopped short at 9.3 of 17.2 ns", "phases: band search: run 3 (bands 20..21): ...").
 
 Step and cost. Trap, maximum step TMAX = 2.93 ps: at 3.93 ps (the bench's step before
 2026-12-21) a seed's step errors moved by up to 0.36 ps when only vtune moved by 2 mV, and
@@ -66,7 +68,7 @@ phases-bench-cost.md). No step divides the sel edges' times (phases-breakpoint-a
 and 17.1 ns a seed; one core of the shared 8-core machine at a load of ~8: see
 docs/notes/phases-bench-cost.md for the minutes by corner, against review R22's 6 a variant.
 
-Usage: python3 benches/phases.py [--dir RUNDIR]   (SIGNOFF_CORNER and SIGNOFF_WIREX pick the
+Usage: python3 benches/phases.py [RUNDIR | --dir RUNDIR]   (SIGNOFF_CORNER and SIGNOFF_WIREX pick the
 corner and wirex outside signoff, as in benches/spicelib.py; --seeds, --band, --find-band,
 --reuse, --validate, --tmax, --early and --no-guess are design aids, refused under signoff)
 """
@@ -251,10 +253,27 @@ def rising(t, v):
     return out
 
 
+def stage_of(rundir):
+    """The stage a run folder holds, as a failure names it: seed00 the nominal run, seedNN
+    seed NN, longNN seed NN's settled run."""
+    name = pathlib.Path(rundir).name
+    m = re.fullmatch(r"(seed|long)(\d+)", name)
+    if not m:
+        return name
+    k = int(m.group(2))
+    if m.group(1) == "seed":
+        return "nominal run" if k == 0 else f"seed {k}"
+    return f"seed {k}, settled"
+
+
 def load(rundir, tstop):
-    rows = np.array(sl.read_wrdata(pathlib.Path(rundir) / "wave.txt"))
+    wave = pathlib.Path(rundir) / "wave.txt"
+    t = vco.last_time(wave)
+    if t is None or t < tstop * 0.999:
+        raise BenchError(vco.short_reason(wave, tstop, stage_of(rundir)))
+    rows = np.array(sl.read_wrdata(wave))
     if rows.size == 0 or rows[-1, 0] < tstop * 0.999:
-        raise BenchError(f"{rundir}: transient stopped short")
+        raise BenchError(vco.short_reason(wave, tstop, stage_of(rundir)))
     return rows
 
 
@@ -333,10 +352,15 @@ def run_sched(netlist_text, band, vtune, header, rundir, starts, last=None, reus
     old = pathlib.Path(rundir) / "phases.sp"
     if reuse and old.exists() and old.read_text() == text and (old.parent / "wave.txt").exists():
         return tstop                  # design aid: the same deck's own earlier run
+    wave = pathlib.Path(rundir) / "wave.txt"
+    wave.unlink(missing_ok=True)          # no earlier run's wave is read as this one's
     try:
         sl.run(text, rundir, "phases", timeout=3600, tstop=tstop)
     except sl.SimError as e:
-        raise BenchError(str(e))
+        raise BenchError(vco.short_reason(wave, tstop, stage_of(rundir), e))
+    t = vco.last_time(wave)
+    if t is None or t < tstop * 0.999:
+        raise BenchError(vco.short_reason(wave, tstop, stage_of(rundir)))
     return tstop
 
 
@@ -374,7 +398,8 @@ def band_search(target, rundir, header, guess=True):
         name = f"s{state['n']}"
         state["n"] += 1
         try:
-            res = vco.run_points(pts, rundir, name, header + "\n" + state["guess"])
+            res = vco.run_points(pts, rundir, name, header + "\n" + state["guess"],
+                                 stage=f"run {state['n']}")
         except (vco.BenchError, sl.SimError) as e:
             raise BenchError(f"band search: {e}")
         f.update({p: r[0] for p, r in res.items()})
@@ -461,6 +486,8 @@ def solve_vtune(pts, target):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("rundir", nargs="?", default=None,
+                    help="the run folder (as --dir; the other benches take it so)")
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     ap.add_argument("--seeds", type=int, default=None)
     ap.add_argument("--band", default=None, help="band,vtune (skips the search; design aid)")
@@ -483,7 +510,7 @@ def main():
         print("phases: the design aids (--seeds, --band, --find-band, --reuse, --validate, "
               "--tmax, --early, --no-guess) are not for sign-off runs")
         sys.exit(1)
-    rundir = pathlib.Path(args.dir or tempfile.mkdtemp(prefix="phases_")).resolve()
+    rundir = pathlib.Path(args.rundir or args.dir or tempfile.mkdtemp(prefix="phases_")).resolve()
     seeds = args.seeds if args.seeds is not None else int(sl.param("mismatch_seeds"))
     sigma = sl.param("vt_sigma_1fin")
     wirex = sl.param("wirex")
@@ -558,8 +585,8 @@ def main():
           + "   (the drift taken out of each seed)")
     for line in lines:
         print(line)
-    print(f"# minutes: band {t_band / 60:.2f}, nominal {t_nom / 60:.2f}, "
-          f"{seeds} seeds {t_seeds / 60:.2f}, all {(time.time() - t0) / 60:.2f}")
+    print(f"# minutes by stage: band search {t_band / 60:.2f}, nominal {t_nom / 60:.2f}, "
+          f"{seeds} seeds {t_seeds / 60:.2f}; in all {(time.time() - t0) / 60:.2f}")
     print(f"step_err_ps = {worst:.4f}")
 
 

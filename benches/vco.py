@@ -21,24 +21,33 @@ Points: 32 bands x vtune 0.15, 0.30, 0.45 V, plus 0.25 and 0.35 V on the band ne
 for the tuning gain; 98 points and 4 warm-ups, ~220 ns simulated in four sessions.
 Measured on one core, 2026-12-20, on a machine shared by six designers (load ~11 on 8 cores):
 14.1 minutes at tt, 23.3 at ff_cold (before the warm-ups); review R4 asks 5 (pending vco-time).
+At a load of ~5, 2026-12-22: 4.6 minutes at tt (table 4.4, kvco 0.2; build/h1/vco).
 
-Prints (figures): fmin_ghz fmax_ghz overlap_min_pct kvco_mhz_per_v band_3g05, and the table as
-comment lines. Overlap of bands b and b+1 is f(b, 0.45) - f(b+1, 0.15) as a share of the larger
-of their two spans (0.15 .. 0.45 V). Exits non-zero with a one-line reason if a run fails or a
-figure cannot be measured (too few crossings, frequency still moving, transient short).
+Prints (figures): fmin_ghz fmax_ghz overlap_min_pct kvco_mhz_per_v band_3g05, and the table and
+the minutes by stage (table, kvco) as comment lines. Overlap of bands b and b+1 is f(b, 0.45) -
+f(b+1, 0.15) as a share of the larger of their two spans (0.15 .. 0.45 V). Exits non-zero with a
+one-line reason if a run fails or a figure cannot be measured (too few crossings, frequency
+still moving); a transient that stops short is named by its stage, session and bands, with the
+time it reached ("vco: table session 2 (bands 11..22): transient stopped short at 41.2 of
+75.7 ns").
 
 Importable: freq_ghz(band, vtune, rundir), find_band(target_ghz, rundir) -> (band, vtune)
 (at most 14 single-point runs), run_points(points, rundir, name, header) (benches/drift.py
 moves temperature and supply through header), and pushing(band, vtune, vreg, rundir) ->
 (df/dvreg in GHz/V, frequencies): the ring on an ideal vreg at vreg, vreg - 5 mV, vreg + 5 mV;
 held_state(band, vtune, rundir) the held ring's own operating point and held_ic() its .ic lines
-(for the loop deck and the model bench's detector deck).
+(for the loop deck and the model bench's detector deck). run_points, freq_ghz, vtune_at and
+pushing refuse a band that is not an integer 0..31 and a vtune outside 0.15 .. 0.45 V (find_band
+a target that is not a positive number) with a BenchError naming the value, before any run.
 
 Usage: python3 benches/vco.py [rundir]   (rundir defaults to $SIGNOFF_DIR or a new temp folder)
 """
+import math
+import numbers
 import os
 import re
 import sys
+import time
 import pathlib
 import tempfile
 
@@ -59,10 +68,57 @@ STEPS = (4e-12, 3e-12, 2e-12)  # the retries' steps, see run_points
 STEP = 4e-12                  # maximum time step: 60 steps a cycle at 4 GHz (6 ps stopped
                               # with "timestep too small" once the phase loads were in)
 POINTS_PER_SESSION = 34       # points run as one continuous transient (one operating point)
+VT_MIN, VT_MAX = 0.15, 0.45   # the tuning window: the band table and the loop's vtune range
 
 
 class BenchError(Exception):
     pass
+
+
+def _shown(x):
+    """A value as a refusal names it: a number plainly, anything else as Python writes it."""
+    if isinstance(x, numbers.Real) and not isinstance(x, bool):
+        return f"{float(x):g}" if not isinstance(x, numbers.Integral) else str(int(x))
+    return repr(x)
+
+
+def check_band(band, what):
+    """band as an int, or BenchError: the five band bits take an integer 0..31."""
+    if isinstance(band, bool) or not isinstance(band, numbers.Integral) or not 0 <= band < NBANDS:
+        raise BenchError(f"{what}: band {_shown(band)} is not an integer 0..{NBANDS - 1}")
+    return int(band)
+
+
+def check_vtune(vtune, what):
+    """vtune as a float, or BenchError: the benches tune inside 0.15 .. 0.45 V only."""
+    ok = isinstance(vtune, numbers.Real) and not isinstance(vtune, bool) and \
+        VT_MIN - 1e-9 <= vtune <= VT_MAX + 1e-9          # NaN fails the comparison
+    if not ok:
+        raise BenchError(f"{what}: vtune {_shown(vtune)} V is outside {VT_MIN} .. {VT_MAX} V")
+    return float(vtune)
+
+
+def check_points(points, what):
+    """[(band, vtune)] checked point by point, before any run."""
+    try:
+        pts = list(points)
+    except TypeError:
+        raise BenchError(f"{what}: points {_shown(points)} is not a list of (band, vtune)")
+    if not pts:
+        raise BenchError(f"{what}: no points")
+    out = []
+    for p in pts:
+        if not isinstance(p, (tuple, list)) or len(p) != 2:
+            raise BenchError(f"{what}: point {_shown(p)} is not a (band, vtune) pair")
+        out.append((check_band(p[0], what), check_vtune(p[1], what)))
+    return out
+
+
+def check_target(target_ghz, what):
+    if isinstance(target_ghz, bool) or not isinstance(target_ghz, numbers.Real) or \
+            not math.isfinite(target_ghz) or target_ghz <= 0:
+        raise BenchError(f"{what}: target {_shown(target_ghz)} GHz is not a positive frequency")
+    return float(target_ghz)
 
 
 def corner_vdd(header):
@@ -137,16 +193,59 @@ def crossings(t, v):
     return out
 
 
-def read_rows(path, tstop):
+def last_time(path):
+    """The last time point of a wrdata file, or None when there is no file or no row."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        return None
+    with open(path, "rb") as fh:
+        fh.seek(0, 2)
+        fh.seek(max(0, fh.tell() - 8192))
+        tail = fh.read().decode(errors="replace").splitlines()
+    for line in reversed(tail):
+        try:
+            return float(line.split()[0])
+        except (ValueError, IndexError):
+            continue
+    return None
+
+
+def short_reason(wave, tstop, where, err=None):
+    """One line for a run that failed: where the transient stopped (the last time point of
+    its wave file against tstop) and ngspice's own reason, or that reason alone when the
+    waveform is whole or was never written."""
+    t = last_time(wave)
+    if t is not None and t < tstop * 0.999:
+        return (f"{where}: transient stopped short at {t * 1e9:.1f} of {tstop * 1e9:.1f} ns"
+                + (f" ({err})" if err else ""))
+    if err:
+        return f"{where}: {err}"
+    return f"{where}: transient stopped short at 0.0 of {tstop * 1e9:.1f} ns (no waveform written)"
+
+
+def read_rows(path, tstop, where=None):
+    """Rows of a wrdata file; BenchError naming where (or the file) when the transient did not
+    reach tstop."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(short_reason(path, tstop, where or str(path)))
     rows = []
-    for line in pathlib.Path(path).read_text().splitlines():
+    for line in path.read_text().splitlines():
         try:
             rows.append([float(x) for x in line.split()])
         except ValueError:
             continue
     if not rows or rows[-1][0] < tstop * 0.999:
-        raise BenchError(f"{path}: transient stopped short")
+        raise BenchError(short_reason(path, tstop, where or str(path)))
     return rows
+
+
+def session_name(stage, k, n, chunk):
+    """How a failure names a session: 'table session 2 (bands 11..22)', or 'kvco (band 21)'
+    when the stage is one session."""
+    bands = sorted({b for b, _ in chunk})
+    which = f"bands {bands[0]}..{bands[-1]}" if len(bands) > 1 else f"band {bands[0]}"
+    return (f"{stage} session {k + 1}" if n > 1 else stage) + f" ({which})"
 
 
 def measure(rows, xs, w0, w1, what):
@@ -168,34 +267,40 @@ def measure(rows, xs, w0, w1, what):
     return 1 / (2 * slope) / 1e9, vreg, idd
 
 
-def run_points(points, rundir, name="vco", header=None, vregs=None, steps=None):
+def run_points(points, rundir, name="vco", header=None, vregs=None, steps=None, stage=None):
     """{(band, vtune): (f_ghz, vreg, idd)} for the points, at the corner of spicelib.header()
     (or at the header given: benches/drift.py moves temperature and supply). steps: the
-    largest time steps to try (STEPS unless given)."""
+    largest time steps to try (STEPS unless given). stage: how a failure names these runs
+    (name unless given). Refuses a band that is not an integer 0..31 or a vtune outside
+    0.15 .. 0.45 V before any run."""
+    points = check_points(points, "run_points")
     rundir = pathlib.Path(rundir)
     header = header or spicelib.header()
     cells = spicelib.netlist(CELLS)
     res = {}
+    nsess = -(-len(points) // POINTS_PER_SESSION)
     for s in range(0, len(points), POINTS_PER_SESSION):
         # the first point of a session repeats as a warm-up that is not measured: read right
         # after the ring starts, it came out ~6 MHz (0.2 %) high (docs/notes/vco-first-point.md)
         chunk = points[s:s + POINTS_PER_SESSION]
         chunk = [chunk[0]] + chunk
         sub = rundir / f"{name}_{s // POINTS_PER_SESSION:02d}"
+        where = session_name(stage or name, s // POINTS_PER_SESSION, nsess, chunk)
         # ASAP7 stops some transients with "timestep too small" (seen in the regulator's
         # reference at ff_cold with a 4 ps step); the session is rerun with a smaller largest
         # step, at most twice, and fails if that does not help either.
         for step in (steps or STEPS):
             vr = vregs and [vregs[s]] + vregs[s:s + POINTS_PER_SESSION]   # with the warm-up
             text, tstop = deck(chunk, header, cells, step, vr)
+            (sub / "wave.txt").unlink(missing_ok=True)      # no earlier try's wave is read
             try:
                 spicelib.run(text, sub, "vco", timeout=1800)
                 break
             except spicelib.SimError as e:
                 log = (sub / "vco.log").read_text(errors="replace") if (sub / "vco.log").exists() else ""
                 if "imestep too small" not in log or step == (steps or STEPS)[-1]:
-                    raise BenchError(str(e))
-        rows = read_rows(sub / "wave.txt", tstop)
+                    raise BenchError(short_reason(sub / "wave.txt", tstop, where, e))
+        rows = read_rows(sub / "wave.txt", tstop, where)
         xs = crossings([r[0] for r in rows], [r[1] for r in rows])
         for k, (p, (_, w0, w1)) in enumerate(zip(chunk, windows(len(chunk)))):
             if k:
@@ -206,9 +311,10 @@ def run_points(points, rundir, name="vco", header=None, vregs=None, steps=None):
 def freq_ghz(band, vtune, rundir, header=None, step=None):
     """Frequency of vreg + ring at the corner, band 0..31, vtune in volts; GHz. step: one
     largest time step (no retries) instead of STEPS."""
+    band, vtune = check_band(band, "freq_ghz"), check_vtune(vtune, "freq_ghz")
     tag = f"f_b{band:02d}_v{int(round(vtune * 1e5)):05d}" + (f"_s{step * 1e12:g}" if step else "")
-    return run_points([(int(band), float(vtune))], rundir, tag, header,
-                      steps=(step,) if step else None)[(int(band), float(vtune))][0]
+    return run_points([(band, vtune)], rundir, tag, header,
+                      steps=(step,) if step else None)[(band, vtune)][0]
 
 
 def freq_fine_ghz(band, vtune, rundir, header=None):
@@ -226,6 +332,7 @@ def find_band(target_ghz, rundir, max_runs=14, header=None):
     """(band, vtune) that puts vreg + ring on target_ghz at the corner, by a bounded search:
     a binary search over the bands at vtune 0.30 V (5 runs), the nearer of the band found and
     its upper neighbour, then regula falsi on vtune within 0.15 .. 0.45 V to 1 MHz."""
+    target_ghz = check_target(target_ghz, "find_band")
     runs = [0]
     cache = {}
 
@@ -276,6 +383,8 @@ def vtune_at(band, target_ghz, rundir, v0=0.30, tol_ghz=0.05e-3, header=None):
     """(vtune, frequency in GHz, its slope in GHz/V) of vreg + ring on target_ghz at a given
     band (the loop bench's start at the model's band and near the model's vtune v0), to
     tol_ghz, by the secant from v0 and v0 + 5 mV: at most 6 runs of this bench's deck."""
+    band, v0 = check_band(band, "vtune_at"), check_vtune(v0, "vtune_at")
+    target_ghz = check_target(target_ghz, "vtune_at")
     pts = []
 
     def f(v):
@@ -335,6 +444,7 @@ def held_ic(state, phase="p{k}", inner="xring.{n}"):
 def pushing(band, vtune, vreg, rundir, dv=0.005):
     """Supply pushing df/dvreg (GHz/V) of the ring on an ideal vreg at vreg -dv, vreg, vreg + dv
     (band, vtune held): the slope over the 2*dv span, and the three frequencies."""
+    band, vtune = check_band(band, "pushing"), check_vtune(vtune, "pushing")
     pts = [(band, vtune)] * 3
     vr = [vreg, vreg - dv, vreg + dv]
     rundir = pathlib.Path(rundir)
@@ -343,11 +453,13 @@ def pushing(band, vtune, vreg, rundir, dv=0.005):
     sub = rundir / "pushing"
     pts, vr = [pts[0]] + pts, [vr[0]] + vr          # warm-up, as in run_points
     text, tstop = deck(pts, header, cells, STEP, vr)
+    where = f"pushing (band {band})"
+    (sub / "wave.txt").unlink(missing_ok=True)
     try:
         spicelib.run(text, sub, "vco", timeout=1800)
     except spicelib.SimError as e:
-        raise BenchError(str(e))
-    rows = read_rows(sub / "wave.txt", tstop)
+        raise BenchError(short_reason(sub / "wave.txt", tstop, where, e))
+    rows = read_rows(sub / "wave.txt", tstop, where)
     xs = crossings([r[0] for r in rows], [r[1] for r in rows])
     f = [measure(rows, xs, w0, w1, f"pushing {k}")[0] for k, (_, w0, w1) in enumerate(windows(4)) if k]
     return (f[2] - f[1]) / (2 * dv), f
@@ -375,11 +487,14 @@ def figures(tab):
 def main():
     rundir = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else
                           os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="vco_"))
+    t0 = time.time()
     try:
         tab = table(rundir)
+        t_table = time.time() - t0
         f = {k: v[0] for k, v in tab.items()}
         band = min(range(NBANDS), key=lambda b: abs(f[(b, 0.30)] - 3.05))
         kv = run_points([(band, v) for v in KV_POINTS], rundir, "kvco")
+        t_kvco = time.time() - t0 - t_table
         fmin, fmax, overlaps = figures(tab)
     except BenchError as e:
         print(f"vco: {e}")
@@ -398,6 +513,8 @@ def main():
           f"{wide:.0f} MHz/V over 0.15..0.45 V")
     worst = min(range(NBANDS - 1), key=lambda b: overlaps[b])
     print(f"# least overlap between bands {worst} and {worst + 1}")
+    print(f"# minutes by stage: table {t_table / 60:.1f}, kvco {t_kvco / 60:.1f}; "
+          f"in all {(time.time() - t0) / 60:.1f}")
     print(f"fmin_ghz = {fmin:.4f}")
     print(f"fmax_ghz = {fmax:.4f}")
     print(f"overlap_min_pct = {min(overlaps):.2f}")
