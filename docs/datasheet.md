@@ -111,7 +111,7 @@ in 78 of these 80 runs (docs/notes/model-noise-pgcal.md, docs/notes/pump-gain-ca
 | pump gm | set by the 3-bit pump-gain code (a thermometer of degeneration branches), calibrated by the logic after lock; cascoded balanced copies that conduct all the time, their cascodes steering the current to vtune during the pulse; ~300 ps pulse timed by an ideal RC each reference period | blocks/sscp.sp, blocks/sspd.sp, rtl/gsc_pgcal.sv |
 | pump-gain code and loop gain at N = 12.2 | code 2 tt, 7 ss_hot, 3 ff_hot, 2 ss_cold, 1 ff_cold (the logic's calibration); Kpd 1.61 / 1.98 / 1.56 / 1.53 / 1.58 uA/rad; Kpd*R*Kvco 8.31 / 7.92 / 8.19 / 8.59 / 9.46 MHz (3.45 to 12.57 before the code) | model bench by hand at each corner (`SIGNOFF_CORNER=<c> python3 benches/model.py --blocks <copy of this landing's blocks>`, build/lead/mA_<c>), 2026-12-21 09:38 to 10:08 |
 | wake (R14) | vreg step 0.34 to 0.80 mV, start scatter 0.17 to 0.75 ps, frequency error under 1.5 MHz, over the five corners | `python3 benches/wake.py` by hand at each corner (docs/notes/wake-bench.md) |
-| held-band drift (second review, case 1) | -322 MHz at 125 C, +213 MHz at -40 C from a band chosen at 25 C; allowed 55 MHz (unmet) | `python3 benches/drift.py --band=21`, tt (docs/notes/drift-held-band.md) |
+| held-band drift (second review, case 1) | band 21 chosen and held at 25 C, 0.70 V (3.05 GHz at vtune 0.3470 V), over -40 / 25 / 125 C x 0.665 / 0.70 / 0.735 V: -321.0 MHz (125 C, 0.665 V) to +213.0 MHz (-40 C, 0.735 V); supply alone at 25 C -10.0 / +5.0 MHz. Allowed: 54.7 MHz, the distance from 3.05 GHz to the nearer end of the fine span at 25 C (2.9548 .. 3.1047 GHz over vtune 0.15 .. 0.45 V); 47.1 MHz assured wherever the target falls. Unmet: the drift is 5.9 times the allowed | `SIGNOFF_CORNER=tt python3 benches/drift.py build/h1/drift`, tt, 2026-12-22 15:15 to 15:19, 3.8 minutes (a check of the bench's grid, to be rerun on the changed ring; docs/notes/drift-held-band.md) |
 | start of the transistor loop | from the model's locked state at the bench's corner: band 21, DTC gain 132, offset trim 14, pump-gain code 2 through the registers (read back), vtune 0.34547 V where the vco deck runs the ring at 3.05 GHz with its 4 ps step's error (+195 ppm) taken out (the model's own vtune 0.34843 V); the ring starts within -0.0004 % of that frequency; its phase found in the 16 blanked periods; pump from 107 ns, lock flag from 171 ns | loop bench at tt (`SIGNOFF_CORNER=tt python3 benches/loop.py`, the command `make loop` runs), build/l13b/tt, 2026-12-21 22:11 to 22:44 |
 | locked loop, the 16 periods before the first phase step (to 301 ns) | TIE MAD 0.063 ps, frequency error -5.47 ppm from edge counts; 8 of 16 comparator decisions high | same run |
 | power of the loop (logic excluded) | 2.71 mW | same run, the judged window |

@@ -1,4 +1,4 @@
-# drift: a band held over temperature drifts 60 times what the fine span can absorb
+# drift: a band held over temperature drifts six times what the fine span can absorb
 
 Second review, case 1. `SIGNOFF_CORNER=tt python3 benches/drift.py build/regulator/drift/tt2
 --band=21`, 2026-12-20, 4.2 minutes (band 21 is the band nearest 3.05 GHz in the vco bench's
@@ -22,6 +22,24 @@ the search leave (architecture: 3 search quanta).
 
 drift_mhz = -322, vtune_margin_mv = -467, covered = 0. Supply moves the held band only
 5 .. 11 MHz over 0.665 .. 0.735 V (the regulator); temperature moves it -3.2 MHz/K.
+
+**The full grid (issue 22).** The bench now takes the held band over all nine points of
+-40 / 25 / 125 C x 0.665 / 0.70 / 0.735 V, one session a point, and chooses the band itself
+over the 32 bands: `SIGNOFF_CORNER=tt python3 benches/drift.py build/h1/drift`, 2026-12-22
+15:15 to 15:19, a check of the bench's code before the ring changes. Band 21 again, 2.9548 /
+3.0251 / 3.1047 GHz at 0.15 / 0.30 / 0.45 V, 3.05 GHz at 0.3470 V; allowed_drift_mhz 54.7,
+design_margin_mhz 47.1. Drift of the held band, MHz:
+
+| | 0.665 V | 0.70 V | 0.735 V |
+|---|---|---|---|
+| -40 C | +207.5 | +212.1 | +213.0 |
+| 25 C | -10.0 | 0 | +5.0 |
+| 125 C | -321.0 | -313.8 | -309.5 |
+
+drift_mhz = -321.0, vtune_margin_mv = -497.3 (125 C, 0.665 V wants vtune 0.947 V), covered = 0.
+The supply-only points at 25 C stay inside the window (vtune 0.366 and 0.338 V, margins 84
+and 112 mV); every hot and cold point leaves it. Minutes by stage: band table 1.5, 25 C curve
+0.3, the other eight points 2.0; 3.8 in all on one core at a load of ~5 on 8 cores.
 
 **Cause.** The ring's frequency is its sink current over its node capacitance and swing; the
 current is a Vgs/R reference (ring.sp, Nr1..Nr5, Rr), and Vgs at 0.3 uA/fin falls with
