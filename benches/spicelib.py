@@ -186,7 +186,19 @@ def sc_start_ic(deck, rundir, name):
     body = body[:cut] if cut >= 0 else re.sub(r"(?im)^\s*\.(tran|end)\b.*$", "", body)
     body = re.sub(r"(?im)^\s*\.tran\b.*$", "", body)
     body += ".control\nop\nprint all\n.endc\n.end\n"
-    text, _ = run(body, rundir, name + "_scop", timeout=900, prepared=True)
+    try:
+        text, _ = run(body, rundir, name + "_scop", timeout=900, prepared=True)
+    except SimError:
+        # ASAP7's held decks at ff_hot sometimes find no operating point by gmin and source
+        # stepping (2026-12-22, vco bench sessions); 1e8 ohm from every node to ground lets
+        # them converge. It loads vh (the 105 kohm divider) by ~0.1 %, and a and c follow:
+        # a start ~0.1 % off in the reference current, which the reference loop then pulls
+        # back over microseconds (and the sink's filter, Rgf * Cgf, over 10 us). Only a and c
+        # are taken from this solution; the transient's own operating point solves the rest.
+        print(f"# note: {name}: the averaged operating point took rshunt = 1e8 (see spicelib)")
+        body = re.sub(r"(?im)^\s*\.option\s+rshunt\s*=\s*\S+\s*$", "", body)
+        body = body.replace(".control\nop\n", ".option rshunt=1e8\n.control\nop\n", 1)
+        text, _ = run(body, rundir, name + "_scop_rshunt", timeout=900, prepared=True)
     have = {m.lower() for m in re.findall(r"(?i)v\(([^)]+)\)\s*=", "\n".join(
         l for l in deck.splitlines() if l.lstrip().lower().startswith((".ic", "+"))))}
     ic = []

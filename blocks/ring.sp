@@ -105,125 +105,125 @@ Cf7 ph7 vreg {30f*cscale}
 * bit b: 5 fF * 2^b (ideal) in series with a PMOS of 12 * 2^b fins (Ron*C ~ 7 ps, the same for
 * every bit, so the steps stay binary at 4 GHz). A bit at vdd turns its switch hard off
 * (gate above vreg); the floating plate is held at vreg in DC by a 1 Gohm bleed (us).
-Cb0_0 ph0 x0_0 {5f*cscale}
-Nsw0_0 x0_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Cb0_0 ph0 x0_0 {5.5f*cscale}
+Nsw0_0 x0_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
 Rbl0_0 x0_0 vreg {1g*rscale}
-Cb0_1 ph0 x0_1 {10f*cscale}
-Nsw0_1 x0_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Cb0_1 ph0 x0_1 {11f*cscale}
+Nsw0_1 x0_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
 Rbl0_1 x0_1 vreg {1g*rscale}
-Cb0_2 ph0 x0_2 {20f*cscale}
-Nsw0_2 x0_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Cb0_2 ph0 x0_2 {22f*cscale}
+Nsw0_2 x0_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
 Rbl0_2 x0_2 vreg {1g*rscale}
-Cb0_3 ph0 x0_3 {40f*cscale}
-Nsw0_3 x0_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Cb0_3 ph0 x0_3 {44f*cscale}
+Nsw0_3 x0_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
 Rbl0_3 x0_3 vreg {1g*rscale}
-Cb0_4 ph0 x0_4 {80f*cscale}
-Nsw0_4 x0_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Cb0_4 ph0 x0_4 {88f*cscale}
+Nsw0_4 x0_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
 Rbl0_4 x0_4 vreg {1g*rscale}
-Cb1_0 ph1 x1_0 {5f*cscale}
-Nsw1_0 x1_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Cb1_0 ph1 x1_0 {5.5f*cscale}
+Nsw1_0 x1_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
 Rbl1_0 x1_0 vreg {1g*rscale}
-Cb1_1 ph1 x1_1 {10f*cscale}
-Nsw1_1 x1_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Cb1_1 ph1 x1_1 {11f*cscale}
+Nsw1_1 x1_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
 Rbl1_1 x1_1 vreg {1g*rscale}
-Cb1_2 ph1 x1_2 {20f*cscale}
-Nsw1_2 x1_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Cb1_2 ph1 x1_2 {22f*cscale}
+Nsw1_2 x1_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
 Rbl1_2 x1_2 vreg {1g*rscale}
-Cb1_3 ph1 x1_3 {40f*cscale}
-Nsw1_3 x1_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Cb1_3 ph1 x1_3 {44f*cscale}
+Nsw1_3 x1_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
 Rbl1_3 x1_3 vreg {1g*rscale}
-Cb1_4 ph1 x1_4 {80f*cscale}
-Nsw1_4 x1_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Cb1_4 ph1 x1_4 {88f*cscale}
+Nsw1_4 x1_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
 Rbl1_4 x1_4 vreg {1g*rscale}
-Cb2_0 ph2 x2_0 {5f*cscale}
-Nsw2_0 x2_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Cb2_0 ph2 x2_0 {5.5f*cscale}
+Nsw2_0 x2_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
 Rbl2_0 x2_0 vreg {1g*rscale}
-Cb2_1 ph2 x2_1 {10f*cscale}
-Nsw2_1 x2_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Cb2_1 ph2 x2_1 {11f*cscale}
+Nsw2_1 x2_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
 Rbl2_1 x2_1 vreg {1g*rscale}
-Cb2_2 ph2 x2_2 {20f*cscale}
-Nsw2_2 x2_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Cb2_2 ph2 x2_2 {22f*cscale}
+Nsw2_2 x2_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
 Rbl2_2 x2_2 vreg {1g*rscale}
-Cb2_3 ph2 x2_3 {40f*cscale}
-Nsw2_3 x2_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Cb2_3 ph2 x2_3 {44f*cscale}
+Nsw2_3 x2_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
 Rbl2_3 x2_3 vreg {1g*rscale}
-Cb2_4 ph2 x2_4 {80f*cscale}
-Nsw2_4 x2_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Cb2_4 ph2 x2_4 {88f*cscale}
+Nsw2_4 x2_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
 Rbl2_4 x2_4 vreg {1g*rscale}
-Cb3_0 ph3 x3_0 {5f*cscale}
-Nsw3_0 x3_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Cb3_0 ph3 x3_0 {5.5f*cscale}
+Nsw3_0 x3_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
 Rbl3_0 x3_0 vreg {1g*rscale}
-Cb3_1 ph3 x3_1 {10f*cscale}
-Nsw3_1 x3_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Cb3_1 ph3 x3_1 {11f*cscale}
+Nsw3_1 x3_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
 Rbl3_1 x3_1 vreg {1g*rscale}
-Cb3_2 ph3 x3_2 {20f*cscale}
-Nsw3_2 x3_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Cb3_2 ph3 x3_2 {22f*cscale}
+Nsw3_2 x3_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
 Rbl3_2 x3_2 vreg {1g*rscale}
-Cb3_3 ph3 x3_3 {40f*cscale}
-Nsw3_3 x3_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Cb3_3 ph3 x3_3 {44f*cscale}
+Nsw3_3 x3_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
 Rbl3_3 x3_3 vreg {1g*rscale}
-Cb3_4 ph3 x3_4 {80f*cscale}
-Nsw3_4 x3_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Cb3_4 ph3 x3_4 {88f*cscale}
+Nsw3_4 x3_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
 Rbl3_4 x3_4 vreg {1g*rscale}
-Cb4_0 ph4 x4_0 {5f*cscale}
-Nsw4_0 x4_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Cb4_0 ph4 x4_0 {5.5f*cscale}
+Nsw4_0 x4_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
 Rbl4_0 x4_0 vreg {1g*rscale}
-Cb4_1 ph4 x4_1 {10f*cscale}
-Nsw4_1 x4_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Cb4_1 ph4 x4_1 {11f*cscale}
+Nsw4_1 x4_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
 Rbl4_1 x4_1 vreg {1g*rscale}
-Cb4_2 ph4 x4_2 {20f*cscale}
-Nsw4_2 x4_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Cb4_2 ph4 x4_2 {22f*cscale}
+Nsw4_2 x4_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
 Rbl4_2 x4_2 vreg {1g*rscale}
-Cb4_3 ph4 x4_3 {40f*cscale}
-Nsw4_3 x4_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Cb4_3 ph4 x4_3 {44f*cscale}
+Nsw4_3 x4_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
 Rbl4_3 x4_3 vreg {1g*rscale}
-Cb4_4 ph4 x4_4 {80f*cscale}
-Nsw4_4 x4_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Cb4_4 ph4 x4_4 {88f*cscale}
+Nsw4_4 x4_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
 Rbl4_4 x4_4 vreg {1g*rscale}
-Cb5_0 ph5 x5_0 {5f*cscale}
-Nsw5_0 x5_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Cb5_0 ph5 x5_0 {5.5f*cscale}
+Nsw5_0 x5_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
 Rbl5_0 x5_0 vreg {1g*rscale}
-Cb5_1 ph5 x5_1 {10f*cscale}
-Nsw5_1 x5_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Cb5_1 ph5 x5_1 {11f*cscale}
+Nsw5_1 x5_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
 Rbl5_1 x5_1 vreg {1g*rscale}
-Cb5_2 ph5 x5_2 {20f*cscale}
-Nsw5_2 x5_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Cb5_2 ph5 x5_2 {22f*cscale}
+Nsw5_2 x5_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
 Rbl5_2 x5_2 vreg {1g*rscale}
-Cb5_3 ph5 x5_3 {40f*cscale}
-Nsw5_3 x5_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Cb5_3 ph5 x5_3 {44f*cscale}
+Nsw5_3 x5_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
 Rbl5_3 x5_3 vreg {1g*rscale}
-Cb5_4 ph5 x5_4 {80f*cscale}
-Nsw5_4 x5_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Cb5_4 ph5 x5_4 {88f*cscale}
+Nsw5_4 x5_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
 Rbl5_4 x5_4 vreg {1g*rscale}
-Cb6_0 ph6 x6_0 {5f*cscale}
-Nsw6_0 x6_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Cb6_0 ph6 x6_0 {5.5f*cscale}
+Nsw6_0 x6_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
 Rbl6_0 x6_0 vreg {1g*rscale}
-Cb6_1 ph6 x6_1 {10f*cscale}
-Nsw6_1 x6_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Cb6_1 ph6 x6_1 {11f*cscale}
+Nsw6_1 x6_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
 Rbl6_1 x6_1 vreg {1g*rscale}
-Cb6_2 ph6 x6_2 {20f*cscale}
-Nsw6_2 x6_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Cb6_2 ph6 x6_2 {22f*cscale}
+Nsw6_2 x6_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
 Rbl6_2 x6_2 vreg {1g*rscale}
-Cb6_3 ph6 x6_3 {40f*cscale}
-Nsw6_3 x6_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Cb6_3 ph6 x6_3 {44f*cscale}
+Nsw6_3 x6_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
 Rbl6_3 x6_3 vreg {1g*rscale}
-Cb6_4 ph6 x6_4 {80f*cscale}
-Nsw6_4 x6_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Cb6_4 ph6 x6_4 {88f*cscale}
+Nsw6_4 x6_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
 Rbl6_4 x6_4 vreg {1g*rscale}
-Cb7_0 ph7 x7_0 {5f*cscale}
-Nsw7_0 x7_0 band0 vreg vreg pmos_lvt nfin=12 l=21n $ switch for 5 fF
+Cb7_0 ph7 x7_0 {5.5f*cscale}
+Nsw7_0 x7_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
 Rbl7_0 x7_0 vreg {1g*rscale}
-Cb7_1 ph7 x7_1 {10f*cscale}
-Nsw7_1 x7_1 band1 vreg vreg pmos_lvt nfin=24 l=21n $ switch for 10 fF
+Cb7_1 ph7 x7_1 {11f*cscale}
+Nsw7_1 x7_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
 Rbl7_1 x7_1 vreg {1g*rscale}
-Cb7_2 ph7 x7_2 {20f*cscale}
-Nsw7_2 x7_2 band2 vreg vreg pmos_lvt nfin=48 l=21n $ switch for 20 fF
+Cb7_2 ph7 x7_2 {22f*cscale}
+Nsw7_2 x7_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
 Rbl7_2 x7_2 vreg {1g*rscale}
-Cb7_3 ph7 x7_3 {40f*cscale}
-Nsw7_3 x7_3 band3 vreg vreg pmos_lvt nfin=96 l=21n $ switch for 40 fF
+Cb7_3 ph7 x7_3 {44f*cscale}
+Nsw7_3 x7_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
 Rbl7_3 x7_3 vreg {1g*rscale}
-Cb7_4 ph7 x7_4 {80f*cscale}
-Nsw7_4 x7_4 band4 vreg vreg pmos_lvt nfin=192 l=21n $ switch for 80 fF
+Cb7_4 ph7 x7_4 {88f*cscale}
+Nsw7_4 x7_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
 Rbl7_4 x7_4 vreg {1g*rscale}
 
 * ---- current sink: sets the ring current; cascode is also the enable switch ----
@@ -253,8 +253,8 @@ Nr5 a c vreg vreg pmos_lvt nfin=46 l=42n      $ master: feeds a with the referen
 Ca a vss {40p*cscale}                        $ holds a between packets: 1.75p/40p ~ 4 % dip
 Ns1 a ck1 xs vss nmos_lvt nfin=120 l=21n     $ [sc-switch] phase 1: Csc to a; 120 fins: Ron*Csc ~0.2 ns at Vgs ~0.37 V (7 tau in a half period)
 Ns2 xs ck2 vss vss nmos_lvt nfin=60 l=21n    $ [sc-switch] phase 2: Csc emptied to ground (Vgs = vreg)
-Csc xs vss {1.75p*cscale}                    $ sets the current: 1.75 pF * 0.16 V * 250 MHz ~ 70 uA at tt
-*sc-avg Rsc a vss {1/(1.75p*cscale*250meg)}
+Csc xs vss {1.8p*cscale}                     $ sets the current: 1.8 pF * 0.16 V * 250 MHz ~ 70 uA at tt
+*sc-avg Rsc a vss {1/(1.8p*cscale*250meg)}
 * non-overlapping phases from refo (gates on vreg; refo's 0.7 V high turns the PMOS fully off)
 Nci0 rfb refo vss vss nmos_lvt nfin=2 l=21n   $ rfb = not refo
 Nci1 rfb refo vreg vreg pmos_lvt nfin=4 l=21n
@@ -290,7 +290,7 @@ Nfp enf ring_en vreg vreg pmos_lvt nfin=4 l=21n $ ... slowed the wake's start by
 
 * ---- fine tuning: vtune -> current into its own diode Ndt, copied by Ntk into sd ----
 Nt tp vtune st vss nmos_lvt nfin=200 l=42n $ wide, so the degeneration Rt dominates (linear); 2x for the 20x copy
-Rt st vss {23.5k*rscale}                     $ V-to-I gain: ~520 MHz/V at 3.05 GHz, tt (2x current, 20x copy)
+Rt st vss {18k*rscale}                     $ V-to-I gain: ~520 MHz/V at 3.05 GHz, tt (2x current, 20x copy)
 Ntp tp tp vreg vreg pmos_lvt nfin=100 l=42n $ wide diode: tp high, headroom for Nt
 Nto gt tp vreg vreg pmos_lvt nfin=100 l=42n $ mirror into Ndt: 1 .. 11 uA, ~+7 % sink current over 0.15 .. 0.45 V
 Ndt gt gt vss vss nmos_lvt nfin=16 l=42n   $ tuning diode: Nd's density at vtune 0.30 V (5.7 uA); not filtered

@@ -9,12 +9,14 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Ports of each leaf block, in the architecture's order (MSB first).
+# Ports of each leaf block, in the architecture's order (MSB first). The ring adds refo after
+# ring_en, the clock of its switched-capacitor bias (review R20; signoff/pending
+# architecture-ring-port: the architecture's table is not the project's to edit).
 PORTS = {
     "refbuf": "vdd vss refin refo",
     "dtc": "vdd vss refo code6 code5 code4 code3 code2 code1 code0 "
            "gain7 gain6 gain5 gain4 gain3 gain2 gain1 gain0 refd",
-    "ring": "vreg vss vtune band4 band3 band2 band1 band0 ring_en "
+    "ring": "vreg vss vtune band4 band3 band2 band1 band0 ring_en refo "
             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7",
     "vreg": "vdd vss en ring_en vreg",
     "pmux": "vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel2 sel1 sel0 mp mn",
