@@ -138,12 +138,15 @@ def run(deck, rundir, name="deck", timeout=3600, tstop=None, prepared=False):
 # capacitor: an operating point of the real switches finds the zero-current state. Its
 # averaged equivalent, the "*sc-avg" lines of the block, stands in for the switches (the
 # lines tagged "[sc-switch]") wherever ngspice solves a DC state: in .op, .dc, .ac and .noise
-# decks, and in the start state of every transient, whose .ic takes the reference's two slow
-# nodes (a, the held level, and c, its amplifier's output) from the averaged operating point.
+# decks, and in the start state of every transient, whose .ic takes the reference's state
+# from the averaged operating point: a (the held level), o (the amplifier's output, the loop's
+# dominant node) and c (the master's gate). Without o, an operating point with a forced finds
+# the amplifier at a rail whenever its deck's vh differs from the averaged deck's by a
+# fraction of a millivolt (an ideal vreg source: the model bench's df/dvreg deck).
 # The transient itself runs the switches. Review R20; docs/notes/ring-sc-reference.md.
 SC_AVG = "*sc-avg "
 SC_SWITCH = "[sc-switch]"
-SC_SLOW_NODES = ("a", "c")
+SC_SLOW_NODES = ("a", "c", "o")
 
 
 def expand_includes(text):
@@ -193,8 +196,8 @@ def sc_start_ic(deck, rundir, name):
         # stepping (2026-12-22, vco bench sessions); 1e8 ohm from every node to ground lets
         # them converge. It loads vh (the 105 kohm divider) by ~0.1 %, and a and c follow:
         # a start ~0.1 % off in the reference current, which the reference loop then pulls
-        # back over microseconds (and the sink's filter, Rgf * Cgf, over 10 us). Only a and c
-        # are taken from this solution; the transient's own operating point solves the rest.
+        # back over microseconds (and the sink's filter, Rgf * Cgf, over 10 us). Only a, o and
+        # c are taken from this solution; the transient's own operating point solves the rest.
         print(f"# note: {name}: the averaged operating point took rshunt = 1e8 (see spicelib)")
         body = re.sub(r"(?im)^\s*\.option\s+rshunt\s*=\s*\S+\s*$", "", body)
         body = body.replace(".control\nop\n", ".option rshunt=1e8\n.control\nop\n", 1)

@@ -414,7 +414,7 @@ def vtune_at(band, target_ghz, rundir, v0=0.30, tol_ghz=0.05e-3, header=None):
 # The held ring's nodes that a deck with the whole ring needs as .ic for its operating point
 # (benches/loop.py, benches/model.py's detector deck): its phases, vsr, the Vgs/R reference
 # (a, b, c), the sink's gates (g, gf, gt) and the nodes around them.
-HELD_NODES = ["vsr", "a", "c", "g", "gf", "gt", "tp", "st", "vcas", "vcd", "dd", "sd",
+HELD_NODES = ["vsr", "a", "c", "o", "g", "gf", "gt", "tp", "st", "vcas", "vcd", "dd", "sd",
               "enb", "enf"]
 
 
