@@ -99,6 +99,9 @@ def run(deck, rundir, name="deck", timeout=3600, tstop=None, prepared=False):
     rundir = pathlib.Path(rundir).resolve()   # ngspice runs in rundir: the log's path is absolute
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    if prepared is False and has_sc(deck) and not re.search(r"(?im)^\s*\.?tran\b", deck):
+        text = run_op_retrying(averaged(deck), rundir, name, timeout)
+        return text, figures(text, name)
     if prepared is False:
         deck = prepare(deck, rundir, name)
     path = rundir / f"{name}.sp"
@@ -119,15 +122,7 @@ def run(deck, rundir, name="deck", timeout=3600, tstop=None, prepared=False):
                 "simulation(s) aborted", "Gmin stepping failed", "doAnalyses: iteration limit"):
         if bad in text:
             raise SimError(f"{name}: log shows '{bad}': {last_error(text)}")
-    figs = {}
-    for m in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)", text):
-        key, val = m.group(1), m.group(2)
-        if val.lower() == "failed":
-            raise SimError(f"{name}: measure {key} failed")
-        try:
-            figs[key] = float(val)
-        except ValueError:
-            pass
+    figs = figures(text, name)
     if tstop is not None:
         if not re.search(r"(?i)transient analysis|tran", text):
             raise SimError(f"{name}: no transient analysis in the log")
@@ -189,19 +184,7 @@ def sc_start_ic(deck, rundir, name):
     body = body[:cut] if cut >= 0 else re.sub(r"(?im)^\s*\.(tran|end)\b.*$", "", body)
     body = re.sub(r"(?im)^\s*\.tran\b.*$", "", body)
     body += ".control\nop\nprint all\n.endc\n.end\n"
-    try:
-        text, _ = run(body, rundir, name + "_scop", timeout=900, prepared=True)
-    except SimError:
-        # ASAP7's held decks at ff_hot sometimes find no operating point by gmin and source
-        # stepping (2026-12-22, vco bench sessions); 1e8 ohm from every node to ground lets
-        # them converge. It loads vh (the 105 kohm divider) by ~0.1 %, and a and c follow:
-        # a start ~0.1 % off in the reference current, which the reference loop then pulls
-        # back over microseconds (and the sink's filter, Rgf * Cgf, over 10 us). Only a, o and
-        # c are taken from this solution; the transient's own operating point solves the rest.
-        print(f"# note: {name}: the averaged operating point took rshunt = 1e8 (see spicelib)")
-        body = re.sub(r"(?im)^\s*\.option\s+rshunt\s*=\s*\S+\s*$", "", body)
-        body = body.replace(".control\nop\n", ".option rshunt=1e8\n.control\nop\n", 1)
-        text, _ = run(body, rundir, name + "_scop_rshunt", timeout=900, prepared=True)
+    text = run_op_retrying(body, rundir, name + "_scop")
     have = {m.lower() for m in re.findall(r"(?i)v\(([^)]+)\)\s*=", "\n".join(
         l for l in deck.splitlines() if l.lstrip().lower().startswith((".ic", "+"))))}
     ic = []
@@ -212,6 +195,40 @@ def sc_start_ic(deck, rundir, name):
     if not ic:
         raise SimError(f"{name}: the averaged operating point printed no switched-capacitor node")
     return "\n".join(ic) + "\n"
+
+
+# ASAP7's held decks with the averaged reference sometimes find no operating point by gmin
+# and source stepping at ff_hot (2026-12-22: the vco bench's sessions, the model bench's held
+# state), and converge with the shunt from every node to ground changed: 3e9 or 1e9 ohm in
+# place of the decks' 1e10 moved the held sink gate gf by 4 uV at ff_hot (0.1871594 against
+# 0.1871638 V at 1e11), ~0.01 % of the sink current. These retries are tried in turn and each
+# use prints a note line.
+OP_RETRY_RSHUNT = ("3e9", "1e9")
+
+
+def with_rshunt(text, r):
+    text = re.sub(r"(?im)^\s*\.option\s+rshunt\s*=\s*\S+\s*$", "", text)
+    cut = text.lower().find(".control")
+    cut = cut if cut >= 0 else text.lower().rfind(".end")
+    return text[:cut] + f".option rshunt={r}\n" + text[cut:]
+
+
+def run_op_retrying(deck, rundir, name, timeout=900):
+    """Run an operating-point deck of the averaged reference; on a failed operating point,
+    retry with OP_RETRY_RSHUNT. Returns the log text."""
+    try:
+        return run(deck, rundir, name, timeout=timeout, prepared=True)[0]
+    except SimError as e:
+        err = e
+    for r in OP_RETRY_RSHUNT:
+        try:
+            text = run(with_rshunt(deck, r), rundir, f"{name}_rshunt{r}", timeout=timeout,
+                       prepared=True)[0]
+            print(f"# note: {name}: operating point found with rshunt = {r} (spicelib)")
+            return text
+        except SimError as e2:
+            err = e2
+    raise err
 
 
 def prepare(deck, rundir, name):
@@ -229,6 +246,20 @@ def prepare(deck, rundir, name):
     if cut < 0:
         cut = full.lower().rfind(".end")
     return full[:cut] + "* start state of the switched-capacitor reference (averaged op)\n" + ic + full[cut:]
+
+
+def figures(text, name):
+    """The 'name = value' lines of a log; a failed measure raises SimError."""
+    figs = {}
+    for m in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)", text):
+        key, val = m.group(1), m.group(2)
+        if val.lower() == "failed":
+            raise SimError(f"{name}: measure {key} failed")
+        try:
+            figs[key] = float(val)
+        except ValueError:
+            pass
+    return figs
 
 
 def last_error(text):

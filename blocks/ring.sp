@@ -1,28 +1,31 @@
 * ring: four-stage pseudo-differential current-fed ring oscillator of the sampling PLL
 * (globalsampleclock). Eight phases, ph_j lags ph0 by j*T/8, ph_(j+4) is the complement of ph_j.
 *
-* Ports: vreg vss vtune band4 band3 band2 band1 band0 ring_en ph0 .. ph7
+* Ports: vreg vss vtune band4 band3 band2 band1 band0 ring_en refo ph0 .. ph7
 *   vreg     regulated supply, about 0.54 V (from vreg.sp)
 *   vtune    fine control, 0.15 .. 0.45 V, mid 0.30 V; drives one gate only (Nt)
 *   band4..0 capacitor bands, rail levels, MSB first; higher code = fewer caps = higher frequency
 *   ring_en  rail level; low: the sink is off, ph0 is pulled low, the ring stands still and
 *            its standby dummy (a replica of the sink, review R14) draws the sink's current
+*   refo     the reference clock (250 MHz, from refbuf): clocks the switched-capacitor bias
 *
 * How it works. The eight inverters (ph_m is the inverse of ph_(m+3)) run between vreg and the
 * common node vsr. vsr is fed by a current sink (Nsk, cascoded by Ncas), so the ring draws a set
 * current and its swing vreg - vsr settles wherever the ring carries that current: the
 * frequency is set by the current and the node capacitance, not by vreg (df/dvreg 0.9 GHz/V at
-* tt, 0.5 .. 1.5 GHz/V over the corners, against 1.5 GHz/V allowed, review R6). The current is
-* a Vgs/R reference (Nr1..Nr5, Rr): the loop makes the current in Rr equal Vgs(Nr1)/Rr, and
-* Nc6/Nd/Nsk copy it 40x. Nr1, Nd and Nsk run at the same low density (~0.3 uA/fin, deep
-* subthreshold), where Vgs/R rises at slow process and falls at fast process about as much as
-* the ring's own speed does the opposite, so the band table moves least over the corners.
+* tt, against 1.5 GHz/V allowed, review R6). The current comes from a switched-capacitor
+* reference clocked by refo (review R20, docs/notes/ring-sc-reference.md): I = Csc * vh * fref,
+* vh = 0.3 vreg, ~70 uA, copied 40x by Nc6/Nd/Nsk. Csc is an ideal capacitor like the bands and
+* Cf, so the current follows cscale as the node capacitance does, and neither the resistors'
+* spread nor temperature: the Vgs/R reference it replaces moved the bands with both, and at
+* the specification's corners of 2026-12-21 no band plan covered 2.4 to 3.6 GHz.
 * vtune adds a current through its own diode and sink (Nt, Rt, Ntp/Nto into Ndt, copied 20x by
-* Ntk beside Nsk): ~520 MHz/V at 3.05 GHz, tt.
+* Ntk beside Nsk): ~610 MHz/V at 3.05 GHz, tt; 400 .. 870 MHz/V over the corners (Vgs/Rt).
+* Nd and Nsk run at the same low density (~0.35 uA/fin, deep subthreshold).
 *
 * Bias noise (docs/notes/model-ring-bias-noise.md). The sink's gate is low-passed: Rgf and Cgf
 * between the diode Nd (g) and the gates of Nsk and Ndk (gf), 16 kHz at tt. Unfiltered, the
-* reference's and its mirror's current noise (Nr1..Nr5, Rr, Nc6, Nd) reached vsr times 40: 7e-20
+* reference's and its mirror's current noise (then Nr1..Nr5, Rr, Nc6, Nd) reached vsr times 40: 7e-20
 * A^2/Hz, flat 1 .. 100 MHz, the ring's largest phase-noise term. The sink's gm (~64 mS, deep
 * subthreshold) also multiplies Rgf's own noise: above the corner it is gm^2*4kT/(Rgf*(w*Cgf)^2),
 * falling with Rgf and with Cgf squared; Rgf is kept small because the gates of Nsk and Ndk leak
@@ -51,10 +54,8 @@
 * gf and gt, shared by both, carry the same bias either way. At the wake sd rises from 0 as dd
 * falls to 0: Ndk's overlap charge on gf cancels most of Nsk's.
 *
-* At tt (vreg 0.537 V, band 20, vtune 0.30 V): 2.79 mA from vreg running (1.50 mW), about the
-* same held (the dummy); the reference keeps running, so the ring restarts at once (start
-* delay and scatter: benches/wake.py). ph0 - ph4 swings +-0.38 V with 1.08 V/rad at its rising
-* zero crossing. 92 transistors.
+* The reference keeps running held, so the ring restarts at once (start delay and scatter:
+* benches/wake.py). 107 transistors.
 
 .subckt ring vreg vss vtune band4 band3 band2 band1 band0 ring_en refo ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
@@ -102,136 +103,136 @@ Cf6 ph6 vreg {30f*cscale}
 Cf7 ph7 vreg {30f*cscale}
 
 * ---- capacitor bands: 5-bit binary, per phase; PMOS switch to vreg, on when the bit is low ----
-* bit b: 5 fF * 2^b (ideal) in series with a PMOS of 12 * 2^b fins (Ron*C ~ 7 ps, the same for
+* bit b: 5.75 fF * 2^b (ideal) in series with a PMOS of ~14 * 2^b fins (Ron*C ~ 7 ps, the same for
 * every bit, so the steps stay binary at 4 GHz). A bit at vdd turns its switch hard off
 * (gate above vreg); the floating plate is held at vreg in DC by a 1 Gohm bleed (us).
-Cb0_0 ph0 x0_0 {5.5f*cscale}
-Nsw0_0 x0_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
+Cb0_0 ph0 x0_0 {5.75f*cscale}
+Nsw0_0 x0_0 band0 vreg vreg pmos_lvt nfin=14 l=21n $ switch for 5.75 fF
 Rbl0_0 x0_0 vreg {1g*rscale}
-Cb0_1 ph0 x0_1 {11f*cscale}
-Nsw0_1 x0_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
+Cb0_1 ph0 x0_1 {11.5f*cscale}
+Nsw0_1 x0_1 band1 vreg vreg pmos_lvt nfin=28 l=21n $ switch for 11.5 fF
 Rbl0_1 x0_1 vreg {1g*rscale}
-Cb0_2 ph0 x0_2 {22f*cscale}
-Nsw0_2 x0_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
+Cb0_2 ph0 x0_2 {23f*cscale}
+Nsw0_2 x0_2 band2 vreg vreg pmos_lvt nfin=55 l=21n $ switch for 23 fF
 Rbl0_2 x0_2 vreg {1g*rscale}
-Cb0_3 ph0 x0_3 {44f*cscale}
-Nsw0_3 x0_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
+Cb0_3 ph0 x0_3 {46f*cscale}
+Nsw0_3 x0_3 band3 vreg vreg pmos_lvt nfin=110 l=21n $ switch for 46 fF
 Rbl0_3 x0_3 vreg {1g*rscale}
-Cb0_4 ph0 x0_4 {88f*cscale}
-Nsw0_4 x0_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
+Cb0_4 ph0 x0_4 {92f*cscale}
+Nsw0_4 x0_4 band4 vreg vreg pmos_lvt nfin=221 l=21n $ switch for 92 fF
 Rbl0_4 x0_4 vreg {1g*rscale}
-Cb1_0 ph1 x1_0 {5.5f*cscale}
-Nsw1_0 x1_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
+Cb1_0 ph1 x1_0 {5.75f*cscale}
+Nsw1_0 x1_0 band0 vreg vreg pmos_lvt nfin=14 l=21n $ switch for 5.75 fF
 Rbl1_0 x1_0 vreg {1g*rscale}
-Cb1_1 ph1 x1_1 {11f*cscale}
-Nsw1_1 x1_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
+Cb1_1 ph1 x1_1 {11.5f*cscale}
+Nsw1_1 x1_1 band1 vreg vreg pmos_lvt nfin=28 l=21n $ switch for 11.5 fF
 Rbl1_1 x1_1 vreg {1g*rscale}
-Cb1_2 ph1 x1_2 {22f*cscale}
-Nsw1_2 x1_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
+Cb1_2 ph1 x1_2 {23f*cscale}
+Nsw1_2 x1_2 band2 vreg vreg pmos_lvt nfin=55 l=21n $ switch for 23 fF
 Rbl1_2 x1_2 vreg {1g*rscale}
-Cb1_3 ph1 x1_3 {44f*cscale}
-Nsw1_3 x1_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
+Cb1_3 ph1 x1_3 {46f*cscale}
+Nsw1_3 x1_3 band3 vreg vreg pmos_lvt nfin=110 l=21n $ switch for 46 fF
 Rbl1_3 x1_3 vreg {1g*rscale}
-Cb1_4 ph1 x1_4 {88f*cscale}
-Nsw1_4 x1_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
+Cb1_4 ph1 x1_4 {92f*cscale}
+Nsw1_4 x1_4 band4 vreg vreg pmos_lvt nfin=221 l=21n $ switch for 92 fF
 Rbl1_4 x1_4 vreg {1g*rscale}
-Cb2_0 ph2 x2_0 {5.5f*cscale}
-Nsw2_0 x2_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
+Cb2_0 ph2 x2_0 {5.75f*cscale}
+Nsw2_0 x2_0 band0 vreg vreg pmos_lvt nfin=14 l=21n $ switch for 5.75 fF
 Rbl2_0 x2_0 vreg {1g*rscale}
-Cb2_1 ph2 x2_1 {11f*cscale}
-Nsw2_1 x2_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
+Cb2_1 ph2 x2_1 {11.5f*cscale}
+Nsw2_1 x2_1 band1 vreg vreg pmos_lvt nfin=28 l=21n $ switch for 11.5 fF
 Rbl2_1 x2_1 vreg {1g*rscale}
-Cb2_2 ph2 x2_2 {22f*cscale}
-Nsw2_2 x2_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
+Cb2_2 ph2 x2_2 {23f*cscale}
+Nsw2_2 x2_2 band2 vreg vreg pmos_lvt nfin=55 l=21n $ switch for 23 fF
 Rbl2_2 x2_2 vreg {1g*rscale}
-Cb2_3 ph2 x2_3 {44f*cscale}
-Nsw2_3 x2_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
+Cb2_3 ph2 x2_3 {46f*cscale}
+Nsw2_3 x2_3 band3 vreg vreg pmos_lvt nfin=110 l=21n $ switch for 46 fF
 Rbl2_3 x2_3 vreg {1g*rscale}
-Cb2_4 ph2 x2_4 {88f*cscale}
-Nsw2_4 x2_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
+Cb2_4 ph2 x2_4 {92f*cscale}
+Nsw2_4 x2_4 band4 vreg vreg pmos_lvt nfin=221 l=21n $ switch for 92 fF
 Rbl2_4 x2_4 vreg {1g*rscale}
-Cb3_0 ph3 x3_0 {5.5f*cscale}
-Nsw3_0 x3_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
+Cb3_0 ph3 x3_0 {5.75f*cscale}
+Nsw3_0 x3_0 band0 vreg vreg pmos_lvt nfin=14 l=21n $ switch for 5.75 fF
 Rbl3_0 x3_0 vreg {1g*rscale}
-Cb3_1 ph3 x3_1 {11f*cscale}
-Nsw3_1 x3_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
+Cb3_1 ph3 x3_1 {11.5f*cscale}
+Nsw3_1 x3_1 band1 vreg vreg pmos_lvt nfin=28 l=21n $ switch for 11.5 fF
 Rbl3_1 x3_1 vreg {1g*rscale}
-Cb3_2 ph3 x3_2 {22f*cscale}
-Nsw3_2 x3_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
+Cb3_2 ph3 x3_2 {23f*cscale}
+Nsw3_2 x3_2 band2 vreg vreg pmos_lvt nfin=55 l=21n $ switch for 23 fF
 Rbl3_2 x3_2 vreg {1g*rscale}
-Cb3_3 ph3 x3_3 {44f*cscale}
-Nsw3_3 x3_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
+Cb3_3 ph3 x3_3 {46f*cscale}
+Nsw3_3 x3_3 band3 vreg vreg pmos_lvt nfin=110 l=21n $ switch for 46 fF
 Rbl3_3 x3_3 vreg {1g*rscale}
-Cb3_4 ph3 x3_4 {88f*cscale}
-Nsw3_4 x3_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
+Cb3_4 ph3 x3_4 {92f*cscale}
+Nsw3_4 x3_4 band4 vreg vreg pmos_lvt nfin=221 l=21n $ switch for 92 fF
 Rbl3_4 x3_4 vreg {1g*rscale}
-Cb4_0 ph4 x4_0 {5.5f*cscale}
-Nsw4_0 x4_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
+Cb4_0 ph4 x4_0 {5.75f*cscale}
+Nsw4_0 x4_0 band0 vreg vreg pmos_lvt nfin=14 l=21n $ switch for 5.75 fF
 Rbl4_0 x4_0 vreg {1g*rscale}
-Cb4_1 ph4 x4_1 {11f*cscale}
-Nsw4_1 x4_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
+Cb4_1 ph4 x4_1 {11.5f*cscale}
+Nsw4_1 x4_1 band1 vreg vreg pmos_lvt nfin=28 l=21n $ switch for 11.5 fF
 Rbl4_1 x4_1 vreg {1g*rscale}
-Cb4_2 ph4 x4_2 {22f*cscale}
-Nsw4_2 x4_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
+Cb4_2 ph4 x4_2 {23f*cscale}
+Nsw4_2 x4_2 band2 vreg vreg pmos_lvt nfin=55 l=21n $ switch for 23 fF
 Rbl4_2 x4_2 vreg {1g*rscale}
-Cb4_3 ph4 x4_3 {44f*cscale}
-Nsw4_3 x4_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
+Cb4_3 ph4 x4_3 {46f*cscale}
+Nsw4_3 x4_3 band3 vreg vreg pmos_lvt nfin=110 l=21n $ switch for 46 fF
 Rbl4_3 x4_3 vreg {1g*rscale}
-Cb4_4 ph4 x4_4 {88f*cscale}
-Nsw4_4 x4_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
+Cb4_4 ph4 x4_4 {92f*cscale}
+Nsw4_4 x4_4 band4 vreg vreg pmos_lvt nfin=221 l=21n $ switch for 92 fF
 Rbl4_4 x4_4 vreg {1g*rscale}
-Cb5_0 ph5 x5_0 {5.5f*cscale}
-Nsw5_0 x5_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
+Cb5_0 ph5 x5_0 {5.75f*cscale}
+Nsw5_0 x5_0 band0 vreg vreg pmos_lvt nfin=14 l=21n $ switch for 5.75 fF
 Rbl5_0 x5_0 vreg {1g*rscale}
-Cb5_1 ph5 x5_1 {11f*cscale}
-Nsw5_1 x5_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
+Cb5_1 ph5 x5_1 {11.5f*cscale}
+Nsw5_1 x5_1 band1 vreg vreg pmos_lvt nfin=28 l=21n $ switch for 11.5 fF
 Rbl5_1 x5_1 vreg {1g*rscale}
-Cb5_2 ph5 x5_2 {22f*cscale}
-Nsw5_2 x5_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
+Cb5_2 ph5 x5_2 {23f*cscale}
+Nsw5_2 x5_2 band2 vreg vreg pmos_lvt nfin=55 l=21n $ switch for 23 fF
 Rbl5_2 x5_2 vreg {1g*rscale}
-Cb5_3 ph5 x5_3 {44f*cscale}
-Nsw5_3 x5_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
+Cb5_3 ph5 x5_3 {46f*cscale}
+Nsw5_3 x5_3 band3 vreg vreg pmos_lvt nfin=110 l=21n $ switch for 46 fF
 Rbl5_3 x5_3 vreg {1g*rscale}
-Cb5_4 ph5 x5_4 {88f*cscale}
-Nsw5_4 x5_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
+Cb5_4 ph5 x5_4 {92f*cscale}
+Nsw5_4 x5_4 band4 vreg vreg pmos_lvt nfin=221 l=21n $ switch for 92 fF
 Rbl5_4 x5_4 vreg {1g*rscale}
-Cb6_0 ph6 x6_0 {5.5f*cscale}
-Nsw6_0 x6_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
+Cb6_0 ph6 x6_0 {5.75f*cscale}
+Nsw6_0 x6_0 band0 vreg vreg pmos_lvt nfin=14 l=21n $ switch for 5.75 fF
 Rbl6_0 x6_0 vreg {1g*rscale}
-Cb6_1 ph6 x6_1 {11f*cscale}
-Nsw6_1 x6_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
+Cb6_1 ph6 x6_1 {11.5f*cscale}
+Nsw6_1 x6_1 band1 vreg vreg pmos_lvt nfin=28 l=21n $ switch for 11.5 fF
 Rbl6_1 x6_1 vreg {1g*rscale}
-Cb6_2 ph6 x6_2 {22f*cscale}
-Nsw6_2 x6_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
+Cb6_2 ph6 x6_2 {23f*cscale}
+Nsw6_2 x6_2 band2 vreg vreg pmos_lvt nfin=55 l=21n $ switch for 23 fF
 Rbl6_2 x6_2 vreg {1g*rscale}
-Cb6_3 ph6 x6_3 {44f*cscale}
-Nsw6_3 x6_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
+Cb6_3 ph6 x6_3 {46f*cscale}
+Nsw6_3 x6_3 band3 vreg vreg pmos_lvt nfin=110 l=21n $ switch for 46 fF
 Rbl6_3 x6_3 vreg {1g*rscale}
-Cb6_4 ph6 x6_4 {88f*cscale}
-Nsw6_4 x6_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
+Cb6_4 ph6 x6_4 {92f*cscale}
+Nsw6_4 x6_4 band4 vreg vreg pmos_lvt nfin=221 l=21n $ switch for 92 fF
 Rbl6_4 x6_4 vreg {1g*rscale}
-Cb7_0 ph7 x7_0 {5.5f*cscale}
-Nsw7_0 x7_0 band0 vreg vreg pmos_lvt nfin=13 l=21n $ switch for 5.5 fF
+Cb7_0 ph7 x7_0 {5.75f*cscale}
+Nsw7_0 x7_0 band0 vreg vreg pmos_lvt nfin=14 l=21n $ switch for 5.75 fF
 Rbl7_0 x7_0 vreg {1g*rscale}
-Cb7_1 ph7 x7_1 {11f*cscale}
-Nsw7_1 x7_1 band1 vreg vreg pmos_lvt nfin=26 l=21n $ switch for 11 fF
+Cb7_1 ph7 x7_1 {11.5f*cscale}
+Nsw7_1 x7_1 band1 vreg vreg pmos_lvt nfin=28 l=21n $ switch for 11.5 fF
 Rbl7_1 x7_1 vreg {1g*rscale}
-Cb7_2 ph7 x7_2 {22f*cscale}
-Nsw7_2 x7_2 band2 vreg vreg pmos_lvt nfin=53 l=21n $ switch for 22 fF
+Cb7_2 ph7 x7_2 {23f*cscale}
+Nsw7_2 x7_2 band2 vreg vreg pmos_lvt nfin=55 l=21n $ switch for 23 fF
 Rbl7_2 x7_2 vreg {1g*rscale}
-Cb7_3 ph7 x7_3 {44f*cscale}
-Nsw7_3 x7_3 band3 vreg vreg pmos_lvt nfin=106 l=21n $ switch for 44 fF
+Cb7_3 ph7 x7_3 {46f*cscale}
+Nsw7_3 x7_3 band3 vreg vreg pmos_lvt nfin=110 l=21n $ switch for 46 fF
 Rbl7_3 x7_3 vreg {1g*rscale}
-Cb7_4 ph7 x7_4 {88f*cscale}
-Nsw7_4 x7_4 band4 vreg vreg pmos_lvt nfin=211 l=21n $ switch for 88 fF
+Cb7_4 ph7 x7_4 {92f*cscale}
+Nsw7_4 x7_4 band4 vreg vreg pmos_lvt nfin=221 l=21n $ switch for 92 fF
 Rbl7_4 x7_4 vreg {1g*rscale}
 
 * ---- current sink: sets the ring current; cascode is also the enable switch ----
-Nsk sd gf vss vss nmos_lvt nfin=7452 l=42n $ 40x Nd: 2.3 mA at ~0.3 uA/fin, deep subthreshold
+Nsk sd gf vss vss nmos_lvt nfin=7452 l=42n $ 40x Nd: ~2.8 mA at ~0.38 uA/fin, deep subthreshold
 Ncas vsr vcas sd vss nmos_lvt nfin=1740 l=21n $ cascode: sink gds/I 0.5/V -> ~0.1/V; off when vcas=0
 Cs vsr vreg {1p*cscale}                      $ holds the ring's swing over a cycle; pole >1 GHz
 * cascode bias: a copy of the reference current into a narrow diode, vcas ~0.40 V, sd ~0.12 V
-Ncp vcas c vreg vreg pmos_lvt nfin=46 l=42n  $ copy of Nr4 (~63 uA)
+Ncp vcas c vreg vreg pmos_lvt nfin=46 l=42n  $ copy of Nr4 (~70 uA)
 Ncb vcas vcas vss vss nmos_lvt nfin=8 l=42n   $ narrow diode: Vgs(Ncb) - Vgs(Ncas) = sink Vds
 Npd vcas enb vss vss nmos_lvt nfin=20 l=21n   $ ring_en low: vcas to 0, sink path cut
 
@@ -280,7 +281,7 @@ Nr4 c c vreg vreg pmos_lvt nfin=46 l=42n      $ master diode (~70 uA): c = vreg 
 Co o vss {20p*cscale}                        $ dominant pole of the reference loop (o): ~4 kHz, crossover ~0.3 MHz below a's pole
 Rst vreg o {5meg*rscale}                     $ start-up: lifts o out of the zero-current state (~70 nA, ~0.3 mV of offset)
 Nc6 g c vreg vreg pmos_lvt nfin=46 l=42n  $ copy of the master into the sink diode
-Nd g g vss vss nmos_lvt nfin=186 l=42n  $ sink diode, Nr1's density (63 uA, as 194 fins with the tuning current were)
+Nd g g vss vss nmos_lvt nfin=186 l=42n  $ sink diode (~70 uA): Nsk's density, 1/40 of its fins
 * ---- the sink's gate filter (bias noise, see the header) ----
 Rgf g gf {100k*rscale}                       $ corner 16 kHz with Cgf; small for the gates' leakage (drop <= 20 uV)
 Cgf gf vss {100p*cscale}                     $ sets the filtered noise above the corner; ~4000 um2 as NMOS capacitance at gf (0.036 fF a fin, 27 x 54 nm, at 0.24 V)
@@ -290,7 +291,7 @@ Nfp enf ring_en vreg vreg pmos_lvt nfin=4 l=21n $ ... slowed the wake's start by
 
 * ---- fine tuning: vtune -> current into its own diode Ndt, copied by Ntk into sd ----
 Nt tp vtune st vss nmos_lvt nfin=200 l=42n $ wide, so the degeneration Rt dominates (linear); 2x for the 20x copy
-Rt st vss {18k*rscale}                     $ V-to-I gain: ~520 MHz/V at 3.05 GHz, tt (2x current, 20x copy)
+Rt st vss {18k*rscale}                     $ V-to-I gain: ~610 MHz/V at 3.05 GHz, tt (18k: the fine span covers a band step at ss_hot)
 Ntp tp tp vreg vreg pmos_lvt nfin=100 l=42n $ wide diode: tp high, headroom for Nt
 Nto gt tp vreg vreg pmos_lvt nfin=100 l=42n $ mirror into Ndt: 1 .. 11 uA, ~+7 % sink current over 0.15 .. 0.45 V
 Ndt gt gt vss vss nmos_lvt nfin=16 l=42n   $ tuning diode: Nd's density at vtune 0.30 V (5.7 uA); not filtered
@@ -306,7 +307,7 @@ Nfrc ph0 enb vss vss nmos_lvt nfin=8 l=21n  $ hold: ph0 low (the prescaler's clo
 Ndk dd gf vss vss nmos_lvt nfin=6875 l=42n  $ replica of Nsk on its gate (0.92x: the held ring draws ~0.2 mA elsewhere)
 Ndkt dd gt vss vss nmos_lvt nfin=295 l=42n  $ replica of Ntk on its gate (0.92x)
 Ndc vreg vcd dd vss nmos_lvt nfin=1740 l=21n $ replica of Ncas on a replica bias: dd sits where sd does
-Ncpd vcd c vreg vreg pmos_lvt nfin=46 l=42n  $ replica of Ncp (~63 uA), flows held and running alike
+Ncpd vcd c vreg vreg pmos_lvt nfin=46 l=42n  $ replica of Ncp (~70 uA), flows held and running alike
 Ncbd vcd vcd vss vss nmos_lvt nfin=8 l=42n   $ replica of Ncb: vcd ~ vcas while ring_en is low
 Npdd vcd ring_en vss vss nmos_lvt nfin=20 l=21n $ ring_en high: vcd to 0, the dummy is off
 

@@ -52,8 +52,10 @@ in the model bench's df/dvreg deck (vreg an ideal source 10 mV under the regulat
 3 mV lower) the operating point put o at its rail; released, c rose to 0.34 V and the ring
 did not run at ff_cold and ff_hot (2026-12-22 16:00). o, the loop's dominant node, is now
 stated with them. At
-ff_hot some held decks find no averaged operating point by gmin and source stepping; spicelib
-then retries with rshunt = 1e8 and prints a note (vh moves ~0.1 %, pulled back by the loop).
+ff_hot some held decks find no averaged operating point by gmin and source stepping (the same
+deck converges with the shunt to ground at 3e9, 1e9 or 1e11 ohm instead of 1e10, or with
+gminsteps = 0); spicelib then retries with rshunt = 3e9, then 1e9, and prints a note: at 1e9
+the held sink gate gf moved 4 uV against 1e11 (~0.01 % of the sink current).
 
 **Band plan.** With the current set by Csc, the bands grew 10 % (5.5 fF a unit, switches
 scaled with them) so that each corner's span reaches both targets, Csc went to 1.8 pF for the
