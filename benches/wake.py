@@ -117,7 +117,9 @@ Vre ring_en 0 pwl({' '.join(en)})
 Vt vtune 0 pwl({' '.join(vt)})
 {bits.replace(' Vb', chr(10) + 'Vb')}
 Xvreg vdd 0 en ring_en vreg vreg
-Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
+* the reference clock (refo's 250 MHz) of the ring's switched-capacitor bias
+Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 mp mn pmux
 Chp mp 0 50f
 Chn mn 0 50f
@@ -215,7 +217,9 @@ Vre ring_en 0 0
 Vt vtune 0 0.30
 {chr(10).join(f"Vb{b} band{b} 0 {vdd if (BAND >> b) & 1 else 0}" for b in range(5))}
 Xvreg vdd 0 en ring_en vreg vreg
-Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
+* the reference clock (refo's 250 MHz) of the ring's switched-capacitor bias
+Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 .control
 set wr_singlescale
 tran {SETTLE_STEP:g} {SETTLE_STOP:g} 0 {SETTLE_STEP:g}
