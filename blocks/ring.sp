@@ -244,7 +244,8 @@ Npd vcas enb vss vss nmos_lvt nfin=20 l=21n   $ ring_en low: vcas to 0, sink pat
 * cscale like the bands and Cf, so that f ~ I / C keeps neither. c is the loop's dominant node
 * (Cc); Ca holds a between the charge packets (Csc/Ca ~ 5 %, ~8 mV of ripple on a).
 * For benches' operating points only: the lines "*sc-avg" are the switched capacitor's
-* averaged equivalent (1/(Csc*fref)); benches/spicelib.py averaged() swaps them in for the
+* averaged equivalent (1/(Csc*fref); Rxs gives xs, left to Csc alone, a DC path);
+* benches/spicelib.py averaged() swaps them in for the
 * switches in .op, .dc, .noise and for the start state of a transient (the ring's bias has no
 * DC path through Csc); the transient runs the switches.
 Rd1 vreg vh {350k*rscale}                    $ divider: vh = 0.3 vreg ~0.16 V, 1.5 uA
@@ -256,6 +257,7 @@ Ns1 a ck1 xs vss nmos_lvt nfin=120 l=21n     $ [sc-switch] phase 1: Csc to a; 12
 Ns2 xs ck2 vss vss nmos_lvt nfin=60 l=21n    $ [sc-switch] phase 2: Csc emptied to ground (Vgs = vreg)
 Csc xs vss {1.8p*cscale}                     $ sets the current: 1.8 pF * 0.16 V * 250 MHz ~ 70 uA at tt
 *sc-avg Rsc a vss {1/(1.8p*cscale*250meg)}
+*sc-avg Rxs xs vss {1k*rscale}
 * non-overlapping phases from refo (gates on vreg; refo's 0.7 V high turns the PMOS fully off)
 Nci0 rfb refo vss vss nmos_lvt nfin=2 l=21n   $ rfb = not refo
 Nci1 rfb refo vreg vreg pmos_lvt nfin=4 l=21n
