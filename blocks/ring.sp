@@ -241,8 +241,8 @@ Npd vcas enb vss vss nmos_lvt nfin=20 l=21n   $ ring_en low: vcas to 0, sink pat
 * flat output. The amplifier (Npa/Npb, mirror Nma/Nmb) sets c so that the master Nr5 feeds a
 * exactly the charge that Csc takes from a each reference period: V(a) = vh on average, and
 * I = Csc * vh * fref, free of the resistors' spread and of temperature, and proportional to
-* cscale like the bands and Cf, so that f ~ I / C keeps neither. c is the loop's dominant node
-* (Cc); Ca holds a between the charge packets (Csc/Ca ~ 5 %, ~8 mV of ripple on a).
+* cscale like the bands and Cf, so that f ~ I / C keeps neither. o is the loop's dominant node
+* (Co); Ca holds a between the charge packets (Csc/Ca ~ 4.5 %, ~7 mV of ripple on a).
 * For benches' operating points only: the lines "*sc-avg" are the switched capacitor's
 * averaged equivalent (1/(Csc*fref); Rxs gives xs, left to Csc alone, a DC path);
 * benches/spicelib.py averaged() swaps them in for the
@@ -252,7 +252,7 @@ Rd1 vreg vh {350k*rscale}                    $ divider: vh = 0.3 vreg ~0.16 V, 1
 Rd2 vh vss {150k*rscale}                     $ low vh: the PMOS pair's tail keeps ~0.15 V of Vds at ss
 Cvh vh vss {2p*cscale}                       $ keeps the switches' kick off vh
 Nr5 a c vreg vreg pmos_lvt nfin=46 l=42n      $ master: feeds a with the reference current (~70 uA)
-Ca a vss {40p*cscale}                        $ holds a between packets: 1.75p/40p ~ 4 % dip
+Ca a vss {40p*cscale}                        $ holds a between packets: 1.8p/40p ~ 4.5 % dip
 Ns1 a ck1 xs vss nmos_lvt nfin=120 l=21n     $ [sc-switch] phase 1: Csc to a; 120 fins: Ron*Csc ~0.2 ns at Vgs ~0.37 V (7 tau in a half period)
 Ns2 xs ck2 vss vss nmos_lvt nfin=60 l=21n    $ [sc-switch] phase 2: Csc emptied to ground (Vgs = vreg)
 Csc xs vss {1.8p*cscale}                     $ sets the current: 1.8 pF * 0.16 V * 250 MHz ~ 70 uA at tt
