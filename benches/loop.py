@@ -38,6 +38,15 @@ $SIGNOFF_NETLIST, $SIGNOFF_DIR) it
        f_start_err_pct  the ring's frequency from edge counts between its start (+5 ns)
                  and the pump's start (pump blanked, vtune held) against the vco deck's
                  step-free frequency at the same band and vtune (R22 asks within 0.2 %)
+       vreg_held_v, vreg_step_1ns_mv, vreg_step_40ns_mv, vreg_step_max_mv  the vreg step
+                 at the ring's start (review R25), beside f_start_err_pct: vreg just before
+                 ring_en rises (its mean over the 1 ns before the logic's rise), and 1 ns and
+                 40 ns after it (each the mean over one VCO period centred there, which
+                 removes the ring's own ripple) less the held value, and the largest
+                 deviation of that one-period mean over the first 50 ns; the deck writes vreg
+                 and the ring's bias nodes (RING_BIAS_NODES: gf, gt, g, vsr, vcas; a node the
+                 ring's subcircuit no longer has is skipped with a # line) over the whole
+                 transient into bias.txt, and a # line a node gives its held value and moves
        locked    1 when the logic's lock flag is up at the end of the judged window (the 16
                  reference periods, one lock window, before the first step, K_JUDGE periods
                  after the pump's start) and over that window the time-interval error varies
@@ -144,6 +153,20 @@ CORE_CTRL = ["sel2", "sel1", "sel0"] + [f"code{i}" for i in range(6, -1, -1)] + 
 # the comparator clock and the pump pulse at every code.
 BRK_H = 5e-12
 BRK_WINDOWS = [(1.0e-9 - 5e-12, 1.25e-9), (3.0e-9 - 5e-12, 3.16e-9)]
+
+# The ring's bias nodes that the deck writes beside vreg over the whole transient (bias.txt;
+# review R25: the start's frequency error is looked for in vreg and the ring's slow nodes): the
+# sink's gates gf (filtered) and gt (tuning), the sink diode g, the ring's common node vsr and
+# the cascode's gate vcas. Node names inside blocks/ring.sp, which may change: a name that the
+# ring's subcircuit no longer has is skipped with a printed comment line (ring_bias_nodes).
+RING_BIAS_NODES = ("gf", "gt", "g", "vsr", "vcas")
+# The vreg step at the ring's start (printed at every corner): vreg just before ring_en rises
+# (its mean over VREG_HELD_WIN before the logic's rise), and 1 ns and 40 ns after it, each the
+# mean over one VCO period centred there (the ring's own ripple on vreg averages out), less the
+# held value; the largest deviation of that one-period mean over the first VREG_STEP_SPAN.
+VREG_HELD_WIN = 1e-9
+VREG_STEP_AT = (1e-9, 40e-9)
+VREG_STEP_SPAN = 50e-9
 
 
 def wrapper_outputs(rtl_dir):
@@ -337,8 +360,46 @@ def held_ring_ic(band, vtune0, rundir):
             vco.held_ic(state, "xcore.ph{k}", "xcore.xring.{n}")), state
 
 
+def subckt_text(cells, name):
+    """The text of subcircuit `name` in the deck's cells (inline, or in a file they .include),
+    without comment lines and trailing $ comments; None when it is not there."""
+    texts = [cells]
+    for m in re.finditer(r"(?mi)^\.include\s+(\S+)", cells):
+        path = pathlib.Path(m.group(1).strip("'\""))
+        if path.exists():
+            texts.append(path.read_text())
+    for text in texts:
+        m = re.search(rf"(?msi)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text)
+        if m:
+            lines = [ln.split("$")[0] for ln in m.group(0).splitlines()
+                     if ln.strip() and not ln.lstrip().startswith("*")]
+            return "\n".join(lines)
+    return None
+
+
+def ring_bias_nodes(cells):
+    """The nodes of RING_BIAS_NODES that the ring's subcircuit still has (a node is there when
+    a device line or the port list names it), each with its name in the deck; a comment line
+    is printed for each one skipped."""
+    text = subckt_text(cells, "ring")
+    if text is None:
+        print("# bias trace: the cells hold no subcircuit ring; only vreg is written")
+        return []
+    names = set()
+    for line in text.replace("\n+", " ").splitlines():
+        toks = line.split()
+        names.update(t for t in toks[1:] if "=" not in t)
+    found = []
+    for n in RING_BIAS_NODES:
+        if n.lower() in {t.lower() for t in names}:
+            found.append((n, f"xcore.xring.{n}"))
+        else:
+            print(f"# bias trace: the ring has no node {n} (blocks/ring.sp changed); not written")
+    return found
+
+
 def deck_text(cells, core, outputs, vtune0, tstop, tstep_max, t_meas, delays, so_stem,
-              wirex, rshunt, held_ic, method="trap", solver="sparse"):
+              wirex, rshunt, held_ic, method="trap", solver="sparse", bias=()):
     hdr = spicelib.header(wirex=wirex)
     din = " ".join(DIN)
     dout = " ".join("d" + n for n in outputs)
@@ -392,6 +453,8 @@ Abr2 [{dig}] [{ana}] dacb
 {breakpoint_source(delays)}{shunt}{opt}{held_ic}.ic v(vtune)={vtune0}
 .tran 1p {tstop} 0 {tstep_max}
 .meas tran ivdd avg i(Vvdd) from={t0w} to={t1w}
+* bias.txt: vreg and the ring's bias nodes over the whole transient, one time column
+* (RING_BIAS_NODES in benches/loop.py)
 .control
 run
 rusage tranpoints traniter rejected trantime loadtime
@@ -399,6 +462,8 @@ wrdata out.txt v(outp)-v(outn)
 wrdata vtune.txt v(vtune)
 wrdata samp.txt v(xcore.vsp)-v(xcore.vsn) v(refd)
 eprvcd drefo drefd dcmpq {dig} dlock dlol > ctl.vcd
+set wr_singlescale
+wrdata bias.txt v(xcore.vreg){"".join(f" v({x})" for _, x in bias)}
 quit
 .endc
 .end
@@ -458,6 +523,40 @@ def edge_rate(tc, t0, t1):
     if len(w) < 20:
         return None
     return (len(w) - 1) / (w[-1] - w[0])
+
+
+def window_mean(t, v, centres, width):
+    """The mean of v over [c - width/2, c + width/2] for each centre c (trapezoids on the
+    deck's own time points)."""
+    cum = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+    c = np.asarray(centres, float)
+    return (np.interp(c + width / 2, t, cum) - np.interp(c - width / 2, t, cum)) / width
+
+
+def start_step(bias_path, t_en, names):
+    """The vreg step at the ring's start and the bias nodes' moves, from bias.txt (time, vreg,
+    then the nodes of `names`) and the logic's ring_en rise t_en: a dict of vreg_held_v,
+    vreg_step_1ns_mv, vreg_step_40ns_mv, vreg_step_max_mv (with its time after ring_en) and,
+    per bias node, its held value and its moves 1 ns and 40 ns after ring_en (mV)."""
+    try:
+        d = np.loadtxt(bias_path, ndmin=2)
+    except (OSError, ValueError) as e:
+        fail(f"transient: bias.txt unreadable: {str(e).splitlines()[0][:120]}")
+    if d.shape[1] != 2 + len(names) or d[-1, 0] < t_en + VREG_STEP_SPAN:
+        fail(f"transient: bias.txt has {d.shape[1]} columns (want {2 + len(names)}) or ends "
+             f"before {((t_en + VREG_STEP_SPAN) * 1e9):.0f} ns")
+    t = d[:, 0]
+    out = {}
+    for j, name in enumerate(["vreg"] + list(names)):
+        v = d[:, 1 + j]
+        held = window_mean(t, v, [t_en - VREG_HELD_WIN / 2], VREG_HELD_WIN)[0]
+        at = window_mean(t, v, [t_en + a for a in VREG_STEP_AT], T_VCO)
+        grid = t_en + np.arange(T_VCO / 2, VREG_STEP_SPAN, 0.05e-9)
+        dev = window_mean(t, v, grid, T_VCO) - held
+        k = int(np.argmax(np.abs(dev)))
+        out[name] = {"held_v": held, "d1_mv": (at[0] - held) * 1e3, "d40_mv": (at[1] - held) * 1e3,
+                     "max_mv": dev[k] * 1e3, "t_max_ns": (grid[k] - t_en) * 1e9}
+    return out
 
 
 def ring_start(vcd):
@@ -877,9 +976,10 @@ def main():
     # 4. the logic and the transistor loop
     so = build_logic(rundir, rtl_dir)
     t_writes_end = d_source_file(rundir / "regs.txt", writes, 1e-9 + T_REF)
+    bias = ring_bias_nodes(cells)
     deck = deck_text(cells, blocks_dir / "pll_core.sp", outputs, vtune0, tstop, args.step,
                      (t_judge - args.window, t_judge), delays, so, wirex, args.rshunt, held_ic,
-                     args.method, args.solver)
+                     args.method, args.solver, bias)
     t_sim = time.time()
     try:
         log, figs = spicelib.run(deck, rundir, "loop", timeout=int(args.timeout_min * 60))
@@ -905,6 +1005,7 @@ def main():
     tc = crossings(data[:, 0], data[:, 1])
     tie_locked, ferr, mad, lock_t, slip, tie = analyse_tie(tc, t_judge, args.window)
     t_en, t_run = ring_start(vcd)
+    step = start_step(rundir / "bias.txt", t_en, [n for n, _ in bias])
     f_start = edge_rate(tc, t_en + START_SETTLE, t_run)
     f_first = edge_rate(tc, t_en + START_SETTLE, t_en + 100e-9)
     flag = lock_flag(vcd, t_judge)
@@ -961,6 +1062,21 @@ def main():
         print(f"# start (pump blanked, vtune held): {f_start/1e9:.5f} GHz from edge counts")
         if f_vco:
             print(f"f_start_err_pct = {(f_start / f_vco - 1) * 100:.4f}")
+    # the vreg step at the ring's start (review R25), beside the start's frequency error
+    sv = step["vreg"]
+    print(f"# vreg at the ring's start: held {sv['held_v']:.5f} V (mean over the "
+          f"{VREG_HELD_WIN * 1e9:g} ns before ring_en), one-VCO-period means less the held value: "
+          f"{sv['d1_mv']:+.3f} mV at 1 ns, {sv['d40_mv']:+.3f} mV at 40 ns, largest "
+          f"{sv['max_mv']:+.3f} mV at {sv['t_max_ns']:.1f} ns (first {VREG_STEP_SPAN * 1e9:g} ns)")
+    print(f"vreg_held_v = {sv['held_v']:.5f}")
+    print(f"vreg_step_1ns_mv = {sv['d1_mv']:.4f}")
+    print(f"vreg_step_40ns_mv = {sv['d40_mv']:.4f}")
+    print(f"vreg_step_max_mv = {sv['max_mv']:.4f}")
+    for name, _ in bias:
+        b = step[name]
+        print(f"# ring bias {name}: held {b['held_v']:.5f} V; {b['d1_mv']:+.3f} mV at 1 ns, "
+              f"{b['d40_mv']:+.3f} mV at 40 ns, largest {b['max_mv']:+.3f} mV at "
+              f"{b['t_max_ns']:.1f} ns after ring_en")
     if f_first is not None:
         print(f"# the first 100 ns after the ring's start: {f_first/1e9:.5f} GHz from edge counts")
     print(f"locked = {locked}")
