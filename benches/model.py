@@ -26,8 +26,9 @@ and prints
   assertion_failures      every assertion firing, every period, over all runs, plus each
                           calibration run (seeds 1 to 20) that ends outside 8 to 16 MHz or
                           is not done (STATUS[14]) within 30000 periods
-with the parameters as # comments, and exits non-zero with a one-line reason when a bench or
-the model fails.
+with the parameters as # comments, and exits non-zero with a one-line reason naming the stage
+(a bench stage of the list below, the model's parameters, build or runs, or the budget) when a
+bench or the model fails.
 
 Noise in the model's runs (review R21, R23). Every scenario draws per-period noise from the
 budget's own figures (model/budget.py source_noise, on this params.json): the ring's
@@ -101,6 +102,18 @@ Parameter sources (each run's params.json says which was used):
   wake                      benches/wake.py wake(), benched last; when it fails this bench fails
                             (a source of the relock row); the own deck (vreg + ring, ring_en
                             rising three times) only when benches/wake.py is not there
+  wake's frequency error    from the benched vreg step and the benched pushing (review R25):
+                            ferr(t) = df/dvreg x (vreg(t) - vreg at the wake's end), vreg(t)
+                            the wake deck's trace after ring_en rises from the held operating
+                            point (wake A, 0.5 ns bin means over 19.5 ns, the end the last
+                            2 ns), df/dvreg the kvreg stage's; the model adds it bin by bin
+                            from ring_en's rise and holds vreg at the wake's end less before it
+                            as the regulator's deviation from then on (wake_ferr; until issue 22
+                            the wake bench's early-against-late error, held for a constant
+                            10 ns, and the largest vreg step held). Printed: the bins, the
+                            largest error and its decay time (wake_ferr_max_mhz,
+                            wake_ferr_decay_ns: ring_en's rise to the end of the last bin over
+                            1/e of the largest)
   filter                    R1, C1, C2 of blocks/lpf.sp times rscale / cscale
 Each stage prints `# stage NAME: what it simulated (devices, time, step); minutes`.
 
@@ -247,6 +260,10 @@ PUSH_TSTOP = 105e-9      # ring pushing deck: two 20 MHz periods after 5 ns (62 
 
 class BenchError(Exception):
     pass
+
+
+# The stage running now, named in the one-line reason when a bench or the model fails.
+STAGE = ["set-up"]
 
 
 def fail(msg):
@@ -801,6 +818,15 @@ wrdata wake.txt v(p0)-v(p4) v(vreg)
     t, (v, vr) = load_wr(rundir / "wake" / "wake.txt", 2)
     tc = xcross(t, v)
     delays, steps, ferr = [], [], []
+    # vreg's trace after the first wake (from the operating point) in 0.5 ns bins to 1 ns
+    # before the ring stops, as benches/wake.py gives it (model wake_ferr)
+    a0, b0 = ons[0][0] + 25e-12, ons[0][1]
+    nb = int((b0 - a0 - 1e-9) / 0.5e-9)
+    cum = np.concatenate([[0.0], np.cumsum(np.diff(t) * (vr[1:] + vr[:-1]) / 2)])
+    edges = a0 + 0.5e-9 * np.arange(nb + 1)
+    bins = np.diff(np.interp(edges, t, cum)) / 0.5e-9
+    trace = {"wake": "1", "vreg_bins_v": bins.tolist(), "vreg_end_v": float(np.mean(bins[-4:])),
+             "vreg_before": float(np.mean(vr[(t > ons[0][0] - 1e-9) & (t < ons[0][0])]))}
     for a, b in ons:
         te = a + 25e-12
         x = tc[(tc > te) & (tc < b)]
@@ -825,7 +851,7 @@ wrdata wake.txt v(p0)-v(p4) v(vreg)
     return {"vreg_step_mv": float(max(steps, key=abs)) * 1e3,
             "start_delay_ps": float(np.mean(delays)) * 1e12,
             "start_scatter_ps": float(np.max(delays) - np.min(delays)) * 1e12,
-            "freq_err_mhz": 0.0}
+            "freq_err_mhz": 0.0, "per_wake": [trace], "trace_dt_s": 0.5e-9}
 
 
 def bench_push_own(rundir, band, vt, f0, gain, vreg0):
@@ -1345,6 +1371,9 @@ def bench_all(rundir, resume=False, only=None):
     zero (its comment says why the loop bench's runs never read them)."""
     def want(stage):
         return only is None or stage in only
+
+    def begin(stage):
+        STAGE[0] = f"stage {stage}"
     part = pathlib.Path(rundir) / "params.partial.json"
     p = json.loads(part.read_text()) if resume and part.exists() else {}
     p.setdefault("corner", sl.corner())
@@ -1365,6 +1394,7 @@ def bench_all(rundir, resume=False, only=None):
     p["filter"] = filter_values()
     src["filter"] = "blocks/lpf.sp R1, C1, C2 times rscale/cscale"
     if "vco" not in p:
+        begin("vco")
         p["vco"] = bench_vco(rundir)
         src["vco"] = "benches/vco.py run_points (near the targets)"
         done("vco", f"benches/vco.py run_points, {p['vco']['points']} points in two sessions, "
@@ -1379,17 +1409,20 @@ def bench_all(rundir, resume=False, only=None):
     p["op"] = {"band": band, "vtune": vt, "f0": f_t["n12p2"]}
     p["kvco_hz_per_v"] = float(np.interp(vt, [0.225, 0.375], np.diff(fv) / 0.15))
     if "kvreg_hz_per_v" not in p:
+        begin("kvreg")
         p["kvreg_hz_per_v"], p["f_ring_det"] = bench_kvreg(rundir, band, vt, v["vreg0"])
         src["kvreg"] = ("own deck: ring with the phases' loads of pll_core.sp, vreg from an ideal "
                         "source +-10 mV")
         done("kvreg_hz_per_v", f"own deck: ring and its loads {ndev(KVREG_CELLS)} transistors, "
                                "10.5 ns at 3 ps")
     if "dtc" not in p:
+        begin("dtc")
         p["dtc"] = bench_dtc(rundir, f_t)
         src["dtc"] = "benches/dtc.py span_ps, find_gain, delays_ps (no mismatch)"
         done("dtc", f"benches/dtc.py: refbuf + dtc {ndev(['refbuf', 'dtc'])} transistors, "
                     "5 spans (3 edges), find_gain, 128 codes, 1 ns an edge")
     if "det" not in p:
+        begin("det")
         # own deck, vtune held by a source: the samples walk the whole cycle evenly (in
         # benches/detector.py's the real filter lets the ring drift, and with it the samples
         # bunch in a quarter cycle; it also runs its own band search): docs/notes/model-bench-cost.md
@@ -1403,6 +1436,7 @@ def bench_all(rundir, resume=False, only=None):
         done("det", f"own deck: {ndev(DET_CELLS)} transistors, "
                     f"{(8e-9 + (DET_NPH + 1) * per + 2.0e-9) * 1e9:.0f} ns at {STEP_DET * 1e12:.0f} ps")
     if "ptab" not in p:
+        begin("ptab")
         p["ptab"] = bench_pump_table(rundir, p["det"])
         p["pgain_scale"] = p["ptab"]["scale"]
         src["ptab"] = (f"own DC decks: sscp at the 8 pump-gain codes and vtune "
@@ -1414,11 +1448,13 @@ def bench_all(rundir, resume=False, only=None):
         done("ptab", f"own DC decks: sscp {ndev(['sscp'])} transistors, "
                      f"{8 * len(p['ptab']['vts'])} decks of {len(p['det']['x'])} points")
     if "pgain" not in p:
+        begin("pgain")
         p["pgain"] = bench_pgain_own(rundir)
         src["pgain"] = (f"own DC decks: sscp's transconductance at the 8 pump-gain codes at 0.575 V "
                         f"(printed only; the model takes the pump table)")
         done("pgain", f"own decks: sscp {ndev(['sscp'])} transistors, 8 DC sweeps of 2 points")
     if "cmp" not in p:
+        begin("cmp")
         if "cm_lock" not in p["det"]:
             raise BenchError("the detector stage has no held common mode (benched before R23): "
                              "bench the detector again")
@@ -1430,6 +1466,7 @@ def bench_all(rundir, resume=False, only=None):
         done("cmp", f"own decks: cmp {ndev(['cmp'])} transistors x {len(CMP_CODES)} codes, "
                     f"{' + '.join(map(str, ns))} ns at 2 ps")
     if "ops" not in p:
+        begin("ops")
         lk = other("leakage")
         lk_err = None
         if lk is not None:
@@ -1456,6 +1493,7 @@ def bench_all(rundir, resume=False, only=None):
         done("ops", f"benches/leakage.py and own ops of sscp + lpf ({ndev(['sscp', 'lpf'])} transistors)")
     gain = p["dtc"]["gain_trim"]["n12p2"]
     if "push" not in p and want("push"):
+        begin("push")
         # own decks at the model's operating point (benches/supply.py repeats the band and
         # gain searches and runs the whole loop twice: 11 of the 52 minutes)
         p["push"] = bench_push_own(rundir, band, vt, f_t["n12p2"], gain, v["vreg0"])
@@ -1465,6 +1503,7 @@ def bench_all(rundir, resume=False, only=None):
                      f"{PUSH_TSTOP * 1e9:.0f} ns at 4 ps; refbuf + dtc 2 x 3 edges; pmux "
                      f"({ndev(['pmux'])}) and outbuf ({ndev(['outbuf'])}) 4 x 3 ns at 1 ps")
     if "noise" not in p and want("noise"):
+        begin("noise")
         f0 = float(np.interp(vt, VTS, fv))
         isf = bench_ring_isf(rundir, band, vt, v["vreg0"], f0)
         rn = bench_ring_noise(rundir, band, vt, v["vreg0"], isf)
@@ -1489,6 +1528,7 @@ def bench_all(rundir, resume=False, only=None):
                       f"{ndev(['refbuf', 'dtc'])} transistors, {DTC_JIT_EDGES + 1} edges x 2 runs")
     # the wake last: its bench is the one that may stop the run (all else is measured by then)
     if "wake" not in p and want("wake"):
+        begin("wake")
         wk = other("wake")
         if wk is not None:
             # a source of the relock row: when it fails, this bench fails (no fallback)
@@ -1571,15 +1611,22 @@ def write_params_txt(p, path, seed=1):
     # Without the wake and pushing stages (the loop bench's parameters, bench_all's only):
     # zero, and never read by its runs. They start the ring once, from power-on, where the
     # logic's phase search in blanking (gsc_phacq) takes the ring's start phase whatever it is,
-    # and run no standby (vreg_step, wake_ferr) and no supply sine (push_*).
+    # and run no standby (vreg_step, wake_fe) and no supply sine (push_*).
     w = p.get("wake", {"vreg_step_mv": 0.0, "start_delay_ps": 0.0, "start_scatter_ps": 0.0})
-    put("vreg_step", w["vreg_step_mv"] * 1e-3)
+    fe = wake_ferr(p)
+    # the regulator's step that stays after a wake: vreg at the wake's end less before it
+    # (the wake bench's wake A); the move before the end rides in the frequency error below
+    put("vreg_step", fe["step_end_v"] if fe else 0.0)
     put("start_delay", w["start_delay_ps"] * 1e-12)
     # the benches give the spread (largest less least start delay) of a few wakes; the model
     # draws the start with sigma = half that spread
     put("start_scatter", w["start_scatter_ps"] / 2 * 1e-12)
-    put("wake_ferr", w.get("freq_err_mhz", 0.0) * 1e6)
-    put("wake_ferr_t", 10e-9)
+    # the wake's frequency error over time (wake_ferr): df/dvreg x (vreg(t) - vreg at the
+    # wake's end), one value a bin from ring_en's rise; none without the wake stage
+    put("wake_fe_n", len(fe["ferr_hz"]) if fe else 0)
+    put("wake_fe_dt", fe["dt_s"] if fe else 0.0)
+    for i, f in enumerate(fe["ferr_hz"] if fe else []):
+        put("wake_fe", f, i)
     pu = p.get("push", {"ring_hz_per_v": 0.0, "ref_s_per_v": 0.0, "mux_s_per_v": 0.0})
     put("push_ring", pu["ring_hz_per_v"])
     put("push_ref", pu["ref_s_per_v"])
@@ -1593,6 +1640,37 @@ def write_params_txt(p, path, seed=1):
     put("vd_slope", vd_slope_cyc(p))
     put("seed", seed)
     pathlib.Path(path).write_text("\n".join(L) + "\n")
+
+
+def wake_ferr(p):
+    """The wake's frequency error over time (review R25; issue 22), from the benched vreg step
+    and the benched pushing: the wake bench's vreg trace after ring_en rises from the held
+    operating point (benches/wake.py, wake A: the ring held as in standby; 0.5 ns bins over
+    19.5 ns), and df/dvreg of the kvreg stage (the ring with its loads, vreg an ideal source):
+        ferr(t_i) = df/dvreg x (vreg(t_i) - vreg at the wake's end)
+    with vreg at the wake's end the mean of the trace's last 2 ns. The model adds it to the
+    ring's frequency bin by bin from ring_en's rise (pllm wake_cycles), and holds
+    vreg at the end less vreg before the wake (step_end_v) as the regulator's deviation from
+    then on. Returns dict(dt_s, ferr_hz, step_end_v, max_hz, t_max_s, decay_s) or None
+    without the wake stage (the loop bench's parameters). decay_s: from ring_en's rise to the
+    end of the last bin whose |ferr| exceeds 1/e of the largest (0 when all are 0)."""
+    w = p.get("wake")
+    if not w:
+        return None
+    wa = w.get("per_wake", [{}])[0]
+    if "vreg_bins_v" not in wa or "kvreg_hz_per_v" not in p:
+        raise BenchError("the wake stage has no vreg trace (benched before the wake's frequency "
+                         "error came from it): bench the wake again")
+    dt = float(w["trace_dt_s"])
+    kv = float(p["kvreg_hz_per_v"])
+    v_end = float(wa["vreg_end_v"])
+    fe = [kv * (v - v_end) for v in wa["vreg_bins_v"]]
+    a = np.abs(fe)
+    k = int(np.argmax(a))
+    big = np.nonzero(a > a[k] / math.e)[0] if a[k] > 0 else []
+    return {"dt_s": dt, "ferr_hz": fe, "step_end_v": v_end - float(wa["vreg_before"]),
+            "max_hz": fe[k], "t_max_s": (k + 0.5) * dt,
+            "decay_s": (int(big[-1]) + 1) * dt if len(big) else 0.0}
 
 
 def vd_slope_cyc(p):
@@ -2036,8 +2114,11 @@ def main():
                 replay_runs()
             p = bench_all(rundir, resume=args.resume)
             (rundir / "params.json").write_text(json.dumps(p, indent=1))
+        STAGE[0] = "model parameters"
         write_params_txt(p, rundir / "params.txt")
+        STAGE[0] = "model build"
         exe = build_model(rundir)
+        STAGE[0] = "model runs"
         t_model = time.time()
         own_search = logic_has("search")
         sc, k_po = poweron_scenarios(p, own_search)
@@ -2156,6 +2237,7 @@ def main():
             spur = max(spur, 20 * math.log10(2 * np.pi * n * FREF * abs(c) + 1e-30))
         supply_pp = sum(pp.values())
         # budget
+        STAGE[0] = "budget"
         r = subprocess.run([sys.executable, str(MODEL / "budget.py"), str(rundir / "params.json"),
                             "--out", str(rundir / "budget.json")],
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=600)
@@ -2180,9 +2262,9 @@ def main():
         (rundir / "budget.json").write_text(json.dumps(bud, indent=1))
         model_minutes = (time.time() - t_model) / 60
     except (BenchError, sl.SimError) as e:
-        fail(str(e))
+        fail(f"{STAGE[0]}: {str(e).splitlines()[0] if str(e) else type(e).__name__}")
     except Exception as e:                     # another bench's own error class
-        fail(f"{type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
+        fail(f"{STAGE[0]}: {type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
     minutes = (time.time() - t_begin) / 60
     src = p["sources"]
     print(f"# model bench, corner {p['corner']}, rundir {rundir}")
@@ -2200,9 +2282,21 @@ def main():
     print(f"# leakage {p['ops']['leak_a'] * 1e12:.2f} pA, helper {p['ops']['i_help_a'] * 1e6:.2f} uA, "
           f"preset {p['ops']['v_preset_frac']:.3f} x vreg through {p['ops']['r_preset'] / 1e3:.1f} kohm")
     w = p["wake"]
-    print(f"# wake: vreg step {w['vreg_step_mv']:.2f} mV, start delay {w['start_delay_ps']:.0f} ps, "
-          f"scatter {w['start_scatter_ps']:.1f} ps (spread), frequency error "
-          f"{w.get('freq_err_mhz', 0.0):.2f} MHz for 10 ns; START_OFS {start_ofs_code(p, 12.2 * FREF)}")
+    fe = wake_ferr(p)
+    print(f"# wake: vreg step {w['vreg_step_mv']:.2f} mV (largest in 20 ns), "
+          f"{fe['step_end_v'] * 1e3:+.3f} mV at the wake's end (held from then on), start delay "
+          f"{w['start_delay_ps']:.0f} ps, scatter {w['start_scatter_ps']:.1f} ps (spread); START_OFS "
+          f"{start_ofs_code(p, 12.2 * FREF)}")
+    print(f"# wake's frequency error, df/dvreg x (vreg(t) - vreg at the wake's end) in "
+          f"{fe['dt_s'] * 1e9:g} ns bins from ring_en (MHz): "
+          + " ".join(f"{f / 1e6:+.2f}" for f in fe["ferr_hz"]))
+    print(f"# wake's frequency error: largest {fe['max_hz'] / 1e6:+.3f} MHz "
+          f"({fe['max_hz'] / (12.2 * FREF) * 1e6:+.0f} ppm) at {fe['t_max_s'] * 1e9:.2f} ns, within "
+          f"1/e of it until {fe['decay_s'] * 1e9:.1f} ns after ring_en; the wake bench's own "
+          f"early-against-late frequency error (2..8 ns against 12..20 ns) "
+          f"{w.get('freq_err_mhz', 0.0):+.3f} MHz (no longer the model's)")
+    print(f"wake_ferr_max_mhz = {fe['max_hz'] / 1e6:.4f}")
+    print(f"wake_ferr_decay_ns = {fe['decay_s'] * 1e9:.3f}")
     print(f"# pushing: ring {p['push']['ring_hz_per_v'] / 1e6:.1f} MHz/V at 20 MHz, refbuf+DTC "
           f"{p['push']['ref_s_per_v'] * 1e9:.3f} ps/mV, pmux {p['push']['mux_s_per_v'] * 1e9:.3f} ps/mV, "
           f"outbuf {p['push']['outbuf_s_per_v'] * 1e9:.3f} ps/mV")

@@ -22,6 +22,11 @@ Measures, per wake:
     start delay   ring_en 50 % to the first rising zero crossing of ph0 - ph4
     freq error    the mean frequency 2..8 ns after ring_en against 12..20 ns after it
     vreg step     the largest |vreg - vreg just before the wake| within the 20 ns run
+    vreg trace    vreg's mean over each TRACE_DT bin from ring_en's 50 % crossing to
+                  TRACE_BINS bins later (19.5 ns, before the ring stops), and vreg at the
+                  wake's end (the mean of the last TRACE_END_BINS bins, 17.5 to 19.5 ns): the
+                  model bench forms the wake's frequency error over time from it (df/dvreg x
+                  (vreg(t) - vreg at the wake's end), benches/model.py write_params_txt)
 Prints (figures): vreg_step_mv (largest over the wakes), start_delay_ps (mean),
 start_scatter_ps (largest minus least start delay, as a phase error of the start),
 freq_err_mhz (largest |error|), and each wake as comment lines. Exits non-zero with a one-line
@@ -38,7 +43,7 @@ regulator start: 3.4 minutes at tt, 3.2 ss_hot, 3.0 ss_cold, 3.6 ff_hot, 5.7 ff_
 them in the 4 ps run that stops); figures in docs/notes/wake-bench.md.
 
 Importable: wake(rundir) -> dict(vreg_step_mv, start_delay_ps, start_scatter_ps, freq_err_mhz,
-per_wake, step_ps) at the corner of spicelib.header() (SIGNOFF_CORNER outside signoff).
+per_wake (each with vreg_bins_v, vreg_end_v), trace_dt_s, step_ps) at the corner of spicelib.header() (SIGNOFF_CORNER outside signoff).
 
 Usage: python3 benches/wake.py [rundir]   (rundir defaults to $SIGNOFF_DIR or a new temp folder)
 """
@@ -79,6 +84,12 @@ GRID = 4e-12
 # with "timestep too small" (xvreg.n1), 1.6 ns after en's ramp and, with breakpoints through the
 # first 200 ns, at 615 ns as vreg came down from its overshoot (docs/notes/wake-timestep.md).
 SETTLE_STEP = 0.2e-9
+# vreg's trace after each wake, as bin means (the ring's own ripple on vreg, one cycle in
+# 0.33 ns, averages out over a bin): 39 bins of 0.5 ns from ring_en's 50 % crossing, ending
+# before the ring stops RUN after ring_en; the wake's end is the mean of the last 4 bins
+TRACE_DT = 0.5e-9
+TRACE_BINS = 39
+TRACE_END_BINS = 4
 
 
 class BenchError(Exception):
@@ -146,6 +157,30 @@ def mean_freq(xs, t0, t1, what):
     return (len(x) - 1) / (x[-1] - x[0])          # rising crossings only: one a period
 
 
+def bin_means(rows, col, t0, dt, n):
+    """The time-weighted mean of column col over [t0 + i dt, t0 + (i + 1) dt], i < n
+    (trapezoids on the deck's own points, cut at the bins' edges)."""
+    t = [r[0] for r in rows]
+    v = [r[col] for r in rows]
+
+    def at(x):                                 # v at time x, linear between points
+        lo, hi = 0, len(t) - 1
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if t[mid] <= x:
+                lo = mid
+            else:
+                hi = mid
+        return v[lo] + (v[hi] - v[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+    out = []
+    for i in range(n):
+        a, b = t0 + i * dt, t0 + (i + 1) * dt
+        pts = [(a, at(a))] + [(t[k], v[k]) for k in range(len(t)) if a < t[k] < b] + [(b, at(b))]
+        area = sum((x1 - x0) * (y0 + y1) / 2 for (x0, y0), (x1, y1) in zip(pts, pts[1:]))
+        out.append(area / dt)
+    return out
+
+
 def wake(rundir, settle=False):
     """Run the wake bench at the corner of spicelib.header(); figures as a dict (with
     settle=True also the regulator's start from en: vreg_v, vreg_settle_us,
@@ -190,15 +225,18 @@ def wake(rundir, settle=False):
             raise BenchError(f"wake {name}: no vreg samples around the wake")
         v0 = sum(before) / len(before)
         step = max(during, key=lambda v: abs(v - v0)) - v0
+        bins = bin_means(rows, 2, t50, TRACE_DT, TRACE_BINS)
+        v_end = sum(bins[-TRACE_END_BINS:]) / TRACE_END_BINS
         per.append(dict(wake=name, vtune=vt, start_delay_ps=delay * 1e12,
                         f_ghz=f_late / 1e9, freq_err_mhz=(f_early - f_late) / 1e6,
-                        vreg_before=v0, vreg_step_mv=step * 1e3))
+                        vreg_before=v0, vreg_step_mv=step * 1e3,
+                        vreg_bins_v=bins, vreg_end_v=v_end))
     delays = [p["start_delay_ps"] for p in per]
     out = dict(vreg_step_mv=max((p["vreg_step_mv"] for p in per), key=abs),
                start_delay_ps=sum(delays) / len(delays),
                start_scatter_ps=max(delays) - min(delays),
                freq_err_mhz=max((p["freq_err_mhz"] for p in per), key=abs),
-               per_wake=per, step_ps=h * 1e12)
+               per_wake=per, trace_dt_s=TRACE_DT, step_ps=h * 1e12)
     if settle:
         out.update(settling(rundir / "settle", header, cells, vdd))
     return out
@@ -256,11 +294,15 @@ def main():
         sys.exit(1)
     print(f"# wake bench, corner {spicelib.corner()}, rundir {rundir}, "
           f"{(time.time() - t0) / 60:.1f} minutes, largest step {r['step_ps']:g} ps")
-    print("# wake  vtune V  vreg before V  vreg step mV  start delay ps  f GHz  f error MHz")
+    print("# wake  vtune V  vreg before V  vreg step mV  start delay ps  f GHz  f error MHz  "
+          "vreg at the end, less before, mV")
     for p in r["per_wake"]:
         print(f"# {p['wake']:>4}  {p['vtune']:.2f}     {p['vreg_before']:.4f}        "
               f"{p['vreg_step_mv']:+7.2f}       {p['start_delay_ps']:8.1f}    "
-              f"{p['f_ghz']:.4f}  {p['freq_err_mhz']:+7.2f}")
+              f"{p['f_ghz']:.4f}  {p['freq_err_mhz']:+7.2f}      "
+              f"{(p['vreg_end_v'] - p['vreg_before']) * 1e3:+7.3f}")
+        print(f"# {p['wake']:>4}  vreg, {TRACE_DT * 1e9:g} ns bins from ring_en, less the end, mV: "
+              + " ".join(f"{(b - p['vreg_end_v']) * 1e3:+.3f}" for b in p["vreg_bins_v"]))
     for k in ("vreg_step_mv", "start_delay_ps", "start_scatter_ps", "freq_err_mhz", "vreg_v",
               "vreg_settle_us", "vreg_overshoot_pct"):
         if k in r:

@@ -17,8 +17,11 @@
 // The ring stops when ring_en falls (ring.sp: the sink turns off and ph4 is pulled low, a
 // fixed held state) and restarts from that state: its first rising crossing (phase 0 of ph0)
 // comes start_delay + start_scatter*N(0,1) after ring_en rises (seeded draw), whatever phase
-// it had when it stopped. After a standby the regulator sits vreg_step off from then on, and
-// the ring runs wake_ferr off its frequency until wake_ferr_t after ring_en rose.
+// it had when it stopped. After a standby the regulator sits vreg_step off from then on (vreg
+// at the wake bench's end less before the wake), and the ring runs off its frequency by
+//   ferr(t) = kvreg * (vreg(t) - vreg at the wake's end)
+// bin by bin from ring_en's rise (wake_fe, wake_fe_dt: the wake bench's vreg trace), which
+// adds wake_cycles(t + h - t_ring_en) - wake_cycles(t - t_ring_en) to phi over a step h.
 //
 // Noise (+noise=FILE, read at each period's start; without it the loop runs without noise).
 // benches/model.py noise_draws makes the sequences from a fixed seed (+seed=, which also seeds
@@ -184,9 +187,9 @@ module gsc_model;
         f0 = f_band(int'(band), v0);
         k0 = kvco(int'(band), v0);
         dphi = f0 * h + k0 * (area - v0 * h) + kvreg * (dvreg + vreg_n) * h + ring_n / t_ref * h;
-        // after a wake, the ring's start-up frequency error (wake bench) until wake_ferr_t
-        if (woke && t < t_ring_en + wake_ferr_t)
-          dphi = dphi + wake_ferr * ((t + h < t_ring_en + wake_ferr_t) ? h : t_ring_en + wake_ferr_t - t);
+        // after a wake, the ring's frequency error from the wake bench's vreg trace
+        if (woke && wake_fe_n > 0 && t < t_ring_en + real'(wake_fe_n) * wake_fe_dt)
+          dphi = dphi + wake_cycles(t + h - t_ring_en) - wake_cycles(t - t_ring_en);
         if ((s_mask & 1) != 0 && s_freq > 0.0) begin
           w = 2.0 * 3.141592653589793 * s_freq;
           dphi = dphi + push_ring * s_amp * ($cos(w * t) - $cos(w * (t + h))) / w;

@@ -7,7 +7,8 @@
 //
 //   vco     f(band, vtune): the benched table over band and vtune (0.15, 0.30, 0.45 V),
 //           quadratic in vtune between its points, linear beyond them with the end slope;
-//           plus df/dvreg times the regulator's deviation and the supply's push.
+//           plus df/dvreg times the regulator's deviation and the supply's push; after a
+//           wake, the frequency error of the wake bench's vreg trace (wake_cycles).
 //   filter  R, C1, C2 exactly: with Q = C1*v1 + C2*v2 and d = v2 - v1 (v2 = vtune),
 //             dQ/dt = I,    dd/dt = I/C2 - d/tau,    tau = R*C1*C2/(C1 + C2),
 //           solved in closed form for a current I constant over a step; a pump packet q
@@ -65,7 +66,11 @@ package pllm;
   // wake and supply
   real vreg_step;                  // regulator step at wake, V
   real start_delay, start_scatter; // ring start after ring_en, mean and sigma, s
-  real wake_ferr, wake_ferr_t;     // the ring's frequency error after a wake, Hz, until t, s
+  int  wake_fe_n;                  // bins of the ring's frequency error after a wake (0: none)
+  real wake_fe_dt;                 // their width, s, the first from ring_en's rise
+  real wake_fe[0:255];             // the error in each bin, Hz: df/dvreg x (vreg - vreg at the
+                                   // wake's end), from the wake bench's vreg trace
+  real wake_fe_cyc[0:256];         // its integral to each bin's start, cycles (load())
   real push_ring;                  // ring frequency per volt of vdd at the sine's frequency, Hz/V
   real push_ref;                   // refbuf + DTC delay per volt of vdd, s/V
   real push_mux;                   // pmux + sampler-clock delay per volt of vdd, s/V
@@ -119,8 +124,9 @@ package pllm;
         "vreg_step":     vreg_step = v;
         "start_delay":   start_delay = v;
         "start_scatter": start_scatter = v;
-        "wake_ferr":     wake_ferr = v;
-        "wake_ferr_t":   wake_ferr_t = v;
+        "wake_fe_n":     wake_fe_n = int'(v);
+        "wake_fe_dt":    wake_fe_dt = v;
+        "wake_fe":       wake_fe[idx] = v;
         "push_ring":     push_ring = v;
         "push_ref":      push_ref = v;
         "push_mux":      push_mux = v;
@@ -135,6 +141,21 @@ package pllm;
     if (det_n < 8) $fatal(1, "pllm: the detector characteristic has %0d points", det_n);
     if (det_nvt > 0 && (det_n > 256 || det_nvt > 4 || det_nvt < 2))
       $fatal(1, "pllm: the charge table has %0d points at %0d vtunes", det_n, det_nvt);
+    if (wake_fe_n < 0 || wake_fe_n > 256 || (wake_fe_n > 0 && wake_fe_dt <= 0.0))
+      $fatal(1, "pllm: the wake's frequency error has %0d bins of %g s", wake_fe_n, wake_fe_dt);
+    wake_fe_cyc[0] = 0.0;
+    for (int i = 0; i < wake_fe_n; i++) wake_fe_cyc[i + 1] = wake_fe_cyc[i] + wake_fe[i] * wake_fe_dt;
+  endfunction
+
+  // ---- wake: the ring's phase from its frequency error, ring_en's rise to time a after it ---
+  // The integral of the binned error (constant over each bin), cycles; past the last bin it
+  // stays at the whole table's.
+  function automatic real wake_cycles(real a);
+    int i;
+    if (wake_fe_n == 0 || a <= 0.0) return 0.0;
+    i = int'($floor(a / wake_fe_dt));
+    if (i >= wake_fe_n) return wake_fe_cyc[wake_fe_n];
+    return wake_fe_cyc[i] + wake_fe[i] * (a - real'(i) * wake_fe_dt);
   endfunction
 
   // ---- vco: f(band, vtune) and its slope ---------------------------------------------------
