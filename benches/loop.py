@@ -707,8 +707,11 @@ def model_side(rundir):
     try:
         p = mdl.bench_all(mdir, only=mdl.LOOP_STAGES)
         (mdir / "params.json").write_text(json.dumps(p, indent=1))
+        mdl.STAGE[0] = "model parameters"
         mdl.write_params_txt(p, mdir / "params.txt")
+        mdl.STAGE[0] = "model build"
         exe = mdl.build_model(mdir)
+        mdl.STAGE[0] = "model power-on"
         if not mdl.logic_has("search"):
             fail("model stage: the logic has no band search, so the model has no power-on to "
                  "take the locked state from")
@@ -718,7 +721,8 @@ def model_side(rundir):
     except SystemExit:
         raise
     except Exception as e:        # the model bench's, vco's, dtc's or spicelib's own errors
-        fail(f"model stage: {type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
+        fail(f"model stage ({getattr(mdl, 'STAGE', ['?'])[0]}): {type(e).__name__}: "
+             f"{str(e).splitlines()[0] if str(e) else ''}")
     k_lock = mdl.logic_lock_period(tr)
     if k_lock is None:
         fail("model stage: the model's power-on at N = 12.2 did not lock (its lock flag is low "

@@ -104,6 +104,8 @@ module gsc_model;
   real t_ring_en;           // ring_en rose here
   real dvreg;               // regulator deviation from its benched level, V
   bit  woke;                // the ring has woken from a standby: the wake's step applies
+  bit  wake_due;            // the standby has ended and ring_en has not risen since: the next
+                            // rise is the wake (the sequencer raises it periods later)
   real step_s;              // reference phase step, s
   real s_amp, s_freq;       // supply sine
   int  s_mask;
@@ -152,8 +154,9 @@ module gsc_model;
     if (ring_en && !ring_en_seen) begin
       t_ring_start = t + start_delay + start_scatter * gauss();
       t_ring_en = t;
-      if (in_stby) begin                 // a wake from standby
+      if (in_stby || wake_due) begin     // a wake from standby
         woke = 1'b1;
+        wake_due = 1'b0;
         dvreg = vreg_step;
       end
     end
@@ -253,6 +256,7 @@ module gsc_model;
     t_ring_start = 0.0;
     dvreg = 0.0;
     woke = 1'b0;
+    wake_due = 1'b0;
     step_s = 0.0;
     s_amp = 0.0;
     s_freq = 0.0;
@@ -354,7 +358,11 @@ module gsc_model;
         in_stby = 1'b1;
         h_band = band; h_gain = gain; h_ofs = ofs; h_sel = sel; h_code = code; h_pgain = pgain;
       end else if (in_stby && (ring_en || !stby_req)) begin
+        // the standby ends when its bit is cleared; ring_en rises only periods later (the
+        // sequencer's regulator wait), so the wake is marked due here: with in_stby alone
+        // the wake's step and frequency error were never applied (docs/notes/model-wake-never-applied.md)
         in_stby = 1'b0;
+        wake_due = !ring_en;
       end else if (in_stby) begin
         if (band != h_band || gain != h_gain || ofs != h_ofs || sel != h_sel ||
             code != h_code || pgain != h_pgain)
