@@ -3,7 +3,7 @@
 **Failure.** With the wake's frequency error taken from the wake bench's vreg trace (issue 22),
 a test table of +52.6 MHz over the first 5 ns after ring_en (about 0.26 cycle) left every
 standby run's phase unchanged, period for period, against a table of zeros (model bench
-`--reuse --no-noise` at tt on the parameters of build/h2/model_tt, 2026-12-22 15:45,
+`--reuse --no-noise` at tt on the parameters of build/h2/model_tt, 2026-12-22 15:40 to 15:43,
 build/h2/t/reuse_big against reuse_zero: relock 0.060, 0.072, 0.056, 0.068, 0.072 us in both).
 
 **Cause.** model/gsc_model.sv applied the wake (the regulator's step held from then on and the
