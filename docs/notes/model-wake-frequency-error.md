@@ -36,7 +36,10 @@ applied).
   15, -0.031 at 20, -0.191 at 40, -0.214 at 60, -0.139 at 100, -0.012 at 200 ns. It agrees
   with wake A's bins over the first 20 ns (+0.358 against +0.357 mV at 1 ns, +0.143 against
   +0.142 at 10 ns), but the undershoot of -0.21 mV (-74 ppm at tt) over 30 to 150 ns is
-  outside the table; a longer wake A in benches/wake.py (about 200 ns) would bring it in
+  outside the table (the loop bench at tt on commit 03875b0, build/h2/loop_tt2, 2026-12-22
+  15:58 to 16:36, printed the same: vreg_held_v 0.53197, vreg_step_1ns_mv 0.3577,
+  vreg_step_40ns_mv -0.1909, vreg_step_max_mv 0.3654, f_start_err_pct -0.0004, locked 1,
+  TIE MAD 0.0627 ps, step_err_pct 4.486); a longer wake A in benches/wake.py (about 200 ns) would bring it in
   (signoff/pending wake-vreg-step-window names the same window).
 - The wake bench's own early-against-late error, -0.443 MHz at tt, has the other sign from
   both the vreg trace and the loop deck's ring, whose edges count +95 ppm 2..8 ns after
