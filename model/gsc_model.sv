@@ -17,8 +17,11 @@
 // The ring stops when ring_en falls (ring.sp: the sink turns off and ph4 is pulled low, a
 // fixed held state) and restarts from that state: its first rising crossing (phase 0 of ph0)
 // comes start_delay + start_scatter*N(0,1) after ring_en rises (seeded draw), whatever phase
-// it had when it stopped. After a standby the regulator sits vreg_step off from then on, and
-// the ring runs wake_ferr off its frequency until wake_ferr_t after ring_en rose.
+// it had when it stopped. After a standby the regulator sits vreg_step off from then on (vreg
+// at the wake bench's end less before the wake), and the ring runs off its frequency by
+//   ferr(t) = kvreg * (vreg(t) - vreg at the wake's end)
+// bin by bin from ring_en's rise (wake_fe, wake_fe_dt: the wake bench's vreg trace), which
+// adds wake_cycles(t + h - t_ring_en) - wake_cycles(t - t_ring_en) to phi over a step h.
 //
 // Noise (+noise=FILE, read at each period's start; without it the loop runs without noise).
 // benches/model.py noise_draws makes the sequences from a fixed seed (+seed=, which also seeds
@@ -101,6 +104,8 @@ module gsc_model;
   real t_ring_en;           // ring_en rose here
   real dvreg;               // regulator deviation from its benched level, V
   bit  woke;                // the ring has woken from a standby: the wake's step applies
+  bit  wake_due;            // the standby has ended and ring_en has not risen since: the next
+                            // rise is the wake (the sequencer raises it periods later)
   real step_s;              // reference phase step, s
   real s_amp, s_freq;       // supply sine
   int  s_mask;
@@ -149,8 +154,9 @@ module gsc_model;
     if (ring_en && !ring_en_seen) begin
       t_ring_start = t + start_delay + start_scatter * gauss();
       t_ring_en = t;
-      if (in_stby) begin                 // a wake from standby
+      if (in_stby || wake_due) begin     // a wake from standby
         woke = 1'b1;
+        wake_due = 1'b0;
         dvreg = vreg_step;
       end
     end
@@ -184,9 +190,9 @@ module gsc_model;
         f0 = f_band(int'(band), v0);
         k0 = kvco(int'(band), v0);
         dphi = f0 * h + k0 * (area - v0 * h) + kvreg * (dvreg + vreg_n) * h + ring_n / t_ref * h;
-        // after a wake, the ring's start-up frequency error (wake bench) until wake_ferr_t
-        if (woke && t < t_ring_en + wake_ferr_t)
-          dphi = dphi + wake_ferr * ((t + h < t_ring_en + wake_ferr_t) ? h : t_ring_en + wake_ferr_t - t);
+        // after a wake, the ring's frequency error from the wake bench's vreg trace
+        if (woke && wake_fe_n > 0 && t < t_ring_en + real'(wake_fe_n) * wake_fe_dt)
+          dphi = dphi + wake_cycles(t + h - t_ring_en) - wake_cycles(t - t_ring_en);
         if ((s_mask & 1) != 0 && s_freq > 0.0) begin
           w = 2.0 * 3.141592653589793 * s_freq;
           dphi = dphi + push_ring * s_amp * ($cos(w * t) - $cos(w * (t + h))) / w;
@@ -250,6 +256,7 @@ module gsc_model;
     t_ring_start = 0.0;
     dvreg = 0.0;
     woke = 1'b0;
+    wake_due = 1'b0;
     step_s = 0.0;
     s_amp = 0.0;
     s_freq = 0.0;
@@ -351,7 +358,11 @@ module gsc_model;
         in_stby = 1'b1;
         h_band = band; h_gain = gain; h_ofs = ofs; h_sel = sel; h_code = code; h_pgain = pgain;
       end else if (in_stby && (ring_en || !stby_req)) begin
+        // the standby ends when its bit is cleared; ring_en rises only periods later (the
+        // sequencer's regulator wait), so the wake is marked due here: with in_stby alone
+        // the wake's step and frequency error were never applied (docs/notes/model-wake-never-applied.md)
         in_stby = 1'b0;
+        wake_due = !ring_en;
       end else if (in_stby) begin
         if (band != h_band || gain != h_gain || ofs != h_ofs || sel != h_sel ||
             code != h_code || pgain != h_pgain)
