@@ -159,7 +159,7 @@ BRK_WINDOWS = [(1.0e-9 - 5e-12, 1.25e-9), (3.0e-9 - 5e-12, 3.16e-9)]
 # sink's gates gf (filtered) and gt (tuning), the sink diode g, the ring's common node vsr and
 # the cascode's gate vcas. Node names inside blocks/ring.sp, which may change: a name that the
 # ring's subcircuit no longer has is skipped with a printed comment line (ring_bias_nodes).
-RING_BIAS_NODES = ("gf", "gt", "g", "vsr", "vcas")
+RING_BIAS_NODES = ("gf", "gt", "g", "vsr", "vcas", "a", "o", "c")
 # The vreg step at the ring's start (printed at every corner): vreg just before ring_en rises
 # (its mean over VREG_HELD_WIN before the logic's rise), and 1 ns and 40 ns after it, each the
 # mean over one VCO period centred there (the ring's own ripple on vreg averages out), less the
