@@ -156,8 +156,9 @@ BRK_WINDOWS = [(1.0e-9 - 5e-12, 1.25e-9), (3.0e-9 - 5e-12, 3.16e-9)]
 
 # The ring's bias nodes that the deck writes beside vreg over the whole transient (bias.txt;
 # review R25: the start's frequency error is looked for in vreg and the ring's slow nodes): the
-# sink's gates gf (filtered) and gt (tuning), the sink diode g, the ring's common node vsr and
-# the cascode's gate vcas. Node names inside blocks/ring.sp, which may change: a name that the
+# sink's gates gf (filtered) and gt (tuning), the sink diode g, the ring's common node vsr, the
+# cascode's gate vcas, and the switched-capacitor reference's held level a, amplifier output o
+# and master gate c (review R20; a carries the reference's 250 MHz ripple). Node names inside blocks/ring.sp, which may change: a name that the
 # ring's subcircuit no longer has is skipped with a printed comment line (ring_bias_nodes).
 RING_BIAS_NODES = ("gf", "gt", "g", "vsr", "vcas", "a", "o", "c")
 # The vreg step at the ring's start (printed at every corner): vreg just before ring_en rises
