@@ -172,6 +172,23 @@ def averaged(text):
     return "\n".join(out) + "\n"
 
 
+def ic_nodes(deck):
+    """The nodes that the deck's .ic statements set (continuation lines included; a .nodeset
+    is a guess for the operating point, not a state, and does not count)."""
+    out, in_ic = set(), False
+    for line in deck.splitlines():
+        low = line.strip().lower()
+        if low.startswith("+"):
+            if not in_ic:
+                continue
+        else:
+            in_ic = low.startswith(".ic")
+            if not in_ic:
+                continue
+        out.update(m.lower() for m in re.findall(r"(?i)v\(([^)]+)\)\s*=", line))
+    return out
+
+
 def has_sc(text):
     return SC_AVG in expand_includes(text)
 
@@ -184,9 +201,11 @@ def sc_start_ic(deck, rundir, name):
     body = body[:cut] if cut >= 0 else re.sub(r"(?im)^\s*\.(tran|end)\b.*$", "", body)
     body = re.sub(r"(?im)^\s*\.tran\b.*$", "", body)
     body += ".control\nop\nprint all\n.endc\n.end\n"
-    text = run_op_retrying(body, rundir, name + "_scop")
-    have = {m.lower() for m in re.findall(r"(?i)v\(([^)]+)\)\s*=", "\n".join(
-        l for l in deck.splitlines() if l.lstrip().lower().startswith((".ic", "+"))))}
+    try:
+        text = run_op_retrying(body, rundir, name + "_scop")
+    except SimError as e:
+        text = held_fallback(deck, rundir, name, e)
+    have = ic_nodes(deck)
     ic = []
     for m in re.finditer(r"(?m)^\s*(\S*xring\.(?:%s))\s*=\s*(\S+)" % "|".join(SC_SLOW_NODES), text):
         node, val = m.group(1).lower(), float(m.group(2))
@@ -231,6 +250,25 @@ def run_op_retrying(deck, rundir, name, timeout=900):
     raise err
 
 
+def held_fallback(deck, rundir, name, err):
+    """When a deck's own averaged operating point is not found (the model bench's pushing
+    deck, vreg + ring with capacitor loads and no shunt, at ss_cold and ff_cold, 2026-12-22),
+    the reference's state comes from the held ring of the vco bench's deck at the corner
+    (benches/vco.py held_state, band 16, vtune 0.30 V; a, o and c follow vreg and the
+    corner, not the band), printed as a note; "xring.<node> = value" lines as op prints them."""
+    import vco                                 # noqa: E402 (vco imports this module)
+    insts = [m.lower() for m in re.findall(r"(?im)^\s*(x\w+)\s[^\n]*\sring\s*$", deck)]
+    if not insts:
+        raise err
+    try:
+        st = vco.held_state(16, 0.30, pathlib.Path(rundir) / f"{name}_held16")
+    except Exception as e2:
+        raise SimError(f"{name}: no averaged operating point ({err}); held state: {e2}")
+    print(f"# note: {name}: the reference's start state from the vco deck's held ring "
+          f"(band 16, 0.30 V): its own averaged operating point was not found (spicelib)")
+    return "\n".join(f"{i}.{n} = {st['xring.' + n]:.6e}" for i in insts for n in SC_SLOW_NODES)
+
+
 def prepare(deck, rundir, name):
     """The deck as it runs: averaged for DC-type analyses; for a transient, the switches with
     the start state of sc_start_ic. Decks without the switched capacitor pass unchanged."""
@@ -238,7 +276,8 @@ def prepare(deck, rundir, name):
         return deck
     if not re.search(r"(?im)^\s*\.?tran\b", deck):
         return averaged(deck)
-    if all(re.search(r"(?i)v\([^)]*xring\.%s\)\s*=" % n, deck) for n in SC_SLOW_NODES):
+    stated = ic_nodes(deck)
+    if all(any(re.search(r"(^|\.)xring\.%s$" % n, x) for x in stated) for n in SC_SLOW_NODES):
         return expand_includes(deck)      # the deck states them already (vco.held_ic)
     ic = sc_start_ic(deck, rundir, name)
     full = expand_includes(deck)
