@@ -193,27 +193,102 @@ def has_sc(text):
     return SC_AVG in expand_includes(text)
 
 
-def sc_start_ic(deck, rundir, name):
-    """.ic lines for the slow nodes of every switched-capacitor reference in a transient deck,
-    from the averaged deck's operating point (nodes the deck already sets by .ic are kept)."""
+def sc_start_ic(deck, rundir, name, periodic=True):
+    """.ic lines for the slow nodes of every switched-capacitor reference in a transient deck:
+    the averaged deck's operating point moved to the switches' periodic steady state
+    (sc_periodic_shift; periodic=False: the averaged operating point as it is). Nodes the deck
+    already sets by .ic are kept."""
     body = averaged(deck)
     cut = body.lower().find(".control")
     body = body[:cut] if cut >= 0 else re.sub(r"(?im)^\s*\.(tran|end)\b.*$", "", body)
     body = re.sub(r"(?im)^\s*\.tran\b.*$", "", body)
     body += ".control\nop\nprint all\n.endc\n.end\n"
+    shifted = False
     try:
         text = run_op_retrying(body, rundir, name + "_scop")
     except SimError as e:
         text = held_fallback(deck, rundir, name, e)
+        shifted = True                  # vco.held_state's values are shifted already
     have = ic_nodes(deck)
     ic = []
     for m in re.finditer(r"(?m)^\s*(\S*xring\.(?:%s))\s*=\s*(\S+)" % "|".join(SC_SLOW_NODES), text):
         node, val = m.group(1).lower(), float(m.group(2))
-        if node not in have:
-            ic.append(f".ic v({node})={val:.6f}")
+        if node in have:
+            continue
+        if periodic and not shifted:
+            parent = node[:node.rindex("xring.")]
+            vm = re.search(r"(?m)^\s*%s\s*=\s*(\S+)" % re.escape(parent + "vreg"), text) or \
+                re.search(r"(?m)^\s*vreg\s*=\s*(\S+)", text)
+            if not vm:
+                raise SimError(f"{name}: the averaged operating point printed no vreg for {node}")
+            val += sc_periodic_shift(float(vm.group(1)), rundir, name)[node.rsplit(".", 1)[1]]
+        ic.append(f".ic v({node})={val:.7f}")
     if not ic:
         raise SimError(f"{name}: the averaged operating point printed no switched-capacitor node")
     return "\n".join(ic) + "\n"
+
+
+# The averaged equivalent is not the switches' periodic steady state: the switches' charge
+# injection, Csc's incomplete emptying and a's ripple leave the charge per period ~0.4 % under
+# Csc * vh (tt: the held reference, started from the averaged operating point, settled with
+# the sink diode's gate g 125 uV lower within ~1 us; in a running ring the sink's 10 us gate
+# filter then carried that into the loop as a slow frequency drift, docs/notes/ring-sc-start.md).
+# sc_periodic_shift runs the ring alone, held, on an ideal vreg at the deck's value, with
+# refo's clock of every bench (first rising edge at 1 ns, 4 ns period), from the averaged
+# operating point for SC_PSS_T (a whole number of periods, so the state is read at the phase of
+# t = 0), and returns every held node's move (periodic minus averaged) in volts. One run of ~40 s
+# per header and vreg (to 0.1 mV) in a bench's process.
+SC_PSS_T = 1.2e-6          # 300 periods: g within 1 uV of its settled value from 1.0 us (tt)
+SC_PSS_STEP = 50e-12       # largest step; 20 ps gave the same state to 1 uV at g
+SC_PSS_NODES = ("a", "c", "o", "vh", "g", "gf", "gt", "tp", "st", "vsr", "vcas", "vcd", "dd",
+                "sd", "enb", "enf")
+_pss_cache = {}
+
+
+def read_op_log(sub):
+    """The log of the averaged operating point that sc_start_ic ran in sub (a retry's if the
+    first did not converge)."""
+    logs = sorted(pathlib.Path(sub).glob("pss_scop*.log"), key=lambda f: f.stat().st_mtime)
+    if not logs:
+        raise SimError(f"{sub}: no averaged operating point's log")
+    return logs[-1].read_text(errors="replace")
+
+
+def sc_periodic_shift(vreg, rundir, name, hdr=None):
+    """{node: periodic steady state minus averaged operating point} of the held ring's
+    reference and bias nodes at this vreg (V) and corner header."""
+    hdr = hdr or header()
+    key = (hdr, round(vreg, 4))
+    if key in _pss_cache:
+        return _pss_cache[key]
+    sub = pathlib.Path(rundir) / f"{name}_pss"
+    deck = "\n".join([
+        "* the switched-capacitor reference's periodic steady state: the ring alone, held",
+        hdr, netlist(["ring"]),
+        f"Vreg vreg 0 {vreg:.7f}", "Vre ring_en 0 0", "Vt vtune 0 0.30",
+        "Vb band 0 0",
+        "Xring vreg 0 vtune band band band band band ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring",
+        "Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)",
+        ".option rshunt=1e10",
+        ".control",
+        f"tran {SC_PSS_STEP:.3g} {SC_PSS_T:.4g} 0 {SC_PSS_STEP:.3g}",
+        *[f"meas tran pss_{n} find v(xring.{n}) at={SC_PSS_T:.4g}" for n in SC_PSS_NODES],
+        ".endc", ".end", ""])
+    start = sc_start_ic(deck, sub, "pss", periodic=False)
+    full = expand_includes(deck)
+    cut = full.lower().find(".control")
+    deck = full[:cut] + "* start state: the averaged operating point\n" + start + full[cut:]
+    _, figs = run(deck, sub, "pss", timeout=900, prepared=True)
+    op = figures(read_op_log(sub), name)            # the averaged operating point, as printed
+    missing = [n for n in SC_PSS_NODES if f"pss_{n}" not in figs or f"xring.{n}" not in op]
+    if missing:
+        raise SimError(f"{name}: the periodic state's decks printed no {', '.join(missing)}")
+    shift = {n: figs[f"pss_{n}"] - op[f"xring.{n}"] for n in SC_PSS_NODES}
+    print(f"# note: {name}: switched-capacitor reference, periodic minus averaged state at vreg "
+          f"{vreg:.4f} V: g {shift['g'] * 1e6:+.1f} uV, c {shift['c'] * 1e6:+.1f} uV, "
+          f"a {shift['a'] * 1e6:+.1f} uV (spicelib)")
+    _pss_cache[key] = shift
+    return shift
 
 
 # ASAP7's held decks with the averaged reference sometimes find no operating point by gmin

@@ -423,7 +423,7 @@ def held_state(band, vtune, rundir, header=None):
     band and vtune: {'p0'..'p7', 'xring.<node>'} in volts, for the .ic of the decks whose
     operating point needs the held state stated (docs/notes/loop-held-ring-ic.md)."""
     text, _ = deck([(band, vtune)], header or spicelib.header(), spicelib.netlist(CELLS))
-    names = [f"p{k}" for k in range(8)] + [f"xring.{n}" for n in HELD_NODES]
+    names = [f"p{k}" for k in range(8)] + [f"xring.{n}" for n in HELD_NODES] + ["vreg"]
     keys = {n: "h_" + n.replace(".", "_") for n in names}
     ctl = "\n".join(["op"] + [f"let {keys[n]} = v({n})" for n in names] +
                      [f"print {keys[n]}" for n in names])
@@ -432,13 +432,19 @@ def held_state(band, vtune, rundir, header=None):
     missing = [keys[n] for n in names if keys[n] not in figs]
     if missing:
         raise BenchError(f"held_state: {', '.join(missing)} not printed")
-    return {n: figs[keys[n]] for n in names}
+    state = {n: figs[keys[n]] for n in names}
+    # the operating point is the switched-capacitor reference's averaged equivalent; the
+    # state that the transient starts from is the switches' periodic one (spicelib)
+    shift = spicelib.sc_periodic_shift(state["vreg"], rundir, "held", header)
+    for n in HELD_NODES:
+        state[f"xring.{n}"] += shift.get(n, 0.0)
+    return state
 
 
 def held_ic(state, phase="p{k}", inner="xring.{n}"):
     """.ic lines for a held ring's state, its phases and inner nodes named as in the deck."""
     ic = [f"v({phase.format(k=k)})={state[f'p{k}']:.5f}" for k in range(8)] + \
-         [f"v({inner.format(n=n)})={state['xring.' + n]:.5f}" for n in HELD_NODES]
+         [f"v({inner.format(n=n)})={state['xring.' + n]:.7f}" for n in HELD_NODES]   # 1 uV at g: 0.003 %
     lines = [(".ic " if i == 0 else "+ ") + " ".join(ic[i:i + 5]) for i in range(0, len(ic), 5)]
     return "\n".join(lines) + "\n"
 
