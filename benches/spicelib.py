@@ -193,11 +193,12 @@ def has_sc(text):
     return SC_AVG in expand_includes(text)
 
 
-def sc_start_ic(deck, rundir, name, periodic=True):
+def sc_start_ic(deck, rundir, name, periodic=True, fallback=True):
     """.ic lines for the slow nodes of every switched-capacitor reference in a transient deck:
     the averaged deck's operating point moved to the switches' periodic steady state
     (sc_periodic_shift; periodic=False: the averaged operating point as it is). Nodes the deck
-    already sets by .ic are kept."""
+    already sets by .ic are kept. fallback=False: no held_fallback (the periodic state's own
+    deck, which held_fallback's vco.held_state would call again)."""
     body = averaged(deck)
     cut = body.lower().find(".control")
     body = body[:cut] if cut >= 0 else re.sub(r"(?im)^\s*\.(tran|end)\b.*$", "", body)
@@ -207,6 +208,8 @@ def sc_start_ic(deck, rundir, name, periodic=True):
     try:
         text = run_op_retrying(body, rundir, name + "_scop")
     except SimError as e:
+        if not fallback:
+            raise
         text = held_fallback(deck, rundir, name, e)
         shifted = True                  # vco.held_state's values are shifted already
     have = ic_nodes(deck)
@@ -274,7 +277,7 @@ def sc_periodic_shift(vreg, rundir, name, hdr=None):
         f"tran {SC_PSS_STEP:.3g} {SC_PSS_T:.4g} 0 {SC_PSS_STEP:.3g}",
         *[f"meas tran pss_{n} find v(xring.{n}) at={SC_PSS_T:.4g}" for n in SC_PSS_NODES],
         ".endc", ".end", ""])
-    start = sc_start_ic(deck, sub, "pss", periodic=False)
+    start = sc_start_ic(deck, sub, "pss", periodic=False, fallback=False)
     full = expand_includes(deck)
     cut = full.lower().find(".control")
     deck = full[:cut] + "* start state: the averaged operating point\n" + start + full[cut:]
