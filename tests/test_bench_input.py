@@ -121,15 +121,22 @@ def test_vco_table_session_named(stops_halfway, tmp_path):
     assert stop == pytest.approx(2 * t, abs=0.2)
 
 
-def test_vco_main_exits_nonzero(stops_halfway, tmp_path, monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    monkeypatch.setattr(sys, "argv", ["vco.py", str(tmp_path)])
+def main_says_one_line(main, argv, monkeypatch, capsys):
+    """main() run with argv exits non-zero and prints one line; returns that line."""
+    for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(v, raising=False)
+    monkeypatch.setattr(sys, "argv", argv)
     with pytest.raises(SystemExit) as e:
-        vco.main()
+        main()
     assert e.value.code != 0
     out = capsys.readouterr().out.strip().splitlines()
-    assert len(out) == 1 and out[0].startswith("vco: table session 1 (bands 0..11): "
-                                               "transient stopped short at ")
+    assert len(out) == 1
+    return out[0]
+
+
+def test_vco_main_exits_nonzero(stops_halfway, tmp_path, monkeypatch, capsys):
+    line = main_says_one_line(vco.main, ["vco.py", str(tmp_path)], monkeypatch, capsys)
+    assert line.startswith("vco: table session 1 (bands 0..11): transient stopped short at ")
 
 
 def test_phases_seed_named(stops_halfway, tmp_path):
@@ -140,12 +147,5 @@ def test_phases_seed_named(stops_halfway, tmp_path):
 
 
 def test_phases_main_exits_nonzero(stops_halfway, tmp_path, monkeypatch, capsys):
-    for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(v, raising=False)
-    monkeypatch.setattr(sys, "argv", ["phases.py", str(tmp_path)])
-    with pytest.raises(SystemExit) as e:
-        phases.main()
-    assert e.value.code != 0
-    out = capsys.readouterr().out.strip().splitlines()
-    assert len(out) == 1 and out[0].startswith("phases: band search: run 1 (bands 0..31): "
-                                               "transient stopped short at ")
+    line = main_says_one_line(phases.main, ["phases.py", str(tmp_path)], monkeypatch, capsys)
+    assert line.startswith("phases: band search: run 1 (bands 0..31): transient stopped short at ")
