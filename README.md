@@ -30,17 +30,17 @@ python3 benches/<bench>.py`), not through signoff.
 
 | row (limit) | result | run |
 |---|---|---|
-| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | **unmet at the specification's corners of 2026-12-21** (R pairs with temperature, design review R20): fmin 2.7558 GHz at ff_cold; fmax 2.9336 GHz at ff_hot (3.05 GHz out of reach there); at ss_hot the bench stops (band 2 at vtune 0.15 V does not oscillate); 2.122 to 3.811 GHz at tt; ss_cold 2.3496 to 4.5315 GHz; the ring's bias and band plan are the next issue's | by hand at the specification's corners of 2026-12-21 (`SIGNOFF_CORNER=<c> python3 benches/vco.py`, build/corners/vco_<c>, 17:25 to 17:45; tt from the clean-clone sign-off run of 2026-12-21 10:36, whose tt corner is unchanged) |
-| band_overlap (>= 20 %) | **unmet**: 18.93 % at ss_cold; ss_hot no figure (see above); 53.02 % tt, 57.11 % ff_cold, 72.56 % ff_hot | same |
+| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | **unmet at the specification's corners of 2026-12-21** (R pairs with temperature, design review R20): fmin 2.7558 GHz at ff_cold; fmax 2.9336 GHz at ff_hot (3.05 GHz out of reach there); at ss_hot the bench stops (band 2 at vtune 0.15 V does not oscillate); 2.1217 to 3.8113 GHz at tt; ss_cold 2.3496 to 4.5315 GHz. A switched-capacitor bias for the ring (branch scring) met both rows at every corner with 3 % of margin by hand (fmin 2.0163 to 2.2919, fmax 3.8369 to 4.2455 GHz, 16:11 to 16:35) but is not landed: the transistor loop at tt did not lock on it (docs/notes/ring-sc-reference.md, docs/attempts/range_high.md 3 to 5) | clean-clone sign-off run of 2026-12-22 17:26 (commit e2505a1); the branch's figures by hand |
+| band_overlap (>= 20 %) | **unmet**: 18.93 % at ss_cold; ss_hot no figure (see above); 53.05 % tt, 57.11 % ff_cold, 72.56 % ff_hot; the branch's bias 22.76 % at worst (ss_hot) | same |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.497 ps tt, 0.992 ss_hot, 0.652 ss_cold, 0.392 ff_cold, with the ring's and the regulator's mismatch drawn; **ff_hot no figure** (no band for 3.05 GHz); wires doubled 0.543 / 1.071 / 0.721 / 0.392 | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140) |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | dtc bench by hand at the new corners (`SIGNOFF_CORNER=<c> python3 benches/dtc.py`, build/corners/dtc_<c>, 17:30 to 18:10); tt from the clean-clone run of 2026-12-21 10:36 |
-| lock_typical (locked = 1), lock | the loop started from the model's locked state (codes through the registers): **locked at tt** (TIE MAD 0.063 ps, -5.47 ppm over the 16 periods before the first phase step, lock flag up; 0.041 ps, -3.98 ppm with wires doubled) **and ff_cold** (0.107 ps, -8.16 ppm); the ring starts within -0.021 to +0.060 % of the vco deck's step-free frequency. **lock open** after three recorded attempts: ss_cold +11.06 ppm (flag up), ss_hot -32.90 ppm (flag low; -24.76 ppm, flag up, by hand with pump code 5): the phase moves after the pump starts while the offset loop walks the comparator's trim (docs/notes/loop-phase-search-vs-null.md); ff_hot: the model's power-on finds no band for 3.05 GHz at the new corners, so the bench stops at its model stage | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140); docs/attempts/lock_typical.md |
-| power (<= 32 mW) | 2.71 mW at tt over the judged window of the locked loop (logic excluded); 2.73 mW with wires doubled (power_2x); 3.47 mW at ff_cold | same |
+| lock_typical (locked = 1), lock | the loop started from the model's locked state (codes through the registers): **locked at tt** (TIE MAD 0.063 ps, -5.47 ppm over the 16 periods before the first phase step, lock flag up) **and ff_cold** (0.107 ps, -8.16 ppm). **lock open** after three recorded attempts: ss_cold +11.06 ppm (flag up), ss_hot -32.90 ppm (flag low); ff_hot: no band for 3.05 GHz, the bench stops at its model stage. The ring's start against the vco deck's step-free frequency, f_start_err_pct: -0.0004 % tt, +0.0601 ss_hot, +0.0011 ss_cold, -0.0213 ff_cold; vreg 1 ns / 40 ns after the ring's start: +0.358 / -0.191 mV tt, +0.304 / +0.439 ss_hot, +0.310 / +0.144 ss_cold, +0.402 / -0.717 ff_cold (review R25) | clean-clone sign-off run of 2026-12-22 17:26 (commit e2505a1); docs/attempts/lock_typical.md |
+| power (<= 32 mW) | 2.71 mW at tt over the judged window of the locked loop (logic excluded); 3.47 mW at ff_cold | same |
 | model_agreement (<= 20 %) | step_err_pct 4.49 % tt, 8.59 ss_hot, 6.44 ss_cold, 5.06 ff_cold, 3.00 tt with wires doubled: the output's response to a 10 ps reference step and to one beyond the detector's linear range, transistors against the model's run of the same start; **ff_hot no figure** (no band) | same |
 | bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model, at the code the logic's calibration settles on in the power-on run with noise: 12.74 MHz / 1.15 dB tt, 12.58 / 0.97 ss_hot, 9.75 / 1.39 ss_cold, 14.41 / 1.33 ff_cold; wires doubled 13.08 / 1.13 tt, 12.51 / 0.97 ss_hot, 9.08 / 1.46 ss_cold, 12.12 / 1.49 ff_cold; the calibration over 20 noise seeds a corner: every run inside 8 to 16 MHz (9.00 to 15.47 MHz over the eight variants); **no figure at ff_hot** (the model bench stops: no band reaches 3.05 GHz there) | same |
 | jitter (<= 5 ps) | model: 2.14 ps tt, 2.64 ss_hot, 4.00 ss_cold, 1.59 ff_cold (the time-domain model's TIE with per-period noise, 10 kHz to 100 MHz, within 1 % of it at tt, ss_hot and ff_cold and 5 to 8 % below it at ss_cold); ff_hot no figure | same |
 | supply_jitter (<= 15 ps p-p) | model: 2.27 ps tt, 2.12 ss_hot, 4.13 ss_cold, 1.69 ff_cold; ff_hot no figure | same |
-| relock (<= 0.5 us) | model with per-period noise, the mean of 8 wakes at each of the five accumulator states, the worst state: 0.064 us tt, 0.108 ss_hot, 0.116 ss_cold, 0.060 ff_cold; ff_hot no figure | same |
+| relock (<= 0.5 us) | model with per-period noise, the mean of 8 wakes at each of the five accumulator states, the worst state, the wake's frequency error from the benched vreg trace (now applied in the model: docs/notes/model-wake-never-applied.md): 0.068 us tt, 0.124 ss_hot, 0.144 ss_cold, 0.116 ff_cold; ff_hot no figure | same |
 | frac_spur (<= -35 dBc, stretch) | model: -65.3 dBc tt, -63.4 ss_hot (worst; the noise is now in its bin); phase-step errors not yet in | same |
 | model_assertions (0) | 0 at tt; **unmet**: 248,775 at ss_hot (band 31 at N = 12.2, in every run from that power-on; N = 14.4 does not lock), 10,001 at ss_cold (band 0 at N = 9.6), 20,002 at ff_cold (N = 9.6 does not lock); ff_hot no figure: the ring's range at the new corners | same |
 | logic_failures (0), logic_coverage (>= 90 %) | 0 failures of 1,849,298 (Verilator) and 1,843,265 (Icarus) checks; 99.6 % of lines (the pump-gain calibration's new estimator, review R21) | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140) |
@@ -49,9 +49,10 @@ python3 benches/<bench>.py`), not through signoff.
 
 The model's time-domain runs draw per-period noise from the budget's own spectra with fixed
 seeds (review R21), and its detector, pump and comparator are benched at the loop's operating
-point (review R23, in part). The model bench takes 12.6 to 17.3 minutes a variant in the
-sign-off run against review R22's 10, the loop bench 35.3 to 42.3 against 40 (signoff/pending
-model-time, loop-time). The clean-clone sign-off run: see "CI" below.
+point (review R23, in part). The model bench takes 10.2 to 12.9 minutes a variant in the
+sign-off run against review R22's 10, the loop bench 29.1 to 32.7 by its own print against 40
+(signoff/pending model-time, loop-time, ci-core-minutes). The clean-clone sign-off run: see
+"CI" below.
 
 ![tuning](docs/plots/tuning.png) ![lock](docs/plots/lock.png) ![phase noise](docs/plots/phase_noise.png)
 
@@ -98,28 +99,26 @@ benches, blocks and review findings not built yet.
 sign-off run on every core, then the project's own tests) and prints `signoff/pending`.
 
 The sign-off run schedules benches in the order of the limits' rows: vco, phases and dtc at
-the five corners, then the loop at the five, the model at the five, then the wirex = 2
-variants, then the logic and the flow. The loop bench runs the model's stages and power-on,
-then 393.5 ns of the whole transistor loop from the model's locked state with two phase steps
-(35.3 to 42.3 minutes a variant in the sign-off run of 2026-12-22 03:17; benches/loop.py's docstring).
+the five corners, then the loop at the five, the model at the five and again at wirex = 2
+(jitter_2x, the one wire-load row of the locked limits of 2026-12-22), then the logic and the
+flow. How the other margins move with wire loads doubled is the margin sweep's (`make
+margins`, not built yet). The loop bench runs the model's stages and power-on, then 393.5 ns
+of the whole transistor loop from the model's locked state with two phase steps.
 
 Clean-clone run of this landing (`bash .ci/run` in a fresh clone with an empty HOME and
-../shared beside it, started 2026-12-22 03:17 on commit 52a6140, 8 cores): **5658 s (94.3
+../shared beside it, started 2026-12-22 17:26 on commit e2505a1, 8 cores): **2853 s (47.6
 minutes)** wall time, within the 100 minutes the issue asks (CI stops at 120). `signoff lock`
-passed; last sign-off line `SIGNOFF OPEN pll (not signed off): 1 passed; open: spec` (9 of 21
-spec items passed: lock_typical, power, dtc_range, dtc_inl, logic_failures, logic_coverage,
-flow_setup, flow_hold, flow_violations), the project's tests 37 passed, exit 0. Minutes a
-variant, from each run folder's creation to its last file (the loop and phases benches by
-their own print): loop 35.3 to 42.3 (tt 40.6, ss_cold 40.5, ff_cold 42.3 over 40; ff_hot
-stops at its model stage), model 12.6 to 17.3, phases 5.73 to 8.04, vco 4.5 to 6.1 (ss_hot
-stops in 1.6), dtc 5.6 to 6.5, logic 2.2, flow 12.4; about 530 core-minutes of benches in all
-(the flow on four threads counted once), the rest of the wall time the venv, the sign-off's
-own set-up and the tests. The run of 2026-12-21 22:53 (commit b9d08a9) took 69.4 minutes and
-387 core-minutes: the model bench's detector deck of review R23 (456 transistors, the real
-regulator and loads) added ~3.5 minutes to each model and loop variant and loaded the others.
-The loop: tt locked (TIE MAD 0.063 ps, -5.47 ppm, 2.712 mW, step_err_pct 4.49), tt with wires
-doubled locked (0.041 ps, -3.98 ppm, 2.727 mW, 3.00), ff_cold locked (0.107 ps, -8.16 ppm,
-3.473 mW, 5.06), ss_cold not (+11.06 ppm, 6.44), ss_hot not (-32.90 ppm, flag low, 8.59),
-ff_hot no band; f_start_err_pct -0.0213 to +0.0601 %. `make loop` on commit fc62191 (the same
-blocks and logic, 2026-12-22 02:34 to 03:17, by hand) gave the same tt figures. Commits after
-it change only the README, docs and signoff/pending.
+passed; last sign-off line `SIGNOFF OPEN pll (not signed off): 1 passed; open: spec; not
+applicable: logic, liberty, arcs, reference, rebuilt, goals, faults` (9 of 21 spec items
+passed: lock_typical, power, dtc_range, dtc_inl, logic_failures, logic_coverage, flow_setup,
+flow_hold, flow_violations), the project's tests 76 passed, exit 0. Minutes a variant by the
+benches' own prints: loop 29.1 to 32.7 (tt 30.9: model 9.0, vco 0.9, transient 20.8), phases
+6.02 to 7.27, vco 4.7 to 5.7; from each run folder's first file to its last: loop 38.2 to
+46.0, model 10.2 to 12.9 (and 10.4 to 12.7 at wirex = 2), dtc 6.0 to 6.3, logic 1.9, flow
+11.0; about 385 core-minutes of benches in all (the flow counted once), over review R32's 300
+(signoff/pending ci-core-minutes). The loop: tt locked (TIE MAD 0.063 ps, -5.47 ppm, 2.712 mW,
+step_err_pct 4.49), ff_cold locked (0.107 ps, -8.16 ppm, 3.473 mW, 5.06), ss_cold not (+11.06
+ppm, 6.44), ss_hot not (-32.90 ppm, flag low, 8.59), ff_hot no band. The blocks are those of
+the run of 2026-12-22 03:17 (commit 52a6140), whose tt loop `make loop` ran to its end on
+commit fc62191; this landing changes benches, the model and docs, not blocks. Commits after
+e2505a1 change only the README, docs and signoff/pending.

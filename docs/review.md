@@ -24,7 +24,7 @@ Found by reading the plan and the specification; each was checked against what i
 
 | case | what it says, in short | test or run | status |
 |---|---|---|---|
-| 1 | a band held at one corner has ~12 MHz of assured fine margin, so temperature and slow supply drift can rail vtune and break lock | `benches/drift.py`: band chosen at 25 C (tt process and passives), ring taken to -40 and 125 C and to 0.665 and 0.735 V; allowed drift 55.3 MHz (the fine span's margin at band 21; 46.5 MHz assured wherever the target falls) | benched, fails: -322 to +213 MHz over temperature (`SIGNOFF_CORNER=tt python3 benches/drift.py build/regulator/drift/tt2 --band=21`, 2026-12-20; docs/notes/drift-held-band.md); the logic's answer (band step by the helper, R8) is built but a held band rails after ~17 C: pending `case-1-drift` |
+| 1 | a band held at one corner has ~12 MHz of assured fine margin, so temperature and slow supply drift can rail vtune and break lock | `benches/drift.py`: band chosen at 25 C, 0.70 V (tt process and passives), then held over the grid -40 / 25 / 125 C x 0.665 / 0.70 / 0.735 V; allowed drift 54.7 MHz (the fine span's margin at band 21; 47.1 MHz assured wherever the target falls) | benched, fails: -321.0 MHz (125 C, 0.665 V) to +213.0 MHz (-40 C, 0.735 V), vdd alone at 25 C -10.0 / +5.0 MHz (`SIGNOFF_CORNER=tt python3 benches/drift.py build/h1/drift`, 2026-12-22 15:15 to 15:19; docs/notes/drift-held-band.md); with the branch scring's switched-capacitor bias -59.1 to +206.6 MHz (16:57 to 17:03, not landed); the logic's answer (band step by the helper, R8) is built but a held band rails after ~17 C: pending `case-1-drift` |
 | 2 | lock can rise while the VCO slips cycles: balanced signs and a quiet dead zone both hold 40 MHz off target | rtl/gsc_lockdet.sv: a window passes only when the helper is quiet, the signs balance (M/2 +- M/8) and e moved by at most 1.5 counts (docs/notes/rtl-lock-still.md: one count was too tight); `benches/logic.sh`, tb case [case 2]: a VCO slipping 40 MHz off with balanced signs and a quiet helper keeps lock low; lock falls 824 periods after a 10 MHz slip starts | fixed in the logic (logic bench failures = 0, 2026-12-20); the loop bench runs LOCK_WIN = 7 (128 periods), under which a 40 MHz slip moves e by only 1.3 counts: the product's reset window (1024) is the one that catches it |
 | 3 | rounding the DTC code can give 128, which wraps to 0 without carrying into sel: every fifth sample a phase step early for ~160 periods, every ~32 us | rtl/gsc_accum.sv rounds psi to 10 bits first and takes sel from the top three bits, so the carry reaches sel; tb/tb_gsc_ctrl.sv runs 20,000 periods a case (past the wrap) and asserts the sampled phase within one code (logic bench, failures = 0) | fixed |
 | 4 | after a reference loss the expected count stands still while the VCO count runs on, so the helper drives a correct VCO off frequency | rtl/gsc_helper.sv re-centres e when the watchdog releases; `benches/logic.sh`, tb case [case 4]: reference stopped and returned with the VCO on frequency: relock after 1,041 periods, no helper edge | fixed (logic bench failures = 0, 2026-12-20) |
