@@ -268,10 +268,7 @@ def stage_of(rundir):
 
 def load(rundir, tstop):
     wave = pathlib.Path(rundir) / "wave.txt"
-    t = vco.last_time(wave)
-    if t is None or t < tstop * 0.999:
-        raise BenchError(vco.short_reason(wave, tstop, stage_of(rundir)))
-    rows = np.array(sl.read_wrdata(wave))
+    rows = np.array(sl.read_wrdata(wave)) if wave.exists() else np.empty((0, 0))
     if rows.size == 0 or rows[-1, 0] < tstop * 0.999:
         raise BenchError(vco.short_reason(wave, tstop, stage_of(rundir)))
     return rows

@@ -68,7 +68,7 @@ STEPS = (4e-12, 3e-12, 2e-12)  # the retries' steps, see run_points
 STEP = 4e-12                  # maximum time step: 60 steps a cycle at 4 GHz (6 ps stopped
                               # with "timestep too small" once the phase loads were in)
 POINTS_PER_SESSION = 34       # points run as one continuous transient (one operating point)
-VT_MIN, VT_MAX = 0.15, 0.45   # the tuning window: the band table and the loop's vtune range
+VT_MIN, VT_MAX = VTUNES[0], VTUNES[-1]   # the tuning window: the band table's ends, the loop's vtune range
 
 
 class BenchError(Exception):
@@ -389,7 +389,7 @@ def vtune_at(band, target_ghz, rundir, v0=0.30, tol_ghz=0.05e-3, header=None):
 
     def f(v):
         v = round(v, 5)
-        if not 0.15 <= v <= 0.45:
+        if not VT_MIN <= v <= VT_MAX:
             raise BenchError(f"vtune_at: band {band} needs vtune {v:.4f} V for {target_ghz} GHz, "
                              "outside 0.15 .. 0.45 V")
         fv = freq_ghz(band, v, rundir, header)
