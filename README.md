@@ -121,4 +121,9 @@ step_err_pct 4.49), ff_cold locked (0.107 ps, -8.16 ppm, 3.473 mW, 5.06), ss_col
 ppm, 6.44), ss_hot not (-32.90 ppm, flag low, 8.59), ff_hot no band. The blocks are those of
 the run of 2026-12-22 03:17 (commit 52a6140), whose tt loop `make loop` ran to its end on
 commit fc62191; this landing changes benches, the model and docs, not blocks. Commits after
-e2505a1 change only the README, docs and signoff/pending.
+e2505a1 change the README, docs and signoff/pending, and two small bench clean-ups (commit
+6844282: the vco bench's tuning window in one place, one short-transient check in the phases
+bench's load); a second clean-clone run on commit 40ff72f (started 18:34, 3181 s, 53.0
+minutes) ended `SIGNOFF OPEN` with the same 9 of 21 spec items and the same figures (vco fmin
+2.1217 GHz tt, phases 0.4965 ps tt, loop tt locked, TIE MAD 0.0627 ps), tests 76 passed,
+exit 0.
