@@ -246,8 +246,9 @@ Npd vcas enb vss vss nmos_lvt nfin=20 l=21n   $ ring_en low: vcas to 0, sink pat
 * For benches' operating points only: the lines "*sc-avg" are the switched capacitor's
 * averaged equivalent (1/(Csc*fref); Rxs gives xs, left to Csc alone, a DC path);
 * benches/spicelib.py averaged() swaps them in for the
-* switches in .op, .dc, .noise and for the start state of a transient (the ring's bias has no
-* DC path through Csc); the transient runs the switches.
+* switches in .op, .dc and .noise (the ring's bias has no DC path through Csc); a transient runs
+* the switches from the averaged state moved to the switches' periodic one (sc_periodic_shift:
+* ~0.36 % less current at tt, docs/notes/ring-sc-start.md).
 Rd1 vreg vh {350k*rscale}                    $ divider: vh = 0.3 vreg ~0.16 V, 1.5 uA
 Rd2 vh vss {150k*rscale}                     $ low vh: the PMOS pair's tail keeps ~0.15 V of Vds at ss
 Cvh vh vss {2p*cscale}                       $ keeps the switches' kick off vh

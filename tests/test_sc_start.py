@@ -1,0 +1,80 @@
+"""The switched-capacitor reference's start state (benches/spicelib.py, docs/notes/
+ring-sc-start.md): a transient's .ic is the averaged operating point moved by the periodic
+state's shift, once; the held-state fallback is not moved again. The simulator is not run:
+the operating point's text and the shift are stand-ins."""
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+spicelib = pytest.importorskip("spicelib")
+
+DECK = """* a transient deck with the ring's averaged lines
+Xring vreg 0 vt b b b b b en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
+*sc-avg Rsc a 0 1k
+.tran 1p 1n
+.end
+"""
+OP = "vreg = 5.300000e-01\nxring.a = 1.600000e-01\nxring.c = 2.100000e-01\nxring.o = 2.870000e-01\n"
+SHIFT = {"a": 1.0e-3, "c": 2.0e-4, "o": -1.0e-4}
+
+
+def ic_values(text):
+    out = {}
+    for line in text.splitlines():
+        node, val = line.replace(".ic v(", "").split(")=")
+        out[node] = float(val)
+    return out
+
+
+def test_the_start_is_the_averaged_state_moved_by_the_shift(monkeypatch, tmp_path):
+    monkeypatch.setattr(spicelib, "run_op_retrying", lambda *a, **k: OP)
+    seen = []
+
+    def shift(vreg, rundir, name, hdr=None):
+        seen.append(vreg)
+        return SHIFT
+    monkeypatch.setattr(spicelib, "sc_periodic_shift", shift)
+    ic = ic_values(spicelib.sc_start_ic(DECK, tmp_path, "d"))
+    assert seen and all(v == pytest.approx(0.53) for v in seen)
+    assert ic["xring.a"] == pytest.approx(0.161)
+    assert ic["xring.c"] == pytest.approx(0.2102)
+    assert ic["xring.o"] == pytest.approx(0.2869)
+
+
+def test_without_periodic_the_averaged_state_stands(monkeypatch, tmp_path):
+    monkeypatch.setattr(spicelib, "run_op_retrying", lambda *a, **k: OP)
+    monkeypatch.setattr(spicelib, "sc_periodic_shift",
+                        lambda *a, **k: pytest.fail("no shift wanted"))
+    ic = ic_values(spicelib.sc_start_ic(DECK, tmp_path, "d", periodic=False))
+    assert ic["xring.a"] == pytest.approx(0.16)
+
+
+def test_the_held_fallback_is_not_moved_twice(monkeypatch, tmp_path):
+    def no_op(*a, **k):
+        raise spicelib.SimError("no operating point")
+    monkeypatch.setattr(spicelib, "run_op_retrying", no_op)
+    monkeypatch.setattr(spicelib, "held_fallback", lambda *a, **k: OP)
+    monkeypatch.setattr(spicelib, "sc_periodic_shift",
+                        lambda *a, **k: pytest.fail("the held state is shifted already"))
+    ic = ic_values(spicelib.sc_start_ic(DECK, tmp_path, "d"))
+    assert ic["xring.c"] == pytest.approx(0.21)
+
+
+def test_the_periodic_deck_takes_no_fallback(monkeypatch, tmp_path):
+    def no_op(*a, **k):
+        raise spicelib.SimError("no operating point")
+    monkeypatch.setattr(spicelib, "run_op_retrying", no_op)
+    monkeypatch.setattr(spicelib, "held_fallback", lambda *a, **k: pytest.fail("no fallback"))
+    with pytest.raises(spicelib.SimError):
+        spicelib.sc_start_ic(DECK, tmp_path, "d", periodic=False, fallback=False)
+
+
+def test_a_missing_vreg_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(spicelib, "run_op_retrying",
+                        lambda *a, **k: OP.replace("vreg = 5.300000e-01\n", ""))
+    monkeypatch.setattr(spicelib, "sc_periodic_shift", lambda *a, **k: SHIFT)
+    with pytest.raises(spicelib.SimError, match="no vreg"):
+        spicelib.sc_start_ic(DECK, tmp_path, "d")

@@ -68,16 +68,14 @@ the held band 19 drifts -59.1 to +206.6 MHz over -40 to 125 C and 0.665 to 0.735
 landed ring: -321.0 to +213.0); at 25 C vdd alone moves it -59.1 / +42.9 MHz, since the current
 follows vreg and the regulator's line regulation is not yet the issue's 0.1 V/V.
 
-**Why it is not taken.** The main job on the branch (`make loop`, tt, commit 9afbb3a with the
-comment-only ring commits after it, 2026-12-22 16:11 to 17:05): the loop does not lock at tt.
-locked 0, the lock flag low (the comparator 2 ones of 16 decisions in the judged window),
-TIE MAD 0.19 ps and +6.5 ppm (tie_locked 1), step_err_pct 11.5; the ring starts **+0.0891 %**
-from the vco deck's frequency at the same band and vtune (the landed ring: -0.0004 %). Likely
-cause, not yet shown: the averaged start is not the switched capacitor's periodic steady state
-(the real charge per period is Csc times a at the end of phase 1, not a's mean), so after any
-start the reference walks on its dominant pole (~0.5 us) and the ring's current with it; the
-vco bench measures within 80 ns of its start and the loop later. Next: start state from the
-reference's own settled periodic state (a held deck of vreg + ring run for several microseconds
-at large steps, a, o, c read at a fixed phase of refo), the loop deck's bias trace to confirm
-(benches/loop.py writes the ring's bias nodes since this landing; the branch adds a, o and c),
-then `make loop` again.
+**The loop on it.** The main job on the branch (`make loop`, tt, commit 9afbb3a with the
+comment-only ring commits after it, 2026-12-22 16:11 to 17:05) did not lock: the lock flag
+low (the comparator 2 ones of 16 decisions in the judged window), TIE MAD 0.19 ps, +6.5 ppm,
+step_err_pct 11.5, the ring starting +0.0891 % from the vco deck's frequency. Cause: every
+transient started the reference from its averaged operating point, ~0.36 % of current above
+the switches' periodic steady state, which the sink's 10 us gate filter then let into the ring
+as a slow frequency ramp (docs/notes/ring-sc-start.md). With the periodic state as the start
+(benches/spicelib.py sc_periodic_shift) the main job locks at tt (`make loop`, 20:54 to
+21:27: TIE MAD 0.0735 ps, +2.87 ppm, 2.914 mW, step_err_pct 4.27); its start error
+f_start_err_pct -0.0346 % is open (ring-sc-start.md). The figures at every corner: the
+sign-off run that landed it (README).

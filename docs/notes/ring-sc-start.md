@@ -27,3 +27,24 @@ node (periodic minus averaged) is added to the averaged state in the .ic of ever
 deck (sc_start_ic) and in vco.held_state (the loop's and the model's held decks). ~35 s a
 corner and vreg (to 0.1 mV) in a bench's process. held_ic writes the inner nodes to 1 uV
 (it wrote 10 uV, 0.03 % of the sink current at g).
+
+**Result.** `make loop` on the branch with this start (tt, 2026-12-22 20:54 to 21:27, 33.4
+minutes by the bench's own print): locked = 1, lock flag up from 299.1 ns, the comparator 10
+ones of 16 decisions in the judged window, TIE MAD 0.0735 ps, +2.87 ppm, power 2.914 mW,
+step_err_pct 4.27; the held sink gate gf 0.24620 V in the loop deck, the periodic state's
+0.2462097 V. Its waveforms (vtune.txt, tie.txt, bias.txt of build/loop/tt, read with numpy and
+the lock plot): vtune held at 0.33739 V until the pump starts at 107 ns, then up to 0.3399 V
+(+2.5 mV, ~1.5 MHz: the start error below) and settled at 0.3386 to 0.3388 V from 200 ns; the
+output's TIE walks from -14 ps at the ring's start to +8 ps at 110 ns while the pump is
+blanked, then holds within 0.3 ps (sd) over 200 to 300 ns; both phase steps (10 ps at 301 ns,
+80 ps more at 341 ns) are followed as the model's run follows them (4.3 % and 1.9 % apart);
+gf, g and o move by less than 40 uV from 44 to 390 ns.
+
+**Still open.** f_start_err_pct -0.0346 % at tt (the landed Vgs/R ring: -0.0004 %), against
+0.01 %. Not the vco deck's own start: the same deck run 80 ns (band 19, 0.30 V, 4 ps, tt)
+reads 3.02636 GHz in the bench's window 1.4 to 2.6 ns and 3.02651 to 3.02684 GHz in windows
+from 2.6 to 80 ns (within 0.011 %), and its gf falls the same 12.7 uV at the start as the loop
+deck's (Nbyp's charge, both decks). Suspected: the loop's refo comes through refbuf (125 ps
+edges from the pad), the benches' from an ideal 20 ps clock, so the loop's reference settles
+to another periodic state; the periodic deck with refbuf in place of the ideal clock stopped
+with "timestep too small" at ph0 at its first edge (build/exp, 21:40) and was not pursued.
