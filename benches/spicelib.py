@@ -131,27 +131,44 @@ def run(deck, rundir, name="deck", timeout=3600, tstop=None, prepared=False):
 
 # The ring's switched-capacitor reference (blocks/ring.sp) has no DC path through its
 # capacitor: an operating point of the real switches finds the zero-current state. Its
-# averaged equivalent, the "*sc-avg" lines of the block, stands in for the switches (the
-# lines tagged "[sc-switch]") wherever ngspice solves a DC state: in .op, .dc, .ac and .noise
-# decks, and in the start state of every transient, whose .ic takes the reference's state
-# from the averaged operating point: a (the held level), o (the amplifier's output, the loop's
-# dominant node) and c (the master's gate). Without o, an operating point with a forced finds
-# the amplifier at a rail whenever its deck's vh differs from the averaged deck's by a
-# fraction of a millivolt (an ideal vreg source: the model bench's df/dvreg deck).
-# The transient itself runs the switches. Review R20; docs/notes/ring-sc-reference.md.
-SC_AVG = "*sc-avg "
-SC_SWITCH = "[sc-switch]"
+# averaged equivalent stands in for the switches wherever ngspice solves a DC state: in .op,
+# .dc, .ac and .noise decks, and in the start state of every transient, whose .ic takes the
+# reference's state from the averaged operating point moved to the switches' periodic state
+# (sc_periodic_shift): a (the held level), o (the amplifier's output, the loop's dominant node)
+# and c (the master's gate). Without o, an operating point with a forced finds the amplifier at
+# a rail whenever its deck's vh differs from the averaged deck's by a fraction of a millivolt
+# (an ideal vreg source: the model bench's df/dvreg deck). The transient itself runs the
+# switches. Review R20; docs/notes/ring-sc-reference.md, docs/notes/ring-sc-start.md.
+#
+# The equivalent is made from the devices themselves, because signoff's netlist keeps no
+# comment: in a netlist with the capacitor Csc (top plate xs, other plate to ground), the switch
+# Ns1 (from the held node a to xs, phase 1) and the switch Ns2 (xs to ground, phase 2), the two
+# switches are left out and two resistors take their place: Rsc_avg from a to ground,
+# 1/(Csc * SC_FREF) (the charge Csc takes from a each reference period), and Rxs_avg from xs to
+# ground, 1 kohm (xs, left to Csc alone, gets a DC path).
+SC_FREF = "250meg"                     # refo, the reference of 250 MHz
+SC_CAP, SC_SW1, SC_SW2 = "csc", "ns1", "ns2"
 SC_SLOW_NODES = ("a", "c", "o")
 
 
+def _dev(line):
+    parts = line.split()
+    return parts[0].lower() if parts and not line.lstrip().startswith(("*", "+", ".")) else ""
+
+
+def _has_sc_devices(text):
+    devs = {_dev(line) for line in text.splitlines()}
+    return {SC_CAP, SC_SW1, SC_SW2} <= devs
+
+
 def expand_includes(text):
-    """The deck with each .include of a file that holds "*sc-avg" lines written in place."""
+    """The deck with each .include of a file that holds the switched capacitor written in place."""
     out = []
     for line in text.splitlines():
         m = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
         if m and pathlib.Path(m.group(1)).is_file():
             body = pathlib.Path(m.group(1)).read_text()
-            if SC_AVG in body:
+            if _has_sc_devices(body):
                 out.append(f"* {line.strip()} (written in place)")
                 out.append(body)
                 continue
@@ -161,12 +178,22 @@ def expand_includes(text):
 
 def averaged(text):
     """The deck with the switched capacitor's averaged equivalent in place of its switches."""
+    lines = expand_includes(text).splitlines()
+    sw1 = [line.split() for line in lines if _dev(line) == SC_SW1]
+    if not sw1:
+        return "\n".join(lines) + "\n"
+    a = sw1[0][1]                                  # Ns1's drain: the held node
     out = []
-    for line in expand_includes(text).splitlines():
-        if line.startswith(SC_AVG):
-            out.append(line[len(SC_AVG):])
-        elif SC_SWITCH in line and not line.lstrip().startswith("*"):
+    for line in lines:
+        d = _dev(line)
+        if d in (SC_SW1, SC_SW2):
             out.append("* (averaged) " + line)
+        elif d == SC_CAP:
+            f = line.split()
+            val = f[3].strip("{}")
+            out.append(line)
+            out.append(f"Rsc_avg {a} {f[2]} {{1/(({val})*{SC_FREF})}}   $ averaged switches (spicelib)")
+            out.append(f"Rxs_avg {f[1]} {f[2]} {{1k*rscale}}   $ a DC path for the plate (spicelib)")
         else:
             out.append(line)
     return "\n".join(out) + "\n"
@@ -190,7 +217,7 @@ def ic_nodes(deck):
 
 
 def has_sc(text):
-    return SC_AVG in expand_includes(text)
+    return _has_sc_devices(expand_includes(text))
 
 
 def sc_start_ic(deck, rundir, name, periodic=True, fallback=True):

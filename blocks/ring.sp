@@ -243,10 +243,9 @@ Npd vcas enb vss vss nmos_lvt nfin=20 l=21n   $ ring_en low: vcas to 0, sink pat
 * I = Csc * vh * fref, free of the resistors' spread and of temperature, and proportional to
 * cscale like the bands and Cf, so that f ~ I / C keeps neither. o is the loop's dominant node
 * (Co); Ca holds a between the charge packets (Csc/Ca ~ 4.5 %, ~7 mV of ripple on a).
-* For benches' operating points only: the lines "*sc-avg" are the switched capacitor's
-* averaged equivalent (1/(Csc*fref); Rxs gives xs, left to Csc alone, a DC path);
-* benches/spicelib.py averaged() swaps them in for the
-* switches in .op, .dc and .noise (the ring's bias has no DC path through Csc); a transient runs
+* For benches' operating points only: benches/spicelib.py averaged() puts the switched
+* capacitor's averaged equivalent (1/(Csc*fref) from a to ground; 1 kohm from xs) in place of
+* Ns1 and Ns2 in .op, .dc and .noise (the ring's bias has no DC path through Csc); a transient runs
 * the switches from the averaged state moved to the switches' periodic one (sc_periodic_shift:
 * ~0.36 % less current at tt, docs/notes/ring-sc-start.md).
 Rd1 vreg vh {350k*rscale}                    $ divider: vh = 0.3 vreg ~0.16 V, 1.5 uA
@@ -254,11 +253,9 @@ Rd2 vh vss {150k*rscale}                     $ low vh: the PMOS pair's tail keep
 Cvh vh vss {2p*cscale}                       $ keeps the switches' kick off vh
 Nr5 a c vreg vreg pmos_lvt nfin=46 l=42n      $ master: feeds a with the reference current (~70 uA)
 Ca a vss {40p*cscale}                        $ holds a between packets: 1.8p/40p ~ 4.5 % dip
-Ns1 a ck1 xs vss nmos_lvt nfin=120 l=21n     $ [sc-switch] phase 1: Csc to a; 120 fins: Ron*Csc ~0.2 ns at Vgs ~0.37 V (7 tau in a half period)
-Ns2 xs ck2 vss vss nmos_lvt nfin=60 l=21n    $ [sc-switch] phase 2: Csc emptied to ground (Vgs = vreg)
+Ns1 a ck1 xs vss nmos_lvt nfin=120 l=21n     $ phase 1: Csc to a; 120 fins: Ron*Csc ~0.2 ns at Vgs ~0.37 V (7 tau in a half period)
+Ns2 xs ck2 vss vss nmos_lvt nfin=60 l=21n    $ phase 2: Csc emptied to ground (Vgs = vreg)
 Csc xs vss {1.8p*cscale}                     $ sets the current: 1.8 pF * 0.16 V * 250 MHz ~ 70 uA at tt
-*sc-avg Rsc a vss {1/(1.8p*cscale*250meg)}
-*sc-avg Rxs xs vss {1k*rscale}
 * non-overlapping phases from refo (gates on vreg; refo's 0.7 V high turns the PMOS fully off)
 Nci0 rfb refo vss vss nmos_lvt nfin=2 l=21n   $ rfb = not refo
 Nci1 rfb refo vreg vreg pmos_lvt nfin=4 l=21n

@@ -11,9 +11,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 spicelib = pytest.importorskip("spicelib")
 
-DECK = """* a transient deck with the ring's averaged lines
-Xring vreg 0 vt b b b b b en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
-*sc-avg Rsc a 0 1k
+DECK = """* a transient deck with the ring's switched capacitor, as signoff's netlist has it (no comments)
+.subckt ring vreg vss a
+Ns1 a ck1 xs vss nmos_lvt nfin=120 l=21n
+Ns2 xs ck2 vss vss nmos_lvt nfin=60 l=21n
+Csc xs vss {1.8p*cscale}
+.ends ring
+Xring vreg 0 a ring
 .tran 1p 1n
 .end
 """
@@ -78,3 +82,12 @@ def test_a_missing_vreg_is_refused(monkeypatch, tmp_path):
     monkeypatch.setattr(spicelib, "sc_periodic_shift", lambda *a, **k: SHIFT)
     with pytest.raises(spicelib.SimError, match="no vreg"):
         spicelib.sc_start_ic(DECK, tmp_path, "d")
+
+
+def test_the_averaged_equivalent_comes_from_the_devices():
+    text = spicelib.averaged(DECK)
+    assert spicelib.has_sc(DECK)
+    assert "* (averaged) Ns1 a ck1 xs" in text and "* (averaged) Ns2 xs ck2 vss" in text
+    assert "Rsc_avg a vss {1/((1.8p*cscale)*250meg)}" in text
+    assert "Rxs_avg xs vss {1k*rscale}" in text
+    assert not spicelib.has_sc(DECK.replace("Ns2 ", "Nq2 "))
