@@ -36,9 +36,14 @@ was not found; the gain stage Nr3 fixed it (a = vh within 0.1 mV at tt).
 
 **Operating points.** Csc carries no DC current, so an operating point of the real switches is
 the zero-current state. The branch's benches/spicelib.py swaps in the switched capacitor's
-averaged equivalent (1/(Csc*fref), the ring's "*sc-avg" lines) for .op, .dc and .noise decks
-and starts every transient from .ic on a, o and c taken from the averaged deck's operating
-point. Found on the way: with a and c only, an operating point with a forced put o at a rail
+averaged equivalent (1/(Csc*fref) from a to ground in place of Ns1 and Ns2) for .op, .dc and
+.noise decks and starts every transient from .ic on a, o and c taken from the averaged deck's
+operating point, moved to the switches' periodic state (docs/notes/ring-sc-start.md). The
+equivalent is made from the devices Csc, Ns1 and Ns2, not from comment lines in the block:
+a first form kept it as "*sc-avg" comment lines of blocks/ring.sp, which signoff's netlist
+drops, so under signoff every deck ran from the zero-current state (the vco bench at tt:
+"band 0 vtune 0.15: the ring does not oscillate", sign-off run on the branch, 2026-12-22
+21:31). Found on the way: with a and c only, an operating point with a forced put o at a rail
 when the deck's vh differed by a fraction of a millivolt (an ideal vreg 10 mV low: the model
 bench's df/dvreg deck did not run at ff_cold and ff_hot); a .nodeset was taken for a start
 state (the phases bench's band search ran later sessions from the zero-current state); some
