@@ -251,7 +251,8 @@ def sc_start_ic(deck, rundir, name, periodic=True, fallback=True):
                 re.search(r"(?m)^\s*vreg\s*=\s*(\S+)", text)
             if not vm:
                 raise SimError(f"{name}: the averaged operating point printed no vreg for {node}")
-            val += sc_periodic_shift(float(vm.group(1)), rundir, name)[node.rsplit(".", 1)[1]]
+            val += sc_periodic_shift(float(vm.group(1)), rundir, name,
+                                     ring=ring_subckt(deck))[node.rsplit(".", 1)[1]]
         ic.append(f".ic v({node})={val:.7f}")
     if not ic:
         raise SimError(f"{name}: the averaged operating point printed no switched-capacitor node")
@@ -284,31 +285,61 @@ def read_op_log(sub):
     return logs[-1].read_text(errors="replace")
 
 
-def sc_periodic_shift(vreg, rundir, name, hdr=None):
+RING_SUBCKT = re.compile(r"(?ims)^\s*\.subckt\s+ring\b.*?^\s*\.ends\b[^\n]*")
+
+# ASAP7 stopped the periodic deck with "timestep too small" at the held ring's ph0 (the phases
+# bench's deck with mismatch, ss_cold, seed 3, and the same deck with refbuf's refo, tt,
+# 2026-12-22): the deck is retried with these (method, largest step) in turn, each use printed.
+SC_PSS_TRIES = (("trap", 50e-12), ("gear", 50e-12), ("gear", 20e-12))
+
+
+def ring_subckt(deck):
+    """The ring's subcircuit as the deck has it (mismatch, wire loads and all), or None."""
+    m = RING_SUBCKT.search(expand_includes(deck))
+    return m.group(0) if m else None
+
+
+def sc_periodic_shift(vreg, rundir, name, hdr=None, ring=None):
     """{node: periodic steady state minus averaged operating point} of the held ring's
-    reference and bias nodes at this vreg (V) and corner header."""
+    reference and bias nodes at this vreg (V) and corner header; ring: the ring's subcircuit
+    text of the calling deck (the block's own when None)."""
     hdr = hdr or header()
-    key = (hdr, round(vreg, 4))
+    ring = ring or netlist(["ring"])
+    key = (hdr, ring, round(vreg, 4))
     if key in _pss_cache:
         return _pss_cache[key]
     sub = pathlib.Path(rundir) / f"{name}_pss"
-    deck = "\n".join([
-        "* the switched-capacitor reference's periodic steady state: the ring alone, held",
-        hdr, netlist(["ring"]),
-        f"Vreg vreg 0 {vreg:.7f}", "Vre ring_en 0 0", "Vt vtune 0 0.30",
-        "Vb band 0 0",
-        "Xring vreg 0 vtune band band band band band ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring",
-        "Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)",
-        ".option rshunt=1e10",
-        ".control",
-        f"tran {SC_PSS_STEP:.3g} {SC_PSS_T:.4g} 0 {SC_PSS_STEP:.3g}",
-        *[f"meas tran pss_{n} find v(xring.{n}) at={SC_PSS_T:.4g}" for n in SC_PSS_NODES],
-        ".endc", ".end", ""])
-    start = sc_start_ic(deck, sub, "pss", periodic=False, fallback=False)
-    full = expand_includes(deck)
-    cut = full.lower().find(".control")
-    deck = full[:cut] + "* start state: the averaged operating point\n" + start + full[cut:]
-    _, figs = run(deck, sub, "pss", timeout=900, prepared=True)
+    err = None
+    for k, (method, step) in enumerate(SC_PSS_TRIES):
+        deck = "\n".join([
+            "* the switched-capacitor reference's periodic steady state: the ring alone, held",
+            hdr, ring,
+            f"Vreg vreg 0 {vreg:.7f}", "Vre ring_en 0 0", "Vt vtune 0 0.30",
+            "Vb band 0 0",
+            "Xring vreg 0 vtune band band band band band ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring",
+            "Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)",
+            ".option rshunt=1e10" + ("" if method == "trap" else f" method={method}"),
+            ".control",
+            f"tran {step:.3g} {SC_PSS_T:.4g} 0 {step:.3g}",
+            *[f"meas tran pss_{n} find v(xring.{n}) at={SC_PSS_T:.4g}" for n in SC_PSS_NODES],
+            ".endc", ".end", ""])
+        start = sc_start_ic(deck, sub, "pss", periodic=False, fallback=False)
+        full = expand_includes(deck)
+        cut = full.lower().find(".control")
+        deck = full[:cut] + "* start state: the averaged operating point\n" + start + full[cut:]
+        try:
+            _, figs = run(deck, sub, "pss", timeout=900, prepared=True)
+        except SimError as e:
+            err = e
+            if "imestep too small" not in str(e):
+                raise
+            continue
+        if k:
+            print(f"# note: {name}: the periodic state's deck ran with method {method} and "
+                  f"{step * 1e12:.0f} ps steps after {err} (spicelib)")
+        break
+    else:
+        raise SimError(f"{name}: the periodic state's deck failed at every try: {err}")
     op = figures(read_op_log(sub), name)            # the averaged operating point, as printed
     missing = [n for n in SC_PSS_NODES if f"pss_{n}" not in figs or f"xring.{n}" not in op]
     if missing:

@@ -37,7 +37,7 @@ def test_the_start_is_the_averaged_state_moved_by_the_shift(monkeypatch, tmp_pat
     monkeypatch.setattr(spicelib, "run_op_retrying", lambda *a, **k: OP)
     seen = []
 
-    def shift(vreg, rundir, name, hdr=None):
+    def shift(vreg, rundir, name, hdr=None, ring=None):
         seen.append(vreg)
         return SHIFT
     monkeypatch.setattr(spicelib, "sc_periodic_shift", shift)
