@@ -57,6 +57,7 @@ was run; "ss_cold" at band 19, vtune 0.33 V, vreg 0.524 V (3.01 GHz on the commi
 | Nmn 1000 + Ncas 3480 + Ncb 8 -> 16 (vcas -54 mV; dummy replicas Ncbd, Ndc alike) | 1.45 (3.29) | ss_cold 1.18 | ff_cold 2.0778 / 3.6073, ff_hot 2.4052 / 3.9254: fails both ends |
 | same, Ncb 24 | 1.32 (3.18) | ss_cold 1.10 | ff_cold 2.0060 / 3.4792 |
 | same, Ncb 16, Cf 30 -> 15 fF / 1 fF | | | ff_cold 2.1491 / 3.8063, ff_hot 2.4825 / 4.1222 (15 fF); ff_cold 2.2203 / 4.0126, ff_hot 2.5592 / 4.3246 (1 fF) |
+| Nmn 1000 + Nmx 450 -> 225 (capacitance back) + Ncas 3480 + Ncb 16 | | | ff_cold: band 0 at 0.15 V does not oscillate (the common-mode latch of ring-common-mode-latch.md); ff_hot 2.5704 / 4.3051 |
 | Ncas 3480 + Ncb 16 alone | 2.34 (3.07) | ss_cold 1.94 | ff_cold 2.0484 / 3.7462 (fmax margin 1.0 %) |
 | Ncb as the amplifier of a regulated cascode (gate at sd, slvt 512 fins) + Nmn 900 | 0.87 (3.25) | at vreg 0.537 V: tt 0.53; ss_cold 2.40, vcas at its top (0.534 V), sd 0.130 V | |
 | ring devices slvt (same fins and lengths) | | tt 0.84 (3.61), vsr +63 mV | ss_hot: no operating point (NMOS or PMOS alone slvt: the same) |
