@@ -88,12 +88,12 @@ in 78 of these 80 runs (docs/notes/model-noise-pgcal.md, docs/notes/pump-gain-ca
 
 | block | devices | figure | value | run |
 |---|---|---|---|---|
-| ring + vreg | 81 + 23 | range at tt, vtune 0.15..0.45 V | 2.127 to 3.818 GHz | vco bench in `signoff run` on a clean clone, tt, 2026-12-20 (phases with their loop loads) |
-| ring + vreg | | least band overlap at tt | 53.8 % | same run |
-| ring + vreg | | tuning gain near 3.05 GHz | 527 MHz/V | same run |
-| ring | | current from vreg, running | 2.72 mA (1.47 mW) | ring designer's check, tt, 2026-12-20 |
-| ring | | supply pushing df/dvreg | 0.92 GHz/V tt, 1.48 ss_hot | ring designer's check, 2026-12-20 |
-| vreg | | PSRR at 20 MHz with the ring running | 25.9 dB tt, 17.6 dB ss_hot | ring designer's check, 2026-12-20 |
+| ring + vreg | 107 + 27 | range, vtune 0.15..0.45 V | 2.1396 to 4.0838 GHz tt; over the five corners fmin 2.0080 to 2.2932, fmax 3.8283 to 4.2304 GHz | vco bench in a sign-off run of the switched-capacitor ring (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 21:49; phases with their loop loads) |
+| ring + vreg | | least band overlap | 52.85 % tt, 23.52 % ss_hot (the least) | same run |
+| ring + vreg | | tuning gain near 3.05 GHz | 604 MHz/V tt, 407 ss_hot to 873 ff_cold | same run |
+| ring | | sink current, running, at the 3.05 GHz band | 2.73 mA tt, 2.32 ff_cold to 3.00 ss_hot | a 0 V probe in series with Ncas in the vco bench's deck, by hand, 2026-12-22 20:45 to 22:01 |
+| ring | | supply pushing df/dvreg at the 3.05 GHz band | 1.45 GHz/V tt, 3.01 ss_hot, 2.82 ss_cold, 0.55 ff_cold, 0.76 ff_hot (1.5 allowed: review R6 open; docs/notes/ring-core-pushing.md) | `vco.pushing` by hand on the switched-capacitor ring (before its periodic start), 2026-12-22 20:45 to 22:01 |
+| vreg | | PSRR at 20 MHz with the ring running | 25.9 dB tt, 17.6 dB ss_hot | a check by hand on the Vgs/R ring, 2026-12-20 (not rerun on the switched-capacitor ring) |
 | sspd | 32 | kT/C, one side | 0.287 mV tt, 0.36 mV ff_hot | `python3 benches/det_check.py`, 2026-12-20 |
 | sspd | | pump pulse | 99.8 ps wide, 317 ps after refd, tt | same |
 | cmp | 30 | decision time / trim step | 119 ps / 1.95 mV, tt | same |
@@ -111,15 +111,15 @@ in 78 of these 80 runs (docs/notes/model-noise-pgcal.md, docs/notes/pump-gain-ca
 | pump gm | set by the 3-bit pump-gain code (a thermometer of degeneration branches), calibrated by the logic after lock; cascoded balanced copies that conduct all the time, their cascodes steering the current to vtune during the pulse; ~300 ps pulse timed by an ideal RC each reference period | blocks/sscp.sp, blocks/sspd.sp, rtl/gsc_pgcal.sv |
 | pump-gain code and loop gain at N = 12.2 | code 2 tt, 7 ss_hot, 3 ff_hot, 2 ss_cold, 1 ff_cold (the logic's calibration); Kpd 1.61 / 1.98 / 1.56 / 1.53 / 1.58 uA/rad; Kpd*R*Kvco 8.31 / 7.92 / 8.19 / 8.59 / 9.46 MHz (3.45 to 12.57 before the code) | model bench by hand at each corner (`SIGNOFF_CORNER=<c> python3 benches/model.py --blocks <copy of this landing's blocks>`, build/lead/mA_<c>), 2026-12-21 09:38 to 10:08 |
 | wake (R14) | vreg step 0.34 to 0.80 mV, start scatter 0.17 to 0.75 ps, frequency error under 1.5 MHz, over the five corners | `python3 benches/wake.py` by hand at each corner (docs/notes/wake-bench.md) |
-| held-band drift (second review, case 1) | band 21 chosen and held at 25 C, 0.70 V (3.05 GHz at vtune 0.3470 V), over -40 / 25 / 125 C x 0.665 / 0.70 / 0.735 V: -321.0 MHz (125 C, 0.665 V) to +213.0 MHz (-40 C, 0.735 V); supply alone at 25 C -10.0 / +5.0 MHz. Allowed: 54.7 MHz, the distance from 3.05 GHz to the nearer end of the fine span at 25 C (2.9548 .. 3.1047 GHz over vtune 0.15 .. 0.45 V); 47.1 MHz assured wherever the target falls. Unmet: the drift is 5.9 times the allowed | `SIGNOFF_CORNER=tt python3 benches/drift.py build/h1/drift`, tt, 2026-12-22 15:15 to 15:19, 3.8 minutes (a check of the bench's grid, to be rerun on the changed ring; docs/notes/drift-held-band.md) |
-| start of the transistor loop | from the model's locked state at the bench's corner: band 21, DTC gain 132, offset trim 14, pump-gain code 2 through the registers (read back), vtune 0.34547 V where the vco deck runs the ring at 3.05 GHz with its 4 ps step's error (+195 ppm) taken out (the model's own vtune 0.34843 V); the ring starts within -0.0004 % of that frequency; its phase found in the 16 blanked periods; pump from 107 ns, lock flag from 171 ns | loop bench at tt (`SIGNOFF_CORNER=tt python3 benches/loop.py`, the command `make loop` runs), build/l13b/tt, 2026-12-21 22:11 to 22:44 |
-| locked loop, the 16 periods before the first phase step (to 301 ns) | TIE MAD 0.063 ps, frequency error -5.47 ppm from edge counts; 8 of 16 comparator decisions high | same run |
-| power of the loop (logic excluded) | 2.71 mW | same run, the judged window |
-| response to reference phase steps (model agreement) | 10 ps at 301 ns, then 84.9 ps more at 341 ns (beyond the benched characteristic's linear range, 63.3 ps): the output's response follows the model's run of the same start within 3.3 % of the first step and 1.3 % of the second | same run |
+| held-band drift (second review, case 1) | switched-capacitor ring, band 19 chosen and held at 25 C, 0.70 V, over -40 / 25 / 125 C x 0.665 / 0.70 / 0.735 V: -59.1 to +206.6 MHz (the Vgs/R ring: -321.0 to +213.0 MHz); at 25 C the supply alone -59.1 / +42.9 MHz (the current follows vreg; the regulator's line regulation not yet the issue's 0.1 V/V). Allowed: 54.7 MHz (the Vgs/R ring's fine span at 25 C; not recomputed). Unmet: the tracking path is not built | `SIGNOFF_CORNER=tt python3 benches/drift.py` on the branch scring before its periodic start state, tt, 2026-12-22 16:57 to 17:03 (docs/notes/ring-sc-reference.md) |
+| start of the transistor loop | from the model's locked state at the bench's corner: band 19, DTC gain 132, offset trim 15, pump-gain code 2 through the registers (read back), vtune 0.33739 V where the vco deck runs the ring at 3.05 GHz with its 4 ps step's error (+220 ppm) taken out (the model's own vtune 0.33981 V); the ring starts -0.0346 % from that frequency (0.01 % allowed, review R25: open, docs/notes/ring-sc-start.md); its phase found in the 16 blanked periods; pump from 107 ns, lock flag from 299 ns | loop bench at tt (`make loop`) on the switched-capacitor ring, build/loop/tt, 2026-12-22 20:54 to 21:27 |
+| locked loop, the 16 periods before the first phase step (to 301 ns) | TIE MAD 0.0735 ps, frequency error +2.87 ppm from edge counts; 10 of 16 comparator decisions high | same run |
+| power of the loop (logic excluded) | 2.91 mW | same run, the judged window |
+| response to reference phase steps (model agreement) | 10 ps at 301 ns, then 80.0 ps more at 341 ns (the benched characteristic linear to 60.0 ps): the output's response follows the model's run of the same start within 4.3 % of the first step and 1.9 % of the second | same run |
 | sel/code/gain changes inside refo - 0.2 ns .. refd + 50 ps | 0 over 88 edges | same run |
-| bench cost | 561 transistors, 393.5 ns at a 3 ps largest step; 32.7 minutes on one core of a loaded machine: the model's stages and power-on 7.5, vco points 1.0, the transient 24.0 (16.4 simulated ns a minute) | same run |
+| bench cost | 576 transistors, 393.5 ns at a 3 ps largest step; 33.4 minutes on one core of a loaded machine: the model's stages and power-on 10.3, vco points 1.2, the transient 21.8 (18.05 simulated ns a minute) | same run |
 
 ## Plots (generated by docs/plots/make_plots.py)
 
-- `plots/tuning.png`: the 32 bands against vtune at tt (`python3 benches/vco.py` by hand, 10:32, with the phase mux of that hour, 32-fin inputs; the committed mux's 64-fin inputs put the bands ~2 % lower).
-- `plots/lock.png`: vtune, the output's time-interval error through the lock transient and the responses to the two phase steps, transistors and model (loop bench at tt, build/l13b/tt, 2026-12-21 22:44; `python3 docs/plots/make_plots.py --loop build/l13b/tt`).
+- `plots/tuning.png`: the 32 bands against vtune at tt, the switched-capacitor bias (the vco bench's table in the sign-off run of the branch started 2026-12-22 21:49; `python3 docs/plots/make_plots.py --vco <its command.log>`).
+- `plots/lock.png`: vtune, the output's time-interval error through the lock transient and the responses to the two phase steps, transistors and model (`make loop` on the switched-capacitor ring, tt, build/loop/tt, 2026-12-22 20:54 to 21:27; `python3 docs/plots/make_plots.py --loop build/loop/tt`).

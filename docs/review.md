@@ -11,7 +11,7 @@ of `signoff/pending` (keys `review-R<n>`).
 | R3 loop constants missed bandwidth and peaking | loop filter R = 10 kohm, C1 = 10.6 pF, C2 = 0.44 pF (blocks/lpf.sp); the pump's gain calibrated by the logic (R12 below); the model's bandwidth and peaking of the sampled loop at every corner (model/budget.py, Kvco where the logic locked) | met at every corner: 11.37 to 13.75 MHz, peaking 1.52 dB at most (model bench by hand at each corner on this landing's blocks, build/lead/mA_<c>, 2026-12-21 09:38 to 10:08) |
 | R4 benches did not fit CI | each bench states device count, simulated time, step and measured minutes; the loop starts near lock (band and vtune benched by the loop itself); CI runs benches on all cores (`signoff run -j`) | built for the benches that exist: docs/notes/loop-bench-cost.md |
 | R5 helper dead zone on a biased count | rtl/gsc_helper.sv (full-fraction count error, min/max over 128 periods, engage at 3, release at 1, re-centred at lock, wake and reference return; since 2026-12-21 one pumped period in every 128 >> rate of a window, released also when the count turns or stalls: docs/notes/helper-charge-per-decision.md); `benches/logic.sh`, tb case [R5]; model assertion "no helper pulse while lock is high" (benches/model.py) | fixed: tb case passes (logic bench failures 0, 99.8 %, build/s10/logic_eng, 2026-12-21); the model locks from power-on at N = 9.6, 12.2 and 14.4 at all five corners with the helper assertion at 0 (model bench at tt under `signoff sim`, the others by hand, 2026-12-21) |
-| R6 supply ripple through the regulator | ring frequency set by a ground-referenced current (blocks/ring.sp), regulator with a named decoupling capacitor (blocks/vreg.sp); transistor supply bench at every corner | blocks built to the fix; supply bench not built yet: pending `review-R6`; 2026-12-22: on the branch scring's switched-capacitor ring the model bench at ss_hot measured df/dvreg 2.95 GHz/V and the regulator's noise through it 3.58 ps of 3.88 ps of jitter (model bench by hand, 16:45 to 17:05), which took the relock figure there to 39.0 us: the pushing of R6 now binds the relock row too (docs/notes/ring-sc-reference.md) |
+| R6 supply ripple through the regulator | ring frequency set by a ground-referenced current (blocks/ring.sp), regulator with a named decoupling capacitor (blocks/vreg.sp); transistor supply bench at every corner | blocks built to the fix; supply bench not built yet: pending `review-R6`; 2026-12-22: on the branch scring's switched-capacitor ring the model bench at ss_hot measured df/dvreg 2.95 GHz/V and the regulator's noise through it 3.58 ps of 3.88 ps of jitter (model bench by hand, 16:45 to 17:05), which took the relock figure there to 39.0 us: the pushing of R6 now binds the relock row too (docs/notes/ring-sc-reference.md); 2026-12-22 (second session): measured cause on the switched-capacitor ring: the sink's headroom, not the ring's devices (an ideal sink gives -0.03 GHz/V at ss_hot): vsr 0.150 V at ss_hot, 0.126 V at ss_cold leaves Ncas in triode and Nsk at ~3 kT/q, so the sink current follows vreg; df/dvreg 1.45 tt, 3.01 ss_hot, 2.82 ss_cold, 0.55 ff_cold, 0.76 ff_hot GHz/V (vco.pushing by hand at the 3.05 GHz band, 20:45 to 22:01); wider ring NMOS with a wider cascode reach 1.45 / 1.18 GHz/V but lose the range at ff_cold; not built (docs/notes/ring-core-pushing.md): pending `review-R6` |
 | R7 leakage of the held vtune node | every switch on vtune a series pair with its middle node held (blocks/sscp.sp, blocks/lpf.sp); vreg dummy load in standby (blocks/vreg.sp); leakage bench of the assembled node at ff_hot; wake start-phase scatter | blocks built to the fix; leakage bench not built yet: pending `review-R7` |
 | R8 band search coarser than a band | rtl/gsc_bandsearch.sv (64-period windows for three decisions, 1024 for two, nearer neighbour, band step after HSTEP_WIN x 32 helper-pumped periods of one sign); `benches/logic.sh`, tb case [R8]: 41 targets +-30 MHz around the boundaries of a stand-in band table (the tb's, shaped like the vco bench's) end on the nearest band, worst 7.3 MHz off; band step 17 -> 18 with the ring 110 MHz slow (relocked after 10,496 periods with the one-period helper, logic bench run build/helperH/logic4 of 2026-12-21; 2,432 before); model range assertion | logic built, tb case passes (build/s10/logic_eng, 2026-12-21); the model's range assertion fires at N = 14.4 at ss_cold and ff_cold, where 3.6 GHz needs the top band (model bench by hand, 2026-12-21): pending `review-R8` |
 | R9 lock stayed high with the reference gone | rtl/gsc_watchdog.sv (div16-clocked, 8 periods without a refo toggle: lock cleared, lol raised, pump tri-stated, LMS and trim frozen); `benches/logic.sh`, tb case [R9]: lol rises 48 to 51 ns after the reference stops and after a runt edge | fixed: logic bench failures = 0 (2026-12-20) |
@@ -36,7 +36,7 @@ Found by reading the plan and the specification; each was checked against what i
 | R12 loop gain neither known nor controlled | the model bench's detector deck (charge per radian through the real ring, pmux, sspd, cmp and sscp at the loop's operating point, refd at the loop's 4 ns) and its exact sampled loop (model/budget.py); the pump's copies conduct all the time, their cascodes steering the current (docs/notes/sscp-charge-per-volt.md); the architecture's 3-bit pump-gain code: a thermometer of degeneration branches in sscp (docs/notes/sscp-pump-gain-code.md), set by the logic after lock from the loop's own phase-step response (rtl/gsc_pgcal.sv, docs/notes/pump-gain-calibration.md; the architecture names a two-point Kvco count, which would leave Kpd's 2.4x spread uncalibrated); the model's pump charge scaled by the benched gm of each code (bench_pgain_own); the tb's `[pgcal]` cases | met: Kpd*R*Kvco 8.31 tt, 7.92 ss_hot (code 7), 8.19 ff_hot (3), 8.59 ss_cold (2), 9.46 ff_cold (1) MHz, within +-9 % (3.45 to 12.57 before the code); bandwidth 11.37 to 13.75 MHz, peaking 1.52 dB at most (model bench by hand at each corner on this landing's blocks, build/lead/mA_<c>, 2026-12-21 09:38 to 10:08); the calibration's window was chosen on the model's loop, which carries almost no time-domain noise: pending `pgcal-model-noise` |
 | R13 pump offset outside the comparator's trim | pump deck (docs/notes/sscp-charge-per-volt.md): the pump's null against zero input over vtune 0.15, 0.30, 0.45 V; cascoded, balanced pump copies (docs/notes/sscp-null-over-vtune.md); the logic's offset loop drives the comparator's ones-density to 50 %, held while the helper is engaged | null +25 / +1 / -16 mV tt, +55 / -8 / -100 mV ss_hot, +61 / -9 / -49 mV ff_hot; the model's offset loop settles off its rails at every corner (ofs 13 to 23, 2026-12-21); the ends of the vtune range at ss_hot stay beyond the trim: pending `budget-sscp-linearity`, `budget-cmp-offset` |
 | R14 waking upsets the regulator | the ring's standby dummy is a replica of its sink on the same gate (blocks/ring.sp); `benches/wake.py` at every corner: vreg step, start delay and scatter, frequency error, fed to the model's relock | vreg step 0.34 to 0.80 mV, start scatter 0.17 to 0.75 ps, frequency error under 1.5 MHz at the five corners (docs/notes/wake-bench.md, 2026-12-20); the model's relock: pending `pll:spec:relock` |
-| R15 range_high fails at ff_cold, vreg low | process-free regulator reference (docs/notes/vreg-process-reference.md); vco bench at every corner | vreg 0.527 to 0.546 V over the corners with the ring (the +-10 mV of the fix is met alone with a 2.7 mA load, 0.537 +- 8.5 mV; with the ring the spread is 18.8 mV); fmax 3.6023 GHz at ff_cold in the clean-clone sign-off run of 2026-12-21 00:03 (commit 60a5c80; range_high met at every corner, a 0.06 % margin); supply pushing rose to 2.99 GHz/V at ss_hot: pending `review-R6`; 2026-12-22: unchanged in this landing (the regulator's line regulation and spread, issue 22 item 2, not built: pending `review-R20`, `budget-vreg-spread`) |
+| R15 range_high fails at ff_cold, vreg low | process-free regulator reference (docs/notes/vreg-process-reference.md); vco bench at every corner | vreg 0.527 to 0.546 V over the corners with the ring (the +-10 mV of the fix is met alone with a 2.7 mA load, 0.537 +- 8.5 mV; with the ring the spread is 18.8 mV); fmax 3.6023 GHz at ff_cold in the clean-clone sign-off run of 2026-12-21 00:03 (commit 60a5c80; range_high met at every corner, a 0.06 % margin); supply pushing rose to 2.99 GHz/V at ss_hot: pending `review-R6`; 2026-12-22: unchanged in this landing (the regulator's line regulation and spread, issue 22 item 2, not built: pending `review-R20`, `budget-vreg-spread`); 2026-12-22 (second session): a regulator with line regulation <= 0.08 V/V at every corner and vreg 0.5276 to 0.5465 V over the corners and 2.4 to 3.0 mA (benches/vreg.py by hand, 21:38 and 21:58) is on the branch vreg-line, not landed (no run of the main job on it; PSRR at 20 MHz 35.1 dB at ss_hot against 44.5 on the same bench; docs/notes/vreg-line-regulation.md on that branch) |
 | R16 convergence and bench time | each failure fixed at its cause: the reference edge (breakpoint windows, docs/notes/loop-timestep.md), ff_cold at 77 ns (docs/notes/loop-ff-cold-77ns.md), the held ring's operating point with ph0 at vreg (docs/notes/ring-held-operating-point.md), the wake bench's step grid (docs/notes/wake-timestep.md); every bench's docstring states devices, simulated time, step and minutes | convergence fixed where found; the loop's operating point at ss_cold and ff_cold (the held ring's state, stated in blocks/ring.sp: docs/notes/loop-cold-operating-point.md; 60 ns loop runs at both, 2026-12-20); the loop bench's step stays 3 ps (gear, backward Euler and KLU tried; 5 ps stops at ff_cold on the phase mux: docs/notes/loop-step-newton.md), 100 to 116 minutes for 0.7 us at tt against 30, so its ngspice is stopped at 6 minutes under the sign-off run: pending `loop-time` (three attempts: docs/attempts/loop_time.md); the clean-clone `.ci/run` took 81.7 minutes (2026-12-21 10:36, commit e74b175), within the 100 asked |
 | R17 start-up and calibration were the bench's | the sequencer waits VREG_WAIT periods for the regulator (reset 512, 2 us, against 0.56 to 1.20 us of benched settling); the loop bench takes its codes from the model's power-on of the real logic at its corner (band search, LMS, offset trim, pump-gain calibration, the 512-period wait included) and writes band, gain, offset and pump-gain code through the registers, read back from the logic's outputs, with the LMS and the offset loop running (benches/loop.py) | built: loop bench by hand, `SIGNOFF_CORNER=<c> python3 benches/loop.py`, build/l13b/<c>, 2026-12-21 22:11 to 22:50; the regulator's start-up itself is shown in the model's power-on, not simulated in the transistor loop (VREG_WAIT 1 there) |
 | R18 the detector's characteristic | the model takes the benched characteristic over the whole period (model/pllm.sv); the loop bench applies a 10 ps reference step inside the characteristic's linear range and one beyond it (78 to 113 ps more) and prints step_err_pct against the model's run of the same start | step_err_pct 3.34 % tt, 9.30 ss_hot, 9.73 ss_cold, 4.56 ff_cold (loop bench by hand, `SIGNOFF_CORNER=<c> python3 benches/loop.py`, build/l13b/<c>, 2026-12-21 22:11 to 22:50); ff_hot has no band (pending `pll:spec:model_agreement`); the held ring restarts from a fixed state, not its stopping phase (docs/notes/model-wake-start-phase.md) |
@@ -46,7 +46,7 @@ Found by reading the plan and the specification; each was checked against what i
 
 | finding | test or run | status |
 |---|---|---|
-| R20 the corners hid the ring's ends; a held band leaves its fine span | the specification's corners of 2026-12-21 (R with temperature) copied into signoff/pll.limits.toml and benches/spicelib.py; vco bench at the new corners; drift bench over -40 / 25 / 125 C x 0.665 / 0.70 / 0.735 V (benches/drift.py); a switched-capacitor bias clocked by refo tried on the branch scring (docs/notes/ring-sc-reference.md, docs/attempts/range_high.md 3 to 5) | **fails**: the landed ring as in the clean-clone sign-off run of 2026-12-22 03:17 (fmin 2.7558 GHz ff_cold, fmax 2.9336 GHz ff_hot, overlap 18.93 % ss_cold, ss_hot stops); the held band drifts -321.0 to +213.0 MHz over the grid against 54.7 MHz allowed (drift bench, tt, 2026-12-22 15:15). The branch's bias met every range row at every corner with 3 % margin (vco bench by hand, 16:11 to 16:35) but the transistor loop at tt did not lock on it (`make loop`, 16:11 to 17:05: start +0.0891 %); not landed. Tracking path and line regulation not built: pending `review-R20`, `case-1-drift` and the range rows |
+| R20 the corners hid the ring's ends; a held band leaves its fine span | the specification's corners of 2026-12-21 (R with temperature) copied into signoff/pll.limits.toml and benches/spicelib.py; the ring's sink current from a switched-capacitor reference clocked by refo, I = Csc * 0.3 vreg * fref (blocks/ring.sp; docs/notes/ring-sc-reference.md, docs/attempts/range_high.md 3 to 6); its transients started from the reference's periodic state (docs/notes/ring-sc-start.md); vco bench at every corner; drift bench over -40 / 25 / 125 C x 0.665 / 0.70 / 0.735 V (benches/drift.py) | **range rows met with the issue's 3 % margins**: fmin 2.0080 to 2.2932 GHz, fmax 3.8283 to 4.2304 GHz, least overlap 23.52 % (ss_hot), 3.05 GHz in bands 18 to 22 (vco bench in a sign-off run of the branch, started 2026-12-22 21:49); the transistor loop locks on it at tt (`make loop`, 20:54 to 21:27). Open: the held band's drift (drift bench on the branch before the periodic start, tt, 16:57 to 17:03: -59.1 to +206.6 MHz against 54.7 MHz allowed; the tracking path not built), the regulator's line regulation (branch vreg-line, not landed): pending `review-R20`, `case-1-drift` |
 | R21 the pump-gain calibration is biased by noise and runs once | rtl/gsc_pgcal.sv: sign counts at fixed lags (8..11, 12..15) after 128 steps of +-8 ps (from the N registers), a rerun after each band step, the LMS and offset loop held through each measurement and 256 periods after; tb [pgcal] cases with 2 ps noise, the band-step rerun and the step in ps at N = 9.6, 12.2, 14.4 (logic bench, build/logic13c, 2026-12-22: failures 0); the model's per-period noise from the budget's spectra and the calibration over 20 seeds a corner (benches/model.py; docs/notes/model-noise-pgcal.md, pump-gain-calibration.md) | built: 80 of 80 runs inside 8 to 16 MHz, 9.76 to 14.82 MHz at tt, ss_hot, ss_cold, ff_cold (model bench --reuse, build/m13/<c>, 2026-12-22 02:30); open: the rerun on a vtune move (R20's monitor) and one calibration in the transistor loop (pending `review-R21`) |
 | R22 the transistor loop did not lock; not the specified loop | the held ring's .ic from its own operating point (benches/vco.py held_state, docs/notes/loop-held-ring-ic.md); frequency error from edge counts; LOCK_WIN 4 (16 periods, rtl/gsc_lockdet.sv); the logic finds the ring's phase while the pump is blanked (rtl/gsc_phacq.sv); the loop bench is the model's second bench: model stages, power-on, the transistor loop from the locked state, two phase steps compared (benches/loop.py); vtune from the vco deck with its time-step error taken out (docs/notes/loop-start-step-error.md) | locked at tt, tt with wires doubled and ff_cold, not at ss_cold (+11.06 ppm) and ss_hot (-32.90 ppm; -24.76 by hand) in the judged window after three recorded attempts, ff_hot no band; step_err_pct 3.0 to 8.6 %; 35.3 to 42.3 minutes a variant (clean-clone sign-off run of 2026-12-22 03:17, commit 52a6140); pending `pll:spec:lock`, `review-R22`, `loop-time` |
 | R23 the model's detector and pump benched off the loop's operating point | benches/model.py: the comparator at the detector deck's held common mode (docs/notes/model-cmp-common-mode.md); the detector deck with the real regulator and the phases' own loads at code 4; the pump's charge by code and vtune (0.15, 0.30, 0.45 V) from DC decks at the held levels, interpolated in the model (docs/notes/model-det-loads.md); df/dvreg with the ring's loads; the test is model agreement (the loop bench's step_err_pct) | built in part: step_err_pct 9.30 -> 5.83 at ss_hot, 9.73 -> 6.44 at ss_cold (loop bench by hand, branch r23det at 41b1a5f, 2026-12-22 01:55 to 02:29); not built: every sel, the neighbour bands at three vtunes, the wake's time from a bench: pending `review-R23`; the bench's cost: pending `model-time` |
@@ -57,4 +57,4 @@ Found by reading the plan and the specification; each was checked against what i
 
 | finding | test or run | status |
 |---|---|---|
-| R25 the slow corners' lock read off the start's frequency error | benches/loop.py writes vreg and the ring's bias nodes (bias.txt) and prints vreg_held_v, vreg_step_1ns_mv, vreg_step_40ns_mv, vreg_step_max_mv and f_start_err_pct at every corner; the model's wake takes its frequency error over time from the wake bench's vreg trace and df/dvreg (docs/notes/model-wake-frequency-error.md; the wake had never been applied in the model: docs/notes/model-wake-never-applied.md) | built in part: at tt vreg +0.358 mV 1 ns after the ring's start, -0.191 mV at 40 ns, f_start_err_pct -0.0004 %, locked (loop bench by hand, build/h2/loop_tt2, 2026-12-22 15:58 to 16:36); the start error at its cause (ss_hot +0.0601 %, the vreg move through 2.99 GHz/V of pushing, R6) and lock at ss_cold and ss_hot not yet: pending `review-R25`, `pll:spec:lock` |
+| R25 the slow corners' lock read off the start's frequency error | benches/loop.py writes vreg and the ring's bias nodes (bias.txt) and prints vreg_held_v, vreg_step_1ns_mv, vreg_step_40ns_mv, vreg_step_max_mv and f_start_err_pct at every corner; the model's wake takes its frequency error over time from the wake bench's vreg trace and df/dvreg (docs/notes/model-wake-frequency-error.md; the wake had never been applied in the model: docs/notes/model-wake-never-applied.md) | built in part: at tt vreg +0.358 mV 1 ns after the ring's start, -0.191 mV at 40 ns, f_start_err_pct -0.0004 %, locked (loop bench by hand, build/h2/loop_tt2, 2026-12-22 15:58 to 16:36); the start error at its cause (ss_hot +0.0601 %, the vreg move through 2.99 GHz/V of pushing, R6) and lock at ss_cold and ss_hot not yet: pending `review-R25`, `pll:spec:lock`; 2026-12-22 (second session), on the switched-capacitor ring: f_start_err_pct -0.0346 % at tt (`make loop`, 20:54 to 21:27), not from the vco deck's own start (the same deck run 80 ns stays within 0.011 %); suspected: refo through refbuf against the benches' ideal clock (docs/notes/ring-sc-start.md) |

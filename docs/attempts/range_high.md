@@ -43,3 +43,12 @@ at tt did not lock on it (attempt 5).
    row and the 3 % margins met at every corner. `make loop` on it (tt, 16:11 to 17:05): not
    locked (lock flag low, TIE MAD 0.19 ps, +6.5 ppm), the ring starting +0.0891 % from the vco
    deck's frequency; the model at ss_hot: relock 39.0 us (noise through the pushing, R6).
+6. 2026-12-22, attempt 5's ring with the periodic start state of the switched-capacitor
+   reference (docs/notes/ring-sc-start.md) and its averaged equivalent made from the devices
+   (signoff's netlist keeps no comment lines); the transistor loop locks on it at tt (`make
+   loop`, 20:54 to 21:27). vco bench in a sign-off run of the branch (`signoff run -j 8
+   signoff/pll.toml` in its worktree, commit 2b86ca7's benches, started 21:49; load ~14 on 8
+   cores): fmax 4.0838 tt, 4.1256 ss_hot, 4.2304 ss_cold, 3.8283 ff_cold, 3.9045 ff_hot; fmin
+   2.1396, 2.0906, 2.0080, 2.0935, 2.2932; least overlap 52.85, 23.52, 36.53, 69.91, 62.62 %;
+   3.05 GHz in band 19, 20, 20, 22, 18. range_low, range_high and band_overlap met at every
+   corner with the issue's 3 % margins (2.328 and 3.708 GHz); landed.

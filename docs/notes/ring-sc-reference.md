@@ -73,6 +73,18 @@ the held band 19 drifts -59.1 to +206.6 MHz over -40 to 125 C and 0.665 to 0.735
 landed ring: -321.0 to +213.0); at 25 C vdd alone moves it -59.1 / +42.9 MHz, since the current
 follows vreg and the regulator's line regulation is not yet the issue's 0.1 V/V.
 
+**Figures with the periodic start** (docs/notes/ring-sc-start.md). vco bench in a sign-off run
+of the branch (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 21:49, load ~14 on 8
+cores; 15.2 to 17.6 minutes a corner by the bench's own print):
+
+| corner | fmin GHz | fmax GHz | least overlap % | Kvco MHz/V | band for 3.05 GHz |
+|---|---|---|---|---|---|
+| tt | 2.1396 | 4.0838 | 52.85 | 604 | 19 |
+| ss_hot | 2.0906 | 4.1256 | 23.52 | 407 | 20 |
+| ss_cold | 2.0080 | 4.2304 | 36.53 | 612 | 20 |
+| ff_cold | 2.0935 | 3.8283 | 69.91 | 873 | 22 |
+| ff_hot | 2.2932 | 3.9045 | 62.62 | 567 | 18 |
+
 **The loop on it.** The main job on the branch (`make loop`, tt, commit 9afbb3a with the
 comment-only ring commits after it, 2026-12-22 16:11 to 17:05) did not lock: the lock flag
 low (the comparator 2 ones of 16 decisions in the judged window), TIE MAD 0.19 ps, +6.5 ppm,
