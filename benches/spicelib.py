@@ -216,8 +216,47 @@ def ic_nodes(deck):
     return out
 
 
+def _with_included_cells(text, depth=0):
+    """The text with every included cell file (.sp) written in place, for reading only."""
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"(?i)^\s*\.include\s+(\S+\.sp)\s*$", line)
+        if m and depth < 4 and pathlib.Path(m.group(1)).is_file():
+            out.append(_with_included_cells(pathlib.Path(m.group(1)).read_text(), depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def instantiates(text, cell):
+    """Whether the deck's top level reaches an instance of the subcircuit cell, directly or
+    through other subcircuits (signoff's netlist holds every cell, used or not)."""
+    uses, cur = {}, None
+    for line in _with_included_cells(text).splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            parts = low.split()
+            cur = parts[1] if len(parts) > 1 else None
+        elif low.startswith(".ends"):
+            cur = None
+        elif low.startswith("x"):
+            names = [t for t in low.split()[1:] if "=" not in t]
+            if names:
+                uses.setdefault(cur, set()).add(names[-1])
+    seen, todo = set(), [None]
+    while todo:
+        for name in uses.get(todo.pop(), ()):
+            if name == cell:
+                return True
+            if name not in seen:
+                seen.add(name)
+                todo.append(name)
+    return False
+
+
 def has_sc(text):
-    return _has_sc_devices(expand_includes(text))
+    full = expand_includes(text)
+    return _has_sc_devices(full) and instantiates(full, "ring")
 
 
 def sc_start_ic(deck, rundir, name, periodic=True, fallback=True):

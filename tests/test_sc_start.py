@@ -91,3 +91,11 @@ def test_the_averaged_equivalent_comes_from_the_devices():
     assert "Rsc_avg a vss {1/((1.8p*cscale)*250meg)}" in text
     assert "Rxs_avg xs vss {1k*rscale}" in text
     assert not spicelib.has_sc(DECK.replace("Ns2 ", "Nq2 "))
+
+
+def test_a_deck_without_the_ring_has_no_switched_capacitor():
+    cells = DECK.split("Xring")[0]            # signoff's netlist: the ring defined, not used
+    assert not spicelib.has_sc(cells + "Xd a b dtc\n.tran 1p 1n\n.end\n")
+    core = cells + ".subckt core a\nXr vreg 0 a ring\n.ends core\n"
+    assert not spicelib.has_sc(core + ".tran 1p 1n\n.end\n")
+    assert spicelib.has_sc(core + "Xc n core\n.tran 1p 1n\n.end\n")
