@@ -290,8 +290,8 @@ def sc_start_ic(deck, rundir, name, periodic=True, fallback=True):
                 re.search(r"(?m)^\s*vreg\s*=\s*(\S+)", text)
             if not vm:
                 raise SimError(f"{name}: the averaged operating point printed no vreg for {node}")
-            val += sc_periodic_shift(float(vm.group(1)), rundir, name,
-                                     ring=ring_subckt(deck))[node.rsplit(".", 1)[1]]
+            val += periodic_or_averaged(float(vm.group(1)), rundir, name,
+                                        ring_subckt(deck))[node.rsplit(".", 1)[1]]
         ic.append(f".ic v({node})={val:.7f}")
     if not ic:
         raise SimError(f"{name}: the averaged operating point printed no switched-capacitor node")
@@ -315,6 +315,29 @@ SC_PSS_NODES = ("a", "c", "o", "vh", "g", "gf", "gt", "tp", "st", "vsr", "vcas",
 _pss_cache = {}
 
 
+def periodic_or_averaged(vreg, rundir, name, ring):
+    """sc_periodic_shift for the deck's own ring; where ASAP7 stops that deck at every try, the
+    block's own ring's shift at the same vreg; where that stops too, no shift (the averaged
+    state, ~0.4 % of current high). Each fallback prints a note line. Seen: the phases bench's
+    deck with mismatch at ff_cold, seed 3 (its regulator at 0.645 V), 2026-12-22."""
+    try:
+        return sc_periodic_shift(vreg, rundir, name, ring=ring)
+    except SimError as e:
+        if ring is None:
+            err = e
+        else:
+            try:
+                shift = sc_periodic_shift(vreg, rundir, name + "_block")
+                print(f"# note: {name}: the start state takes the block's own ring's periodic "
+                      f"shift (no mismatch): the deck's own ring stopped: {e} (spicelib)")
+                return shift
+            except SimError as e2:
+                err = e2
+    print(f"# note: {name}: the start state is the averaged operating point, not the periodic "
+          f"one: {err} (spicelib)")
+    return {n: 0.0 for n in SC_PSS_NODES}
+
+
 def read_op_log(sub):
     """The log of the averaged operating point that sc_start_ic ran in sub (a retry's if the
     first did not converge)."""
@@ -329,7 +352,11 @@ RING_SUBCKT = re.compile(r"(?ims)^\s*\.subckt\s+ring\b.*?^\s*\.ends\b[^\n]*")
 # ASAP7 stopped the periodic deck with "timestep too small" at the held ring's ph0 (the phases
 # bench's deck with mismatch, ss_cold, seed 3, and the same deck with refbuf's refo, tt,
 # 2026-12-22): the deck is retried with these (method, largest step) in turn, each use printed.
-SC_PSS_TRIES = (("trap", 50e-12), ("gear", 50e-12), ("gear", 20e-12))
+# The last try holds the ring's eight phases at 0 V by ideal sources: the reference (a, o, c, g,
+# gf) does not see the held core on an ideal vreg, and each node's shift is taken within the
+# same deck (the phases bench at ff_cold, seed 3, stopped at every other try, 2026-12-22).
+SC_PSS_TRIES = (("trap", 50e-12, False), ("gear", 50e-12, False), ("gear", 20e-12, False),
+                ("gear", 20e-12, True))
 
 
 def ring_subckt(deck):
@@ -349,7 +376,7 @@ def sc_periodic_shift(vreg, rundir, name, hdr=None, ring=None):
         return _pss_cache[key]
     sub = pathlib.Path(rundir) / f"{name}_pss"
     err = None
-    for k, (method, step) in enumerate(SC_PSS_TRIES):
+    for k, (method, step, held_phases) in enumerate(SC_PSS_TRIES):
         deck = "\n".join([
             "* the switched-capacitor reference's periodic steady state: the ring alone, held",
             hdr, ring,
@@ -357,6 +384,7 @@ def sc_periodic_shift(vreg, rundir, name, hdr=None, ring=None):
             "Vb band 0 0",
             "Xring vreg 0 vtune band band band band band ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring",
             "Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)",
+            *([f"Vp{j} p{j} 0 0" for j in range(8)] if held_phases else []),
             ".option rshunt=1e10" + ("" if method == "trap" else f" method={method}"),
             ".control",
             f"tran {step:.3g} {SC_PSS_T:.4g} 0 {step:.3g}",
@@ -375,7 +403,8 @@ def sc_periodic_shift(vreg, rundir, name, hdr=None, ring=None):
             continue
         if k:
             print(f"# note: {name}: the periodic state's deck ran with method {method} and "
-                  f"{step * 1e12:.0f} ps steps after {err} (spicelib)")
+                  f"{step * 1e12:.0f} ps steps" + (", the phases held at 0 V" if held_phases else "")
+                  + f" after {err} (spicelib)")
         break
     else:
         raise SimError(f"{name}: the periodic state's deck failed at every try: {err}")
