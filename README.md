@@ -30,8 +30,8 @@ python3 benches/<bench>.py`), not through signoff.
 
 | row (limit) | result | run |
 |---|---|---|
-| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | **unmet at the specification's corners of 2026-12-21** (R pairs with temperature, design review R20): fmin 2.7558 GHz at ff_cold; fmax 2.9336 GHz at ff_hot (3.05 GHz out of reach there); at ss_hot the bench stops (band 2 at vtune 0.15 V does not oscillate); 2.1217 to 3.8113 GHz at tt; ss_cold 2.3496 to 4.5315 GHz. A switched-capacitor bias for the ring (branch scring) met both rows at every corner with 3 % of margin by hand (fmin 2.0163 to 2.2919, fmax 3.8369 to 4.2455 GHz, 16:11 to 16:35) but is not landed: the transistor loop at tt did not lock on it (docs/notes/ring-sc-reference.md, docs/attempts/range_high.md 3 to 5) | clean-clone sign-off run of 2026-12-22 17:26 (commit e2505a1); the branch's figures by hand |
-| band_overlap (>= 20 %) | **unmet**: 18.93 % at ss_cold; ss_hot no figure (see above); 53.05 % tt, 57.11 % ff_cold, 72.56 % ff_hot; the branch's bias 22.76 % at worst (ss_hot) | same |
+| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | met at every corner with 3 % of margin (the issue's 2.328 and 3.708 GHz): fmin 2.1396 GHz tt, 2.0906 ss_hot, 2.0080 ss_cold, 2.0935 ff_cold, 2.2932 ff_hot; fmax 4.0838, 4.1256, 4.2304, 3.8283, 3.9045 GHz; 3.05 GHz in band 19, 20, 20, 22, 18. The ring's current now comes from a switched-capacitor reference clocked by refo (docs/notes/ring-sc-reference.md; the Vgs/R reference reached 2.9336 GHz at most at ff_hot) | RUNREF |
+| band_overlap (>= 20 %) | met: 52.85 % tt, 23.52 ss_hot (the least), 36.53 ss_cold, 69.91 ff_cold, 62.62 ff_hot | same |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.497 ps tt, 0.992 ss_hot, 0.652 ss_cold, 0.392 ff_cold, with the ring's and the regulator's mismatch drawn; **ff_hot no figure** (no band for 3.05 GHz); wires doubled 0.543 / 1.071 / 0.721 / 0.392 | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140) |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | dtc bench by hand at the new corners (`SIGNOFF_CORNER=<c> python3 benches/dtc.py`, build/corners/dtc_<c>, 17:30 to 18:10); tt from the clean-clone run of 2026-12-21 10:36 |
 | lock_typical (locked = 1), lock | the loop started from the model's locked state (codes through the registers): **locked at tt** (TIE MAD 0.063 ps, -5.47 ppm over the 16 periods before the first phase step, lock flag up) **and ff_cold** (0.107 ps, -8.16 ppm). **lock open** after three recorded attempts: ss_cold +11.06 ppm (flag up), ss_hot -32.90 ppm (flag low); ff_hot: no band for 3.05 GHz, the bench stops at its model stage. The ring's start against the vco deck's step-free frequency, f_start_err_pct: -0.0004 % tt, +0.0601 ss_hot, +0.0011 ss_cold, -0.0213 ff_cold; vreg 1 ns / 40 ns after the ring's start: +0.358 / -0.191 mV tt, +0.304 / +0.439 ss_hot, +0.310 / +0.144 ss_cold, +0.402 / -0.717 ff_cold (review R25) | clean-clone sign-off run of 2026-12-22 17:26 (commit e2505a1); docs/attempts/lock_typical.md |
