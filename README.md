@@ -30,19 +30,19 @@ python3 benches/<bench>.py`), not through signoff.
 
 | row (limit) | result | run |
 |---|---|---|
-| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | met at every corner with 3 % of margin (the issue's 2.328 and 3.708 GHz): fmin 2.1396 GHz tt, 2.0906 ss_hot, 2.0080 ss_cold, 2.0935 ff_cold, 2.2932 ff_hot; fmax 4.0838, 4.1256, 4.2304, 3.8283, 3.9045 GHz; 3.05 GHz in band 19, 20, 20, 22, 18. The ring's current now comes from a switched-capacitor reference clocked by refo (docs/notes/ring-sc-reference.md; the Vgs/R reference reached 2.9336 GHz at most at ff_hot) | RUNREF |
+| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | met at every corner with 3 % of margin (the issue's 2.328 and 3.708 GHz): fmin 2.1396 GHz tt, 2.0906 ss_hot, 2.0080 ss_cold, 2.0935 ff_cold, 2.2932 ff_hot; fmax 4.0838, 4.1256, 4.2304, 3.8283, 3.9045 GHz; 3.05 GHz in band 19, 20, 20, 22, 18. The ring's current now comes from a switched-capacitor reference clocked by refo (docs/notes/ring-sc-reference.md; the Vgs/R reference reached 2.9336 GHz at most at ff_hot) | sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11; vco from the run started 21:49 with the same ring) |
 | band_overlap (>= 20 %) | met: 52.85 % tt, 23.52 ss_hot (the least), 36.53 ss_cold, 69.91 ff_cold, 62.62 ff_hot | same |
-| phase_steps (<= 1.5 ps, 10 seeds) | 0.497 ps tt, 0.992 ss_hot, 0.652 ss_cold, 0.392 ff_cold, with the ring's and the regulator's mismatch drawn; **ff_hot no figure** (no band for 3.05 GHz); wires doubled 0.543 / 1.071 / 0.721 / 0.392 | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140) |
+| phase_steps (<= 1.5 ps, 10 seeds) | 0.804 ps ss_cold, 0.472 ff_cold (by hand, 22:33 to 22:56); **tt, ss_hot and ff_hot stopped at the bench's 15-minute guard** with the switched-capacitor ring (signoff/pending phase_steps, phases-time) | sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11; vco from the run started 21:49 with the same ring) |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | dtc bench by hand at the new corners (`SIGNOFF_CORNER=<c> python3 benches/dtc.py`, build/corners/dtc_<c>, 17:30 to 18:10); tt from the clean-clone run of 2026-12-21 10:36 |
-| lock_typical (locked = 1), lock | the loop started from the model's locked state (codes through the registers): **locked at tt** (TIE MAD 0.063 ps, -5.47 ppm over the 16 periods before the first phase step, lock flag up) **and ff_cold** (0.107 ps, -8.16 ppm). **lock open** after three recorded attempts: ss_cold +11.06 ppm (flag up), ss_hot -32.90 ppm (flag low); ff_hot: no band for 3.05 GHz, the bench stops at its model stage. The ring's start against the vco deck's step-free frequency, f_start_err_pct: -0.0004 % tt, +0.0601 ss_hot, +0.0011 ss_cold, -0.0213 ff_cold; vreg 1 ns / 40 ns after the ring's start: +0.358 / -0.191 mV tt, +0.304 / +0.439 ss_hot, +0.310 / +0.144 ss_cold, +0.402 / -0.717 ff_cold (review R25) | clean-clone sign-off run of 2026-12-22 17:26 (commit e2505a1); docs/attempts/lock_typical.md |
-| power (<= 32 mW) | 2.71 mW at tt over the judged window of the locked loop (logic excluded); 3.47 mW at ff_cold | same |
-| model_agreement (<= 20 %) | step_err_pct 4.49 % tt, 8.59 ss_hot, 6.44 ss_cold, 5.06 ff_cold, 3.00 tt with wires doubled: the output's response to a 10 ps reference step and to one beyond the detector's linear range, transistors against the model's run of the same start; **ff_hot no figure** (no band) | same |
-| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model, at the code the logic's calibration settles on in the power-on run with noise: 12.74 MHz / 1.15 dB tt, 12.58 / 0.97 ss_hot, 9.75 / 1.39 ss_cold, 14.41 / 1.33 ff_cold; wires doubled 13.08 / 1.13 tt, 12.51 / 0.97 ss_hot, 9.08 / 1.46 ss_cold, 12.12 / 1.49 ff_cold; the calibration over 20 noise seeds a corner: every run inside 8 to 16 MHz (9.00 to 15.47 MHz over the eight variants); **no figure at ff_hot** (the model bench stops: no band reaches 3.05 GHz there) | same |
-| jitter (<= 5 ps) | model: 2.14 ps tt, 2.64 ss_hot, 4.00 ss_cold, 1.59 ff_cold (the time-domain model's TIE with per-period noise, 10 kHz to 100 MHz, within 1 % of it at tt, ss_hot and ff_cold and 5 to 8 % below it at ss_cold); ff_hot no figure | same |
-| supply_jitter (<= 15 ps p-p) | model: 2.27 ps tt, 2.12 ss_hot, 4.13 ss_cold, 1.69 ff_cold; ff_hot no figure | same |
-| relock (<= 0.5 us) | model with per-period noise, the mean of 8 wakes at each of the five accumulator states, the worst state, the wake's frequency error from the benched vreg trace (now applied in the model: docs/notes/model-wake-never-applied.md): 0.068 us tt, 0.124 ss_hot, 0.144 ss_cold, 0.116 ff_cold; ff_hot no figure | same |
-| frac_spur (<= -35 dBc, stretch) | model: -65.3 dBc tt, -63.4 ss_hot (worst; the noise is now in its bin); phase-step errors not yet in | same |
-| model_assertions (0) | 0 at tt; **unmet**: 248,775 at ss_hot (band 31 at N = 12.2, in every run from that power-on; N = 14.4 does not lock), 10,001 at ss_cold (band 0 at N = 9.6), 20,002 at ff_cold (N = 9.6 does not lock); ff_hot no figure: the ring's range at the new corners | same |
+| lock_typical (locked = 1), lock | the loop started from the model's locked state: **locked at tt** (TIE MAD 0.074 ps, +2.88 ppm over the 16 periods before the first phase step, lock flag up; `make loop` 20:54 to 21:27: 0.0735 ps, +2.87 ppm) **and ff_cold** (0.052 ps, +1.53 ppm); **ss_hot not** (1.962 ps, -123.0 ppm, flag low); ss_cold and ff_hot: the clean-clone run below. f_start_err_pct -0.0348 % tt, +0.0628 ss_hot, -0.0652 ff_cold (review R25, docs/notes/ring-sc-start.md) | sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11; vco from the run started 21:49 with the same ring) |
+| power (<= 32 mW) | 2.91 mW at tt over the judged window of the locked loop (logic excluded); 2.85 mW at ff_cold | same |
+| model_agreement (<= 20 %) | step_err_pct 4.26 % tt, 10.65 ss_hot, 8.70 ff_cold: the output's response to a 10 ps reference step and to one beyond the detector's linear range, transistors against the model's run of the same start | same |
+| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model, at the code the logic's calibration settles on: 10.52 MHz / 1.30 dB tt, 11.08 / 1.04 ss_hot, 13.17 / 1.14 ss_cold, **16.53** / 1.22 ff_cold (bandwidth unmet: the ring's tuning gain 873 MHz/V there), 15.16 / 1.05 ff_hot | same |
+| jitter (<= 5 ps) | model: 2.64 ps tt, 3.69 ss_hot, 2.78 ss_cold, 1.95 ff_cold, 2.19 ff_hot | same |
+| supply_jitter (<= 15 ps p-p) | model: 2.59 ps tt, 2.39 ss_hot, 4.24 ss_cold, 1.95 ff_cold, 1.79 ff_hot | same |
+| relock (<= 0.5 us) | model with per-period noise, the mean of 8 wakes at each of the five accumulator states, the worst state: 0.068 us tt, 0.244 ss_cold, 0.260 ff_cold, 0.132 ff_hot; **31.39 us at ss_hot** (the regulator's noise through 3.0 GHz/V of pushing, review R6, docs/notes/ring-core-pushing.md) | same |
+| frac_spur (<= -35 dBc, stretch) | model: -65.3 dBc tt, -67.4 ss_hot; phase-step errors not yet in | same |
+| model_assertions (0) | 0 at tt, ss_cold and ff_hot; **unmet**: 1024 at ss_hot, 20 at ff_cold (not yet looked into) | same |
 | logic_failures (0), logic_coverage (>= 90 %) | 0 failures of 1,849,298 (Verilator) and 1,843,265 (Icarus) checks; 99.6 % of lines (the pump-gain calibration's new estimator, review R21) | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140) |
 | flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0450 ns, +0.0296 ns, 0 (the whole logic with the calibration's new estimator) | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140) (12.4 minutes) |
 | flow_power (stretch) | 0.7289 mW at 250 MHz | same |
