@@ -34,9 +34,9 @@ python3 benches/<bench>.py`), not through signoff.
 | band_overlap (>= 20 %) | met: 52.85 % tt, 23.52 ss_hot (the least), 36.53 ss_cold, 69.91 ff_cold, 62.62 ff_hot | same |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.804 ps ss_cold, 0.472 ff_cold (by hand, 22:33 to 22:56); **tt, ss_hot and ff_hot stopped at the bench's 15-minute guard** with the switched-capacitor ring (signoff/pending phase_steps, phases-time) | sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11; vco from the run started 21:49 with the same ring) |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | dtc bench by hand at the new corners (`SIGNOFF_CORNER=<c> python3 benches/dtc.py`, build/corners/dtc_<c>, 17:30 to 18:10); tt from the clean-clone run of 2026-12-21 10:36 |
-| lock_typical (locked = 1), lock | the loop started from the model's locked state: **locked at tt** (TIE MAD 0.074 ps, +2.88 ppm over the 16 periods before the first phase step, lock flag up; `make loop` 20:54 to 21:27: 0.0735 ps, +2.87 ppm) **and ff_cold** (0.052 ps, +1.53 ppm); **ss_hot not** (1.962 ps, -123.0 ppm, flag low); ss_cold and ff_hot: the clean-clone run below. f_start_err_pct -0.0348 % tt, +0.0628 ss_hot, -0.0652 ff_cold (review R25, docs/notes/ring-sc-start.md) | sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11; vco from the run started 21:49 with the same ring) |
+| lock_typical (locked = 1), lock | the loop started from the model's locked state: **locked at tt** (TIE MAD 0.074 ps, +2.88 ppm over the 16 periods before the first phase step, lock flag up; `make loop` 20:54 to 21:27: 0.0735 ps, +2.87 ppm) **ss_cold** (0.119 ps, -9.05 ppm) **and ff_cold** (0.052 ps, +1.53 ppm); **ss_hot not** (1.962 ps, -123.0 ppm, flag low); ff_hot: the clean-clone run below. f_start_err_pct -0.0348 % tt, +0.0628 ss_hot, -0.0097 ss_cold, -0.0652 ff_cold (review R25, docs/notes/ring-sc-start.md) | sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11; vco from the run started 21:49 with the same ring) |
 | power (<= 32 mW) | 2.91 mW at tt over the judged window of the locked loop (logic excluded); 2.85 mW at ff_cold | same |
-| model_agreement (<= 20 %) | step_err_pct 4.26 % tt, 10.65 ss_hot, 8.70 ff_cold: the output's response to a 10 ps reference step and to one beyond the detector's linear range, transistors against the model's run of the same start | same |
+| model_agreement (<= 20 %) | step_err_pct 4.26 % tt, 10.65 ss_hot, 10.11 ss_cold, 8.70 ff_cold: the output's response to a 10 ps reference step and to one beyond the detector's linear range, transistors against the model's run of the same start | same |
 | bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model, at the code the logic's calibration settles on: 10.52 MHz / 1.30 dB tt, 11.08 / 1.04 ss_hot, 13.17 / 1.14 ss_cold, **16.53** / 1.22 ff_cold (bandwidth unmet: the ring's tuning gain 873 MHz/V there), 15.16 / 1.05 ff_hot | same |
 | jitter (<= 5 ps) | model: 2.64 ps tt, 3.69 ss_hot, 2.78 ss_cold, 1.95 ff_cold, 2.19 ff_hot | same |
 | supply_jitter (<= 15 ps p-p) | model: 2.59 ps tt, 2.39 ss_hot, 4.24 ss_cold, 1.95 ff_cold, 1.79 ff_hot | same |
@@ -106,24 +106,20 @@ margins`, not built yet). The loop bench runs the model's stages and power-on, t
 of the whole transistor loop from the model's locked state with two phase steps.
 
 Clean-clone run of this landing (`bash .ci/run` in a fresh clone with an empty HOME and
-../shared beside it, started 2026-12-22 17:26 on commit e2505a1, 8 cores): **2853 s (47.6
-minutes)** wall time, within the 100 minutes the issue asks (CI stops at 120). `signoff lock`
-passed; last sign-off line `SIGNOFF OPEN pll (not signed off): 1 passed; open: spec; not
-applicable: logic, liberty, arcs, reference, rebuilt, goals, faults` (9 of 21 spec items
-passed: lock_typical, power, dtc_range, dtc_inl, logic_failures, logic_coverage, flow_setup,
-flow_hold, flow_violations), the project's tests 76 passed, exit 0. Minutes a variant by the
-benches' own prints: loop 29.1 to 32.7 (tt 30.9: model 9.0, vco 0.9, transient 20.8), phases
-6.02 to 7.27, vco 4.7 to 5.7; from each run folder's first file to its last: loop 38.2 to
-46.0, model 10.2 to 12.9 (and 10.4 to 12.7 at wirex = 2), dtc 6.0 to 6.3, logic 1.9, flow
-11.0; about 385 core-minutes of benches in all (the flow counted once), over review R32's 300
-(signoff/pending ci-core-minutes). The loop: tt locked (TIE MAD 0.063 ps, -5.47 ppm, 2.712 mW,
-step_err_pct 4.49), ff_cold locked (0.107 ps, -8.16 ppm, 3.473 mW, 5.06), ss_cold not (+11.06
-ppm, 6.44), ss_hot not (-32.90 ppm, flag low, 8.59), ff_hot no band. The blocks are those of
-the run of 2026-12-22 03:17 (commit 52a6140), whose tt loop `make loop` ran to its end on
-commit fc62191; this landing changes benches, the model and docs, not blocks. Commits after
-e2505a1 change the README, docs and signoff/pending, and two small bench clean-ups (commit
-6844282: the vco bench's tuning window in one place, one short-transient check in the phases
-bench's load); a second clean-clone run on commit 40ff72f (started 18:34, 3181 s, 53.0
-minutes) ended `SIGNOFF OPEN` with the same 9 of 21 spec items and the same figures (vco fmin
-2.1217 GHz tt, phases 0.4965 ps tt, loop tt locked, TIE MAD 0.0627 ps), tests 76 passed,
-exit 0.
+../shared beside it, started 2026-12-22 23:21 on commit c4c66df, 8 cores): **5346 s (89.1
+minutes)**, within the issue's 100 (CI stops at 120); `signoff lock` passed; **the last
+sign-off line was `SIGNOFF FAIL pll (not signed off): 1 passed; failed: spec; ...`** (15 of 21
+spec items passed), exit 2, and the project's tests did not run after it (83 passed by hand in
+the worktree, `python3 -m pytest -q tests`). The one failure outside the open list:
+model_agreement at ff_hot, where the loop bench exits at its timeline check ("the deck's pump
+started in period 32, the model's in 25"); the commit after c4c66df adds that row to
+signoff/pending (with lock's ff_hot part) and changes the README and docs only; it was not run
+again (the session's time). Every other failure was on the open list: phase_steps (the phases
+bench over its 15-minute guard at every corner), lock (ss_hot; ff_hot as above), bandwidth
+(16.53 MHz at ff_cold), relock (31.39 us at ss_hot), model_assertions (1024 ss_hot, 20
+ff_cold). Passed: range_low, range_high, band_overlap, lock_typical, power, peaking, jitter,
+supply_jitter, dtc_range, dtc_inl and the five logic and flow rows. Minutes a variant by the
+benches' own prints: loop 40.0 to 50.2, vco 10.0 to 11.8, phases 14.99 at ss_cold (the others
+stopped at 15); over review R32's 300 core-minutes (signoff/pending ci-core-minutes). The ring
+and pll_core changed in this landing; `make loop` ran to its end on the branch before it (tt,
+2026-12-22 20:54 to 21:27, locked; docs/notes/ring-sc-start.md).

@@ -57,4 +57,4 @@ Found by reading the plan and the specification; each was checked against what i
 
 | finding | test or run | status |
 |---|---|---|
-| R25 the slow corners' lock read off the start's frequency error | benches/loop.py writes vreg and the ring's bias nodes (bias.txt) and prints vreg_held_v, vreg_step_1ns_mv, vreg_step_40ns_mv, vreg_step_max_mv and f_start_err_pct at every corner; the model's wake takes its frequency error over time from the wake bench's vreg trace and df/dvreg (docs/notes/model-wake-frequency-error.md; the wake had never been applied in the model: docs/notes/model-wake-never-applied.md) | built in part: at tt vreg +0.358 mV 1 ns after the ring's start, -0.191 mV at 40 ns, f_start_err_pct -0.0004 %, locked (loop bench by hand, build/h2/loop_tt2, 2026-12-22 15:58 to 16:36); the start error at its cause (ss_hot +0.0601 %, the vreg move through 2.99 GHz/V of pushing, R6) and lock at ss_cold and ss_hot not yet: pending `review-R25`, `pll:spec:lock`; 2026-12-22 (second session), on the switched-capacitor ring: f_start_err_pct -0.0346 % at tt (`make loop`, 20:54 to 21:27), not from the vco deck's own start (the same deck run 80 ns stays within 0.011 %); suspected: refo through refbuf against the benches' ideal clock (docs/notes/ring-sc-start.md) |
+| R25 the slow corners' lock read off the start's frequency error | benches/loop.py writes vreg and the ring's bias nodes (bias.txt) and prints vreg_held_v, vreg_step_1ns_mv, vreg_step_40ns_mv, vreg_step_max_mv and f_start_err_pct at every corner; the model's wake takes its frequency error over time from the wake bench's vreg trace and df/dvreg (docs/notes/model-wake-frequency-error.md; the wake had never been applied in the model: docs/notes/model-wake-never-applied.md) | built in part: at tt vreg +0.358 mV 1 ns after the ring's start, -0.191 mV at 40 ns, f_start_err_pct -0.0004 %, locked (loop bench by hand, build/h2/loop_tt2, 2026-12-22 15:58 to 16:36); the start error at its cause (ss_hot +0.0601 %, the vreg move through 2.99 GHz/V of pushing, R6) and lock at ss_cold and ss_hot not yet: pending `review-R25`, `pll:spec:lock`; 2026-12-22 (second session), on the switched-capacitor ring: f_start_err_pct -0.0346 % at tt (`make loop`, 20:54 to 21:27), not from the vco deck's own start (the same deck run 80 ns stays within 0.011 %); suspected: refo through refbuf against the benches' ideal clock (docs/notes/ring-sc-start.md); at the corners (sign-off run of the landing's benches in its worktree, started 22:11): f_start_err_pct -0.0348 % tt, +0.0628 ss_hot, -0.0097 ss_cold, -0.0652 ff_cold |

@@ -61,3 +61,8 @@ logic drives pgain[2:0] from a register; sscp does not take it yet).
    inside 8 to 16 MHz, 9.76 to 14.82 MHz over the four corners (the datasheet's table); the
    bandwidth row of that run (the power-on run's code) 10.36 tt, 10.58 ss_hot, 10.52 ss_cold,
    14.72 ff_cold MHz. ff_hot has no band (range_high).
+
+7. Issue 22, 2026-12-22, the switched-capacitor ring in the sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11, load ~8 to 14 on 8 cores): 10.52 MHz / 1.30 dB tt,
+   11.08 / 1.04 ss_hot, 13.17 / 1.14 ss_cold, **16.53** / 1.22 ff_cold, 15.16 / 1.05 ff_hot. The
+   ring's tuning gain at ff_cold is 873 MHz/V (604 at tt; the tuning path is still Vgs/Rt), and
+   the calibration's lowest pump-gain code, 0, leaves the bandwidth 0.53 MHz over 16 there.

@@ -55,3 +55,11 @@ average and the frequency error is at most 10 ppm).
    R24 (a phase search against the pump's null, or the offset trimmed in blanking; the next
    issue's) or a judged window past the tail, which the bench's 40 minutes do not hold (each
    16 periods more cost ~3.7 minutes of transient at ss_cold).
+9. Issue 22, 2026-12-22: the ring's current from a switched-capacitor reference, its
+   transients started from the reference's periodic state (docs/notes/ring-sc-reference.md,
+   docs/notes/ring-sc-start.md), in the sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11, load ~8 to 14 on 8 cores): tt locked (TIE MAD 0.074 ps, +2.88 ppm), ss_cold
+   locked (0.119 ps, -9.05 ppm, step_err_pct 10.1, the start -0.0097 %), ff_cold locked
+   (0.052 ps, +1.53 ppm); ss_hot not locked (1.962 ps, -123.0 ppm, lock flag low), started at
+   vtune 0.40338 V in band 19, above the 0.22 to 0.38 V the band plan asks, with the start
+   +0.0628 % and the sink's pushing 3.0 GHz/V there (review R6, docs/notes/ring-core-pushing.md);
+   ff_hot was still running when the run was stopped for the clean-clone run.

@@ -51,3 +51,7 @@ same reference's temperature behaviour. Not tried yet.
    margin), least overlap 27.2 % over the bands used at ss_cold, ring current +0.4 % at tt; the
    held band's drift at tt grows from -315 / +211 to -390 / +254 MHz. The whole vco bench, the
    model bench and the wirex = 2 rows were not run on it.
+
+5. Issue 22, 2026-12-22, the switched-capacitor ring in the sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11, load ~8 to 14 on 8 cores): 0 firings at tt, ss_cold and
+   ff_hot; 1024 at ss_hot, 20 at ff_cold (the range of the ring is no longer the cause: 3.05 GHz
+   in bands 18 to 22, 2.4 and 3.6 GHz off the end bands); which assertion fires not yet read.

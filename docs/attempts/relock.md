@@ -18,3 +18,8 @@ on wake (the phase the ring restarts at), and the ss_hot loop gain.
    tt, 0.072 ss_hot, 0.064 ss_cold, 0.068 ff_cold; one seed's 8-period mean has an sd of 0.7
    to 2.0 ps at lock, the mean of 8 0.24 to 0.73 ps; the slowest seed's first entry into the
    band 0.104 to 0.124 us (docs/notes/model-relock-noise.md).
+
+4. Issue 22, 2026-12-22, the switched-capacitor ring in the sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11, load ~8 to 14 on 8 cores): relock 0.068 us tt, 0.244
+   ss_cold, 0.260 ff_cold, 0.132 ff_hot, **31.39 us ss_hot**: the mean of 8 noisy wakes leaves
+   the band at lock, the regulator's noise through the ring's 3.0 GHz/V of pushing at ss_hot
+   (jitter 3.69 ps there); the pushing's cause measured, not mended (docs/notes/ring-core-pushing.md).
