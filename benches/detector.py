@@ -195,7 +195,7 @@ Ven en 0 {{vdd}}
 Vre ring_en 0 pwl(0 0 {T_EN} 0 {T_EN + 50e-12} {vdd})
 {bands}Xvreg vdd 0 en ring_en vreg vreg
 Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
-Vrck rck 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
+{spicelib.REFO_CLOCK}
 Xpresc vdd 0 p0 div16 presc
 * the output buffer's en high throughout (in the loop it follows ring_en)
 Xoutbuf vdd 0 p0 p4 vdd outp outn outbuf

@@ -76,7 +76,7 @@ def circuit(netlist_text, header):
         "Vs_sscp vtune vt_sscp 0",
         "Vs_lpf vtune vt_lpf 0",
         "Xring vreg 0 vt_ring band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring",
-        "Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)",
+        sl.REFO_CLOCK,
         "* the pump at pump-gain code 4 (the register's reset code)",
         "Xsscp vdd 0 vsp vsn pulse pump_en fup fdn vdd 0 0 vt_sscp sscp",
         "Xlpf vreg 0 preset vt_lpf lpf"]

@@ -409,7 +409,7 @@ Vt vtune 0 {vt}
 Ven ring_en 0 pwl(0 0 50p 0 100p {vdd})
 {bits}
 Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
-Vrck rck 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
+{sl.REFO_CLOCK}
 {held}.control
 tran 3p 10.5n 0 3p
 wrdata kvreg.txt v(p0)-v(p4)
@@ -503,7 +503,7 @@ Vfd fdn 0 0
 Vr refd 0 PULSE(0 {{vdd}} {t0} 20p 20p {per_ref / 2 - 20e-12:.6e} {per_ref:.6e})
 Xvreg vdd 0 en ring_en vreg vreg
 Xring vreg 0 vtp band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
-Vrck rck 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
+{sl.REFO_CLOCK}
 Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 sel sel sel mp mn pmux
 Xpresc vdd 0 p0 div16 presc
 Xoutbuf vdd 0 p0 p4 ring_en outp outn outbuf
@@ -809,7 +809,7 @@ Vt vtune 0 {vt}
 {bits}
 Xvreg vdd 0 en ring_en vreg vreg
 Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
-Vrck rck 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
+{sl.REFO_CLOCK}
 {loads}
 .control
 tran 3p 50n 0 3p
@@ -876,7 +876,7 @@ Vt vtune 0 {vt}
 {bits}
 Xvreg vdd 0 en ring_en vreg vreg
 Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
-Vrck rck 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
+{sl.REFO_CLOCK}
 {loads}
 .control
 tran 4p {PUSH_TSTOP:.4e} 0 4p
@@ -968,7 +968,7 @@ Vrg vreg 0 {vreg0}
 Vt vtune 0 {vt}
 {bits}
 Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring
-Vrck rck 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
+{sl.REFO_CLOCK}
 {loads}
 """
 

@@ -194,7 +194,7 @@ def deck(netlist_text, band, vtune, header, starts, last=None, guess="", tmax=No
     lines += [
         "Xvreg vdd 0 en ring_en vreg vreg",
         "Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring",
-        "Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)",
+        sl.REFO_CLOCK,
         "* the phases' loads as in blocks/pll_core.sp",
         "Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 sel2 sel1 sel0 mp mn pmux",
         "* sampler (sspd) hold capacitors, 50 fF a side",

@@ -147,6 +147,10 @@ def run(deck, rundir, name="deck", timeout=3600, tstop=None, prepared=False):
 # 1/(Csc * SC_FREF) (the charge Csc takes from a each reference period), and Rxs_avg from xs to
 # ground, 1 kohm (xs, left to Csc alone, gets a DC path).
 SC_FREF = "250meg"                     # refo, the reference of 250 MHz
+# refo's clock in every deck that runs the ring without refbuf: first rising edge at 1 ns, a
+# 4 ns period. sc_periodic_shift reads the reference's state at a whole number of these
+# periods, so the state it gives is the one at t = 0 of every such deck.
+REFO_CLOCK = "Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)"
 SC_CAP, SC_SW1, SC_SW2 = "csc", "ns1", "ns2"
 SC_SLOW_NODES = ("a", "c", "o")
 
@@ -375,7 +379,7 @@ def sc_periodic_shift(vreg, rundir, name, hdr=None, ring=None):
     if key in _pss_cache:
         return _pss_cache[key]
     sub = pathlib.Path(rundir) / f"{name}_pss"
-    err = None
+    err, starts = None, {}
     for k, (method, step, held_phases) in enumerate(SC_PSS_TRIES):
         deck = "\n".join([
             "* the switched-capacitor reference's periodic steady state: the ring alone, held",
@@ -383,14 +387,16 @@ def sc_periodic_shift(vreg, rundir, name, hdr=None, ring=None):
             f"Vreg vreg 0 {vreg:.7f}", "Vre ring_en 0 0", "Vt vtune 0 0.30",
             "Vb band 0 0",
             "Xring vreg 0 vtune band band band band band ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring",
-            "Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)",
+            REFO_CLOCK,
             *([f"Vp{j} p{j} 0 0" for j in range(8)] if held_phases else []),
             ".option rshunt=1e10" + ("" if method == "trap" else f" method={method}"),
             ".control",
             f"tran {step:.3g} {SC_PSS_T:.4g} 0 {step:.3g}",
             *[f"meas tran pss_{n} find v(xring.{n}) at={SC_PSS_T:.4g}" for n in SC_PSS_NODES],
             ".endc", ".end", ""])
-        start = sc_start_ic(deck, sub, "pss", periodic=False, fallback=False)
+        if held_phases not in starts:       # the method and step do not move the operating point
+            starts[held_phases] = sc_start_ic(deck, sub, "pss", periodic=False, fallback=False)
+        start = starts[held_phases]
         full = expand_includes(deck)
         cut = full.lower().find(".control")
         deck = full[:cut] + "* start state: the averaged operating point\n" + start + full[cut:]

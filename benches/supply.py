@@ -95,7 +95,7 @@ def deck(netlist_text, header, band, vtune, gain, sign):
     lines += [
         "Xvreg vdd 0 en ring_en vreg vreg",
         "Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p6 p7 ring",
-        "Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)",
+        sl.REFO_CLOCK,
         "* the phases' loads as in blocks/pll_core.sp; the mux at sel 0",
         "Xpmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 mp mn pmux",
         "Chp mp 0 50f", "Chn mn 0 50f",

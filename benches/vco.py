@@ -166,7 +166,7 @@ def deck(points, header, cells, step=None, vregs=None):
               "Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck "
               "p0 p1 p2 p3 p4 p5 p6 p7 ring",
               # the reference clock (refo's 250 MHz) of the ring's switched-capacitor bias
-              "Vrck rck 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)"]
+              spicelib.REFO_CLOCK]
     # the phases' own loads, as in blocks/pll_core.sp: the phase mux on all eight (sel 0,
     # its outputs on the sampler's 50 fF hold capacitors), the prescaler and the output
     # buffer (40 fF a side) on ph0/ph4, the dummy loads on the other six; the buffer's en
