@@ -48,3 +48,16 @@ deck's (Nbyp's charge, both decks). Suspected: the loop's refo comes through ref
 edges from the pad), the benches' from an ideal 20 ps clock, so the loop's reference settles
 to another periodic state; the periodic deck with refbuf in place of the ideal clock stopped
 with "timestep too small" at ph0 at its first edge (build/exp, 21:40) and was not pursued.
+
+**Found with it under signoff (2026-12-22, sign-off runs of the branch at 21:31 and 21:49).**
+signoff's netlist keeps no comment lines and holds every cell: the averaged equivalent kept as
+"*sc-avg" comments of blocks/ring.sp vanished (every deck ran the zero-current state: "band 0
+vtune 0.15: the ring does not oscillate"), and decks that do not use the ring (the model
+bench's DTC decks) were taken to have its switched capacitor and stopped asking for its state.
+Fix: the equivalent is made from the devices Csc, Ns1 and Ns2, and a deck has the switched
+capacitor only when its top level reaches the ring (benches/spicelib.py has_sc). The periodic
+deck itself stopped with "timestep too small" at the held ph0 in the phases bench's mismatch
+seeds (ss_cold seed 3, ff_cold seed 3, whose regulator sat at up to 0.645 V): it is retried with
+gear, smaller steps and the phases held, then falls back with a note (spicelib
+periodic_or_averaged); those seeds' decks and the seeds' own periodic states cost the phases
+bench its 15-minute guard (signoff/pending phase_steps).
