@@ -37,6 +37,7 @@ Usage: python3 benches/leakage.py [--dir RUNDIR] [--seeds N]
 import argparse
 import os
 import pathlib
+import re
 import sys
 import tempfile
 import time
@@ -106,9 +107,45 @@ def droop_deck(netlist_text, header, vt):
         ".endc", ".end", ""])
 
 
-def sweep(netlist_text, header, rundir):
+GUESS_RSHUNT = "3e9"
+
+
+def op_guess(netlist_text, header, rundir):
+    """.nodeset lines for the sweep: the operating point of the same circuit at vtune VT_LO
+    with a GUESS_RSHUNT shunt from every node to ground. At ss_cold and ff_cold ASAP7 finds no
+    operating point of this circuit without a shunt (gmin and source stepping fail at the
+    regulator's xvreg.fb, ~43 s a seed); the shunt's own currents would reach vtune through the
+    blocks' inner nodes (1056 pA at ss_cold against 8 at tt, clean-clone run of 2026-12-22
+    23:21, docs/notes/leakage-shunt-current.md), so it serves only as the starting guess."""
+    deck = "\n".join([circuit(netlist_text, header), f"Vvt vtune 0 {VT_LO}",
+                      f".option rshunt={GUESS_RSHUNT}", ".control", "op", "print all", ".endc",
+                      ".end", ""])
     try:
-        sl.run(sweep_deck(netlist_text, header), rundir, "sweep", timeout=900)
+        text, _ = sl.run(sl.averaged(deck), rundir, "guess", timeout=900, prepared=True)
+    except sl.SimError as e:
+        raise BenchError(f"{rundir}: the sweep's starting guess: {e}")
+    ns = []
+    for m in re.finditer(r"(?m)^\s*(\S+)\s*=\s*(\S+)\s*$", text):
+        node, val = m.group(1).lower(), m.group(2)
+        if "#" in node or node in ("vtune", "0") or "(" in node:
+            continue
+        try:
+            ns.append(f".nodeset v({node})={float(val):.6g}")
+        except ValueError:
+            continue
+    if not ns:
+        raise BenchError(f"{rundir}: the sweep's starting guess printed no node")
+    return "\n".join(ns) + "\n"
+
+
+def sweep(netlist_text, header, rundir):
+    """The DC sweep without any shunt (the averaged reference in place of the switches),
+    started from op_guess; a sweep that ASAP7 still cannot solve fails the bench."""
+    deck = sweep_deck(netlist_text, header)
+    cut = deck.index(".control")
+    deck = deck[:cut] + op_guess(netlist_text, header, rundir) + deck[cut:]
+    try:
+        sl.run(sl.averaged(deck), rundir, "sweep", timeout=900, prepared=True)
     except sl.SimError as e:
         raise BenchError(str(e))
     rows = np.array(sl.read_wrdata(pathlib.Path(rundir) / "sweep.txt"))

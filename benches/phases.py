@@ -48,6 +48,16 @@ Each operating point after the first starts from the previous one's (.nodeset: t
 search's sessions in turn, the nominal run from the search's last, every seed from the
 nominal's); Newton then takes ~0.1 s where gmin and source stepping took ~5 s, to the same
 solution (within 0.1 mV).
+Start state. Every transient starts the ring's switched-capacitor reference from its
+averaged operating point moved to the switches' periodic steady state (spicelib.sc_start_ic).
+The nominal run computes that shift for its ring (~35 s); the seeds take the nominal's shift
+on their own averaged states instead of each running the periodic deck of its own mismatched
+ring and regulator (~35 s a seed, half a seed's cost: clean-clone run of 2026-12-22 23:21).
+Their own shifts differ from the nominal's by up to ~90 uV at the sink's gate g at ss_cold
+(-123 to -215 against -168 uV, the seeds' regulators at 0.497 to 0.613 V): up to ~0.25 % of
+the sink current as a start offset that the gate's 10 us filter holds through the 17 ns of a
+seed, i.e. a frequency offset, which the step errors (each against its own window's period)
+do not read; docs/notes/phases-seed-start.md has the comparison.
 --validate S1,S2 also runs those seeds through the settled windows, for comparison (design
 aid; the comparisons are in the notes).
 
@@ -345,7 +355,7 @@ def step_errors(delays):
 
 
 def run_sched(netlist_text, band, vtune, header, rundir, starts, last=None, reuse=False,
-              guess="", tmax=None):
+              guess="", tmax=None, sc_shift=None):
     text, tstop = deck(netlist_text, band, vtune, header, starts, last, guess, tmax)
     old = pathlib.Path(rundir) / "phases.sp"
     if reuse and old.exists() and old.read_text() == text and (old.parent / "wave.txt").exists():
@@ -353,7 +363,7 @@ def run_sched(netlist_text, band, vtune, header, rundir, starts, last=None, reus
     wave = pathlib.Path(rundir) / "wave.txt"
     wave.unlink(missing_ok=True)          # no earlier run's wave is read as this one's
     try:
-        sl.run(text, rundir, "phases", timeout=3600, tstop=tstop)
+        sl.run(text, rundir, "phases", timeout=3600, tstop=tstop, sc_shift=sc_shift)
     except sl.SimError as e:
         raise BenchError(vco.short_reason(wave, tstop, stage_of(rundir), e))
     t = vco.last_time(wave)
@@ -550,12 +560,19 @@ def main():
                              f"{F_TARGET}")
         if use_guess:
             guess = nodeset(op_nodes(rundir / "seed00" / "phases.log"))
+        # one periodic state a corner: every seed starts from its own averaged state moved by
+        # the nominal ring's periodic shift (the docstring's "Start state")
+        shift = sl.shift_used(rundir / "seed00")
+        if shift is None:
+            print("# note: phases: the nominal run used no periodic shift; each seed computes "
+                  "its own")
         worst = 0.0
         lines = []
         for s in range(1, seeds + 1):
             text = with_mismatch(plain, s, sigma)
             ts = run_sched(text, band, vtune, header, rundir / f"seed{s:02d}", early,
-                           W_SEL + 80e-12, reuse=args.reuse, guess=guess, tmax=tmax)
+                           W_SEL + 80e-12, reuse=args.reuse, guess=guess, tmax=tmax,
+                           sc_shift=shift)
             d, _ = measure(rundir / f"seed{s:02d}", ts, early, match=nom_used)
             e = [x - a + b for x, a, b in zip(step_errors(d), nom_e, nom_l)]
             w = max(abs(x) for x in e)
@@ -564,7 +581,7 @@ def main():
                          + f"   worst {w:.3f}")
             if s in args.validate:
                 ts = run_sched(text, band, vtune, header, rundir / f"long{s:02d}", late, W_HOLD,
-                               reuse=args.reuse, guess=guess, tmax=tmax)
+                               reuse=args.reuse, guess=guess, tmax=tmax, sc_shift=shift)
                 el = step_errors(measure(rundir / f"long{s:02d}", ts, late, T_SAMPLE,
                                          W_HOLD)[0])
                 lines.append(f"#   settled: " + " ".join(f"{x:+.3f}" for x in el)

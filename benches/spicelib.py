@@ -90,11 +90,12 @@ def netlist(blocks=None):
     return "\n".join(f".include {BLOCKS_DIR}/{b}.sp" for b in blocks) + "\n"
 
 
-def run(deck, rundir, name="deck", timeout=3600, tstop=None, prepared=False):
+def run(deck, rundir, name="deck", timeout=3600, tstop=None, prepared=False, sc_shift=None):
     """Run one deck in rundir; return (log text, dict of 'name = value' figures).
 
     deck must not hold a .control section that calls 'quit' early; measures are printed
     by ngspice itself. tstop (seconds), when given, is checked against the last time point.
+    sc_shift: the periodic shift for the start state (prepare), else the deck's own.
     """
     rundir = pathlib.Path(rundir).resolve()   # ngspice runs in rundir: the log's path is absolute
     rundir.mkdir(parents=True, exist_ok=True)
@@ -103,7 +104,7 @@ def run(deck, rundir, name="deck", timeout=3600, tstop=None, prepared=False):
         text = run_op_retrying(averaged(deck), rundir, name, timeout)
         return text, figures(text, name)
     if prepared is False:
-        deck = prepare(deck, rundir, name)
+        deck = prepare(deck, rundir, name, sc_shift)
     path = rundir / f"{name}.sp"
     path.write_text(deck)
     log = rundir / f"{name}.log"
@@ -263,12 +264,14 @@ def has_sc(text):
     return _has_sc_devices(full) and instantiates(full, "ring")
 
 
-def sc_start_ic(deck, rundir, name, periodic=True, fallback=True):
+def sc_start_ic(deck, rundir, name, periodic=True, fallback=True, shift=None):
     """.ic lines for the slow nodes of every switched-capacitor reference in a transient deck:
     the averaged deck's operating point moved to the switches' periodic steady state
     (sc_periodic_shift; periodic=False: the averaged operating point as it is). Nodes the deck
     already sets by .ic are kept. fallback=False: no held_fallback (the periodic state's own
-    deck, which held_fallback's vco.held_state would call again)."""
+    deck, which held_fallback's vco.held_state would call again). shift: {node: volts} to use
+    in place of the deck's own periodic shift (the phases bench's seeds take their nominal
+    run's); the shift used is kept for shift_used(rundir)."""
     body = averaged(deck)
     cut = body.lower().find(".control")
     body = body[:cut] if cut >= 0 else re.sub(r"(?im)^\s*\.(tran|end)\b.*$", "", body)
@@ -283,7 +286,7 @@ def sc_start_ic(deck, rundir, name, periodic=True, fallback=True):
         text = held_fallback(deck, rundir, name, e)
         shifted = True                  # vco.held_state's values are shifted already
     have = ic_nodes(deck)
-    ic = []
+    ic, used = [], None
     for m in re.finditer(r"(?m)^\s*(\S*xring\.(?:%s))\s*=\s*(\S+)" % "|".join(SC_SLOW_NODES), text):
         node, val = m.group(1).lower(), float(m.group(2))
         if node in have:
@@ -294,12 +297,23 @@ def sc_start_ic(deck, rundir, name, periodic=True, fallback=True):
                 re.search(r"(?m)^\s*vreg\s*=\s*(\S+)", text)
             if not vm:
                 raise SimError(f"{name}: the averaged operating point printed no vreg for {node}")
-            val += periodic_or_averaged(float(vm.group(1)), rundir, name,
-                                        ring_subckt(deck))[node.rsplit(".", 1)[1]]
+            used = shift if shift is not None else \
+                periodic_or_averaged(float(vm.group(1)), rundir, name, ring_subckt(deck))
+            val += used[node.rsplit(".", 1)[1]]
         ic.append(f".ic v({node})={val:.7f}")
     if not ic:
         raise SimError(f"{name}: the averaged operating point printed no switched-capacitor node")
+    if used is not None:
+        _shift_used[str(pathlib.Path(rundir).resolve())] = used
     return "\n".join(ic) + "\n"
+
+
+_shift_used = {}
+
+
+def shift_used(rundir):
+    """The periodic shift that the last transient prepared in rundir started from, or None."""
+    return _shift_used.get(str(pathlib.Path(rundir).resolve()))
 
 
 # The averaged equivalent is not the switches' periodic steady state: the switches' charge
@@ -311,9 +325,14 @@ def sc_start_ic(deck, rundir, name, periodic=True, fallback=True):
 # refo's clock of every bench (first rising edge at 1 ns, 4 ns period), from the averaged
 # operating point for SC_PSS_T (a whole number of periods, so the state is read at the phase of
 # t = 0), and returns every held node's move (periodic minus averaged) in volts. One run of ~40 s
-# per header and vreg (to 0.1 mV) in a bench's process.
+# per header and vreg in a bench's process. The deck runs at vreg rounded to 1 mV (SC_PSS_VGRID),
+# so that the sessions of one bench, whose regulators settle 0.1 to 0.3 mV apart, share one
+# run: the shift moves by ~0.8 uV at g, 1.8 uV at c and 3.3 uV at a a millivolt of vreg (the
+# phases bench's seeds at ss_cold, 0.497 to 0.613 V, 2026-12-22), so the grid's half a
+# millivolt is under 0.5 uV at g, ~0.001 % of the sink current.
 SC_PSS_T = 1.2e-6          # 300 periods: g within 1 uV of its settled value from 1.0 us (tt)
 SC_PSS_STEP = 50e-12       # largest step; 20 ps gave the same state to 1 uV at g
+SC_PSS_VGRID = 1e-3        # the periodic deck's vreg, rounded to this (V)
 SC_PSS_NODES = ("a", "c", "o", "vh", "g", "gf", "gt", "tp", "st", "vsr", "vcas", "vcd", "dd",
                 "sd", "enb", "enf")
 _pss_cache = {}
@@ -375,7 +394,8 @@ def sc_periodic_shift(vreg, rundir, name, hdr=None, ring=None):
     text of the calling deck (the block's own when None)."""
     hdr = hdr or header()
     ring = ring or netlist(["ring"])
-    key = (hdr, ring, round(vreg, 4))
+    vreg = round(vreg / SC_PSS_VGRID) * SC_PSS_VGRID
+    key = (hdr, ring, round(vreg, 6))
     if key in _pss_cache:
         return _pss_cache[key]
     sub = pathlib.Path(rundir) / f"{name}_pss"
@@ -479,7 +499,7 @@ def held_fallback(deck, rundir, name, err):
     return "\n".join(f"{i}.{n} = {st['xring.' + n]:.6e}" for i in insts for n in SC_SLOW_NODES)
 
 
-def prepare(deck, rundir, name):
+def prepare(deck, rundir, name, sc_shift=None):
     """The deck as it runs: averaged for DC-type analyses; for a transient, the switches with
     the start state of sc_start_ic. Decks without the switched capacitor pass unchanged."""
     if not has_sc(deck):
@@ -489,7 +509,7 @@ def prepare(deck, rundir, name):
     stated = ic_nodes(deck)
     if all(any(re.search(r"(^|\.)xring\.%s$" % n, x) for x in stated) for n in SC_SLOW_NODES):
         return expand_includes(deck)      # the deck states them already (vco.held_ic)
-    ic = sc_start_ic(deck, rundir, name)
+    ic = sc_start_ic(deck, rundir, name, shift=sc_shift)
     full = expand_includes(deck)
     cut = full.lower().find(".control")
     if cut < 0:

@@ -101,7 +101,7 @@ def test_good_points_pass_the_checks():
 @pytest.fixture
 def stops_halfway(monkeypatch):
     """spicelib.run writes the deck's wave.txt only up to half its transient's stop time."""
-    def run(deck, rundir, name="deck", timeout=3600, tstop=None):
+    def run(deck, rundir, name="deck", timeout=3600, tstop=None, **kw):
         m = re.search(r"(?m)^tran\s+\S+\s+(\S+)", deck)
         stop = float(m.group(1)) / 2
         rundir = pathlib.Path(rundir)

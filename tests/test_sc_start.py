@@ -99,3 +99,42 @@ def test_a_deck_without_the_ring_has_no_switched_capacitor():
     core = cells + ".subckt core a\nXr vreg 0 a ring\n.ends core\n"
     assert not spicelib.has_sc(core + ".tran 1p 1n\n.end\n")
     assert spicelib.has_sc(core + "Xc n core\n.tran 1p 1n\n.end\n")
+
+
+def test_a_given_shift_is_used_and_no_periodic_deck_runs(monkeypatch, tmp_path):
+    monkeypatch.setattr(spicelib, "run_op_retrying", lambda *a, **k: OP)
+    monkeypatch.setattr(spicelib, "sc_periodic_shift",
+                        lambda *a, **k: pytest.fail("the seed takes the given shift"))
+    given = {"a": 2.0e-3, "c": -1.0e-4, "o": 0.0}
+    ic = ic_values(spicelib.sc_start_ic(DECK, tmp_path / "seed01", "d", shift=given))
+    assert ic["xring.a"] == pytest.approx(0.162)
+    assert ic["xring.c"] == pytest.approx(0.2099)
+    assert spicelib.shift_used(tmp_path / "seed01") is given
+
+
+def test_the_shift_used_is_kept_for_the_run_folder(monkeypatch, tmp_path):
+    monkeypatch.setattr(spicelib, "run_op_retrying", lambda *a, **k: OP)
+    monkeypatch.setattr(spicelib, "sc_periodic_shift", lambda *a, **k: SHIFT)
+    spicelib.sc_start_ic(DECK, tmp_path / "seed00", "d")
+    assert spicelib.shift_used(tmp_path / "seed00") == SHIFT
+    assert spicelib.shift_used(tmp_path / "elsewhere") is None
+
+
+def test_the_periodic_deck_runs_once_a_millivolt_at_the_rounded_vreg(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, rundir, name="deck", **k):
+        decks.append(deck)
+        return "", {f"pss_{n}": 0.0 for n in spicelib.SC_PSS_NODES}
+    monkeypatch.setattr(spicelib, "run", run)
+    monkeypatch.setattr(spicelib, "sc_start_ic", lambda *a, **k: "")
+    monkeypatch.setattr(spicelib, "read_op_log", lambda sub: "")
+    monkeypatch.setattr(spicelib, "figures",
+                        lambda text, name: {f"xring.{n}": 0.0 for n in spicelib.SC_PSS_NODES})
+    monkeypatch.setattr(spicelib, "_pss_cache", {})
+    for v in (0.53176, 0.53184, 0.53204):
+        spicelib.sc_periodic_shift(v, tmp_path, "d", hdr="* hdr", ring="* ring")
+    assert len(decks) == 1
+    assert "Vreg vreg 0 0.5320000" in decks[0]
+    spicelib.sc_periodic_shift(0.5326, tmp_path, "d", hdr="* hdr", ring="* ring")
+    assert len(decks) == 2 and "Vreg vreg 0 0.5330000" in decks[1]
