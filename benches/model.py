@@ -973,6 +973,12 @@ Xring vreg 0 vtune band4 band3 band2 band1 band0 ring_en rck p0 p1 p2 p3 p4 p5 p
 """
 
 
+# The ISF decks' largest step, and its retry: at ss_cold (2026-12-23, build/simA) the kicked
+# run stopped with "timestep too small" at 23 ns at 2 ps and ran at 1.5 ps; gear stopped at the
+# same point. Both runs take the retry's step, so that the kicked and the free run compare.
+ISF_TMAX = ("2p", "1.5p")
+
+
 def bench_ring_isf(rundir, band, vt, vreg0, f0, nk=ISF_KICKS, cyc=ISF_CYC, q=2e-15):
     """Phase shift per kicked charge against the phase of the cycle, at ph0 and at the ring's
     common source node vsr: nk kicks on each, cyc cycles apart, in one transient, against the
@@ -994,13 +1000,13 @@ def bench_ring_isf(rundir, band, vt, vreg0, f0, nk=ISF_KICKS, cyc=ISF_CYC, q=2e-
             pts.append(f"{t:.6e} 0 {t + w / 2:.6e} {ipk:.6e} {t + w:.6e} 0")
         return "pwl(" + " ".join(pts) + ")"
 
-    def run(tag, src, tstop):
+    def run(tag, src, tstop, tmax):
         deck = f"""* model bench: ring ISF by charge kicks ({'with' if src else 'without'} kicks)
 {ring_base(hdr, band, vt, vreg0)}
 Ven ring_en 0 pwl(0 0 50p 0 100p {vdd})
 {src}
 .control
-tran 1p {tstop:.6e} 0 2p
+tran 1p {tstop:.6e} 0 {tmax}
 wrdata isf.txt v(p0)-v(p4) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xring.vsr) i(Vrg)
 .endc
 .end
@@ -1009,16 +1015,30 @@ wrdata isf.txt v(p0)-v(p4) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xri
         return np.loadtxt(rundir / f"isf_{tag}" / "isf.txt")
     # without kicks: long enough for a ring 5 % slower than f0
     tstop_a = t_start + (2 * nk * cyc + 2) * T0 * 1.05 + 0.5e-9
-    a = run("a", "", tstop_a)
-    ta, va = a[:, 0], a[:, 1]
-    rise = xcross(ta, va)
-    per = float(np.median(np.diff(rise[rise > t_start])))
-    i0 = int(np.argmax(rise > t_start))
-    if i0 + 2 * nk * cyc + 1 >= len(rise):
-        raise BenchError("ring ISF: too few cycles in the run without kicks")
-    tk = [rise[i0 + j * cyc] + (j % nk) / nk * per - w / 2 for j in range(2 * nk)]
-    tstop = tk[-1] + cyc * per + 0.5e-9
-    b = run("b", f"Ik0 0 p0 {pwl(tk[:nk])}\nIk1 0 xring.vsr {pwl(tk[nk:])}\n", tstop)
+    err = None
+    for tmax in ISF_TMAX:
+        try:
+            a = run("a", "", tstop_a, tmax)
+            ta, va = a[:, 0], a[:, 1]
+            rise = xcross(ta, va)
+            per = float(np.median(np.diff(rise[rise > t_start])))
+            i0 = int(np.argmax(rise > t_start))
+            if i0 + 2 * nk * cyc + 1 >= len(rise):
+                raise BenchError("ring ISF: too few cycles in the run without kicks")
+            tk = [rise[i0 + j * cyc] + (j % nk) / nk * per - w / 2 for j in range(2 * nk)]
+            tstop = tk[-1] + cyc * per + 0.5e-9
+            b = run("b", f"Ik0 0 p0 {pwl(tk[:nk])}\nIk1 0 xring.vsr {pwl(tk[nk:])}\n", tstop,
+                    tmax)
+        except sl.SimError as e:
+            if "imestep too small" not in str(e):
+                raise
+            err = e
+            continue
+        if err is not None:
+            print(f"# note: isf: both runs at a largest step of {tmax} after {err}")
+        break
+    else:
+        raise err
     tb, vb = b[:, 0], b[:, 1]
     ca = np.sort(np.r_[xcross(ta, va), xcross(ta, va, rising=False)])
     cb = np.sort(np.r_[xcross(tb, vb), xcross(tb, vb, rising=False)])

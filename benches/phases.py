@@ -57,7 +57,9 @@ Their own shifts differ from the nominal's by up to ~90 uV at the sink's gate g 
 (-123 to -215 against -168 uV, the seeds' regulators at 0.497 to 0.613 V): up to ~0.25 % of
 the sink current as a start offset that the gate's 10 us filter holds through the 17 ns of a
 seed, i.e. a frequency offset, which the step errors (each against its own window's period)
-do not read; docs/notes/phases-seed-start.md has the comparison.
+do not read; docs/notes/phases-seed-start.md has the comparison. A seed's averaged operating
+point that needs spicelib's shunt retry starts with the shunt when the nominal's needed it
+(spicelib.STICKY_SHUNT_NAMES: its failed first try took 67 to 109 s a seed at tt).
 --validate S1,S2 also runs those seeds through the settled windows, for comparison (design
 aid; the comparisons are in the notes).
 
@@ -526,6 +528,7 @@ def main():
     tmax = args.tmax * 1e-12 if args.tmax else TMAX
     t_early = args.early * 1e-9 if args.early else T_EARLY
     t0 = time.time()
+    sl.SC_PSS_REUSE_V = 0.5e-3       # the band search's sessions share a periodic state
     early = schedule(t_early)
     late = schedule(max(T_LATE, early[-1][0] + W_SEL + 2.0107e-9), W_HOLD)
     use_guess = not args.no_guess
@@ -563,6 +566,7 @@ def main():
         # one periodic state a corner: every seed starts from its own averaged state moved by
         # the nominal ring's periodic shift (the docstring's "Start state")
         shift = sl.shift_used(rundir / "seed00")
+        sl.STICKY_SHUNT_NAMES.add("phases_scop")     # a shunt the nominal needed, tried first
         if shift is None:
             print("# note: phases: the nominal run used no periodic shift; each seed computes "
                   "its own")

@@ -271,13 +271,14 @@ def sc_start_ic(deck, rundir, name, periodic=True, fallback=True, shift=None):
     already sets by .ic are kept. fallback=False: no held_fallback (the periodic state's own
     deck, which held_fallback's vco.held_state would call again). shift: {node: volts} to use
     in place of the deck's own periodic shift (the phases bench's seeds take their nominal
-    run's); the shift used is kept for shift_used(rundir)."""
+    run's); the shift used (after the held-state fallback: the one its held state took) is kept
+    for shift_used(rundir)."""
     body = averaged(deck)
     cut = body.lower().find(".control")
     body = body[:cut] if cut >= 0 else re.sub(r"(?im)^\s*\.(tran|end)\b.*$", "", body)
     body = re.sub(r"(?im)^\s*\.tran\b.*$", "", body)
     body += ".control\nop\nprint all\n.endc\n.end\n"
-    shifted = False
+    shifted, fallback_shift = False, None
     try:
         text = run_op_retrying(body, rundir, name + "_scop")
     except SimError as e:
@@ -285,6 +286,7 @@ def sc_start_ic(deck, rundir, name, periodic=True, fallback=True, shift=None):
             raise
         text = held_fallback(deck, rundir, name, e)
         shifted = True                  # vco.held_state's values are shifted already
+        fallback_shift = _last_shift.get("shift")   # the shift that held_state took
     have = ic_nodes(deck)
     ic, used = [], None
     for m in re.finditer(r"(?m)^\s*(\S*xring\.(?:%s))\s*=\s*(\S+)" % "|".join(SC_SLOW_NODES), text):
@@ -303,12 +305,15 @@ def sc_start_ic(deck, rundir, name, periodic=True, fallback=True, shift=None):
         ic.append(f".ic v({node})={val:.7f}")
     if not ic:
         raise SimError(f"{name}: the averaged operating point printed no switched-capacitor node")
+    if shifted and periodic:
+        used = fallback_shift
     if used is not None:
         _shift_used[str(pathlib.Path(rundir).resolve())] = used
     return "\n".join(ic) + "\n"
 
 
 _shift_used = {}
+_last_shift = {}                # {"shift": the last shift sc_periodic_shift gave}
 
 
 def shift_used(rundir):
@@ -325,17 +330,22 @@ def shift_used(rundir):
 # refo's clock of every bench (first rising edge at 1 ns, 4 ns period), from the averaged
 # operating point for SC_PSS_T (a whole number of periods, so the state is read at the phase of
 # t = 0), and returns every held node's move (periodic minus averaged) in volts. One run of ~40 s
-# per header and vreg in a bench's process. The deck runs at vreg rounded to 1 mV (SC_PSS_VGRID),
-# so that the sessions of one bench, whose regulators settle 0.1 to 0.3 mV apart, share one
-# run: the shift moves by ~0.8 uV at g, 1.8 uV at c and 3.3 uV at a a millivolt of vreg (the
-# phases bench's seeds at ss_cold, 0.497 to 0.613 V, 2026-12-22), so the grid's half a
-# millivolt is under 0.5 uV at g, ~0.001 % of the sink current.
+# per header and vreg (to 0.1 mV) in a bench's process. A 1 mV grid (the deck at the rounded
+# vreg) was tried on 2026-12-23 to share one run among a bench's sessions; it moved every
+# deck's start by well under 1 uV, and the model bench's kicked ISF deck at ss_cold then
+# stopped with "timestep too small" (build/simA): not kept, so that every deck starts where
+# the clean-clone run of 2026-12-22 23:21 started it (docs/notes/phases-seed-start.md).
 SC_PSS_T = 1.2e-6          # 300 periods: g within 1 uV of its settled value from 1.0 us (tt)
 SC_PSS_STEP = 50e-12       # largest step; 20 ps gave the same state to 1 uV at g
-SC_PSS_VGRID = 1e-3        # the periodic deck's vreg, rounded to this (V)
 SC_PSS_NODES = ("a", "c", "o", "vh", "g", "gf", "gt", "tp", "st", "vsr", "vcas", "vcd", "dd",
                 "sd", "enb", "enf")
 _pss_cache = {}
+# A bench may let a deck take the shift already computed at a vreg this close (V) instead of
+# running its own: the phases and vco benches set 0.5 mV in their main (their sessions'
+# regulators settle 0.1 to 0.4 mV apart; the shift moves by ~0.8 uV at g a millivolt, < 0.5 uV
+# here). 0 (the default) in every other bench, whose decks start as in the clean-clone run of
+# 2026-12-22 23:21 (a 1 mV grid for every deck was dropped: docs/notes/phases-seed-start.md).
+SC_PSS_REUSE_V = 0.0
 
 
 def periodic_or_averaged(vreg, rundir, name, ring):
@@ -394,9 +404,13 @@ def sc_periodic_shift(vreg, rundir, name, hdr=None, ring=None):
     text of the calling deck (the block's own when None)."""
     hdr = hdr or header()
     ring = ring or netlist(["ring"])
-    vreg = round(vreg / SC_PSS_VGRID) * SC_PSS_VGRID
-    key = (hdr, ring, round(vreg, 6))
+    key = (hdr, ring, round(vreg, 4))
+    if key not in _pss_cache and SC_PSS_REUSE_V > 0:
+        near = [k for k in _pss_cache if k[:2] == key[:2] and abs(k[2] - key[2]) <= SC_PSS_REUSE_V]
+        if near:
+            key = min(near, key=lambda k: abs(k[2] - key[2]))
     if key in _pss_cache:
+        _last_shift["shift"] = _pss_cache[key]
         return _pss_cache[key]
     sub = pathlib.Path(rundir) / f"{name}_pss"
     err, starts = None, {}
@@ -443,6 +457,7 @@ def sc_periodic_shift(vreg, rundir, name, hdr=None, ring=None):
           f"{vreg:.4f} V: g {shift['g'] * 1e6:+.1f} uV, c {shift['c'] * 1e6:+.1f} uV, "
           f"a {shift['a'] * 1e6:+.1f} uV (spicelib)")
     _pss_cache[key] = shift
+    _last_shift["shift"] = shift
     return shift
 
 
@@ -462,21 +477,42 @@ def with_rshunt(text, r):
     return text[:cut] + f".option rshunt={r}\n" + text[cut:]
 
 
+# Decks of these names that needed a shunt once start with it in the same process, and after
+# one that no shunt solved, try only once without: the phases bench's seeds ("phases_scop"),
+# whose failed first tries took 67 to 109 s each at tt under the sign-off load, and at ss_hot
+# and ff_hot, where the nominal's operating point and some seeds' fail at every shunt, three
+# failed tries ~3 minutes a seed before the held-state fallback (build/simP, build/simP2,
+# 2026-12-23). A bench adds its names.
+STICKY_SHUNT_NAMES = set()
+_shunt_needed = {}
+
+
 def run_op_retrying(deck, rundir, name, timeout=900):
     """Run an operating-point deck of the averaged reference; on a failed operating point,
-    retry with OP_RETRY_RSHUNT. Returns the log text."""
-    try:
-        return run(deck, rundir, name, timeout=timeout, prepared=True)[0]
-    except SimError as e:
-        err = e
-    for r in OP_RETRY_RSHUNT:
+    retry with OP_RETRY_RSHUNT. Returns the log text. A name in STICKY_SHUNT_NAMES that
+    needed a shunt before tries that shunt first."""
+    tries = [None] + list(OP_RETRY_RSHUNT)
+    first = _shunt_needed.get(name) if name in STICKY_SHUNT_NAMES else None
+    if first == "none":
+        tries = [None]           # no shunt found it before: one plain try, then the fallback
+    elif first:
+        tries = [first] + [r for r in tries if r != first]
+    err = None
+    for r in tries:
         try:
+            if r is None:
+                return run(deck, rundir, name, timeout=timeout, prepared=True)[0]
             text = run(with_rshunt(deck, r), rundir, f"{name}_rshunt{r}", timeout=timeout,
                        prepared=True)[0]
-            print(f"# note: {name}: operating point found with rshunt = {r} (spicelib)")
+            print(f"# note: {name}: operating point found with rshunt = {r}"
+                  + (" (tried first: an earlier deck of this name needed it)" if r == first else "")
+                  + " (spicelib)")
+            _shunt_needed[name] = r
             return text
-        except SimError as e2:
-            err = e2
+        except SimError as e:
+            err = e
+    if len(tries) > 1:
+        _shunt_needed[name] = "none"
     raise err
 
 

@@ -496,6 +496,7 @@ def main():
     rundir = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else
                           os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="vco_"))
     t0 = time.time()
+    spicelib.SC_PSS_REUSE_V = 0.5e-3   # the table's sessions share a periodic state
     try:
         tab = table(rundir)
         t_table = time.time() - t0

@@ -120,7 +120,7 @@ def test_the_shift_used_is_kept_for_the_run_folder(monkeypatch, tmp_path):
     assert spicelib.shift_used(tmp_path / "elsewhere") is None
 
 
-def test_the_periodic_deck_runs_once_a_millivolt_at_the_rounded_vreg(monkeypatch, tmp_path):
+def test_the_periodic_deck_runs_once_a_tenth_of_a_millivolt(monkeypatch, tmp_path):
     decks = []
 
     def run(deck, rundir, name="deck", **k):
@@ -132,9 +132,81 @@ def test_the_periodic_deck_runs_once_a_millivolt_at_the_rounded_vreg(monkeypatch
     monkeypatch.setattr(spicelib, "figures",
                         lambda text, name: {f"xring.{n}": 0.0 for n in spicelib.SC_PSS_NODES})
     monkeypatch.setattr(spicelib, "_pss_cache", {})
-    for v in (0.53176, 0.53184, 0.53204):
+    monkeypatch.setattr(spicelib, "SC_PSS_REUSE_V", 0.0)      # as every bench but two has it
+    for v in (0.53176, 0.53184):
         spicelib.sc_periodic_shift(v, tmp_path, "d", hdr="* hdr", ring="* ring")
     assert len(decks) == 1
-    assert "Vreg vreg 0 0.5320000" in decks[0]
-    spicelib.sc_periodic_shift(0.5326, tmp_path, "d", hdr="* hdr", ring="* ring")
-    assert len(decks) == 2 and "Vreg vreg 0 0.5330000" in decks[1]
+    assert "Vreg vreg 0 0.5317600" in decks[0]          # the first caller's own vreg
+    spicelib.sc_periodic_shift(0.53204, tmp_path, "d", hdr="* hdr", ring="* ring")
+    assert len(decks) == 2
+
+
+def test_after_the_held_fallback_the_held_states_shift_is_kept(monkeypatch, tmp_path):
+    def no_op(*a, **k):
+        raise spicelib.SimError("no operating point")
+    monkeypatch.setattr(spicelib, "run_op_retrying", no_op)
+
+    def held(*a, **k):
+        spicelib._last_shift["shift"] = SHIFT       # as vco.held_state's own shift leaves it
+        return OP
+    monkeypatch.setattr(spicelib, "held_fallback", held)
+    spicelib.sc_start_ic(DECK, tmp_path / "seed00", "d")
+    assert spicelib.shift_used(tmp_path / "seed00") is SHIFT
+
+
+def test_a_sticky_name_tries_the_shunt_it_needed_first(monkeypatch, tmp_path):
+    calls = []
+
+    def run(deck, rundir, name="deck", **k):
+        calls.append(name)
+        if "rshunt" not in name:
+            raise spicelib.SimError("no operating point")
+        return "op text", {}
+    monkeypatch.setattr(spicelib, "run", run)
+    monkeypatch.setattr(spicelib, "STICKY_SHUNT_NAMES", {"s_scop"})
+    monkeypatch.setattr(spicelib, "_shunt_needed", {})
+    assert spicelib.run_op_retrying(".end\n", tmp_path, "s_scop") == "op text"
+    assert calls == ["s_scop", "s_scop_rshunt3e9"]
+    spicelib.run_op_retrying(".end\n", tmp_path, "s_scop")
+    assert calls[2:] == ["s_scop_rshunt3e9"]
+    spicelib.run_op_retrying(".end\n", tmp_path, "other")     # not sticky: plain first
+    assert calls[3:] == ["other", "other_rshunt3e9"]
+
+
+def test_a_sticky_name_that_no_shunt_solved_tries_once(monkeypatch, tmp_path):
+    calls = []
+
+    def run(deck, rundir, name="deck", **k):
+        calls.append(name)
+        raise spicelib.SimError("no operating point")
+    monkeypatch.setattr(spicelib, "run", run)
+    monkeypatch.setattr(spicelib, "STICKY_SHUNT_NAMES", {"s_scop"})
+    monkeypatch.setattr(spicelib, "_shunt_needed", {})
+    with pytest.raises(spicelib.SimError):
+        spicelib.run_op_retrying(".end\n", tmp_path, "s_scop")
+    assert calls == ["s_scop", "s_scop_rshunt3e9", "s_scop_rshunt1e9"]
+    with pytest.raises(spicelib.SimError):
+        spicelib.run_op_retrying(".end\n", tmp_path, "s_scop")
+    assert calls[3:] == ["s_scop"]
+
+
+def test_a_bench_may_reuse_a_shift_half_a_millivolt_away(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, rundir, name="deck", **k):
+        decks.append(deck)
+        return "", {f"pss_{n}": 0.0 for n in spicelib.SC_PSS_NODES}
+    monkeypatch.setattr(spicelib, "run", run)
+    monkeypatch.setattr(spicelib, "sc_start_ic", lambda *a, **k: "")
+    monkeypatch.setattr(spicelib, "read_op_log", lambda sub: "")
+    monkeypatch.setattr(spicelib, "figures",
+                        lambda text, name: {f"xring.{n}": 0.0 for n in spicelib.SC_PSS_NODES})
+    monkeypatch.setattr(spicelib, "_pss_cache", {})
+    monkeypatch.setattr(spicelib, "SC_PSS_REUSE_V", 0.5e-3)
+    for v in (0.5318, 0.5321, 0.5314):
+        spicelib.sc_periodic_shift(v, tmp_path, "d", hdr="* hdr", ring="* ring")
+    assert len(decks) == 1 and "Vreg vreg 0 0.5318000" in decks[0]
+    spicelib.sc_periodic_shift(0.5325, tmp_path, "d", hdr="* hdr", ring="* ring")
+    assert len(decks) == 2
+    spicelib.sc_periodic_shift(0.5318, tmp_path, "d", hdr="* other", ring="* ring")
+    assert len(decks) == 3                       # another corner's header: its own run

@@ -11,31 +11,40 @@ sc_periodic_shift: the held ring alone, 1.2 us with the reference's switches) an
 transient starts from its averaged operating point moved by the periodic shift of its own
 ring at its own vreg. A seed's ring carries its mismatch draw and its regulator sits elsewhere
 (0.497 to 0.613 V at ss_cold), so no seed found the nominal's shift in the cache, and each ran
-its own periodic deck. The band search's vco sessions ran two more, their regulators 0.1 mV
-apart (0.5239, 0.5238 V), against a cache keyed to 0.1 mV.
+its own periodic deck.
 
 **Fix.** One periodic state a corner. spicelib.sc_start_ic takes a given shift; the phases
-bench's seeds take the nominal run's (spicelib.shift_used) on their own averaged operating
-points. The periodic deck runs at vreg rounded to 1 mV (SC_PSS_VGRID), so the sessions of one
-bench share one run.
+bench's seeds take the nominal run's (spicelib.shift_used; where the nominal's own averaged
+operating point fails and it starts from the vco deck's held ring, the shift that held state
+took) on their own averaged operating points.
 
 What the seeds lose: their own shifts at ss_cold were -123 to -215 uV at the sink's gate g
 against the nominal's -168 uV (the seeds of the clean-clone run): up to ~0.25 % of the sink
 current as a start offset. The gate's 10 us filter holds it through a seed's 17 ns, so it is a
 frequency offset of the seed's ring more than a drift; the step errors are taken against each
-window's own period. What the grid loses: the shift moves by ~0.8 uV at g a millivolt of vreg,
-so half a millivolt is < 0.5 uV at g (~0.001 % of the current).
+window's own period.
 
 **Result.** `SIGNOFF_CORNER=ss_cold python3 benches/phases.py build/ph/ss_cold` (2026-12-23
 02:30 to 02:38, other runs beside it): 7.94 minutes (band search 1.46, nominal 1.67, ten seeds
 4.81), step_err_ps 0.7849 against the clean-clone run's 0.8037 at the guard. Seed by seed the
 step errors moved by up to 0.09 ps (seed 3, whose regulator sat at 0.613 V: -0.119 -> -0.029
-ps on step 0), most by < 0.04 ps; the nominal's settled steps by up to 0.02 ps (the grid's
-0.1 mV and the bench's own scatter, docs/notes/phases-bench-cost.md). The row's figure is the
-worst seed: 0.785 ps against the limit of 1.5. Still over the issue's 5 minutes and review
-R22's 6 (pending phases-time).
+ps on step 0), most by < 0.04 ps; the nominal's settled steps by up to 0.02 ps (that run also
+had a 1 mV grid of the periodic deck's vreg, since dropped, see below).
 
-The vco bench at tt with the grid (`SIGNOFF_CORNER=tt python3 benches/vco.py build/ph/vco_tt`,
-2026-12-23 02:29 to 02:38): one periodic deck in place of three, every figure equal to the
-clean-clone run's (fmin, fmax, overlap, kvco, band 19; table entries within 0.1 MHz), 9.1
-minutes against 10.8 (table 8.8).
+**Found with it: the seeds' failed operating points.** Under `signoff sim signoff/pll.toml
+phases` (build/simP, build/simP2, 2026-12-23, five corners at once beside other runs, load ~10
+on 8 cores) tt, ss_cold and ff_cold gave figures in 12.3 to 14.4 minutes and ss_hot and ff_hot
+stopped at the guard. A seed's own averaged operating point (the start state's a, c, o) fails
+its first try at tt in some seeds (67 to 109 s before the shunt retry's 5 s), and at ss_hot and
+ff_hot in the nominal and some seeds at every try (plain, 3 and 1 Gohm shunts: ~3 minutes a
+seed before the held-state fallback; gmin, source stepping and the transient op all fail at
+the regulator's xvreg.n1, with or without the nominal's .nodeset). Fix: spicelib's
+STICKY_SHUNT_NAMES: for the seeds' decks ("phases_scop") a shunt that an earlier deck needed
+is tried first, and after a deck that no shunt solved, one plain try precedes the fallback.
+
+**A 1 mV grid, tried and dropped.** The periodic deck at vreg rounded to 1 mV let a bench's
+sessions share one run (the vco bench at tt: one in place of three, every figure equal, 9.1
+minutes against 10.8). But it moves every deck's start by < 1 uV, and the model bench's kicked
+ISF deck at ss_cold then stopped with "timestep too small" at 23 ns (build/simA): the cache
+stays at 0.1 mV so that the other benches' decks start exactly where the clean-clone run's
+did; the ISF decks got a retry at a 1.5 ps step (benches/model.py ISF_TMAX).
