@@ -529,6 +529,7 @@ def main():
     t_early = args.early * 1e-9 if args.early else T_EARLY
     t0 = time.time()
     sl.SC_PSS_REUSE_V = 0.5e-3       # the band search's sessions share a periodic state
+    sl.STICKY_SHUNT_NAMES.add("vco_scop")    # and a shunt that its first session needed
     early = schedule(t_early)
     late = schedule(max(T_LATE, early[-1][0] + W_SEL + 2.0107e-9), W_HOLD)
     use_guess = not args.no_guess
@@ -567,6 +568,7 @@ def main():
         # the nominal ring's periodic shift (the docstring's "Start state")
         shift = sl.shift_used(rundir / "seed00")
         sl.STICKY_SHUNT_NAMES.add("phases_scop")     # a shunt the nominal needed, tried first
+        sl.NO_GMIN_NAMES.add("phases_scop")          # and no gmin stepping (spicelib)
         if shift is None:
             print("# note: phases: the nominal run used no periodic shift; each seed computes "
                   "its own")

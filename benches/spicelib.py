@@ -485,12 +485,26 @@ def with_rshunt(text, r):
 # 2026-12-23). A bench adds its names.
 STICKY_SHUNT_NAMES = set()
 _shunt_needed = {}
+# Decks of these names skip gmin stepping (ngspice's gminsteps=0): in the phases bench's
+# averaged operating points gmin stepping failed in every log read (tt, ss_cold, ss_hot, ff_hot:
+# the solution came from Newton or from source stepping), at ~3 s a deck that converges and
+# ~7 s one that does not; without it a converging deck gave the same a, c, o to 7 digits in
+# 0.4 s (ss_hot seed 2, build/gx, 2026-12-23).
+NO_GMIN_NAMES = set()
+
+
+def with_option(text, opt):
+    cut = text.lower().find(".control")
+    cut = cut if cut >= 0 else text.lower().rfind(".end")
+    return text[:cut] + f".option {opt}\n" + text[cut:]
 
 
 def run_op_retrying(deck, rundir, name, timeout=900):
     """Run an operating-point deck of the averaged reference; on a failed operating point,
     retry with OP_RETRY_RSHUNT. Returns the log text. A name in STICKY_SHUNT_NAMES that
     needed a shunt before tries that shunt first."""
+    if name in NO_GMIN_NAMES:
+        deck = with_option(deck, "gminsteps=0")
     tries = [None] + list(OP_RETRY_RSHUNT)
     first = _shunt_needed.get(name) if name in STICKY_SHUNT_NAMES else None
     if first == "none":
@@ -516,6 +530,9 @@ def run_op_retrying(deck, rundir, name, timeout=900):
     raise err
 
 
+_held16 = {}                    # vco.held_state(16, 0.30) by corner header, in this process
+
+
 def held_fallback(deck, rundir, name, err):
     """When a deck's own averaged operating point is not found (the model bench's pushing
     deck, vreg + ring with capacitor loads and no shunt, at ss_cold and ff_cold, 2026-12-22),
@@ -526,8 +543,11 @@ def held_fallback(deck, rundir, name, err):
     insts = [m.lower() for m in re.findall(r"(?im)^\s*(x\w+)\s[^\n]*\sring\s*$", deck)]
     if not insts:
         raise err
+    hkey = header()
     try:
-        st = vco.held_state(16, 0.30, pathlib.Path(rundir) / f"{name}_held16")
+        if hkey not in _held16:
+            _held16[hkey] = vco.held_state(16, 0.30, pathlib.Path(rundir) / f"{name}_held16")
+        st = _held16[hkey]
     except Exception as e2:
         raise SimError(f"{name}: no averaged operating point ({err}); held state: {e2}")
     print(f"# note: {name}: the reference's start state from the vco deck's held ring "

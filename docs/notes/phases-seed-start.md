@@ -40,7 +40,17 @@ ff_hot in the nominal and some seeds at every try (plain, 3 and 1 Gohm shunts: ~
 seed before the held-state fallback; gmin, source stepping and the transient op all fail at
 the regulator's xvreg.n1, with or without the nominal's .nodeset). Fix: spicelib's
 STICKY_SHUNT_NAMES: for the seeds' decks ("phases_scop") a shunt that an earlier deck needed
-is tried first, and after a deck that no shunt solved, one plain try precedes the fallback.
+is tried first, and after a deck that no shunt solved, one plain try precedes the fallback;
+the same for the band search's vco sessions ("vco_scop"). The seeds' averaged operating points
+skip gmin stepping (spicelib NO_GMIN_NAMES): in every log read (tt, ss_cold, ss_hot, ff_hot) it
+failed before Newton or source stepping found the solution, and without it a converging deck
+gave the same a, c, o to seven digits in 0.4 s against 3.0 s (ss_hot seed 2, build/gx). The
+held-state fallback (the vco deck's held ring at band 16, 0.30 V, no mismatch) is computed
+once a process, not once a failing seed. A band search's sessions may take a periodic state
+computed within 0.5 mV of their vreg (spicelib SC_PSS_REUSE_V, set by the phases and vco
+benches only): the vco bench at ff_hot with it (`signoff sim signoff/pll.toml vco --corner
+ff_hot`, build/simV, 2026-12-23 03:25) gave the clean-clone run's figures (kvco 566.5 against
+566.6 MHz/V, one table entry 0.1 MHz apart).
 
 **A 1 mV grid, tried and dropped.** The periodic deck at vreg rounded to 1 mV let a bench's
 sessions share one run (the vco bench at tt: one in place of three, every figure equal, 9.1
