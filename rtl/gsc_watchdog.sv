@@ -11,8 +11,14 @@
 // on refo's falling edge, where every other output moves. gsc_ctrl uses lost to clear lock,
 // raise lol, tri-state the pump and the helper and freeze the LMS and the trim; the sequencer
 // re-enters at the helper (through BLANK, with the count re-centred) when it falls.
-// With the ring held (ring_en low) div16 stands still and the watchdog with it: its set is
-// gated by ring_en, so that a standby or a disable never leaves lost stuck high.
+// With the ring held (ring_en low) div16 need not stand still: the prescaler's dynamic nodes
+// leak, and at ff_hot its later stages run by themselves at 2.3 to 3.5 GHz within 30 ns of
+// the hold (docs/notes/loop-ff-hot-timeline.md). Edges that fast see no toggle for 8 edges,
+// and a lost16 left high by them set lost when ring_en rose. So the div16 side (t1..t3,
+// miss, lost16) is held clear while the ring is held and armed two div16 edges after
+// ring_en rises (arm1, arm2: cleared at once by ring_en low, released in step with div16),
+// and the set is gated by ring_en as well, so that a standby or a disable never leaves lost
+// stuck high.
 module gsc_watchdog (
     input  logic div16,
     input  logic clk_n,            // refo, falling edge
@@ -22,6 +28,7 @@ module gsc_watchdog (
 );
 
   logic       ref_tog;
+  logic       arm_n, arm1, arm2;
   logic       t1, t2, t3;
   logic [3:0] miss;
   logic       lost16;
@@ -33,8 +40,22 @@ module gsc_watchdog (
     if (!rst_n) ref_tog <= 1'b0;
     else        ref_tog <= !ref_tog;
 
-  always_ff @(posedge div16 or negedge rst_n) begin
-    if (!rst_n) begin
+  // ring_en into div16's domain: cleared at once when the ring is held (or in reset),
+  // released on the second div16 edge after ring_en rises
+  assign arm_n = rst_n && ring_en;
+
+  always_ff @(posedge div16 or negedge arm_n) begin
+    if (!arm_n) begin
+      arm1 <= 1'b0;
+      arm2 <= 1'b0;
+    end else begin
+      arm1 <= 1'b1;
+      arm2 <= arm1;
+    end
+  end
+
+  always_ff @(posedge div16 or negedge arm2) begin
+    if (!arm2) begin
       t1     <= 1'b0;
       t2     <= 1'b0;
       t3     <= 1'b0;
@@ -54,7 +75,7 @@ module gsc_watchdog (
     end
   end
 
-  assign set_a = lost16 && ring_en;       // both reset by rst_n, so set_a is low in reset
+  assign set_a = lost16 && ring_en;       // lost16 is clear in reset and while the ring is held
 
   always_ff @(negedge clk_n or negedge rst_n) begin
     if (!rst_n) begin

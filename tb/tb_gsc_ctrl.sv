@@ -33,12 +33,13 @@
 // against a slipping VCO (case 2); short lock windows of 16 and 32 periods against stuck VCOs
 // just inside and beyond what they pass, the harmonic lock, and a locked loop through the
 // calibration at M = 16 ([lockwin], issue 13); reference stopped, and a runt edge, with the VCO still on
-// frequency when the reference returns (R9, case 4), and the reference lost in the band
-// search; standby and wake with codes kept; LMS and offset loop saturating; a band step by
-// the helper when the ring drifts out of its band's tuning (R8); the pump-gain calibration
-// (R12, R21, [pgcal]) on a discrete type-II loop whose gain scales with the code: from a slow
-// loop, from a fast one, with the loop's noise at 2 ps rms, to a rail, the reversal stop,
-// under pgain_ovr, re-run by a second enable and by a band step (from the code in use),
+// frequency when the reference returns (R9, case 4), the reference lost in the band
+// search, and div16 toggling by itself while the ring is held (R9, no false loss); standby
+// and wake with codes kept; LMS and offset loop saturating; a band step by the helper when
+// the ring drifts out of its band's tuning (R8); the pump-gain calibration (R12, R21,
+// [pgcal]) on a discrete type-II loop whose gain scales with the code: from a slow loop,
+// from a fast one, with the loop's noise at 2 ps rms, to a rail, the reversal stop, under
+// pgain_ovr, re-run by a second enable and by a band step (from the code in use),
 // aborted by standby while measuring and kept over standby once done, and its step of 8 ps
 // at N = 9.6, 12.2 and 14.4. The phase acquisition ([phacq]):
 // its schedule against the pipeline (the step on each fall of BLANK against the decision of
@@ -1401,6 +1402,39 @@ module tb_gsc_ctrl;
     plant_on = 1'b0;
   endtask
 
+  // R9 with the prescaler running by itself while the ring is held: in the loop bench at
+  // ff_hot its later stages toggled div16 every 0.3 to 0.45 ns from 29 ns into the hold to
+  // 0.16 ns after ring_en rose (docs/notes/loop-ff-hot-timeline.md). Here div16 toggles every
+  // 0.15 ns through the whole hold (VREG_WAIT 12 periods) and for 0.3 ns after ring_en
+  // rises: lost must stay low and the pump start on fall 16 of BLANK.
+  int n_lost = 0;
+  always @(posedge dut.lost) n_lost++;
+
+  task automatic test_held_div16();
+    int b, m, n0;
+    real thf, thp;
+    plant_start(int'(12.2 * 65536.0), C_BANDOVR, 16'd12);
+    b = nearest_band(12.2 * FREF);
+    wr(A_BAND, 16'(b));
+    df_force = 12.2 * FREF - f0[b];
+    n0 = n_lost;
+    fork
+      begin
+        while (!ring_en) #0.15 div16 = !div16;
+        repeat (2) #0.15 div16 = !div16;
+      end
+    join_none
+    wr(A_CTRL, C_EN | C_BANDOVR);
+    acq_watch(thf, thp, m);
+    check(m == 16 && n_lost == n0 && !lol,
+          $sformatf("[R9] div16 running while the ring is held: lost rose %0d times, lol %0d, first pumped sample after fall %0d of BLANK (want 0, 0, 16)",
+                    n_lost - n0, lol, m));
+    $display("[R9] div16 toggling every 0.15 ns while the ring is held: lost rose %0d times, pump on fall %0d of BLANK",
+             n_lost - n0, m);
+    df_force = 0.0;
+    plant_on = 1'b0;
+  endtask
+
   // standby for 100 us with every code kept; wake: blanking, helper silent, sampled phase
   // where the kept accumulator expects it before the phase acquisition's first step (the
   // plant's ring freezes where it stopped) and at the first pumped sample, lock again
@@ -1961,6 +1995,7 @@ module tb_gsc_ctrl;
     test_case2();
     test_lockwin();
     test_refloss();
+    test_held_div16();
     test_standby();
     test_saturation();
     test_bandstep();
