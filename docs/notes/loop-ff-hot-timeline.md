@@ -35,10 +35,10 @@ and q3b to 0.34 V within 30 ns, and the later stages, clocked by those mid-rail 
 toggle. The prescaler alone (blocks/presc.sp as in the deck, the ff_hot header, 2 fF load,
 5 ps step) does it with its clock at the held ph0 (0.259 V) and at 0 V alike: ck1 stays at
 0 V and div16 rises 66 times between 29 and 60 ns. At tt, ff_cold and ss_cold it stayed
-still through 1 us of hold (20 ps step); at ss_hot it rose 5 times between 29.8 and 32.0 ns and the
-deck stopped there ("timestep too small", xp.ckb; inconclusive). Held, the prescaler alone
-draws 18 uA at ff_hot with its clock at 0 V and 25 uA at 0.259 V (before it toggles: 10 to
-25 ns), and about 6 uA more once it toggles (40 to 60 ns).
+still through 1 us of hold (20 ps step); at ss_hot it rose 5 times between 29.8 and
+32.0 ns and the deck stopped there ("timestep too small", xp.ckb; inconclusive). Held,
+the prescaler alone draws 18 uA at ff_hot with its clock at 0 V and 25 uA at 0.259 V
+(before it toggles: 10 to 25 ns), and about 6 uA more once it toggles (40 to 60 ns).
 
 gsc_watchdog assumed the opposite ("with the ring held div16 stands still"). Its div16 side
 sees a toggle of ref_tog (every refo fall, 4 ns) only when two successive div16 samples
@@ -75,7 +75,12 @@ Checked in the deck: the same scratch deck to 115 ns with the logic built from t
 period 26, the model's 25 + 1. Its fourth decision (the 1/32 step, period 20) went the
 other way from the model's, so the deck's final psi sits 1/16 cycle from the model's; the
 steps' comparison takes the TIE against its mean before the first step. The whole loop bench
-at ff_hot with the fix: below.
+with the fix (`SIGNOFF_CORNER=ff_hot python3 benches/loop.py --rundir /tmp/tl/loopfix` on
+branch timeline, main 257501e + the fix; 2026-12-23 02:55 to 03:38, 36.6 minutes by its
+own print): ring_en 43.12 ns, pump 107.12 ns (the timeline check passed), lol low
+throughout, lock flag from 171.12 ns; locked = 1, TIE MAD 0.053 ps, +2.12 ppm,
+step_err_pct 2.361, r2_violations 0, f_start_err_pct -0.0054, power_mw 3.44 (model state
+band 18, gain 113, ofs 15, pgain 4).
 
 Risk: the watchdog is blind for the first two div16 edges of each ring start (~10 ns,
 against its 36 to 53 ns detection time) and, as before, while the ring is held. The release
