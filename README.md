@@ -32,11 +32,11 @@ python3 benches/<bench>.py`), not through signoff.
 |---|---|---|
 | range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | met at every corner with 3 % of margin (the issue's 2.328 and 3.708 GHz): fmin 2.1396 GHz tt, 2.0906 ss_hot, 2.0080 ss_cold, 2.0935 ff_cold, 2.2932 ff_hot; fmax 4.0838, 4.1256, 4.2304, 3.8283, 3.9045 GHz; 3.05 GHz in band 19, 20, 20, 22, 18. The ring's current now comes from a switched-capacitor reference clocked by refo (docs/notes/ring-sc-reference.md; the Vgs/R reference reached 2.9336 GHz at most at ff_hot) | sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11; vco from the run started 21:49 with the same ring) |
 | band_overlap (>= 20 %) | met: 52.85 % tt, 23.52 ss_hot (the least), 36.53 ss_cold, 69.91 ff_cold, 62.62 ff_hot | same |
-| phase_steps (<= 1.5 ps, 10 seeds) | 0.804 ps ss_cold, 0.472 ff_cold (by hand, 22:33 to 22:56); **tt, ss_hot and ff_hot stopped at the bench's 15-minute guard** with the switched-capacitor ring (signoff/pending phase_steps, phases-time) | sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11; vco from the run started 21:49 with the same ring) |
+| phase_steps (<= 1.5 ps, 10 seeds) | 0.653 ps tt, 1.003 ss_hot, 0.788 ss_cold, 0.497 ff_cold; **ff_hot no figure**: seed 6's start state is not found and its fallback runs its ring at ~5.4 GHz (signoff/pending phase_steps). 8.6 to 11.5 minutes a variant, where every variant had stopped at the 15-minute guard: one periodic start state a corner (docs/notes/phases-seed-start.md) | `signoff sim signoff/pll.toml phases` (build/simP6, 2026-12-23 03:45, beside other runs) |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | dtc bench by hand at the new corners (`SIGNOFF_CORNER=<c> python3 benches/dtc.py`, build/corners/dtc_<c>, 17:30 to 18:10); tt from the clean-clone run of 2026-12-21 10:36 |
-| lock_typical (locked = 1), lock | the loop started from the model's locked state: **locked at tt** (TIE MAD 0.074 ps, +2.88 ppm over the 16 periods before the first phase step, lock flag up; `make loop` 20:54 to 21:27: 0.0735 ps, +2.87 ppm) **ss_cold** (0.119 ps, -9.05 ppm) **and ff_cold** (0.052 ps, +1.53 ppm); **ss_hot not** (1.962 ps, -123.0 ppm, flag low); ff_hot: the loop bench exits at its timeline check (the deck's pump starts 6 periods after the model's; clean-clone run below). f_start_err_pct -0.0348 % tt, +0.0628 ss_hot, -0.0097 ss_cold, -0.0652 ff_cold (review R25, docs/notes/ring-sc-start.md) | sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11; vco from the run started 21:49 with the same ring) |
+| lock_typical (locked = 1), lock | the loop started from the model's locked state: **locked at tt** (TIE MAD 0.074 ps, +2.88 ppm over the 16 periods before the first phase step, lock flag up; `make loop` 20:54 to 21:27: 0.0735 ps, +2.87 ppm) **ss_cold** (0.119 ps, -9.05 ppm) **and ff_cold** (0.052 ps, +1.53 ppm); **ss_hot not** (1.962 ps, -123.0 ppm, flag low); ff_hot: the clean-clone run below stopped at the loop bench's timeline check (the deck's pump 6 periods after the model's: the watchdog read the held prescaler's own toggling as a lost reference; fixed in the logic, docs/notes/loop-ff-hot-timeline.md); with the fix ff_hot locked (0.053 ps, +2.12 ppm; loop bench by hand, 2026-12-23, finished 03:38). f_start_err_pct -0.0348 % tt, +0.0628 ss_hot, -0.0097 ss_cold, -0.0652 ff_cold (review R25, docs/notes/ring-sc-start.md) | sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11; vco from the run started 21:49 with the same ring) |
 | power (<= 32 mW) | 2.91 mW at tt over the judged window of the locked loop (logic excluded); 2.85 mW at ff_cold | same |
-| model_agreement (<= 20 %) | **ff_hot no figure** (the loop bench's timeline check, see lock); step_err_pct 4.26 % tt, 10.65 ss_hot, 10.11 ss_cold, 8.70 ff_cold: the output's response to a 10 ps reference step and to one beyond the detector's linear range, transistors against the model's run of the same start | same |
+| model_agreement (<= 20 %) | ff_hot 2.36 % with the watchdog's fix (by hand, see lock); step_err_pct 4.26 % tt, 10.65 ss_hot, 10.11 ss_cold, 8.70 ff_cold: the output's response to a 10 ps reference step and to one beyond the detector's linear range, transistors against the model's run of the same start | same |
 | bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model, at the code the logic's calibration settles on: 10.52 MHz / 1.30 dB tt, 11.08 / 1.04 ss_hot, 13.17 / 1.14 ss_cold, **16.53** / 1.22 ff_cold (bandwidth unmet: the ring's tuning gain 873 MHz/V there), 15.16 / 1.05 ff_hot | same |
 | jitter (<= 5 ps) | model: 2.64 ps tt, 3.69 ss_hot, 2.78 ss_cold, 1.95 ff_cold, 2.19 ff_hot | same |
 | supply_jitter (<= 15 ps p-p) | model: 2.59 ps tt, 2.39 ss_hot, 4.24 ss_cold, 1.95 ff_cold, 1.79 ff_hot | same |

@@ -67,7 +67,7 @@ reset) and released on the second div16 edge after ring_en rises; arm2 clears th
 the ring starts cannot set it. The testbench has a case for it ([R9] div16 toggling every
 0.15 ns through the hold and 0.3 ns past ring_en): with the committed RTL lost rose once and
 the pump started on fall 20 of BLANK; with the fix lost stays low and the pump starts on
-fall 16. `bash benches/logic.sh` (SIGNOFF_DIR=/tmp/tl/logic): 0 failed of 1845289 checks
+fall 16. `bash benches/logic.sh` (SIGNOFF_DIR in a scratch folder, not kept): 0 failed of 1845289 checks
 (Verilator) and of 1847192 (Icarus), 542 of 544 lines covered (535 of 537 before).
 Checked in the deck: the same scratch deck to 115 ns with the logic built from the fix
 (6 minutes): div16 still rose 40 times in the hold, lol stayed low, the search stepped on
@@ -75,7 +75,7 @@ Checked in the deck: the same scratch deck to 115 ns with the logic built from t
 period 26, the model's 25 + 1. Its fourth decision (the 1/32 step, period 20) went the
 other way from the model's, so the deck's final psi sits 1/16 cycle from the model's; the
 steps' comparison takes the TIE against its mean before the first step. The whole loop bench
-with the fix (`SIGNOFF_CORNER=ff_hot python3 benches/loop.py --rundir /tmp/tl/loopfix` on
+with the fix (`SIGNOFF_CORNER=ff_hot python3 benches/loop.py --rundir <scratch folder, not kept>` on
 branch timeline, main 257501e + the fix; 2026-12-23 02:55 to 03:38, 36.6 minutes by its
 own print): ring_en 43.12 ns, pump 107.12 ns (the timeline check passed), lol low
 throughout, lock flag from 171.12 ns; locked = 1, TIE MAD 0.053 ps, +2.12 ppm,
