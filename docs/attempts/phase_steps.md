@@ -20,6 +20,9 @@ mux over 10 mismatch seeds, at every corner (phases.step_err_ps, benches/phases.
 
 Analysis. The row's figure is not near its limit where measured (worst 1.003 ps at ss_hot);
 what stops it is the seeds' start state at the hot corners, where the averaged reference with
-the mismatched regulator has no DC solution that ngspice finds. Next: the seed's a, c, o from
-its own ring on an ideal vreg at its regulator's level (the periodic deck's own operating
-point converges: it has no regulator), with the regulator's level from the regulator alone.
+the mismatched regulator has no DC solution that ngspice finds. Tried by hand on seed 6's
+deck at ff_hot (build/gx, 2026-12-23 04:20): the ring and its loads on an ideal vreg of 0.534 V
+fail too (at p0); the phases held at 0 V by sources converge in 0.75 s but pull vreg to
+0.27 V through the ring's pull-ups. Next: the phases held by sources at the nominal held
+ring's levels, or the seed's a, c, o from its ring alone with its phases held (as the
+periodic deck's last try) on an ideal vreg at a level from the regulator alone.
