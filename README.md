@@ -22,7 +22,7 @@ in ngspice through d_cosim and Verilator, and taken through Yosys, OpenROAD and 
 
 ## Results
 
-Figures at the typical corner unless a corner is named; each names its run (2026-12-20 to 2026-12-22).
+Figures at the typical corner unless a corner is named; each names its run (2026-12-20 to 2026-12-23).
 The full table of every row at every corner is what `make test` prints (signoff's
 spec/table.md); rows not met yet are in `signoff/pending`, each with its reason.
 "By hand" means the bench script run directly at that corner (`SIGNOFF_CORNER=<corner>
@@ -30,28 +30,28 @@ python3 benches/<bench>.py`), not through signoff.
 
 | row (limit) | result | run |
 |---|---|---|
-| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | met at every corner with 3 % of margin (the issue's 2.328 and 3.708 GHz): fmin 2.1396 GHz tt, 2.0906 ss_hot, 2.0080 ss_cold, 2.0935 ff_cold, 2.2932 ff_hot; fmax 4.0838, 4.1256, 4.2304, 3.8283, 3.9045 GHz; 3.05 GHz in band 19, 20, 20, 22, 18. The ring's current now comes from a switched-capacitor reference clocked by refo (docs/notes/ring-sc-reference.md; the Vgs/R reference reached 2.9336 GHz at most at ff_hot) | sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11; vco from the run started 21:49 with the same ring) |
-| band_overlap (>= 20 %) | met: 52.85 % tt, 23.52 ss_hot (the least), 36.53 ss_cold, 69.91 ff_cold, 62.62 ff_hot | same |
-| phase_steps (<= 1.5 ps, 10 seeds) | 0.653 ps tt, 1.003 ss_hot, 0.788 ss_cold, 0.497 ff_cold; **ff_hot no figure**: seed 6's start state is not found and its fallback runs its ring at ~5.4 GHz (signoff/pending phase_steps). 8.6 to 11.5 minutes a variant, where every variant had stopped at the 15-minute guard: one periodic start state a corner (docs/notes/phases-seed-start.md) | `signoff sim signoff/pll.toml phases` (build/simP6, 2026-12-23 03:45, beside other runs) |
-| dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | dtc bench by hand at the new corners (`SIGNOFF_CORNER=<c> python3 benches/dtc.py`, build/corners/dtc_<c>, 17:30 to 18:10); tt from the clean-clone run of 2026-12-21 10:36 |
-| lock_typical (locked = 1), lock | the loop started from the model's locked state: **locked at tt** (TIE MAD 0.074 ps, +2.88 ppm over the 16 periods before the first phase step, lock flag up; `make loop` 20:54 to 21:27: 0.0735 ps, +2.87 ppm) **ss_cold** (0.119 ps, -9.05 ppm) **and ff_cold** (0.052 ps, +1.53 ppm); **ss_hot not** (1.962 ps, -123.0 ppm, flag low); ff_hot: the clean-clone run below stopped at the loop bench's timeline check (the deck's pump 6 periods after the model's: the watchdog read the held prescaler's own toggling as a lost reference; fixed in the logic, docs/notes/loop-ff-hot-timeline.md); with the fix ff_hot locked (0.053 ps, +2.12 ppm; loop bench by hand, 2026-12-23, finished 03:38). f_start_err_pct -0.0348 % tt, +0.0628 ss_hot, -0.0097 ss_cold, -0.0652 ff_cold (review R25, docs/notes/ring-sc-start.md) | sign-off run of the landing's benches in its worktree (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 22:11; vco from the run started 21:49 with the same ring) |
-| power (<= 32 mW) | 2.91 mW at tt over the judged window of the locked loop (logic excluded); 2.85 mW at ff_cold | same |
-| model_agreement (<= 20 %) | ff_hot 2.36 % with the watchdog's fix (by hand, see lock); step_err_pct 4.26 % tt, 10.65 ss_hot, 10.11 ss_cold, 8.70 ff_cold: the output's response to a 10 ps reference step and to one beyond the detector's linear range, transistors against the model's run of the same start | same |
-| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model, at the code the logic's calibration settles on: 10.52 MHz / 1.30 dB tt, 11.08 / 1.04 ss_hot, 13.17 / 1.14 ss_cold, **16.53** / 1.22 ff_cold (bandwidth unmet: the ring's tuning gain 873 MHz/V there), 15.16 / 1.05 ff_hot | same |
-| jitter (<= 5 ps) | model: 2.64 ps tt, 3.69 ss_hot, 2.78 ss_cold, 1.95 ff_cold, 2.19 ff_hot | same |
+| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | met at every corner with 3 % of margin (the issue's 2.328 and 3.708 GHz): fmin 2.1396 GHz tt, 2.0906 ss_hot, 2.0080 ss_cold, 2.0935 ff_cold, 2.2932 ff_hot; fmax 4.0838, 4.1256, 4.2306, 3.8283, 3.9045 GHz. The ring's current comes from a switched-capacitor reference clocked by refo (docs/notes/ring-sc-reference.md; the Vgs/R reference reached 2.9336 GHz at most at ff_hot) | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
+| band_overlap (>= 20 %) | met: 52.85 % tt, 23.52 ss_hot (the least), 36.55 ss_cold, 69.91 ff_cold, 62.62 ff_hot | same |
+| phase_steps (<= 1.5 ps, 10 seeds) | 0.653 ps tt, 1.003 ss_hot, 0.788 ss_cold, 0.497 ff_cold in 6.9 to 9.4 minutes a variant (every variant had stopped at the 15-minute guard before: one periodic start state a corner, docs/notes/phases-seed-start.md); **ff_hot no figure**: seed 6's start state is not found and its fallback runs its ring at ~5.4 GHz (signoff/pending phase_steps, docs/attempts/phase_steps.md) | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
+| dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); tt 103.455 / 0.204, ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
+| lock_typical (locked = 1), lock | the loop started from the model's locked state: **locked at tt** (TIE MAD 0.0736 ps, +2.88 ppm over the 16 periods before the first phase step, lock flag up; `make loop` 2026-12-23 03:48 to 04:31 the same), **ss_cold** (0.119 ps, -9.05 ppm), **ff_cold** (0.052 ps, +1.53 ppm) **and ff_hot** (0.032 ps, -0.52 ppm; the clean-clone run before had stopped there at the timeline check: the watchdog read the held prescaler's own toggling as a lost reference, fixed in the logic, docs/notes/loop-ff-hot-timeline.md); **ss_hot not** (1.962 ps, -123.0 ppm, flag low). f_start_err_pct -0.0348 % tt, +0.0628 ss_hot, -0.0097 ss_cold, -0.0652 ff_cold, -0.0015 ff_hot (review R25, docs/notes/ring-sc-start.md) | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
+| power (<= 32 mW) | 2.91 mW at tt over the judged window of the locked loop (logic excluded); 2.72 ss_cold, 2.85 ff_cold, 3.44 ff_hot | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
+| model_agreement (<= 20 %) | met at every corner: step_err_pct 4.26 % tt, 10.65 ss_hot, 10.11 ss_cold, 8.71 ff_cold, 2.41 ff_hot: the output's response to a 10 ps reference step and to one beyond the detector's linear range, transistors against the model's run of the same start | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
+| bandwidth (8 to 16 MHz), peaking (<= 2 dB) | model, at the code the logic's calibration settles on: 10.52 MHz / 1.30 dB tt, 11.08 / 1.04 ss_hot, 13.17 / 1.14 ss_cold, **16.53** / 1.22 ff_cold (bandwidth unmet: the ring's tuning gain 873 MHz/V there), 15.16 / 1.05 ff_hot | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
+| jitter (<= 5 ps) | model: 2.64 ps tt, 3.69 ss_hot, 2.78 ss_cold, 1.95 ff_cold, 2.19 ff_hot; with wires doubled (jitter_2x, <= 5.5): 2.52, 3.57, 2.63, 1.93, 2.44 | same |
 | supply_jitter (<= 15 ps p-p) | model: 2.59 ps tt, 2.39 ss_hot, 4.24 ss_cold, 1.95 ff_cold, 1.79 ff_hot | same |
-| relock (<= 0.5 us) | model with per-period noise, the mean of 8 wakes at each of the five accumulator states, the worst state: 0.068 us tt, 0.244 ss_cold, 0.260 ff_cold, 0.132 ff_hot; **31.39 us at ss_hot** (the regulator's noise through 3.0 GHz/V of pushing, review R6, docs/notes/ring-core-pushing.md) | same |
-| frac_spur (<= -35 dBc, stretch) | model: -65.3 dBc tt, -67.4 ss_hot; phase-step errors not yet in | same |
-| model_assertions (0) | 0 at tt, ss_cold and ff_hot; **unmet**: 1024 at ss_hot, 20 at ff_cold (not yet looked into) | same |
-| logic_failures (0), logic_coverage (>= 90 %) | 0 failures of 1,849,298 (Verilator) and 1,843,265 (Icarus) checks; 99.6 % of lines (the pump-gain calibration's new estimator, review R21) | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140) |
-| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0450 ns, +0.0296 ns, 0 (the whole logic with the calibration's new estimator) | clean-clone sign-off run of 2026-12-22 03:17 (commit 52a6140) (12.4 minutes) |
-| flow_power (stretch) | 0.7289 mW at 250 MHz | same |
+| relock (<= 0.5 us) | model with per-period noise, the mean of 8 wakes at each of the five accumulator states, the worst state: 0.064 us tt, 0.160 ss_cold, 0.068 ff_cold, 0.132 ff_hot (ss_cold and ff_cold were 0.244 and 0.260 while the leakage bench read its retry's shunt, docs/notes/leakage-shunt-current.md); **31.39 us at ss_hot** (the regulator's noise through 3.0 GHz/V of pushing, review R6, docs/notes/ring-core-pushing.md) | same |
+| frac_spur (<= -35 dBc, stretch) | model: -65.3 dBc tt, -67.4 ss_hot, -67.2 ss_cold, -64.5 ff_cold, -63.9 ff_hot; phase-step errors not yet in | same |
+| model_assertions (0) | 0 at tt, ss_cold and ff_hot; **unmet**: 1024 at ss_hot (the lock assertion in the power-on run at N = 12.2), 20 at ff_cold (the calibration's bandwidth outside 8 to 16 MHz in all 20 seeds, see bandwidth) | same |
+| logic_failures (0), logic_coverage (>= 90 %) | 0 failures (Verilator and Icarus, ~1.85 million checks each); 99.6 % of lines (542 of 544, with the watchdog's arming) | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
+| flow_setup, flow_hold (>= 0 ns), flow_violations (0) | +0.0598 ns, +0.0284 ns, 0 (the whole logic) | same (11.5 minutes) |
+| flow_power (stretch) | 0.7333 mW at 250 MHz | same |
 
 The model's time-domain runs draw per-period noise from the budget's own spectra with fixed
 seeds (review R21), and its detector, pump and comparator are benched at the loop's operating
-point (review R23, in part). The model bench takes 10.2 to 12.9 minutes a variant in the
-sign-off run against review R22's 10, the loop bench 29.1 to 32.7 by its own print against 40
-(signoff/pending model-time, loop-time, ci-core-minutes). The clean-clone sign-off run: see
+point (review R23, in part). In the clean-clone run of 2026-12-23 the model bench took 16.0 to
+18.6 minutes a variant against review R22's 10, the loop bench 34.0 to 38.3 by its own print
+against 40 (signoff/pending model-time, ci-core-minutes). The clean-clone sign-off run: see
 "CI" below.
 
 ![tuning](docs/plots/tuning.png) ![lock](docs/plots/lock.png) ![phase noise](docs/plots/phase_noise.png)
@@ -106,20 +106,19 @@ margins`, not built yet). The loop bench runs the model's stages and power-on, t
 of the whole transistor loop from the model's locked state with two phase steps.
 
 Clean-clone run of this landing (`bash .ci/run` in a fresh clone with an empty HOME and
-../shared beside it, started 2026-12-22 23:21 on commit c4c66df, 8 cores): **5346 s (89.1
-minutes)**, within the issue's 100 (CI stops at 120); `signoff lock` passed; **the last
-sign-off line was `SIGNOFF FAIL pll (not signed off): 1 passed; failed: spec; ...`** (15 of 21
-spec items passed), exit 2, and the project's tests did not run after it (83 passed by hand in
-the worktree, `python3 -m pytest -q tests`). The one failure outside the open list:
-model_agreement at ff_hot, where the loop bench exits at its timeline check ("the deck's pump
-started in period 32, the model's in 25"); the commit after c4c66df adds that row to
-signoff/pending (with lock's ff_hot part) and changes the README and docs only; it was not run
-again (the session's time). Every other failure was on the open list: phase_steps (the phases
-bench over its 15-minute guard at every corner), lock (ss_hot; ff_hot as above), bandwidth
-(16.53 MHz at ff_cold), relock (31.39 us at ss_hot), model_assertions (1024 ss_hot, 20
-ff_cold). Passed: range_low, range_high, band_overlap, lock_typical, power, peaking, jitter,
-supply_jitter, dtc_range, dtc_inl and the five logic and flow rows. Minutes a variant by the
-benches' own prints: loop 40.0 to 50.2, vco 10.0 to 11.8, phases 14.99 at ss_cold (the others
-stopped at 15); over review R32's 300 core-minutes (signoff/pending ci-core-minutes). The ring
-and pll_core changed in this landing; `make loop` ran to its end on the branch before it (tt,
-2026-12-22 20:54 to 21:27, locked; docs/notes/ring-sc-start.md).
+../shared beside it, started 2026-12-23 04:34 on commit 88496d6, 8 cores, nothing else
+running): **3996 s (66.6 minutes)**, within the issue's 100 (CI stops at 120); `signoff lock`
+passed; the last sign-off line was **`SIGNOFF OPEN pll (not signed off): 1 passed; open:
+spec`** (16 of 21 spec items passed, every failure on the open list), exit 0, and the project's
+own tests passed (90). Open: phase_steps (ff_hot: seed 6's start state), lock (ss_hot),
+bandwidth (16.53 MHz at ff_cold), relock (31.39 us at ss_hot), model_assertions (1024 ss_hot,
+20 ff_cold). Minutes a variant by the benches' own prints: loop 34.0 to 38.3, model 16.0 to
+18.6 (wirex = 2: 16.0 to 17.2), vco 8.6 to 9.2, phases 6.9 to 9.4 (ff_hot 10.0 to its exit),
+dtc 5.2 to 5.3 (from each run folder's first file to its last), logic 2.1, flow 11.5: ~472
+core-minutes in all, over review R32's 300 (signoff/pending ci-core-minutes). The run before
+(2026-12-22 23:21, commit c4c66df) took 89.1 minutes and ended SIGNOFF FAIL for want of
+model_agreement's ff_hot row. The logic (the watchdog) changed in this landing; `make loop` ran
+to its end on main before the run (tt, 2026-12-23 03:48 to 04:31, 42.4 minutes by its own print, locked: TIE MAD 0.0736 ps,
++2.88 ppm, step_err_pct 4.257; vtune held at 0.33739 V to the pump's start at ~107 ns and
+within 0.3380 to 0.3393 V over 200 to 300 ns, the TIE within 0.3 ps (sd) there, both steps
+followed).
