@@ -80,7 +80,7 @@ parameters of 2026-12-21 18:10, 2026-12-22 02:30):
 | ss_cold | 3 (12), 4 (6), 5 (1), 6 (1) | 10.52 to 14.28 (11.59, 1.42) | 0 of 20 |
 | ff_cold | 0 (14), 1 (6) | 9.76 to 14.82 (12.11, 1.60) | 0 of 20 |
 
-ff_hot has no band for 3.05 GHz (range_high, the next issue's). The estimator that landed
+ff_hot is not in this table: on the Vgs/R ring of these runs it had no band for 3.05 GHz (with the switched-capacitor ring it has, band 18; not rerun here). The estimator that landed
 first (agreements with the first decision after +-1/16-cycle steps) ended outside the window
 in 78 of these 80 runs (docs/notes/model-noise-pgcal.md, docs/notes/pump-gain-calibration.md).
 
@@ -99,8 +99,8 @@ in 78 of these 80 runs (docs/notes/model-noise-pgcal.md, docs/notes/pump-gain-ca
 | cmp | 30 | decision time / trim step | 119 ps / 1.95 mV, tt | same |
 | sscp | 133 | pump charge per volt over a 304 ps pulse, vtune 0.30 V, by pump-gain code | 19.9 / 33.1 / 53.5 / 103.6 fC/V at codes 0 / 2 / 4 / 7, tt; DC gm 76 to 396 uS tt, 43 to 140 ss_hot, 72 to 474 ff_cold (1.13 to 1.32x a code); the code leaves the output's offset charge as it is: null at 0.15 / 0.30 / 0.45 V +40 / +1.7 / -26 mV at code 0, +8 / +0.3 / -5 mV at code 7, tt | pump decks by hand on the landed block (docs/notes/sscp-pump-gain-code.md), 2026-12-21 |
 | sscp + lpf + ring | 73 + 10 + 92 | vtune leakage in standby, 10 mismatch seeds | 48.2 pA worst, ff_hot (row 30 pA: unmet, review R7) | benches/leakage.py on a snapshot of this landing's blocks, ff_hot, 2026-12-21 |
-| logic | 636 + 16 flip-flops, 820 um2 of cells at synthesis | setup / hold slack, violations | +0.0603 ns / +0.0294 ns, 0 | `NUM_CORES=4 bash benches/flow.sh` on a copy of this landing's rtl/ and flow/ (build/lead/flow3), 2026-12-21 10:00 |
-| logic | | power at 250 MHz | 0.6337 mW | same |
+| logic | 636 + 16 flip-flops, 820 um2 of cells at synthesis (2026-12-21) | setup / hold slack, violations | +0.0598 ns / +0.0284 ns, 0 (with the watchdog's arming) | flow bench in the clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
+| logic | | power at 250 MHz | 0.7333 mW | same |
 
 ## Loop
 
@@ -116,6 +116,7 @@ in 78 of these 80 runs (docs/notes/model-noise-pgcal.md, docs/notes/pump-gain-ca
 | locked loop, the 16 periods before the first phase step (to 301 ns) | TIE MAD 0.0735 ps, frequency error +2.87 ppm from edge counts; 10 of 16 comparator decisions high | same run |
 | power of the loop (logic excluded) | 2.91 mW | same run, the judged window |
 | response to reference phase steps (model agreement) | 10 ps at 301 ns, then 80.0 ps more at 341 ns (the benched characteristic linear to 60.0 ps): the output's response follows the model's run of the same start within 4.3 % of the first step and 1.9 % of the second | same run |
+| the locked loop at the five corners | locked at tt, ss_cold, ff_cold and ff_hot (TIE MAD 0.0736 / 0.119 / 0.052 / 0.032 ps, +2.88 / -9.05 / +1.53 / -0.52 ppm, 2.91 / 2.72 / 2.85 / 3.44 mW), not at ss_hot (1.962 ps, -123.0 ppm: open); model agreement 4.26 / 10.65 / 10.11 / 8.71 / 2.41 % (tt, ss_hot, ss_cold, ff_cold, ff_hot); ring start against the vco deck -0.0348 / +0.0628 / -0.0097 / -0.0652 / -0.0015 % | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
 | sel/code/gain changes inside refo - 0.2 ns .. refd + 50 ps | 0 over 88 edges | same run |
 | bench cost | 576 transistors, 393.5 ns at a 3 ps largest step; 33.4 minutes on one core of a loaded machine: the model's stages and power-on 10.3, vco points 1.2, the transient 21.8 (18.05 simulated ns a minute) | same run |
 
