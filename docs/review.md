@@ -48,7 +48,7 @@ Found by reading the plan and the specification; each was checked against what i
 |---|---|---|
 | R20 the corners hid the ring's ends; a held band leaves its fine span | the specification's corners of 2026-12-21 (R with temperature) copied into signoff/pll.limits.toml and benches/spicelib.py; the ring's sink current from a switched-capacitor reference clocked by refo, I = Csc * 0.3 vreg * fref (blocks/ring.sp; docs/notes/ring-sc-reference.md, docs/attempts/range_high.md 3 to 6); its transients started from the reference's periodic state (docs/notes/ring-sc-start.md); vco bench at every corner; drift bench over -40 / 25 / 125 C x 0.665 / 0.70 / 0.735 V (benches/drift.py) | **range rows met with the issue's 3 % margins**: fmin 2.0080 to 2.2932 GHz, fmax 3.8283 to 4.2304 GHz, least overlap 23.52 % (ss_hot), 3.05 GHz in bands 18 to 22 (vco bench in a sign-off run of the branch, started 2026-12-22 21:49); the transistor loop locks on it at tt (`make loop`, 20:54 to 21:27). Open: the held band's drift (drift bench on the branch before the periodic start, tt, 16:57 to 17:03: -59.1 to +206.6 MHz against 54.7 MHz allowed; the tracking path not built), the regulator's line regulation (branch vreg-line, not landed): pending `review-R20`, `case-1-drift` |
 | R21 the pump-gain calibration is biased by noise and runs once | rtl/gsc_pgcal.sv: sign counts at fixed lags (8..11, 12..15) after 128 steps of +-8 ps (from the N registers), a rerun after each band step, the LMS and offset loop held through each measurement and 256 periods after; tb [pgcal] cases with 2 ps noise, the band-step rerun and the step in ps at N = 9.6, 12.2, 14.4 (logic bench, build/logic13c, 2026-12-22: failures 0); the model's per-period noise from the budget's spectra and the calibration over 20 seeds a corner (benches/model.py; docs/notes/model-noise-pgcal.md, pump-gain-calibration.md) | built: 80 of 80 runs inside 8 to 16 MHz, 9.76 to 14.82 MHz at tt, ss_hot, ss_cold, ff_cold (model bench --reuse, build/m13/<c>, 2026-12-22 02:30); open: the rerun on a vtune move (R20's monitor) and one calibration in the transistor loop (pending `review-R21`) |
-| R22 the transistor loop did not lock; not the specified loop | the held ring's .ic from its own operating point (benches/vco.py held_state, docs/notes/loop-held-ring-ic.md); frequency error from edge counts; LOCK_WIN 4 (16 periods, rtl/gsc_lockdet.sv); the logic finds the ring's phase while the pump is blanked (rtl/gsc_phacq.sv); the loop bench is the model's second bench: model stages, power-on, the transistor loop from the locked state, two phase steps compared (benches/loop.py); vtune from the vco deck with its time-step error taken out (docs/notes/loop-start-step-error.md) | locked at tt, tt with wires doubled and ff_cold, not at ss_cold (+11.06 ppm) and ss_hot (-32.90 ppm; -24.76 by hand) in the judged window after three recorded attempts, ff_hot no band; step_err_pct 3.0 to 8.6 %; 35.3 to 42.3 minutes a variant (clean-clone sign-off run of 2026-12-22 03:17, commit 52a6140); pending `pll:spec:lock`, `review-R22`, `loop-time` |
+| R22 the transistor loop did not lock; not the specified loop | the held ring's .ic from its own operating point (benches/vco.py held_state, docs/notes/loop-held-ring-ic.md); frequency error from edge counts; LOCK_WIN 4 (16 periods, rtl/gsc_lockdet.sv); the logic finds the ring's phase while the pump is blanked (rtl/gsc_phacq.sv); the loop bench is the model's second bench: model stages, power-on, the transistor loop from the locked state, two phase steps compared (benches/loop.py); vtune from the vco deck with its time-step error taken out (docs/notes/loop-start-step-error.md) | locked at tt, tt with wires doubled and ff_cold, not at ss_cold (+11.06 ppm) and ss_hot (-32.90 ppm; -24.76 by hand) in the judged window after three recorded attempts, ff_hot no band; step_err_pct 3.0 to 8.6 %; 35.3 to 42.3 minutes a variant (clean-clone sign-off run of 2026-12-22 03:17, commit 52a6140); on the switched-capacitor ring with the watchdog's arming (clean-clone run of 2026-12-23 04:34, commit 88496d6): locked at tt, ss_cold, ff_cold and ff_hot, not at ss_hot (-123.0 ppm), step_err_pct 2.41 to 10.65 %, 34.0 to 38.3 minutes a variant (within the 40); pending `pll:spec:lock`, `review-R22` |
 | R23 the model's detector and pump benched off the loop's operating point | benches/model.py: the comparator at the detector deck's held common mode (docs/notes/model-cmp-common-mode.md); the detector deck with the real regulator and the phases' own loads at code 4; the pump's charge by code and vtune (0.15, 0.30, 0.45 V) from DC decks at the held levels, interpolated in the model (docs/notes/model-det-loads.md); df/dvreg with the ring's loads; the test is model agreement (the loop bench's step_err_pct) | built in part: step_err_pct 9.30 -> 5.83 at ss_hot, 9.73 -> 6.44 at ss_cold (loop bench by hand, branch r23det at 41b1a5f, 2026-12-22 01:55 to 02:29); not built: every sel, the neighbour bands at three vtunes, the wake's time from a bench: pending `review-R23`; the bench's cost: pending `model-time` |
 | R24 the wake assumed the ring kept its phase | rtl/gsc_phacq.sv: six successive-approximation steps of the accumulator from the comparator's signs while the pump is blanked (16 periods), 1/4 to 1/128 cycle, after every start of the ring; tb case [phacq]: worst sampled phase at the first pumped period 0.0126 cycle at N = 12.2, 9.6 and 14.4 and through 20 standby wakes (logic bench, 2026-12-21, build/merge/logic); every held ring node at a rail: not built; the model's relock at each accumulator state with per-period noise, 8 seeds a state judged on their mean (benches/model.py relock_ensemble, docs/notes/model-relock-noise.md) | partly built: relock 0.064 to 0.128 us at tt, ss_hot, ss_cold, ff_cold with noise (model bench --reuse, build/m13/<c>, 2026-12-22 02:30); pending `review-R24` (held ring nodes on subthreshold currents; 1/1024 resolution; one wake in the transistor loop) |
 | lesser points (offset trim on the comparator, lock detector's still test, LMS grouping at a = 0.2, leakage bench at the cold corners, DTC INL at 52 and 34.7 ps, the supply model's sampler clock, the tuning path's pole) | none yet | pending `review-R20-lesser` |
@@ -57,4 +57,4 @@ Found by reading the plan and the specification; each was checked against what i
 
 | finding | test or run | status |
 |---|---|---|
-| R25 the slow corners' lock read off the start's frequency error | benches/loop.py writes vreg and the ring's bias nodes (bias.txt) and prints vreg_held_v, vreg_step_1ns_mv, vreg_step_40ns_mv, vreg_step_max_mv and f_start_err_pct at every corner; the model's wake takes its frequency error over time from the wake bench's vreg trace and df/dvreg (docs/notes/model-wake-frequency-error.md; the wake had never been applied in the model: docs/notes/model-wake-never-applied.md) | built in part: at tt vreg +0.358 mV 1 ns after the ring's start, -0.191 mV at 40 ns, f_start_err_pct -0.0004 %, locked (loop bench by hand, build/h2/loop_tt2, 2026-12-22 15:58 to 16:36); the start error at its cause (ss_hot +0.0601 %, the vreg move through 2.99 GHz/V of pushing, R6) and lock at ss_cold and ss_hot not yet: pending `review-R25`, `pll:spec:lock`; 2026-12-22 (second session), on the switched-capacitor ring: f_start_err_pct -0.0346 % at tt (`make loop`, 20:54 to 21:27), not from the vco deck's own start (the same deck run 80 ns stays within 0.011 %); suspected: refo through refbuf against the benches' ideal clock (docs/notes/ring-sc-start.md); at the corners (sign-off run of the landing's benches in its worktree, started 22:11): f_start_err_pct -0.0348 % tt, +0.0628 ss_hot, -0.0097 ss_cold, -0.0652 ff_cold |
+| R25 the slow corners' lock read off the start's frequency error | benches/loop.py writes vreg and the ring's bias nodes (bias.txt) and prints vreg_held_v, vreg_step_1ns_mv, vreg_step_40ns_mv, vreg_step_max_mv and f_start_err_pct at every corner; the model's wake takes its frequency error over time from the wake bench's vreg trace and df/dvreg (docs/notes/model-wake-frequency-error.md; the wake had never been applied in the model: docs/notes/model-wake-never-applied.md) | built in part: at tt vreg +0.358 mV 1 ns after the ring's start, -0.191 mV at 40 ns, f_start_err_pct -0.0004 %, locked (loop bench by hand, build/h2/loop_tt2, 2026-12-22 15:58 to 16:36); the start error at its cause (ss_hot +0.0601 %, the vreg move through 2.99 GHz/V of pushing, R6) and lock at ss_cold and ss_hot not yet: pending `review-R25`, `pll:spec:lock`; 2026-12-22 (second session), on the switched-capacitor ring: f_start_err_pct -0.0346 % at tt (`make loop`, 20:54 to 21:27), not from the vco deck's own start (the same deck run 80 ns stays within 0.011 %); suspected: refo through refbuf against the benches' ideal clock (docs/notes/ring-sc-start.md); at the corners (sign-off run of the landing's benches in its worktree, started 22:11): f_start_err_pct -0.0348 % tt, +0.0628 ss_hot, -0.0097 ss_cold, -0.0652 ff_cold; the same in the clean-clone run of 2026-12-23 04:34 (commit 88496d6), ff_hot -0.0015; on the branch fstart (not landed) three causes found at tt and the loop bench there at -0.0071 % (signoff/pending review-R25) |
