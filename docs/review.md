@@ -37,7 +37,7 @@ Found by reading the plan and the specification; each was checked against what i
 | R13 pump offset outside the comparator's trim | pump deck (docs/notes/sscp-charge-per-volt.md): the pump's null against zero input over vtune 0.15, 0.30, 0.45 V; cascoded, balanced pump copies (docs/notes/sscp-null-over-vtune.md); the logic's offset loop drives the comparator's ones-density to 50 %, held while the helper is engaged | null +25 / +1 / -16 mV tt, +55 / -8 / -100 mV ss_hot, +61 / -9 / -49 mV ff_hot; the model's offset loop settles off its rails at every corner (ofs 13 to 23, 2026-12-21); the ends of the vtune range at ss_hot stay beyond the trim: pending `budget-sscp-linearity`, `budget-cmp-offset` |
 | R14 waking upsets the regulator | the ring's standby dummy is a replica of its sink on the same gate (blocks/ring.sp); `benches/wake.py` at every corner: vreg step, start delay and scatter, frequency error, fed to the model's relock | vreg step 0.34 to 0.80 mV, start scatter 0.17 to 0.75 ps, frequency error under 1.5 MHz at the five corners (docs/notes/wake-bench.md, 2026-12-20); the model's relock: pending `pll:spec:relock` |
 | R15 range_high fails at ff_cold, vreg low | process-free regulator reference (docs/notes/vreg-process-reference.md); vco bench at every corner | vreg 0.527 to 0.546 V over the corners with the ring (the +-10 mV of the fix is met alone with a 2.7 mA load, 0.537 +- 8.5 mV; with the ring the spread is 18.8 mV); fmax 3.6023 GHz at ff_cold in the clean-clone sign-off run of 2026-12-21 00:03 (commit 60a5c80; range_high met at every corner, a 0.06 % margin); supply pushing rose to 2.99 GHz/V at ss_hot: pending `review-R6`; 2026-12-22: unchanged in this landing (the regulator's line regulation and spread, issue 22 item 2, not built: pending `review-R20`, `budget-vreg-spread`); 2026-12-22 (second session): a regulator with line regulation <= 0.08 V/V at every corner and vreg 0.5276 to 0.5465 V over the corners and 2.4 to 3.0 mA (benches/vreg.py by hand, 21:38 and 21:58) is on the branch vreg-line, not landed (no run of the main job on it; PSRR at 20 MHz 35.1 dB at ss_hot against 44.5 on the same bench; docs/notes/vreg-line-regulation.md on that branch) |
-| R16 convergence and bench time | each failure fixed at its cause: the reference edge (breakpoint windows, docs/notes/loop-timestep.md), ff_cold at 77 ns (docs/notes/loop-ff-cold-77ns.md), the held ring's operating point with ph0 at vreg (docs/notes/ring-held-operating-point.md), the wake bench's step grid (docs/notes/wake-timestep.md); every bench's docstring states devices, simulated time, step and minutes | convergence fixed where found; the loop's operating point at ss_cold and ff_cold (the held ring's state, stated in blocks/ring.sp: docs/notes/loop-cold-operating-point.md; 60 ns loop runs at both, 2026-12-20); the loop bench's step stays 3 ps (gear, backward Euler and KLU tried; 5 ps stops at ff_cold on the phase mux: docs/notes/loop-step-newton.md), 100 to 116 minutes for 0.7 us at tt against 30, so its ngspice is stopped at 6 minutes under the sign-off run: pending `loop-time` (three attempts: docs/attempts/loop_time.md); the clean-clone `.ci/run` took 81.7 minutes (2026-12-21 10:36, commit e74b175), within the 100 asked |
+| R16 convergence and bench time | each failure fixed at its cause: the reference edge (breakpoint windows, docs/notes/loop-timestep.md), ff_cold at 77 ns (docs/notes/loop-ff-cold-77ns.md), the held ring's operating point with ph0 at vreg (docs/notes/ring-held-operating-point.md), the wake bench's step grid (docs/notes/wake-timestep.md); every bench's docstring states devices, simulated time, step and minutes | convergence fixed where found; the loop's operating point at ss_cold and ff_cold (the held ring's state, stated in blocks/ring.sp: docs/notes/loop-cold-operating-point.md; 60 ns loop runs at both, 2026-12-20); the loop bench's step stays 3 ps (gear, backward Euler and KLU tried; 5 ps stops at ff_cold on the phase mux: docs/notes/loop-step-newton.md), 100 to 116 minutes for 0.7 us at tt against 30, so its ngspice is stopped at 6 minutes under the sign-off run: pending `loop-time` until 2026-12-23, when the loop bench took 34.0 to 38.3 minutes a variant in the clean-clone run of 04:34 (commit 88496d6), within the 40 (attempts: docs/attempts/loop_time.md); the clean-clone `.ci/run` took 81.7 minutes (2026-12-21 10:36, commit e74b175), within the 100 asked |
 | R17 start-up and calibration were the bench's | the sequencer waits VREG_WAIT periods for the regulator (reset 512, 2 us, against 0.56 to 1.20 us of benched settling); the loop bench takes its codes from the model's power-on of the real logic at its corner (band search, LMS, offset trim, pump-gain calibration, the 512-period wait included) and writes band, gain, offset and pump-gain code through the registers, read back from the logic's outputs, with the LMS and the offset loop running (benches/loop.py) | built: loop bench by hand, `SIGNOFF_CORNER=<c> python3 benches/loop.py`, build/l13b/<c>, 2026-12-21 22:11 to 22:50; the regulator's start-up itself is shown in the model's power-on, not simulated in the transistor loop (VREG_WAIT 1 there) |
 | R18 the detector's characteristic | the model takes the benched characteristic over the whole period (model/pllm.sv); the loop bench applies a 10 ps reference step inside the characteristic's linear range and one beyond it (78 to 113 ps more) and prints step_err_pct against the model's run of the same start | step_err_pct 3.34 % tt, 9.30 ss_hot, 9.73 ss_cold, 4.56 ff_cold (loop bench by hand, `SIGNOFF_CORNER=<c> python3 benches/loop.py`, build/l13b/<c>, 2026-12-21 22:11 to 22:50); ff_hot has no band (pending `pll:spec:model_agreement`); the held ring restarts from a fixed state, not its stopping phase (docs/notes/model-wake-start-phase.md) |
 | R19 a test repeated signoff's lock check | the test is removed from tests/test_blocks.py | fixed (commit of 2026-12-20) |
