@@ -37,7 +37,6 @@ Usage: python3 benches/leakage.py [--dir RUNDIR] [--seeds N]
 import argparse
 import os
 import pathlib
-import re
 import sys
 import tempfile
 import time
@@ -124,18 +123,10 @@ def op_guess(netlist_text, header, rundir):
         text, _ = sl.run(sl.averaged(deck), rundir, "guess", timeout=900, prepared=True)
     except sl.SimError as e:
         raise BenchError(f"{rundir}: the sweep's starting guess: {e}")
-    ns = []
-    for m in re.finditer(r"(?m)^\s*(\S+)\s*=\s*(\S+)\s*$", text):
-        node, val = m.group(1).lower(), m.group(2)
-        if "#" in node or node in ("vtune", "0") or "(" in node:
-            continue
-        try:
-            ns.append(f".nodeset v({node})={float(val):.6g}")
-        except ValueError:
-            continue
-    if not ns:
+    op = {k.lower(): v for k, v in sl.figures(text, "guess").items() if k.lower() != "vtune"}
+    if not op:
         raise BenchError(f"{rundir}: the sweep's starting guess printed no node")
-    return "\n".join(ns) + "\n"
+    return sl.nodeset(op)     # node voltages only: figures skips "#branch" and "v(...)" lines
 
 
 def sweep(netlist_text, header, rundir):

@@ -181,15 +181,6 @@ def op_nodes(log_path):
     return out
 
 
-def nodeset(op):
-    """.nodeset lines: a starting guess for the next operating point (a seed's, or another
-    band's), which Newton then solves from: ~0.1 s instead of ~5 s of gmin and source stepping
-    (the solution itself does not move: docs/notes/phases-bench-cost.md)."""
-    items = [f"v({n})={v:.6g}" for n, v in op.items()]
-    return "\n".join((".nodeset " if i == 0 else "+ ") + " ".join(items[i:i + 6])
-                     for i in range(0, len(items), 6)) + "\n"
-
-
 def deck(netlist_text, band, vtune, header, starts, last=None, guess="", tmax=None):
     tstop = starts[-1][0] + (last or W_SEL)
     step = f"{(tmax or TMAX) * 1e12:.4g}p"
@@ -415,7 +406,7 @@ def band_search(target, rundir, header, guess=True):
         f.update({p: r[0] for p, r in res.items()})
         state["last"] = pathlib.Path(rundir) / f"{name}_00"
         if guess:
-            state["guess"] = nodeset(op_nodes(state["last"] / "vco.log"))
+            state["guess"] = sl.nodeset(op_nodes(state["last"] / "vco.log"))
 
     top = vco.NBANDS - 1
     mid = top // 2
@@ -547,7 +538,7 @@ def main():
             band, vtune, _, last = band_search(F_TARGET, rundir / "band", header, use_guess)
             how = "band search"
             if use_guess:
-                guess = nodeset(op_nodes(last / "vco.log"))
+                guess = sl.nodeset(op_nodes(last / "vco.log"))
         t_band = time.time() - t0
         plain = cells_text()
         # nominal: the early schedule (as the seeds) and, settled, the late one
@@ -563,7 +554,7 @@ def main():
                              f"vtune {vtune} V), not within {F_RUN_TOL * 1e3:g} MHz of "
                              f"{F_TARGET}")
         if use_guess:
-            guess = nodeset(op_nodes(rundir / "seed00" / "phases.log"))
+            guess = sl.nodeset(op_nodes(rundir / "seed00" / "phases.log"))
         # one periodic state a corner: every seed starts from its own averaged state moved by
         # the nominal ring's periodic shift (the docstring's "Start state")
         shift = sl.shift_used(rundir / "seed00")

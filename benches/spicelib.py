@@ -284,9 +284,8 @@ def sc_start_ic(deck, rundir, name, periodic=True, fallback=True, shift=None):
     except SimError as e:
         if not fallback:
             raise
-        text = held_fallback(deck, rundir, name, e)
+        text, fallback_shift = held_fallback(deck, rundir, name, e)
         shifted = True                  # vco.held_state's values are shifted already
-        fallback_shift = _last_shift.get("shift")   # the shift that held_state took
     have = ic_nodes(deck)
     ic, used = [], None
     for m in re.finditer(r"(?m)^\s*(\S*xring\.(?:%s))\s*=\s*(\S+)" % "|".join(SC_SLOW_NODES), text):
@@ -313,7 +312,6 @@ def sc_start_ic(deck, rundir, name, periodic=True, fallback=True, shift=None):
 
 
 _shift_used = {}
-_last_shift = {}                # {"shift": the last shift sc_periodic_shift gave}
 
 
 def shift_used(rundir):
@@ -410,7 +408,6 @@ def sc_periodic_shift(vreg, rundir, name, hdr=None, ring=None):
         if near:
             key = min(near, key=lambda k: abs(k[2] - key[2]))
     if key in _pss_cache:
-        _last_shift["shift"] = _pss_cache[key]
         return _pss_cache[key]
     sub = pathlib.Path(rundir) / f"{name}_pss"
     err, starts = None, {}
@@ -457,7 +454,6 @@ def sc_periodic_shift(vreg, rundir, name, hdr=None, ring=None):
           f"{vreg:.4f} V: g {shift['g'] * 1e6:+.1f} uV, c {shift['c'] * 1e6:+.1f} uV, "
           f"a {shift['a'] * 1e6:+.1f} uV (spicelib)")
     _pss_cache[key] = shift
-    _last_shift["shift"] = shift
     return shift
 
 
@@ -470,11 +466,16 @@ def sc_periodic_shift(vreg, rundir, name, hdr=None, ring=None):
 OP_RETRY_RSHUNT = ("3e9", "1e9")
 
 
-def with_rshunt(text, r):
-    text = re.sub(r"(?im)^\s*\.option\s+rshunt\s*=\s*\S+\s*$", "", text)
+def with_option(text, opt):
+    """The deck with '.option opt' before its .control section (or its .end)."""
     cut = text.lower().find(".control")
     cut = cut if cut >= 0 else text.lower().rfind(".end")
-    return text[:cut] + f".option rshunt={r}\n" + text[cut:]
+    return text[:cut] + f".option {opt}\n" + text[cut:]
+
+
+def with_rshunt(text, r):
+    text = re.sub(r"(?im)^\s*\.option\s+rshunt\s*=\s*\S+\s*$", "", text)
+    return with_option(text, f"rshunt={r}")
 
 
 # Decks of these names that needed a shunt once start with it in the same process, and after
@@ -491,12 +492,6 @@ _shunt_needed = {}
 # ~7 s one that does not; without it a converging deck gave the same a, c, o to 7 digits in
 # 0.4 s (ss_hot seed 2, build/gx, 2026-12-23).
 NO_GMIN_NAMES = set()
-
-
-def with_option(text, opt):
-    cut = text.lower().find(".control")
-    cut = cut if cut >= 0 else text.lower().rfind(".end")
-    return text[:cut] + f".option {opt}\n" + text[cut:]
 
 
 def run_op_retrying(deck, rundir, name, timeout=900):
@@ -530,7 +525,7 @@ def run_op_retrying(deck, rundir, name, timeout=900):
     raise err
 
 
-_held16 = {}                    # vco.held_state(16, 0.30) by corner header, in this process
+_held16 = {}                    # (vco.held_state(16, 0.30), its shift) by corner header
 
 
 def held_fallback(deck, rundir, name, err):
@@ -538,7 +533,8 @@ def held_fallback(deck, rundir, name, err):
     deck, vreg + ring with capacitor loads and no shunt, at ss_cold and ff_cold, 2026-12-22),
     the reference's state comes from the held ring of the vco bench's deck at the corner
     (benches/vco.py held_state, band 16, vtune 0.30 V; a, o and c follow vreg and the
-    corner, not the band), printed as a note; "xring.<node> = value" lines as op prints them."""
+    corner, not the band), printed as a note. Returns ("xring.<node> = value" lines as op prints
+    them, the periodic shift that the held state took)."""
     import vco                                 # noqa: E402 (vco imports this module)
     insts = [m.lower() for m in re.findall(r"(?im)^\s*(x\w+)\s[^\n]*\sring\s*$", deck)]
     if not insts:
@@ -546,13 +542,16 @@ def held_fallback(deck, rundir, name, err):
     hkey = header()
     try:
         if hkey not in _held16:
-            _held16[hkey] = vco.held_state(16, 0.30, pathlib.Path(rundir) / f"{name}_held16")
-        st = _held16[hkey]
+            st = vco.held_state(16, 0.30, pathlib.Path(rundir) / f"{name}_held16")
+            # the shift held_state added, from the cache it filled (the same call)
+            _held16[hkey] = (st, sc_periodic_shift(st["vreg"], rundir, "held", hkey))
+        st, shift = _held16[hkey]
     except Exception as e2:
         raise SimError(f"{name}: no averaged operating point ({err}); held state: {e2}")
     print(f"# note: {name}: the reference's start state from the vco deck's held ring "
           f"(band 16, 0.30 V): its own averaged operating point was not found (spicelib)")
-    return "\n".join(f"{i}.{n} = {st['xring.' + n]:.6e}" for i in insts for n in SC_SLOW_NODES)
+    return ("\n".join(f"{i}.{n} = {st['xring.' + n]:.6e}" for i in insts for n in SC_SLOW_NODES),
+            shift)
 
 
 def prepare(deck, rundir, name, sc_shift=None):
@@ -571,6 +570,14 @@ def prepare(deck, rundir, name, sc_shift=None):
     if cut < 0:
         cut = full.lower().rfind(".end")
     return full[:cut] + "* start state of the switched-capacitor reference (averaged op)\n" + ic + full[cut:]
+
+
+def nodeset(op):
+    """.nodeset lines: a starting guess for the next operating point, which Newton then solves
+    from ({node: volts}; the phases bench's seeds and bands, the leakage bench's sweep)."""
+    items = [f"v({n})={v:.6g}" for n, v in op.items()]
+    return "\n".join((".nodeset " if i == 0 else "+ ") + " ".join(items[i:i + 6])
+                     for i in range(0, len(items), 6)) + "\n"
 
 
 def figures(text, name):

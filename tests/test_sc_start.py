@@ -60,7 +60,7 @@ def test_the_held_fallback_is_not_moved_twice(monkeypatch, tmp_path):
     def no_op(*a, **k):
         raise spicelib.SimError("no operating point")
     monkeypatch.setattr(spicelib, "run_op_retrying", no_op)
-    monkeypatch.setattr(spicelib, "held_fallback", lambda *a, **k: OP)
+    monkeypatch.setattr(spicelib, "held_fallback", lambda *a, **k: (OP, SHIFT))
     monkeypatch.setattr(spicelib, "sc_periodic_shift",
                         lambda *a, **k: pytest.fail("the held state is shifted already"))
     ic = ic_values(spicelib.sc_start_ic(DECK, tmp_path, "d"))
@@ -120,7 +120,10 @@ def test_the_shift_used_is_kept_for_the_run_folder(monkeypatch, tmp_path):
     assert spicelib.shift_used(tmp_path / "elsewhere") is None
 
 
-def test_the_periodic_deck_runs_once_a_tenth_of_a_millivolt(monkeypatch, tmp_path):
+@pytest.fixture
+def pss_decks(monkeypatch):
+    """The periodic-state decks that sc_periodic_shift runs, recorded and not simulated (an
+    empty cache, every node's state 0 V)."""
     decks = []
 
     def run(deck, rundir, name="deck", **k):
@@ -132,6 +135,11 @@ def test_the_periodic_deck_runs_once_a_tenth_of_a_millivolt(monkeypatch, tmp_pat
     monkeypatch.setattr(spicelib, "figures",
                         lambda text, name: {f"xring.{n}": 0.0 for n in spicelib.SC_PSS_NODES})
     monkeypatch.setattr(spicelib, "_pss_cache", {})
+    return decks
+
+
+def test_the_periodic_deck_runs_once_a_tenth_of_a_millivolt(pss_decks, monkeypatch, tmp_path):
+    decks = pss_decks
     monkeypatch.setattr(spicelib, "SC_PSS_REUSE_V", 0.0)      # as every bench but two has it
     for v in (0.53176, 0.53184):
         spicelib.sc_periodic_shift(v, tmp_path, "d", hdr="* hdr", ring="* ring")
@@ -146,10 +154,7 @@ def test_after_the_held_fallback_the_held_states_shift_is_kept(monkeypatch, tmp_
         raise spicelib.SimError("no operating point")
     monkeypatch.setattr(spicelib, "run_op_retrying", no_op)
 
-    def held(*a, **k):
-        spicelib._last_shift["shift"] = SHIFT       # as vco.held_state's own shift leaves it
-        return OP
-    monkeypatch.setattr(spicelib, "held_fallback", held)
+    monkeypatch.setattr(spicelib, "held_fallback", lambda *a, **k: (OP, SHIFT))
     spicelib.sc_start_ic(DECK, tmp_path / "seed00", "d")
     assert spicelib.shift_used(tmp_path / "seed00") is SHIFT
 
@@ -190,18 +195,8 @@ def test_a_sticky_name_that_no_shunt_solved_tries_once(monkeypatch, tmp_path):
     assert calls[3:] == ["s_scop"]
 
 
-def test_a_bench_may_reuse_a_shift_half_a_millivolt_away(monkeypatch, tmp_path):
-    decks = []
-
-    def run(deck, rundir, name="deck", **k):
-        decks.append(deck)
-        return "", {f"pss_{n}": 0.0 for n in spicelib.SC_PSS_NODES}
-    monkeypatch.setattr(spicelib, "run", run)
-    monkeypatch.setattr(spicelib, "sc_start_ic", lambda *a, **k: "")
-    monkeypatch.setattr(spicelib, "read_op_log", lambda sub: "")
-    monkeypatch.setattr(spicelib, "figures",
-                        lambda text, name: {f"xring.{n}": 0.0 for n in spicelib.SC_PSS_NODES})
-    monkeypatch.setattr(spicelib, "_pss_cache", {})
+def test_a_bench_may_reuse_a_shift_half_a_millivolt_away(pss_decks, monkeypatch, tmp_path):
+    decks = pss_decks
     monkeypatch.setattr(spicelib, "SC_PSS_REUSE_V", 0.5e-3)
     for v in (0.5318, 0.5321, 0.5314):
         spicelib.sc_periodic_shift(v, tmp_path, "d", hdr="* hdr", ring="* ring")
@@ -210,3 +205,18 @@ def test_a_bench_may_reuse_a_shift_half_a_millivolt_away(monkeypatch, tmp_path):
     assert len(decks) == 2
     spicelib.sc_periodic_shift(0.5318, tmp_path, "d", hdr="* other", ring="* ring")
     assert len(decks) == 3                       # another corner's header: its own run
+
+
+def test_the_held_fallback_gives_the_shift_its_held_state_took(monkeypatch, tmp_path):
+    import vco
+    calls = []
+    monkeypatch.setattr(spicelib, "_held16", {})
+    monkeypatch.setattr(spicelib, "header", lambda wirex=None: "* hdr")
+    monkeypatch.setattr(vco, "held_state", lambda *a, **k: calls.append(a) or
+                        {"vreg": 0.53, "xring.a": 0.16, "xring.c": 0.21, "xring.o": 0.287})
+    monkeypatch.setattr(spicelib, "sc_periodic_shift", lambda vreg, rundir, name, hdr=None:
+                        SHIFT if (vreg, hdr) == (0.53, "* hdr") else pytest.fail("another shift"))
+    for _ in range(2):
+        text, shift = spicelib.held_fallback(DECK, tmp_path, "d", spicelib.SimError("x"))
+        assert shift is SHIFT and "xring.a = 1.600000e-01" in text
+    assert len(calls) == 1                       # the held state once a process
