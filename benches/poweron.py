@@ -77,7 +77,7 @@ CELLS_PO = ["refbuf", "vreg", "ring"]
 # and the regulator's output and inner nodes.
 STATE_NODES = ["xring." + n for n in ("a", "c", "o", "vh", "t", "m", "g", "gf", "gt", "tp", "st")] \
     + ["vreg"] + ["xvreg." + n for n in ("tr", "vref", "n1", "n2", "pg", "fb")]
-WIN_SETTLE = (64, 64, 64, 1024, 1024)   # window of bits 4..0 (periods)
+WIN_BITS = (64, 64, 64, 1024, 1024)     # counting window of bits 4..0 (periods)
 W_WALK = 1024
 MAX_WALK = 4
 
@@ -194,7 +194,6 @@ def trial(band, rundir, name, header, cells, state=None):
     at t = 0) of the vco bench's deck at band and VT_PRESET, started from state (.ic) or, when
     state is None, as every bench starts it."""
     sub = pathlib.Path(rundir) / name
-    err = None
     for step in vco.STEPS:
         text, tstop = vco.deck([(band, VT_PRESET)], header, cells, step)
         text = text.replace("wrdata wave.txt v(p0)-v(p4) v(vreg) i(Vdd)",
@@ -208,7 +207,6 @@ def trial(band, rundir, name, header, cells, state=None):
             spicelib.run(text, sub, "trial", timeout=900)
             break
         except spicelib.SimError as e:
-            err = e
             if "imestep too small" not in str(e) or step == vco.STEPS[-1]:
                 raise BenchError(vco.short_reason(sub / "wave.txt", tstop, f"{name} (band {band})", e))
     rows = vco.read_rows(sub / "wave.txt", tstop, f"{name} (band {band})")
@@ -242,7 +240,7 @@ def search(freq):
         return e
 
     result = 0
-    for bit, w in zip(range(4, -1, -1), WIN_SETTLE):
+    for bit, w in zip(range(4, -1, -1), WIN_BITS):
         trial_band = result | (1 << bit)
         result = trial_band & ~(1 << bit) if err(trial_band, w) > 0 else trial_band
     e_best = err(result, W_WALK)
