@@ -4,8 +4,10 @@
 //
 //   IDLE    everything off; waits for CTRL.enable (gsc_ctrl holds the accumulator at psi = 0
 //           and reloads band, gain and trim from their registers while CTRL.enable is low)
-//   VREG    vreg_en = 1; the ring waits VREG_WAIT periods (reset 512, 2 us: the slowest
-//           benched regulator settling is 1.3 us, review R17)
+//   VREG    vreg_en = 1; the ring waits VREG_WAIT periods (reset 512, 2.05 us: the slowest
+//           benched regulator settling is 1.3 us, review R17; from power-on the ring's bias,
+//           its reference started by the ring's start-up device, is within 0.5 mV of its
+//           steady value 0.83 to 1.73 us after vreg_en, benches/poweron.py)
 //   SEARCH  ring_en = 1, preset = 1 (vtune at mid), pump off: the band search (R8). Skipped
 //           with CTRL.band_ovr, and once a band has been found
 //   BLANK   ring_en = 1, pump blanked for 16 periods (R5), in which gsc_phacq brings the
