@@ -14,11 +14,16 @@
 // With the ring held (ring_en low) div16 need not stand still: the prescaler's dynamic nodes
 // leak, and at ff_hot its later stages run by themselves at 2.3 to 3.5 GHz within 30 ns of
 // the hold (docs/notes/loop-ff-hot-timeline.md). Edges that fast see no toggle for 8 edges,
-// and a lost16 left high by them set lost when ring_en rose. So the div16 side (t1..t3,
-// miss, lost16) is held clear while the ring is held and armed two div16 edges after
-// ring_en rises (arm1, arm2: cleared at once by ring_en low, released in step with div16),
-// and the set is gated by ring_en as well, so that a standby or a disable never leaves lost
-// stuck high.
+// and a lost16 left high by them set lost when ring_en rose. When the ring starts, the
+// prescaler leaves that state through a burst of full-swing div16 toggles 0.05 ns apart
+// (18 of them 1.7 to 2.6 ns after ring_en at ff_hot, docs/notes/loop-ff-hot-start-burst.md).
+// So the div16 side (t1..t3, miss, lost16) is held clear while the ring is held and armed
+// ARM_FALLS refo falls after ring_en rose (en_run, 16 ns: the ring and the prescaler settle)
+// and then two div16 edges (arm1, arm2: cleared at once by ring_en low, released in step with
+// div16); the set is gated by ring_en as well, so that a standby or a disable never leaves
+// lost stuck high. The watchdog is blind from ring_en to its arming, ~16 ns plus two div16
+// periods (~26 to 30 ns), and, counted in refo falls, until the reference comes back if it
+// stops within the first 16 ns; it then fires 36 to 53 ns after its arming.
 module gsc_watchdog (
     input  logic div16,
     input  logic clk_n,            // refo, falling edge
@@ -27,7 +32,10 @@ module gsc_watchdog (
     output logic lost
 );
 
+  localparam int ARM_FALLS = 4;
+
   logic       ref_tog;
+  logic [ARM_FALLS-1:0] en_run;   // ring_en seen high on the last 1 .. ARM_FALLS refo falls
   logic       arm_n, arm1, arm2;
   logic       t1, t2, t3;
   logic [3:0] miss;
@@ -40,9 +48,14 @@ module gsc_watchdog (
     if (!rst_n) ref_tog <= 1'b0;
     else        ref_tog <= !ref_tog;
 
+  always_ff @(negedge clk_n or negedge rst_n)
+    if (!rst_n)        en_run <= '0;
+    else if (!ring_en) en_run <= '0;
+    else               en_run <= {en_run[ARM_FALLS-2:0], 1'b1};
+
   // ring_en into div16's domain: cleared at once when the ring is held (or in reset),
-  // released on the second div16 edge after ring_en rises
-  assign arm_n = rst_n && ring_en;
+  // released on the second div16 edge after ring_en has been high for ARM_FALLS refo falls
+  assign arm_n = rst_n && ring_en && en_run[ARM_FALLS-1];
 
   always_ff @(posedge div16 or negedge arm_n) begin
     if (!arm_n) begin

@@ -1435,6 +1435,39 @@ module tb_gsc_ctrl;
     plant_on = 1'b0;
   endtask
 
+  // R9 at the ring's start: in the loop bench at ff_hot (with the ring's start-up device of
+  // 2026-12-23) the prescaler, left by its own toggling in the hold in a mixed state, gave
+  // one div16 edge 0.17 ns after ring_en, stood 1.55 ns, then 18 full-swing toggles 0.05 ns
+  // apart before it divided by 16 (docs/notes/loop-ff-hot-start-burst.md). Here: div16 toggles
+  // every 0.3 ns through the hold, once 0.17 ns after ring_en, then 18 times 0.05 ns apart
+  // from 1.72 ns: lost must stay low and the pump start on fall 16 of BLANK.
+  task automatic test_start_burst();
+    int b, m, n0;
+    real thf, thp;
+    plant_start(int'(12.2 * 65536.0), C_BANDOVR, 16'd12);
+    b = nearest_band(12.2 * FREF);
+    wr(A_BAND, 16'(b));
+    df_force = 12.2 * FREF - f0[b];
+    n0 = n_lost;
+    fork
+      begin
+        while (!ring_en) #0.3 div16 = !div16;
+        #0.17 div16 = !div16;
+        #1.55;
+        repeat (18) #0.05 div16 = !div16;
+      end
+    join_none
+    wr(A_CTRL, C_EN | C_BANDOVR);
+    acq_watch(thf, thp, m);
+    check(m == 16 && n_lost == n0 && !lol,
+          $sformatf("[R9] div16 burst at the ring's start: lost rose %0d times, lol %0d, first pumped sample after fall %0d of BLANK (want 0, 0, 16)",
+                    n_lost - n0, lol, m));
+    $display("[R9] div16 burst of 18 toggles 1.7 ns after ring_en: lost rose %0d times, pump on fall %0d of BLANK",
+             n_lost - n0, m);
+    df_force = 0.0;
+    plant_on = 1'b0;
+  endtask
+
   // standby for 100 us with every code kept; wake: blanking, helper silent, sampled phase
   // where the kept accumulator expects it before the phase acquisition's first step (the
   // plant's ring freezes where it stopped) and at the first pumped sample, lock again
@@ -1996,6 +2029,7 @@ module tb_gsc_ctrl;
     test_lockwin();
     test_refloss();
     test_held_div16();
+    test_start_burst();
     test_standby();
     test_saturation();
     test_bandstep();
