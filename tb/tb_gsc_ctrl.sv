@@ -1437,10 +1437,10 @@ module tb_gsc_ctrl;
 
   // R9 at the ring's start: in the loop bench at ff_hot (with the ring's start-up device of
   // 2026-12-23) the prescaler, left by its own toggling in the hold in a mixed state, gave
-  // one div16 edge 0.17 ns after ring_en, stood 1.55 ns, then 18 full-swing toggles 0.05 ns
-  // apart before it divided by 16 (docs/notes/loop-ff-hot-start-burst.md). Here: div16 toggles
-  // every 0.3 ns through the hold, once 0.17 ns after ring_en, then 18 times 0.05 ns apart
-  // from 1.72 ns: lost must stay low and the pump start on fall 16 of BLANK.
+  // one div16 edge 0.17 ns after ring_en, stood 1.55 ns, then 21 full-swing toggles ~0.05 ns
+  // apart (10 rising edges) before it divided by 16 (docs/notes/loop-ff-hot-start-burst.md).
+  // Here: div16 toggles every 0.3 ns through the hold, once 0.17 ns after ring_en, then 21
+  // times 0.05 ns apart from 1.72 ns: lost must stay low and the pump start on fall 16 of BLANK.
   task automatic test_start_burst();
     int b, m, n0;
     real thf, thp;
@@ -1454,7 +1454,7 @@ module tb_gsc_ctrl;
         while (!ring_en) #0.3 div16 = !div16;
         #0.17 div16 = !div16;
         #1.55;
-        repeat (18) #0.05 div16 = !div16;
+        repeat (21) #0.05 div16 = !div16;
       end
     join_none
     wr(A_CTRL, C_EN | C_BANDOVR);
@@ -1462,7 +1462,7 @@ module tb_gsc_ctrl;
     check(m == 16 && n_lost == n0 && !lol,
           $sformatf("[R9] div16 burst at the ring's start: lost rose %0d times, lol %0d, first pumped sample after fall %0d of BLANK (want 0, 0, 16)",
                     n_lost - n0, lol, m));
-    $display("[R9] div16 burst of 18 toggles 1.7 ns after ring_en: lost rose %0d times, pump on fall %0d of BLANK",
+    $display("[R9] div16 burst of 21 toggles 1.7 ns after ring_en: lost rose %0d times, pump on fall %0d of BLANK",
              n_lost - n0, m);
     df_force = 0.0;
     plant_on = 1'b0;
