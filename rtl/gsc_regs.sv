@@ -17,7 +17,9 @@
 //   8 PGAIN     [2:0]   reset 4            (pump-gain code, review R12: the calibration
 //                                           starts here; the code with pgain_ovr; a write
 //                                           reloads the code)
-//   9 VREG_WAIT [15:0]  reset 512          (periods from vreg_en to the ring's start, R17)
+//   9 VREG_WAIT [15:0]  reset 512          (periods from vreg_en to the ring's start, R17:
+//                                           the regulator and, from power-on, the ring's
+//                                           reference settle within it, benches/poweron.py)
 //  10 LOCK_WIN  [3:0]   reset 10           (lock window M = 2^LOCK_WIN periods, 4..15; a
 //                                           value below 4 is refused. The window passes a
 //                                           VCO off by up to 150 MHz at 3.05 GHz (4.9 %,

@@ -32,7 +32,7 @@ python3 benches/<bench>.py`), not through signoff.
 |---|---|---|
 | range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | met at every corner with 3 % of margin (the issue's 2.328 and 3.708 GHz): fmin 2.1396 GHz tt, 2.0906 ss_hot, 2.0080 ss_cold, 2.0935 ff_cold, 2.2932 ff_hot; fmax 4.0838, 4.1256, 4.2306, 3.8283, 3.9045 GHz. The ring's current comes from a switched-capacitor reference clocked by refo (docs/notes/ring-sc-reference.md; the Vgs/R reference reached 2.9336 GHz at most at ff_hot) | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
 | band_overlap (>= 20 %) | met: 52.85 % tt, 23.52 ss_hot (the least), 36.55 ss_cold, 69.91 ff_cold, 62.62 ff_hot | same |
-| poweron_start (the project's row in signoff/pll.toml, -3 to +3 %) | **unmet at every corner**: from a supply ramp with no initial condition the ring's reference is still off at ring_en (reset VREG_WAIT), the ring does not oscillate in the band search's first window (-100 %) and the search ends at band 31; a fix that met it is not landed (signoff/pending, docs/notes/ring-poweron-start.md) | `signoff sim signoff/pll.toml poweron --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`, build/simPO1, 2026-12-23 16:29 |
+| poweron_start (the project's row in signoff/pll.toml, -3 to +3 %) | met at every corner: the ring at band 16 in the band search's first window after a supply ramp with no initial condition, ring_en at the reset VREG_WAIT, -0.023 % tt, -0.249 ss_hot, -0.095 ss_cold, -0.024 ff_cold, -0.013 ff_hot against its steady frequency; the search's rule finds bands 19, 20, 20, 22, 18; the ring's reference starts through its start-up device (docs/notes/ring-poweron-start.md) | `signoff sim signoff/pll.toml poweron --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, 2026-12-23 23:12 to 23:32 |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.653 ps tt, 1.003 ss_hot, 0.788 ss_cold, 0.497 ff_cold in 6.9 to 9.4 minutes a variant (every variant had stopped at the 15-minute guard before: one periodic start state a corner, docs/notes/phases-seed-start.md); **ff_hot no figure**: seed 6's start state is not found and its fallback runs its ring at ~5.4 GHz (signoff/pending phase_steps, docs/attempts/phase_steps.md) | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); tt 103.455 / 0.204, ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
 | lock_typical (locked = 1), lock | the loop started from the model's locked state: **locked at tt** (TIE MAD 0.0736 ps, +2.88 ppm over the 16 periods before the first phase step, lock flag up; `make loop` 2026-12-23 03:48 to 04:31 the same), **ss_cold** (0.119 ps, -9.05 ppm), **ff_cold** (0.052 ps, +1.53 ppm) **and ff_hot** (0.032 ps, -0.52 ppm; the clean-clone run before had stopped there at the timeline check: the watchdog read the held prescaler's own toggling as a lost reference, fixed in the logic, docs/notes/loop-ff-hot-timeline.md); **ss_hot not** (1.962 ps, -123.0 ppm, flag low). f_start_err_pct -0.0348 % tt, +0.0628 ss_hot, -0.0097 ss_cold, -0.0652 ff_cold, -0.0015 ff_hot (review R25, docs/notes/ring-sc-start.md) | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |

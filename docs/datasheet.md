@@ -30,7 +30,7 @@ fall of refo after reg_addr is set):
 | 6 | START_OFS | [3:0] | 0 | ring start lag on wake, 1/16 VCO cycle a step |
 | 7 | STATUS | read only | | [0] lock [1] lol [4:2] state [5] helper engaged [6] a write was refused (a bit above its register's field, LOCK_WIN below 4, or N out of 9.6 to 14.4: nothing changed; sticky until the next accepted write to that register, N_INT and N_FRAC counting as one) [7] band found [8] reference lost [9] gain at a rail [10] offset at a rail [13:11] pump-gain code in use [14] pump-gain calibration done [15] pump-gain code at a rail |
 | 8 | PGAIN | [2:0] | 4 | pump-gain code: the calibration's start, or the code with pgain_ovr; a write reloads the code |
-| 9 | VREG_WAIT | [15:0] | 512 | periods from vreg_en to the ring's start (the regulator settles in 0.56 to 1.20 us, wake bench) |
+| 9 | VREG_WAIT | [15:0] | 512 | periods from vreg_en to the ring's start, 2.05 us at reset: the regulator settles in 0.56 to 1.20 us (wake bench) and, from power-on, the ring's reference 0.83 to 1.73 us after vreg_en (poweron bench) |
 | 10 | LOCK_WIN | [3:0] | 10 | lock window 2^LOCK_WIN periods (4 to 15; below 4 refused). At 3.05 GHz a window of 16 passes a VCO up to 150 MHz off (9.6 cycles slipped in it) and fails every one from 284 MHz, and can pass the harmonic lock (N +- 1); a window of 32 passes up to 92 MHz (11.8 cycles), fails from 150 MHz and fails the harmonic; 1024 (reset): 2.0 and 2.5 MHz |
 | 11 | LMS_CNT | [7:0] | 32 | accumulated LMS signs a gain step |
 | 12 | OFS_CNT | [7:0] | 64 | accumulated comparator signs an offset step |
@@ -88,9 +88,10 @@ in 78 of these 80 runs (docs/notes/model-noise-pgcal.md, docs/notes/pump-gain-ca
 
 | block | devices | figure | value | run |
 |---|---|---|---|---|
-| ring + vreg | 107 + 27 | range, vtune 0.15..0.45 V | 2.1396 to 4.0838 GHz tt; over the five corners fmin 2.0080 to 2.2932, fmax 3.8283 to 4.2304 GHz | vco bench in a sign-off run of the switched-capacitor ring (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 21:49; phases with their loop loads) |
+| ring + vreg | 112 + 27 | range, vtune 0.15..0.45 V | 2.1396 to 4.0838 GHz tt; over the five corners fmin 2.0080 to 2.2932, fmax 3.8283 to 4.2304 GHz | vco bench in a sign-off run of the switched-capacitor ring (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 21:49; phases with their loop loads) |
 | ring + vreg | | least band overlap | 52.85 % tt, 23.52 % ss_hot (the least) | same run |
 | ring + vreg | | tuning gain near 3.05 GHz | 604 MHz/V tt, 407 ss_hot to 873 ff_cold | same run |
+| ring + vreg + refbuf | | power-on: the ring at band 16 in the band search's first window after a supply ramp with no initial condition, ring_en at the reset VREG_WAIT, against its steady frequency (row poweron_start, -3 to +3 %); the band the search's rule finds | -0.023 % tt, -0.249 ss_hot, -0.095 ss_cold, -0.024 ff_cold, -0.013 ff_hot; bands 19, 20, 20, 22, 18; the sink's gate within 0.5 mV of steady 0.83 (ff_cold) to 1.73 us (ss_hot) after vreg_en | `signoff sim signoff/pll.toml poweron --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`, 2026-12-23 23:12 to 23:32 (docs/notes/ring-poweron-start.md) |
 | ring | | sink current, running, at the 3.05 GHz band | 2.73 mA tt, 2.32 ff_cold to 3.00 ss_hot | a 0 V probe in series with Ncas in the vco bench's deck, by hand, 2026-12-22 20:45 to 22:01 |
 | ring | | supply pushing df/dvreg at the 3.05 GHz band | 1.45 GHz/V tt, 3.01 ss_hot, 2.82 ss_cold, 0.55 ff_cold, 0.76 ff_hot (1.5 allowed: review R6 open; docs/notes/ring-core-pushing.md) | `vco.pushing` by hand on the switched-capacitor ring (before its periodic start), 2026-12-22 20:45 to 22:01 |
 | vreg | | PSRR at 20 MHz with the ring running | 25.9 dB tt, 17.6 dB ss_hot | a check by hand on the Vgs/R ring, 2026-12-20 (not rerun on the switched-capacitor ring) |

@@ -14,7 +14,7 @@ of `signoff/pending` (keys `review-R<n>`).
 | R6 supply ripple through the regulator | ring frequency set by a ground-referenced current (blocks/ring.sp), regulator with a named decoupling capacitor (blocks/vreg.sp); transistor supply bench at every corner | blocks built to the fix; supply bench not built yet: pending `review-R6`; 2026-12-22: on the branch scring's switched-capacitor ring the model bench at ss_hot measured df/dvreg 2.95 GHz/V and the regulator's noise through it 3.58 ps of 3.88 ps of jitter (model bench by hand, 16:45 to 17:05), which took the relock figure there to 39.0 us: the pushing of R6 now binds the relock row too (docs/notes/ring-sc-reference.md); 2026-12-22 (second session): measured cause on the switched-capacitor ring: the sink's headroom, not the ring's devices (an ideal sink gives -0.03 GHz/V at ss_hot): vsr 0.150 V at ss_hot, 0.126 V at ss_cold leaves Ncas in triode and Nsk at ~3 kT/q, so the sink current follows vreg; df/dvreg 1.45 tt, 3.01 ss_hot, 2.82 ss_cold, 0.55 ff_cold, 0.76 ff_hot GHz/V (vco.pushing by hand at the 3.05 GHz band, 20:45 to 22:01); wider ring NMOS with a wider cascode reach 1.45 / 1.18 GHz/V but lose the range at ff_cold; not built (docs/notes/ring-core-pushing.md): pending `review-R6` |
 | R7 leakage of the held vtune node | every switch on vtune a series pair with its middle node held (blocks/sscp.sp, blocks/lpf.sp); vreg dummy load in standby (blocks/vreg.sp); leakage bench of the assembled node at ff_hot; wake start-phase scatter | blocks built to the fix; leakage bench not built yet: pending `review-R7` |
 | R8 band search coarser than a band | rtl/gsc_bandsearch.sv (64-period windows for three decisions, 1024 for two, nearer neighbour, band step after HSTEP_WIN x 32 helper-pumped periods of one sign); `benches/logic.sh`, tb case [R8]: 41 targets +-30 MHz around the boundaries of a stand-in band table (the tb's, shaped like the vco bench's) end on the nearest band, worst 7.3 MHz off; band step 17 -> 18 with the ring 110 MHz slow (relocked after 10,496 periods with the one-period helper, logic bench run build/helperH/logic4 of 2026-12-21; 2,432 before); model range assertion | logic built, tb case passes (build/s10/logic_eng, 2026-12-21); the model's range assertion fires at N = 14.4 at ss_cold and ff_cold, where 3.6 GHz needs the top band (model bench by hand, 2026-12-21): pending `review-R8` |
-| R9 lock stayed high with the reference gone | rtl/gsc_watchdog.sv (div16-clocked, 8 periods without a refo toggle: lock cleared, lol raised, pump tri-stated, LMS and trim frozen); `benches/logic.sh`, tb case [R9]: lol rises 48 to 51 ns after the reference stops and after a runt edge; with the ring held the div16 side is held clear and armed two div16 edges after ring_en, because the held prescaler toggles by itself at ff_hot and had set lost at the ring's start (the loop bench's pump 6 periods late, clean-clone run of 2026-12-22 23:21; docs/notes/loop-ff-hot-timeline.md): tb case "[R9] div16 toggling while held"; the loop bench at ff_hot with the fix passed its timeline check and locked (by hand, 2026-12-23, finished 03:38) | fixed: logic bench failures = 0 (2026-12-20; again with the arming, 2026-12-23) |
+| R9 lock stayed high with the reference gone | rtl/gsc_watchdog.sv (div16-clocked, 8 periods without a refo toggle: lock cleared, lol raised, pump tri-stated, LMS and trim frozen); `benches/logic.sh`, tb case [R9]: lol rises 48 to 51 ns after the reference stops and after a runt edge; with the ring held the div16 side is held clear and armed two div16 edges after ring_en, because the held prescaler toggles by itself at ff_hot and had set lost at the ring's start (the loop bench's pump 6 periods late, clean-clone run of 2026-12-22 23:21; docs/notes/loop-ff-hot-timeline.md): tb case "[R9] div16 toggling while held"; armed four refo falls after ring_en since the prescaler's burst of toggles at the ring's start set lost (docs/notes/loop-ff-hot-start-burst.md): tb case "[R9] div16 burst at the ring's start"; the loop bench at ff_hot passed its timeline check and locked (`signoff sim`, build/simL2, 2026-12-23 23:07 to 23:49) | fixed: logic bench failures = 0 (2026-12-20; again with the arming, 2026-12-23 23:11) |
 | R10 DTC gain code too coarse | dtc block: full scale an ideal R*C product with an 8-bit gain; dtc bench prints range_ps, inl_ps and fs_err_ps for every seed and corner; rtl/gsc_lms.sv steps on LMS_CNT accumulated signs, saturating (tb: 128 -> 150 against an ideal 150, both rails reached); model spur with the LMS active | DTC and LMS built; the model's spur leaves out the phase-step errors: pending `review-R10` |
 | R11 corners' passive skew hid R*C spread | the five corners of the locked limits, every row at every corner | rows at corners other than tt not met yet: pending `review-R11` |
 
@@ -58,3 +58,9 @@ Found by reading the plan and the specification; each was checked against what i
 | finding | test or run | status |
 |---|---|---|
 | R25 the slow corners' lock read off the start's frequency error | benches/loop.py writes vreg and the ring's bias nodes (bias.txt) and prints vreg_held_v, vreg_step_1ns_mv, vreg_step_40ns_mv, vreg_step_max_mv and f_start_err_pct at every corner; the model's wake takes its frequency error over time from the wake bench's vreg trace and df/dvreg (docs/notes/model-wake-frequency-error.md; the wake had never been applied in the model: docs/notes/model-wake-never-applied.md) | built in part: at tt vreg +0.358 mV 1 ns after the ring's start, -0.191 mV at 40 ns, f_start_err_pct -0.0004 %, locked (loop bench by hand, build/h2/loop_tt2, 2026-12-22 15:58 to 16:36); the start error at its cause (ss_hot +0.0601 %, the vreg move through 2.99 GHz/V of pushing, R6) and lock at ss_cold and ss_hot not yet: pending `review-R25`, `pll:spec:lock`; 2026-12-22 (second session), on the switched-capacitor ring: f_start_err_pct -0.0346 % at tt (`make loop`, 20:54 to 21:27), not from the vco deck's own start (the same deck run 80 ns stays within 0.011 %); suspected: refo through refbuf against the benches' ideal clock (docs/notes/ring-sc-start.md); at the corners (sign-off run of the landing's benches in its worktree, started 22:11): f_start_err_pct -0.0348 % tt, +0.0628 ss_hot, -0.0097 ss_cold, -0.0652 ff_cold; the same in the clean-clone run of 2026-12-23 04:34 (commit 88496d6), ff_hot -0.0015; on the branch fstart (not landed) three causes found at tt and the loop bench there at -0.0071 % (signoff/pending review-R25) |
+
+## Faults found by the project's own runs
+
+| fault | test or run | status |
+|---|---|---|
+| issue 32: the ring's reference stayed off at power-on, search ended at band 31 | benches/poweron.py, row poweron_start (signoff/pll.toml) | fixed: start-up device Nks/Rks/Nku, Nbyp 240 fins with a dummy; -0.013 to -0.249 % (build/simPO, 2026-12-23 23:12); docs/notes/ring-poweron-start.md |

@@ -2,18 +2,24 @@
 
 Row (signoff/pll.toml, the project's own): the ring at band 16 in the band search's first window
 after power-on within -3 to +3 % of its steady frequency, at every corner (benches/poweron.py).
-The landed ring misses it at every corner (-100 %, band 31; build/simPO1, 2026-12-23 16:29).
+The ring before the fix missed it at every corner (-100 %, band 31; build/simPO1, 2026-12-23
+16:29).
 
 Attempts 1 to 5 are in docs/notes/ring-poweron-start.md (the power-on deck by hand, build/po,
 and the benches under `signoff sim`, 2026-12-23): a start-up device (Nks, Rks, Nku) on the
 switched-capacitor reference, Nbyp 60 -> 240 fins with a half-size charge dummy, Rst kept.
 Attempt 5 met the row at every corner (-0.013 to -0.249 %) and kept range, overlap, phase steps
 at four corners and the loop at tt locked, but its clean-clone run (2026-12-23 18:37, commit
-8f585dc on the branch poweron-fix) ended SIGNOFF FAIL at the loop bench's ff_hot timeline
-check. Not landed.
+8f585dc) ended SIGNOFF FAIL at the loop bench's ff_hot timeline check.
 
-The diff of attempt 5 against the landed ring and sequencer comment (`git diff 66ed0df 8f585dc
--- blocks/ring.sp rtl/gsc_seq.sv`), kept here as the attempt's record:
+Attempt 6 (landed): attempt 5's ring unchanged, with the watchdog armed four refo falls after
+ring_en (rtl/gsc_watchdog.sv; the burst of div16 toggles at the ring's start that set lost:
+docs/notes/loop-ff-hot-start-burst.md). The row met at every corner, -0.013 to -0.249 %
+(build/simPO, 2026-12-23 23:12 to 23:32); the loop bench at ff_hot and `make loop` at tt:
+locked (0.0828 ps, +3.66 ppm; 0.1171 ps, +5.56 ppm; build/simL2 and build/loop/tt, 23:07 to 23:51).
+
+The diff of the ring and the sequencer's comment against the ring before (`git diff 66ed0df
+8f585dc -- blocks/ring.sp rtl/gsc_seq.sv`), as landed:
 
 ```diff
 diff --git a/blocks/ring.sp b/blocks/ring.sp

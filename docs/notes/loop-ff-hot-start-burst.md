@@ -35,9 +35,15 @@ burst at the ring's start" (one edge 0.17 ns after ring_en, then 21 toggles 0.05
 1.72 ns): on the RTL before the fix (a copy with the earlier rtl/gsc_watchdog.sv, /tmp, not
 kept) lost rose once and the pump started on fall 23 (Verilator) and 26 (Icarus) of BLANK,
 and the [R2] check failed once in each (an output moved while refo was high: the asynchronous
-set); 4 failures. With the fix, `bash benches/logic.sh` (build/logicC, 2026-12-23 23:12): 0
+set); 4 failures. With the fix, `bash benches/logic.sh` (build/logicC, 2026-12-23 23:11): 0
 failed of 1845632 checks (Verilator) and of 1843183 (Icarus), 546 of 548 lines covered; lost
 stays low and the pump starts on fall 16.
+
+The loop bench at ff_hot with the fix (`signoff sim signoff/pll.toml loop --corner ff_hot`,
+build/simL2, 2026-12-23 23:07 to 23:49): ring_en 43.12 ns, pump 107.12 ns (the timeline check
+passed), lol low throughout, lock flag from 171.12 ns; locked = 1, TIE MAD 0.0828 ps,
++3.66 ppm, 3.443 mW, step_err_pct 3.331. The flow with the fix (`signoff sim signoff/pll.toml
+flow`, build/simF, 23:07 to 23:23): setup +0.0463 ns, hold +0.0279 ns, 0 violations.
 
 Not chosen: a prescaler held static with the ring (review R24, ring-held-state, presc-held-toggle
 in signoff/pending), which removes both the toggling and the burst at the source; it changes

@@ -1,4 +1,4 @@
-# ring: the switched-capacitor reference stays off after power-on (issue 32; fix tried, not landed)
+# ring: the switched-capacitor reference stayed off after power-on (issue 32; fixed)
 
 Found 2026-12-23 (issue 32), shown by benches/poweron.py (signoff bench `poweron`, row
 `poweron_start` of signoff/pll.toml): refbuf, vreg and the held ring from a supply ramp with no
@@ -7,7 +7,7 @@ initial condition, the reference through 50 ohm and the pad with 30 ps edges, vr
 deck from that state at band 16, and gsc_bandsearch's rule on that state's frequencies.
 
 **Seen** (`signoff sim signoff/pll.toml poweron --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`,
-build/simPO1, 2026-12-23 16:29, the landed ring): the sink's gate gf at ring_en -99.94 % of its
+build/simPO1, 2026-12-23 16:29, the ring before the fix): the sink's gate gf at ring_en -99.94 % of its
 steady value at tt, -98.77 ss_hot, -99.99 ss_cold, -99.98 ff_cold, -96.26 ff_hot; the
 amplifier's output o at 10 to 20 mV against 0.23 to 0.33 V; the ring does not oscillate at
 band 16 in the search's first window at any corner (f_start_err_pct -100), and the search
@@ -23,7 +23,7 @@ transistor bench starts the ring's bias from the averaged operating point moved 
 state, and the model's power-on takes the bias as present, so no run had started the reference
 from its zero-current state.
 
-**Fix tried** (not in blocks/ring.sp: the ring's diff is docs/attempts/poweron_start.md, the branch poweron-fix of this machine's repository; 112 transistors against 107):
+**Fix** (blocks/ring.sp; its diff against the ring before is in docs/attempts/poweron_start.md; 112 transistors against 107):
 - Nks (2 fins) copies the master into Rks (250 kohm): ks sits at ground while the master is
   off and rises to ~60 mV under vreg once it runs. Nku (PMOS, 4 fins) lifts o from vreg while ks
   is low; once the master carries ~40 % of its current, ks passes Nku's threshold and Nku is
@@ -60,7 +60,7 @@ held ring; gf against its held averaged operating point):
    power-on run (code 2 before), and the loop's slower tail (TIE 7.3 ps at 120 ns, -0.22 ps at
    280 to 300 ns, ~46 ns time constant) still moved in the window. With Rst back the power-on
    run settles on code 2 again.
-5. With Rst: the fix tried in the clean-clone run below. The loop bench at tt on it (`SIGNOFF_CORNER=tt python3
+5. With Rst: the fix as landed. The loop bench at tt on it (`SIGNOFF_CORNER=tt python3
    benches/loop.py --rundir build/loop/tt` in the copy of the tree /work/wt/rst, as `make loop`
    runs it, 2026-12-23 17:44 to 18:32, 47.9 minutes beside other runs): pump-gain code 2,
    locked = 1, TIE MAD 0.117 ps, +5.56 ppm, 2.914 mW, step_err_pct 3.284, f_start_err_pct
@@ -68,9 +68,9 @@ held ring; gf against its held averaged operating point):
    the pump starts at ~107 ns, then 0.3378 to 0.3388 V from 200 ns; the TIE from -15 ps while
    blanked to within 0.11 ps (sd) over 240 to 280 ns; both phase steps followed.
 
-**Result of the fix tried** (`signoff sim signoff/pll.toml poweron --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`
-on a copy of the tree with the fix, /work/wt/rst/build/simPO, 2026-12-23 17:44 to
-17:57):
+**Result** (`signoff sim signoff/pll.toml poweron --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`,
+build/simPO of the branch's worktree, 2026-12-23 23:12 to 23:32; the previous session's run on a
+copy of the tree with the same ring, 17:44 to 17:57, gave the same figures):
 
 | corner | gf at ring_en against steady | f at band 16, first window, against steady | band found (its f at 0.30 V) | gf within 0.5 mV of steady from |
 |---|---|---|---|---|
@@ -80,24 +80,31 @@ on a copy of the tree with the fix, /work/wt/rst/build/simPO, 2026-12-23 17:44 t
 | ff_cold | -0.002 % | -0.024 % | 22 (3.0568) | 0.83 us |
 | ff_hot | -0.003 % | -0.013 % | 18 (3.0327) | 1.22 us |
 
-The vco bench on the same blocks (/work/wt/rst/build/simV, 17:44 to 17:58) puts 3.05 GHz
-nearest at 0.30 V in bands 19, 19, 20, 22, 18: the search's rule, on its counts, takes 20 at
-ss_hot. Its range and overlap rows hold: fmin 2.0081 to 2.2983 GHz, fmax 3.8286 to 4.2306,
-least overlap 23.29 % (ss_hot), within the 3 % margins of issue 22 (2.328 and 3.708 GHz).
-The time column is read from each run's bias.txt. The regulator still overshoots to 0.600 to
-0.637 V while it starts (0.534 at ff_hot; budget-vreg-spread).
+The time column is read from each run's bias.txt (gf, against gf_steady_v of its log). The
+vco bench on the same ring (the previous session's copy of the tree, 17:44 to 17:58) puts
+3.05 GHz nearest at 0.30 V in bands 19, 19, 20, 22, 18: the search's rule, on its counts, takes
+20 at ss_hot. Its range and overlap rows hold: fmin 2.0081 to 2.2983 GHz, fmax 3.8286 to
+4.2306, least overlap 23.29 % (ss_hot), within the 3 % margins of issue 22 (2.328 and
+3.708 GHz). The regulator still overshoots to 0.600 to 0.637 V while it starts (0.534 at
+ff_hot; budget-vreg-spread).
 
-**Why it is not landed.** The clean-clone run on the fix (`env HOME=<empty> CI=true bash .ci/run`
-in a fresh clone of commit 8f585dc, 2026-12-23 18:37 to 19:59, 4470 s of sign-off) ended
-**SIGNOFF FAIL**: the loop bench at ff_hot stopped at its timeline check ("the deck's pump
-started in period 33, the model's in 25 (+1 expected)"), so model_agreement, a row that holds
-on the landed ring, gave no value there. In that run's ctl.vcd ring_en rose at 43.12 ns and
-pump_en at 135.12 ns (107 expected): the logic held BLANK seven periods longer. Not traced; the
-earlier case of this symptom was the watchdog reading the held prescaler's toggling at ff_hot
-(docs/notes/loop-ff-hot-timeline.md), and the fix tried changes what the ring does at its start
-(Nbyp's 240 fins and its inverter, the dummy) and the steady bias. Every other row of that run
-stood as on the landed ring or was pending; poweron_start was met at every corner. Main keeps
-the landed ring and the bench, with poweron_start pending.
+**The clean-clone run on the fix and the logic.** The first clean-clone run with this ring
+(`env HOME=<empty> CI=true bash .ci/run` in a fresh clone of commit 8f585dc, 2026-12-23 18:37
+to 19:59, 4470 s of sign-off) ended **SIGNOFF FAIL**: the loop bench at ff_hot stopped at its
+timeline check ("the deck's pump started in period 33, the model's in 25 (+1 expected)"). The
+same bench under `signoff sim` (build/simL1, 22:10 to 22:52) stopped the same way. Traced in
+docs/notes/loop-ff-hot-start-burst.md: at the ring's start the held prescaler gave a burst of
+div16 toggles 0.05 ns apart, after the watchdog's two arming edges, and lost rose. The
+watchdog now arms four refo falls after ring_en (rtl/gsc_watchdog.sv). With the
+watchdog's fix, `signoff sim signoff/pll.toml loop --corner ff_hot` (build/simL2, 2026-12-23
+23:07 to 23:49): ring_en 43.12 ns, pump 107.12 ns (the timeline check passed), lol low
+throughout, lock flag from 171.12 ns; locked = 1, TIE MAD 0.0828 ps, +3.66 ppm, 3.443 mW,
+step_err_pct 3.331, f_start_err_pct -0.0038. `make loop` at tt (build/loop/tt, 23:07 to
+23:51, 43.1 minutes by its print beside other runs): pump-gain code 2, locked = 1, TIE MAD
+0.1171 ps, +5.56 ppm, 2.914 mW, step_err_pct 3.284, f_start_err_pct -0.0372; its waveforms
+(ctl.vcd, vtune.txt, tie.txt, read with numpy): pump at 107.12 ns, lol low, lock from
+235.12 ns, vtune held at 0.33702 V until the pump starts, 0.3378 to 0.3392 V over 200 to
+300 ns, the TIE's mean -0.011 ps (sd 0.129) over 240 to 300 ns, both phase steps followed.
 
 **Not run.** The reference lost while the ring runs (a stopped refo stops draining a, so the
 amplifier drives o down and the reference may fall to the same state; Nku then lifts o again
