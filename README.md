@@ -30,8 +30,8 @@ python3 benches/<bench>.py`), not through signoff.
 
 | row (limit) | result | run |
 |---|---|---|
-| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | met at every corner with 3 % of margin (the issue's 2.328 and 3.708 GHz): fmin 2.1396 GHz tt, 2.0906 ss_hot, 2.0080 ss_cold, 2.0935 ff_cold, 2.2932 ff_hot; fmax 4.0838, 4.1256, 4.2306, 3.8283, 3.9045 GHz. The ring's current comes from a switched-capacitor reference clocked by refo (docs/notes/ring-sc-reference.md; the Vgs/R reference reached 2.9336 GHz at most at ff_hot) | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
-| band_overlap (>= 20 %) | met: 52.85 % tt, 23.52 ss_hot (the least), 36.55 ss_cold, 69.91 ff_cold, 62.62 ff_hot | same |
+| range_low (<= 2.4 GHz), range_high (>= 3.6 GHz) | met at the five locked corners with 3 % of margin (the issue's 2.328 and 3.708 GHz): fmin 2.1396 GHz tt, 2.0906 ss_hot, 2.0080 ss_cold, 2.0935 ff_cold, 2.2932 ff_hot; fmax 4.0838, 4.1256, 4.2306, 3.8283, 3.9045 GHz. The ring's current comes from a switched-capacitor reference clocked by refo (docs/notes/ring-sc-reference.md; the Vgs/R reference reached 2.9336 GHz at most at ff_hot). **Not at every crossing of R and C**: at ff_hot with R -15 % and C +15 % the lowest band reaches only 2.4495 GHz, missed (the project's row range_low_fast_crossing, pending after three attempts); range_high holds at every crossing (least 3.7177 GHz, ss_cold with R and C -15 %); band_overlap misses at ss_cold with R and C +15 % (17.94 %, band_overlap_slow_crossing) (docs/notes/ring-range-crossings.md) | clean-clone run of 2026-12-23 04:34 (commit 88496d6); the crossings: `signoff sim signoff/pll.toml vco --corner <c> --at rscale=<r> --at cscale=<k>`, 2026-12-23 23:08 to 2026-12-24 00:17 |
+| band_overlap (>= 20 %) | met at the five locked corners: 52.85 % tt, 23.52 ss_hot (the least), 36.55 ss_cold, 69.91 ff_cold, 62.62 ff_hot; missed at the crossing ss_cold with R and C +15 %: 17.94 % (bands 30 and 31; row band_overlap_slow_crossing, pending) | same |
 | poweron_start (the project's row in signoff/pll.toml, -3 to +3 %) | met at every corner: the ring at band 16 in the band search's first window after a supply ramp with no initial condition, ring_en at the reset VREG_WAIT, -0.023 % tt, -0.249 ss_hot, -0.095 ss_cold, -0.024 ff_cold, -0.013 ff_hot against its steady frequency; the search's rule finds bands 19, 20, 20, 22, 18; the ring's reference starts through its start-up device (docs/notes/ring-poweron-start.md) | `signoff sim signoff/pll.toml poweron --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, 2026-12-23 23:12 to 23:32 |
 | phase_steps (<= 1.5 ps, 10 seeds) | 0.653 ps tt, 1.003 ss_hot, 0.788 ss_cold, 0.497 ff_cold in 6.9 to 9.4 minutes a variant (every variant had stopped at the 15-minute guard before: one periodic start state a corner, docs/notes/phases-seed-start.md); **ff_hot no figure**: seed 6's start state is not found and its fallback runs its ring at ~5.4 GHz (signoff/pending phase_steps, docs/attempts/phase_steps.md) | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
 | dtc_range (>= 70 ps), dtc_inl (<= 1 ps), worst of 10 seeds | met at every corner: least range 87.536 ps (ff_cold, R and C low), worst INL 0.336 ps (ff_cold); tt 103.455 / 0.204, ss_hot 124.362 / 0.139, ss_cold 94.095 / 0.181, ff_hot 113.892 / 0.233 | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |

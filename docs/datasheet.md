@@ -90,6 +90,7 @@ in 78 of these 80 runs (docs/notes/model-noise-pgcal.md, docs/notes/pump-gain-ca
 |---|---|---|---|---|
 | ring + vreg | 112 + 27 | range, vtune 0.15..0.45 V | 2.1396 to 4.0838 GHz tt; over the five corners fmin 2.0080 to 2.2932, fmax 3.8283 to 4.2304 GHz | vco bench in a sign-off run of the switched-capacitor ring (`signoff run -j 8 signoff/pll.toml`, started 2026-12-22 21:49; phases with their loop loads) |
 | ring + vreg | | least band overlap | 52.85 % tt, 23.52 % ss_hot (the least) | same run |
+| ring + vreg | | range and overlap at the crossings of R and C (R and C each -15 % and +15 % at the four extreme corners) | fmin up to 2.4495 GHz at ff_hot with R -15 %, C +15 % (above 2.4: missed); fmax at least 3.7177 GHz (ss_cold, R and C -15 %); least overlap 17.94 % at ss_cold with R and C +15 % (missed); docs/notes/ring-range-crossings.md | `signoff sim signoff/pll.toml vco --corner <c> --at rscale=<r> --at cscale=<k>` on the ring with its start-up device, 2026-12-23 23:08 to 2026-12-24 00:17 |
 | ring + vreg | | tuning gain near 3.05 GHz | 604 MHz/V tt, 407 ss_hot to 873 ff_cold | same run |
 | ring + vreg + refbuf | | power-on: the ring at band 16 in the band search's first window after a supply ramp with no initial condition, ring_en at the reset VREG_WAIT, against its steady frequency (row poweron_start, -3 to +3 %); the band the search's rule finds | -0.023 % tt, -0.249 ss_hot, -0.095 ss_cold, -0.024 ff_cold, -0.013 ff_hot; bands 19, 20, 20, 22, 18; the sink's gate within 0.5 mV of steady 0.83 (ff_cold) to 1.73 us (ss_hot) after vreg_en | `signoff sim signoff/pll.toml poweron --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`, 2026-12-23 23:12 to 23:32 (docs/notes/ring-poweron-start.md) |
 | ring | | sink current, running, at the 3.05 GHz band | 2.73 mA tt, 2.32 ff_cold to 3.00 ss_hot | a 0 V probe in series with Ncas in the vco bench's deck, by hand, 2026-12-22 20:45 to 22:01 |

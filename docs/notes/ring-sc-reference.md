@@ -62,7 +62,7 @@ cores, 17 to 18 minutes a corner):
 | ff_cold | 2.0972 | 3.8369 | 69.89 | 875 | 22 |
 | ff_hot | 2.2919 | 3.9043 | 62.63 | 568 | 18 |
 
-Every range row met at every corner with the issue's 3 % margin, 2.4 GHz off band 0 and
+Every range row met at the five locked corners (the crossings of R and C: docs/notes/ring-range-crossings.md) with the issue's 3 % margin, 2.4 GHz off band 0 and
 3.6 GHz off band 31 in the band search's rule. Model bench by hand (commit 32e01a3, build in
 /work/wt/m2, 16:45 to 17:05): tt bw 10.98 MHz, peaking 1.26 dB, jitter 2.57 ps, relock
 0.068 us, 0 firings; ff_hot (which now has a band) 11.66 MHz, 1.23 dB, 2.52 ps, 0.136 us, 0;
