@@ -16,13 +16,13 @@
 // the hold (docs/notes/loop-ff-hot-timeline.md). Edges that fast see no toggle for 8 edges,
 // and a lost16 left high by them set lost when ring_en rose. When the ring starts, the
 // prescaler leaves that state through a burst of full-swing div16 toggles 0.05 ns apart
-// (18 of them 1.7 to 2.6 ns after ring_en at ff_hot, docs/notes/loop-ff-hot-start-burst.md).
+// (21 of them 1.7 to 2.6 ns after ring_en at ff_hot, docs/notes/loop-ff-hot-start-burst.md).
 // So the div16 side (t1..t3, miss, lost16) is held clear while the ring is held and armed
 // ARM_FALLS refo falls after ring_en rose (en_run, 16 ns: the ring and the prescaler settle)
 // and then two div16 edges (arm1, arm2: cleared at once by ring_en low, released in step with
 // div16); the set is gated by ring_en as well, so that a standby or a disable never leaves
 // lost stuck high. The watchdog is blind from ring_en to its arming, ~16 ns plus two div16
-// periods (~26 to 30 ns), and, counted in refo falls, until the reference comes back if it
+// periods (~25 to 30 ns), and, counted in refo falls, until the reference comes back if it
 // stops within the first 16 ns; it then fires 36 to 53 ns after its arming.
 module gsc_watchdog (
     input  logic div16,

@@ -118,7 +118,7 @@ in 78 of these 80 runs (docs/notes/model-noise-pgcal.md, docs/notes/pump-gain-ca
 | locked loop, the 16 periods before the first phase step (to 301 ns) | TIE MAD 0.0735 ps, frequency error +2.87 ppm from edge counts; 10 of 16 comparator decisions high | same run |
 | power of the loop (logic excluded) | 2.91 mW | same run, the judged window |
 | response to reference phase steps (model agreement) | 10 ps at 301 ns, then 80.0 ps more at 341 ns (the benched characteristic linear to 60.0 ps): the output's response follows the model's run of the same start within 4.3 % of the first step and 1.9 % of the second | same run |
-| the locked loop at the five corners | locked at tt, ss_cold, ff_cold and ff_hot (TIE MAD 0.0736 / 0.119 / 0.052 / 0.032 ps, +2.88 / -9.05 / +1.53 / -0.52 ppm, 2.91 / 2.72 / 2.85 / 3.44 mW), not at ss_hot (1.962 ps, -123.0 ppm: open); model agreement 4.26 / 10.65 / 10.11 / 8.71 / 2.41 % (tt, ss_hot, ss_cold, ff_cold, ff_hot); ring start against the vco deck -0.0348 / +0.0628 / -0.0097 / -0.0652 / -0.0015 % | clean-clone run of 2026-12-23 04:34 (commit 88496d6) |
+| the locked loop at the five corners | locked at tt, ff_cold and ff_hot (TIE MAD 0.1171 / 0.0488 / 0.0828 ps, +5.56 / +0.75 / +3.66 ppm, 2.91 / 2.85 / 3.44 mW); not at ss_cold (TIE-locked, 0.0569 ps, -0.31 ppm, lock flag after the judged window: docs/notes/loop-ss-cold-lock-flag.md) and ss_hot (1.989 ps, -124.9 ppm): open; model agreement 3.28 / 10.98 / 9.00 / 8.26 / 3.33 % (tt, ss_hot, ss_cold, ff_cold, ff_hot); ring start against the vco deck -0.0372 / +0.0643 / -0.0481 / -0.0666 / -0.0038 % | clean-clone run of 2026-12-24 00:22 (commit 8f2a3eb) |
 | sel/code/gain changes inside refo - 0.2 ns .. refd + 50 ps | 0 over 88 edges | same run |
 | bench cost | 576 transistors, 393.5 ns at a 3 ps largest step; 33.4 minutes on one core of a loaded machine: the model's stages and power-on 10.3, vco points 1.2, the transient 21.8 (18.05 simulated ns a minute) | same run |
 

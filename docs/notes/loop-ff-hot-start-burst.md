@@ -28,7 +28,7 @@ earlier fix held by the luck of one state.
 **Fix (logic).** The watchdog arms ARM_FALLS = 4 refo falls after ring_en rose (en_run, a
 refo-domain shift of ring_en, cleared at once with ring_en), then on two div16 edges as
 before. 16 ns covers the burst (2.6 ns after ring_en here) six times over; the watchdog is
-blind ~26 to 30 ns after each ring start, against its 36 to 53 ns of detection. A reference
+blind ~25 to 30 ns after each ring start, against its 36 to 53 ns of detection. A reference
 that stops within those 16 ns leaves the watchdog unarmed until it returns (the logic, clocked
 by refo, stands still then; lock is low, the pump is not yet on). Testbench case "[R9] div16
 burst at the ring's start" (one edge 0.17 ns after ring_en, then 21 toggles 0.05 ns apart from
