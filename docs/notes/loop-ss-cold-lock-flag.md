@@ -15,12 +15,28 @@ decision of the judged window high the lock detector's balanced-signs test fails
 (the mechanism of docs/notes/loop-comparator-one-sided.md): the comparator's threshold sat
 about four trim codes from the loop's null, against the model's start code 16.
 
-**Cause, as far as read.** The model's calibration puts the start code where the model's
-comparator balances; at ss_cold the transistors' null lies ~4 codes (~9 mV at the ~2.3 mV a code of review R23's
-row at ss_cold) away, and the offset loop's walk takes longer than the 49 periods from the
-pump's start to the judgement. What moved it from the run of 04:34 was not traced: the ring's
-start-up device changes the ring's steady bias only by microvolts, but the model's start state
-at ss_cold (vtune0, the codes) came out differently. Not rerun.
+**Against the ring before the fix, same bench and corner** (`signoff sim signoff/pll.toml loop
+--corner ss_cold` on commit 6f47af4 in a worktree, build/oldL, 2026-12-24 01:45 to 02:27):
+locked = 1, TIE MAD 0.1194 ps, -9.05 ppm (as in the run of 2026-12-23 04:34), lock flag up at
+171 ns, down at 235 ns and up again before the judgement; the comparator toggled at 269 to
+297 ns. Its start: the same codes (band 20, gain 146, offset 16, pump-gain 3), vtune0 0.32519 V
+against 0.32450 V. What differs is the ring's start: f_start_err_pct -0.0097 % there against
+-0.0481 % with the start-up device, and the TIE over 110 to 130 ns 4.3 ps against 14.5 ps; the
+new ring's TIE settles within 0.05 ps only by 250 ns (the old by 210 ns), and the comparator
+and the offset trim have not crossed back by the judgement.
+
+**Cause, as far as read.** The ring's start error at ss_cold grew five-fold with the start-up
+device and the larger Nbyp with its dummy (their charge on gf at the wake, or Nku's leak moving
+the steady bias; not separated), and the loop bench's lock flag at ss_cold was already
+marginal on the ring before (its flag fell and rose again inside the window). The comparator's
+threshold also sits a few trim codes from the loop's null there (budget-cmp-offset). Not
+traced further: the wake's pull on gf at ss_cold (the dummy was sized at tt) is the next thing
+to read. Read so far from both run folders' bias.txt (gf): held 0.284844 V before the fix and
+0.284830 V with it (-14 uV); at the wake gf steps -21 uV and -18 uV and then stands (0.284822
+and 0.284812 V at 60 to 100 ns). The wake's pull is alike; the 10 to 14 uV lower level, at the
+sink's ~3 kT/q of subthreshold slope about -0.04 % of its current, is of the size of the start
+error's change (-0.038 %). Whether the vco deck that sets vtune0 holds gf at the same level was
+not read.
 
 Listed in signoff/pending (pll:spec:lock). Left for the next session: the model's comparator
 offset at ss_cold against the detector deck's, or the judged window's place against the
