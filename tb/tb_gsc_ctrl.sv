@@ -1410,7 +1410,11 @@ module tb_gsc_ctrl;
   int n_lost = 0;
   always @(posedge dut.lost) n_lost++;
 
-  task automatic test_held_div16();
+  // One start from a hold with div16 driven by the case: toggling every t_hold while the ring
+  // is held, once t_first after ring_en rises, then (after gap) n_burst toggles t_burst apart;
+  // lost must stay low and the pump start on fall 16 of BLANK.
+  task automatic held_div16_case(string what, string shown, real t_hold, real t_first,
+                                 real gap, int n_burst, real t_burst);
     int b, m, n0;
     real thf, thp;
     plant_start(int'(12.2 * 65536.0), C_BANDOVR, 16'd12);
@@ -1418,21 +1422,30 @@ module tb_gsc_ctrl;
     wr(A_BAND, 16'(b));
     df_force = 12.2 * FREF - f0[b];
     n0 = n_lost;
+    // every delay here is positive (the cases' arguments); gap 0 takes no delay at all
+    /* verilator lint_off ZERODLY */
     fork
       begin
-        while (!ring_en) #0.15 div16 = !div16;
-        repeat (2) #0.15 div16 = !div16;
+        while (!ring_en) #t_hold div16 = !div16;
+        #t_first div16 = !div16;
+        if (gap > 0.0) #gap;
+        repeat (n_burst) #t_burst div16 = !div16;
       end
     join_none
+    /* verilator lint_on ZERODLY */
     wr(A_CTRL, C_EN | C_BANDOVR);
     acq_watch(thf, thp, m);
     check(m == 16 && n_lost == n0 && !lol,
-          $sformatf("[R9] div16 running while the ring is held: lost rose %0d times, lol %0d, first pumped sample after fall %0d of BLANK (want 0, 0, 16)",
-                    n_lost - n0, lol, m));
-    $display("[R9] div16 toggling every 0.15 ns while the ring is held: lost rose %0d times, pump on fall %0d of BLANK",
-             n_lost - n0, m);
+          $sformatf("[R9] %s: lost rose %0d times, lol %0d, first pumped sample after fall %0d of BLANK (want 0, 0, 16)",
+                    what, n_lost - n0, lol, m));
+    $display("[R9] %s: lost rose %0d times, pump on fall %0d of BLANK", shown, n_lost - n0, m);
     df_force = 0.0;
     plant_on = 1'b0;
+  endtask
+
+  task automatic test_held_div16();
+    held_div16_case("div16 running while the ring is held",
+                    "div16 toggling every 0.15 ns while the ring is held", 0.15, 0.15, 0.0, 1, 0.15);
   endtask
 
   // R9 at the ring's start: in the loop bench at ff_hot (with the ring's start-up device of
@@ -1442,30 +1455,8 @@ module tb_gsc_ctrl;
   // Here: div16 toggles every 0.3 ns through the hold, once 0.17 ns after ring_en, then 21
   // times 0.05 ns apart from 1.72 ns: lost must stay low and the pump start on fall 16 of BLANK.
   task automatic test_start_burst();
-    int b, m, n0;
-    real thf, thp;
-    plant_start(int'(12.2 * 65536.0), C_BANDOVR, 16'd12);
-    b = nearest_band(12.2 * FREF);
-    wr(A_BAND, 16'(b));
-    df_force = 12.2 * FREF - f0[b];
-    n0 = n_lost;
-    fork
-      begin
-        while (!ring_en) #0.3 div16 = !div16;
-        #0.17 div16 = !div16;
-        #1.55;
-        repeat (21) #0.05 div16 = !div16;
-      end
-    join_none
-    wr(A_CTRL, C_EN | C_BANDOVR);
-    acq_watch(thf, thp, m);
-    check(m == 16 && n_lost == n0 && !lol,
-          $sformatf("[R9] div16 burst at the ring's start: lost rose %0d times, lol %0d, first pumped sample after fall %0d of BLANK (want 0, 0, 16)",
-                    n_lost - n0, lol, m));
-    $display("[R9] div16 burst of 21 toggles 1.7 ns after ring_en: lost rose %0d times, pump on fall %0d of BLANK",
-             n_lost - n0, m);
-    df_force = 0.0;
-    plant_on = 1'b0;
+    held_div16_case("div16 burst at the ring's start",
+                    "div16 burst of 21 toggles 1.7 ns after ring_en", 0.3, 0.17, 1.55, 21, 0.05);
   endtask
 
   // standby for 100 us with every code kept; wake: blanking, helper silent, sampled phase
