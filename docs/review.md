@@ -63,5 +63,5 @@ Found by reading the plan and the specification; each was checked against what i
 
 | fault | test or run | status |
 |---|---|---|
-| issue 32: the ring's reference stayed off at power-on, search ended at band 31 | benches/poweron.py, row poweron_start (signoff/pll.toml) | fixed: start-up device Nks/Rks/Nku, Nbyp 240 fins with a dummy; -0.013 to -0.249 % (build/simPO, 2026-12-23 23:12); docs/notes/ring-poweron-start.md |
+| issue 32: the ring's reference stayed off at power-on, search ended at band 31 | benches/poweron.py, row poweron_start (signoff/pll.toml); loop bench | fixed: start-up device, Nbyp 240 fins; -0.013 to -0.249 % (build/simPO, 2026-12-23 23:12); lock at ss_cold lost (docs/notes/loop-ss-cold-lock-flag.md) |
 | issue 33: the crossings of R and C were never run; range_low misses at ff_hot, R -15 % C +15 % | vco bench at twelve crossings; rows range_low_fast_crossing, band_overlap_slow_crossing | listed: 2.4495 GHz, 17.94 %; three attempts (docs/attempts/range_low_fast_crossing.md) |
