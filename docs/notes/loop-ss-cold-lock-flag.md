@@ -75,7 +75,11 @@ decides the row at ss_cold; neither start was landed, and the bench's start stay
 **Cause.** The regulator's recovery from the ring's wake (a dip or rise of 0.3 to 1.6 mV that
 takes 200 ns and more to settle) through the ring's supply pushing at the slow corners (2.8 and
 3.0 GHz/V, review R6), against a judged window 194 ns after the pump's start. Not fixed: the
-mend is in the regulator or the ring's pushing (review R6, review-R25 in signoff/pending). Lock
+mend is in the regulator or the ring's pushing (review R6, review-R25 in signoff/pending). Read in blocks/vreg.sp, not run: its fast amplifier has a low gain and the slow second
+amplifier (Nxa/Nxb through Ninj) gives the loop its DC gain, so a step in the load at the wake
+(the standby dummy matches the running ring within -3 to +2 %, review R14) leaves a proportional
+error that the slow amplifier removes over hundreds of nanoseconds; the dummy's match at the
+slow corners and that amplifier's speed are the next things to run. Lock
 at ss_cold is listed in signoff/pending (pll:spec:lock).
 
 Seen on the way, left on main: vco.vtune_at returns the slope of its last secant pair, whose
