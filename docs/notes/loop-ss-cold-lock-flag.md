@@ -38,7 +38,8 @@ from the held state over 5 to 64 ns (vco.freq_window_ghz on the branch below, 04
 - the held state's gf is 9 uV under the vco deck's own (0.2848305 against 0.2848396 V): from
   it the same window reads 3.048325 GHz (a further -0.019 %);
 - the loop deck's largest step is 3 ps (160 000 points over 394 ns, 2.5 ps on average); the
-  start takes the vco deck's step-free frequency, 110 to 180 ppm above the 3 ps one.
+  start takes the vco deck's step-free frequency, 106 (ss_cold) to 201 ppm (ff_cold) above
+  the 3 ps one (the loop bench's own step runs at each corner's band).
 On the ring before the fix, with Nbyp at 60 fins, the periodic state's gf lagged g by 10 uV
 (Cgf charged with tau ~0.4 us at ss_cold against the periodic deck's 1.2 us), which ran the
 loop's ring ~0.03 % faster and hid most of this: -0.0097 % there. With Nbyp at 240 fins gf has
@@ -61,26 +62,27 @@ ff_hot,ss_hot -j 5`, build/simL1, 2026-12-24 04:20 to 05:12) or to the loop deck
 
 A start within 0.01 % of 3.05 GHz does not lock ss_cold in the judged window, and ss_hot's model
 agreement (10.98 % in the clean-clone run) goes past 20 % with either start: the window's
-frequency error is not the start's. bias.txt of build/simL (ss_cold): vreg falls 0.38 mV under
+frequency error is not set by the start's alone. bias.txt of build/simL (ss_cold): vreg falls 0.38 mV under
 its held 0.523855 V by 88 ns after ring_en's rise at 43 ns and then climbs back over ~200 ns
 (0.523485 V at 104 ns, 0.523838 at 280 ns); through 2.8 GHz/V that is a rise of ~1 MHz
 (~340 ppm) in the ring's free-running frequency while the loop settles, and vtune follows it
 down from 0.32752 V (120 ns) to 0.32565 V (280 ns), still falling ~0.05 mV a period of 16 ns at
 the window. At ss_hot vreg rises 1.63 mV by 90 ns and is still 0.44 mV up at 280 ns (~3 GHz/V);
 at tt it dips 0.26 mV and is back within 0.02 mV by 240 ns. The offset trim at ss_cold also
-climbs from 16 to 23 over 180 to 390 ns with the loop locked (budget-cmp-offset), so the flag
-falls and rises again inside the window. Which start the judged window happens to fall on
+climbs from 16 to 23 over 180 to 390 ns with the loop locked (budget-cmp-offset): the flag
+fell at 244 ns and rose again at 299 ns, 2 ns before the judgement. Which start the judged window happens to fall on
 decides the row at ss_cold; neither start was landed, and the bench's start stays as it was.
 
 **Cause.** The regulator's recovery from the ring's wake (a dip or rise of 0.3 to 1.6 mV that
 takes 200 ns and more to settle) through the ring's supply pushing at the slow corners (2.8 and
 3.0 GHz/V, review R6), against a judged window 194 ns after the pump's start. Not fixed: the
-mend is in the regulator or the ring's pushing (review R6, review-R25 in signoff/pending). Read in blocks/vreg.sp, not run: its fast amplifier has a low gain and the slow second
-amplifier (Nxa/Nxb through Ninj) gives the loop its DC gain, so a step in the load at the wake
-(the standby dummy matches the running ring within -3 to +2 %, review R14) leaves a proportional
+mend is in the regulator or the ring's pushing (review R6, review-R25 in signoff/pending). Read
+in blocks/vreg.sp, not run: its fast amplifier has a low gain and the slow second amplifier
+(Nxa/Nxb through Ninj) gives the loop its DC gain, so a step in the load at the wake (the
+standby dummy matches the running ring within -3 to +2 %, review R14) leaves a proportional
 error that the slow amplifier removes over hundreds of nanoseconds; the dummy's match at the
-slow corners and that amplifier's speed are the next things to run. Lock
-at ss_cold is listed in signoff/pending (pll:spec:lock).
+slow corners and that amplifier's speed are the next things to run. Lock at ss_cold is listed
+in signoff/pending (pll:spec:lock).
 
 Seen on the way, left on main: vco.vtune_at returns the slope of its last secant pair, whose
 points can lie 0.1 mV apart; on 6f47af4 at ss_cold it gave 0.991 GHz/V where the points 5 mV
